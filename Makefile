@@ -1,0 +1,34 @@
+# reissuesynth build and test targets
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/reissuesynth.toml
+
+.PHONY: all deps lock test plots signoff clean
+
+all: test
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# the locked loop at typical, integer and fractional
+lock: deps
+	$(SIGNOFF) sim $(CONFIG) lock_int --corner tt
+	$(SIGNOFF) sim $(CONFIG) lock_frac --corner tt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+plots: deps
+	$(PYTHON) bench/ring/plot.py build/signoff/reissuesynth.sim.ring/spec/ring/tt/bands.csv doc/plots/ring_tuning.png
+	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt doc/plots/lock_transient.png
+
+signoff: deps
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

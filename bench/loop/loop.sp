@@ -1,0 +1,47 @@
+* reissuesynth closed loop on transistors
+.include header.spice
+.include cells.spice
+.include synth_core.spice
+.include params.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* reference, 100 ohm source with 100 ps edges
+vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p 4.9n 10n)
+rref refsrc ref 100
+
+* static controls through their drivers' resistance
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vpreset preset_src 0 0
+rpreset preset_src preset 1k
+vhold hold_src 0 0
+rhold hold_src hold 1k
+vtapen tapen_src 0 {tapen*vdd}
+rtapen tapen_src tapen 1k
+vselsyn selsyn_src 0 {vdd}
+rselsyn selsyn_src selsyn 1k
+vcnten cnten_src 0 0
+rcnten cnten_src cnten 1k
+vcntclr cntclr_src 0 {vdd}
+rcntclr cntclr_src cntclr 1k
+.include codes.spice
+
+* modulator in co-simulation
+.include mash.spice
+
+xcore vdda vddd 0 ref pd preset hold tapen selsyn
++ range1 range0 cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0
++ unit2 unit1 unit0 half2 half1 half0 mod3 mod2 mod1 mod0
++ cnten cntclr clkout fbdiv vchi vclo
++ cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 synth_core
+
+* output load
+cload clkout 0 200f
+
+.include initial.spice
+.options method=trap
+.include control.spice
+.end

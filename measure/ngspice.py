@@ -1,0 +1,89 @@
+"""Running a bench deck under signoff or by hand."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+from measure.waveform import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+)
+
+
+def run_folder():
+    """The bench's own folder: $SIGNOFF_DIR under signoff, else build/run/<pid>."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        path = pathlib.Path(folder)
+    else:
+        path = ROOT / "build" / "run" / str(os.getpid())
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner():
+    """Supply and temperature of the run, from signoff's environment."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+    }
+
+
+def stage(folder):
+    """Put header.spice and cells.spice beside the decks in folder."""
+    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        source = os.environ.get(variable)
+        if not source or not pathlib.Path(source).is_file():
+            raise MeasureError(f"{variable} is not set to a file; run the bench through signoff")
+        target = folder / name
+        if target.resolve() != pathlib.Path(source).resolve():
+            shutil.copyfile(source, target)
+
+
+def run(deck_text, folder, name, timeout_s=3600):
+    """Write deck_text as folder/name.sp, run ngspice on it and return its log.
+
+    A non-zero exit, an error line or a time-out raises MeasureError.
+    """
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout_s,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"{name}: ngspice ran past {timeout_s} s") from error
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited {result.returncode}; see {log}")
+    for pattern in ERROR_PATTERNS:
+        match = pattern.search(result.stdout)
+        if match:
+            line = result.stdout[match.start():].splitlines()[0]
+            raise MeasureError(f"{name}: ngspice reported '{line.strip()}'; see {log}")
+    return result.stdout
+
+
+def measured(log, name):
+    """The value of a .meas or print result 'name = value' in an ngspice log."""
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not matches:
+        raise MeasureError(f"the log has no value for {name}")
+    return float(matches[-1])
