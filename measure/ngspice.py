@@ -16,6 +16,8 @@ ERROR_PATTERNS = (
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"unable to open input file", re.IGNORECASE),
+    re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
 )
 
 

@@ -12,7 +12,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bench.loop.cosim import mash_lines  # noqa: E402
+from bench.loop.cosim import check_log, mash_lines  # noqa: E402
 from bench.ring.preset import find_preset  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.loop import frequency_error_ppm, phase_error_per_period, spur_dbc  # noqa: E402
@@ -107,7 +107,7 @@ def main():
 
     # where the centre tap rises with the reference held low
     deck = write_deck(folder, settings, preset, 1.0, PRERUN, "prerun.txt")
-    ngspice.run(deck, folder, "prerun")
+    check_log(ngspice.run(deck, folder, "prerun"), settings["n_int"], settings["frac"])
     columns = load_wrdata(folder / "prerun.txt", ["v(xcore.tap1)"])
     tap_edges = edges(columns, "v(xcore.tap1)", corner["vdd"])
     tap_edges = tap_edges[tap_edges > 25e-9]
@@ -121,6 +121,7 @@ def main():
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(deck, folder, "loop", timeout_s=3 * 3600)
+    check_log(log, settings["n_int"], settings["frac"])
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     wall_minutes = (time.time() - started) / 60
 
