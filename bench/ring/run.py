@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Ring tuning bench: every band at the bias block's own vlo and vhi."""
+
+import concurrent.futures
+import csv
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import ring_deck  # noqa: E402
+from measure import ngspice  # noqa: E402
+from measure import ring  # noqa: E402
+from measure.waveform import MeasureError, load_wrdata, print_figure  # noqa: E402
+
+SPAN_HZ = (0.8e9, 1.2e9)
+KVCO_AT_HZ = 1.0e9
+POWER_AT_HZ = 1.2e9
+
+
+def every_band():
+    return [(range_code, cap_code) for range_code in range(4) for cap_code in range(256)]
+
+
+def sweep(folder, vdd, levels):
+    """f_lo and f_hi of every band, the two control levels in two processes."""
+    codes = every_band()
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for side in ("lo", "hi"):
+            runs = [(r, c, levels[f"v{side}"], f"band_{side}_{r}_{c}") for r, c in codes]
+            jobs[side] = pool.submit(ring_deck.run_bands, folder, f"sweep_{side}", runs, vdd)
+        results = {side: job.result() for side, job in jobs.items()}
+    return [(r, c, f_lo, f_hi) for (r, c), f_lo, f_hi in zip(codes, results["lo"], results["hi"])]
+
+
+def power(folder, vdd, range_code, cap_code, vctrl):
+    """Supply power of ring and bias over whole cycles, in watts."""
+    stem = "power"
+    lines = ring_deck.steps([(range_code, cap_code, vctrl, stem)], vdd)
+    lines = [line.replace(f"wrdata {stem}.txt v(vco)", f"wrdata {stem}.txt v(vco) i(vsupply)")
+             for line in lines]
+    ngspice.run(ring_deck.deck_text(lines, vctrl), folder, stem)
+    data = load_wrdata(folder / f"{stem}.txt", ["v(vco)", "i(vsupply)"])
+    time_axis = data[next(iter(data))]
+    current = ring.cycle_average(time_axis, data["i(vsupply)"], vdd / 2, data["v(vco)"],
+                                 skip=ring_deck.SETTLE_EDGES)
+    return -current * vdd
+
+
+def write_bands(path, bands):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["range", "cap", "f_lo_hz", "f_hi_hz"])
+        for range_code, cap_code, f_lo, f_hi in bands:
+            writer.writerow([range_code, cap_code, f"{f_lo:.6e}", f"{f_hi:.6e}"])
+
+
+def main():
+    folder = ngspice.run_folder()
+    ngspice.stage(folder)
+    vdd = ngspice.corner()["vdd"]
+
+    started = time.monotonic()
+    levels = ring_deck.bias_levels(folder, vdd)
+    if not levels["vlo"] < levels["vmid"] < levels["vhi"]:
+        raise MeasureError(f"bias window out of order: {levels}")
+
+    bands = sweep(folder, vdd, levels)
+    write_bands(folder / "bands.csv", bands)
+    swept = time.monotonic() - started
+    pairs = [(f_lo, f_hi) for _, _, f_lo, f_hi in bands]
+
+    low, high = ring.cover(pairs, sum(SPAN_HZ) / 2)
+    overlap = ring.least_overlap(pairs, *SPAN_HZ)
+
+    near_1g = bands[ring.nearest_band(pairs, KVCO_AT_HZ)]
+    kvco = ring.gain_per_volt(near_1g[2], near_1g[3], levels["vlo"], levels["vhi"])
+
+    in_span = [ring.gain_per_volt(f_lo, f_hi, levels["vlo"], levels["vhi"])
+               for f_lo, f_hi in pairs if f_hi >= SPAN_HZ[0] and f_lo <= SPAN_HZ[1]]
+
+    near_top = bands[ring.nearest_band(pairs, POWER_AT_HZ)]
+    watts = power(folder, vdd, near_top[0], near_top[1], levels["vmid"])
+
+    print_figure("cover_low_ghz", low / 1e9)
+    print_figure("cover_high_ghz", high / 1e9)
+    print_figure("overlap_pct", 100 * overlap)
+    print_figure("kvco_pct_per_v", 100 * kvco)
+    print_figure("kvco_span_min_pct_per_v", 100 * min(in_span))
+    print_figure("kvco_span_max_pct_per_v", 100 * max(in_span))
+    print_figure("power_mw", 1e3 * watts)
+    print_figure("vmid_v", levels["vmid"])
+    print_figure("vlo_v", levels["vlo"])
+    print_figure("vhi_v", levels["vhi"])
+    print_figure("kvco_band_range", near_1g[0])
+    print_figure("kvco_band_cap", near_1g[1])
+    print_figure("power_band_range", near_top[0])
+    print_figure("power_band_cap", near_top[1])
+    print_figure("sweep_s", swept)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ValueError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,198 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import ring
+from measure.waveform import MeasureError
+
+GHZ = 1e9
+
+
+# frequency from edges
+
+def square(frequency, cycles, points_per_cycle=50, offset=0.0, delay=0.0):
+    """A clipped sine: steep edges, and its high time shrinks as offset rises."""
+    time = np.arange(int(cycles * points_per_cycle)) / (frequency * points_per_cycle)
+    shape = np.clip(4 * (np.sin(2 * math.pi * frequency * time) - offset), -1, 1)
+    return time + delay, 0.9 + 0.9 * shape
+
+
+def test_frequency_of_a_sine():
+    time = np.linspace(0, 12e-9, 6001)
+    value = 0.9 + 0.9 * np.sin(2 * math.pi * 1.0e9 * time)
+    assert ring.frequency_from_edges(time, value, 0.9) == pytest.approx(1.0e9, rel=1e-4)
+
+
+def test_frequency_of_a_square_with_uneven_duty():
+    time, value = square(0.83e9, 14, offset=0.4)
+    assert ring.frequency_from_edges(time, value, 0.9) == pytest.approx(0.83e9, rel=1e-3)
+
+
+def test_settling_edges_are_skipped():
+    slow_time, slow = square(0.5e9, 2)
+    fast_time, fast = square(1.0e9, 12, delay=slow_time[-1] + slow_time[1])
+    time = np.concatenate((slow_time, fast_time))
+    value = np.concatenate((slow, fast))
+    assert ring.frequency_from_edges(time, value, 0.9, skip=3) == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_too_few_edges_fail():
+    time, value = square(1.0e9, 6)
+    with pytest.raises(MeasureError):
+        ring.frequency_from_edges(time, value, 0.9)
+
+
+def test_a_flat_output_fails():
+    time = np.linspace(0, 10e-9, 500)
+    with pytest.raises(MeasureError):
+        ring.frequency_from_edges(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_cycle_average_of_a_known_current():
+    time, clock = square(1.0e9, 12, points_per_cycle=200)
+    current = np.where(clock > 0.9, -3e-3, -1e-3)
+    assert ring.cycle_average(time, current, 0.9, clock) == pytest.approx(-2e-3, rel=2e-2)
+
+
+# cover and overlap
+
+def test_fifteen_percent_overlap():
+    bands = [(1.00 * GHZ, 1.02 * GHZ), (1.017 * GHZ, 1.037 * GHZ)]
+    assert ring.least_overlap(bands, 0.8 * GHZ, 1.2 * GHZ) == pytest.approx(0.15, rel=1e-6)
+
+
+def test_overlap_uses_the_narrower_band():
+    bands = [(1.00 * GHZ, 1.04 * GHZ), (1.035 * GHZ, 1.045 * GHZ)]
+    assert ring.least_overlap(bands, 0.8 * GHZ, 1.2 * GHZ) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_a_gap_is_negative():
+    bands = [(1.00 * GHZ, 1.02 * GHZ), (1.024 * GHZ, 1.044 * GHZ)]
+    assert ring.least_overlap(bands, 0.8 * GHZ, 1.2 * GHZ) == pytest.approx(-0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_overlap_in_either_order(order):
+    bands = [
+        (0.990 * GHZ, 1.010 * GHZ),
+        (1.005 * GHZ, 1.025 * GHZ),
+        (1.022 * GHZ, 1.042 * GHZ),
+        (1.035 * GHZ, 1.055 * GHZ),
+    ][::order]
+    assert ring.least_overlap(bands, 0.8 * GHZ, 1.2 * GHZ) == pytest.approx(0.15, rel=1e-6)
+
+
+def test_bands_outside_the_span_are_left_out():
+    bands = [(0.50 * GHZ, 0.51 * GHZ), (0.60 * GHZ, 0.61 * GHZ),
+             (0.79 * GHZ, 0.81 * GHZ), (0.80 * GHZ, 0.82 * GHZ)]
+    assert ring.least_overlap(bands, 0.8 * GHZ, 1.2 * GHZ) == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cover_stops_at_a_gap(order):
+    bands = [(0.70 * GHZ, 0.75 * GHZ), (0.78 * GHZ, 0.90 * GHZ),
+             (0.89 * GHZ, 1.10 * GHZ), (1.09 * GHZ, 1.30 * GHZ)][::order]
+    low, high = ring.cover(bands, 1.0 * GHZ)
+    assert low == pytest.approx(0.78 * GHZ)
+    assert high == pytest.approx(1.30 * GHZ)
+
+
+def test_cover_without_the_point_takes_the_widest():
+    bands = [(0.70 * GHZ, 0.75 * GHZ), (1.10 * GHZ, 1.40 * GHZ)]
+    assert ring.cover(bands, 1.0 * GHZ) == (1.10 * GHZ, 1.40 * GHZ)
+
+
+def test_nearest_band_by_centre():
+    bands = [(0.98 * GHZ, 1.00 * GHZ), (1.21 * GHZ, 1.23 * GHZ), (1.185 * GHZ, 1.205 * GHZ)]
+    assert ring.nearest_band(bands, 1.2 * GHZ) == 2
+    assert ring.nearest_band(bands[::-1], 1.2 * GHZ) == 0
+
+
+@pytest.mark.parametrize("bad", [
+    [(1.0e9, float("nan"))],
+    [(1.0e9, "fast")],
+    [(1.0e9,)],
+    [(-1.0e9, 1.0e9)],
+    [(1.02e9, 1.00e9)],
+    [],
+])
+def test_garbled_bands_fail(bad):
+    with pytest.raises(MeasureError):
+        ring.least_overlap(bad + [(1.0e9, 1.02e9)] * (len(bad) == 0), 0.8e9, 1.2e9)
+    with pytest.raises(MeasureError):
+        ring.cover(bad, 1.0e9)
+
+
+# gain
+
+def test_gain_per_volt():
+    assert ring.gain_per_volt(0.9937e9, 1.0063e9, 0.36, 0.54) == pytest.approx(0.07, rel=1e-3)
+
+
+def test_gain_refuses_a_reversed_window():
+    with pytest.raises(MeasureError):
+        ring.gain_per_volt(0.99e9, 1.01e9, 0.54, 0.36)
+
+
+# preset search
+
+def load_preset():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "bench" / "ring" / "preset.py"
+    spec = importlib.util.spec_from_file_location("ring_preset", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+preset = load_preset()
+
+
+def toy_band(range_code, cap_code, vctrl=0.45):
+    """A ring that loses 0.4 % a cap code, gains 20 % a range, and tunes 7 %/V."""
+    base = 1.0e9 * 1.2 ** range_code / (1 + 0.004 * cap_code)
+    return base * (1 + 0.07 * (vctrl - 0.45))
+
+
+def test_bisect_finds_the_nearest_code():
+    target = toy_band(1, 77) * 1.0005
+    calls = []
+
+    def frequency_at(code):
+        calls.append(code)
+        return toy_band(1, code)
+
+    assert preset.bisect_cap(frequency_at, target) == 77
+    assert len(calls) <= 10
+
+
+def test_bisect_refuses_a_target_outside_the_range():
+    with pytest.raises(MeasureError):
+        preset.bisect_cap(lambda code: toy_band(0, code), 1.5e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_range_prefers_the_central_one(order):
+    ends = {r: (toy_band(r, 255), toy_band(r, 0)) for r in range(4)}
+    ends = dict(list(ends.items())[::order])
+    # 0.9 GHz sits 29 % below range 1's top and 41 % above its bottom
+    assert preset.pick_range(ends, 0.9e9) == 1
+    with pytest.raises(MeasureError):
+        preset.pick_range(ends, 2.0e9)
+
+
+def test_solve_vctrl_interpolates():
+    points = [(v, toy_band(2, 40, v)) for v in (0.54, 0.36, 0.45)]
+    target = toy_band(2, 40, 0.40)
+    vctrl, slope = preset.solve_vctrl(points, target)
+    assert vctrl == pytest.approx(0.40, abs=1e-6)
+    assert slope / toy_band(2, 40) == pytest.approx(0.07, rel=1e-6)
+
+
+def test_solve_vctrl_refuses_falling_or_outside():
+    with pytest.raises(MeasureError):
+        preset.solve_vctrl([(0.36, 1.01e9), (0.54, 1.00e9)], 1.005e9)
+    with pytest.raises(MeasureError):
+        preset.solve_vctrl([(0.36, 1.00e9), (0.54, 1.01e9)], 1.02e9)
