@@ -23,9 +23,12 @@ lock: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# plots from the last tt runs of the ring and lock_frac benches
 plots: deps
-	$(PYTHON) bench/ring/plot.py build/signoff/reissuesynth.sim.ring/spec/ring/tt/bands.csv doc/plots/ring_tuning.png
-	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt doc/plots/lock_transient.png
+	$(PYTHON) bench/ring/plot.py build/signoff/reissuesynth.sim.ring/spec/ring/tt/bands.csv \
+	  --title "Ring bands, tt 1.8 V 27 C (schematic)" --output doc/plots/ring_tuning.png
+	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt \
+	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
 
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)

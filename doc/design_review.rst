@@ -130,8 +130,11 @@ Second reading of the plan
        R_eq(C0 + C1). At ff the centre drops to about 0.30 V and the loop locks near 3.0 ns
        instead of 2.5 ns, past the static window.
      - serious
-     - Not fixed yet. vmid must follow a ref-clocked replica of the sampled combiner.
-     - ``mssf_pole`` prints centre_v at each corner against vmid.
+     - Held, and not fixed yet. The ``mssf_pole`` runs put the settled centre 17 mV above vmid
+       at tt (42 ps), 103 mV above at ss (241 ps) and 114 mV below at ff (342 ps, past the
+       0.31 ns window at 0.8 GHz). vmid, vlo and vhi must come from a ref-clocked replica of the
+       sampled combiner, or from a trim against ref before the search.
+     - ``mssf_pole`` prints centre_v and vmid_v at each corner.
      - open (pending)
    * - 14
      - In fractional lock at 8.51 the fbdiv edges spread from -0.43 to +1.92 ns around ref, so a

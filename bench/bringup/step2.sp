@@ -10,7 +10,8 @@
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpreset preset 0 0
-vhold hold 0 0
+vhold hold_src 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+rhold hold_src hold 1k
 
 * reference
 vrefsrc refsrc 0 pulse(0 {vdd} {refdelay} 100p 100p 4.9n 10n)

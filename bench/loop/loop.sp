@@ -17,7 +17,7 @@ vpd pd_src 0 0
 rpd pd_src pd 1k
 vpreset preset_src 0 0
 rpreset preset_src preset 1k
-vhold hold_src 0 0
+vhold hold_src 0 pwl(0 {vdd} {close} {vdd} {close+100p} 0)
 rhold hold_src hold 1k
 vtapen tapen_src 0 {tapen*vdd}
 rtapen tapen_src tapen 1k

@@ -20,7 +20,8 @@ from measure.waveform import MeasureError, crossings, load_wrdata, print_figure 
 
 FREF = 100e6
 STOP = 600e-9
-PRERUN = 60e-9
+CLOSE = 35e-9
+PRERUN = 45e-9
 PHASE_STEP = 1e-9
 
 VARIANTS = {
@@ -29,10 +30,8 @@ VARIANTS = {
     "power": {"n_int": 12, "frac": 0x0000},
 }
 
-# Lock point estimate: the XOR centre lags ref by a quarter period, and the
-# sampled characteristic moves about 0.2 V/ns away from its centre.
+# The centre tap locks about a quarter period behind ref.
 QUADRATURE = 2.5e-9
-KPD_ESTIMATE = 0.2e9
 
 
 def bits(name, value, width):
@@ -52,7 +51,7 @@ def control(stop, data):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(xcore.vco) v(xcore.tap1) v(xcore.vctrl) v(fbdiv) i(vdda) i(vddd)",
-        f"tran 2p {stop:.4g} 0 10p uic",
+        f"tran 2p {stop:.4g} 0 10p",
         "let points = length(time)",
         "print points",
         f"wrdata {data} v(ref) v(xcore.vco) v(xcore.tap1) v(xcore.vctrl) v(fbdiv) i(vdda) i(vddd)",
@@ -61,23 +60,30 @@ def control(stop, data):
     ])
 
 
-def write_deck(folder, settings, preset, ref_delay, stop, data):
+def write_deck(folder, settings, preset, ref_delay, close, stop, data):
+    (folder / "mash.spice").write_text(
+        "\n".join(mash_lines(folder, settings["n_int"], settings["frac"], release=close)) + "\n")
     (folder / "params.spice").write_text("\n".join([
         f".param vdd={settings['vdd']}",
         f".param ref_delay={ref_delay:.6g}",
+        f".param close={close:.6g}",
         ".param tapen=1",
         "",
     ]))
     codes = (bits("range", preset["range"], 2) + bits("cap", preset["cap"], 8)
              + bits("unit", settings["unit"], 3) + bits("half", settings["half"], 3))
     (folder / "codes.spice").write_text("\n".join(codes) + "\n")
+    # The operating point is found with C1 and C2 at the preset and one ring
+    # node held low, whose release at t = 0 starts the ring at once.
     (folder / "initial.spice").write_text(
-        f".ic v(xcore.vctrl)={preset['vctrl']:.5f} v(xcore.xmssf.{MSSF_SAMPLE_NODE})={preset['vctrl']:.5f}\n")
+        f".ic v(xcore.vctrl)={preset['vctrl']:.5f} v(xcore.xmssf.{MSSF_SAMPLE_NODE})={preset['vctrl']:.5f}"
+        f" v(xcore.xring.{RING_KICK_NODE})=0\n")
     (folder / "control.spice").write_text(control(stop, data))
     return (ROOT / "bench" / "loop" / "loop.sp").read_text()
 
 
 MSSF_SAMPLE_NODE = "v1"
+RING_KICK_NODE = "phase1"
 
 
 def edges(columns, name, vdd, edge="rise"):
@@ -103,21 +109,21 @@ def main():
     # band and control voltage for the target at this corner
     preset = find_preset(folder, ratio * FREF)
     print(f"preset range = {preset['range']}, cap = {preset['cap']}, vctrl = {preset['vctrl']:.4f}")
-    (folder / "mash.spice").write_text("\n".join(mash_lines(folder, settings["n_int"], settings["frac"])) + "\n")
 
-    # where the centre tap rises with the reference held low
-    deck = write_deck(folder, settings, preset, 1.0, PRERUN, "prerun.txt")
+    # Hold keeps C2 apart and the modulator stays in reset until CLOSE, so up
+    # to then the oscillator, divider and taps run the same whatever ref does.
+    # A pre-run with the loop never closed gives the centre tap's edges.
+    deck = write_deck(folder, settings, preset, 0.0, 10 * PRERUN, PRERUN, "prerun.txt")
     check_log(ngspice.run(deck, folder, "prerun"), settings["n_int"], settings["frac"])
     columns = load_wrdata(folder / "prerun.txt", ["v(xcore.tap1)"])
     tap_edges = edges(columns, "v(xcore.tap1)", corner["vdd"])
-    tap_edges = tap_edges[tap_edges > 25e-9]
+    tap_edges = tap_edges[tap_edges > CLOSE]
     if tap_edges.size == 0:
-        raise MeasureError("the centre tap never rose in the pre-run")
-    lock_lag = QUADRATURE + (preset["vctrl"] - preset["centre_v"]) / KPD_ESTIMATE if "centre_v" in preset else QUADRATURE
-    ref_delay = (tap_edges[0] - lock_lag - PHASE_STEP) % (1 / FREF)
+        raise MeasureError("the centre tap never rose after the loop would close")
+    ref_delay = (tap_edges[0] - QUADRATURE - PHASE_STEP) % (1 / FREF)
 
     # closed loop
-    deck = write_deck(folder, settings, preset, ref_delay, STOP, "loop.txt")
+    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, STOP, "loop.txt")
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(deck, folder, "loop", timeout_s=3 * 3600)
@@ -146,8 +152,11 @@ def main():
     supply = -(columns["i(vdda)"][window] + columns["i(vddd)"][window]).mean() * vdd
 
     settled = phase[phase[:, 0] >= STOP - 200e-9, 1]
+    first = phase[phase[:, 0] >= CLOSE, 1]
+    if first.size == 0 or settled.size == 0:
+        raise MeasureError("no centre-tap edges after the loop closed")
     print_figure("freq_error_ppm", abs(error))
-    print_figure("phase_step_ns", (phase[1, 1] - settled.mean()) * 1e9)
+    print_figure("phase_step_ns", (first[0] - settled.mean()) * 1e9)
     print_figure("lock_lag_ns", settled.mean() * 1e9)
     print_figure("vctrl_v", columns["v(xcore.vctrl)"][window].mean())
     if variant == "lock_int":
