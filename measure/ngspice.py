@@ -5,6 +5,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 from measure.waveform import MeasureError
 
@@ -89,3 +90,12 @@ def measured(log, name):
     if not matches:
         raise MeasureError(f"the log has no value for {name}")
     return float(matches[-1])
+
+
+def bench_main(name, main, errors=(MeasureError,)):
+    """Run a bench's main, turning a failed measurement into a message and exit status 1."""
+    try:
+        main()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

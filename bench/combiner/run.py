@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from measure import mssf, ngspice
-from measure.waveform import MeasureError, print_figure
+from measure.waveform import print_figure
 
 HOLD = 30e-9
 EDGE = 100e-12
@@ -68,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"combiner: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("combiner", main)

@@ -146,8 +146,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"co-simulation demo failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("co-simulation demo", main)

@@ -168,8 +168,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("loop bench", main)

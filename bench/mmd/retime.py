@@ -353,8 +353,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"mmd_retime: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("mmd_retime", main)

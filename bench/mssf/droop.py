@@ -77,8 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"mssf_droop: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("mssf_droop", main)

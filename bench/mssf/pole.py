@@ -74,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"mssf_pole: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("mssf_pole", main)

@@ -146,8 +146,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"outsw: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("outsw", main)

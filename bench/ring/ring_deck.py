@@ -8,8 +8,11 @@ from measure.waveform import MeasureError, load_wrdata
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-SETTLE_EDGES = 2
-PERIODS = 8
+# The stage sinks' gate node moves by about 1.4 % of frequency over the
+# first 15 or so cycles after the start, so those edges are skipped
+# (0.07 % is left after 16 edges).
+SETTLE_EDGES = 16
+PERIODS = 6
 POINTS_PER_CYCLE = 50
 PROBE_STEP_S = 40e-12
 PROBE_STOP_S = 20e-9

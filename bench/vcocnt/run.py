@@ -100,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"vcocnt: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("vcocnt", main)
