@@ -51,7 +51,7 @@ def control(stop, data):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(xcore.vco) v(xcore.tap1) v(xcore.vctrl) v(fbdiv) i(vdda) i(vddd)",
-        f"tran 2p {stop:.4g} 0 10p",
+        f"tran 2p {stop:.4g} 0 20p",
         "let points = length(time)",
         "print points",
         f"wrdata {data} v(ref) v(xcore.vco) v(xcore.tap1) v(xcore.vctrl) v(fbdiv) i(vdda) i(vddd)",
