@@ -1,4 +1,4 @@
-"""Running a bench deck under signoff or by hand."""
+"""Running a bench deck, under signoff or on its own."""
 
 import os
 import pathlib
