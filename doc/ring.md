@@ -70,23 +70,23 @@ The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ri
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, each from one `signoff sim signoff/reissuesynth.toml ring --corner X` run. The band nearest 1.0 GHz gives kvco_pct_per_v, and the band nearest 1.2 GHz gives power_mw.
+All figures are from the schematic with estimated wire loads, from the `ring` bench in one `signoff run signoff/reissuesynth.toml` of this tree, with every bench of the configuration running at once on eight cores. The band nearest 1.0 GHz gives kvco_pct_per_v, and the band nearest 1.2 GHz gives power_mw.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.328 | 0.254 | 0.437 |
-| cover_high_ghz | 1.747 | 1.229 | 2.424 |
-| overlap_pct (15 or more) | 63.7 | 8.4 (missed) | 79.0 |
-| kvco_pct_per_v | 7.39 (range 2, cap 85) | 6.02 (range 2, cap 35) | 9.22 (range 2, cap 166) |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 6.3 to 8.3 | 4.9 to 6.8 | 8.4 to 10.5 |
-| power_mw | 4.43 (range 3, cap 76) | 3.16 (range 2, cap 0) | 3.44 (range 0, cap 28) |
+| cover_low_ghz | 0.326 | 0.252 | 0.435 |
+| cover_high_ghz | 1.724 | 1.258 | 2.386 |
+| overlap_pct (15 or more) | 61.2 | 4.2 (missed) | 80.9 |
+| kvco_pct_per_v | 7.37 (range 2, cap 82) | 6.16 (range 3, cap 59) | 9.95 (range 1, cap 114) |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 6.2 to 8.3 | 5.4 to 6.9 | 8.2 to 10.5 |
+| power_mw | 3.34 (range 1, cap 14) | 3.52 (range 3, cap 22) | 4.96 (range 2, cap 117) |
 | vmid, vlo, vhi (V) | 0.454, 0.361, 0.547 | 0.431, 0.343, 0.519 | 0.477, 0.379, 0.574 |
-| sweep wall time | 9 min 40 s | 9 min 41 s | 11 min 37 s |
+| sweep wall time | 31.8 min | 31.0 min | 33.2 min |
 
-The sweep is 2048 band runs in two ngspice processes and takes 19 to 23 CPU minutes per corner, so it does not fit the 5 minutes we aimed for on one core. Each run costs about 0.5 s, almost all of it in the transient.
+The sweep is 2048 band runs in two ngspice processes. Each run skips 16 edges while the sinks' gate node settles and then measures six periods (see the note on the ring bench's settling), which costs about 45 CPU minutes per corner. The wall times above were taken with the machine shared by every other bench.
 
 K_VCO/f moves with the corner (about 5 %/V at ss to 10 %/V at ff) and by up to 30 % between bands at one corner, so the loop model must take it per band from bands.csv rather than as one number.
 
 At ss the overlap misses the specification's 15 %. The note on the ss band overlap gives the cause and the next fix. The figure judges all bands in frequency order, so the four ranges fill each other's gaps. Inside a single range, between 0.8 and 1.2 GHz, the least overlap is 15.7 % (range 0) to 51 % (range 3) at tt, but ranges 1 and 2 have gaps at ff (-3.5 and -25 %) and every range but range 2 has one at ss. The sequencer's binary search inside one range can therefore end next to a gap at ss and ff.
 
-The frequency rises monotonically with vctrl from 0.15 to 0.9 V at ss and ff in range 0 at cap 0 and range 3 at cap 255, and its slope about halves at both ends. find_preset took 41 s at tt for 1.0 GHz and returned range 2, cap 85 and vctrl 0.453 V with 75.6 MHz/V, and the check run there gave 0.99987 GHz.
+The frequency rises monotonically with vctrl from 0.15 to 0.9 V at ss and ff in range 0 at cap 0 and range 3 at cap 255, and its slope about halves at both ends. With the settling fix, find_preset at tt for 1.0 GHz returns range 3, cap 119 and vctrl 0.462 V, and the closed loop's pre-run, held open at that preset, ran at 0.9995 GHz.

@@ -1,0 +1,147 @@
+# reissuesynth
+
+reissuesynth is a fractional-N clock synthesizer IP for SKY130. It makes 0.8 to 1.2 GHz from a
+100 MHz reference, with a ratio of 8.0 to 12.0 and a 16-bit fraction, at 1.8 V ±5% from -40 to
+125 °C. The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GHz RF
+Fractional-N Synthesizer With BW = 0.25 fREF", IEEE JSSC 2018). A delay line of TSPC flip-flops,
+clocked by the oscillator, delays the divider output by two units of about one reference period.
+Three XORs compare the reference with the three taps, a res_high_po combiner sums them with Kaiser
+weights (0.274, 0.452, 0.274), and a master-slave sampling filter clocked from the reference
+drives the ring's control node. The oscillator clocks the last flop of every tap, so its own phase
+reaches the detectors undelayed and only the ΣΔ quantization error is filtered by the FIR.
+
+```
+ ref ──┬──────────────────────────────────────────────┐
+       │              ┌─► XOR0 ─ R0 ─┐                  │ nonov ─► ph1 ph2
+       │ mmd ─► dline ─┼─► XOR1 ─ R1 ─┼─ sum (C0) ─ S1 ─ C1 ─ S2 ─ C2 = vctrl ─► ring ─► vco
+       │  ▲  ▲         └─► XOR2 ─ R2 ─┘                                         ▲          │
+       │  │  └─────────────────── vco ◄───────────────────────────────── bias   ├─► outbuf ─► clkout
+       │  └── vcocnt ◄── vco                                                              │
+       └─► MASH 1-1 (rtl/mash11.sv) ─► mod[3:0] ─► mmd
+```
+
+Every block is a hand-written transistor-level SPICE subcircuit in `spice/`, one block per file,
+with the reason for each size beside the device. `spice/synth_core.spice` holds only the
+instances. The MASH 1-1 modulator is SystemVerilog and runs inside the transistor decks through
+ngspice's d_cosim and Icarus. The sequencer, lock detection, loss-of-reference logic, registers,
+the loop model and the drawn ring are not built yet (see `signoff/pending`).
+
+## Results
+
+Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
+wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
+The block benches were run with `signoff sim signoff/reissuesynth.toml BENCH --corner C`; the
+loop figures come from the transistor loop runs named in the table. The last CI run prints the
+same figures in its sign-off table.
+
+| Row | Figure | tt | ss | ff | Limit | Source, run |
+|---|---|---|---|---|---|---|
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | not finished when written | 42.7 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | not finished when written | 15.3 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
+| reference_spur | lock_int.ref_spur_dbc | not finished when written | -63.6 | not finished when written | ≤ -35 dBc | transistor loop run, `lock_int` |
+| power | power.total_mw | not finished when written | not run | not run | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
+| range_low | ring.cover_low_ghz | 0.326 | 0.252 | 0.435 | ≤ 0.8 GHz | schematic, `ring` bench |
+| range_high | ring.cover_high_ghz | 1.724 | 1.258 | 2.386 | ≥ 1.2 GHz | schematic, `ring` bench |
+| band_overlap | ring.overlap_pct | 61.2 | **4.2 (missed)** | 80.9 | ≥ 15 % | schematic, `ring` bench |
+| output_switch | outsw.min_pulse_pct | 48.8 | 49.1 | 47.8 | ≥ 40 % | schematic, `outsw` bench |
+| combiner_matching | combiner.weight_error_pct | 0.74 | 0.67 | 0.88 | ≤ 5 % (10 seeds) | schematic, `combiner` bench |
+
+The model rows (bandwidth, peaking, cold start, jitter, XOR slope, loss of reference, holdover),
+the model agreement, the corner rows of the transistor loop and the logic rows are not met yet and
+stand in `signoff/pending` with their reasons.
+
+Figures of the project's own design benches (schematic):
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| mssf_pole | pole_z, pole_mhz | 0.659, 6.65 | 0.740, 4.79 | 0.608, 7.93 |
+| mssf_pole | kpd_v_per_ns | 0.401 | 0.428 | 0.333 |
+| mssf_pole | centre_v against vmid_v (V) | 0.466 / 0.449 | 0.535 / 0.432 | 0.350 / 0.464 |
+| mssf_droop | droop_mv_per_us | 0.0022 | 0.0051 | 0.0027 |
+| mmd_retime | wrong_loads (of 60 periods) | 0 | 0 | 0 |
+| mmd_retime | setup / hold margin in lock (ns) | 3.93 / 3.36 | 3.83 / 3.47 | 3.99 / 3.30 |
+| dline | wrong_delays, tap_skew_ps | 0, 1.02 | 0, 1.20 | 0, 1.03 |
+| vcocnt | count_error | 0 | 0 | 0 |
+
+The hold-node droop at ss and 125 °C is 0.05 mV in 10 us against the 0.29 V that holdover allows.
+The sampled detector's centre does not follow vmid over the corners (see the design review), so
+the loop locks off quadrature at ss and ff until vmid comes from a replica of the combiner.
+
+## Transistor loop run
+
+The lock benches (`bench/loop/run.py`, benches `lock_int`, `lock_frac` and `power`) run the whole
+transistor deck: `spice/synth_core.spice` with every block, the MASH 1-1 in d_cosim, ref through
+100 ohm with 100 ps edges and clkout loaded with 200 fF. Each run first measures, at its own
+corner through the netlist that signoff hands it, the band code and vctrl that give the target
+frequency (`bench/ring/preset.py`). A pre-run of 45 ns with the loop held open finds the centre
+tap's edges, and ref is then placed so that the centre tap starts 1 ns later than its expected
+lock point. The loop closes at 35 ns (the clock generator's hold input is released and the
+modulator leaves reset), and the run goes on to 0.6 us. The frequency error is taken over the last
+20 reference periods from the oscillator's edges, and the reference spur from the modulation of
+those edges at 100 MHz over the last 200 ns.
+
+The table records each loop run of the last CI sign-off, with every bench of the configuration
+sharing the eight cores, so the wall times are longer than a lone run's.
+
+| Run | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag of the centre tap (ns) | vctrl in lock (V) | Phase step at closing (ns) |
+|---|---|---|---|---|---|---|
+| lock_int tt | not finished | not finished | not finished | not finished | not finished | not finished |
+| lock_frac tt | not finished | not finished | not finished | not finished | not finished | not finished |
+| power tt | not finished | not finished | not finished | not finished | not finished | not finished |
+| lock_int ss | 58 | 47.2 | 57.1 | 2.15 | 0.418 | 1.30 |
+| lock_int ff | not finished | not finished | not finished | not finished | not finished | not finished |
+| lock_frac ss | 57 | 47.0 | 56.9 | 2.24 | 0.468 | 1.21 |
+| lock_frac ff | not finished | not finished | not finished | not finished | not finished | not finished |
+
+A run of the whole deck passes 30 minutes at every corner. The deck holds about 1,340 transistors
+(the counter and the divider are about 350 each, the delay line 340), and ngspice spends about
+40 ms of CPU on each time point. We have not weakened the deck for this. The split we propose is
+the specification's own substitute: the settling run with a behavioural oscillator and dividers
+fitted to their benches at that corner, plus ten reference cycles on transistors alone, started in
+lock, each figure naming its run. It is not built yet.
+
+## Tools and set-up
+
+The project needs `signoff`, the sign-off command of this machine: only `SIGNOFF PASS` on its
+last line is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list. It
+also uses ngspice (with d_cosim and the Icarus co-simulation library), Icarus Verilog, Python 3
+with numpy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+
+On a fresh machine two commands do all of the set-up:
+
+| Command | What it does |
+|---|---|
+| `make lock` | installs the Python packages and runs the locked loop at typical (`lock_int` and `lock_frac` at tt), printing their figures |
+| `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
+
+`make signoff` runs `signoff run signoff/reissuesynth.toml` whole, as CI does, and `make plots`
+redraws the plots in `doc/plots/` from the last tt runs of the ring and lock_frac benches.
+CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pending` and runs
+`signoff run` on each configuration in `signoff/`.
+
+## Tree
+
+| Path | Contents |
+|---|---|
+| `spice/` | one subcircuit per block, and `synth_core.spice` with the instances |
+| `rtl/` | the MASH 1-1 modulator and its co-simulation wrapper |
+| `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks, which CI does not run |
+| `measure/` | the measurements the benches use, each with tests in `tests/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table, the ring's description, design notes and plots |
+
+## Bring-up
+
+The loop was first closed on behavioural blocks and then moved to transistors a step at a time.
+All runs are at tt.
+
+| Step | Transistor blocks | Result |
+|---|---|---|
+| `bench/bringup/behavioural.sp` | none | locks at 10 and 10.25, vctrl 0.450 V |
+| `bench/bringup/step1.sp` | xorcomb, nonov, mssf, bias | locks at 10 within 0.3 us, vctrl 0.450 V, 0.99999 GHz |
+| `bench/bringup/step2.sp` | also ring | locks at 10 within 0.3 us, vctrl 0.60 V, 0.99963 GHz at 0.6 us |
+| lock benches | every block, MASH in d_cosim | see the results above |
+
+The divider and the delay line were not swapped in one at a time. They went in together with
+vcocnt and outbuf, in the lock benches. Each failure met on the way is a short note in
+`doc/notes/`.
