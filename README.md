@@ -36,10 +36,10 @@ same figures in its sign-off table.
 
 | Row | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|---|
-| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | not finished when written | 42.7 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | not finished when written | 15.3 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
-| reference_spur | lock_int.ref_spur_dbc | not finished when written | -63.6 | not finished when written | ≤ -35 dBc | transistor loop run, `lock_int` |
-| power | power.total_mw | not finished when written | not run | not run | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 2.6 | 42.7 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 21.9 | 15.3 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
+| reference_spur | lock_int.ref_spur_dbc | -68.0 | -63.6 | not finished when written | ≤ -35 dBc | transistor loop run, `lock_int` |
+| power | power.total_mw | 8.75 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
 | range_low | ring.cover_low_ghz | 0.326 | 0.252 | 0.435 | ≤ 0.8 GHz | schematic, `ring` bench |
 | range_high | ring.cover_high_ghz | 1.724 | 1.258 | 2.386 | ≥ 1.2 GHz | schematic, `ring` bench |
 | band_overlap | ring.overlap_pct | 61.2 | **4.2 (missed)** | 80.9 | ≥ 15 % | schematic, `ring` bench |
@@ -85,9 +85,9 @@ sharing the eight cores, so the wall times are longer than a lone run's.
 
 | Run | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag of the centre tap (ns) | vctrl in lock (V) | Phase step at closing (ns) |
 |---|---|---|---|---|---|---|
-| lock_int tt | not finished | not finished | not finished | not finished | not finished | not finished |
-| lock_frac tt | not finished | not finished | not finished | not finished | not finished | not finished |
-| power tt | not finished | not finished | not finished | not finished | not finished | not finished |
+| lock_int tt | 69 | 59.8 | 68.7 | 2.48 | 0.466 | 0.95 |
+| lock_frac tt | 69 | 60.7 | 69.1 | 2.36 | 0.445 | 1.08 |
+| power tt | 61 | 62.1 | 70.6 | 2.56 | 0.497 | -0.78 |
 | lock_int ss | 58 | 47.2 | 57.1 | 2.15 | 0.418 | 1.30 |
 | lock_int ff | not finished | not finished | not finished | not finished | not finished | not finished |
 | lock_frac ss | 57 | 47.0 | 56.9 | 2.24 | 0.468 | 1.21 |
