@@ -3,8 +3,12 @@ Design review
 
 The plan was broken before any circuit was drawn. Each line below is a fault that could be shown
 with a concrete case, the fix we took, and the test or run that guards it. "Now" means the test
-exists in this tree and runs in CI; "later" means it comes with the part it guards (the model,
-the logic or the layout), and that part stands in the pending list until then.
+exists in this tree and has been run: the Python and Icarus tests run in CI, and so does every
+bench that a sign-off row uses (the ``mmd_retime`` bench through the project row
+``mmd_retime_loads``, the loop benches through the locked rows). The ``mssf_pole`` and
+``mssf_droop`` benches are run with ``signoff sim`` and feed the model; CI's sign-off runs them
+once the model rows that use them exist. "Later" means the test comes with the part it guards
+(the model, the logic or the layout), and that part stands in the pending list until then.
 
 Findings on the plan
 --------------------
@@ -67,7 +71,8 @@ Findings on the plan
      - mod is registered on the falling edge of ref, the divider retimes it with its own TSPC
        flop at a fixed point of its cycle and loads at its output edge.
      - ``mmd_retime`` bench sweeps the ref-to-fbdiv offset over 0 to 4 ns with 9, 11, 9, 12 and
-       counts wrong loads (must be 0); model check of the divider's counts.
+       counts wrong loads, held to 0 at ss and ff by the project row ``mmd_retime_loads``; model
+       check of the divider's counts.
      - now (bench); later (model)
    * - 7
      - In fractional lock the fbdiv edges straddle the ref-domain toggle, so a naive monitor reads
