@@ -137,9 +137,11 @@ Second reading of the plan
      - serious
      - Held, and not fixed yet. The ``mssf_pole`` runs put the settled centre 17 mV above vmid
        at tt (42 ps), 103 mV above at ss (241 ps) and 114 mV below at ff (342 ps, past the
-       0.31 ns window at 0.8 GHz). vmid, vlo and vhi must come from a ref-clocked replica of the
+       0.31 ns window at 0.8 GHz). The ff loop runs lock with the centre tap 2.8 ns behind ref
+       against 2.5 ns at tt. vmid, vlo and vhi must come from a ref-clocked replica of the
        sampled combiner, or from a trim against ref before the search.
-     - ``mssf_pole`` prints centre_v and vmid_v at each corner.
+     - ``mssf_pole`` prints centre_v and vmid_v at each corner; the loop benches print
+       lock_lag_ns.
      - open (pending)
    * - 14
      - In fractional lock at 8.51 the fbdiv edges spread from -0.43 to +1.92 ns around ref, so a

@@ -36,9 +36,9 @@ same figures in its sign-off table.
 
 | Row | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|---|
-| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 2.6 | 42.7 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 21.9 | 15.3 | not finished when written | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
-| reference_spur | lock_int.ref_spur_dbc | -68.0 | -63.6 | not finished when written | ≤ -35 dBc | transistor loop run, `lock_int` |
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 2.6 | 42.7 | 4.4 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 21.9 | 15.3 | 6.1 | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
+| reference_spur | lock_int.ref_spur_dbc | -68.0 | -63.6 | -70.0 | ≤ -35 dBc | transistor loop run, `lock_int` |
 | power | power.total_mw | 8.75 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
 | range_low | ring.cover_low_ghz | 0.326 | 0.252 | 0.435 | ≤ 0.8 GHz | schematic, `ring` bench |
 | range_high | ring.cover_high_ghz | 1.724 | 1.258 | 2.386 | ≥ 1.2 GHz | schematic, `ring` bench |
@@ -47,8 +47,13 @@ same figures in its sign-off table.
 | combiner_matching | combiner.weight_error_pct | 0.74 | 0.67 | 0.88 | ≤ 5 % (10 seeds) | schematic, `combiner` bench |
 
 The model rows (bandwidth, peaking, cold start, jitter, XOR slope, loss of reference, holdover),
-the model agreement, the corner rows of the transistor loop and the logic rows are not met yet and
-stand in `signoff/pending` with their reasons.
+the model agreement and the logic rows are not met yet and stand in `signoff/pending` with their
+reasons.
+
+The configuration adds three rows of the project's own, which CI's sign-off runs:
+`mmd_retime_loads` (mmd_retime.wrong_loads = 0 at ss and ff), `dline_delays`
+(dline.wrong_delays = 0) and `vcocnt_counts` (vcocnt.count_error_abs = 0). The mssf benches are
+run with `signoff sim` only, until the model rows that use their figures exist.
 
 Figures of the project's own design benches (schematic):
 
@@ -80,18 +85,20 @@ modulator leaves reset), and the run goes on to 0.6 us. The frequency error is t
 20 reference periods from the oscillator's edges, and the reference spur from the modulation of
 those edges at 100 MHz over the last 200 ns.
 
-The table records each loop run of the last CI sign-off, with every bench of the configuration
-sharing the eight cores, so the wall times are longer than a lone run's.
+The table records each loop run of the last CI sign-off (`.ci/run` on a clean clone of commit
+088f7d5, started 15:32 on 2026-12-20), with every bench of the configuration sharing the eight
+cores, so the wall times are longer than a lone run's. CPU and wall minutes are those of the
+closed-loop deck; each bench also spends its first minutes on the preset and the pre-run.
 
 | Run | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag of the centre tap (ns) | vctrl in lock (V) | Phase step at closing (ns) |
 |---|---|---|---|---|---|---|
-| lock_int tt | 69 | 59.8 | 68.7 | 2.48 | 0.466 | 0.95 |
-| lock_frac tt | 69 | 60.7 | 69.1 | 2.36 | 0.445 | 1.08 |
-| power tt | 61 | 62.1 | 70.6 | 2.56 | 0.497 | -0.78 |
-| lock_int ss | 58 | 47.2 | 57.1 | 2.15 | 0.418 | 1.30 |
-| lock_int ff | not finished | not finished | not finished | not finished | not finished | not finished |
-| lock_frac ss | 57 | 47.0 | 56.9 | 2.24 | 0.468 | 1.21 |
-| lock_frac ff | not finished | not finished | not finished | not finished | not finished | not finished |
+| lock_int tt | 69 | 56.8 | 68.7 | 2.48 | 0.466 | 0.95 |
+| lock_frac tt | 69 | 57.5 | 69.2 | 2.36 | 0.445 | 1.08 |
+| power tt | 61 | 59.0 | 70.4 | 2.56 | 0.497 | -0.78 |
+| lock_int ss | 58 | 40.3 | 54.8 | 2.15 | 0.418 | 1.30 |
+| lock_int ff | 85 | 66.6 | 76.6 | 2.81 | 0.468 | 0.60 |
+| lock_frac ss | 57 | 40.2 | 55.0 | 2.24 | 0.468 | 1.21 |
+| lock_frac ff | 85 | 69.2 | 78.9 | 2.79 | 0.492 | 0.64 |
 
 A run of the whole deck passes 30 minutes at every corner. The deck holds about 1,340 transistors
 (the counter and the divider are about 350 each, the delay line 340), and ngspice spends about
@@ -99,6 +106,16 @@ A run of the whole deck passes 30 minutes at every corner. The deck holds about 
 the specification's own substitute: the settling run with a behavioural oscillator and dividers
 fitted to their benches at that corner, plus ten reference cycles on transistors alone, started in
 lock, each figure naming its run. It is not built yet.
+
+That CI run took 99.8 minutes (its first 11 minutes shared the cores with an earlier run that was
+then stopped), against the 30-minute aim and the 120-minute limit, and its slowest bench,
+lock_frac at ff, took about 100 of the 110 minutes that a loop bench may run: the preset and the
+pre-run took 20 minutes under the shared load, and the closed-loop deck 79. The split above is
+what brings CI back toward its aim.
+
+At ff the centre tap lags ref by 2.8 ns in lock, 0.3 ns more than quadrature (2.5 ns at tt), as the sampled
+detector's centre sits 114 mV below vmid there (see the design review); the loop still locks
+with 4.4 and 6.1 ppm.
 
 ## Tools and set-up
 
