@@ -6,8 +6,8 @@ with a concrete case, the fix we took, and the test or run that guards it. "Now"
 exists in this tree and has been run: the Python and Icarus tests run in CI, and so does every
 bench that a sign-off row uses (the ``mmd_retime`` bench through the project row
 ``mmd_retime_loads``, the loop benches through the locked rows). The ``mssf_pole`` and
-``mssf_droop`` benches are run with ``signoff sim`` and feed the model; CI's sign-off runs them
-once the model rows that use them exist. "Later" means the test comes with the part it guards
+``mssf_droop`` benches are run with ``signoff sim``; their figures are for the model, which is
+not built yet, and CI's sign-off runs them once the model rows that use them exist. "Later" means the test comes with the part it guards
 (the model, the logic or the layout), and that part stands in the pending list until then.
 
 Findings on the plan

@@ -30,9 +30,10 @@ the loop model and the drawn ring are not built yet (see `signoff/pending`).
 
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
-The block benches were run with `signoff sim signoff/reissuesynth.toml BENCH --corner C`; the
-loop figures come from the transistor loop runs named in the table. The last CI run prints the
-same figures in its sign-off table.
+Every figure in the table below is from the last CI run (`.ci/run` on a clean clone of commit
+088f7d5, started 15:32 on 2026-12-20), which prints them in its sign-off table, except
+combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
+from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing.
 
 | Row | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|---|
@@ -55,7 +56,9 @@ The configuration adds three rows of the project's own, which CI's sign-off runs
 (dline.wrong_delays = 0) and `vcocnt_counts` (vcocnt.count_error_abs = 0). The mssf benches are
 run with `signoff sim` only, until the model rows that use their figures exist.
 
-Figures of the project's own design benches (schematic):
+Figures of the project's own design benches (schematic), from `signoff sim` runs at each corner
+while designing; the last CI run gave the same mmd_retime figures at ss and ff and the same dline
+and vcocnt figures at every corner:
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
