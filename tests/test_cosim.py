@@ -52,6 +52,11 @@ def test_other_ratio(tmp_path):
     assert result["mean"] == pytest.approx(8.5, abs=1e-12)
 
 
+def test_folder_with_capitals(tmp_path):
+    result = cosim.summary(cosim.run_demo(tmp_path / "RunFolder", 8, 0x8000), VDD)
+    assert result["period"] == 2
+
+
 def test_missing_image_fails(tmp_path):
     cosim.run_demo(tmp_path, 10, 0x4000)
     (tmp_path / cosim.IMAGE).unlink()
@@ -89,7 +94,10 @@ def test_settings_out_of_range(tmp_path, n_int, frac):
 def test_lines_name_the_image(tmp_path):
     lines = cosim.mash_lines(tmp_path, 12, 0x0001, dither=True, release=None)
     text = "\n".join(lines)
-    assert str((tmp_path / cosim.IMAGE).resolve()) in text
+    # relative to the run folder, as ngspice lowers the case of the whole deck
+    assert f'sim_args=["{cosim.IMAGE}"]' in text
+    assert str(tmp_path) not in text
+    assert (tmp_path / cosim.IMAGE).is_file()
     assert "rst_n 0 pwl" not in text
     assert "delay=20p" in text and "t_rise=50p" in text
     assert all(f"rmash_{bit} {bit}_drv {bit}" in text for bit in cosim.MOD_BITS)

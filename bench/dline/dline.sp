@@ -46,7 +46,7 @@ cx0 x0 0 3f
 cx1 x1 0 3f
 cx2 x2 0 3f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

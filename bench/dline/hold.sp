@@ -31,7 +31,7 @@ c4 d4 0 3f
 c5 d5 0 3f
 c6 d6 0 3f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

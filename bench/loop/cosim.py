@@ -59,7 +59,7 @@ def mash_lines(folder, n_int, frac, dither=False, release=RESET_RELEASE):
     rst_n is made here as a PWL node released at release seconds. Pass
     release=None when the deck drives rst_n itself.
     """
-    image = compile_image(folder, n_int, frac, dither)
+    compile_image(folder, n_int, frac, dither)
     delay = f"{BRIDGE_DELAY * 1e12:g}p"
     edge = f"{MOD_EDGE * 1e12:g}p"
     lines = [f"* MASH 1-1 in co-simulation, n_int {n_int}, frac {frac:#06x}, dither {int(bool(dither))}"]
@@ -69,7 +69,9 @@ def mash_lines(folder, n_int, frac, dither=False, release=RESET_RELEASE):
         "amash_in [ref rst_n] [mash_ref mash_rst_n] mash_adc",
         f".model mash_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={delay} fall_delay={delay}",
         "amash [mash_ref mash_rst_n] [mash_mod3 mash_mod2 mash_mod1 mash_mod0] mash_core",
-        f'.model mash_core d_cosim simulation="ivlng" sim_args=["{image}"] delay={delay}',
+        # ngspice folds the deck to lower case, quoted paths too, so the image
+        # is named relative to the run folder, where ngspice is started.
+        f'.model mash_core d_cosim simulation="ivlng" sim_args=["{IMAGE}"] delay={delay}',
         "amash_out [mash_mod3 mash_mod2 mash_mod1 mash_mod0] [mod3_drv mod2_drv mod1_drv mod0_drv] mash_dac",
         f".model mash_dac dac_bridge out_low=0 out_high={{vdd}} t_rise={edge} t_fall={edge}",
     ]

@@ -11,7 +11,7 @@ vosc osc 0 pulse(0 {vdd} 0 50p 50p {osc_high} {osc_period})
 
 {copies}
 .save {vectors}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,6 +30,6 @@ rsel selsrc selsyn 100
 xdut vddd 0 ref vco selsyn clkout outbuf
 cload clkout 0 200f
 
-.options method=trap
+.options method=trap klu
 .include control.spice
 .end

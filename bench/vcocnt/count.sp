@@ -37,7 +37,7 @@ c2 cnt2 0 5f
 c1 cnt1 0 5f
 c0 cnt0 0 5f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

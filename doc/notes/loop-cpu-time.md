@@ -1,0 +1,30 @@
+# Loop decks ran past the bench time-out
+
+The CI sign-off stopped lock_frac at ff after the 110 minutes that a loop bench may run, and CI failed after 6622 s. In the clean-clone CI before it the same bench had taken about 100 minutes while every bench shared the eight cores, and each closed-loop deck spent 40 to 69 CPU minutes at 57 to 85 points per oscillator cycle.
+
+ngspice's own accounting on a 10 ns window of the tt deck showed where the time goes. The solver was Sparse 1.3 (KLU is not the default), 77 % of the transient time was device loading, and 230 of 915 time points were rejected. The rejections come from ngspice lowering trtol from 7 to 1 as soon as a deck holds XSPICE devices, here the modulator's bridges and d_cosim.
+
+We tried the settings below on the 45 ns pre-run deck (CPU seconds, about 65 s of which go to reading the netlist) and on the block decks:
+
+| Setting | Pre-run deck (CPU s) | Time points | Effect on figures |
+|---|---|---|---|
+| Sparse 1.3 (before) | 204 | 3132 | reference |
+| KLU | 185 | 3132 | none: the mmd_retime, dline, vcocnt and outsw figures at ff are those of the CI run |
+| KLU and xtrtol = 7 | 141 | 2322 | no rejected points, the step held at the 20 ps ceiling, figures below |
+
+Device bypass on top of KLU cut a 10 ns window from 28.3 to 21.5 s but gave wrong results. The fast mmd deck lost its first output edge and every later edge came one oscillator period early, and the dline tap skew at ff went from 1.03 to 2.40 ps.
+
+We did not trace the cause. Bypass skips the evaluation of devices whose terminals barely move, which probably mistreats the floating nodes of the TSPC flops, and it is not used anywhere.
+
+The loop deck now runs KLU with xtrtol = 7, which is ngspice's analog default and the tolerance that the ring bench and the preset finder already run with. The 20 ps step ceiling, the 0.6 us run and every block are unchanged. Alone on a core, lock_int at tt took 19.2 CPU minutes at 51 points per cycle, and lock_frac at ff 22.2 minutes. Their figures against the CI run with trtol = 1 (`signoff sim signoff/reissuesynth.toml lock_int --corner tt` and `lock_frac --corner ff`, schematic):
+
+| Figure | lock_int tt, trtol 1 | lock_int tt, xtrtol 7 | lock_frac ff, trtol 1 | lock_frac ff, xtrtol 7 |
+|---|---|---|---|---|
+| freq_error_ppm | 2.6 | 4.4 | 6.1 | 8.2 |
+| lock_lag_ns | 2.48 | 2.49 | 2.79 | 2.81 |
+| vctrl_v | 0.466 | 0.468 | 0.492 | 0.503 |
+| phase_step_ns | 0.95 | 0.95 | 0.64 | 0.61 |
+
+At tt the centre tap's lag stays within 11 ps of the trtol = 1 run in every reference period. At ff, where the run had the most points per cycle before, the settled lag is 26 ps later and vctrl 11 mV higher, which is the ring running about 0.07 % slower at a given vctrl. The lock rows have their limits at 100 ppm, far from either.
+
+The block decks of the divider, delay line, counter and output switch run with KLU as well.

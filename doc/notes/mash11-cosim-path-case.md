@@ -1,0 +1,5 @@
+# d_cosim image lost in a run folder with capitals
+
+A loop bench started from a clone at a path with capital letters (/tmp/expA) stopped in its pre-run with "Unable to open input file". The deck named the Icarus image by its absolute path inside sim_args, and ngspice folds the whole deck to lower case, quoted strings too, so d_cosim looked for /tmp/expa/... instead. The CI runs had passed only because their paths happened to be lower case.
+
+The deck now names the image relative to the run folder, which is where ngspice is started. The cosim tests run the modulator demo in a folder called RunFolder; with the old line that test fails after its 300 s time-out.
