@@ -112,8 +112,9 @@ Findings on the plan
      - A ring loop needs 100 to 200 points per cycle, so one bench running both ratios takes 48 to
        96 minutes.
      - serious
-     - lock_int and lock_frac are separate benches of 0.6 us. Each run prints its points per cycle
-       and CPU minutes.
+     - lock_int and lock_frac are separate benches of 0.6 us. The deck runs KLU at ngspice's analog
+       truncation tolerance, about 20 CPU minutes a run at 51 points per cycle. Each run prints its
+       points per cycle and CPU minutes.
      - ``lock_int`` and ``lock_frac`` figures in the CI log and the README.
      - now
 

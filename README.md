@@ -31,16 +31,16 @@ the loop model and the drawn ring are not built yet (see `signoff/pending`).
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
 Every figure in the table below is from the last CI run (`.ci/run` on a clean clone of commit
-088f7d5, started 15:32 on 2026-12-20), which prints them in its sign-off table, except
+6bf0f16, started 20:16 on 2026-12-20), which prints them in its sign-off table, except
 combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
 from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing.
 
 | Row | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|---|
-| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 2.6 | 42.7 | 4.4 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 21.9 | 15.3 | 6.1 | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
-| reference_spur | lock_int.ref_spur_dbc | -68.0 | -63.6 | -70.0 | ≤ -35 dBc | transistor loop run, `lock_int` |
-| power | power.total_mw | 8.75 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 4.4 | 40.9 | 5.6 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 23.1 | 15.2 | 8.2 | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
+| reference_spur | lock_int.ref_spur_dbc | -69.3 | -62.2 | -77.1 | ≤ -35 dBc | transistor loop run, `lock_int` |
+| power | power.total_mw | 8.47 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
 | range_low | ring.cover_low_ghz | 0.326 | 0.252 | 0.435 | ≤ 0.8 GHz | schematic, `ring` bench |
 | range_high | ring.cover_high_ghz | 1.724 | 1.258 | 2.386 | ≥ 1.2 GHz | schematic, `ring` bench |
 | band_overlap | ring.overlap_pct | 61.2 | **4.2 (missed)** | 80.9 | ≥ 15 % | schematic, `ring` bench |
@@ -88,37 +88,35 @@ modulator leaves reset), and the run goes on to 0.6 us. The frequency error is t
 20 reference periods from the oscillator's edges, and the reference spur from the modulation of
 those edges at 100 MHz over the last 200 ns.
 
+The deck runs ngspice's KLU solver at the analog truncation tolerance (xtrtol = 7) with a 20 ps
+step ceiling. ngspice would otherwise tighten trtol to 1 for the XSPICE bridges, and the runs then
+took 40 to 69 CPU minutes at 57 to 85 points per cycle, which stopped a CI run at the bench
+time-out. A comparison run at tt follows the earlier setting's phase within 11 ps in every
+reference period, and at ff the lock point moves by 26 ps and vctrl by 11 mV (see the note "Loop
+decks ran past the bench time-out").
+
 The table records each loop run of the last CI sign-off (`.ci/run` on a clean clone of commit
-088f7d5, started 15:32 on 2026-12-20), with every bench of the configuration sharing the eight
+6bf0f16, started 20:16 on 2026-12-20), with every bench of the configuration sharing the eight
 cores, so the wall times are longer than a lone run's. CPU and wall minutes are those of the
 closed-loop deck; each bench also spends its first minutes on the preset and the pre-run.
 
 | Run | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag of the centre tap (ns) | vctrl in lock (V) | Phase step at closing (ns) |
 |---|---|---|---|---|---|---|
-| lock_int tt | 69 | 56.8 | 68.7 | 2.48 | 0.466 | 0.95 |
-| lock_frac tt | 69 | 57.5 | 69.2 | 2.36 | 0.445 | 1.08 |
-| power tt | 61 | 59.0 | 70.4 | 2.56 | 0.497 | -0.78 |
-| lock_int ss | 58 | 40.3 | 54.8 | 2.15 | 0.418 | 1.30 |
-| lock_int ff | 85 | 66.6 | 76.6 | 2.81 | 0.468 | 0.60 |
-| lock_frac ss | 57 | 40.2 | 55.0 | 2.24 | 0.468 | 1.21 |
-| lock_frac ff | 85 | 69.2 | 78.9 | 2.79 | 0.492 | 0.64 |
+| lock_int tt | 51 | 19.1 | 33.6 | 2.49 | 0.468 | 0.95 |
+| lock_frac tt | 50 | 19.5 | 33.9 | 2.37 | 0.448 | 1.07 |
+| power tt | 43 | 19.6 | 34.1 | 2.58 | 0.503 | -0.80 |
+| lock_int ss | 51 | 18.9 | 33.2 | 2.16 | 0.420 | 1.29 |
+| lock_int ff | 52 | 21.3 | 35.6 | 2.84 | 0.477 | 0.58 |
+| lock_frac ss | 50 | 18.6 | 33.4 | 2.24 | 0.470 | 1.20 |
+| lock_frac ff | 51 | 22.0 | 35.9 | 2.81 | 0.503 | 0.61 |
 
-A run of the whole deck passes 30 minutes at every corner. The deck holds about 1,340 transistors
-(the counter and the divider are about 350 each, the delay line 340), and ngspice spends about
-40 ms of CPU on each time point. We have not weakened the deck for this. The split we propose is
-the specification's own substitute: the settling run with a behavioural oscillator and dividers
-fitted to their benches at that corner, plus ten reference cycles on transistors alone, started in
-lock, each figure naming its run. It is not built yet.
-
-That CI run took 99.8 minutes (its first 11 minutes shared the cores with an earlier run that was
-then stopped), against the 30-minute aim and the 120-minute limit, and its slowest bench,
-lock_frac at ff, took about 100 of the 110 minutes that a loop bench may run: the preset and the
-pre-run took 20 minutes under the shared load, and the closed-loop deck 79. The split above is
-what brings CI back toward its aim.
+Alone on a core a run takes 19 to 22 minutes, so no corner needs the plan's two-run substitute.
+That CI run took 44 minutes against the 30-minute aim, with the three ring sweeps (36 to 38
+minutes) and the loop benches (39 to 43 minutes, preset and pre-run included) sharing the cores.
 
 At ff the centre tap lags ref by 2.8 ns in lock, 0.3 ns more than quadrature (2.5 ns at tt), as the sampled
 detector's centre sits 114 mV below vmid there (see the design review); the loop still locks
-with 4.4 and 6.1 ppm.
+with 5.6 and 8.2 ppm.
 
 ## Tools and set-up
 
@@ -135,7 +133,10 @@ On a fresh machine two commands do all of the set-up:
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs `signoff run signoff/reissuesynth.toml` whole, as CI does, and `make plots`
-redraws the plots in `doc/plots/` from the last tt runs of the ring and lock_frac benches.
+redraws the plots in `doc/plots/` from the last tt runs of the ring and lock_frac benches. The
+committed lock transient is that of lock_frac at tt in the CI run named under Results, and the
+tuning curves come from a `signoff sim signoff/reissuesynth.toml ring --corner tt` run of the
+present ring cell.
 CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`.
 
