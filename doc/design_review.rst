@@ -113,7 +113,8 @@ Findings on the plan
        96 minutes.
      - serious
      - lock_int and lock_frac are separate benches of 0.6 us. The deck runs KLU at ngspice's analog
-       truncation tolerance, about 20 CPU minutes a run at 51 points per cycle. Each run prints its
+       truncation tolerance, about 20 CPU minutes a run at 50 to 52 points per cycle at ratio 10
+       (43 at ratio 12). Each run prints its
        points per cycle and CPU minutes.
      - ``lock_int`` and ``lock_frac`` figures in the CI log and the README.
      - now
