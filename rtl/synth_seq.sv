@@ -1,0 +1,428 @@
+// The sequencer trims the detector's RC by successive approximation, picks
+// the range and the cap code by counting oscillator cycles against N, closes
+// the loop on the centre tap, enables the outer taps and waits for lock. In
+// lock it steps the cap code when vctrl sits outside the comparator window,
+// and it restarts on loss of lock or a new ratio. While loss of reference
+// freezes it, every code holds.
+
+`timescale 1ns / 1ps
+
+module synth_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        frozen,
+
+    // configuration
+    input  logic        enable,
+    input  logic        centre_only,
+    input  logic        band_override,
+    input  logic [1:0]  range_override,
+    input  logic [7:0]  cap_override,
+    input  logic [19:0] ratio,
+    input  logic        ratio_changed,
+
+    // analog core
+    input  logic        rcslow,
+    input  logic        vchi,
+    input  logic        vclo,
+    input  logic [11:0] cnt,
+    output logic [5:0]  trim,
+    output logic [1:0]  range,
+    output logic [7:0]  cap,
+    output logic        preset,
+    output logic        tapen,
+    output logic        pd,
+    output logic        cnten,
+    output logic        cntclr,
+
+    // lock detector
+    input  logic        lock_seen,
+    input  logic        slip,
+    output logic        lock_run,
+
+    // status
+    output logic        locked,
+    output logic        lol,
+    output logic        calfail,
+    output logic        synth_valid,
+    output logic [3:0]  state,
+    output logic [11:0] last_count
+);
+
+  // Trim polarity. A higher trim code gives a longer tau, and rcslow = 1 means
+  // the replica is too slow, so the bit under test is cleared when rcslow
+  // equals TRIM_CLEAR_ON.
+  localparam logic TRIM_CLEAR_ON = 1'b1;
+
+  localparam logic [3:0] IDLE     = 4'd0;
+  localparam logic [3:0] TRIM     = 4'd1;
+  localparam logic [3:0] RANGE    = 4'd2;
+  localparam logic [3:0] CAP      = 4'd3;
+  localparam logic [3:0] CENTRE   = 4'd4;
+  localparam logic [3:0] TAPS     = 4'd5;
+  localparam logic [3:0] LOCKED   = 4'd6;
+  localparam logic [3:0] FAIL     = 4'd7;
+  localparam logic [3:0] HOLDOVER = 4'd8;
+
+  localparam int SETTLE_PERIODS = 2;
+  localparam int RANGE_PERIODS = 16;
+  localparam int CAP_PERIODS = 64;
+  localparam int CENTRE_PERIODS = 64;
+  localparam int LOCK_TIMEOUT = 512;
+  localparam int TRACK_PERIODS = 256;
+  localparam logic [7:0] CAP_MIDDLE = 8'd128;
+
+  // count phases
+  localparam logic [1:0] CLEAR = 2'd0;
+  localparam logic [1:0] COUNT = 2'd1;
+  localparam logic [1:0] READ  = 2'd2;
+
+  // trim steps below the six code bits
+  localparam logic [2:0] LOW_END  = 3'd7;
+  localparam logic [2:0] HIGH_END = 3'd6;
+
+  logic [1:0]  phase;
+  logic [9:0]  timer;
+  logic [2:0]  step;
+  logic        low_end_slow;
+  logic        retried;
+
+  logic        rcslow_q, vchi_q, vclo_q;
+
+  // range and cap search
+  logic [1:0]  range_trial;
+  logic [25:0] best_error;
+  logic [1:0]  best_range;
+  logic [7:0]  code_fast;
+  logic        have_fast;
+  logic signed [25:0] error_fast;
+  logic [7:0]  code_slow;
+  logic signed [25:0] error_slow;
+  logic        extra;
+  logic signed [25:0] count_error;
+  logic [25:0] count_error_abs;
+  logic [9:0]  count_periods;
+  logic [7:0]  trial_next;
+
+  // tracking
+  logic [8:0]  track_high;
+  logic [8:0]  track_low;
+  logic [8:0]  track_blank;
+
+  // comparator samples
+  // rcslow, vchi and vclo come from comparators clocked by ref's own phases.
+  // They settle half a period before this edge, so one flop takes them.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      {rcslow_q, vchi_q, vclo_q} <= '0;
+    else
+      {rcslow_q, vchi_q, vclo_q} <= {rcslow, vchi, vclo};
+
+  // count error in 2^-16 cycles per reference period
+  assign count_periods = state == RANGE ? 10'(RANGE_PERIODS) : 10'(CAP_PERIODS);
+  assign count_error = state == RANGE
+      ? $signed({2'b00, cnt, 12'd0}) - $signed({6'd0, ratio})
+      : $signed({4'd0, cnt, 10'd0}) - $signed({6'd0, ratio});
+  assign count_error_abs = count_error < 0 ? 26'(-count_error) : 26'(count_error);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      phase        <= CLEAR;
+      timer        <= '0;
+      step         <= '0;
+      low_end_slow <= 1'b0;
+      retried      <= 1'b0;
+      trim         <= 6'd32;
+      range        <= 2'd1;
+      cap          <= CAP_MIDDLE;
+      preset       <= 1'b1;
+      tapen        <= 1'b0;
+      pd           <= 1'b1;
+      cnten        <= 1'b0;
+      cntclr       <= 1'b1;
+      lock_run     <= 1'b0;
+      locked       <= 1'b0;
+      lol          <= 1'b0;
+      calfail      <= 1'b0;
+      synth_valid  <= 1'b0;
+      last_count   <= '0;
+      range_trial  <= '0;
+      best_error   <= '0;
+      best_range   <= '0;
+      code_fast    <= '0;
+      have_fast    <= 1'b0;
+      error_fast   <= '0;
+      code_slow    <= '0;
+      error_slow   <= '0;
+      extra        <= 1'b0;
+      track_high   <= '0;
+      track_low    <= '0;
+      track_blank  <= '0;
+    end else if (frozen) begin
+      // holdover keeps the codes, taps and preset, and stops the counter
+      state    <= HOLDOVER;
+      phase    <= CLEAR;
+      timer    <= '0;
+      cnten    <= 1'b0;
+      cntclr   <= 1'b1;
+      lock_run <= 1'b0;
+      locked   <= 1'b0;
+    end else if (!enable) begin
+      state       <= IDLE;
+      pd          <= 1'b1;
+      preset      <= 1'b1;
+      tapen       <= 1'b0;
+      cnten       <= 1'b0;
+      cntclr      <= 1'b1;
+      lock_run    <= 1'b0;
+      locked      <= 1'b0;
+      lol         <= 1'b0;
+      calfail     <= 1'b0;
+      synth_valid <= 1'b0;
+      retried     <= 1'b0;
+    end else if (state == IDLE || state == HOLDOVER || ratio_changed) begin
+      // start, or restart after holdover or on a new ratio
+      state       <= TRIM;
+      pd          <= 1'b0;
+      preset      <= 1'b1;
+      tapen       <= 1'b0;
+      cnten       <= 1'b0;
+      cntclr      <= 1'b1;
+      lock_run    <= 1'b0;
+      locked      <= 1'b0;
+      synth_valid <= 1'b0;
+      calfail     <= 1'b0;
+      retried     <= state == IDLE ? retried : 1'b0;
+      trim        <= '0;
+      step        <= LOW_END;
+      timer       <= '0;
+    end else begin
+      case (state)
+
+        // tau trim, both ends first and then six bits, MSB first
+        TRIM: begin
+          timer <= timer + 1'b1;
+          if (timer == 10'(SETTLE_PERIODS)) begin
+            timer <= '0;
+            case (step)
+              LOW_END: begin
+                low_end_slow <= rcslow_q;
+                trim         <= 6'h3F;
+                step         <= HIGH_END;
+              end
+              HIGH_END: begin
+                if (rcslow_q == low_end_slow) begin
+                  state   <= FAIL;
+                  calfail <= 1'b1;
+                end else begin
+                  trim <= 6'h20;
+                  step <= 3'd5;
+                end
+              end
+              default: begin
+                if (rcslow_q == TRIM_CLEAR_ON)
+                  trim[step] <= 1'b0;
+                if (step != 0) begin
+                  trim[step-1] <= 1'b1;
+                  step         <= step - 1'b1;
+                end else if (band_override) begin
+                  range <= range_override;
+                  cap   <= cap_override;
+                  state <= CENTRE;
+                end else begin
+                  range       <= 2'd0;
+                  range_trial <= 2'd0;
+                  cap         <= CAP_MIDDLE;
+                  best_error  <= '1;
+                  phase       <= CLEAR;
+                  state       <= RANGE;
+                end
+              end
+            endcase
+          end
+        end
+
+        // range and cap counts, each cleared, counted and read
+        RANGE, CAP: begin
+          case (phase)
+            CLEAR: begin
+              cntclr <= 1'b0;
+              cnten  <= 1'b1;
+              timer  <= '0;
+              phase  <= COUNT;
+            end
+            COUNT: begin
+              timer <= timer + 1'b1;
+              if (timer == count_periods - 1'b1) begin
+                cnten <= 1'b0;
+                phase <= READ;
+              end
+            end
+            default: begin
+              last_count <= cnt;
+              cntclr     <= 1'b1;
+              phase      <= CLEAR;
+              if (state == RANGE) begin
+                if (count_error_abs < best_error) begin
+                  best_error <= count_error_abs;
+                  best_range <= range_trial;
+                end
+                if (range_trial != 2'd3) begin
+                  range_trial <= range_trial + 1'b1;
+                  range       <= range_trial + 1'b1;
+                end else begin
+                  range     <= count_error_abs < best_error ? range_trial : best_range;
+                  cap       <= CAP_MIDDLE;
+                  step      <= 3'd7;
+                  code_fast <= '0;
+                  have_fast <= 1'b0;
+                  code_slow <= '0;
+                  extra     <= 1'b0;
+                  state     <= CAP;
+                end
+              end else if (!extra) begin
+                // a larger cap code is slower, so a fast count keeps the bit
+                if (count_error > 0) begin
+                  code_fast  <= cap;
+                  have_fast  <= 1'b1;
+                  error_fast <= count_error;
+                end else begin
+                  code_slow  <= cap;
+                  error_slow <= count_error;
+                end
+                if (step != 0) begin
+                  cap  <= trial_next;
+                  step <= step - 1'b1;
+                end else if (count_error > 0) begin
+                  if (cap == 8'hFF) begin
+                    // too fast at the slowest code
+                    state   <= FAIL;
+                    calfail <= 1'b1;
+                  end else if (cap + 1'b1 == code_slow) begin
+                    cap   <= nearer(cap, count_error, code_slow, error_slow);
+                    state <= CENTRE;
+                    timer <= '0;
+                  end else begin
+                    // the code above was never counted
+                    cap   <= cap + 1'b1;
+                    extra <= 1'b1;
+                  end
+                end else if (!have_fast) begin
+                  // every trial was slow, so the fastest code is counted last
+                  cap   <= 8'd0;
+                  extra <= 1'b1;
+                end else begin
+                  cap   <= nearer(code_fast, error_fast, cap, count_error);
+                  state <= CENTRE;
+                  timer <= '0;
+                end
+              end else if (!have_fast) begin
+                if (count_error < 0) begin
+                  state   <= FAIL;
+                  calfail <= 1'b1;
+                end else begin
+                  cap   <= nearer(8'd0, count_error, code_slow, error_slow);
+                  state <= CENTRE;
+                  timer <= '0;
+                end
+              end else begin
+                cap   <= nearer(code_fast, error_fast, cap, count_error);
+                state <= CENTRE;
+                timer <= '0;
+              end
+            end
+          endcase
+        end
+
+        // loop closed on the centre tap
+        CENTRE: begin
+          preset <= 1'b0;
+          cntclr <= 1'b1;
+          timer  <= timer + 1'b1;
+          if (timer == 10'(CENTRE_PERIODS - 1)) begin
+            tapen    <= !centre_only;
+            lock_run <= 1'b1;
+            timer    <= '0;
+            state    <= TAPS;
+          end
+        end
+
+        // outer taps on, lock detection running
+        TAPS: begin
+          tapen <= !centre_only;
+          timer <= timer + 1'b1;
+          if (lock_seen) begin
+            state       <= LOCKED;
+            locked      <= 1'b1;
+            lol         <= 1'b0;
+            retried     <= 1'b0;
+            synth_valid <= 1'b1;
+            track_high  <= '0;
+            track_low   <= '0;
+            track_blank <= '0;
+          end else if (timer == 10'(LOCK_TIMEOUT - 1)) begin
+            lock_run <= 1'b0;
+            if (retried) begin
+              state   <= FAIL;
+              calfail <= 1'b1;
+            end else begin
+              retried <= 1'b1;
+              state   <= IDLE;
+            end
+          end
+        end
+
+        // tracking, with the trim frozen
+        LOCKED: begin
+          tapen <= !centre_only;
+          if (slip) begin
+            lol      <= 1'b1;
+            locked   <= 1'b0;
+            lock_run <= 1'b0;
+            state    <= IDLE;
+          end else if (track_blank != 0) begin
+            track_blank <= track_blank - 1'b1;
+          end else begin
+            track_high <= vchi_q ? track_high + 1'b1 : '0;
+            track_low  <= vclo_q ? track_low + 1'b1 : '0;
+            if (vchi_q && track_high == 9'(TRACK_PERIODS - 1)) begin
+              if (cap != 8'd0)
+                cap <= cap - 1'b1;
+              track_high  <= '0;
+              track_blank <= 9'(TRACK_PERIODS - 1);
+            end else if (vclo_q && track_low == 9'(TRACK_PERIODS - 1)) begin
+              if (cap != 8'hFF)
+                cap <= cap + 1'b1;
+              track_low   <= '0;
+              track_blank <= 9'(TRACK_PERIODS - 1);
+            end
+          end
+        end
+
+        // failed, until ENABLE falls or a new ratio arrives
+        default: begin
+          cnten  <= 1'b0;
+          cntclr <= 1'b1;
+        end
+
+      endcase
+    end
+
+  // next cap trial, the accepted code with the next bit set
+  always_comb begin
+    trial_next = (count_error > 0) ? cap : code_fast;
+    trial_next[step - 1'b1] = 1'b1;
+  end
+
+  function automatic logic [7:0] nearer(input logic [7:0] fast_code,
+                                        input logic signed [25:0] fast_error,
+                                        input logic [7:0] slow_code,
+                                        input logic signed [25:0] slow_error);
+    logic [25:0] fast_abs, slow_abs;
+    fast_abs = fast_error < 0 ? 26'(-fast_error) : 26'(fast_error);
+    slow_abs = slow_error < 0 ? 26'(-slow_error) : 26'(slow_error);
+    return slow_abs < fast_abs ? slow_code : fast_code;
+  endfunction
+
+endmodule

@@ -1,0 +1,577 @@
+// Directed bench of synth_ctrl with stand-ins for the analog core (+case=NAME)
+
+`timescale 1ns / 1fs
+
+module synth_ctrl_tb;
+
+  localparam real REF_PERIOD = 10.0;
+  localparam real REACH = 0.02;
+  localparam real WINDOW = 0.006;
+
+  // ports
+  logic        rst_n = 1'b1;
+  logic        ref_clk = 1'b0;
+  logic        fbdiv = 1'b0;
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b1;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = 8'h00;
+  logic [31:0] pwdata = 32'h0;
+  logic        rcslow = 1'b0;
+  logic        vchi = 1'b0;
+  logic        vclo = 1'b0;
+  logic [11:0] cnt = 12'd0;
+
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+  logic [5:0]  trim;
+  logic [1:0]  range;
+  logic [7:0]  cap;
+  logic [2:0]  unit, half;
+  logic [3:0]  mod;
+  logic        tapen, preset, hold, selsyn, pd, cnten, cntclr;
+  logic        locked, lol, lor, calfail;
+
+  synth_ctrl dut (.*);
+
+  // bench settings
+  string case_name = "";
+  int    n_int = 10;
+  int    frac = 16'h4000;
+  int    dither = 0;
+  real   tau = 1.0;
+  int    stuck = -1;
+  real   band_scale = 1.0;
+  int    never_lock = 0;
+  real   offset = 2.0;
+  real   phase_step = 0.0;
+  int    override_range = 0;
+  int    override_cap = 0;
+  int    drop_state = 3;
+  int    drop_level = 0;
+  real   drop_us = 3.0;
+  int    seed = 7;
+
+  function automatic real ratio();
+    return n_int + frac / 65536.0 + (dither ? 1.0 / 131072.0 : 0.0);
+  endfunction
+
+  function automatic real target_ghz();
+    return ratio() / REF_PERIOD;
+  endfunction
+
+  function automatic real band_ghz(input int band_range, input int code);
+    real top;
+    case (band_range)
+      0: top = 1.06;
+      1: top = 1.34;
+      2: top = 1.55;
+      default: top = 1.75;
+    endcase
+    return band_scale * top / (1.0 + 1.2 * code / 255.0);
+  endfunction
+
+  // reference, stopped at a chosen level
+  bit    ref_running = 1'b1;
+  logic  ref_stop_level = 1'b0;
+  realtime last_ref_edge = 0.0;
+  realtime last_ref_rise = 0.0;
+
+  initial begin
+    forever begin
+      if (ref_running) begin
+        ref_clk = 1'b1;
+        #(REF_PERIOD / 2) ref_clk = 1'b0;
+        #(REF_PERIOD / 2);
+      end else begin
+        ref_clk = ref_stop_level;
+        #1;
+      end
+    end
+  end
+
+  always @(ref_clk) last_ref_edge = $realtime;
+  always @(posedge ref_clk) last_ref_rise = $realtime;
+
+  always #12.5 pclk = ~pclk;
+
+  // replica comparator, read at the end of ph1
+  always @(negedge ref_clk) begin
+    #0.2;
+    if (stuck >= 0)
+      rcslow = stuck[0];
+    else
+      rcslow = tau * (0.60 + 1.10 * trim / 63.0) > 1.0;
+  end
+
+  // oscillator
+  // It runs at the band's frequency while the loop is open. Once the loop
+  // closes on a band within REACH of the target it runs at exactly N times
+  // ref, at a phase the bench chooses, as an ideal loop would.
+  bit  closed;
+  bit  reached;
+  real osc_ghz = 1.0;
+  real deviation;
+
+  always @* closed = !preset && !hold && !pd;
+
+  task automatic update_band();
+    deviation = target_ghz() / band_ghz(range, cap) - 1.0;
+    reached = !never_lock && deviation <= REACH && deviation >= -REACH;
+  endtask
+
+  // window comparators on vctrl
+  always @(negedge ref_clk) begin
+    #0.3;
+    update_band();
+    vchi = closed && reached && deviation > WINDOW;
+    vclo = closed && reached && deviation < -WINDOW;
+  end
+
+  // modulus words, one per reference period, for the divider while in lock
+  int words[$];
+  int underflows = 0;
+
+  always @(negedge ref_clk) begin
+    #0.1;
+    words.push_back(mod);
+  end
+
+  // divider
+  // In lock it loads every modulus word exactly once and in order, as the
+  // retimed divider does. With the loop open it divides by the mean ratio,
+  // and in holdover by the frozen word.
+  bit  ideal = 1'b0;
+  real next_rise = 0.0;
+  real osc_period;
+  real divide;
+  int  dropped;
+
+  initial begin
+    forever begin
+      if (pd !== 1'b0) begin
+        ideal = 1'b0;
+        fbdiv = 1'b0;
+        wait (pd === 1'b0);
+        next_rise = $realtime + 1.0;
+      end
+
+      // frequency for this period
+      update_band();
+      if (hold) begin
+        // holdover keeps frequency and phase
+      end else if (closed && reached) begin
+        if (!ideal) begin
+          // closing, fbdiv from the next ref edge plus the bench's offset
+          ideal = 1'b1;
+          next_rise = last_ref_rise;
+          while (next_rise + offset < $realtime + 0.5)
+            next_rise += REF_PERIOD;
+          next_rise += offset;
+          words.delete();
+          words.push_back(mod);
+          words.push_back(mod);
+        end
+        osc_ghz = target_ghz();
+      end else begin
+        ideal = 1'b0;
+        osc_ghz = closed ? band_ghz(range, cap) * (1.0 + (deviation > 0 ? REACH : -REACH))
+                         : band_ghz(range, cap);
+      end
+      osc_period = 1.0 / osc_ghz;
+
+      // the divider's average ratio while the loop is open, each word in
+      // lock, and the frozen word in holdover
+      if (hold) begin
+        divide = mod;
+      end else if (ideal && words.size() > 0) begin
+        divide = words.pop_front();
+      end else begin
+        if (ideal && ref_running)
+          underflows++;
+        divide = ideal ? mod : ratio();
+      end
+
+      if (next_rise < $realtime + 0.1)
+        next_rise = $realtime + 0.1;
+      #(next_rise - $realtime) fbdiv = 1'b1;
+      #(half * osc_period) fbdiv = 1'b0;
+      next_rise = next_rise + divide * osc_period + phase_step;
+      phase_step = 0.0;
+      while (words.size() > 6)
+        dropped = words.pop_front();
+    end
+  end
+
+  // oscillator counter
+  realtime count_start;
+
+  always @(posedge cnten) count_start = $realtime;
+
+  always @(negedge cnten) begin
+    real cycles;
+    cycles = ($realtime - count_start) * osc_ghz + ($random(seed) & 1023) / 1024.0;
+    #3 cnt = 12'($rtoi($floor(cycles)));
+  end
+
+  always @(posedge cntclr) cnt = 12'd0;
+
+  // APB
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(posedge pclk);
+    #1 penable = 1'b1;
+    @(posedge pclk);
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b0;
+    paddr = address;
+    @(posedge pclk);
+    #1 penable = 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  localparam logic [7:0] CONTROL = 8'h00;
+  localparam logic [7:0] NINT = 8'h04;
+  localparam logic [7:0] FRACTION = 8'h08;
+  localparam logic [7:0] STATUS = 8'h0C;
+  localparam logic [7:0] BAND = 8'h10;
+
+  // event counts
+  int lol_rises = 0;
+  int lor_rises = 0;
+  int lock_rises = 0;
+  int taps_entries = 0;
+  realtime lor_time = 0.0;
+  realtime lock_time = 0.0;
+
+  always @(posedge lol) lol_rises++;
+  always @(posedge lor) begin
+    lor_rises++;
+    lor_time = $realtime;
+  end
+  always @(posedge locked) begin
+    lock_rises++;
+    lock_time = $realtime;
+  end
+  always @(posedge tapen) taps_entries++;
+
+  bit search_seen = 1'b0;
+  always @(posedge ref_clk)
+    if (dut.sequencer.state == 4'd2 || dut.sequencer.state == 4'd3)
+      search_seen = 1'b1;
+
+  // windows that straddled an fbdiv edge, and repeated ref samples
+  int odd_windows = 0;
+  int repeats = 0;
+
+  always @(posedge ref_clk)
+    if (dut.lock_detector.run && dut.lock_detector.window_end
+        && dut.lock_detector.in_window != 8'd32)
+      odd_windows++;
+
+  always @(negedge fbdiv)
+    if (rst_n && !dut.monitor.changed && dut.monitor.stall == 4'd0)
+      repeats++;
+
+  task automatic result(input string name, input real value);
+    $display("result %s %0.4f", name, value);
+  endtask
+
+  task automatic start(input int control);
+    #50 rst_n = 1'b1;
+    presetn = 1'b1;
+    #100;
+    apb_write(NINT, 32'(n_int));
+    apb_write(FRACTION, 32'(frac));
+    apb_write(CONTROL, 32'(control | (dither << 1)));
+  endtask
+
+  task automatic wait_lock(input real limit_ns);
+    realtime deadline;
+    deadline = $realtime + limit_ns;
+    while (!locked && !calfail && $realtime < deadline)
+      #100;
+  endtask
+
+  // cases
+  realtime enable_time;
+  real best_error, band_error;
+  int best_cap, ideal_trim;
+  logic [31:0] status;
+  int periods;
+  int mod_seen[0:31];
+  logic [5:0] trim_held;
+  logic [7:0] cap_held;
+  logic [1:0] range_held;
+  logic [3:0] mod_held;
+  logic [2:0] unit_held, half_held;
+  logic tapen_held;
+  int frozen_changes;
+  realtime restart_time;
+
+  task automatic watch_frozen(input real duration);
+    realtime stop_at;
+    trim_held = trim;
+    cap_held = cap;
+    range_held = range;
+    mod_held = mod;
+    unit_held = unit;
+    half_held = half;
+    tapen_held = tapen;
+    stop_at = $realtime + duration;
+    while ($realtime < stop_at) begin
+      #7;
+      if (trim !== trim_held || cap !== cap_held || range !== range_held || mod !== mod_held
+          || unit !== unit_held || half !== half_held || tapen !== tapen_held
+          || hold !== 1'b1 || cnten !== 1'b0)
+        frozen_changes++;
+    end
+  endtask
+
+  initial begin
+    #1;
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    void'($value$plusargs("case=%s", case_name));
+    void'($value$plusargs("nint=%d", n_int));
+    void'($value$plusargs("frac=%d", frac));
+    void'($value$plusargs("dither=%d", dither));
+    void'($value$plusargs("tau=%f", tau));
+    void'($value$plusargs("stuck=%d", stuck));
+    void'($value$plusargs("band_scale=%f", band_scale));
+    void'($value$plusargs("never_lock=%d", never_lock));
+    void'($value$plusargs("offset=%f", offset));
+    void'($value$plusargs("override_range=%d", override_range));
+    void'($value$plusargs("override_cap=%d", override_cap));
+    void'($value$plusargs("drop_state=%d", drop_state));
+    void'($value$plusargs("drop_level=%d", drop_level));
+    void'($value$plusargs("drop_us=%f", drop_us));
+
+    if (case_name == "cold_start" || case_name == "lock_hold") begin
+      // cold start to lock, then a long hold
+      start(32'h1);
+      enable_time = $realtime;
+      wait_lock(20000.0);
+      result("locked", locked);
+      result("calfail", calfail);
+      result("lock_time_ns", lock_time - enable_time);
+      best_error = 1.0;
+      best_cap = 0;
+      for (int code = 0; code < 256; code++) begin
+        band_error = band_ghz(range, code) / target_ghz() - 1.0;
+        if (band_error < 0)
+          band_error = -band_error;
+        if (band_error < best_error) begin
+          best_error = band_error;
+          best_cap = code;
+        end
+      end
+      ideal_trim = 0;
+      for (int code = 0; code < 64; code++)
+        if (tau * (0.60 + 1.10 * code / 63.0) <= 1.0)
+          ideal_trim = code;
+      result("trim", trim);
+      result("ideal_trim", ideal_trim);
+      result("range", range);
+      result("cap", cap);
+      result("best_cap", best_cap);
+      result("band_error_pct", 100.0 * (band_ghz(range, cap) / target_ghz() - 1.0));
+      result("unit", unit);
+      result("half", half);
+      result("tapen", tapen);
+      result("selsyn", selsyn);
+      if (case_name == "lock_hold") begin
+        periods = 0;
+        lol_rises = 0;
+        odd_windows = 0;
+        repeat (30000) @(posedge ref_clk);
+        result("hold_periods", 30000);
+        result("odd_windows", odd_windows);
+        result("lol_rises", lol_rises);
+        result("lor_rises", lor_rises);
+        result("locked_after", locked);
+        result("underflows", underflows);
+      end
+    end else if (case_name == "lor_sweep") begin
+      // fbdiv swept past ref in 20 ps steps over +-1.5 oscillator periods
+      osc_period = 1.0 / target_ghz();
+      offset = REF_PERIOD - (((n_int * 65536 + frac + 65536) >> 17) + 1.5) * osc_period;
+      start(32'h1);
+      wait_lock(20000.0);
+      result("locked", locked);
+      lol_rises = 0;
+      lor_rises = 0;
+      periods = 0;
+      repeats = 0;
+      odd_windows = 0;
+      for (int step = 0; step <= $rtoi(3.0 * osc_period / 0.020); step++) begin
+        if (step > 0)
+          phase_step = 0.020;
+        repeat (32) @(posedge ref_clk);
+        periods++;
+      end
+      result("offsets", periods);
+      result("repeats", repeats);
+      result("odd_windows", odd_windows);
+      result("lor_rises", lor_rises);
+      result("lol_rises", lol_rises);
+      result("locked_after", locked);
+      result("underflows", underflows);
+    end else if (case_name == "ref_stop_high" || case_name == "ref_stop_low") begin
+      // ref stopped in lock
+      start(32'h1);
+      wait_lock(20000.0);
+      result("locked", locked);
+      ref_stop_level = case_name == "ref_stop_high";
+      @(posedge ref_clk);
+      #7 ref_running = 1'b0;
+      #1 lor_rises = 0;
+      wait (lor === 1'b1);
+      result("lor_after_periods", ($realtime - last_ref_edge) / REF_PERIOD);
+      result("ref_level", ref_clk);
+      frozen_changes = 0;
+      fork
+        watch_frozen(5000.0);
+        apb_read(STATUS, status);
+      join
+      result("frozen_changes", frozen_changes);
+      result("status_lor", status[2]);
+      result("status_locked", status[0]);
+      result("hold", hold);
+    end else if (case_name == "fraction") begin
+      // fraction written after reset
+      #50 rst_n = 1'b1;
+      presetn = 1'b1;
+      #100;
+      apb_write(NINT, 32'd10);
+      apb_write(FRACTION, 32'h4000);
+      #300;
+      @(posedge ref_clk);
+      for (int i = 0; i < 32; i++) begin
+        @(posedge ref_clk);
+        mod_seen[i] = int'(mod) - 10;
+      end
+      $write("result_sequence");
+      for (int i = 0; i < 32; i++)
+        $write(" %0d", mod_seen[i]);
+      $write("\n");
+    end else if (case_name == "dropout_allowed" || case_name == "dropout_outsel") begin
+      // 2 us dropout, restart allowed by software
+      start(case_name == "dropout_allowed" ? 32'h15 : 32'h11);
+      wait_lock(20000.0);
+      result("locked", locked);
+      result("selsyn_locked", selsyn);
+      @(posedge ref_clk);
+      ref_running = 1'b0;
+      #2000;
+      ref_running = 1'b1;
+      wait (dut.sequencer.state == 4'd8);
+      result("holdover_seen", 1);
+      if (case_name == "dropout_allowed") begin
+        wait (preset === 1'b1);
+        restart_time = $realtime;
+        result("restart_after_us", (restart_time - lor_time) / 1000.0);
+      end else begin
+        #15000;
+        result("preset_at_15us", preset);
+        result("state_at_15us", dut.sequencer.state);
+        apb_write(CONTROL, 32'h1);
+        wait (preset === 1'b1);
+        restart_time = $realtime;
+        result("restart_after_us", (restart_time - lor_time) / 1000.0);
+      end
+      wait_lock(20000.0);
+      result("relocked", locked);
+    end else if (case_name == "search_dropout") begin
+      // ref lost at a chosen level in a chosen step of the sequence
+      start(32'h1);
+      wait (dut.sequencer.state == 4'(drop_state));
+      #100;
+      ref_stop_level = drop_level[0];
+      @(posedge ref_clk);
+      #7 ref_running = 1'b0;
+      #(drop_us * 1000.0 / 2);
+      apb_read(STATUS, status);
+      #(drop_us * 1000.0 / 2);
+      ref_running = 1'b1;
+      wait_lock(40000.0);
+      result("status_lor", status[2]);
+      result("lor_rises", lor_rises);
+      result("locked", locked);
+      result("calfail", calfail);
+      result("band_error_pct", 100.0 * (band_ghz(range, cap) / target_ghz() - 1.0));
+    end else if (case_name == "override") begin
+      // band from the register, centre tap only
+      #50 rst_n = 1'b1;
+      presetn = 1'b1;
+      #100;
+      apb_write(NINT, 32'(n_int));
+      apb_write(FRACTION, 32'(frac));
+      apb_write(BAND, 32'h0001_0000 | (32'(override_range) << 8) | 32'(override_cap));
+      apb_write(CONTROL, 32'h9);
+      wait_lock(20000.0);
+      result("locked", locked);
+      result("search_seen", search_seen);
+      result("range", range);
+      result("cap", cap);
+      result("tapen", tapen);
+    end else if (case_name == "calfail") begin
+      // calibration that cannot succeed
+      start(32'h1);
+      wait_lock(40000.0);
+      result("calfail", calfail);
+      result("locked", locked);
+      result("state", dut.sequencer.state);
+      result("taps_entries", taps_entries);
+      result("trim", trim);
+      result("cap", cap);
+    end else if (case_name == "tracking") begin
+      // vctrl drifting out of the window in lock
+      start(32'h1);
+      wait_lock(20000.0);
+      result("locked", locked);
+      cap_held = cap;
+      trim_held = trim;
+      lol_rises = 0;
+      for (int i = 0; i < 40; i++) begin
+        band_scale = band_scale * 1.0005;
+        repeat (300) @(posedge ref_clk);
+      end
+      result("cap_steps", int'(cap) - int'(cap_held));
+      result("lol_rises", lol_rises);
+      result("locked_after", locked);
+      result("trim_change", int'(trim) - int'(trim_held));
+    end else begin
+      $fatal(1, "unknown case %s", case_name);
+    end
+
+    $display("done");
+    $finish;
+  end
+
+  initial begin
+    #2_000_000;
+    $fatal(1, "synth_ctrl_tb did not finish");
+  end
+
+endmodule

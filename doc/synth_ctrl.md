@@ -1,0 +1,171 @@
+# Control logic (synth_ctrl)
+
+synth_ctrl is the synthesizer's digital part, written in synthesisable SystemVerilog for sky130hd (`rtl/`). It brings the loop up from cold, runs the MASH 1-1 modulator, watches lock and the reference, holds the loop when the reference goes away, keeps the band centred in lock and gives software an APB3 register block. It runs in three clock domains. The sequencer, modulator and lock detector run on ref, the duty-corrected reference out of refdcc. The loss-of-reference monitor runs on fbdiv, the divider output, because it has to work while ref is stopped. The registers run on PCLK.
+
+| File | Contents |
+|---|---|
+| `rtl/synth_ctrl.sv` | top level, resets, ratio decoding, modulator output and the crossings |
+| `rtl/synth_seq.sv` | sequencer: trim, range and cap search, loop closing, lock wait, tracking |
+| `rtl/lock_detect.sv` | lock and slip detection from the fbdiv count |
+| `rtl/ref_monitor.sv` | loss of reference and the holdover timer (fbdiv domain) |
+| `rtl/synth_apb.sv` | APB3 registers (PCLK domain) |
+| `rtl/mash11.sv` | MASH 1-1 modulator, used as it stands |
+| `rtl/cdc_mirror.sv`, `rtl/sync_bits.sv`, `rtl/reset_sync.sv`, `rtl/gray_counter.sv` | crossing and reset blocks |
+
+## Pins
+
+The reference pin is called `ref_clk` in the RTL because `ref` is a SystemVerilog keyword. It connects to the core's `ref` net, the output of refdcc, and not to `refin`.
+
+| Pin | Direction | Width | Domain | Meaning |
+|---|---|---|---|---|
+| rst_n | in | 1 | async | chip reset, active low, asserted asynchronously and released synchronously in every domain |
+| ref_clk | in | 1 | clock | duty-corrected reference (core net `ref`) |
+| fbdiv | in | 1 | clock | divider output |
+| pclk, presetn | in | 1 | clock | APB clock and reset |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | PCLK | APB3 request |
+| prdata[31:0], pready, pslverr | out | | PCLK | APB3 response, with pready always 1 and pslverr always 0 |
+| rcslow | in | 1 | ref | rccal's comparator, read at the end of ph1 |
+| vchi, vclo | in | 1 | ref | mssf's window comparators, high when vctrl is above vhi or below vlo |
+| cnt[11:0] | in | 12 | vco | vcocnt's count, read only while the counter is stopped |
+| trim[5:0] | out | 6 | ref | τ trim of the combiner and the replica |
+| range[1:0], cap[7:0] | out | 10 | ref | band code |
+| unit[2:0] | out | 3 | ref | delay-line unit, M − 8 |
+| half[2:0] | out | 3 | ref | divider high time in oscillator cycles |
+| mod[3:0] | out | 4 | ref, falling edge | divider modulus, N_int + y |
+| tapen | out | 1 | ref | outer taps enabled |
+| preset | out | 1 | ref | vctrl tied to vmid, loop open |
+| hold | out | 1 | fbdiv | keeps S2 open in holdover (nonov) |
+| selsyn | out | 1 | ref | outbuf: 1 selects the synthesized clock, 0 the reference |
+| pd | out | 1 | ref | powers down the bias (and so the ring) |
+| cnten, cntclr | out | 1 each | ref | vcocnt count window and clear |
+| locked, lol, lor, calfail | out | 1 each | ref, lor fbdiv | status pins |
+
+After reset every output is known: pd and preset are high, cntclr is high, the band code is range 1 and cap 128, trim is 32, unit 2, half 5 and mod 10, and every flag is low.
+
+## Registers
+
+Addresses are byte offsets. Every access completes in the access phase, and unmapped addresses read as zero.
+
+| Offset | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 ENABLE | rw | 0 | runs the sequence, and clearing it powers down and clears calfail and lol |
+| | | 1 DITHER | rw | 0 | LSB dither of the modulator |
+| | | 2 RESTART_ALLOW | rw | 0 | lets a new search start after holdover while clkout is on the synthesized clock |
+| | | 3 CENTRE_ONLY | rw | 0 | keeps the outer taps off |
+| | | 4 OUTSEL | rw | 0 | puts clkout on the synthesized clock once locked |
+| 0x04 | NINT | 3:0 | rw | 10 | integer ratio, used clamped to 8 to 12 |
+| 0x08 | FRACTION | 15:0 | rw | 0 | fraction α in units of 2^-16 |
+| 0x0C | STATUS | 0 LOCKED, 1 LOL, 2 LOR, 3 CALFAIL, 4 REF_OK, 11:8 STATE | ro | | REF_OK means the monitor has seen 16 good reference cycles |
+| 0x10 | BAND | 7:0 CAP, 9:8 RANGE, 16 OVERRIDE | rw | cap 128 | with OVERRIDE set the search is skipped and this band is used |
+| 0x14 | TRIM | 5:0 | ro | | trim code in use |
+| 0x18 | BANDCODE | 7:0 CAP, 9:8 RANGE | ro | | band code in use |
+| 0x1C | COUNT | 11:0 | ro | | last oscillator count of the search |
+
+STATE reads 0 idle, 1 trim, 2 range, 3 cap, 4 centre tap, 5 tap enable, 6 locked, 7 failed and 8 holdover. Every field but LOR and REF_OK comes from the ref domain, so it stops moving while ref is stopped. LOR and REF_OK come straight from the fbdiv domain, and LOCKED reads 0 while LOR is set. A status read therefore always completes and shows the loss.
+
+A change of NINT or FRACTION restarts the sequence, and the modulator reseeds its first accumulator with α/2 when a new fraction arrives (so 0x4000 gives the period-4 sequence). Writing NINT and then FRACTION can restart the search twice, which costs nothing but time.
+
+## Start-up sequence
+
+Setting ENABLE lowers pd and starts the sequence. preset stays high, so vctrl sits at vmid, and clkout stays on the reference (selsyn low) through every search.
+
+1. **τ trim.** The code is set to 0 and then to 63, each for three reference periods, and rcslow is read from the second period of each. If both ends give the same answer the comparator cannot be trimmed and the sequence ends with calfail. Otherwise a successive approximation runs MSB first, three periods a bit, with two periods to settle and the decision on the third edge. The trim is frozen from then on, in lock too.
+2. **Range.** With cap at 128 each of the four ranges is counted for 16 reference periods, and the range whose count lies nearest 16·N is kept.
+3. **Cap.** A binary search over cap[7:0] counts 64 periods for every bit against 64·N, where N = N_int + α. A count above 64·N means the band is too fast and keeps the bit, since a larger cap is slower. The search ends between two neighbouring codes, and the one whose count lies nearer 64·N is kept. Its count is usually known already, and otherwise one more count is made. If the slowest code is still too fast, or the fastest code too slow, the target lies outside the band and the sequence ends with calfail.
+4. **Centre tap.** preset falls and the loop closes with tapen low for 64 periods.
+5. **Tap enable and lock.** tapen rises and lock detection starts at the same time. The sequence waits for lock up to 512 periods. A timeout restarts the whole sequence once and then ends with calfail.
+
+Each count takes its length plus two periods. cntclr is high for the period before cnten rises, which arms vcocnt's input gate, cnten is high for exactly 16 or 64 periods, and the count is read one period after cnten falls.
+
+The rccal polarity is one localparam, `TRIM_CLEAR_ON` in `rtl/synth_seq.sv`. With the default of 1 a higher trim code gives a longer τ, rcslow = 1 means the replica is too slow, and the bit under test is cleared when rcslow is 1. If rccal ends up with the opposite sense, only that constant changes. The end test does not depend on it.
+
+### Cold-start time at 100 MHz
+
+| Step | Periods | Time |
+|---|---|---|
+| τ trim (8 trials of 3 periods) | 24 | 0.24 µs |
+| range (4 counts of 16 + 2) | 72 | 0.72 µs |
+| cap (8 or 9 counts of 64 + 2) | 528 to 594 | 5.28 to 5.94 µs |
+| centre tap | 64 | 0.64 µs |
+| tap enable with lock detection (4 windows of 32 and the sampling delay) | about 130 | 1.3 µs |
+| the ENABLE write crossing into ref | about 8 | 0.08 µs |
+| total | 826 to 892 | 8.26 to 8.92 µs |
+
+The directed test at 10.25 reads 8.26 µs from the ENABLE write to the locked pin, against the specification's 10 µs. That figure is from the logic with ideal stand-ins. The cold-start row itself is judged by the model.
+
+## Modulator, unit and duty
+
+The modulator is `rtl/mash11.sv` as it stands, clocked by ref with N_int clamped to 8 to 12. Its output, already registered on the falling edge of ref, is registered once more on the falling edge so that it can be frozen. mod therefore still moves only on falling edges, one period later than mash11's own output, which makes no difference to the loop.
+
+unit = M − 8 with M = N_int if α < 0.5 and N_int + 1 otherwise, limited to 4. half = round((N_int + α)/2), which comes to ⌈N_int/2⌉ for every α below 1. Both are registered on ref and frozen with the band.
+
+## Lock detection
+
+The fbdiv domain runs an 8-bit counter with a registered Gray output. The ref domain samples it with two flops on the falling edge of ref, where no fbdiv edge sits in lock, and reads it every 32 periods. Each window's count is compared with 32 and the error is accumulated. An fbdiv edge that straddles a sample gives +1 in one window and −1 in the next, so in lock the accumulated error keeps to two neighbouring values. Lock is declared after four windows in a row whose accumulated errors span at most one count. That rejects a loop off frequency by 1.6 % or more (two counts in 128 periods), and a smaller error shows up later as a slip. Once locked, only an accumulated error of two counts is a slip. A slip sets lol, drops locked and restarts the search. lol stays set until the next lock.
+
+## Loss of reference and holdover
+
+The ref domain runs a 2-bit Gray count of ref. The fbdiv domain samples it with two flops on the falling edge of fbdiv and counts the samples without a change. A fractional divider can put two samples in one reference period and then none, so one repeat in a row is normal. Eight in a row set lor, about ten reference periods after the last ref edge. The directed tests read 9.4 periods with ref stopped low and 9.7 with ref stopped high, against the specification's 16.
+
+lor acts at once, from the fbdiv domain:
+
+- hold is lor itself, so nonov keeps S2 open whichever level ref stopped at.
+- lor sets a flag in the ref domain asynchronously, which stops the counter (cnten low, cntclr high), drops the locked pin and freezes band, trim, unit, half, tapen, preset and mod.
+- The locked pin and the status register follow without a ref edge.
+
+The freeze flag is released on the second ref edge after lor falls. lor rises only after eight fbdiv cycles without a ref edge, so its asynchronous set never meets a ref edge unless ref runs below an eighth of its rate.
+
+lor falls, and a new search starts, only when three things hold: the holdover has lasted 1024 reference periods, ref has been back for 16 good cycles, and a restart is permitted. In holdover the divider keeps the frozen word, so fbdiv can run up to 28 % fast or 20 % slow against the reference (8.99 with a frozen 7, 8.0 with a frozen 10). The holdover timer therefore adds mod/N reference periods for each fbdiv cycle, and 1024 periods of an oscillator held within 2 % are at least 10.04 µs. A restart is permitted once clkout is on the reference (selsyn low) or RESTART_ALLOW is set.
+
+clkout gets onto the reference in two ways. Software can clear OUTSEL, and selsyn then falls on the next ref edge, and outbuf's glitch-free switch moves clkout across once its synchronizers have seen both clocks. The sequencer also drops selsyn by itself at the start of every search, so clkout is never on a searching oscillator. With OUTSEL set, selsyn rises again once the loop has locked. Note that with ref gone, clkout can only stay on the held oscillator, which is why holdover never switches it.
+
+The monitor needs fbdiv running. Before the first ENABLE, or with pd high, the ring is off and lor cannot be flagged. fbdiv can run up to about 3.4 times ref during a search (2.4 GHz and modulus 7), which gives at most three repeats in a row, well clear of eight. REF_OK, which needs no two repeats in a row, can read 0 then. It is only used at the end of holdover, where fbdiv runs at most 28 % fast.
+
+## Tracking
+
+In lock the sequencer watches vchi and vclo. If either stays high for 256 periods, cap steps by one code, towards a faster band for vchi and a slower one for vclo, and tracking then pauses for 256 periods while the loop settles. The hysteresis comes from the vlo to vhi window itself, since one cap step moves vctrl back by less than the window. The trim never moves in lock, because a single comparator has no dead band and would toggle between two codes. Drift is left to a restart.
+
+## Clock domains and crossings
+
+| From | To | Signals | How it is made safe |
+|---|---|---|---|
+| PCLK | ref | ENABLE, DITHER, CENTRE_ONLY, OUTSEL, band override, NINT, FRACTION | `cdc_mirror`. The word is held in a PCLK register and a toggle request crosses through two ref flops. The ref side then takes the whole word and returns the toggle as an acknowledge, and the held word changes only after the acknowledge is back, so the fraction always arrives whole. |
+| ref | PCLK | state, locked, lol, calfail, trim, range, cap, last count | `cdc_mirror` in the other direction, refreshed whenever the word changes |
+| fbdiv | PCLK | lor, REF_OK | two PCLK flops each, as the bits are independent |
+| PCLK | fbdiv | RESTART_ALLOW | two flops on the falling edge of fbdiv |
+| ref | fbdiv | ref's Gray count, selsyn | two flops on the falling edge of fbdiv, and only one bit changes at a time |
+| fbdiv | ref | fbdiv's Gray count | two flops on the falling edge of ref, and only one bit changes at a time |
+| fbdiv | ref | lor to the freeze flag | asynchronous set, release through two ref flops |
+| ref | fbdiv | mod, N into the holdover timer | read only while lor is set, when ref has stopped for eight cycles or the ref domain is frozen, so both hold still |
+| vco | ref | cnt[11:0] | read one period after cnten falls, when the counter has stopped |
+| ref phases | ref | rcslow, vchi, vclo | clocked comparators latched near the falling edge of ref, taken by one flop on the next rising edge |
+
+The last three rows and the held word of `cdc_mirror` are paths that static timing must not time, so the flow's constraints must name them as false paths. The falling-edge flops give half-period paths on ref (5 ns at 100 MHz).
+
+Each clock and each clock edge has its own reset synchronizer (ref, fbdiv rising, fbdiv falling, PCLK). The PCLK domain takes rst_n and presetn together. A domain whose clock is not running stays in reset, with every flop at its reset value.
+
+## Verification
+
+The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3317 generic cells, 608 of them flip-flops, before mapping to sky130hd).
+
+`bench/reset` is the reset test (bench `reset`, row logic_reset). It runs the clocks, drives every input to a fixed level, applies rst_n and presetn, reads every register once and prints `unknown_outputs`, the number of output bits that were ever X or Z from the assertion of reset onwards. It reads 0 (`signoff sim signoff/reissuesynth.toml reset --corner tt`, logic simulation in Icarus).
+
+`tests/test_synth_ctrl.py` runs the directed cases of `tests/synth_ctrl_tb.sv` in Icarus, with stand-ins for the oscillator, divider, counter and comparators. The oscillator runs at a band frequency while the loop is open and at exactly N times ref, at a phase the bench chooses, once the loop closes on a band within 2 % of the target. The results are from these stand-ins, not from the circuits.
+
+| Case | Expected | Result |
+|---|---|---|
+| cold start at 10.25 | lock under 10 µs, trim and cap within one code of the best | 8.26 µs, trim 22 (best 22), cap 108 (best 109) |
+| lock held 30000 periods at 8.51, and at 11.1 with dither, fbdiv's edges straddling ref's falling edge | no lol | 0 lol, with 503 and 78 windows off 32 |
+| fbdiv's falling edge swept in 20 ps steps over ±1.5 T_osc about ref's rising edge, at 8.505, 10.25 and 10.5, dither on and off | no lor, no lol | 0 and 0 in all six |
+| ref stopped high, ref stopped low | lor within 16 periods, codes and mod frozen, hold high | 9.7 and 9.4 periods |
+| fraction 0x4000 written after reset | period-4 sequence 1, −1, 2, −1 | as expected |
+| 2 µs dropout with RESTART_ALLOW | no search before 10 µs | restart 10.28 µs after lor, then lock |
+| 2 µs dropout with clkout on the synthesized clock | no search until OUTSEL is cleared | still in holdover at 15 µs, restart after the write |
+| 3 and 6 µs dropouts, ref stopped high and low, in each step from the trim to tap enable | ends locked or with calfail, a status read during the dropout completes and shows LOR | all 20 locked, band within 0.4 % of the target |
+| τ out of the trim range either way, comparator stuck either way | calfail | calfail, no loop closing |
+| target above or below every band | calfail | calfail |
+| loop that never locks | one retry, then calfail | two tap enables, calfail |
+| band override with CENTRE_ONLY | no search, lock on the given band with the outer taps off | locked, tapen low |
+| oscillator drifting 2 % in lock | cap steps, no lol, trim frozen | 6 steps |
+
+The whole file runs in about 12 s of CPU time.
