@@ -1,5 +1,5 @@
 * Three matched XOR detectors and the Kaiser-weighted res_high_po combiner
-.subckt xorcomb vddd vss ref tap0 tap1 tap2 sum
+.subckt xorcomb vddd vss ref tap0 tap1 tap2 trim5 trim4 trim3 trim2 trim1 trim0 sum
 
 * ref buffer, shared so the three detectors see one edge
 * Its delay holds the XOR edges back until the sampling switch S1 has opened.
@@ -21,8 +21,8 @@ Xupa0 xnor0 refd ua0 vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 Xupb0 ua0 tap0 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 2x the nfet stack
 Xupc0 xnor0 tapb0 ub0 vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pull-up for both high, as upb0
 Xupd0 ub0 refb0 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as upb0
-Xdrvn0 xor0 xnor0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 135 ohm, counted in R_eq
-Xdrvp0 xor0 xnor0 vddd vddd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58  $ matches the nfet resistance
+Xdrvn0 xor0 xnor0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ about 45 ohm, counted in R_eq; legs of a few hundred ohm need it stiff to add linearly
+Xdrvp0 xor0 xnor0 vddd vddd sky130_fd_pr__pfet_01v8 w=78 l=0.15 ad=22.62 as=22.62 pd=156.6 ps=156.6  $ matches the nfet resistance
 
 * detector 1, sized as detector 0
 Xrefn1 refb1 refd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -37,8 +37,8 @@ Xupa1 xnor1 refd ua1 vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 Xupb1 ua1 tap1 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xupc1 xnor1 tapb1 ub1 vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xupd1 ub1 refb1 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdrvn1 xor1 xnor1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdrvp1 xor1 xnor1 vddd vddd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+Xdrvn1 xor1 xnor1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xdrvp1 xor1 xnor1 vddd vddd sky130_fd_pr__pfet_01v8 w=78 l=0.15 ad=22.62 as=22.62 pd=156.6 ps=156.6
 
 * detector 2, sized as detector 0
 Xrefn2 refb2 refd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -53,17 +53,56 @@ Xupa2 xnor2 refd ua2 vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 Xupb2 ua2 tap2 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xupc2 xnor2 tapb2 ub2 vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xupd2 ub2 refb2 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdrvn2 xor2 xnor2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xdrvp2 xor2 xnor2 vddd vddd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
+Xdrvn2 xor2 xnor2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xdrvp2 xor2 xnor2 vddd vddd sky130_fd_pr__pfet_01v8 w=78 l=0.15 ad=22.62 as=22.62 pd=156.6 ps=156.6
 
 * weights, two parallel legs each for matching
-* each R plus its 135 ohm driver is 0.72k / alpha (2.63k outer, 1.59k centre)
-XR0a xor0 sum vss sky130_fd_pr__res_high_po_1p41 l=20.38  $ 4.98k leg
-XR0b xor0 sum vss sky130_fd_pr__res_high_po_1p41 l=20.38
-XR1a xor1 sum vss sky130_fd_pr__res_high_po_1p41 l=11.42  $ 2.91k leg
-XR1b xor1 sum vss sky130_fd_pr__res_high_po_1p41 l=11.42
-XR2a xor2 sum vss sky130_fd_pr__res_high_po_1p41 l=20.38
-XR2b xor2 sum vss sky130_fd_pr__res_high_po_1p41 l=20.38
+* each R plus its 45 ohm driver is 0.15k / alpha (547 ohm outer, 332 ohm centre)
+* The legs are kept low so that the tau trim below holds most of R_eq.
+XR0a xor0 mix vss sky130_fd_pr__res_high_po_2p85 l=7.55  $ 1.00k leg
+XR0b xor0 mix vss sky130_fd_pr__res_high_po_2p85 l=7.55
+XR1a xor1 mix vss sky130_fd_pr__res_high_po_2p85 l=3.77  $ 574 ohm leg
+XR1b xor1 mix vss sky130_fd_pr__res_high_po_2p85 l=3.77
+XR2a xor2 mix vss sky130_fd_pr__res_high_po_2p85 l=7.55
+XR2b xor2 mix vss sky130_fd_pr__res_high_po_2p85 l=7.55
+
+* tau trim, mix to sum: a base resistor and six binary units, each removed while its bit is 1
+* The removed weights add up to the code, so R_trim = 1/(1/1043 + (63 - code)/13.2k) ohm in series
+* with the legs and S1. Code 0 is the fastest. The weights are untouched because the trim sits
+* after the node where the legs meet.
+XRtb mix sum vss sky130_fd_pr__res_high_po_1p41 l=3.316  $ 1043 ohm, all bits set
+XRt5 t5 sum vss sky130_fd_pr__res_high_po_2p85 l=1.71  $ 411 ohm unit less its switch
+Xt5n mix trimb5 t5 vss sky130_fd_pr__nfet_01v8_lvt w=20.6 l=0.15 ad=5.974 as=5.974 pd=41.78 ps=41.78  $ about 75 ohm, lvt because sum swings through mid-rail
+Xt5p mix trim5 t5 vddd sky130_fd_pr__pfet_01v8_lvt w=82.4 l=0.35 ad=23.9 as=23.9 pd=165.4 ps=165.4  $ 4x nfet, l=0.35 is the lvt minimum
+XRt4 t4 sum vss sky130_fd_pr__res_high_po_2p85 l=4.67  $ 822 ohm unit less its switch
+Xt4n mix trimb4 t4 vss sky130_fd_pr__nfet_01v8_lvt w=10.3 l=0.15 ad=2.987 as=2.987 pd=21.18 ps=21.18  $ half of t5, so every switch is the same share of its unit
+Xt4p mix trim4 t4 vddd sky130_fd_pr__pfet_01v8_lvt w=41.2 l=0.35 ad=11.95 as=11.95 pd=82.98 ps=82.98  $ 4x nfet
+XRt3 t3 sum vss sky130_fd_pr__res_high_po_1p41 l=4.66  $ 1.64k unit less its switch
+Xt3n mix trimb3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=5.15 l=0.15 ad=1.494 as=1.494 pd=10.88 ps=10.88  $ half of t4, so every switch is the same share of its unit
+Xt3p mix trim3 t3 vddd sky130_fd_pr__pfet_01v8_lvt w=20.6 l=0.35 ad=5.974 as=5.974 pd=41.78 ps=41.78  $ 4x nfet
+XRt2 t2 sum vss sky130_fd_pr__res_high_po_1p41 l=10.53  $ 3.29k unit less its switch
+Xt2n mix trimb2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74  $ half of t3, so every switch is the same share of its unit
+Xt2p mix trim2 t2 vddd sky130_fd_pr__pfet_01v8_lvt w=10.32 l=0.35 ad=2.993 as=2.993 pd=21.22 ps=21.22  $ 4x nfet
+XRt1 t1 sum vss sky130_fd_pr__res_high_po_1p41 l=22.26  $ 6.58k unit less its switch
+Xt1n mix trimb1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16  $ half of t2, so every switch is the same share of its unit
+Xt1p mix trim1 t1 vddd sky130_fd_pr__pfet_01v8_lvt w=5.16 l=0.35 ad=1.496 as=1.496 pd=10.9 ps=10.9  $ 4x nfet
+XRt0 t0 sum vss sky130_fd_pr__res_high_po_1p41 l=45.65  $ 13.2k unit less its switch
+Xt0n mix trimb0 t0 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ half of t1, so every switch is the same share of its unit
+Xt0p mix trim0 t0 vddd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.35 ad=0.7424 as=0.7424 pd=5.7 ps=5.7  $ 4x nfet
+
+* trim bit inverters
+Xtb5n trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, min
+Xtb5p trimb5 trim5 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ min
+Xtb4n trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtb4p trimb4 trim4 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtb3n trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtb3p trimb3 trim3 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtb2n trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtb2p trimb2 trim2 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtb1n trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtb1p trimb1 trim1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtb0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtb0p trimb0 trim0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 XC0 sum vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ C0 0.4p
 
@@ -75,6 +114,25 @@ Cwtap0 tap0 vss 3f
 Cwtap1 tap1 vss 3f
 Cwtap2 tap2 vss 3f
 Cwsum sum vss 10f
+Cwmix mix vss 15f
+Cwt5 t5 vss 2f
+Cwt4 t4 vss 2f
+Cwt3 t3 vss 2f
+Cwt2 t2 vss 2f
+Cwt1 t1 vss 2f
+Cwt0 t0 vss 2f
+Cwtrim5 trim5 vss 3f
+Cwtrim4 trim4 vss 3f
+Cwtrim3 trim3 vss 3f
+Cwtrim2 trim2 vss 3f
+Cwtrim1 trim1 vss 3f
+Cwtrim0 trim0 vss 3f
+Cwtrimb5 trimb5 vss 5f
+Cwtrimb4 trimb4 vss 3f
+Cwtrimb3 trimb3 vss 2f
+Cwtrimb2 trimb2 vss 2f
+Cwtrimb1 trimb1 vss 2f
+Cwtrimb0 trimb0 vss 2f
 Cwrefb0 refb0 vss 1f
 Cwtapb0 tapb0 vss 1f
 Cwda0 da0 vss 1f

@@ -65,7 +65,14 @@ r0 t0 tap0 100
 r1 t1 tap1 100
 r2 t2 tap2 100
 
-xxor vdd 0 ref tap0 tap1 tap2 sum xorcomb
+* trim at the typical code, 30
+vtrim5 trim5 0 0
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 0
+xxor vdd 0 ref tap0 tap1 tap2 trim5 trim4 trim3 trim2 trim1 trim0 sum xorcomb
 xnonov vdd 0 ref hold ph1 ph2 nonov
 xmssf vdd 0 sum ph1 ph2 preset vmid vlo vhi vctrl vchi vclo mssf
 

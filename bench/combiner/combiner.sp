@@ -14,7 +14,10 @@ rtap1 t1src tap1 100
 vtap2 t2src 0 pwl({tap2_pwl})
 rtap2 t2src tap2 100
 
-xdut vddd 0 ref tap0 tap1 tap2 sum xorcomb
+* trim at the code the typical corner finds, each bit through 1k
+{trim_sources}
+
+xdut vddd 0 ref tap0 tap1 tap2 trim5 trim4 trim3 trim2 trim1 trim0 sum xorcomb
 
 * S1 and C1 of the sampling filter, closed
 rs1 sum v1 100

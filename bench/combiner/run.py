@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
+from bench.rccal.search import TYPICAL_CODE, trim_sources
 from measure import mssf, ngspice
 from measure.waveform import print_figure
 
@@ -51,6 +52,7 @@ def main():
         tap2_pwl=pwl(columns[3], vdd),
         stop=f"{len(STATES) * HOLD:.4g}",
         measures=measures,
+        trim_sources=trim_sources(TYPICAL_CODE),
         vdd="{vdd}",
     )
     log = ngspice.run(deck, folder, "combiner")

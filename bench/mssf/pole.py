@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
+from bench.rccal.search import find_trim, trim_sources
 from measure import mssf, ngspice
 from measure.waveform import MeasureError, load_wrdata, print_figure
 
@@ -35,9 +36,8 @@ def tap_pwl(vdd):
     return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
 
 
-def main():
-    folder = ngspice.run_folder()
-    ngspice.stage(folder)
+def run_pole(folder, code):
+    """Centre, gain and pole of the sampled detector with trim at code."""
     vdd = ngspice.corner()["vdd"]
     stop = START + PERIODS * PERIOD
 
@@ -51,6 +51,7 @@ def main():
         tap_pwl=tap_pwl(vdd),
         preset_end=f"{PRESET_END:.6g}",
         preset_fall=f"{PRESET_END + EDGE:.6g}",
+        trim_sources=trim_sources(code),
         stop=f"{stop:.6g}",
     )
     ngspice.run(deck, folder, "pole")
@@ -65,12 +66,25 @@ def main():
         raise MeasureError(f"vctrl still moves by {np.ptp(before) * 1e3:.2f} mV before the step")
     centre = float(np.mean(before))
     z, final = mssf.fit_pole(samples[STEP_PERIOD:STEP_PERIOD + FIT])
+    return {
+        "pole_z": z,
+        "pole_mhz": mssf.pole_mhz(z, FREF),
+        "kpd_v_per_ns": (final - centre) / (STEP * 1e9),
+        "centre_v": centre,
+        "vmid_v": float(np.mean(vmid[STEP_PERIOD - SETTLED:STEP_PERIOD])),
+    }
 
-    print_figure("pole_z", z)
-    print_figure("pole_mhz", mssf.pole_mhz(z, FREF))
-    print_figure("kpd_v_per_ns", (final - centre) / (STEP * 1e9))
-    print_figure("centre_v", centre)
-    print_figure("vmid_v", float(np.mean(vmid[STEP_PERIOD - SETTLED:STEP_PERIOD])))
+
+def main():
+    folder = ngspice.run_folder()
+    ngspice.stage(folder)
+    code = find_trim(folder)
+    figures = run_pole(folder, code)
+
+    print_figure("trim_code", code)
+    for name, value in figures.items():
+        print_figure(name, value)
+    print_figure("centre_offset_mv", abs(figures["centre_v"] - figures["vmid_v"]) * 1e3)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,10 @@ rtap2 t2src tap2 100
 vhold hold 0 0
 vpreset preset 0 pwl(0 {vdd} {preset_end} {vdd} {preset_fall} 0)
 
-xxor vddd 0 ref tap0 tap1 tap2 sum xorcomb
+* trim code from the search, each bit through 1k
+{trim_sources}
+
+xxor vddd 0 ref tap0 tap1 tap2 trim5 trim4 trim3 trim2 trim1 trim0 sum xorcomb
 xnonov vddd 0 ref hold ph1 ph2 nonov
 xmssf vddd 0 sum ph1 ph2 preset vmid vlo vhi vctrl vchi vclo mssf
 
