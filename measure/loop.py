@@ -1,4 +1,4 @@
-"""Lock figures from the closed-loop run: frequency error, reference spur, phase error."""
+"""Lock figures from the closed-loop run: frequency error, reference spur, phase response, power."""
 
 import math
 
@@ -84,3 +84,103 @@ def phase_error_per_period(ref_edges, tap_edges):
     if not result:
         raise MeasureError("no tap edge follows a reference edge")
     return np.array(result)
+
+
+def _check_response(times, lags, close, least=4):
+    times = np.asarray(times, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    if times.ndim != 1 or times.shape != lags.shape:
+        raise MeasureError("times and lags must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(lags))):
+        raise MeasureError("the response holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("response times must increase")
+    after = times >= close
+    if np.count_nonzero(after) < least:
+        raise MeasureError(f"{np.count_nonzero(after)} samples after closing, at least {least} needed")
+    return times[after], lags[after]
+
+
+def period_average(times, lags, period):
+    """Running mean of the lag over period consecutive samples, stamped at the window's mean time.
+
+    In fractional mode the centre tap carries the modulator's pattern, and a
+    mean over its whole period leaves the loop's own response.
+    """
+    times = np.asarray(times, dtype=float)
+    lags = np.asarray(lags, dtype=float)
+    if period < 1 or int(period) != period:
+        raise MeasureError(f"the averaging period must be a whole number of samples, not {period}")
+    if times.shape != lags.shape or times.ndim != 1 or times.size < period:
+        raise MeasureError(f"{times.size} samples cannot be averaged over {period}")
+    kernel = np.ones(int(period)) / period
+    return np.convolve(times, kernel, "valid"), np.convolve(lags, kernel, "valid")
+
+
+def _step(lags, settled, step):
+    if step is None:
+        step = lags[0] - settled
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the response has no step from its settled value")
+    return step
+
+
+def overshoot_pct(times, lags, close, settled, step=None):
+    """Largest excursion of the lag past its settled value, as a percentage of the step.
+
+    The step is the first sample at or after close less the settled value
+    unless it is given, and only excursions on the far side of the settled
+    value count.
+    """
+    times, lags = _check_response(times, lags, close)
+    step = _step(lags, settled, step)
+    past = (settled - lags) / step
+    return float(max(past.max(), 0.0) * 100)
+
+
+def settle_ns(times, lags, close, settled, band=0.05, step=None):
+    """Time from close until the lag stays within band times the step of settled, in ns.
+
+    The step is taken as in overshoot_pct. Raises if the last sample is still
+    outside the band.
+    """
+    times, lags = _check_response(times, lags, close)
+    step = _step(lags, settled, step)
+    outside = np.nonzero(np.abs(lags - settled) > band * abs(step))[0]
+    if outside.size and outside[-1] == lags.size - 1:
+        raise MeasureError("the lag has not settled within the band by the last sample")
+    if not outside.size:
+        return float((times[0] - close) * 1e9)
+    return float((times[outside[-1] + 1] - close) * 1e9)
+
+
+def high_time(rise_edges, fall_edges, start=None):
+    """Mean high time of a clock from each rising edge to the next falling edge, after start."""
+    rises = _check_edges(rise_edges, 2, "rising")
+    falls = _check_edges(fall_edges, 2, "falling")
+    if start is not None:
+        rises = rises[rises >= start]
+    widths = []
+    for edge in rises:
+        later = falls[falls > edge]
+        if later.size:
+            widths.append(later[0] - edge)
+    if len(widths) < 2:
+        raise MeasureError("fewer than two whole high phases")
+    return float(np.mean(widths))
+
+
+def mean_over_periods(time, value, edges, periods):
+    """Time average of value over the last whole periods between edges, by the trapezoid rule."""
+    edges = _check_edges(edges, periods + 1, "reference")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    start, stop = edges[-periods - 1], edges[-1]
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the periods are not inside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))

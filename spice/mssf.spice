@@ -36,11 +36,11 @@ Xs2an v1 en2 m2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 Xs2ap v1 en2b m2 vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2x nfet
 Xs2bn m2 en2 vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as s2an
 Xs2bp m2 en2b vctrl vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as s2ap
-Xtie m2 tieen vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ also the preset path, about 8 ns on C1 + C2
+Xtie m2 tieen vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ also the preset path, about 5 ns on C1 + C2
 
 * capacitors
 XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5  $ C1 2.4p
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=39.85 l=39.85  $ C2 3.2p
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3  $ C2 1.2p, a faster sharing pole damps the loop
 
 * comparator clock
 Xi1n ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.loop import cycles_between, frequency_error_ppm, phase_error_per_period, spur_dbc
+from measure.loop import (cycles_between, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,
+                          period_average, phase_error_per_period, settle_ns, spur_dbc)
 from measure.waveform import MeasureError
 
 FREF = 100e6
@@ -80,3 +81,156 @@ def test_phase_error_per_period_sign():
     assert np.allclose(late[:, 1], 2.5e-9)
     early = phase_error_per_period(ref, ref + 7.5e-9)
     assert np.allclose(early[:, 1], 7.5e-9)
+
+
+def second_order(zeta, natural_hz, step, times):
+    """Lag of a second-order loop after a step at t = 0, settling at zero."""
+    omega = 2 * np.pi * natural_hz
+    damped = omega * np.sqrt(1 - zeta**2)
+    phase = np.arccos(zeta)
+    return step * np.exp(-zeta * omega * times) * np.sin(damped * times + phase) / np.sqrt(1 - zeta**2)
+
+
+def test_overshoot_known_answer():
+    times = np.arange(0, 1e-6, 0.05e-9)
+    for zeta in (0.3, 0.4, 0.6):
+        expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
+        lags = 2.5e-9 + second_order(zeta, 5e6, 1e-9, times)
+        assert overshoot_pct(times, lags, 0.0, 2.5e-9) == pytest.approx(expected, abs=0.05)
+
+
+def test_overshoot_factor_of_two_and_sign():
+    times = np.arange(0, 1e-6, 0.05e-9)
+    response = second_order(0.4, 5e6, 1e-9, times)
+    single = overshoot_pct(times, 2.5e-9 + response, 0.0, 2.5e-9)
+    # the same excursion on twice the step is half the share
+    doubled = response.copy()
+    doubled[0] = 2e-9
+    assert overshoot_pct(times, 2.5e-9 + doubled, 0.0, 2.5e-9) == pytest.approx(single / 2, rel=1e-3)
+    # an early start overshoots upwards by the same share
+    assert overshoot_pct(times, 2.5e-9 - response, 0.0, 2.5e-9) == pytest.approx(single, rel=1e-6)
+    # a monotonic approach does not overshoot, whatever its side
+    decay = 1e-9 * np.exp(-times / 50e-9)
+    assert overshoot_pct(times, 2.5e-9 + decay, 0.0, 2.5e-9) == 0.0
+    assert overshoot_pct(times, 2.5e-9 - decay, 0.0, 2.5e-9) == 0.0
+    # an inverted loop runs away from its settled value, which is no overshoot either
+    away = 2.5e-9 + 1e-9 * (1 + times / 1e-6)
+    assert overshoot_pct(times, away, 0.0, 2.5e-9) == 0.0
+
+
+def test_overshoot_counts_only_after_closing():
+    times = np.arange(0, 1e-6, 0.05e-9)
+    lags = 2.5e-9 + second_order(0.4, 5e6, 1e-9, times - 100e-9)
+    lags[times < 100e-9] = 0.0
+    expected = 100 * np.exp(-np.pi * 0.4 / np.sqrt(1 - 0.4**2))
+    assert overshoot_pct(times, lags, 100e-9, 2.5e-9) == pytest.approx(expected, abs=0.05)
+
+
+def test_settle_known_answer():
+    times = np.arange(0, 1e-6, 0.01e-9)
+    decay = 2.5e-9 + 1e-9 * np.exp(-times / 40e-9)
+    assert settle_ns(times, decay, 0.0, 2.5e-9, 0.05) == pytest.approx(40 * np.log(20), abs=0.02)
+    slower = 2.5e-9 + 1e-9 * np.exp(-times / 80e-9)
+    assert settle_ns(times, slower, 0.0, 2.5e-9, 0.05) == pytest.approx(80 * np.log(20), abs=0.02)
+    assert settle_ns(times, decay, 0.0, 2.5e-9, 0.10) == pytest.approx(40 * np.log(10), abs=0.02)
+    # measured from closing
+    assert settle_ns(times + 35e-9, decay, 35e-9, 2.5e-9, 0.05) == pytest.approx(40 * np.log(20), abs=0.02)
+
+
+def test_given_step():
+    times = np.arange(0, 1e-6, 0.05e-9)
+    response = second_order(0.4, 5e6, 1e-9, times)
+    single = overshoot_pct(times, 2.5e-9 + response, 0.0, 2.5e-9)
+    # a response that starts late is judged against the step it is given
+    late = times >= 20e-9
+    assert overshoot_pct(times[late], 2.5e-9 + response[late], 0.0, 2.5e-9, step=1e-9) == pytest.approx(single)
+    assert overshoot_pct(times[late], 2.5e-9 + response[late], 0.0, 2.5e-9, step=2e-9) == pytest.approx(single / 2)
+    assert overshoot_pct(times[late], 2.5e-9 - response[late], 0.0, 2.5e-9, step=-1e-9) == pytest.approx(single)
+    decay = 2.5e-9 + 1e-9 * np.exp(-times / 40e-9)
+    assert settle_ns(times[late], decay[late], 0.0, 2.5e-9, step=1e-9) == pytest.approx(40 * np.log(20), abs=0.1)
+    # already inside the band at its first sample
+    assert settle_ns(times[times >= 200e-9], decay[times >= 200e-9], 0.0, 2.5e-9, step=1e-9) == pytest.approx(200)
+    with pytest.raises(MeasureError):
+        overshoot_pct(times, decay, 0.0, 2.5e-9, step=0.0)
+    with pytest.raises(MeasureError):
+        settle_ns(times, decay, 0.0, 2.5e-9, step=np.nan)
+
+
+def test_settle_underdamped_and_inverted():
+    times = np.arange(0, 2e-6, 0.01e-9)
+    response = second_order(0.4, 5e6, 1e-9, times)
+    late = settle_ns(times, 2.5e-9 + response, 0.0, 2.5e-9)
+    assert late == pytest.approx(settle_ns(times, 2.5e-9 - response, 0.0, 2.5e-9))
+    # the envelope exp(-zeta omega t) / sqrt(1 - zeta^2) reaches 5 % a little later than the last exit
+    envelope = np.log(20 / np.sqrt(1 - 0.4**2)) / (0.4 * 2 * np.pi * 5e6) * 1e9
+    assert envelope - 60 < late <= envelope
+
+
+def test_response_rejects_garbled_or_short():
+    times = np.arange(0, 1e-6, 10e-9)
+    lags = 2.5e-9 + 1e-9 * np.exp(-times / 40e-9)
+    with pytest.raises(MeasureError):
+        overshoot_pct(times[:3], lags[:3], 0.0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        overshoot_pct(times[::-1], lags, 0.0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        settle_ns(times, np.where(times > 500e-9, np.nan, lags), 0.0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        overshoot_pct(times, lags[:-1], 0.0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        overshoot_pct(times, lags, 2e-6, 2.5e-9)
+    with pytest.raises(MeasureError):
+        overshoot_pct(times, np.full(times.size, 2.5e-9), 0.0, 2.5e-9)
+    # still outside the band at the end
+    with pytest.raises(MeasureError):
+        settle_ns(times, 2.5e-9 + 1e-9 * np.exp(-times / 400e-9), 0.0, 2.5e-9)
+
+
+def test_period_average_removes_pattern():
+    times = np.arange(0, 600e-9, 10e-9)
+    pattern = np.tile([0.3e-9, -0.5e-9, 0.1e-9, 0.1e-9], times.size // 4)
+    loop = 1e-9 * np.exp(-times / 200e-9)
+    centres, averaged = period_average(times, 2.5e-9 + loop + pattern, 4)
+    assert centres == pytest.approx(times[:-3] + 15e-9)
+    expected = np.convolve(loop, np.ones(4) / 4, "valid") + 2.5e-9
+    assert averaged == pytest.approx(expected, abs=1e-15)
+    # a three-sample mean leaves the pattern in
+    _, wrong = period_average(times, 2.5e-9 + loop + pattern, 3)
+    assert np.max(np.abs(wrong - np.convolve(2.5e-9 + loop, np.ones(3) / 3, "valid"))) > 0.05e-9
+    with pytest.raises(MeasureError):
+        period_average(times[:3], loop[:3], 4)
+    with pytest.raises(MeasureError):
+        period_average(times, loop, 2.5)
+
+
+def test_high_time():
+    rises = np.arange(0.2e-9, 200e-9, 10e-9)
+    assert high_time(rises, rises + 4.5e-9) == pytest.approx(4.5e-9)
+    # a fall before the first rise belongs to no whole high phase
+    falls = np.concatenate([[0.1e-9], rises + 5.5e-9])
+    assert high_time(rises, falls) == pytest.approx(5.5e-9)
+    # swapped edges give the low time
+    assert high_time(rises + 4.5e-9, rises + 10e-9) == pytest.approx(5.5e-9)
+    assert high_time(rises, rises + 4.5e-9, start=100e-9) == pytest.approx(4.5e-9)
+    with pytest.raises(MeasureError):
+        high_time(rises[:1], rises[:1] + 4e-9)
+    with pytest.raises(MeasureError):
+        high_time(rises[::-1], rises + 4e-9)
+
+
+def test_mean_over_periods():
+    edges = np.arange(3e-9, 200e-9, 10e-9)
+    # uneven sampling, crowded in the second half of each period
+    time = np.sort(np.concatenate([np.arange(0, 200e-9, 1e-9), np.arange(0, 200e-9, 10e-9) + 7.3e-9]))
+    value = 2e-3 + 1e-3 * np.sin(2 * np.pi * 100e6 * (time - 3e-9))
+    assert mean_over_periods(time, value, edges, 10) == pytest.approx(2e-3, rel=2e-3)
+    ramp = time * 1e4
+    start, stop = edges[-11], edges[-1]
+    assert mean_over_periods(time, ramp, edges, 10) == pytest.approx((start + stop) / 2 * 1e4, rel=1e-9)
+    assert mean_over_periods(time, 2 * ramp, edges, 10) == pytest.approx((start + stop) * 1e4, rel=1e-9)
+    with pytest.raises(MeasureError):
+        mean_over_periods(time, value, edges, 40)
+    with pytest.raises(MeasureError):
+        mean_over_periods(time, value[:-1], edges, 10)
+    with pytest.raises(MeasureError):
+        mean_over_periods(time[time < 100e-9], value[time < 100e-9], edges, 10)

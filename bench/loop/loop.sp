@@ -29,11 +29,12 @@ vcntclr cntclr_src 0 {vdd}
 rcntclr cntclr_src cntclr 1k
 .include codes.spice
 
-* modulator in co-simulation
+* modulus word, from the modulator in co-simulation or static
 .include mash.spice
 
 xcore vdda vddd 0 ref pd preset hold tapen selsyn
 + range1 range0 cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0
++ trim5 trim4 trim3 trim2 trim1 trim0
 + unit2 unit1 unit0 half2 half1 half0 mod3 mod2 mod1 mod0
 + cnten cntclr clkout fbdiv vchi vclo
 + cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 synth_core

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor run: lock_int (ratio 10), lock_frac (ratio 10.25) or power (ratio 12)."""
+"""Closed-loop transistor run: lock_int (ratio 10), lock_frac (ratio 10.25) or power (ratio 12, in lock)."""
 
 import csv
 import math
@@ -15,20 +15,35 @@ sys.path.insert(0, str(ROOT))
 from bench.loop.cosim import check_log, mash_lines  # noqa: E402
 from bench.ring.preset import find_preset  # noqa: E402
 from measure import ngspice  # noqa: E402
-from measure.loop import frequency_error_ppm, phase_error_per_period, spur_dbc  # noqa: E402
+from measure.loop import (frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,  # noqa: E402
+                          period_average, phase_error_per_period, settle_ns, spur_dbc)
 from measure.waveform import MeasureError, crossings, load_wrdata, print_figure  # noqa: E402
 
 FREF = 100e6
-STOP = 600e-9
 CLOSE = 35e-9
 PRERUN = 45e-9
-PHASE_STEP = 1e-9
+SETTLE_BAND = 0.05
+MODULATOR_ONSET = 4
 
+# The lock runs close on a 1 ns phase step. The power run starts near its lock
+# point and stops once ten settled reference periods are in. Its modulus is a
+# static word: the modulator's reset parks mod at 10, so at ratio 12 the taps
+# would move by two oscillator cycles a period until it leaves reset, and the
+# pre-run could not place ref at the lock point.
 VARIANTS = {
-    "lock_int": {"n_int": 10, "frac": 0x0000},
-    "lock_frac": {"n_int": 10, "frac": 0x4000},
-    "power": {"n_int": 12, "frac": 0x0000},
+    "lock_int": {"n_int": 10, "frac": 0x0000, "step": 1e-9, "stop": 600e-9, "settled": 200e-9, "cosim": True},
+    "lock_frac": {"n_int": 10, "frac": 0x4000, "step": 1e-9, "stop": 600e-9, "settled": 200e-9, "cosim": True},
+    "power": {"n_int": 12, "frac": 0x0000, "step": 0.0, "stop": 250e-9, "settled": 100e-9, "cosim": False},
 }
+
+# Centre code of the combiner's tau trim until the calibration runs here.
+TRIM = 32
+
+# Node whose high time sets the XORs' positive region.
+XOR_REFERENCE = "v(ref)"
+
+MSSF_SAMPLE_NODE = "v1"
+RING_KICK_NODE = "phase1"
 
 # The centre tap locks about a quarter period behind ref.
 QUADRATURE = 2.5e-9
@@ -44,25 +59,40 @@ def bits(name, value, width):
     return lines
 
 
+VECTORS = " ".join(dict.fromkeys(
+    ["v(ref)", XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)", "v(fbdiv)", "i(vdda)", "i(vddd)"]))
+
+
+# Centre and K_PD of the sampled detector from the mssf_pole bench at tt
+# (trimmed, C2 1.2 pF), which place the power run's lag. The open-loop pre-run
+# cannot give them: with hold set its sampled level sat about 50 mV below the
+# closed loop's.
+DETECTOR_CENTRE = 0.4645
+DETECTOR_SLOPE = 0.416e9
+
+
 def control(stop, data):
     return "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(xcore.vco) v(xcore.tap1) v(xcore.vctrl) v(fbdiv) i(vdda) i(vddd)",
+        f"save {VECTORS}",
         f"tran 2p {stop:.4g} 0 20p",
         "let points = length(time)",
         "print points",
-        f"wrdata {data} v(ref) v(xcore.vco) v(xcore.tap1) v(xcore.vctrl) v(fbdiv) i(vdda) i(vddd)",
+        f"wrdata {data} {VECTORS}",
         ".endc",
         "",
     ])
 
 
 def write_deck(folder, settings, preset, ref_delay, close, stop, data):
-    (folder / "mash.spice").write_text(
-        "\n".join(mash_lines(folder, settings["n_int"], settings["frac"], release=close)) + "\n")
+    if settings["cosim"]:
+        modulus = mash_lines(folder, settings["n_int"], settings["frac"], release=close)
+    else:
+        modulus = [f"* static modulus {settings['n_int']}"] + bits("mod", settings["n_int"], 4)
+    (folder / "mash.spice").write_text("\n".join(modulus) + "\n")
     (folder / "params.spice").write_text("\n".join([
         f".param vdd={settings['vdd']}",
         f".param ref_delay={ref_delay:.6g}",
@@ -71,19 +101,56 @@ def write_deck(folder, settings, preset, ref_delay, close, stop, data):
         "",
     ]))
     codes = (bits("range", preset["range"], 2) + bits("cap", preset["cap"], 8)
-             + bits("unit", settings["unit"], 3) + bits("half", settings["half"], 3))
+             + bits("unit", settings["unit"], 3) + bits("half", settings["half"], 3)
+             + bits("trim", settings["trim"], 6))
     (folder / "codes.spice").write_text("\n".join(codes) + "\n")
     # The operating point is found with C1 and C2 at the preset and one ring
-    # node held low, whose release at t = 0 starts the ring at once.
-    (folder / "initial.spice").write_text(
-        f".ic v(xcore.vctrl)={preset['vctrl']:.5f} v(xcore.xmssf.{MSSF_SAMPLE_NODE})={preset['vctrl']:.5f}"
-        f" v(xcore.xring.{RING_KICK_NODE})=0\n")
+    # node held low, whose release at t = 0 starts the ring at once. Blocks
+    # with a state of their own add their lines in settings["initial"].
+    initial = [f".ic v(xcore.vctrl)={preset['vctrl']:.5f} v(xcore.xmssf.{MSSF_SAMPLE_NODE})={preset['vctrl']:.5f}"
+               f" v(xcore.xring.{RING_KICK_NODE})=0"]
+    initial += settings.get("initial", [])
+    (folder / "initial.spice").write_text("\n".join(initial) + "\n")
     (folder / "control.spice").write_text(control(stop, data))
     return (ROOT / "bench" / "loop" / "loop.sp").read_text()
 
 
-MSSF_SAMPLE_NODE = "v1"
-RING_KICK_NODE = "phase1"
+def first_tap(columns, vdd):
+    taps = edges(columns, "v(xcore.tap1)", vdd)
+    taps = taps[taps > CLOSE]
+    if taps.size == 0:
+        raise MeasureError("the centre tap never rose after the loop would close")
+    return taps[0]
+
+
+def lock_point(settings, preset, columns, target_hz, vdd):
+    """Ref delay that starts the loop at its lock point.
+
+    The open-loop pre-run gives the oscillator's frequency in the whole deck,
+    and with it the vctrl that the loop will settle at. The lag is placed
+    where the sampled detector gives that vctrl. C2 keeps the preset, which
+    leaves the taps exactly where the pre-run found them, and the loop then
+    moves vctrl within a few periods for a lag error of a few tens of ps.
+    This needs taps that do not depend on ref, so the modulus must be static.
+    """
+    if settings["cosim"]:
+        raise MeasureError("the lock point needs a static modulus")
+    oscillator = edges(columns, "v(xcore.vco)", vdd)
+    oscillator = oscillator[oscillator > PRERUN / 2]
+    if oscillator.size < 10:
+        raise MeasureError("too few oscillator edges in the pre-run")
+    frequency = (oscillator.size - 1) / (oscillator[-1] - oscillator[0])
+    vctrl = preset["vctrl"] + (target_hz - frequency) / preset["kvco_hz_per_v"]
+    lag = QUADRATURE + (vctrl - DETECTOR_CENTRE) / DETECTOR_SLOPE
+    print(f"lock point: {frequency / 1e9:.6f} GHz at the preset, vctrl {vctrl:.4f}, lag {lag * 1e9:.3f} ns")
+    return (first_tap(columns, vdd) - lag) % (1 / FREF)
+
+
+def check_modulator(log, settings):
+    if settings["cosim"]:
+        check_log(log, settings["n_int"], settings["frac"])
+    elif settings["frac"]:
+        raise MeasureError("a fractional ratio needs the modulator in co-simulation")
 
 
 def edges(columns, name, vdd, edge="rise"):
@@ -95,6 +162,7 @@ def main():
     if variant not in VARIANTS:
         raise SystemExit(f"usage: run.py {{{'|'.join(VARIANTS)}}}")
     settings = dict(VARIANTS[variant])
+    settings["trim"] = TRIM
     alpha = settings["frac"] / 65536
     ratio = settings["n_int"] + alpha
     settings["unit"] = settings["n_int"] + (1 if alpha >= 0.5 else 0) - 8
@@ -114,26 +182,26 @@ def main():
     # to then the oscillator, divider and taps run the same whatever ref does.
     # A pre-run with the loop never closed gives the centre tap's edges.
     deck = write_deck(folder, settings, preset, 0.0, 10 * PRERUN, PRERUN, "prerun.txt")
-    check_log(ngspice.run(deck, folder, "prerun"), settings["n_int"], settings["frac"])
-    columns = load_wrdata(folder / "prerun.txt", ["v(xcore.tap1)"])
-    tap_edges = edges(columns, "v(xcore.tap1)", corner["vdd"])
-    tap_edges = tap_edges[tap_edges > CLOSE]
-    if tap_edges.size == 0:
-        raise MeasureError("the centre tap never rose after the loop would close")
-    ref_delay = (tap_edges[0] - QUADRATURE - PHASE_STEP) % (1 / FREF)
+    check_modulator(ngspice.run(deck, folder, "prerun"), settings)
+    columns = load_wrdata(folder / "prerun.txt", ["v(xcore.tap1)", "v(xcore.vco)"])
+    ref_delay = (first_tap(columns, corner["vdd"]) - QUADRATURE - settings["step"]) % (1 / FREF)
+    if not settings["step"]:
+        ref_delay = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"])
 
     # closed loop
-    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, STOP, "loop.txt")
+    stop = settings["stop"]
+    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, stop, "loop.txt")
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(deck, folder, "loop", timeout_s=3 * 3600)
-    check_log(log, settings["n_int"], settings["frac"])
+    check_modulator(log, settings)
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     wall_minutes = (time.time() - started) / 60
 
-    names = ["v(ref)", "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)", "i(vdda)", "i(vddd)"]
+    names = list(dict.fromkeys(["v(ref)", XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)",
+                                "i(vdda)", "i(vddd)"]))
     columns = load_wrdata(folder / "loop.txt", names)
-    if columns["time"][-1] < STOP * 0.999:
+    if columns["time"][-1] < stop * 0.999:
         raise MeasureError("the run stopped early")
     vdd = corner["vdd"]
     ref_edges = edges(columns, "v(ref)", vdd)
@@ -144,27 +212,52 @@ def main():
         writer.writerow(["ref_edge_s", "tap1_lag_s"])
         writer.writerows(phase.tolist())
 
-    error = frequency_error_ppm(osc_edges, ref_edges, ratio)
+    # Figures over whole reference periods at the end of the run
+    periods = int(round(settings["settled"] * FREF))
+    error = frequency_error_ppm(osc_edges, ref_edges, ratio, periods=periods)
     points = ngspice.measured(log, "points")
     cycles = osc_edges.size
+    supply = -mean_over_periods(columns["time"], columns["i(vdda)"] + columns["i(vddd)"], ref_edges, periods) * vdd
+    vctrl = mean_over_periods(columns["time"], columns["v(xcore.vctrl)"], ref_edges, periods)
 
-    window = columns["time"] >= STOP - 100e-9
-    supply = -(columns["i(vdda)"][window] + columns["i(vddd)"][window]).mean() * vdd
+    # The modulator's pattern is averaged out of the lag over its period. Its
+    # first words reach the centre tap three to four edges after closing, and
+    # until then the divider counts the reset modulus, so in fractional mode
+    # the response is read from the fifth edge on, against the step at the
+    # first.
+    pattern = 65536 // math.gcd(settings["frac"], 65536)
+    closed = phase[phase[:, 0] >= CLOSE]
+    onset = MODULATOR_ONSET if pattern > 1 else 0
+    if closed.shape[0] < onset + pattern + 4:
+        raise MeasureError("too few centre-tap edges after the loop closed")
+    times, lags = period_average(closed[onset:, 0], closed[onset:, 1], pattern)
+    settled = closed[closed[:, 0] >= stop - settings["settled"], 1]
+    if settled.size < pattern:
+        raise MeasureError("too few centre-tap edges in the settled window")
+    lock_lag = settled.mean()
+    settled = settled[:settled.size - settled.size % pattern].mean()
+    step = closed[0, 1] - settled
+    high = high_time(edges(columns, XOR_REFERENCE, vdd), edges(columns, XOR_REFERENCE, vdd, "fall"),
+                     start=stop - settings["settled"])
 
-    settled = phase[phase[:, 0] >= STOP - 200e-9, 1]
-    first = phase[phase[:, 0] >= CLOSE, 1]
-    if first.size == 0 or settled.size == 0:
-        raise MeasureError("no centre-tap edges after the loop closed")
     print_figure("freq_error_ppm", abs(error))
-    print_figure("phase_step_ns", (first[0] - settled.mean()) * 1e9)
-    print_figure("lock_lag_ns", settled.mean() * 1e9)
-    print_figure("vctrl_v", columns["v(xcore.vctrl)"][window].mean())
+    print_figure("phase_step_ns", (closed[0, 1] - lock_lag) * 1e9)
+    print_figure("lock_lag_ns", lock_lag * 1e9)
+    print_figure("lag_offset_ns", (lock_lag - high / 2) * 1e9)
+    print_figure("vctrl_v", vctrl)
+    if settings["step"]:
+        print_figure("overshoot_pct", overshoot_pct(times, lags, CLOSE, settled, step))
+        print_figure("settle_ns", settle_ns(times, lags, CLOSE, settled, SETTLE_BAND, step))
     if variant == "lock_int":
-        print_figure("ref_spur_dbc", spur_dbc(osc_edges, FREF, start=STOP - 200e-9))
+        print_figure("ref_spur_dbc", spur_dbc(osc_edges, FREF, start=stop - 200e-9))
+    if variant == "lock_frac":
+        print_figure("fref4_spur_dbc", spur_dbc(osc_edges, FREF / 4, start=stop - 200e-9))
     print_figure("total_mw", supply * 1e3)
     print_figure("points_per_cycle", points / cycles)
     print_figure("cpu_minutes", cpu_minutes)
     print_figure("wall_minutes", wall_minutes)
+    print_figure("bench_cpu_minutes", (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                                       + resource.getrusage(resource.RUSAGE_SELF).ru_utime) / 60)
 
 
 if __name__ == "__main__":

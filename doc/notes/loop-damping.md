@@ -1,0 +1,65 @@
+# Loop rang after a phase step
+
+With C2 at 3.2 pF the lock_int runs overshot their 1 ns phase step by 32 % at tt, 27 % at ss and 37 % at ff and rang near 5 MHz, which is about ζ = 0.4 and close to the 3 dB peaking limit. The loop is type I with one pole, the share of C1 into C2, so the damping is set by that pole against the loop gain K_PD·K_VCO/f. C2 is now 1.2 pF (24.3 x 24.3 µm MIM), which moves the sharing pole from z = 0.66 to about 0.47 per period at tt (6.6 to about 12 MHz). C1 stays at 2.4 pF because the RC calibration replicates τ = R_eq(C0 + C1).
+
+## Calculation
+
+`bench/loop/damping.py` steps the loop period by period. The detector is sampled as ph1 ends, with the exponential characteristic of the combiner's RC (τ of 2.24 ns at tt, 1.39 times that at ss and 0.67 at ff) scaled to the mssf_pole bench's K_PD at quadrature. The part of C1's old charge that survives ph1 comes from the bench's pole_z with the drawn C2. C1 then shares into C2 from 5.2 ns with a 0.6 ns time constant, and the ring integrates vctrl continuously with K_VCO/f of the ring bench's band near 1 GHz, so the tap edge at 2.5 ns sees the shares of two periods.
+
+Those parts alone give 18 % at tt. We fitted one free parameter, a first-order lag from vctrl to the ring's frequency, to the 32 % measured at tt, which needs 6.9 ns. That lag is a fit standing in for whatever the model lacks (the V-to-I's tail and gate nodes are estimated at 2 to 3 ns), not a measured delay. The fitted model then gives 27.7 % at ss, against 27 % measured, and 50 % at ff, against 37 %, so it overstates ff. The bandwidth and peaking come from the same model linearized in z, and the gain at fREF/4 is the closed loop's gain for the modulator's pattern, which enters where the reference phase does.
+
+| C2 | Corner | Pole z (calculation) | Overshoot, calculation | Overshoot, transistor run | Settling to 5 %, calculation | Bandwidth, calculation | Peaking, calculation | Closed loop at fREF/4, calculation |
+|---|---|---|---|---|---|---|---|---|
+| 3.2 pF | tt | 0.659 | 32.0 % (fitted) | 32 % | 240 ns | 7.1 MHz | 2.6 dB | -30.0 dB |
+| 3.2 pF | ss | 0.740 | 27.7 % | 27 % | 300 ns | 5.5 MHz | 2.3 dB | -34.6 dB |
+| 3.2 pF | ff | 0.608 | 50.3 % | 37 % | 260 ns | 9.4 MHz | 4.6 dB | -25.5 dB |
+| 1.2 pF | tt | 0.470 | 20.6 % | 18.8 % | 130 ns | 8.2 MHz | 0.9 dB | -25.3 dB |
+| 1.2 pF | ss | 0.596 | 17.0 % | 17.1 % | 170 ns | 6.3 MHz | 0.8 dB | -30.1 dB |
+| 1.2 pF | ff | 0.390 | 39.1 % | 23.9 % | 150 ns | 11.3 MHz | 2.5 dB | -20.6 dB |
+
+The 3.2 pF transistor figures are those of the earlier lock_int runs. Run `python3 bench/loop/damping.py --c2 3.2 1.2` for the calculation's rows.
+
+## Transistor runs
+
+Every figure here is from the schematic, from `signoff sim signoff/reissuesynth.toml lock_int` (or `lock_frac`) at the corner named, with C2 at 1.2 pF and the trim code at 32. The combiner gained its τ trim network while these runs were made, so the table names the combiner each run had. The overshoot is the largest excursion of the centre tap's lag past its settled value (the mean of the last 200 ns), as a share of the lag step at the first reference edge after closing. The settling time runs from closing until the lag stays within 5 % of that step.
+
+In lock_frac the lag is first averaged over the modulator's period of four reference periods, and the response is read from the fifth edge after closing, once the modulator's words have reached the centre tap. Until then the divider counts the reset modulus of 10 at the preset frequency for 10.25, so the lag also ramps by a quarter of an oscillator cycle a period for about four periods. The lock_frac overshoot is therefore not a measure of damping, and the lock_int runs are.
+
+The bandwidth and peaking estimates read lock_int's lag as the step response of a second-order loop, ζ from the overshoot and the ringing frequency from the first minimum to the next maximum. They are estimates from the transistor run, not the model's rows.
+
+| Figure | lock_int tt | lock_int ss | lock_int ff | lock_frac tt |
+|---|---|---|---|---|
+| combiner | before the trim network | trim network, first version | before the trim network | before the trim network |
+| overshoot_pct | 18.8 | 17.1 | 23.9 | 24.1 (see above) |
+| settle_ns | 124 | 154 | 134 | 98 |
+| ζ, ringing frequency (estimate) | 0.47, 5.9 MHz | 0.49, 4.7 MHz | 0.41, 8.0 MHz | |
+| bandwidth, peaking (estimate) | 8.8 MHz, 1.6 dB | 6.9 MHz, 1.4 dB | 12.0 MHz, 2.5 dB | |
+| freq_error_ppm | 9.3 | 14.5 | 1.4 | 7.0 |
+| ref_spur_dbc (3.2 pF in the last CI run) | -72.0 (-69.3) | -74.4 (-62.2) | -68.5 (-77.1) | |
+| fref4_spur_dbc (3.2 pF) | | | | -29.8 (-34.8) |
+| lock_lag_ns | 2.484 | 2.270 | 2.836 | 2.366 |
+| lag_offset_ns | -0.015 | -0.230 | 0.336 | -0.134 |
+
+Three more runs used the combiner with its present trim network, still at code 32, where the τ trim is not yet found per corner. At tt the loop then locks 0.24 ns late and at ff 0.74 ns late, so the 1 ns step placed at quadrature left only 0.69 and 0.19 ns against the real lock point, on a steeper part of the sampled characteristic. The fREF/4 line of lock_frac rises by another 2.6 dB there:
+
+| Figure | lock_int tt, code 32 | lock_int ff, code 32 | lock_frac tt, code 32 |
+|---|---|---|---|
+| phase_step_ns | 0.686 | 0.190 | 0.759 |
+| overshoot_pct | 21.6 | 33.2 | 33.1 (not a damping measure) |
+| settle_ns | 114 | 124 | 138 |
+| bandwidth, peaking (estimate) | 10.1 MHz, 2.1 dB | 15.2 MHz, 4.2 dB | |
+| lock_lag_ns, lag_offset_ns | 2.743, 0.243 | 3.239, 0.739 | 2.676, 0.176 |
+| freq_error_ppm, ref_spur_dbc | 3.6, -72.6 | 1.3, -76.1 | 4.2, not printed |
+| fref4_spur_dbc | | | -27.2 |
+
+These show how strongly the damping depends on where the loop locks. They are not the trimmed design's figures, which need the trim found at each corner in the loop deck.
+
+The first lock_frac run's overshoot and settling time were taken from that run's phase.csv with the present measurement, since the run itself printed an overshoot from the first four edges, before the modulator's onset was skipped. The mssf_pole bench (`signoff sim signoff/reissuesynth.toml mssf_pole --corner tt`, schematic, trimmed to code 48) now gives pole_z = 0.455 (12.5 MHz) and K_PD = 0.416 V/ns, against 0.470 from the calculation.
+
+## What is left
+
+At ff the overshoot is still over 20 % and the estimated bandwidth is past 10 MHz. The cause is the loop gain there, not the pole. K_VCO/f of the band near 1 GHz is 9.95 %/V at ff against 7.37 %/V at tt, and the loop locks 0.34 ns late, on the steeper part of the sampled characteristic. A faster pole cannot fix both, because it damps the loop and widens it at once. The τ trim will bring ff's K_PD and lock lag back to typical, but not K_VCO/f. The calculation with tt's K_PD and pole and ff's K_VCO/f still gives 35 % and 10.4 MHz at 1.2 pF (it overstated ff by 13 points at 3.2 pF). The spread of K_VCO/f over the corners has to come down in the ring, by about a quarter at ff, before every corner can meet both the overshoot and the 4 to 10 MHz rows with margin.
+
+We did not lower K_PD in the filter instead. A capacitor reset to vmid every period and shared with C1 and C2 would cut the loop gain, but it would load vmid with switched charge every period (vmid is a resistor divider with 3 pF) and widen the static phase offset that the XOR window must hold (design review, finding 19).
+
+The faster pole filters the modulator's pattern less. The fREF/4 line of lock_frac at tt rose from -34.8 to -29.8 dBc, against 4.7 dB from the calculation, which is about 7.1 ps rms of deterministic jitter at 1.025 GHz against 4.0 ps before. The calculation puts ff 4.9 dB higher, which would take its -27.8 dBc to about -23 dBc, or 16 ps rms on its own, above the 15 ps jitter limit. The jitter row at ff therefore depends on the trim and on the lower loop gain at ff. The hold-node droop scales with 1/C2, so the mssf_droop rates of 0.0022 mV/µs (tt) and 0.0051 mV/µs (ss) become about 0.006 and 0.014 mV/µs (scaled, not simulated), against the 29 mV/µs that holdover allows. The reference spur stays more than 33 dB inside its limit.
