@@ -30,23 +30,23 @@ Xdrv drv ph1b top vddd sky130_fd_pr__pfet_01v8 w=18.3 l=0.15 ad=5.307 as=5.307 p
 XRleg drv mix vss sky130_fd_pr__res_high_po_2p85 l=12.84  $ 1.61k
 
 * trim bank, 12x the combiner's
-XRtb mix rep vss sky130_fd_pr__res_high_po_0p69 l=25.42  $ 12.5k
-XRt5 t5 rep vss sky130_fd_pr__res_high_po_0p69 l=7.48  $ 4.93k unit less its switch
-Xt5n mix trimb5 t5 vss sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02  $ 1/12 of the combiner's
-Xt5p mix trim5 t5 vddd sky130_fd_pr__pfet_01v8_lvt w=6.88 l=0.35 ad=1.995 as=1.995 pd=14.34 ps=14.34  $ 4x nfet
-XRt4 t4 rep vss sky130_fd_pr__res_high_po_0p69 l=16.08  $ 9.86k unit less its switch
-Xt4n mix trimb4 t4 vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3  $ 1/12 of the combiner's
-Xt4p mix trim4 t4 vddd sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35 ad=0.9976 as=0.9976 pd=7.46 ps=7.46  $ 4x nfet
-XRt3 t3 rep vss sky130_fd_pr__res_high_po_0p35 l=15.32  $ 19.7k unit less its switch
-Xt3n mix trimb3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44  $ 1/12 of the combiner's
-Xt3p mix trim3 t3 vddd sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35 ad=0.4988 as=0.4988 pd=4.02 ps=4.02  $ 4x nfet
-XRt2 t2 rep vss sky130_fd_pr__res_high_po_0p35 l=35.05  $ 39.5k unit less its switch
-Xt2n mix trimb2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, a smaller share than the combiner's; its poly makes up the rest
-Xt2p mix trim2 t2 vddd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x nfet
-XRt1 t1 rep vss sky130_fd_pr__res_high_po_0p35 l=74.63  $ 78.9k unit less its switch
+XRtb mix rep vss sky130_fd_pr__res_high_po_0p69 l=24.36  $ 12.0k
+XRt5 t5 rep vss sky130_fd_pr__res_high_po_0p69 l=2.0  $ 1.47k unit less its switch
+Xt5n mix trimb5 t5 vss sky130_fd_pr__nfet_01v8_lvt w=3.43 l=0.15 ad=0.9947 as=0.9947 pd=7.44 ps=7.44  $ 1/12 of the combiner's
+Xt5p mix trim5 t5 vddd sky130_fd_pr__pfet_01v8_lvt w=13.72 l=0.35 ad=3.9788 as=3.9788 pd=28.02 ps=28.02  $ 4x nfet
+XRt4 t4 rep vss sky130_fd_pr__res_high_po_0p69 l=5.12  $ 2.94k unit less its switch
+Xt4n mix trimb4 t4 vss sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02  $ 1/12 of the combiner's
+Xt4p mix trim4 t4 vddd sky130_fd_pr__pfet_01v8_lvt w=6.88 l=0.35 ad=1.9952 as=1.9952 pd=14.34 ps=14.34  $ 4x nfet
+XRt3 t3 rep vss sky130_fd_pr__res_high_po_0p35 l=4.93  $ 5.87k unit less its switch
+Xt3n mix trimb3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3  $ 1/12 of the combiner's
+Xt3p mix trim3 t3 vddd sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35 ad=0.9976 as=0.9976 pd=7.46 ps=7.46  $ 4x nfet
+XRt2 t2 rep vss sky130_fd_pr__res_high_po_0p35 l=10.83  $ 11.7k unit less its switch
+Xt2n mix trimb2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44  $ 1/12 of the combiner's
+Xt2p mix trim2 t2 vddd sky130_fd_pr__pfet_01v8_lvt w=1.72 l=0.35 ad=0.4988 as=0.4988 pd=4.02 ps=4.02  $ 4x nfet
+XRt1 t1 rep vss sky130_fd_pr__res_high_po_0p35 l=26.15  $ 27.0k unit less its switch
 Xt1n mix trimb1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, a smaller share than the combiner's; its poly makes up the rest
 Xt1p mix trim1 t1 vddd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x nfet
-XRt0 t0 rep vss sky130_fd_pr__res_high_po_0p35 l=153.8  $ 158k unit less its switch
+XRt0 t0 rep vss sky130_fd_pr__res_high_po_0p35 l=56.97  $ 57.6k unit less its switch
 Xt0n mix trimb0 t0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, a smaller share than the combiner's; its poly makes up the rest
 Xt0p mix trim0 t0 vddd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x nfet
 
@@ -69,8 +69,8 @@ XCr rep vss sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2  $ 0.68p, so the replica en
 Xempty rep empty vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.2 ns on Cr
 
 * ratiometric tap
-XRtop vddd tap vss sky130_fd_pr__res_high_po_1p41 l=40.90  $ 9.71k
-XRbot tap vss vss sky130_fd_pr__res_high_po_1p41 l=65.07  $ 15.29k, tap at 0.6115 VDD, set by the pole bench at tt
+XRtop vddd tap vss sky130_fd_pr__res_high_po_1p41 l=41.00  $ 9.73k
+XRbot tap vss vss sky130_fd_pr__res_high_po_1p41 l=64.97  $ 15.27k, tap at 0.6106 VDD, set by the pole bench at tt
 XCtap tap vss sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2  $ equal to Cr, so both inputs take the same kickback; 4.2 ns with the divider
 
 * comparator, clocked by ph2, so it reads the replica as ph1 ended

@@ -67,28 +67,34 @@ XR2a xor2 mix vss sky130_fd_pr__res_high_po_2p85 l=7.55
 XR2b xor2 mix vss sky130_fd_pr__res_high_po_2p85 l=7.55
 
 * tau trim, mix to sum: a base resistor and six binary units, each removed while its bit is 1
-* The removed weights add up to the code, so R_trim = 1/(1/1043 + (63 - code)/13.2k) ohm in series
+* The removed weights add up to the code, so R_trim = 1/(1/1000 + (63 - code)/5.11k) ohm in series
 * with the legs and S1. Code 0 is the fastest. The weights are untouched because the trim sits
 * after the node where the legs meet.
-XRtb mix sum vss sky130_fd_pr__res_high_po_1p41 l=3.316  $ 1043 ohm, all bits set
-XRt5 t5 sum vss sky130_fd_pr__res_high_po_2p85 l=1.71  $ 411 ohm unit less its switch
-Xt5n mix trimb5 t5 vss sky130_fd_pr__nfet_01v8_lvt w=20.6 l=0.15 ad=5.974 as=5.974 pd=41.78 ps=41.78  $ about 75 ohm, lvt because sum swings through mid-rail
-Xt5p mix trim5 t5 vddd sky130_fd_pr__pfet_01v8_lvt w=82.4 l=0.35 ad=23.9 as=23.9 pd=165.4 ps=165.4  $ 4x nfet, l=0.35 is the lvt minimum
-XRt4 t4 sum vss sky130_fd_pr__res_high_po_2p85 l=4.67  $ 822 ohm unit less its switch
-Xt4n mix trimb4 t4 vss sky130_fd_pr__nfet_01v8_lvt w=10.3 l=0.15 ad=2.987 as=2.987 pd=21.18 ps=21.18  $ half of t5, so every switch is the same share of its unit
-Xt4p mix trim4 t4 vddd sky130_fd_pr__pfet_01v8_lvt w=41.2 l=0.35 ad=11.95 as=11.95 pd=82.98 ps=82.98  $ 4x nfet
-XRt3 t3 sum vss sky130_fd_pr__res_high_po_1p41 l=4.66  $ 1.64k unit less its switch
-Xt3n mix trimb3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=5.15 l=0.15 ad=1.494 as=1.494 pd=10.88 ps=10.88  $ half of t4, so every switch is the same share of its unit
-Xt3p mix trim3 t3 vddd sky130_fd_pr__pfet_01v8_lvt w=20.6 l=0.35 ad=5.974 as=5.974 pd=41.78 ps=41.78  $ 4x nfet
-XRt2 t2 sum vss sky130_fd_pr__res_high_po_1p41 l=10.53  $ 3.29k unit less its switch
-Xt2n mix trimb2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74  $ half of t3, so every switch is the same share of its unit
-Xt2p mix trim2 t2 vddd sky130_fd_pr__pfet_01v8_lvt w=10.32 l=0.35 ad=2.993 as=2.993 pd=21.22 ps=21.22  $ 4x nfet
-XRt1 t1 sum vss sky130_fd_pr__res_high_po_1p41 l=22.26  $ 6.58k unit less its switch
-Xt1n mix trimb1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=1.29 l=0.15 ad=0.3741 as=0.3741 pd=3.16 ps=3.16  $ half of t2, so every switch is the same share of its unit
-Xt1p mix trim1 t1 vddd sky130_fd_pr__pfet_01v8_lvt w=5.16 l=0.35 ad=1.496 as=1.496 pd=10.9 ps=10.9  $ 4x nfet
-XRt0 t0 sum vss sky130_fd_pr__res_high_po_1p41 l=45.65  $ 13.2k unit less its switch
-Xt0n mix trimb0 t0 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ half of t1, so every switch is the same share of its unit
-Xt0p mix trim0 t0 vddd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.35 ad=0.7424 as=0.7424 pd=5.7 ps=5.7  $ 4x nfet
+* The units are small so that code 0 reaches 0.71 of the typical tau, which the replica needs at ss.
+* A parallel bank is a hyperbola in the code, so the steps grow towards code 63.
+XRtb mix sum vss sky130_fd_pr__res_high_po_1p41 l=3.135  $ 1000 ohm, all bits set
+XRt5a t5 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04  $ four of 489 ohm, 122 ohm unit less its switch
+XRt5b t5 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04
+XRt5c t5 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04
+XRt5d t5 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04
+Xt5n mix trimb5 t5 vss sky130_fd_pr__nfet_01v8_lvt w=41.2 l=0.15 ad=11.948 as=11.948 pd=82.98 ps=82.98  $ about 37 ohm, lvt because sum swings through mid-rail
+Xt5p mix trim5 t5 vddd sky130_fd_pr__pfet_01v8_lvt w=164.8 l=0.35 ad=47.792 as=47.792 pd=330.18 ps=330.18  $ 4x nfet, l=0.35 is the lvt minimum
+XRt4a t4 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04  $ two of 489 ohm, 245 ohm unit less its switch
+XRt4b t4 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04
+Xt4n mix trimb4 t4 vss sky130_fd_pr__nfet_01v8_lvt w=20.6 l=0.15 ad=5.974 as=5.974 pd=41.78 ps=41.78  $ half of t5, so every switch is the same share of its unit
+Xt4p mix trim4 t4 vddd sky130_fd_pr__pfet_01v8_lvt w=82.4 l=0.35 ad=23.896 as=23.896 pd=165.38 ps=165.38  $ 4x nfet
+XRt3 t3 sum vss sky130_fd_pr__res_high_po_2p85 l=3.04  $ 489 ohm unit less its switch
+Xt3n mix trimb3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=10.3 l=0.15 ad=2.987 as=2.987 pd=21.18 ps=21.18  $ half of t4
+Xt3p mix trim3 t3 vddd sky130_fd_pr__pfet_01v8_lvt w=41.2 l=0.35 ad=11.948 as=11.948 pd=82.98 ps=82.98  $ 4x nfet
+XRt2 t2 sum vss sky130_fd_pr__res_high_po_1p41 l=3.04  $ 978 ohm unit less its switch
+Xt2n mix trimb2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=5.16 l=0.15 ad=1.4964 as=1.4964 pd=10.9 ps=10.9  $ half of t3
+Xt2p mix trim2 t2 vddd sky130_fd_pr__pfet_01v8_lvt w=20.64 l=0.35 ad=5.9856 as=5.9856 pd=41.86 ps=41.86  $ 4x nfet
+XRt1 t1 sum vss sky130_fd_pr__res_high_po_1p41 l=7.286  $ 1.96k unit less its switch
+Xt1n mix trimb1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74  $ half of t2
+Xt1p mix trim1 t1 vddd sky130_fd_pr__pfet_01v8_lvt w=10.32 l=0.35 ad=2.9928 as=2.9928 pd=21.22 ps=21.22  $ 4x nfet
+XRt0 t0 sum vss sky130_fd_pr__res_high_po_1p41 l=15.78  $ 3.91k unit less its switch
+Xt0n mix trimb0 t0 vss sky130_fd_pr__nfet_01v8_lvt w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14  $ half of t1
+Xt0p mix trim0 t0 vddd sky130_fd_pr__pfet_01v8_lvt w=5.12 l=0.35 ad=1.4848 as=1.4848 pd=10.82 ps=10.82  $ 4x nfet
 
 * trim bit inverters
 Xtb5n trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, min
@@ -114,9 +120,9 @@ Cwtap0 tap0 vss 3f
 Cwtap1 tap1 vss 3f
 Cwtap2 tap2 vss 3f
 Cwsum sum vss 10f
-Cwmix mix vss 15f
-Cwt5 t5 vss 2f
-Cwt4 t4 vss 2f
+Cwmix mix vss 20f
+Cwt5 t5 vss 4f
+Cwt4 t4 vss 3f
 Cwt3 t3 vss 2f
 Cwt2 t2 vss 2f
 Cwt1 t1 vss 2f

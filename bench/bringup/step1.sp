@@ -32,11 +32,11 @@ c2 tap2 0 5f
 
 xbias vdd 0 pd ibias vmid vlo vhi bias
 rib ibias 0 10k
-* trim at the typical code, 30
-vtrim5 trim5 0 0
+* trim at the typical code, 50
+vtrim5 trim5 0 {vdd}
 vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 {vdd}
-vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
 xxor vdd 0 ref tap0 tap1 tap2 trim5 trim4 trim3 trim2 trim1 trim0 sum xorcomb

@@ -17,7 +17,7 @@ DECISION_PERIOD = 2
 READ = START + (DECISION_PERIOD + 1) * PERIOD - 0.3e-9
 
 # the code find_trim gives at tt, for benches that hold the trim fixed
-TYPICAL_CODE = 30
+TYPICAL_CODE = 50
 
 
 def trim_sources(code):
