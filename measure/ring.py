@@ -23,6 +23,37 @@ def frequency_from_edges(time, value, level, skip=2, least_periods=8):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def stepped_frequencies(time, value, level, starts, stop, skip=1, least_periods=4):
+    """Mean frequency in each step of a stepped sweep, from the rising edges of value.
+
+    starts holds the time at which each step was applied, in order, and stop
+    the end of the last step. The first skip edges of every step are dropped,
+    and skip may also hold one count for each step.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0:
+        raise MeasureError("no steps")
+    try:
+        skips = np.broadcast_to(np.asarray(skip, dtype=int), starts.shape)
+    except ValueError as error:
+        raise MeasureError(f"{np.size(skip)} skip counts for {starts.size} steps") from error
+    bounds = np.append(starts, float(stop))
+    if not np.all(np.isfinite(bounds)) or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("step times must rise strictly")
+    if np.asarray(time, dtype=float)[-1] < stop:
+        raise MeasureError(f"the waveform ends before the last step ({stop:.4g} s)")
+    edges = crossings(time, value, level, "rise")
+    frequencies = []
+    for index, (start, end) in enumerate(zip(bounds, bounds[1:])):
+        inside = edges[(edges > start) & (edges <= end)][skips[index]:]
+        if inside.size < least_periods + 1:
+            raise MeasureError(
+                f"step {index} ({start:.4g} to {end:.4g} s) has {inside.size} rising edges "
+                f"after the first {skips[index]}, {least_periods + 1} needed")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
 def cycle_average(time, value, level, signal, skip=2):
     """Mean of value over the whole cycles of signal after the first skip edges."""
     time = np.asarray(time, dtype=float)

@@ -49,6 +49,66 @@ def test_a_flat_output_fails():
         ring.frequency_from_edges(time, np.full_like(time, 1.8), 0.9)
 
 
+def stepped_square(frequencies, cycles=10, points_per_cycle=60):
+    """A clipped sine whose frequency steps, with its phase running on, and the step times."""
+    durations = [cycles / frequency for frequency in frequencies]
+    starts = np.concatenate(([0.0], np.cumsum(durations)[:-1]))
+    stop = float(starts[-1] + durations[-1])
+    time = np.linspace(0, stop, int(sum(cycles * points_per_cycle for _ in frequencies)) + 1)
+    step = np.searchsorted(starts, time, side="right") - 1
+    phase_at_start = np.concatenate(([0.0], np.cumsum(np.multiply(frequencies, durations))[:-1]))
+    phase = phase_at_start[step] + np.take(frequencies, step) * (time - starts[step])
+    value = 0.9 + 0.9 * np.clip(4 * np.sin(2 * math.pi * phase + 0.3), -1, 1)
+    return time, value, starts, stop
+
+
+def test_stepped_frequencies_known_answer():
+    frequencies = [1.0e9, 0.8e9, 1.25e9, 0.5e9]
+    time, value, starts, stop = stepped_square(frequencies)
+    measured = ring.stepped_frequencies(time, value, 0.9, starts, stop, skip=1, least_periods=4)
+    assert measured == pytest.approx(frequencies, rel=1e-3)
+
+
+def test_stepped_frequencies_keep_each_step_apart():
+    # a slow step between two fast ones must read slow, and not half way
+    time, value, starts, stop = stepped_square([1.0e9, 0.5e9, 1.0e9], cycles=8)
+    measured = ring.stepped_frequencies(time, value, 0.9, starts, stop, skip=1, least_periods=4)
+    assert measured[1] == pytest.approx(0.5e9, rel=1e-3)
+    assert measured[0] == pytest.approx(1.0e9, rel=1e-3)
+    assert measured[2] == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_stepped_frequencies_skip_per_step():
+    slow_time, slow = square(0.5e9, 3)
+    fast_time, fast = square(1.0e9, 12, delay=slow_time[-1] + slow_time[1])
+    time = np.concatenate((slow_time, fast_time))
+    value = np.concatenate((slow, fast))
+    starts = [0.0, fast_time[0] + 6e-9]
+    stop = fast_time[-1]
+    measured = ring.stepped_frequencies(time, value, 0.9, starts, stop, skip=[3, 0], least_periods=4)
+    assert measured == pytest.approx([1.0e9, 1.0e9], rel=1e-3)
+
+
+@pytest.mark.parametrize("starts, stop, skip", [
+    ([0.0, 20e-9, 10e-9], 30e-9, 1),
+    ([0.0, 10e-9], 10e-9, 1),
+    ([], 30e-9, 1),
+    ([0.0, float("nan")], 30e-9, 1),
+    ([0.0, 10e-9], 30e-9, [1, 1, 1]),
+    ([0.0, 10e-9], 60e-9, 1),
+])
+def test_stepped_frequencies_refuse_garbled_steps(starts, stop, skip):
+    time, value = square(1.0e9, 30)
+    with pytest.raises(MeasureError):
+        ring.stepped_frequencies(time, value, 0.9, starts, stop, skip=skip, least_periods=4)
+
+
+def test_stepped_frequencies_refuse_a_short_step():
+    time, value, starts, stop = stepped_square([1.0e9, 1.0e9], cycles=4)
+    with pytest.raises(MeasureError):
+        ring.stepped_frequencies(time, value, 0.9, starts, stop, skip=1, least_periods=4)
+
+
 def test_cycle_average_of_a_known_current():
     time, clock = square(1.0e9, 12, points_per_cycle=200)
     current = np.where(clock > 0.9, -3e-3, -1e-3)
@@ -196,3 +256,30 @@ def test_solve_vctrl_refuses_falling_or_outside():
         preset.solve_vctrl([(0.36, 1.01e9), (0.54, 1.00e9)], 1.005e9)
     with pytest.raises(MeasureError):
         preset.solve_vctrl([(0.36, 1.00e9), (0.54, 1.01e9)], 1.02e9)
+
+
+# stepped sweep plan
+
+ring_deck = preset.ring_deck
+
+
+def test_estimates_interpolate_by_period():
+    probed = {code: 1 / (1e-9 + code * 4e-12) for code in (0, 64, 128, 192, 255)}
+    guesses = ring_deck.estimates(probed)
+    assert len(guesses) == 256
+    assert guesses[100] == pytest.approx(1 / (1e-9 + 100 * 4e-12), rel=1e-9)
+
+
+def test_estimates_refuse_a_ring_that_speeds_up_with_cap():
+    probed = {0: 1.0e9, 64: 0.9e9, 128: 0.95e9, 192: 0.7e9, 255: 0.6e9}
+    with pytest.raises(MeasureError):
+        ring_deck.estimates(probed)
+
+
+def test_chunks_keep_within_the_spread():
+    guesses = [1.0e9 / (1 + 0.009 * code) for code in range(256)]
+    runs = ring_deck.chunks(guesses)
+    assert [code for run in runs for code in run] == list(range(256))
+    for run in runs:
+        assert guesses[run[0]] / guesses[run[-1]] <= ring_deck.CHUNK_SPREAD
+        assert len(run) <= ring_deck.CHUNK_CODES

@@ -2,21 +2,35 @@
 
 import pathlib
 
+import numpy as np
+
 from measure import ngspice
-from measure.ring import frequency_from_edges
+from measure.ring import frequency_from_edges, stepped_frequencies
 from measure.waveform import MeasureError, load_wrdata
 
 HERE = pathlib.Path(__file__).resolve().parent
 
 # The stage sinks' gate node moves by about 1.4 % of frequency over the
-# first 15 or so cycles after the start, so those edges are skipped
-# (0.07 % is left after 16 edges).
+# first 15 or so cycles after the start, so the preset finder's band runs
+# skip those edges. At 1 GHz in range 3 0.07 % is left after 16 edges, but
+# in range 0 the frequency moves by another 0.2 % up to edge 48.
 SETTLE_EDGES = 16
 PERIODS = 6
 POINTS_PER_CYCLE = 50
 PROBE_STEP_S = 40e-12
 PROBE_STOP_S = 20e-9
 NEAR_CODES = 4
+
+# stepped sweep
+SWEEP_LEAD_EDGES = 48
+SWEEP_SKIP = 1
+SWEEP_PERIODS = 4
+SWEEP_SLACK = 0.95
+SWEEP_PROBE_STOP_S = 24e-9
+SWEEP_PROBE_CODES = (0, 64, 128, 192, 255)
+CHUNK_SPREAD = 1.15
+CHUNK_CODES = 64
+CODE_EDGE_S = 100e-12
 
 
 def code_levels(range_code, cap_code, vdd):
@@ -109,3 +123,127 @@ def bias_levels(folder, vdd):
     """vmid, vlo and vhi of the bias block with the ring as its load."""
     log = ngspice.run((HERE / "bias_op.sp").read_text(), folder, "bias_op")
     return {name: ngspice.measured(log, f"v({name})") for name in ("vmid", "vlo", "vhi")}
+
+
+# The sweep steps the cap code with the ring running, so only the first code
+# of a chunk pays for the settling after the operating point. That code skips
+# 48 edges, since in range 0 the frequency still moves by 0.2 % between edges
+# 16 and 48. A chunk ends where the estimated frequency has fallen by
+# CHUNK_SPREAD, because its time step is set for its fastest code.
+
+def sweep_probe(folder, name, vctrl, vdd):
+    """Rough frequency of the probe codes of every range at one control level."""
+    lines = []
+    stems = {}
+    for range_code in range(4):
+        for cap_code in SWEEP_PROBE_CODES:
+            stem = f"{name}_{range_code}_{cap_code}"
+            for source, level in code_levels(range_code, cap_code, vdd).items():
+                lines.append(f"alter {source} dc={level:.6g}")
+            lines += [
+                f"tran {PROBE_STEP_S:g} {SWEEP_PROBE_STOP_S:g} 0 {PROBE_STEP_S:g}",
+                f"wrdata {stem}.txt v(vco)",
+                "destroy all",
+            ]
+            stems[range_code, cap_code] = stem
+    ngspice.run(deck_text(lines, vctrl), folder, name)
+    probed = {}
+    for (range_code, cap_code), stem in stems.items():
+        data = load_wrdata(folder / f"{stem}.txt", ["v(vco)"])
+        time = data[next(iter(data))]
+        try:
+            frequency = frequency_from_edges(time, data["v(vco)"], vdd / 2, skip=2, least_periods=2)
+        except MeasureError as error:
+            raise MeasureError(f"{name}, {stem}: {error}") from error
+        probed.setdefault(range_code, {})[cap_code] = frequency
+    return probed
+
+
+def estimates(probed):
+    """Frequency of every cap code, interpolated over the probe codes by period."""
+    codes = sorted(probed)
+    if codes[0] != 0 or codes[-1] != 255:
+        raise MeasureError(f"probe codes {codes} do not span 0 to 255")
+    periods = [1 / probed[code] for code in codes]
+    if any(later <= earlier for earlier, later in zip(periods, periods[1:])):
+        raise MeasureError(f"the ring does not slow down with cap: {probed}")
+    return list(1 / np.interp(np.arange(256), codes, periods))
+
+
+def chunks(guesses):
+    """Runs of neighbouring codes whose estimated frequency stays within CHUNK_SPREAD."""
+    runs = [[0]]
+    for code in range(1, len(guesses)):
+        first = runs[-1][0]
+        if len(runs[-1]) >= CHUNK_CODES or guesses[first] / guesses[code] > CHUNK_SPREAD:
+            runs.append([])
+        runs[-1].append(code)
+    return runs
+
+
+def code_pwl(bit, codes, starts, vdd):
+    """PWL points of one cap bit over the steps of a chunk."""
+    level = vdd * (codes[0] >> bit & 1)
+    points = [(0.0, level)]
+    for code, start in zip(codes[1:], starts[1:]):
+        new = vdd * (code >> bit & 1)
+        if new != level:
+            points += [(start, level), (start + CODE_EDGE_S, new)]
+            level = new
+    points.append((starts[-1] + 1.0, level))
+    return " ".join(f"{time:.9e} {value:.6g}" for time, value in points)
+
+
+def chunk_steps(range_code, codes, guesses, vdd, stem):
+    """Control lines of one chunk, with its step times and its end."""
+    slots = []
+    for index, code in enumerate(codes):
+        edges = (SWEEP_LEAD_EDGES if index == 0 else SWEEP_SKIP) + SWEEP_PERIODS + 1
+        slots.append(edges / (SWEEP_SLACK * guesses[code]))
+    starts = np.concatenate(([0.0], np.cumsum(slots)[:-1]))
+    stop = float(f"{starts[-1] + slots[-1]:.6e}")
+    step = 1 / (POINTS_PER_CYCLE * guesses[codes[0]])
+
+    lines = [f"alter {source} dc={level:.6g}"
+             for source, level in code_levels(range_code, 0, vdd).items() if source.startswith("vrange")]
+    lines += [f"alter @vcap{bit}[pwl] = [ {code_pwl(bit, codes, starts, vdd)} ]" for bit in range(8)]
+    lines += [
+        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+        f"wrdata {stem}.txt v(vco)",
+        "destroy all",
+    ]
+    return lines, list(starts), stop
+
+
+def sweep_level(folder, name, vctrl, vdd):
+    """Frequency of every band at one control level, as a dict keyed by (range, cap)."""
+    probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd)
+    lines = []
+    plans = []
+    for range_code in range(4):
+        guesses = estimates(probed[range_code])
+        for number, codes in enumerate(chunks(guesses)):
+            stem = f"{name}_{range_code}_{number}"
+            chunk, starts, stop = chunk_steps(range_code, codes, guesses, vdd, stem)
+            lines += chunk
+            plans.append((range_code, codes, starts, stop, stem))
+    ngspice.run(sweep_deck_text(lines, vctrl), folder, name)
+
+    frequencies = {}
+    for range_code, codes, starts, stop, stem in plans:
+        data = load_wrdata(folder / f"{stem}.txt", ["v(vco)"])
+        time = data[next(iter(data))]
+        skips = [SWEEP_LEAD_EDGES] + [SWEEP_SKIP] * (len(codes) - 1)
+        try:
+            measured = stepped_frequencies(time, data["v(vco)"], vdd / 2, starts, stop,
+                                           skip=skips, least_periods=SWEEP_PERIODS)
+        except MeasureError as error:
+            raise MeasureError(f"{name}, {stem}: {error}") from error
+        frequencies.update({(range_code, code): value for code, value in zip(codes, measured)})
+    return frequencies
+
+
+def sweep_deck_text(control_lines, vctrl):
+    template = (HERE / "sweep.sp").read_text()
+    return (template.replace("@VCTRL@", f"{vctrl:.6g}")
+            .replace("@STEPS@", "\n".join(control_lines)))

@@ -21,20 +21,13 @@ KVCO_AT_HZ = 1.0e9
 POWER_AT_HZ = 1.2e9
 
 
-def every_band():
-    return [(range_code, cap_code) for range_code in range(4) for cap_code in range(256)]
-
-
 def sweep(folder, vdd, levels):
     """f_lo and f_hi of every band, the two control levels in two processes."""
-    codes = every_band()
-    jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        for side in ("lo", "hi"):
-            runs = [(r, c, levels[f"v{side}"], f"band_{side}_{r}_{c}") for r, c in codes]
-            jobs[side] = pool.submit(ring_deck.run_bands, folder, f"sweep_{side}", runs, vdd)
+        jobs = {side: pool.submit(ring_deck.sweep_level, folder, f"sweep_{side}", levels[f"v{side}"], vdd)
+                for side in ("lo", "hi")}
         results = {side: job.result() for side, job in jobs.items()}
-    return [(r, c, f_lo, f_hi) for (r, c), f_lo, f_hi in zip(codes, results["lo"], results["hi"])]
+    return [(r, c, results["lo"][r, c], results["hi"][r, c]) for r in range(4) for c in range(256)]
 
 
 def power(folder, vdd, range_code, cap_code, vctrl):

@@ -52,7 +52,7 @@ vmid has a 3 pF MIM, because the mssf's T-switch dumps about 1 fC into it at eve
 
 ## Testbench
 
-The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then runs every band (4 ranges x 256 cap codes) at both levels. Each band run starts the ring off its metastable point, settles for 2 cycles and measures 8 periods at 50 points a cycle with trap. The time step of each run comes from the frequency of the previous code, and the first code of each range gets a coarse probe run first. vlo and vhi run in two ngspice processes side by side.
+The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then measures every band (4 ranges x 256 cap codes) at both levels, vlo and vhi in two ngspice processes side by side. The cap code is stepped with the ring running, so the bias nodes settle once for each chunk of codes and not once for each band. A chunk starts the ring off its metastable point at its first code, skips 48 edges and measures 4 periods. Every later code arrives with a 100 ps edge, and the bench skips one edge and measures the next 4 periods. One transient has one time step, a fiftieth of the period of the chunk's fastest code with trap, so a chunk ends where the frequency has fallen by 15 % or after 64 codes. The lengths of the steps come from a coarse probe of cap 0, 64, 128, 192 and 255 in every range, interpolated by period. Note that a bit that opens with the ring running leaves its lower plate at a level set by the moment it opened, which moves the band by up to 0.2 % at tt and 1 % at ff (see the notes on how the bits were switched and on the stepped sweep).
 
 | Figure | Meaning |
 |---|---|

@@ -1,0 +1,120 @@
+# Crossings
+
+CI's corners move the transistors, the supply, the temperature and the passives together: ss is slow transistors at 1.71 V and 125 °C with the passives high, and ff is fast transistors at 1.89 V and -40 °C with the passives low. The specification's ranges also allow them to cross, so before the corners count as closed each block's shortest bench runs once at four crossings. They are defined in bench/crossings/crossings.toml, which includes signoff/reissuesynth.toml and adds these corners:
+
+| Crossing | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot_low | ff | 1.71 V | 125 °C | low |
+| tt_passives_high | tt | 1.8 V | 27 °C | high |
+| tt_passives_low | tt | 1.8 V | 27 °C | low |
+
+Each run is
+
+    signoff sim bench/crossings/crossings.toml BENCH --corner CROSSING
+
+with the bench unchanged, so a crossing's figure is directly comparable with the same bench at tt (`signoff sim signoff/reissuesynth.toml BENCH --corner tt`), which the tables give beside it. Every figure is from the schematic with estimated wire loads. The crossings are not part of CI. The reference duty corrector and the RC calibration have their own designers' runs, and mssf_pole is left to them as well.
+
+## Ring and bias
+
+The ring bench (bench/ring/run.py) gives the ring's cover, overlap and gain, and the bias block's window levels, which it reads at the corner's supply.
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| cover_low_ghz | 0.326 | 0.225 | 0.381 | 0.257 | 0.422 | at most 0.8 |
+| cover_high_ghz | 1.722 | 1.250 | 1.949 | 1.512 | 1.972 | at least 1.2 |
+| overlap_pct | 63.0 | 29.8 | 66.3 | 53.2 | 66.5 | at least 15 |
+| kvco_pct_per_v | 7.46 | 8.77 | 6.96 | 8.26 | 6.67 |  |
+| kvco_span_min_pct_per_v | 6.17 | 8.00 | 4.63 | 6.90 | 5.52 |  |
+| kvco_span_max_pct_per_v | 8.30 | 9.40 | 10.04 | 8.95 | 7.52 |  |
+| power_mw | 3.34 | 3.15 | 4.55 | 4.07 | 4.79 |  |
+| vmid_v | 0.454 | 0.431 | 0.431 | 0.454 | 0.454 |  |
+| vlo_v | 0.361 | 0.343 | 0.343 | 0.361 | 0.361 |  |
+| vhi_v | 0.547 | 0.520 | 0.519 | 0.546 | 0.547 |  |
+
+Every crossing meets the three ring rows. The tightest is cover_high_ghz at ss_cold, 1.250 GHz against 1.2 GHz, a margin of 4 % set by range 3 at cap 0. The passives move the ring more than the other crossings do, because the MIMs set the stage load: with the passives high the top of the cover falls by 12 % and with them low it rises by 15 %. The window levels follow vdda (0.252, 0.200 and 0.304 of 1.71 V at ss_cold) and do not move with the passives, since they come from one divider.
+
+The bench steps the cap code with the ring running, and at the fast corners a band just after a big carry can come out up to half as wide as its neighbours (see the notes on the stepped sweep and on how the bits were switched). At ff_hot_low this applies to range 0 cap 64 and range 3 cap 128, 32 % and 30 % off their neighbours' width, and kvco_span_min_pct_per_v there (4.63 %/V) comes from one of them. The cover figures are not affected.
+
+## Divider
+
+The divider's shortest bench is mmd_retime (bench/mmd/retime.py), which checks every modulus at 1.25 GHz with a fixed word and then sweeps the ref-to-fbdiv offset from 0 to 4 ns with the word sequence 9, 11, 9, 12 at 1.025 GHz. Its tt figures are those of the design runs in the README (`signoff sim signoff/reissuesynth.toml mmd_retime --corner tt`), since its row runs at ss and ff only.
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| wrong_loads | 0 | not measured, the bench stopped (see below) | 0 | 0 | 0 | 0 |
+| fast_wrong_periods | - | not measured | 0 | 0 | 0 |  |
+| setup_margin_lock_ns | 3.93 | not measured | 3.95 | 3.93 | 3.93 |  |
+| hold_margin_lock_ns | 3.36 | not measured | 3.35 | 3.36 | 3.36 |  |
+| setup_margin_ns | - | not measured | 1.95 | 1.93 | 1.93 |  |
+| hold_margin_ns | - | not measured | 2.35 | 2.36 | 2.36 |  |
+| power_1g2_mw | - | not measured | 0.966 | 1.004 | 1.004 |  |
+
+**ss_cold fails.** The check at 1.25 GHz stopped the bench with "modulus 8 at 1.25 GHz: 1 output edges", so the retiming sweep did not run. Every even modulus (8, 10, 12 and 14) gave one output pulse and then stalled, and modulus 11 missed one output. The same deck at 1.2 GHz and at 1.0 GHz counted every period right, so at ss and -40 °C the divider works up to the specification's 1.2 GHz but not at the bench's 1.25 GHz margin (see the note on the even moduli at ss and -40 °C). The other three crossings load every word right, with setup and hold margins in lock within 0.02 ns of tt's.
+
+## Delay line
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| wrong_delays | 0 | 0 | 0 | 0 | 0 | 0 |
+| tap_skew_ps | 1.02 | 1.35 | 1.16 | 1.02 | 1.02 |  |
+| hold_skew_ps | 80 | 115 | 70 | 80 | 80 |  |
+| vco_to_tap_ps | 366 | 473 | 349 | 366 | 366 |  |
+| power_mw | 1.131 | 0.975 | 1.077 | 1.131 | 1.131 |  |
+
+The delay line has no passives, so the two tt crossings repeat tt. Every tap delay is right at every crossing, and the tap skew is largest at ss_cold (1.35 ps).
+
+## Oscillator counter
+
+vcocnt (bench/vcocnt/run.py) counts the oscillator's edges over two windows and compares the counts with the edges in the waveform.
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| count_error_abs | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold_error | 0 | 0 | 0 | 0 | 0 |  |
+| clear_residue | 0 | 0 | 0 | 0 | 0 |  |
+| window_edge_margin_ps | 262 | 234 | 266 | 262 | 262 |  |
+| counting_power_mw | 0.388 | 0.333 | 0.381 | 0.388 | 0.388 |  |
+
+Every count is right at every crossing. The window edge has its least margin at ss_cold (234 ps).
+
+## Output switch
+
+The output switch (outbuf) is judged by outsw.min_pulse_pct, the shortest clkout pulse over both switch directions, as a share of the period.
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| min_pulse_pct | 48.8 | 43.2 | 48.7 | 48.8 | 48.8 | at least 40 |
+| switch_cycles | 2.80 | 2.81 | 2.79 | 2.80 | 2.80 |  |
+| power_mw | 1.165 | 1.014 | 1.073 | 1.165 | 1.165 |  |
+
+The shortest pulse is at ss_cold, 43.2 % against 40 %.
+
+## Combiner
+
+The crossings ran the combiner without mismatch (`--samples 0`), so weight_error_pct here is the systematic error of the weights. The tt column is the same run at tt (`signoff sim signoff/reissuesynth.toml combiner --corner tt --samples 0`). The row's limit applies to ten mismatch samples at tt, where the largest error was 0.74 %.
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| weight_error_pct | 0.29 | 0.38 | 1.13 | 0.58 | 1.01 | at most 5 |
+| weight0 | 0.2732 | 0.2730 | 0.2744 | 0.2724 | 0.2743 |  |
+| weight1 | 0.4508 | 0.4511 | 0.4469 | 0.4530 | 0.4475 |  |
+| weight2 | 0.2732 | 0.2730 | 0.2744 | 0.2724 | 0.2743 |  |
+
+The passives move the weights most, and the largest systematic error is 1.13 % at ff_hot_low, well inside the limit. We did not trace why, but each weight resistor (res_high_po) shares its path with an XOR driver, which does not follow the resistor's spread.
+
+## Sampling filter and non-overlap clock
+
+mssf_droop (bench/mssf/droop.py) holds the filter with ref stopped high and low and fits the hold node's drift from 2 to 5 us, through nonov, the mssf and the bias block. It has no row of its own. Holdover allows 0.29 V of drift in 10 us (29 mV/us) at the highest K_VCO/f.
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| droop_mv_per_us | 0.0056 | 0.0056 | 0.0162 | 0.0050 | 0.0062 | 29 (holdover) |
+| droop_high_mv_per_us | 0.0007 | 0.0006 | 0.0160 | 0.0006 | 0.0008 |  |
+| droop_low_mv_per_us | -0.0056 | -0.0056 | 0.0162 | -0.0050 | -0.0062 |  |
+
+The droop stays under 0.02 mV/us at every crossing, largest at ff_hot_low (0.016 mV/us), three orders below what holdover allows.
+
+## Reference duty corrector
+
+## RC calibration and detector centre
