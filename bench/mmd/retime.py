@@ -29,7 +29,10 @@ HALF = 5
 START_WORD = 10
 FIRST_PATTERN_WORD = 1
 SETTLE_REFS = 1
-PERIODS = 12
+# The pattern is 41 oscillator cycles, exactly 4 reference periods at 1.025 GHz, so a noiseless
+# run repeats the same ref-to-fbdiv phases every pattern. One pattern after settling checks every
+# offset and every word change that more repetitions would.
+PERIODS = len(SEQUENCE)
 TARGETS = np.linspace(0, 4e-9, 5)
 # word changes start 50 ps after the ref falling edge crosses mid-rail
 MOD_STEP = 50e-12

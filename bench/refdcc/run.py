@@ -18,8 +18,10 @@ EDGE = 100e-12
 START = 2e-9
 MAX_STEP = 200e-12
 
-# The first segment starts from the operating point, the others are steps from the last.
-SEGMENTS = ((40, 150), (60, 30), (45, 30), (55, 30), (50, 30))
+# The first segment starts from the operating point, the others are steps from the last. At ss
+# the duty comes within the settling tolerance 0.98 us after the start but still reads 0.02 points
+# low from 1.05 us, so the first segment's measured window starts at 1.15 us.
+SEGMENTS = ((40, 135), (60, 30), (45, 30), (55, 30), (50, 30))
 MEASURED = 20
 SETTLE_TOLERANCE = 0.005
 

@@ -35,3 +35,15 @@ The same stepped sweep at ss and ff (`signoff sim signoff/reissuesynth.toml ring
 At ff the stepped sweep gives range 0, cap 64 a band only half as wide as its neighbours (K_VCO/f of 4.7 %/V against 9.3 %/V): the carry from 63 opens six plates, and at vhi the band fell by 1.4 % where it fell by 0.5 % at vlo. We did not probe the plates at ff, but this is the pattern of the tt runs in the note on how the bits were switched. At ss the same band is 21 % narrower than its neighbours, and at ff two more bands differ by 19 %. The old bench's bands at tt and the stepped sweep's at tt have no band more than 15 % off its neighbours' width. The power band moved to another range at ff because the band centres moved, and power_mw then follows the range's current.
 
 Neither method gives the band frequency to better than about 0.2 % while the open plates float. The cover figures hold within 0.15 %, but overlap_pct, which compares neighbouring bands of about 1.3 % width, moved by 1.8 points at tt, and at ss and ff the stepped sweep's band widths at the big carries are wrong by up to half. The stepped sweep is therefore weaker than the band runs for overlap_pct and the K_VCO/f figures until the drawn ring holds its open plates. With the plates held, both methods measure the same state and the stepped sweep costs a third of the CPU time.
+
+## Shorter steps, tried and not kept
+
+We tried two shorter sweeps at tt (`signoff sim signoff/reissuesynth.toml ring --corner tt`, schematic) and compared their bands.csv with the stepped sweep's above, at f_lo and f_hi of all 1024 codes. The aim was every band within 0.05 % and the printed figures unchanged at their shown precision.
+
+| Run (tt, schematic) | Lead-in edges | Periods a code | Bands beyond 0.05 % (f_lo, f_hi) | Largest difference | overlap_pct | kvco span (%/V) | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| stepped sweep | 48 | 4 | | | 62.966 | 6.17 to 8.30 | 12.9 |
+| shorter lead-in and steps | 32 | 3 | 13, 8 | 0.32 % (range 2, cap 128, f_hi) | 62.991 | 6.00 to 9.99 | 8.2 |
+| shorter steps | 48 | 3 | 9, 9 | 0.66 % (range 1, cap 128, f_hi) | 62.344 | 6.17 to 8.31 | 8.3 |
+
+The rms difference was only 0.02 to 0.03 %, but every band beyond 0.05 % lies at a carry (cap 4, 16, 32, 48, 64, 80, 96 or 128) or up to seven codes after one. Shorter steps move the instants at which the bits switch against the ring's phase, and the plates that open with the ring running then float to another level, so those bands move by up to 0.7 % and band widths by up to 30 % (10 % in the second try). The first try widened the K_VCO/f span to 9.99 %/V and the second moved overlap_pct by 0.6 points. The bench therefore keeps 48 edges and 4 periods. The CPU minutes of both tries were measured with the loop benches running on the same machine, like the 12.9 above.
