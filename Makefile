@@ -31,7 +31,7 @@ plots: deps
 	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
 
 signoff: deps
-	$(SIGNOFF) run -j 16 $(CONFIG)
+	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -1,14 +1,12 @@
 Design review
 =============
 
-The plan was broken before any circuit was drawn. Each line below is a fault that could be shown
-with a concrete case, the fix we took, and the test or run that guards it. "Now" means the test
-exists in this tree and has been run: the Python and Icarus tests run in CI, and so does every
-bench that a sign-off row uses (the ``mmd_retime`` bench through the project row
-``mmd_retime_loads``, the loop benches through the locked rows). The ``mssf_pole`` and
-``mssf_droop`` benches are run with ``signoff sim``; their figures are for the model, which is
-not built yet, and CI's sign-off runs them once the model rows that use them exist. "Later" means the test comes with the part it guards
-(the model, the logic or the layout), and that part stands in the pending list until then.
+The plan was broken before any circuit was drawn, and again after the first transistor loop ran.
+Each line below is a fault that could be shown with a concrete case, the fix we took, and the
+test or run that guards it. "Now" means the test exists in this tree and has been run: the
+Python and Icarus tests run in CI, and so does every bench that a sign-off row uses. "Later"
+means the test comes with the part it guards (the model or the layout), and that part stands in
+the pending list until then.
 
 Findings on the plan
 --------------------
@@ -80,18 +78,22 @@ Findings on the plan
      - blocker
      - A 2-bit Gray count of ref sampled on fbdiv's falling edge; lock detection counts fbdiv in
        its own domain with a Gray readout.
-     - Logic bench sweeping the fbdiv-to-ref offset at 8.505, 10.25 and 10.5.
-     - later
+     - Directed Icarus test of ``synth_ctrl`` sweeping the fbdiv-to-ref offset in 20 ps steps
+       over +-1.5 oscillator periods at 8.505, 10.25 and 10.5, dither on and off (no lor), and
+       with ref stopped high and low (lor within 16 periods); model lor row.
+     - now (logic); later (model)
    * - 8
      - A fixed high time of floor(N_int/2) cycles puts each edge pair up to 0.375 T_osc off centre.
      - minor
-     - half = round((N_int + alpha)/2), set by the logic; the loop benches apply it.
-     - XOR slope sweep at 9.5 and 11.5 in the model (xor_slope row).
-     - now (loop benches); later (model)
+     - half = round((N_int + alpha)/2), set by ``synth_ctrl``; the loop benches apply it.
+     - Icarus tests of the unit and half choice; XOR slope sweep at 9.5 and 11.5 in the model
+       (xor_slope row).
+     - now (logic, loop benches); later (model)
    * - 9
      - At ss and 125 C with ref stopped high, 90 nA on 2 pF droops 2.07% in 10 us.
      - serious
-     - S2 and the preset switch are T-switches, C2 is 3.2 pF, and the hold input keeps S2 open.
+     - S2 and the preset switch are T-switches and the hold input keeps S2 open. C2 was 3.2 pF
+       and is now 1.2 pF for damping (finding 20); the droop stays far inside the budget.
      - ``mssf_droop`` bench with ref stopped high and low, feeding the holdover row.
      - now (bench); later (model)
    * - 10
@@ -106,8 +108,10 @@ Findings on the plan
        calfail clear.
      - serious
      - lor aborts and restarts the search, a lock timeout retries once and then sets calfail.
-     - Logic bench dropping ref in each search step.
-     - later
+     - Directed Icarus test of ``synth_ctrl`` dropping ref for 3 and 6 us, high and low, in each
+       step from trim to tap enable (each relocks), and a loop that never locks (one retry,
+       then calfail); logic bench on the model.
+     - now (logic); later (model)
    * - 12
      - A ring loop needs 100 to 200 points per cycle, so one bench running both ratios takes 48 to
        96 minutes.
@@ -119,8 +123,8 @@ Findings on the plan
      - ``lock_int`` and ``lock_frac`` figures in the CI log and the README.
      - now
 
-Second reading of the plan
---------------------------
+Review of the first transistor loop
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -133,40 +137,114 @@ Second reading of the plan
      - Test or run
      - Status
    * - 13
-     - vmid is a fixed fraction of the supply, while the sampled detector's centre follows
-       R_eq(C0 + C1). At ff the centre drops to about 0.30 V and the loop locks near 3.0 ns
-       instead of 2.5 ns, past the static window.
-     - serious
-     - Held, and not fixed yet. The ``mssf_pole`` runs put the settled centre 17 mV above vmid
-       at tt (42 ps), 103 mV above at ss (241 ps) and 114 mV below at ff (342 ps, past the
-       0.31 ns window at 0.8 GHz). The ff loop runs lock with the centre tap 2.8 ns behind ref
-       against 2.5 ns at tt. vmid, vlo and vhi must come from a ref-clocked replica of the
-       sampled combiner, or from a trim against ref before the search.
-     - ``mssf_pole`` prints centre_v and vmid_v at each corner; the loop benches print
-       lock_lag_ns.
-     - open (pending)
+     - The sampled detector's centre does not follow vmid. ``mssf_pole`` put it 17, 103 and
+       -114 mV from vmid at tt, ss and ff, and the loops locked 2.16 to 2.84 ns behind ref
+       instead of 2.5 ns.
+     - blocker
+     - The sequencer trims tau = R_eq(C0 + C1) against the replica rccal before the band search.
+       vmid, vlo and vhi stay ratiometric.
+     - ``mssf_pole`` finds the trim by the sequencer's successive approximation and prints
+       centre_offset_mv, held to 15 mV at every corner by the project row ``detector_centre``;
+       the loop benches print lag_offset_ns.
+     - @STATUS13@
    * - 14
+     - The ring's top end has no room for layout. The ss schematic reaches 1.258 GHz, and a drawn
+       ring runs 20% or more slower.
+     - serious
+     - Ring retrimmed with the ss overlap fix to at least 1.53 GHz at ss in schematic. This comes
+       with the ring's layout.
+     - ``ring`` bench at ss before drawing; range rows on the extracted ring.
+     - later
+   * - 15
+     - The tau trim cannot reach the corners. ff passives at -40 C need x1.54 against a 1.45 top.
+     - blocker
+     - trim[5:0] spans the corners with code 0 the fastest. The trim sits after the junction of
+       the three legs, so the Kaiser weights do not move.
+     - ``mssf_pole`` at every corner and crossing prints the code and the residue.
+     - @STATUS15@
+   * - 16
+     - Tracking the trim in lock toggles between two codes, a +-14 ps square wave near 200 kHz.
+     - serious
+     - The trim is frozen in lock, and a restart retrims.
+     - Directed Icarus test (drift in lock steps cap, trim unchanged); model jitter row with the
+       sequencer running.
+     - now (logic); later (model)
+   * - 17
+     - A resistor-only replica misses the 235 ohm of XOR driver and S1 in R_eq.
+     - serious
+     - rccal carries scaled copies of the XOR driver and S1 in its charging path, and its tap
+       level was set with ``mssf_pole`` at tt.
+     - ``mssf_pole`` centre offset after the trim at every corner and crossing.
+     - @STATUS17@
+   * - 18
+     - With 45% reference duty ph1 is 4.5 ns and the static window at 0.8 GHz falls to +-0.06 ns.
+     - blocker
+     - refdcc holds the reference at 50 +- 1% for 40 to 60% in and feeds xorcomb, nonov, outbuf
+       and the logic. lock_frac now runs with refin at 45%.
+     - ``refdcc`` bench at 40, 45, 50, 55 and 60% at every corner (project row ``refdcc_duty``)
+       and at the four crossings; model at 8.5 with 45 and 55%.
+     - now (bench); later (model)
+   * - 19
+     - At N = 8.5 the static window is about +-0.44 ns, and the tracker's span alone is +-0.22 ns.
+     - serious
+     - The model's xor_margin row over the fraction sweep judges it.
+     - Model xor_margin row at every corner, with tracking and drift.
+     - later
+   * - 20
+     - The loop rings. A 1 ns step overshot by 32, 27 and 37% at tt, ss and ff, about zeta = 0.4.
+     - serious
+     - C2 is 1.2 pF instead of 3.2 pF, which moves the sharing pole from about 6.6 to 12.5 MHz
+       at tt. @FIX20@
+     - The lock benches print overshoot_pct and settle_ns; model peaking and bandwidth rows.
+     - @STATUS20@
+   * - 21
+     - The ΣΔ residue at 10.25 is larger than budgeted at ff (fREF/4 line -27.8 dBc, 9.1 ps).
+     - serious
+     - Not fixed yet. The faster pole of finding 20 filters the fREF/4 line less (-29.8 dBc at
+       tt against -34.8 before), so the trim, FIR beta and the loop gain at ff must be chosen
+       with the model.
+     - Model jitter row by source at every corner; lock_frac prints the fREF/4 line.
+     - later
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - B1
      - In fractional lock at 8.51 the fbdiv edges spread from -0.43 to +1.92 ns around ref, so a
        window ending on ref counts 33 then 31 and a lock detector that drops lock on any slip
        restarts the search.
      - serious
-     - Sample the Gray count on ref's falling edge and flag lol only at an accumulated error of
-       two. Long lock-hold runs over the fraction sweep in the logic bench.
-     - Logic bench.
-     - later
-   * - 15
+     - The Gray count is sampled on ref's falling edge and lol is flagged only at an accumulated
+       error of two.
+     - Directed Icarus test holding lock for 30000 periods at 8.51 and 11.1 with dither (no lol);
+       fraction sweep in the logic bench on the model.
+     - now (logic); later (model)
+   * - B2
      - The modulator seed is taken at reset, before the fraction is written, so 0x4000 written
        afterwards gives period 8 and 11 to 16 ps.
      - serious
      - The modulator reseeds its first accumulator with alpha/2 whenever a new fraction takes
-       effect. The jitter bench must write the fraction after reset.
-     - Icarus test of ``mash11`` (reseed after a new fraction); model jitter bench.
-     - now (test); later (model)
-   * - 16
+       effect.
+     - Icarus tests of ``mash11`` and of ``synth_ctrl`` with the fraction written over APB after
+       reset (period 4); model jitter bench.
+     - now (logic); later (model)
+   * - B3
      - ref returns 2 us after stopping, the first ph2 shares C1 onto C2 and moves the output 3.6%,
        then the sequencer starts a band search under a live clock.
      - serious
-     - nonov has a hold input that keeps S2 open while loss of reference is set. The sequencer
-       starts a new search only after holdover and once clkout is on ref or software allows it.
-     - ``mssf_droop`` runs with hold set; logic bench short-dropout case.
-     - now (circuit); later (logic)
+     - nonov's hold input keeps S2 open while loss of reference is set, and the sequencer
+       starts a new search only after 10 us of holdover and once clkout is on ref or software
+       allows it.
+     - ``mssf_droop`` runs with hold set; directed Icarus test of a 2 us dropout (restart at
+       10.28 us when allowed, none while clkout stays on the synthesized clock).
+     - now

@@ -184,3 +184,19 @@ def mean_over_periods(time, value, edges, periods):
     grid = np.concatenate([[start], time[inside], [stop]])
     level = np.interp(grid, time, value)
     return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def place_reference(tap_edge, lag, source_delay, period, earliest):
+    """Start of the reference source's rising edge that puts tap_edge lag behind the corrected reference.
+
+    source_delay runs from the source's edge to the corrected reference's, and
+    the start returned is the first one at or after earliest.
+    """
+    values = (tap_edge, lag, source_delay, period, earliest)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("the reference placement needs finite times")
+    if period <= 0:
+        raise MeasureError(f"the reference period must be positive, not {period}")
+    if source_delay < 0:
+        raise MeasureError(f"the corrected reference cannot lead its source ({source_delay:.4g} s)")
+    return earliest + (tap_edge - lag - source_delay - earliest) % period

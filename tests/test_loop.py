@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.loop import (cycles_between, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,
-                          period_average, phase_error_per_period, settle_ns, spur_dbc)
+                          period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
 from measure.waveform import MeasureError
 
 FREF = 100e6
@@ -234,3 +234,29 @@ def test_mean_over_periods():
         mean_over_periods(time, value[:-1], edges, 10)
     with pytest.raises(MeasureError):
         mean_over_periods(time[time < 100e-9], value[time < 100e-9], edges, 10)
+
+
+def test_place_reference_known_answer():
+    # tap at 42.0 ns, 2.5 ns lag plus a 1 ns step, corrector 0.4 ns late
+    start = place_reference(42.0e-9, 3.5e-9, 0.4e-9, 10e-9, 0.5e-9)
+    assert start == pytest.approx(8.1e-9, abs=1e-15)
+    corrected = start + 0.4e-9 + 3 * 10e-9
+    assert 42.0e-9 - corrected == pytest.approx(3.5e-9, abs=1e-15)
+
+
+def test_place_reference_delay_sign_and_wrap():
+    early = place_reference(42.0e-9, 2.5e-9, 0.0, 10e-9, 0.5e-9)
+    late = place_reference(42.0e-9, 2.5e-9, 0.4e-9, 10e-9, 0.5e-9)
+    assert early - late == pytest.approx(0.4e-9, abs=1e-15)
+    wrapped = place_reference(40.7e-9, 0.0, 0.4e-9, 10e-9, 0.5e-9)
+    assert wrapped == pytest.approx(10.3e-9, abs=1e-15)
+    assert place_reference(40.7e-9, 0.0, 0.1e-9, 10e-9, 0.5e-9) == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_place_reference_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        place_reference(42e-9, 2.5e-9, -0.4e-9, 10e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        place_reference(42e-9, 2.5e-9, 0.4e-9, 0.0, 0.5e-9)
+    with pytest.raises(MeasureError):
+        place_reference(float("nan"), 2.5e-9, 0.4e-9, 10e-9, 0.5e-9)

@@ -8,9 +8,9 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* reference, 100 ohm source with 100 ps edges
-vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p 4.9n 10n)
-rref refsrc ref 100
+* reference pin, 100 ohm source with 100 ps edges
+.include refin.spice
+rref refsrc refin 100
 
 * static controls through their drivers' resistance
 vpd pd_src 0 0
@@ -32,15 +32,17 @@ rcntclr cntclr_src cntclr 1k
 * modulus word, from the modulator in co-simulation or static
 .include mash.spice
 
-xcore vdda vddd 0 ref pd preset hold tapen selsyn
+xcore vdda vddd 0 refin ref pd preset hold tapen selsyn
 + range1 range0 cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0
 + trim5 trim4 trim3 trim2 trim1 trim0
 + unit2 unit1 unit0 half2 half1 half0 mod3 mod2 mod1 mod0
 + cnten cntclr clkout fbdiv vchi vclo
-+ cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 synth_core
++ cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 rcslow synth_core
 
-* output load
+* loads: clkout, and the logic's clock pins and input flop
 cload clkout 0 200f
+clogic ref 0 20f
+crcslow rcslow 0 3f
 
 .include initial.spice
 

@@ -9,17 +9,24 @@ import shutil
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from bench.loop.cosim import check_log, mash_lines  # noqa: E402
+from bench.rccal.search import find_trim  # noqa: E402
+from bench.refdcc.settle import settled_state  # noqa: E402
 from bench.ring.preset import find_preset  # noqa: E402
 from measure import ngspice  # noqa: E402
+from measure.duty import edge_delays, period_duties  # noqa: E402
 from measure.loop import (frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,  # noqa: E402
-                          period_average, phase_error_per_period, settle_ns, spur_dbc)
+                          period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
 from measure.waveform import MeasureError, crossings, load_wrdata, print_figure  # noqa: E402
 
 FREF = 100e6
+PERIOD = 1 / FREF
+EDGE = 100e-12
 CLOSE = 35e-9
 PRERUN = 45e-9
 SETTLE_BAND = 0.05
@@ -31,16 +38,24 @@ MODULATOR_ONSET = 4
 # would move by two oscillator cycles a period until it leaves reset, and the
 # pre-run could not place ref at the lock point.
 VARIANTS = {
-    "lock_int": {"n_int": 10, "frac": 0x0000, "step": 1e-9, "stop": 600e-9, "settled": 200e-9, "cosim": True},
-    "lock_frac": {"n_int": 10, "frac": 0x4000, "step": 1e-9, "stop": 600e-9, "settled": 200e-9, "cosim": True},
-    "power": {"n_int": 12, "frac": 0x0000, "step": 0.0, "stop": 250e-9, "settled": 100e-9, "cosim": False},
+    "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
+                 "cosim": True},
+    "lock_frac": {"n_int": 10, "frac": 0x4000, "duty": 45, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
+                  "cosim": True},
+    "power": {"n_int": 12, "frac": 0x0000, "duty": 50, "step": 0.0, "stop": 250e-9, "settled": 100e-9,
+              "cosim": False},
 }
 
-# Centre code of the combiner's tau trim until the calibration runs here.
-TRIM = 32
-
-# Node whose high time sets the XORs' positive region.
+# The reference pin, and the corrected reference from refdcc, which clocks the
+# XORs, nonov, outbuf and the logic. ref is a port of synth_core, so its vector
+# is the top-level net.
+PIN = "v(refin)"
 XOR_REFERENCE = "v(ref)"
+
+# refin's first edge in the pre-run, where refdcc starts from its settled
+# state, and the earliest first edge of the closed loop
+PRERUN_LEAD = 2e-9
+EARLIEST_LEAD = 0.5e-9
 
 MSSF_SAMPLE_NODE = "v1"
 RING_KICK_NODE = "phase1"
@@ -60,34 +75,34 @@ def bits(name, value, width):
 
 
 VECTORS = " ".join(dict.fromkeys(
-    ["v(ref)", XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)", "v(fbdiv)", "i(vdda)", "i(vddd)"]))
+    [PIN, XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)", "v(fbdiv)", "i(vdda)", "i(vddd)"]))
 
 
 # Centre and K_PD of the sampled detector from the mssf_pole bench at tt
-# (trimmed, C2 1.2 pF), which place the power run's lag. The open-loop pre-run
-# cannot give them: with hold set its sampled level sat about 50 mV below the
-# closed loop's.
-DETECTOR_CENTRE = 0.4645
-DETECTOR_SLOPE = 0.416e9
+# (trim code 50 found at tt, C2 1.2 pF), which place the power run's lag. The
+# open-loop pre-run cannot give them: with hold set its sampled level sat
+# about 50 mV below the closed loop's.
+DETECTOR_CENTRE = 0.4501
+DETECTOR_SLOPE = 0.464e9
 
 
-def control(stop, data):
+def control(stop, data, vectors=VECTORS):
     return "\n".join([
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {VECTORS}",
+        f"save {vectors}",
         f"tran 2p {stop:.4g} 0 20p",
         "let points = length(time)",
         "print points",
-        f"wrdata {data} {VECTORS}",
+        f"wrdata {data} {vectors}",
         ".endc",
         "",
     ])
 
 
-def write_deck(folder, settings, preset, ref_delay, close, stop, data):
+def write_deck(folder, settings, preset, ref_delay, close, stop, data, corrector, vectors=VECTORS):
     if settings["cosim"]:
         modulus = mash_lines(folder, settings["n_int"], settings["frac"], release=close)
     else:
@@ -95,7 +110,6 @@ def write_deck(folder, settings, preset, ref_delay, close, stop, data):
     (folder / "mash.spice").write_text("\n".join(modulus) + "\n")
     (folder / "params.spice").write_text("\n".join([
         f".param vdd={settings['vdd']}",
-        f".param ref_delay={ref_delay:.6g}",
         f".param close={close:.6g}",
         ".param tapen=1",
         "",
@@ -104,14 +118,16 @@ def write_deck(folder, settings, preset, ref_delay, close, stop, data):
              + bits("unit", settings["unit"], 3) + bits("half", settings["half"], 3)
              + bits("trim", settings["trim"], 6))
     (folder / "codes.spice").write_text("\n".join(codes) + "\n")
+    (folder / "refin.spice").write_text(refin_source(ref_delay, settings["duty"], settings["vdd"], stop))
     # The operating point is found with C1 and C2 at the preset and one ring
     # node held low, whose release at t = 0 starts the ring at once. Blocks
     # with a state of their own add their lines in settings["initial"].
     initial = [f".ic v(xcore.vctrl)={preset['vctrl']:.5f} v(xcore.xmssf.{MSSF_SAMPLE_NODE})={preset['vctrl']:.5f}"
                f" v(xcore.xring.{RING_KICK_NODE})=0"]
     initial += settings.get("initial", [])
+    initial.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in corrector.items()))
     (folder / "initial.spice").write_text("\n".join(initial) + "\n")
-    (folder / "control.spice").write_text(control(stop, data))
+    (folder / "control.spice").write_text(control(stop, data, vectors))
     return (ROOT / "bench" / "loop" / "loop.sp").read_text()
 
 
@@ -124,7 +140,7 @@ def first_tap(columns, vdd):
 
 
 def lock_point(settings, preset, columns, target_hz, vdd):
-    """Ref delay that starts the loop at its lock point.
+    """Lag of the centre tap behind the corrected reference at the lock point.
 
     The open-loop pre-run gives the oscillator's frequency in the whole deck,
     and with it the vctrl that the loop will settle at. The lag is placed
@@ -143,7 +159,59 @@ def lock_point(settings, preset, columns, target_hz, vdd):
     vctrl = preset["vctrl"] + (target_hz - frequency) / preset["kvco_hz_per_v"]
     lag = QUADRATURE + (vctrl - DETECTOR_CENTRE) / DETECTOR_SLOPE
     print(f"lock point: {frequency / 1e9:.6f} GHz at the preset, vctrl {vctrl:.4f}, lag {lag * 1e9:.3f} ns")
-    return (first_tap(columns, vdd) - lag) % (1 / FREF)
+    return lag
+
+
+def corrector_nodes(folder):
+    """Internal nodes of refdcc in the netlist that the run simulates."""
+    nodes = []
+    inside = False
+    for line in (folder / "cells.spice").read_text().lower().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and words[1:2] == ["refdcc"]:
+            ports = words[2:]
+            inside = True
+        elif inside and words[0] == ".ends":
+            return [node for node in dict.fromkeys(nodes) if node not in ports]
+        elif inside and words[0][0] in "xc":
+            for word in words[1:]:
+                if "sky130" in word or "=" in word or word[0].isdigit():
+                    break
+                nodes.append(word)
+    raise MeasureError("cells.spice holds no whole refdcc subcircuit")
+
+
+def corrector_state(columns, nodes, instant):
+    """refdcc's node voltages at instant of the pre-run, pins included, as .ic terms."""
+    names = [f"v(xcore.xrefdcc.{node})" for node in nodes] + [PIN, XOR_REFERENCE]
+    return {name[2:-1]: float(np.interp(instant, columns["time"], columns[name])) for name in names}
+
+
+def refin_source(first_rise, duty, vdd, stop):
+    """refin as a PWL source already running at t = 0, first rising at first_rise."""
+    points = []
+    rise = first_rise - PERIOD
+    while rise < stop:
+        fall = rise + duty / 100 * PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        rise += PERIOD
+    times, levels = zip(*points)
+    start = float(np.interp(0.0, times, levels, left=0.0))
+    points = [(0.0, start)] + [point for point in points if point[0] > 0]
+    text = " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+    return f"vrefsrc refsrc 0 pwl({text})\n"
+
+
+def corrector_delay(columns, vdd):
+    """Delay from the reference source's rising edge to the corrected reference's in the pre-run."""
+    starts = PRERUN_LEAD + PERIOD * np.arange(int(PRERUN / PERIOD) + 1)
+    rises = edges(columns, XOR_REFERENCE, vdd)
+    delays = edge_delays(starts, rises, PRERUN_LEAD + PERIOD, PRERUN - PERIOD)
+    if delays.max() > PERIOD / 4 or np.ptp(delays) > 50e-12:
+        raise MeasureError(f"the corrected reference follows its source by {delays * 1e9} ns")
+    return float(delays.mean())
 
 
 def check_modulator(log, settings):
@@ -162,7 +230,6 @@ def main():
     if variant not in VARIANTS:
         raise SystemExit(f"usage: run.py {{{'|'.join(VARIANTS)}}}")
     settings = dict(VARIANTS[variant])
-    settings["trim"] = TRIM
     alpha = settings["frac"] / 65536
     ratio = settings["n_int"] + alpha
     settings["unit"] = settings["n_int"] + (1 if alpha >= 0.5 else 0) - 8
@@ -174,6 +241,10 @@ def main():
     ngspice.stage(folder)
     shutil.copyfile(ROOT / "spice" / "synth_core.spice", folder / "synth_core.spice")
 
+    # tau trim, by the sequencer's search on the replica
+    settings["trim"] = find_trim(folder)
+    print(f"trim code = {settings['trim']}")
+
     # band and control voltage for the target at this corner
     preset = find_preset(folder, ratio * FREF)
     print(f"preset range = {preset['range']}, cap = {preset['cap']}, vctrl = {preset['vctrl']:.4f}")
@@ -181,16 +252,32 @@ def main():
     # Hold keeps C2 apart and the modulator stays in reset until CLOSE, so up
     # to then the oscillator, divider and taps run the same whatever ref does.
     # A pre-run with the loop never closed gives the centre tap's edges.
-    deck = write_deck(folder, settings, preset, 0.0, 10 * PRERUN, PRERUN, "prerun.txt")
+    # The pre-run starts refdcc from its settled state. It also gives refdcc's
+    # delay, against which the step is placed, and every refdcc node at the
+    # closed loop's starting phase.
+    settled = settled_state(folder, settings["duty"], lead=PRERUN_LEAD)
+    corrector = {f"xcore.xrefdcc.{node}": value for node, value in settled.items()}
+    nodes = corrector_nodes(folder)
+    saved = [f"v(xcore.xrefdcc.{node})" for node in nodes] + [PIN, XOR_REFERENCE, "v(xcore.tap1)", "v(xcore.vco)"]
+    deck = write_deck(folder, settings, preset, PRERUN_LEAD, 10 * PRERUN, PRERUN, "prerun.txt", corrector,
+                      " ".join(saved))
     check_modulator(ngspice.run(deck, folder, "prerun"), settings)
-    columns = load_wrdata(folder / "prerun.txt", ["v(xcore.tap1)", "v(xcore.vco)"])
-    ref_delay = (first_tap(columns, corner["vdd"]) - QUADRATURE - settings["step"]) % (1 / FREF)
+    columns = load_wrdata(folder / "prerun.txt", saved)
+    delay = corrector_delay(columns, corner["vdd"])
+    lag = QUADRATURE + settings["step"]
     if not settings["step"]:
-        ref_delay = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"])
+        lag = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"])
+    ref_delay = place_reference(first_tap(columns, corner["vdd"]), lag, delay, PERIOD, EARLIEST_LEAD)
+    print(f"refdcc delay {delay * 1e9:.3f} ns, refin first rises at {ref_delay * 1e9:.3f} ns")
 
-    # closed loop
+    # Closed loop. refin runs from t = 0 in phase with its first rise at
+    # ref_delay, and refdcc starts from the pre-run's state at that phase,
+    # latch and ramp included, since a refin held low for longer than its low
+    # half would take refdcc off its settled duty for about 100 ns.
     stop = settings["stop"]
-    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, stop, "loop.txt")
+    last_start = PRERUN_LEAD + PERIOD * math.floor((PRERUN - PRERUN_LEAD) / PERIOD)
+    corrector = corrector_state(columns, nodes, last_start - ref_delay)
+    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, stop, "loop.txt", corrector)
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(deck, folder, "loop", timeout_s=3 * 3600)
@@ -198,13 +285,13 @@ def main():
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     wall_minutes = (time.time() - started) / 60
 
-    names = list(dict.fromkeys(["v(ref)", XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)",
+    names = list(dict.fromkeys([PIN, XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)",
                                 "i(vdda)", "i(vddd)"]))
     columns = load_wrdata(folder / "loop.txt", names)
     if columns["time"][-1] < stop * 0.999:
         raise MeasureError("the run stopped early")
     vdd = corner["vdd"]
-    ref_edges = edges(columns, "v(ref)", vdd)
+    ref_edges = edges(columns, XOR_REFERENCE, vdd)
     osc_edges = edges(columns, "v(xcore.vco)", vdd)
     phase = phase_error_per_period(ref_edges, edges(columns, "v(xcore.tap1)", vdd))
     with open(folder / "phase.csv", "w", newline="") as handle:
@@ -240,6 +327,13 @@ def main():
     high = high_time(edges(columns, XOR_REFERENCE, vdd), edges(columns, XOR_REFERENCE, vdd, "fall"),
                      start=stop - settings["settled"])
 
+    # refdcc should hold its duty from the first period on
+    _, duties = period_duties(columns["time"], columns[XOR_REFERENCE], vdd / 2, 0, CLOSE)
+    print("# corrected duty from the preset: " + " ".join(f"{100 * duty:.2f}%" for duty in duties))
+
+    print_figure("trim_code", settings["trim"])
+    print_figure("refdcc_delay_ns", delay * 1e9)
+    print_figure("ref_duty_pct", 100 * high / PERIOD)
     print_figure("freq_error_ppm", abs(error))
     print_figure("phase_step_ns", (closed[0, 1] - lock_lag) * 1e9)
     print_figure("lock_lag_ns", lock_lag * 1e9)

@@ -13,7 +13,7 @@ Each run is
 
     signoff sim bench/crossings/crossings.toml BENCH --corner CROSSING
 
-with the bench unchanged, so a crossing's figure is directly comparable with the same bench at tt (`signoff sim signoff/reissuesynth.toml BENCH --corner tt`), which the tables give beside it. Every figure is from the schematic with estimated wire loads. The crossings are not part of CI. The reference duty corrector and the RC calibration have their own designers' runs, and mssf_pole is left to them as well.
+with the bench unchanged, so a crossing's figure is directly comparable with the same bench at tt (`signoff sim signoff/reissuesynth.toml BENCH --corner tt`), which the tables give beside it. Every figure is from the schematic with estimated wire loads. The crossings are not part of CI.
 
 ## Ring and bias
 
@@ -117,4 +117,26 @@ The droop stays under 0.02 mV/us at every crossing, largest at ff_hot_low (0.016
 
 ## Reference duty corrector
 
+The refdcc bench (bench/refdcc/run.py) steps refin through 40, 60, 45, 55 and 50% duty with the corrector loaded by xorcomb, nonov, outbuf and 20 fF for the logic, and takes each duty over the last 20 periods of its step. Its row refdcc_duty holds the worst error to 1% at every corner. The tt, ss and ff figures are from `signoff sim signoff/reissuesynth.toml refdcc --corner CORNER`.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| duty_error_pct | 0.083 | 0.118 | 0.047 | 0.144 | 0.024 | 0.094 | 0.068 | 1 |
+| settle_us (from power-up) | 0.69 | 0.98 | 0.48 | 0.92 | 0.58 | 0.90 | 0.51 | |
+| rise delay from refin (ps) | 376 | 492 | 298 | 484 | 360 | 377 | 375 | |
+| power_mw | 0.098 | 0.089 | 0.112 | 0.086 | 0.096 | 0.098 | 0.101 | |
+
+The corrector holds its figure with a margin of about seven at every crossing.
+
 ## RC calibration and detector centre
+
+The mssf_pole bench (bench/mssf/pole.py) first finds the trim code with the sequencer's successive approximation on rccal, then steps the taps by 100 ps at quadrature and reads the centre, K_PD and the sharing pole. Its row detector_centre holds the centre within 15 mV of vmid at every corner. The sign below says whether the centre lies above or below vmid. These runs are with the trim bank of the note "rccal: the tau trim and its replica" and C2 at 1.2 pF.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| trim_code | 50 | 16 | 58 | calfail | 55 | 39 | 56 | |
+| centre − vmid (mV) | +1.8 | **+50.0** | **−47.2** | **calfail** | **+19.0** | +1.3 | −2.3 | ±15 |
+| kpd_v_per_ns | 0.464 | 0.528 | 0.399 | | 0.401 | 0.482 | 0.447 | |
+| pole_mhz | 14.06 | 13.21 | 14.82 | | 14.52 | 13.94 | 14.25 | |
+
+Both passives crossings are met, so the replica follows τ. The misses come from the delay of the XOR path, which moves the detector's centre with the transistor corner and the temperature and which no τ trim can follow. At ss_cold the replica reads slow even at code 0 (1.020 V against a 1.046 V tap), so the search ends in calfail. The detector_centre row and these crossings stand in the pending list until the XOR path or ph1's fall tracks that delay.

@@ -56,9 +56,34 @@ These show how strongly the damping depends on where the loop locks. They are no
 
 The first lock_frac run's overshoot and settling time were taken from that run's phase.csv with the present measurement, since the run itself printed an overshoot from the first four edges, before the modulator's onset was skipped. The mssf_pole bench (`signoff sim signoff/reissuesynth.toml mssf_pole --corner tt`, schematic, trimmed to code 48) now gives pole_z = 0.455 (12.5 MHz) and K_PD = 0.416 V/ns, against 0.470 from the calculation.
 
+## Trimmed runs with the duty corrector
+
+The loop deck now holds refdcc and rccal. refin is the pin, and refdcc's output `ref` clocks the XORs, nonov, outbuf and the modulator. Each run first finds the τ trim with the sequencer's search on the replica (`bench/rccal/search.py`) and holds that code. refdcc starts from its settled state, so its duty is within 0.1 % of its final value from the first period (50.07 % at tt). The pre-run starts it from `bench/refdcc/settle.py` with refin first rising at 2 ns, and the closed run takes every refdcc node, latch and ramp included, from the pre-run at the phase where it starts. refin then runs in phase from t = 0. A first version held refin low until its first rise at 7.4 to 9.1 ns and preset only the integrator, carried on along its low-half trajectory, and the corrected duty then started at 45.1 % and came back over about 100 ns (power at tt), so those runs were stopped. The phase step and the lag are taken from the corrected reference's rising edge, which follows refin by the delay measured in the pre-run. lock_frac now feeds refin at 45 % duty.
+
+Every figure below is from the schematic, from `signoff sim signoff/reissuesynth.toml BENCH --corner NAME` with the trim bank as re-centred in the tree when the runs were made (code 50 at tt). The bandwidth and peaking are estimates from the transistor run, as above.
+
+| Figure | lock_int tt | lock_int ss | lock_int ff | lock_frac tt |
+|---|---|---|---|---|
+| trim_code | 50 | 16 | 58 | 50 |
+| refdcc_delay_ns, ref_duty_pct | 0.428, 50.06 | 0.541, 50.10 | 0.350, 50.03 | 0.428, 50.06 (45 % in) |
+| phase_step_ns | 0.929 | 1.087 | 0.801 | 1.056 |
+| overshoot_pct | 21.3 | 19.5 | 25.6 | 24.0 (not a damping measure) |
+| settle_ns | 114 | 134 | 134 | 138 |
+| ζ, ringing frequency (estimate) | 0.44, 6.7 MHz | 0.46, 6.2 MHz | 0.40, 7.7 MHz | |
+| bandwidth, peaking (estimate) | 9.9 MHz, 2.0 dB | 9.3 MHz, 1.7 dB | 11.5 MHz, 2.7 dB | |
+| freq_error_ppm | 1.5 | 21.0 | 1.2 | 3.8 |
+| ref_spur_dbc | -73.1 | -73.8 | -70.1 | |
+| fref4_spur_dbc | | | | -27.0 |
+| lock_lag_ns, lag_offset_ns | 2.560, 0.057 | 2.417, -0.088 | 2.646, 0.144 | 2.442, -0.061 |
+| vctrl_v | 0.468 | 0.422 | 0.477 | 0.450 |
+| total_mw | 9.14 | 8.26 | 9.33 | 10.16 |
+| points_per_cycle, CPU minutes | 51.2, 17.7 | 51.2, 17.1 | 51.8, 21.9 | 50.4, 17.8 |
+
+At ff the overshoot is 25.6 %, so it is still over 20 %, and more than the 23.9 % of the untrimmed run. At ss it is 19.5 %, with the loop locking 0.09 ns early and 21 ppm off at the end of the run. At tt the trim brings the lock lag to 0.06 ns of the corrected reference's quarter period, and the overshoot of 21.3 % sits between the untrimmed 18.8 % and the 21.6 % at code 32. At ff the combiner still locks 0.14 ns late. The mssf_pole bench at ss and ff (not rerun for this note) puts the detector's centre 50 mV above vmid at code 16 and 47 mV below at code 58, because the XOR path's delay moves against ph1 and the trim follows τ only. The fREF/4 line of lock_frac is -27.0 dBc at tt, 2.8 dB above the run before the trim network, so the jitter row at ff still rests on the lower loop gain there.
+
 ## What is left
 
-At ff the overshoot is still over 20 % and the estimated bandwidth is past 10 MHz. The cause is the loop gain there, not the pole. K_VCO/f of the band near 1 GHz is 9.95 %/V at ff against 7.37 %/V at tt, and the loop locks 0.34 ns late, on the steeper part of the sampled characteristic. A faster pole cannot fix both, because it damps the loop and widens it at once. The τ trim will bring ff's K_PD and lock lag back to typical, but not K_VCO/f. The calculation with tt's K_PD and pole and ff's K_VCO/f still gives 35 % and 10.4 MHz at 1.2 pF (it overstated ff by 13 points at 3.2 pF). The spread of K_VCO/f over the corners has to come down in the ring, by about a quarter at ff, before every corner can meet both the overshoot and the 4 to 10 MHz rows with margin.
+At ff the overshoot is still over 20 % (25.6 % with the trim) and the estimated bandwidth is past 10 MHz. The cause is the loop gain there, not the pole. K_VCO/f of the band near 1 GHz is 9.95 %/V at ff against 7.37 %/V at tt, and the loop locked 0.34 ns late before the trim, on the steeper part of the sampled characteristic. A faster pole cannot fix both, because it damps the loop and widens it at once. The τ trim brought ff's lock lag to 0.14 ns late but cannot touch K_VCO/f. The calculation with tt's K_PD and pole and ff's K_VCO/f still gives 35 % and 10.4 MHz at 1.2 pF (it overstated ff by 13 points at 3.2 pF). The spread of K_VCO/f over the corners has to come down in the ring, by about a quarter at ff, before every corner can meet both the overshoot and the 4 to 10 MHz rows with margin.
 
 We did not lower K_PD in the filter instead. A capacitor reset to vmid every period and shared with C1 and C2 would cut the loop gain, but it would load vmid with switched charge every period (vmid is a resistor divider with 3 pF) and widen the static phase offset that the XOR window must hold (design review, finding 19).
 

@@ -16,7 +16,11 @@ Placing ref at quadrature with the corrected vctrl on C2 left the loop 0.16 ns f
 | 200 ns, static modulus, corrected vctrl on C2 | 2.50 ns, vctrl 0.507 V | 341 | 2.68 | 8.78 | 9.2 |
 | 200 ns, static modulus, lag from the detector's centre, preset on C2 | 2.52 ns (estimate 2.60), combiner at code 32 | 642 | 2.89 | 8.86 | 7.4 |
 | 250 ns, as above | 2.52 ns | 84 | 2.87 | 8.86 | 8.0 |
+| 200 ns, trim found at tt (code 50), refdcc and rccal in the deck | 2.63 ns (estimate 2.63) | 121 | 2.64 | 9.74 | 8.3 |
+| 250 ns, as above | 2.62 ns (estimate 2.62) | 21 | 2.64 | 9.74 | 9.8 |
 
 The power over the last five and the last ten periods of the 250 ns run agree within 0.01 %. The bench CPU minutes include the preset and the pre-run.
 
 The combiner gained its τ trim network between the third and the fourth of these runs, which moved the lock lag and added 0.29 mW on vddd at trim code 32, so total_mw is not comparable across that change.
+
+The last two runs find the trim at their corner, and their lag is placed against the corrected reference, with the detector's centre and K_PD from the mssf_pole bench at the same code (0.4460 V and 0.460 V/ns for the 200 ns run, measured at code 30 before the trim bank was re-centred, then 0.4501 V and 0.464 V/ns at code 50). The estimate now holds within 10 ps, yet 200 ns is still too short. Before closing, C2 holds the preset's vctrl, about 18 mV below the lock vctrl, so the lag drifts by 40 ps in the three periods up to closing, and the loop then rings for about 100 ns. Over the last ten periods of the 200 ns run the lag still moved by 11 ps, which is 121 ppm, so the run stays at 250 ns, where it gives 21 ppm. total_mw is 0.88 mW above the 250 ns run at code 32, with refdcc, rccal and the trim code all changed between them.
