@@ -142,11 +142,14 @@ Review of the first transistor loop
        instead of 2.5 ns.
      - blocker
      - The sequencer trims tau = R_eq(C0 + C1) against the replica rccal before the band search.
-       vmid, vlo and vhi stay ratiometric.
+       vmid, vlo and vhi stay ratiometric. The trim follows tau (both passives crossings within
+       2.3 mV), but the delay of the XOR path against ph1's fall also moves the centre, so after
+       the trim it is +50 mV at ss and -47 mV at ff. A faster xnor stage, or a ph1 fall that
+       tracks the XOR path, comes next.
      - ``mssf_pole`` finds the trim by the sequencer's successive approximation and prints
        centre_offset_mv, held to 15 mV at every corner by the project row ``detector_centre``;
        the loop benches print lag_offset_ns.
-     - @STATUS13@
+     - now (bench); missed at ss and ff (pending)
    * - 14
      - The ring's top end has no room for layout. The ss schematic reaches 1.258 GHz, and a drawn
        ring runs 20% or more slower.
@@ -159,9 +162,10 @@ Review of the first transistor loop
      - The tau trim cannot reach the corners. ff passives at -40 C need x1.54 against a 1.45 top.
      - blocker
      - trim[5:0] spans the corners with code 0 the fastest. The trim sits after the junction of
-       the three legs, so the Kaiser weights do not move.
+       the three legs, so the Kaiser weights do not move. A parallel bank reaches the fast end
+       only with the typical part at code 50, where a step is about 2.6% of tau, not 1.7%.
      - ``mssf_pole`` at every corner and crossing prints the code and the residue.
-     - @STATUS15@
+     - now (bench); calfail at ss_cold (pending)
    * - 16
      - Tracking the trim in lock toggles between two codes, a +-14 ps square wave near 200 kHz.
      - serious
@@ -175,7 +179,7 @@ Review of the first transistor loop
      - rccal carries scaled copies of the XOR driver and S1 in its charging path, and its tap
        level was set with ``mssf_pole`` at tt.
      - ``mssf_pole`` centre offset after the trim at every corner and crossing.
-     - @STATUS17@
+     - now (bench)
    * - 18
      - With 45% reference duty ph1 is 4.5 ns and the static window at 0.8 GHz falls to +-0.06 ns.
      - blocker
@@ -194,9 +198,11 @@ Review of the first transistor loop
      - The loop rings. A 1 ns step overshot by 32, 27 and 37% at tt, ss and ff, about zeta = 0.4.
      - serious
      - C2 is 1.2 pF instead of 3.2 pF, which moves the sharing pole from about 6.6 to 12.5 MHz
-       at tt. @FIX20@
+       at tt. With the trim, a 1 ns step overshoots by 21.3, 19.5 and 25.6% at tt, ss and ff, so the
+       aim is not met. The loop gain must come down, mostly at ff, where K_VCO/f is 9.95 %/V
+       against 7.37 at tt, and that is done with the ring's repair.
      - The lock benches print overshoot_pct and settle_ns; model peaking and bandwidth rows.
-     - @STATUS20@
+     - now (runs); open (pending)
    * - 21
      - The ΣΔ residue at 10.25 is larger than budgeted at ff (fREF/4 line -27.8 dBc, 9.1 ps).
      - serious

@@ -11,112 +11,191 @@ drives the ring's control node. The oscillator clocks the last flop of every tap
 reaches the detectors undelayed and only the ΣΔ quantization error is filtered by the FIR.
 
 ```
- ref ──┬──────────────────────────────────────────────┐
-       │              ┌─► XOR0 ─ R0 ─┐                  │ nonov ─► ph1 ph2
-       │ mmd ─► dline ─┼─► XOR1 ─ R1 ─┼─ sum (C0) ─ S1 ─ C1 ─ S2 ─ C2 = vctrl ─► ring ─► vco
-       │  ▲  ▲         └─► XOR2 ─ R2 ─┘                                         ▲          │
-       │  │  └─────────────────── vco ◄───────────────────────────────── bias   ├─► outbuf ─► clkout
-       │  └── vcocnt ◄── vco                                                              │
-       └─► MASH 1-1 (rtl/mash11.sv) ─► mod[3:0] ─► mmd
+ refin ─► refdcc ─► ref ─┬─────────────────────────────────────────────┐
+                         │            ┌─► XOR0 ─ R0 ─┐                   │ nonov ─► ph1 ph2
+                         │ mmd ─► dline┼─► XOR1 ─ R1 ─┼─ trim ─ sum (C0) ─ S1 ─ C1 ─ S2 ─ C2 = vctrl ─► ring ─► vco
+                         │  ▲  ▲       └─► XOR2 ─ R2 ─┘                                      ▲          │
+                         │  │  └───────────────── vco ◄───────────────────────────── bias    ├─► outbuf ─► clkout
+                         │  └── vcocnt ◄── vco                         rccal (ph1, ph2, trim) ─► rcslow
+                         └─► synth_ctrl (sequencer, MASH 1-1, lock, loss of reference, tracking, APB)
 ```
 
 Every block is a hand-written transistor-level SPICE subcircuit in `spice/`, one block per file,
 with the reason for each size beside the device. `spice/synth_core.spice` holds only the
-instances. The MASH 1-1 modulator is SystemVerilog and runs inside the transistor decks through
-ngspice's d_cosim and Icarus. The sequencer, lock detection, loss-of-reference logic, registers,
-the loop model and the drawn ring are not built yet (see `signoff/pending`).
+instances. The control logic, synth_ctrl, is synthesisable SystemVerilog in `rtl/` (see
+`doc/synth_ctrl.md`). Its MASH 1-1 modulator runs inside the transistor decks through ngspice's
+d_cosim and Icarus, and the rest of it is tested in Icarus with stand-ins for the analog blocks.
+The loop model and the drawn ring are not built yet (see `signoff/pending`).
+
+## Detector centre and reference duty
+
+The sampled detector's level at quadrature is VDD·x/(1 + x) with x = exp(−T_ph1/2τ), so its
+centre moves with τ = R_eq(C0 + C1) and with the reference's high time. Two blocks hold it on
+vmid. refdcc (`spice/refdcc.spice`) regenerates the reference from refin's rising edge and ends
+each high phase when a ramp crosses a threshold that an integrator moves until the output's
+average is VDD/2, so the falling edge of refin is never used. rccal (`spice/rccal.spice`) is a
+replica of the combiner's path (res_high_po, MIM, scaled XOR driver and S1) that a clocked
+comparator reads at the end of ph1. The sequencer finds trim[5:0] by successive approximation on
+its answer, rcslow, and the same code sets a resistor bank between the three legs and C0, so the
+Kaiser weights do not move. Code 0 gives the shortest τ. The law, the search and the figures at
+every corner and crossing are in the note "rccal: the tau trim and its replica".
+
+The trim follows τ, and the passives crossings are met with 1.3 and 2.3 mV. The detector's centre
+also moves with the delay of the XOR path against ph1's fall, which the trim cannot follow, so
+the detector_centre row misses at ss and ff (see Results and `signoff/pending`).
 
 ## Results
 
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
 Every figure in the table below is from the last CI run (`.ci/run` on a clean clone of commit
-6bf0f16, started 20:16 on 2026-12-20), which prints them in its sign-off table, except
+8982f0d, started 01:55 UTC on 2026-12-21), which prints them in its sign-off table, except
 combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
-from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing.
+from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing. lock_frac at ff did not finish in
+that run (see CI time), and its figure comes from a lone rerun of the same deck from that run's
+folder, measured with the bench's own functions.
 
 | Row | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|---|
-| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 4.4 | 40.9 | 5.6 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 23.1 | 15.2 | 8.2 | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25) |
-| reference_spur | lock_int.ref_spur_dbc | -69.3 | -62.2 | -77.1 | ≤ -35 dBc | transistor loop run, `lock_int` |
-| power | power.total_mw | 8.47 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12) |
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 1.5 | 21.0 | 1.2 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 3.8 | 13.7 | 2.3 (see below) | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25, refin at 45 %) |
+| reference_spur | lock_int.ref_spur_dbc | -73.1 | -73.8 | -70.1 | ≤ -35 dBc | transistor loop run, `lock_int` |
+| power | power.total_mw | 9.74 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12, 250 ns from its lock point) |
 | range_low | ring.cover_low_ghz | 0.326 | 0.252 | 0.435 | ≤ 0.8 GHz | schematic, `ring` bench |
-| range_high | ring.cover_high_ghz | 1.724 | 1.258 | 2.386 | ≥ 1.2 GHz | schematic, `ring` bench |
-| band_overlap | ring.overlap_pct | 61.2 | **4.2 (missed)** | 80.9 | ≥ 15 % | schematic, `ring` bench |
+| range_high | ring.cover_high_ghz | 1.722 | 1.256 | 2.385 | ≥ 1.2 GHz | schematic, `ring` bench |
+| band_overlap | ring.overlap_pct | 63.0 | **6.0 (missed)** | 81.5 | ≥ 15 % | schematic, `ring` bench |
 | output_switch | outsw.min_pulse_pct | 48.8 | 49.1 | 47.8 | ≥ 40 % | schematic, `outsw` bench |
-| combiner_matching | combiner.weight_error_pct | 0.74 | 0.67 | 0.88 | ≤ 5 % (10 seeds) | schematic, `combiner` bench |
+| combiner_matching | combiner.weight_error_pct | 1.06 | 1.04 | 1.23 | ≤ 5 % (10 seeds) | schematic, `combiner` bench (trim code 50) |
+| logic_reset | reset.unknown_outputs | 0 | (no corner) | (no corner) | 0 | Icarus, `reset` bench |
+| refdcc_duty | refdcc.duty_error_pct | 0.073 | 0.109 | 0.044 | ≤ 1 % | schematic, `refdcc` bench |
+| detector_centre | mssf_pole.centre_offset_mv | 1.8 | **50.0 (missed)** | **47.2 (missed)** | ≤ 15 mV | schematic, `mssf_pole` bench |
+| mmd_retime_loads | mmd_retime.wrong_loads | (ss and ff only) | 0 | 0 | 0 | schematic, `mmd_retime` bench |
+| dline_delays | dline.wrong_delays | 0 | 0 | 0 | 0 | schematic, `dline` bench |
+| vcocnt_counts | vcocnt.count_error_abs | 0 | 0 | 0 | 0 | schematic, `vcocnt` bench |
 
 The model rows (bandwidth, peaking, cold start, jitter, XOR slope, loss of reference, holdover),
-the model agreement and the logic rows are not met yet and stand in `signoff/pending` with their
-reasons.
+the model agreement, the logic bench and the flow's rows are not met yet and stand in
+`signoff/pending` with their reasons.
 
-The configuration adds three rows of the project's own, which CI's sign-off runs:
-`mmd_retime_loads` (mmd_retime.wrong_loads = 0 at ss and ff), `dline_delays`
-(dline.wrong_delays = 0) and `vcocnt_counts` (vcocnt.count_error_abs = 0). The mssf benches are
-run with `signoff sim` only, until the model rows that use their figures exist.
+The rows after combiner_matching are the project's own. `refdcc_duty` holds the corrector's
+worst duty error for 40 to 60% in to 1%, `detector_centre` holds the trimmed detector's centre
+within 15 mV of vmid, `mmd_retime_loads` counts wrongly loaded moduli over a 0 to 4 ns sweep of
+the ref-to-fbdiv offset at ss and ff, and `dline_delays` and `vcocnt_counts` check the delay
+line's tap delays and the counter's counts. logic_reset is the Icarus reset test of synth_ctrl
+(bench `reset`), and its planted fault (`tests/faults/lor_without_reset.patch`, the
+loss-of-reference flag and its holdover count left out of reset) is caught by that row.
 
-Figures of the project's own design benches (schematic), from `signoff sim` runs at each corner
-while designing; the last CI run gave the same mmd_retime figures at ss and ff and the same dline
-and vcocnt figures at every corner:
+Figures of the design benches that no row holds (schematic, `signoff sim` runs at each corner):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| mssf_pole | pole_z, pole_mhz | 0.659, 6.65 | 0.740, 4.79 | 0.608, 7.93 |
-| mssf_pole | kpd_v_per_ns | 0.401 | 0.428 | 0.333 |
-| mssf_pole | centre_v against vmid_v (V) | 0.466 / 0.449 | 0.535 / 0.432 | 0.350 / 0.464 |
-| mssf_droop | droop_mv_per_us | 0.0022 | 0.0051 | 0.0027 |
-| mmd_retime | wrong_loads (of 60 periods) | 0 | 0 | 0 |
+| mssf_pole | trim_code | 50 | 16 | 58 |
+| mssf_pole | pole_mhz, kpd_v_per_ns | 14.06, 0.464 | 13.21, 0.528 | 14.82, 0.399 |
+| mssf_droop | droop_mv_per_us (C2 1.2 pF) | 0.0056 | not run | not run |
+| refdcc | settle_us from power-up | 0.69 | 0.98 | 0.48 |
 | mmd_retime | setup / hold margin in lock (ns) | 3.93 / 3.36 | 3.83 / 3.47 | 3.99 / 3.30 |
-| dline | wrong_delays, tap_skew_ps | 0, 1.02 | 0, 1.20 | 0, 1.03 |
-| vcocnt | count_error | 0 | 0 | 0 |
+| dline | tap_skew_ps | 1.02 | 1.20 | 1.03 |
 
-The hold-node droop at ss and 125 °C is 0.05 mV in 10 us against the 0.29 V that holdover allows.
-The sampled detector's centre does not follow vmid over the corners (see the design review), so
-the loop locks off quadrature at ss and ff until vmid comes from a replica of the combiner.
+The mssf_pole and refdcc figures are from the CI run named above. The hold-node droop at tt is
+from a `signoff sim` run of `mssf_droop` with C2 at 1.2 pF, and it stays three orders below the
+29 mV/us that holdover allows at every crossing (`doc/crossings.md`).
+
+## Control logic
+
+synth_ctrl brings the loop up from cold: τ trim, preset of vctrl to vmid, range with 16-period
+counts, a binary search of cap with 64-period counts and the nearer bracketing code, 64 periods
+on the centre tap, then the outer taps and lock detection. It also runs the modulator, the lock
+and loss-of-reference detectors, the band tracker and the APB3 registers. `doc/synth_ctrl.md`
+gives its pins, registers, sequence and crossings. It is clean under `verilator --lint-only
+-Wall` and synthesises in Yosys with no latches.
+
+The directed tests in `tests/test_synth_ctrl.py` run in the test command, in Icarus, with
+stand-ins for the oscillator, divider, counter and comparators:
+
+| Case | Result |
+|---|---|
+| Cold start at 10.25, ENABLE written to lock | 8.26 us; trim 22 of an ideal 22; band 0.26 % from the best code |
+| Lock held 30000 periods at 8.51, and at 11.1 with dither, fbdiv straddling the sampling edge | no lol |
+| fbdiv-to-ref offset swept in 20 ps steps over ±1.5 oscillator periods at 8.505, 10.25 and 10.5, dither on and off | no lor, no lol |
+| ref stopped high and stopped low | lor after 9.7 and 9.4 reference periods, hold asserted, codes frozen |
+| Fraction 0x4000 written over APB after reset | period-4 sequence −1, 2, −1, 1 |
+| 2 us dropout | restart 10.28 us after lor when allowed, none while clkout stays on the synthesized clock |
+| 3 and 6 us dropouts, high and low, in each step from trim to tap enable | all relock |
+| τ out of range either way, comparator stuck either way, target above or below every band, loop that never locks | calfail |
+
+These are logic simulations against stand-ins. The closed-loop versions come with the model.
 
 ## Transistor loop run
 
 The lock benches (`bench/loop/run.py`, benches `lock_int`, `lock_frac` and `power`) run the whole
-transistor deck: `spice/synth_core.spice` with every block, the MASH 1-1 in d_cosim, ref through
-100 ohm with 100 ps edges and clkout loaded with 200 fF. Each run first measures, at its own
-corner through the netlist that signoff hands it, the band code and vctrl that give the target
-frequency (`bench/ring/preset.py`). A pre-run of 45 ns with the loop held open finds the centre
-tap's edges, and ref is then placed so that the centre tap starts 1 ns later than its expected
-lock point. The loop closes at 35 ns (the clock generator's hold input is released and the
-modulator leaves reset), and the run goes on to 0.6 us. The frequency error is taken over the last
-20 reference periods from the oscillator's edges, and the reference spur from the modulation of
-those edges at 100 MHz over the last 200 ns.
+transistor deck: `spice/synth_core.spice` with every block, the MASH 1-1 in d_cosim, refin
+through 100 ohm with 100 ps edges and clkout loaded with 200 fF. refin runs at 50% duty for
+lock_int and power and at 45% for lock_frac. Each run first finds, at its own corner through the
+netlist that signoff hands it, the τ trim code by the sequencer's successive approximation on
+rccal (`bench/rccal/search.py`), the band code and vctrl that give the target frequency
+(`bench/ring/preset.py`), and refdcc's settled state (`bench/refdcc/settle.py`). A pre-run of
+45 ns with the loop held open finds the centre tap's edges and the corrected reference's delay,
+and refin is then placed so that the centre tap starts 1 ns later than its lock point, a quarter
+period behind the corrected reference. The loop closes at 35 ns and the run goes on to 0.6 us.
+The frequency error is taken over the last 20 reference periods from the oscillator's edges, the
+reference spur from the modulation of those edges at 100 MHz over the last 200 ns, and the
+overshoot and settling time from the centre tap's lag (in lock_frac averaged over the
+modulator's period of four, so its overshoot is not a damping measure). The power bench starts at
+its lock point at ratio 12 and averages the supply over the last 10 reference periods of a 250 ns
+run.
 
 The deck runs ngspice's KLU solver at the analog truncation tolerance (xtrtol = 7) with a 20 ps
-step ceiling. ngspice would otherwise tighten trtol to 1 for the XSPICE bridges, and the runs then
-took 40 to 69 CPU minutes at 57 to 85 points per cycle, which stopped a CI run at the bench
-time-out. A comparison run at tt follows the earlier setting's phase within 11 ps in every
-reference period, and at ff the lock point moves by 26 ps and vctrl by 11 mV (see the note "Loop
-decks ran past the bench time-out").
+step ceiling (see the note "Loop decks ran past the bench time-out").
 
-The table records each loop run of the last CI sign-off (`.ci/run` on a clean clone of commit
-6bf0f16, started 20:16 on 2026-12-20), with every bench of the configuration sharing the eight
-cores, so the wall times are longer than a lone run's. CPU and wall minutes are those of the
-closed-loop deck; each bench also spends its first minutes on the preset and the pre-run.
+The table records each loop run of the CI run named under Results, with every bench sharing the
+eight cores. CPU minutes are those of the closed-loop deck; each bench also spends about three
+minutes on the trim, the preset and the pre-run.
 
-| Run | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag of the centre tap (ns) | vctrl in lock (V) | Phase step at closing (ns) |
-|---|---|---|---|---|---|---|
-| lock_int tt | 51 | 19.1 | 33.6 | 2.49 | 0.468 | 0.95 |
-| lock_frac tt | 50 | 19.5 | 33.9 | 2.37 | 0.448 | 1.07 |
-| power tt | 43 | 19.6 | 34.1 | 2.58 | 0.503 | -0.80 |
-| lock_int ss | 51 | 18.9 | 33.2 | 2.16 | 0.420 | 1.29 |
-| lock_int ff | 52 | 21.3 | 35.6 | 2.84 | 0.477 | 0.58 |
-| lock_frac ss | 50 | 18.6 | 33.4 | 2.24 | 0.470 | 1.20 |
-| lock_frac ff | 51 | 22.0 | 35.9 | 2.81 | 0.503 | 0.61 |
+| Run | trim code | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag, offset (ns) | Phase step (ns) | Overshoot (%) | Settling (ns) | vctrl in lock (V) | Supply power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lock_int tt | 50 | 51 | 18.8 | 21.4 | 2.56, +0.06 | 0.93 | 21.3 | 114 | 0.468 | 9.14 |
+| lock_int ss | 16 | 51 | 18.2 | 20.7 | 2.42, -0.09 | 1.09 | 19.5 | 134 | 0.422 | 8.26 |
+| lock_int ff | 58 | 52 | 23.4 | 25.6 | 2.65, +0.14 | 0.80 | 25.6 | 134 | 0.477 | 9.33 |
+| lock_frac tt | 50 | 50 | 18.8 | 21.3 | 2.44, -0.06 | 1.06 | 24.0 | 138 | 0.450 | 10.16 |
+| lock_frac ss | 16 | 50 | 18.3 | 20.6 | 2.47, -0.04 | 1.04 | 15.9 | 148 | 0.471 | 8.90 |
+| lock_frac ff (lone rerun of the CI run's deck) | 58 | 51 | 15.5 | about 16 | 2.61 (mean of the period-4 pattern) | | not taken | not taken | 0.496 | not taken |
+| power tt | 50 | 43 | 7.9 | 8.2 | 2.64, +0.13 | -0.00 | – | – | 0.505 | 9.74 |
 
-Alone on a core a run takes 19 to 22 minutes, so no corner needs the plan's two-run substitute.
-That CI run took 44 minutes against the 30-minute aim, with the three ring sweeps (36 to 38
-minutes) and the loop benches (39 to 43 minutes, preset and pre-run included) sharing the cores.
+C2 is now 1.2 pF instead of 3.2 pF, which moves the sharing pole from 6.6 to about 14 MHz and
+brought the overshoot of a 1 ns step from 32, 27 and 37% (tt, ss, ff) down, but the aim of 20%
+at every corner is not met (note "Loop rang after a phase step"). The loop gain itself must come
+down, mostly at ff, where K_VCO/f is 9.95 %/V against 7.37 at tt, and that moves the ring's band
+widths, so it is done with the ring's repair. The faster pole filters the modulator's pattern
+less: the fREF/4 line of lock_frac is -27.0 dBc at tt, against -34.8 dBc with 3.2 pF.
 
-At ff the centre tap lags ref by 2.8 ns in lock, 0.3 ns more than quadrature (2.5 ns at tt), as the sampled
-detector's centre sits 114 mV below vmid there (see the design review); the loop still locks
-with 5.6 and 8.2 ppm.
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at slow and cold (ss, 1.71 V, -40 °C), fast
+and hot at low supply (ff, 1.71 V, 125 °C) and with the passives against the transistors (tt with
+res and cap high, and low), through `bench/crossings/crossings.toml`. `doc/crossings.md` records
+every figure with its run. Two blocks miss there and stand in `signoff/pending`. The divider's
+bench stops at ss_cold because its even moduli stall at its 1.25 GHz check (1.2 GHz counts
+right), and the detector's centre misses at ss_cold (calfail) and ff_hot_low (+19 mV), for the
+same reason as at ss and ff.
+
+## CI time
+
+The clean-clone run of commit 8982f0d (`.ci/run` with CI=true, an empty HOME and no standard
+input, on this eight-core machine) took 79 minutes of wall time and 271.7 CPU minutes (269.7 user
+and 2.0 system, from the script's own `times` line). It did not finish: lock_frac at ff was still
+running after 70 CPU minutes, against 18 to 27 for every other loop run, and was stopped by hand,
+so that run ended SIGNOFF FAIL on that one item (every other failure is on the pending list, and
+the planted logic fault was caught). The same deck, rerun alone from that run's folder with the
+same files, took 15.5 CPU minutes and locked with 2.3 ppm (the figure in the results table), and
+two runs of it agree to the picosecond, so the stall is not yet explained (see the note "lock_frac
+at ff stalled in the clean-clone run").
+
+Without the stall the run comes to about 220 CPU minutes: the seven loop benches take about 140
+(18 to 27 each, the power run 10), the three ring sweeps about 36, and the other benches and the
+tests the rest. That is over the 200 CPU minutes that a two-core machine needs to finish within
+CI's 120 minutes. The stepped ring sweep (from 32.5 to about 12 CPU minutes a corner), the short
+power run (from 21 to 10) and one repetition of the divider's retiming sweep (from 11.8 to 6.7 at
+ss) did not bring it under, and the loop decks themselves were left as they are.
 
 ## Tools and set-up
 
@@ -132,29 +211,28 @@ On a fresh machine two commands do all of the set-up:
 | `make lock` | installs the Python packages and runs the locked loop at typical (`lock_int` and `lock_frac` at tt), printing their figures |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
-`make signoff` runs `signoff run signoff/reissuesynth.toml` whole, as CI does, and `make plots`
-redraws the plots in `doc/plots/` from the last tt runs of the ring and lock_frac benches. The
-committed lock transient is that of lock_frac at tt in the CI run named under Results, and the
-tuning curves come from a `signoff sim signoff/reissuesynth.toml ring --corner tt` run of the
-present ring cell.
-CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pending` and runs
-`signoff run` on each configuration in `signoff/`.
+`make signoff` runs `signoff run signoff/reissuesynth.toml` whole on every core, as CI does, and
+`make plots` redraws the plots in `doc/plots/` from the last tt runs of the ring and lock_frac
+benches. The committed lock transient and tuning curves predate refdcc, rccal and the present
+C2. CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pending`, runs
+`signoff run` on each configuration in `signoff/` and prints its own CPU time.
 
 ## Tree
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and `synth_core.spice` with the instances |
-| `rtl/` | the MASH 1-1 modulator and its co-simulation wrapper |
-| `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks, which CI does not run |
+| `rtl/` | synth_ctrl and its parts, the MASH 1-1 modulator and its co-simulation wrapper |
+| `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks and `bench/crossings/` the crossings configuration, which CI does not run |
 | `measure/` | the measurements the benches use, each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the ring's description, design notes and plots |
+| `tests/` | the tests of the test command, the logic's testbenches and the planted faults |
+| `doc/` | the design review table, the ring, the control logic, the crossings, design notes and plots |
 
 ## Bring-up
 
 The loop was first closed on behavioural blocks and then moved to transistors a step at a time.
-All runs are at tt.
+All runs are at tt, before refdcc, rccal and the present C2.
 
 | Step | Transistor blocks | Result |
 |---|---|---|
