@@ -85,7 +85,7 @@ line's tap delays and the counter's counts. logic_reset is the Icarus reset test
 (bench `reset`), and its planted fault (`tests/faults/lor_without_reset.patch`, the
 loss-of-reference flag and its holdover count left out of reset) is caught by that row.
 
-Figures of the design benches that no row holds (schematic, `signoff sim` runs at each corner):
+Figures of the design benches that no row holds (schematic):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -96,9 +96,11 @@ Figures of the design benches that no row holds (schematic, `signoff sim` runs a
 | mmd_retime | setup / hold margin in lock (ns) | 3.93 / 3.36 | 3.83 / 3.47 | 3.99 / 3.30 |
 | dline | tap_skew_ps | 1.02 | 1.20 | 1.03 |
 
-The mssf_pole and refdcc figures are from the CI run named above. The hold-node droop at tt is
-from a `signoff sim` run of `mssf_droop` with C2 at 1.2 pF, and it stays three orders below the
-29 mV/us that holdover allows at every crossing (`doc/crossings.md`).
+The mssf_pole, refdcc and dline figures and the ss and ff mmd_retime margins are from the CI run
+named above. The tt mmd_retime margins are from an earlier `signoff sim` design run, since its row
+runs at ss and ff only. The hold-node droop at tt is from a `signoff sim` run of `mssf_droop`
+with C2 at 1.2 pF, and it stays three orders below the 29 mV/us that holdover allows at every
+crossing (`doc/crossings.md`).
 
 ## Control logic
 
