@@ -120,11 +120,10 @@ def write_deck(folder, settings, preset, ref_delay, close, stop, data, corrector
     (folder / "codes.spice").write_text("\n".join(codes) + "\n")
     (folder / "refin.spice").write_text(refin_source(ref_delay, settings["duty"], settings["vdd"], stop))
     # The operating point is found with C1 and C2 at the preset and one ring
-    # node held low, whose release at t = 0 starts the ring at once. Blocks
-    # with a state of their own add their lines in settings["initial"].
+    # node held low, whose release at t = 0 starts the ring at once. refdcc
+    # starts from the state given in corrector.
     initial = [f".ic v(xcore.vctrl)={preset['vctrl']:.5f} v(xcore.xmssf.{MSSF_SAMPLE_NODE})={preset['vctrl']:.5f}"
                f" v(xcore.xring.{RING_KICK_NODE})=0"]
-    initial += settings.get("initial", [])
     initial.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in corrector.items()))
     (folder / "initial.spice").write_text("\n".join(initial) + "\n")
     (folder / "control.spice").write_text(control(stop, data, vectors))
@@ -324,7 +323,7 @@ def main():
     lock_lag = settled.mean()
     settled = settled[:settled.size - settled.size % pattern].mean()
     step = closed[0, 1] - settled
-    high = high_time(edges(columns, XOR_REFERENCE, vdd), edges(columns, XOR_REFERENCE, vdd, "fall"),
+    high = high_time(ref_edges, edges(columns, XOR_REFERENCE, vdd, "fall"),
                      start=stop - settings["settled"])
 
     # refdcc should hold its duty from the first period on
