@@ -254,3 +254,30 @@ Found while building
      - ``mssf_droop`` runs with hold set; directed Icarus test of a 2 us dropout (restart at
        10.28 us when allowed, none while clkout stays on the synthesized clock).
      - now
+   * - B4
+     - In two clean-clone CI runs lock_frac at ff ran for over 70 CPU minutes and then past the
+       110-minute time-out, while the same deck run by hand locked in 15.5. Under signoff's
+       ngspice start-up file, Newton's method, gmin stepping and source stepping all failed on the
+       closed loop's operating point, whose refdcc state is set in the middle of a period, and
+       ngspice fell back to a transient operating point that drops every .ic: vctrl started at
+       0.12 V instead of 0.51 V and the ring in no defined phase. Run by hand, without that file,
+       true gmin stepping converged.
+     - blocker
+     - The loop deck puts 1e12 ohm from every node to ground (rshunt), which gives the floating
+       nodes a DC path: the failing operating point then converged by dynamic gmin stepping. A
+       run whose operating point fell back to a transient one, or whose vctrl does not start at
+       its .ic, fails.
+     - ``tests/test_ngspice.py`` (the fallback caught in a log); lock benches at every corner in
+       CI.
+     - now
+   * - B5
+     - The plan runs the MASH in d_cosim inside the transistor loop. Icarus then runs in a second
+       thread of every loop run, and the XSPICE bridges make ngspice lower trtol from 7 to 1.
+     - minor
+     - The modulator is clocked by the corrected reference alone and nothing in the loop feeds
+       back into it, so its RTL runs in Icarus ahead of the deck on the reference's edges from
+       the pre-run, and PWL sources drive the word 40 ps after each falling edge, as the bridges
+       did. The deck holds one thread and no XSPICE device.
+     - ``tests/test_modulator.py`` (period 4 at 0x4000, reset word, changes on the falling edges,
+       bit order, garbled output); lock benches at every corner in CI.
+     - now

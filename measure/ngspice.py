@@ -84,6 +84,16 @@ def run(deck_text, folder, name, timeout_s=3600):
     return result.stdout
 
 
+TRANSIENT_OP = "Transient op started"
+
+
+def check_operating_point(log, name):
+    """Raise if ngspice fell back to a transient operating point, which ignores .ic."""
+    if TRANSIENT_OP in log:
+        raise MeasureError(f"{name}: the operating point was found only by a transient ramp, "
+                           "which leaves the initial conditions out")
+
+
 def measured(log, name):
     """The value of a .meas or print result 'name = value' in an ngspice log."""
     matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)

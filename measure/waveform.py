@@ -43,6 +43,25 @@ def load_wrdata(path, names):
     return columns
 
 
+def merge_repeated_times(columns):
+    """The columns without the rows that repeat the next row's time.
+
+    After a breakpoint ngspice restarts with steps far below the precision
+    that wrdata prints, so a file can hold several rows at one printed time.
+    The last row of each such run is kept. Time that runs backwards raises.
+    """
+    if "time" not in columns:
+        raise MeasureError("the waveform has no time column")
+    time = np.asarray(columns["time"], dtype=float)
+    if time.size < 2:
+        raise MeasureError("the waveform has fewer than two rows")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time runs backwards")
+    keep = np.append(step > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in columns.items()}
+
+
 def crossings(time, value, level, edge):
     """Times at which value crosses level, interpolated linearly.
 

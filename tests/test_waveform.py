@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.waveform import MeasureError, crossings, load_wrdata
+from measure.waveform import MeasureError, crossings, load_wrdata, merge_repeated_times
 
 
 def test_crossings_of_a_sine():
@@ -40,3 +40,19 @@ def test_load_wrdata_missing(tmp_path):
     path.write_text("time v(a)\n0 1\n")
     with pytest.raises(MeasureError):
         load_wrdata(path, ["v(b)"])
+
+
+def test_merge_repeated_times_keeps_the_last_row():
+    columns = {"time": np.array([0.0, 1.0, 1.0, 1.0, 2.0]), "v(a)": np.array([5.0, 6.0, 7.0, 8.0, 9.0])}
+    merged = merge_repeated_times(columns)
+    assert merged["time"].tolist() == [0.0, 1.0, 2.0]
+    assert merged["v(a)"].tolist() == [5.0, 8.0, 9.0]
+
+
+def test_merge_repeated_times_refuses_backwards_or_missing_time():
+    with pytest.raises(MeasureError):
+        merge_repeated_times({"time": np.array([0.0, 2.0, 1.0]), "v(a)": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        merge_repeated_times({"v(a)": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        merge_repeated_times({"time": np.array([0.0]), "v(a)": np.zeros(1)})

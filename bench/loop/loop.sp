@@ -29,7 +29,7 @@ vcntclr cntclr_src 0 {vdd}
 rcntclr cntclr_src cntclr 1k
 .include codes.spice
 
-* modulus word, from the modulator in co-simulation or static
+* modulus word, from the modulator's RTL run ahead of the deck, or static
 .include mash.spice
 
 xcore vdda vddd 0 refin ref pd preset hold tapen selsyn
@@ -46,10 +46,15 @@ crcslow rcslow 0 3f
 
 .include initial.spice
 
-* ngspice drops trtol from 7 to 1 once XSPICE bridges are in the deck, and
-* the step is then set by rejected points. Keep the analog default: the
-* 20 ps step ceiling is unchanged and the tt phase trajectory stays within
-* 11 ps of the trtol = 1 run.
-.options method=trap klu xtrtol=7
+* The deck holds no XSPICE device (the modulus word comes from PWL sources),
+* so ngspice keeps its analog truncation tolerance; it is named here because
+* ngspice would drop it to 1 if an XSPICE bridge came back. KLU solves it.
+* rshunt puts 1e12 ohm from every node to ground. Without it, the closed
+* loop's operating point, with refdcc's state set in the middle of a period,
+* defeated Newton's method, gmin and source stepping at ff, and ngspice fell
+* back to a transient operating point that drops every .ic (note on the
+* lock_frac stall at ff). It draws at most 1.9 pA, which moves a 1 fF
+* dynamic node by under 2 mV/ns.
+.options method=trap klu trtol=7 rshunt=1e12
 .include control.spice
 .end

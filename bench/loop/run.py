@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bench.loop.cosim import check_log, mash_lines  # noqa: E402
+from bench.loop.modulator import mash_lines  # noqa: E402
 from bench.rccal.search import find_trim  # noqa: E402
 from bench.refdcc.settle import settled_state  # noqa: E402
 from bench.ring.preset import find_preset  # noqa: E402
@@ -22,7 +22,7 @@ from measure import ngspice  # noqa: E402
 from measure.duty import edge_delays, period_duties  # noqa: E402
 from measure.loop import (frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,  # noqa: E402
                           period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
-from measure.waveform import MeasureError, crossings, load_wrdata, print_figure  # noqa: E402
+from measure.waveform import MeasureError, crossings, load_wrdata, merge_repeated_times, print_figure  # noqa: E402
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -31,6 +31,9 @@ CLOSE = 35e-9
 PRERUN = 45e-9
 SETTLE_BAND = 0.05
 MODULATOR_ONSET = 4
+# rst_n's ramp from CLOSE crosses mid-supply 50 ps in, and the logic's input
+# flop sees it 20 ps later, as the co-simulated modulator did.
+RELEASE_DELAY = 70e-12
 
 # The lock runs close on a 1 ns phase step. The power run starts near its lock
 # point and stops once ten settled reference periods are in. Its modulus is a
@@ -39,11 +42,11 @@ MODULATOR_ONSET = 4
 # pre-run could not place ref at the lock point.
 VARIANTS = {
     "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
-                 "cosim": True},
+                 "modulator": True},
     "lock_frac": {"n_int": 10, "frac": 0x4000, "duty": 45, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
-                  "cosim": True},
+                  "modulator": True},
     "power": {"n_int": 12, "frac": 0x0000, "duty": 50, "step": 0.0, "stop": 250e-9, "settled": 100e-9,
-              "cosim": False},
+              "modulator": False},
 }
 
 # The reference pin, and the corrected reference from refdcc, which clocks the
@@ -58,6 +61,8 @@ PRERUN_LEAD = 2e-9
 EARLIEST_LEAD = 0.5e-9
 
 MSSF_SAMPLE_NODE = "v1"
+# vctrl at t = 0 against its .ic; a transient operating point would leave it anywhere
+START_TOLERANCE = 1e-3
 RING_KICK_NODE = "phase1"
 
 # The centre tap locks about a quarter period behind ref.
@@ -102,9 +107,16 @@ def control(stop, data, vectors=VECTORS):
     ])
 
 
-def write_deck(folder, settings, preset, ref_delay, close, stop, data, corrector, vectors=VECTORS):
-    if settings["cosim"]:
-        modulus = mash_lines(folder, settings["n_int"], settings["frac"], release=close)
+def write_deck(folder, settings, preset, ref_delay, close, stop, data, corrector, vectors=VECTORS, ref_edges=None):
+    """The deck and its include files in folder.
+
+    ref_edges holds the corrected reference's first rising edge after t = 0
+    and its high time, which clock the modulator.
+    """
+    if settings["modulator"]:
+        first_rise, high = ref_edges
+        modulus = mash_lines(folder, settings["n_int"], settings["frac"], first_rise, high,
+                             close + RELEASE_DELAY, stop, settings["vdd"])
     else:
         modulus = [f"* static modulus {settings['n_int']}"] + bits("mod", settings["n_int"], 4)
     (folder / "mash.spice").write_text("\n".join(modulus) + "\n")
@@ -148,7 +160,7 @@ def lock_point(settings, preset, columns, target_hz, vdd):
     moves vctrl within a few periods for a lag error of a few tens of ps.
     This needs taps that do not depend on ref, so the modulus must be static.
     """
-    if settings["cosim"]:
+    if settings["modulator"]:
         raise MeasureError("the lock point needs a static modulus")
     oscillator = edges(columns, "v(xcore.vco)", vdd)
     oscillator = oscillator[oscillator > PRERUN / 2]
@@ -213,11 +225,16 @@ def corrector_delay(columns, vdd):
     return float(delays.mean())
 
 
-def check_modulator(log, settings):
-    if settings["cosim"]:
-        check_log(log, settings["n_int"], settings["frac"])
-    elif settings["frac"]:
-        raise MeasureError("a fractional ratio needs the modulator in co-simulation")
+def check_start(columns, preset, name):
+    """Raise unless the run started from the preset vctrl that its .ic sets."""
+    start = columns["v(xcore.vctrl)"][0]
+    if abs(start - preset["vctrl"]) > START_TOLERANCE:
+        raise MeasureError(f"{name}: vctrl starts at {start:.4f} V, not at the preset {preset['vctrl']:.4f} V")
+
+
+def check_modulator(settings):
+    if settings["frac"] and not settings["modulator"]:
+        raise MeasureError("a fractional ratio needs the modulator")
 
 
 def edges(columns, name, vdd, edge="rise"):
@@ -257,12 +274,20 @@ def main():
     settled = settled_state(folder, settings["duty"], lead=PRERUN_LEAD)
     corrector = {f"xcore.xrefdcc.{node}": value for node, value in settled.items()}
     nodes = corrector_nodes(folder)
-    saved = [f"v(xcore.xrefdcc.{node})" for node in nodes] + [PIN, XOR_REFERENCE, "v(xcore.tap1)", "v(xcore.vco)"]
+    saved = [f"v(xcore.xrefdcc.{node})" for node in nodes] + [PIN, XOR_REFERENCE, "v(xcore.tap1)", "v(xcore.vco)",
+                                                               "v(xcore.vctrl)"]
+    # The modulator stays in reset through the pre-run, so its words do not
+    # depend on where ref's edges fall; a nominal edge stands in for them.
+    check_modulator(settings)
     deck = write_deck(folder, settings, preset, PRERUN_LEAD, 10 * PRERUN, PRERUN, "prerun.txt", corrector,
-                      " ".join(saved))
-    check_modulator(ngspice.run(deck, folder, "prerun"), settings)
-    columns = load_wrdata(folder / "prerun.txt", saved)
+                      " ".join(saved), (PRERUN_LEAD + EDGE, PERIOD / 2))
+    log = ngspice.run(deck, folder, "prerun")
+    ngspice.check_operating_point(log, "prerun")
+    columns = merge_repeated_times(load_wrdata(folder / "prerun.txt", saved))
+    check_start(columns, preset, "prerun")
     delay = corrector_delay(columns, corner["vdd"])
+    ref_high = high_time(edges(columns, XOR_REFERENCE, corner["vdd"]),
+                         edges(columns, XOR_REFERENCE, corner["vdd"], "fall"), start=PRERUN_LEAD + PERIOD)
     lag = QUADRATURE + settings["step"]
     if not settings["step"]:
         lag = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"])
@@ -276,19 +301,24 @@ def main():
     stop = settings["stop"]
     last_start = PRERUN_LEAD + PERIOD * math.floor((PRERUN - PRERUN_LEAD) / PERIOD)
     corrector = corrector_state(columns, nodes, last_start - ref_delay)
-    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, stop, "loop.txt", corrector)
+    first_rise = (ref_delay + delay) % PERIOD or PERIOD
+    deck = write_deck(folder, settings, preset, ref_delay, CLOSE, stop, "loop.txt", corrector,
+                      ref_edges=(first_rise, ref_high))
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(deck, folder, "loop", timeout_s=3 * 3600)
-    check_modulator(log, settings)
+    ngspice.check_operating_point(log, "loop")
     cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     wall_minutes = (time.time() - started) / 60
 
     names = list(dict.fromkeys([PIN, XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)",
                                 "i(vdda)", "i(vddd)"]))
-    columns = load_wrdata(folder / "loop.txt", names)
+    # The modulus word's PWL corners are breakpoints, after which ngspice
+    # restarts with steps below the printed precision of time.
+    columns = merge_repeated_times(load_wrdata(folder / "loop.txt", names))
     if columns["time"][-1] < stop * 0.999:
         raise MeasureError("the run stopped early")
+    check_start(columns, preset, "loop")
     vdd = corner["vdd"]
     ref_edges = edges(columns, XOR_REFERENCE, vdd)
     osc_edges = edges(columns, "v(xcore.vco)", vdd)

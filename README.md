@@ -23,8 +23,9 @@ reaches the detectors undelayed and only the ΣΔ quantization error is filtered
 Every block is a hand-written transistor-level SPICE subcircuit in `spice/`, one block per file,
 with the reason for each size beside the device. `spice/synth_core.spice` holds only the
 instances. The control logic, synth_ctrl, is synthesisable SystemVerilog in `rtl/` (see
-`doc/synth_ctrl.md`). Its MASH 1-1 modulator runs inside the transistor decks through ngspice's
-d_cosim and Icarus, and the rest of it is tested in Icarus with stand-ins for the analog blocks.
+`doc/synth_ctrl.md`). Its MASH 1-1 modulator drives the transistor decks with the words that its RTL gives in Icarus
+on the deck's reference edges, and the rest of it is tested in Icarus with stand-ins for the
+analog blocks.
 The loop model and the drawn ring are not built yet (see `signoff/pending`).
 
 ## Detector centre and reference duty
@@ -130,7 +131,7 @@ These are logic simulations against stand-ins. The closed-loop versions come wit
 ## Transistor loop run
 
 The lock benches (`bench/loop/run.py`, benches `lock_int`, `lock_frac` and `power`) run the whole
-transistor deck: `spice/synth_core.spice` with every block, the MASH 1-1 in d_cosim, refin
+transistor deck: `spice/synth_core.spice` with every block, the MASH 1-1's words, refin
 through 100 ohm with 100 ps edges and clkout loaded with 200 fF. refin runs at 50% duty for
 lock_int and power and at 45% for lock_frac. Each run first finds, at its own corner through the
 netlist that signoff hands it, the τ trim code by the sequencer's successive approximation on
@@ -146,8 +147,18 @@ modulator's period of four, so its overshoot is not a damping measure). The powe
 its lock point at ratio 12 and averages the supply over the last 10 reference periods of a 250 ns
 run.
 
-The deck runs ngspice's KLU solver at the analog truncation tolerance (xtrtol = 7) with a 20 ps
-step ceiling (see the note "Loop decks ran past the bench time-out").
+The modulator is clocked by the corrected reference alone, and nothing in the loop feeds back
+into it, so `bench/loop/modulator.py` runs `rtl/mash11.sv` in Icarus ahead of the deck on the
+corrected reference's edges (refin's placed edges plus refdcc's delay and high time from the
+pre-run) and drives mod3 to mod0 from PWL sources behind 1 kohm, changing 40 ps after each
+falling edge with 50 ps edges. Until commit 9a9848e the modulator ran inside the deck through
+d_cosim, which put Icarus in a second thread of every loop run and XSPICE bridges in the deck.
+The deck holds no XSPICE device and runs ngspice's KLU solver at the analog truncation tolerance
+(trtol = 7) with a 20 ps step ceiling (see the note "Loop decks ran past the bench time-out").
+It puts 1e12 ohm from every node to ground (rshunt), without which the closed loop's operating
+point at ff was found only by a transient ramp that drops the .ic; a run whose log shows that
+fallback, or whose vctrl does not start at its preset, fails (note "lock_frac at ff stalled in
+the clean-clone run").
 
 The table records each loop run of the CI run named under Results, with every bench sharing the
 eight cores. CPU minutes are those of the closed-loop deck; each bench also spends about three
@@ -203,7 +214,7 @@ ss) did not bring it under, and the loop decks themselves were left as they are.
 
 The project needs `signoff`, the sign-off command of this machine: only `SIGNOFF PASS` on its
 last line is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list. It
-also uses ngspice (with d_cosim and the Icarus co-simulation library), Icarus Verilog, Python 3
+also uses ngspice, Icarus Verilog, Python 3
 with numpy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 On a fresh machine two commands do all of the set-up:
@@ -224,7 +235,7 @@ C2. CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pendin
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and `synth_core.spice` with the instances |
-| `rtl/` | synth_ctrl and its parts, the MASH 1-1 modulator and its co-simulation wrapper |
+| `rtl/` | synth_ctrl and its parts, the MASH 1-1 modulator |
 | `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks and `bench/crossings/` the crossings configuration, which CI does not run |
 | `measure/` | the measurements the benches use, each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -241,7 +252,7 @@ All runs are at tt, before refdcc, rccal and the present C2.
 | `bench/bringup/behavioural.sp` | none | locks at 10 and 10.25, vctrl 0.450 V |
 | `bench/bringup/step1.sp` | xorcomb, nonov, mssf, bias | locks at 10 within 0.3 us, vctrl 0.450 V, 0.99999 GHz |
 | `bench/bringup/step2.sp` | also ring | locks at 10 within 0.3 us, vctrl 0.60 V, 0.99963 GHz at 0.6 us |
-| lock benches | every block, MASH in d_cosim | see the results above |
+| lock benches | every block, MASH words from its RTL | see the results above |
 
 The divider and the delay line were not swapped in one at a time. They went in together with
 vcocnt and outbuf, in the lock benches. Each failure met on the way is a short note in

@@ -28,3 +28,17 @@ The loop deck now runs KLU with xtrtol = 7, which is ngspice's analog default an
 At tt the centre tap's lag stays within 11 ps of the trtol = 1 run in every reference period. At ff, where the run had the most points per cycle before, the settled lag is 26 ps later and vctrl 11 mV higher, which is the ring running about 0.07 % slower at a given vctrl. The lock rows have their limits at 100 ppm, far from either.
 
 The block decks of the divider, delay line, counter and output switch run with KLU as well.
+
+## A longer step ceiling
+
+The closed-loop deck sits at its 20 ps ceiling (50 to 52 points per oscillator cycle), so a
+longer ceiling was tried on the lock_int deck at tt, with the modulator's words from PWL sources
+(deck by hand, without signoff's start-up file, four decks sharing the machine):
+
+| Ceiling | Points | CPU s | freq_error_ppm | ref_spur_dbc | vctrl (V) | Settled lag against 20 ps |
+|---|---|---|---|---|---|---|
+| 20 ps | 30738 | 1592 | 1.49 | -73.1 | 0.468 | |
+| 30 ps | 21149 | 1206 | 7.81 | -69.4 | 0.486 | +38 ps |
+| 40 ps | 17559 | 1192 | -36.0 | -57.4 | 0.492 | +54 ps |
+
+The step is not yet converged at 30 ps, and the saving stops there, so the ceiling stays at 20 ps.

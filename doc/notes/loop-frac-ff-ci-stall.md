@@ -1,22 +1,53 @@
 # lock_frac at ff stalled in the clean-clone run
 
-In the clean-clone CI run of commit 8982f0d, every loop bench finished in 18 to 27 CPU minutes
-except lock_frac at ff. Its closed-loop deck was still running after 70 CPU minutes, 45 of them
-alone on the machine, and was stopped by hand, so the run ended SIGNOFF FAIL on that item.
+In the clean-clone CI runs of commits 8982f0d and 9a9848e, every loop bench finished in 18 to 27
+CPU minutes except lock_frac at ff. In the first its closed-loop deck was still running after 70
+CPU minutes and was stopped by hand; in the second signoff stopped it at its 110-minute time-out.
+Both runs ended SIGNOFF FAIL on that item.
 
-The same deck was then run alone from that run's folder (`ngspice -b loop.sp` with every file as
-the bench wrote it, trim code 58, refin at 45 % duty). It took 15.5 CPU minutes for 31432 points
-(51 per oscillator cycle) and locked. The bench's own measurements on its waveform give 2.3 ppm
-over the last 20 reference periods, the period-4 lag pattern 2.26, 2.97, 1.73 and 3.47 ns, and
-vctrl 0.496 V. Two runs of that deck in the same environment gave the same centre-tap edges to
-the picosecond over the first 120 ns, so the deck is deterministic there.
+## What misled
 
-Cause not found. The stalled process was computing (one thread at full load, the co-simulation
-thread asleep), not waiting. The differences between the two runs are the environment (the CI run
-had an empty HOME, a reduced environment and OMP_NUM_THREADS=1) and the machine's load during the
-first 25 minutes, when the Icarus thread of d_cosim was scheduled among eight other simulations.
-A rerun of the deck in the CI's reduced environment, with an empty HOME and OMP_NUM_THREADS=1,
-gave the same centre-tap edges to the picosecond over the first 120 ns, so the environment alone
-does not change the run. That leaves the machine's load. A trajectory that depends on how the
-co-simulation thread is scheduled would explain a different and slower run. The next step is a
-comparison of the modulator's words at the divider between a loaded and an unloaded run.
+The deck, run by hand from the first run's folder (`ngspice -b loop.sp`), took 15.5 CPU minutes
+and locked with 2.3 ppm, also with an empty HOME and OMP_NUM_THREADS=1. That pointed at the
+machine's load and the Icarus thread of d_cosim. It was not the cause: with the modulator moved out
+of the deck (finding B5 of the design review), the same bench under `signoff sim` at ff had spent 73 CPU
+minutes in its closed-loop deck when it was stopped, while lock_int at ff had finished in 31.
+
+## Cause
+
+signoff starts ngspice with its own start-up file (SPICE_USERINIT_DIR, which sets
+`ngbehavior=hsa`, `ng_nomodcheck` and others); the runs by hand had none. Under that file, for
+this deck, Newton's method, dynamic and true gmin stepping and source stepping all failed on the
+closed loop's operating point, and ngspice fell back to a transient operating point
+("Transient op started"). That ramp drops every .ic: the run started with vctrl at 0.12 V
+instead of the preset 0.51 V, refdcc's output low and the ring in no defined phase, and then ran
+from there. Without the file, true gmin stepping converged, which is why the runs by hand were
+normal. The same deck with the start-up file, cut into 50 ns segments, had not reached 50 ns
+after 13 CPU minutes, against 2.8 without it.
+
+The hard part is refdcc's state, which the closed loop takes from the pre-run in the middle of a
+period: without refdcc's .ic, true gmin stepping converged; with only its slow nodes (vctl, avg,
+half) source stepping was needed; with all of them every method failed. lock_int at ff had
+needed source stepping as well, so the closed loop's operating point was fragile everywhere.
+
+## Fix
+
+Three ways were tried on the failing deck's operating point alone (`tran` of 4 ps, by hand, with
+signoff's start-up file):
+
+| Deck | Operating point |
+|---|---|
+| as it was | every method failed, transient fallback |
+| the pre-run's initial solution as a .nodeset on every node of the core | true gmin stepping converged |
+| the same .nodeset on the deck of a later run at ff | every method failed, transient fallback |
+| rshunt = 1e12 ohm, with or without the .nodeset | dynamic gmin stepping converged |
+| rshunt = 1e10 ohm | dynamic gmin stepping converged |
+
+A start from the pre-run's whole state with `uic` was also tried. It ran slowly from the start and
+vctrl moved 4 mV in its first nanosecond, so it was not kept.
+
+The loop deck now sets rshunt = 1e12 ohm, which gives every floating node (the TSPC flops' dynamic
+nodes, the stacks' inner nodes) a DC path to ground. It draws at most 1.9 pA, which moves a 1 fF
+node by under 2 mV/ns and the 1.2 pF of C2 by under 2 mV/ms. The bench now also fails a run whose
+log shows the transient fallback, and a run whose vctrl does not start within 1 mV of its preset,
+so a run from a wrong start can no longer pass or run on unseen.
