@@ -198,9 +198,9 @@ Review of the first transistor loop
      - The loop rings. A 1 ns step overshot by 32, 27 and 37% at tt, ss and ff, about zeta = 0.4.
      - serious
      - C2 is 1.2 pF instead of 3.2 pF, which moves the sharing pole from about 6.6 to 12.5 MHz
-       at tt. With the trim, a 1 ns step overshoots by 21.3, 19.5 and 25.6% at tt, ss and ff, so the
-       aim is not met. The loop gain must come down, mostly at ff, where K_VCO/f is 9.95 %/V
-       against 7.37 at tt, and that is done with the ring's repair.
+       at tt. With the trim, a 1 ns step overshoots by 21.4, 19.5 and 27.1% at tt, ss and ff
+       (CI run of 3e47806), so the aim is not met. The loop gain must come down, mostly at ff,
+       where K_VCO/f is 9.95 %/V against 7.46 at tt, and that is done with the ring's repair.
      - The lock benches print overshoot_pct and settle_ns; model peaking and bandwidth rows.
      - now (runs); open (pending)
    * - 21

@@ -50,17 +50,15 @@ the detector_centre row misses at ss and ff (see Results and `signoff/pending`).
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
 Every figure in the table below is from the last CI run (`.ci/run` on a clean clone of commit
-8982f0d, started 01:55 UTC on 2026-12-21), which prints them in its sign-off table, except
+3e47806, started 08:03 UTC on 2026-12-21), which prints them in its sign-off table, except
 combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
-from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing. lock_frac at ff did not finish in
-that run (see CI time), and its figure comes from a lone rerun of the same deck from that run's
-folder, measured with the bench's own functions.
+from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing.
 
 | Row | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|---|
 | lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 1.5 | 21.0 | 1.2 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 3.8 | 13.7 | 2.3 (see below) | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25, refin at 45 %) |
-| reference_spur | lock_int.ref_spur_dbc | -73.1 | -73.8 | -70.1 | ≤ -35 dBc | transistor loop run, `lock_int` |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 3.3 | 13.3 | 0.8 | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25, refin at 45 %) |
+| reference_spur | lock_int.ref_spur_dbc | -73.1 | -73.8 | -69.7 | ≤ -35 dBc | transistor loop run, `lock_int` |
 | power | power.total_mw | 9.74 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12, 250 ns from its lock point) |
 | range_low | ring.cover_low_ghz | 0.326 | 0.252 | 0.435 | ≤ 0.8 GHz | schematic, `ring` bench |
 | range_high | ring.cover_high_ghz | 1.722 | 1.256 | 2.385 | ≥ 1.2 GHz | schematic, `ring` bench |
@@ -161,25 +159,28 @@ fallback, or whose vctrl does not start at its preset, fails (note "lock_frac at
 the clean-clone run").
 
 The table records each loop run of the CI run named under Results, with every bench sharing the
-eight cores. CPU minutes are those of the closed-loop deck; each bench also spends about three
-minutes on the trim, the preset and the pre-run.
+eight cores. CPU minutes are those of the closed-loop deck; each bench also spends about six
+minutes on the trim, the preset, refdcc's settled state and the pre-run (bench CPU minutes 32.2 to
+39.2 for the lock runs and 16.8 for power). In lock_frac the overshoot is read from the lag
+averaged over the modulator's period of four, so it is not a damping measure.
 
 | Run | trim code | Points per oscillator cycle | CPU minutes | Wall minutes | Lock lag, offset (ns) | Phase step (ns) | Overshoot (%) | Settling (ns) | vctrl in lock (V) | Supply power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_int tt | 50 | 51 | 18.8 | 21.4 | 2.56, +0.06 | 0.93 | 21.3 | 114 | 0.468 | 9.14 |
-| lock_int ss | 16 | 51 | 18.2 | 20.7 | 2.42, -0.09 | 1.09 | 19.5 | 134 | 0.422 | 8.26 |
-| lock_int ff | 58 | 52 | 23.4 | 25.6 | 2.65, +0.14 | 0.80 | 25.6 | 134 | 0.477 | 9.33 |
-| lock_frac tt | 50 | 50 | 18.8 | 21.3 | 2.44, -0.06 | 1.06 | 24.0 | 138 | 0.450 | 10.16 |
-| lock_frac ss | 16 | 50 | 18.3 | 20.6 | 2.47, -0.04 | 1.04 | 15.9 | 148 | 0.471 | 8.90 |
-| lock_frac ff (lone rerun of the CI run's deck) | 58 | 51 | 15.5 | about 16 | 2.61 (mean of the period-4 pattern) | | not taken | not taken | 0.496 | not taken |
-| power tt | 50 | 43 | 7.9 | 8.2 | 2.64, +0.13 | -0.00 | – | – | 0.505 | 9.74 |
+| lock_int tt | 50 | 51 | 28.5 | 32.5 | 2.56, +0.06 | 0.93 | 21.4 | 114 | 0.468 | 9.14 |
+| lock_int ss | 16 | 51 | 26.9 | 31.1 | 2.42, -0.09 | 1.09 | 19.5 | 134 | 0.422 | 8.26 |
+| lock_int ff | 58 | 52 | 32.7 | 36.4 | 2.65, +0.14 | 0.76 | 27.1 | 139 | 0.477 | 9.33 |
+| lock_frac tt | 50 | 51 | 28.4 | 33.1 | 2.44, -0.06 | 1.05 | 24.3 | 138 | 0.450 | 10.16 |
+| lock_frac ss | 16 | 52 | 27.3 | 30.9 | 2.47, -0.03 | 1.04 | 15.9 | 148 | 0.472 | 8.90 |
+| lock_frac ff | 58 | 51 | 31.0 | 33.1 | 2.62, +0.12 | 0.55 | 33.3 | 133 | 0.505 | 10.89 |
+| power tt | 50 | 43 | 11.4 | 12.0 | 2.64, +0.13 | -0.01 | – | – | 0.505 | 9.74 |
 
 C2 is now 1.2 pF instead of 3.2 pF, which moves the sharing pole from 6.6 to about 14 MHz and
-brought the overshoot of a 1 ns step from 32, 27 and 37% (tt, ss, ff) down, but the aim of 20%
-at every corner is not met (note "Loop rang after a phase step"). The loop gain itself must come
-down, mostly at ff, where K_VCO/f is 9.95 %/V against 7.37 at tt, and that moves the ring's band
-widths, so it is done with the ring's repair. The faster pole filters the modulator's pattern
-less: the fREF/4 line of lock_frac is -27.0 dBc at tt, against -34.8 dBc with 3.2 pF.
+brought the overshoot of a 1 ns step from 32, 27 and 37% (tt, ss, ff) down, but the aim of 20% at
+every corner is not met: lock_int overshoots by 21.4, 19.5 and 27.1% (note "Loop rang after a phase
+step"). The loop gain itself must come down, mostly at ff, where K_VCO/f is 9.95 %/V against 7.46
+at tt (ring bench, CI run of 3e47806), and that moves the ring's band widths, so it is done with
+the ring's repair. The faster pole filters the modulator's pattern less: the fREF/4 line of
+lock_frac is -27.1, -29.8 and -22.7 dBc at tt, ss and ff, against -34.8 dBc at tt with 3.2 pF.
 
 ## Crossings
 
@@ -193,22 +194,30 @@ same reason as at ss and ff.
 
 ## CI time
 
-The clean-clone run of commit 8982f0d (`.ci/run` with CI=true, an empty HOME and no standard
-input, on this eight-core machine) took 79 minutes of wall time and 271.7 CPU minutes (269.7 user
-and 2.0 system, from the script's own `times` line). It did not finish: lock_frac at ff was still
-running after 70 CPU minutes, against 18 to 27 for every other loop run, and was stopped by hand,
-so that run ended SIGNOFF FAIL on that one item (every other failure is on the pending list, and
-the planted logic fault was caught). The same deck, rerun alone from that run's folder with the
-same files, took 15.5 CPU minutes and locked with 2.3 ppm (the figure in the results table), and
-two runs of it agree to the picosecond, so the stall is not yet explained (see the note "lock_frac
-at ff stalled in the clean-clone run").
+The clean-clone run of commit 3e47806 (`.ci/run` with CI=true, an empty HOME and no standard
+input, on this eight-core machine) took 55.7 minutes of wall time and 377.9 CPU minutes (375.1
+user and 2.8 system, from the script's own `times` line; /usr/bin/time gave 375.1 and 2.8). It
+ended SIGNOFF OPEN, every failure on the pending list, and the planted logic fault was caught.
 
-Without the stall the run comes to about 220 CPU minutes: the seven loop benches take about 140
-(18 to 27 each, the power run 10), the three ring sweeps about 36, and the other benches and the
-tests the rest. That is over the 200 CPU minutes that a two-core machine needs to finish within
-CI's 120 minutes. The stepped ring sweep (from 32.5 to about 12 CPU minutes a corner), the short
-power run (from 21 to 10) and one repetition of the divider's retiming sweep (from 11.8 to 6.7 at
-ss) did not bring it under, and the loop decks themselves were left as they are.
+That is far over the 200 CPU minutes that a two-core machine needs to finish within CI's 120
+minutes. The seven loop benches alone took 226.6 CPU minutes by their own count (32.2 to 39.2 each,
+the power run 16.8), 27 to 33 of them in each closed-loop deck at 50 to 52 points per oscillator
+cycle, against 18 to 23 at the same points per cycle in the run of 8982f0d, whose decks held the
+modulator in d_cosim. Why a time point cost about half as much again in this run was not taken
+apart; the lock_int deck at tt had also taken 26.5 CPU minutes earlier the same day with four decks
+sharing the machine. The stepped ring sweep (from 32.5 to about 12 CPU minutes a corner in the run
+that measured it), the short power run and one repetition of the divider's retiming sweep are in. A
+longer step ceiling in the loop decks would save about a quarter but moved the settled lag by 38 ps
+at 30 ps (note "Loop decks ran past the bench time-out"), so it was not taken. The plan's route for
+a corner whose loop run passes 30 minutes is the two-run substitute, settling on a behavioural
+oscillator and dividers fitted at that corner and then ten reference periods on transistors; it
+needs the fitted blocks of the loop model and is pending with it.
+
+The two clean-clone runs before this one (commits 8982f0d and 9a9848e) ended SIGNOFF FAIL on
+lock_frac at ff alone, whose closed-loop deck ran for over 70 CPU minutes and then past its time-
+out. Run again under signoff's start-up file, that bench's closed-loop operating point fell back to
+a transient one that drops the .ic (note "lock_frac at ff stalled in the clean-clone run"); the
+loop deck now sets rshunt, and the bench fails a run from such a start.
 
 ## Tools and set-up
 

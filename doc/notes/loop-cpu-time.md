@@ -32,8 +32,10 @@ The block decks of the divider, delay line, counter and output switch run with K
 ## A longer step ceiling
 
 The closed-loop deck sits at its 20 ps ceiling (50 to 52 points per oscillator cycle), so a
-longer ceiling was tried on the lock_int deck at tt, with the modulator's words from PWL sources
-(deck by hand, without signoff's start-up file, four decks sharing the machine):
+longer ceiling was tried on the lock_int deck at tt, with the modulator's words from PWL sources.
+The 20 ps row is the bench under `signoff sim signoff/reissuesynth.toml lock_int --corner tt`;
+the others are its deck by hand, without signoff's start-up file, with four decks sharing the
+machine:
 
 | Ceiling | Points | CPU s | freq_error_ppm | ref_spur_dbc | vctrl (V) | Settled lag against 20 ps |
 |---|---|---|---|---|---|---|

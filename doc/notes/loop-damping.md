@@ -88,3 +88,11 @@ At ff the overshoot is still over 20 % (25.6 % with the trim) and the estimated 
 We did not lower K_PD in the filter instead. A capacitor reset to vmid every period and shared with C1 and C2 would cut the loop gain, but it would load vmid with switched charge every period (vmid is a resistor divider with 3 pF) and widen the static phase offset that the XOR window must hold (design review, finding 19).
 
 The faster pole filters the modulator's pattern less. The fREF/4 line of lock_frac at tt rose from -34.8 to -29.8 dBc, against 4.7 dB from the calculation, which is about 7.1 ps rms of deterministic jitter at 1.025 GHz against 4.0 ps before. The calculation puts ff 4.9 dB higher, which would take its -27.8 dBc to about -23 dBc, or 16 ps rms on its own, above the 15 ps jitter limit. The jitter row at ff therefore depends on the trim and on the lower loop gain at ff. The hold-node droop scales with 1/C2, so the mssf_droop rates of 0.0022 mV/µs (tt) and 0.0051 mV/µs (ss) become about 0.006 and 0.014 mV/µs (scaled, not simulated), against the 29 mV/µs that holdover allows. The reference spur stays more than 33 dB inside its limit.
+
+## With the modulator's words from PWL sources and rshunt
+
+In the clean-clone CI run of 3e47806 (loop decks without XSPICE, rshunt = 1e12 ohm) lock_int
+overshoots by 21.4 % at tt, 19.5 % at ss and 27.1 % at ff, settling in 114, 134 and 139 ns. tt and
+ss are within 0.1 point of the figures above; ff moved from 25.6 to 27.1 %, with the same lock lag
+(2.65 ns) and vctrl (0.477 V). The fREF/4 line of lock_frac is -27.1, -29.8 and -22.7 dBc at tt,
+ss and ff.
