@@ -70,23 +70,23 @@ The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ri
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from the `ring` bench in one `signoff run signoff/reissuesynth.toml` of this tree, with every bench of the configuration running at once on eight cores. The band nearest 1.0 GHz gives kvco_pct_per_v, and the band nearest 1.2 GHz gives power_mw.
+All figures are from the schematic with estimated wire loads, from the `ring` bench (stepped sweep) in the clean-clone CI run of commit 3e47806, with every bench of the configuration running at once on eight cores. The band nearest 1.0 GHz gives kvco_pct_per_v, and the band nearest 1.2 GHz gives power_mw.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | cover_low_ghz | 0.326 | 0.252 | 0.435 |
-| cover_high_ghz | 1.724 | 1.258 | 2.386 |
-| overlap_pct (15 or more) | 61.2 | 4.2 (missed) | 80.9 |
-| kvco_pct_per_v | 7.37 (range 2, cap 82) | 6.16 (range 3, cap 59) | 9.95 (range 1, cap 114) |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 6.2 to 8.3 | 5.4 to 6.9 | 8.2 to 10.5 |
-| power_mw | 3.34 (range 1, cap 14) | 3.52 (range 3, cap 22) | 4.96 (range 2, cap 117) |
+| cover_high_ghz | 1.722 | 1.256 | 2.385 |
+| overlap_pct (15 or more) | 63.0 | 6.0 (missed) | 81.5 |
+| kvco_pct_per_v | 7.46 (range 2, cap 82) | 5.97 (range 1, cap 3) | 9.95 (range 1, cap 114) |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 6.2 to 8.3 | 5.4 to 6.9 | 4.7 to 10.5 |
+| power_mw | 3.34 (range 1, cap 14) | 3.52 (range 3, cap 21) | 4.22 (range 1, cap 73) |
 | vmid, vlo, vhi (V) | 0.454, 0.361, 0.547 | 0.431, 0.343, 0.519 | 0.477, 0.379, 0.574 |
-| sweep wall time | 31.8 min | 31.0 min | 33.2 min |
+| sweep wall time | 15.5 min | 15.1 min | 16.0 min |
 
-The sweep is 2048 band runs in two ngspice processes. Each run skips 16 edges while the sinks' gate node settles and then measures six periods (see the note on the ring bench's settling), which costs about 45 CPU minutes per corner. The wall times above were taken with the machine shared by every other bench.
+The sweep is 2048 band runs in two ngspice processes, stepped with the ring running from one band to the next (note on the stepped ring sweep). The wall times above were taken with the machine shared by every other bench; the CPU time of the sweep was not recorded in that run.
 
 K_VCO/f moves with the corner (about 5 %/V at ss to 10 %/V at ff) and by up to 30 % between bands at one corner, so the loop model must take it per band from bands.csv rather than as one number.
 
-At ss the overlap misses the specification's 15 %. The note on the ss band overlap gives the cause and the next fix. The figure judges all bands in frequency order, so the four ranges fill each other's gaps. Inside a single range, between 0.8 and 1.2 GHz, the least overlap is 15.7 % (range 0) to 51 % (range 3) at tt, but ranges 1 and 2 have gaps at ff (-3.5 and -25 %) and every range but range 2 has one at ss. The sequencer's binary search inside one range can therefore end next to a gap at ss and ff.
+At ss the overlap misses the specification's 15 %. The note on the ss band overlap gives the cause and the next fix. The figure judges all bands in frequency order, so the four ranges fill each other's gaps. Inside a single range, between 0.8 and 1.2 GHz (figures of the earlier sweep from a fresh operating point per band, not recomputed for the run above), the least overlap is 15.7 % (range 0) to 51 % (range 3) at tt, but ranges 1 and 2 have gaps at ff (-3.5 and -25 %) and every range but range 2 has one at ss. The sequencer's binary search inside one range can therefore end next to a gap at ss and ff.
 
 The frequency rises monotonically with vctrl from 0.15 to 0.9 V at ss and ff in range 0 at cap 0 and range 3 at cap 255, and its slope about halves at both ends. With the settling fix, find_preset at tt for 1.0 GHz returns range 3, cap 119 and vctrl 0.462 V, and the closed loop's pre-run, held open at that preset, ran at 0.9995 GHz.
