@@ -6,8 +6,8 @@ whose edges follow refin by refdcc's delay, and nothing in the loop feeds back
 into it. Its words and their times therefore follow from ref's edges and the
 reset release. Icarus runs the product's mash11 on those edges ahead of the
 deck, and the deck drives mod3 to mod0 from PWL sources with the change
-times. The deck then holds no co-simulation thread, so a run does not depend
-on how the machine schedules one (note on the lock_frac stall at ff).
+times. The deck then runs in one thread and holds no XSPICE device (finding
+B5 of the design review).
 """
 
 import pathlib
