@@ -3,14 +3,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reissuesynth.toml
 
-.PHONY: all deps lock test plots signoff clean
+.PHONY: all deps lock test plots signoff clean model model-tests
 
 all: test
 
 deps: build/.deps
 
 build/.deps: requirements.txt
-	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp verilator $(CXX) $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
@@ -20,18 +20,54 @@ lock: deps
 	$(SIGNOFF) sim $(CONFIG) lock_int --corner tt
 	$(SIGNOFF) sim $(CONFIG) lock_frac --corner tt
 
-test: deps
+test: deps model model-tests
 	$(PYTHON) -m pytest -q tests
 
-# plots from the last tt runs of the ring and lock_frac benches
+# plots from the last tt runs of the ring, lock_frac and model benches
 plots: deps
 	$(PYTHON) bench/ring/plot.py build/signoff/reissuesynth.sim.ring/spec/ring/tt/bands.csv \
 	  --title "Ring bands, tt 1.8 V 27 C (schematic)" --output doc/plots/ring_tuning.png
 	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt \
 	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
+	$(PYTHON) bench/model/plot.py build/signoff/reissuesynth.sim.model/spec/model/tt doc/plots/phase_noise.png \
+	  "Phase noise by source at 10.25, tt (loop model, device noise estimated)"
 
-signoff: deps
+signoff: deps model
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
+
+# the loop model around the Verilated logic
+MODEL_FLAGS := -std=c++17 -O2
+MODEL_SOURCES := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
+MODEL_HEADERS := $(wildcard model/*.h)
+RTL := $(wildcard rtl/*.sv)
+MASH_MODEL := build/model/mash/Vmash11__ALL.a
+LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp
+
+model: build/model/synth_model build/model/test_loop
+
+# mash11 on its own, under its own prefix, for the preset case
+$(MASH_MODEL): rtl/mash11.sv
+	mkdir -p build/model
+	verilator --cc --build -j 2 --top-module mash11 --prefix Vmash11 -Mdir build/model/mash \
+	  -CFLAGS "$(MODEL_FLAGS)" rtl/mash11.sv
+
+build/model/synth_model: model/main.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(RTL) $(MASH_MODEL)
+	mkdir -p build/model
+	verilator --cc --exe --build -j 2 --top-module synth_ctrl -Mdir build/model/obj \
+	  -CFLAGS "$(MODEL_FLAGS) -I$(CURDIR)/model -I$(CURDIR)/build/model/mash" \
+	  -o synth_model \
+	  $(RTL) $(abspath model/main.cpp $(MODEL_SOURCES) $(MASH_MODEL))
+	cp build/model/obj/synth_model $@
+
+build/model/test_loop: model/tests/test_loop.cpp model/tests/check.h $(LOOP_SOURCES) $(MODEL_HEADERS)
+	mkdir -p build/model
+	$(CXX) $(MODEL_FLAGS) -Imodel -o $@ model/tests/test_loop.cpp $(LOOP_SOURCES)
+
+model-tests: build/model/test_measure
+
+build/model/test_measure: model/tests/test_measure.cpp model/tests/check.h model/measure.cpp model/measure.h
+	mkdir -p build/model
+	$(CXX) $(MODEL_FLAGS) -Imodel -o $@ model/tests/test_measure.cpp model/measure.cpp
 
 clean:
 	rm -rf build

@@ -28,8 +28,9 @@ Findings on the plan
      - C0 + C1 settle within ph1 (R_eq 0.8 kohm, C0 0.4 pF, C1 2.4 pF, C2 3.2 pF). The only pole
        is the C1/C2 share, and K_PD is the slope of the sampled characteristic.
      - ``mssf_pole`` bench fits the per-period pole (its fit has the known answer z = 0.5 at
-       11.0 MHz); model bandwidth and peaking rows.
-     - now (bench); later (model)
+       11.0 MHz); model bandwidth and peaking rows (peaking 0.0 to 0.2 dB, bandwidth 6.3 to
+       10.5 MHz over the corners).
+     - now; bandwidth_high missed at ff (pending)
    * - 2
      - At 10.25 with LSB dither the residue is 17 to 22 ps, and from a zero state the modulator
        falls into period 8 with a line at 12.5 MHz (11 to 16 ps), against 15 ps.
@@ -37,15 +38,18 @@ Findings on the plan
      - No dither by default. The first accumulator is seeded with alpha/2 at reset and whenever
        a new fraction takes effect, which gives period 4 at 0x4000.
      - Icarus known-answer test of ``mash11`` (period 4 with the seed, period 8 from zero,
-       output only -1 to +2, reseed on a new fraction); model jitter row.
-     - now (test); later (model)
+       output only -1 to +2, reseed on a new fraction); model jitter row, whose noiseless
+       residue at 10.25 is 11.8, 10.5 and 14.8 ps at tt, ss and ff.
+     - now; jitter missed (pending)
    * - 3
      - The ring is high-passed at f_K, not at the loop bandwidth, so L(1 MHz) = -92 dBc/Hz gives
        5.6 to 6.2 ps instead of 4 ps.
      - serious
      - Ring target L(1 MHz) <= -95 dBc/Hz at 1 GHz, f_K raised to 3.3 MHz.
-     - Ring noise estimate from the impulse sensitivity function and .noise in the model bench.
-     - later
+     - Ring noise estimate from the impulse sensitivity function and .noise in the model bench:
+       -70.5 dBc/Hz at 1 MHz from 1 GHz at tt, set by the starve-gate mirror that the three
+       stages share, so the jitter row misses (note on the ring's phase noise).
+     - now (estimate); missed (pending)
    * - 4
      - At ff the bare ring runs 35% fast and 0.65 GHz becomes 0.88 GHz. An 8-bit bank sized to the
        smallest MIM costs 27 mW.
@@ -60,8 +64,10 @@ Findings on the plan
      - serious
      - 64-period counts per cap bit, then the nearer of the two bracketing codes. Lock detection
        overlaps the tap-enable wait, for 8.2 us in all.
-     - Model cold starts at 8.5, 9.5, 9.53 and 10.5 with a random count-gate phase.
-     - later
+     - Model cold starts at 8.0, 10.25 and 12.0 at every corner (cold_start row, 8.40 us), and
+       at 8.0, 8.5, 9.5, 9.53, 10.25, 10.5 and 12.0 with a random count-gate phase in the logic
+       bench (each cap the best code of its range).
+     - now
    * - 6
      - A rising-edge modulator changes mod while the divider loads, so the step 1001 to 1100 can
        load as 8 or 13.
@@ -69,9 +75,10 @@ Findings on the plan
      - mod is registered on the falling edge of ref, the divider retimes it with its own TSPC
        flop at a fixed point of its cycle and loads at its output edge.
      - ``mmd_retime`` bench sweeps the ref-to-fbdiv offset over 0 to 4 ns with 9, 11, 9, 12 and
-       counts wrong loads, held to 0 at ss and ff by the project row ``mmd_retime_loads``; model
-       check of the divider's counts.
-     - now (bench); later (model)
+       counts wrong loads, held to 0 at ss and ff by the project row ``mmd_retime_loads``; the
+       model's divider takes the retiming edge that the fit finds in a run with a new word every
+       period (edge -1 at every corner), and its block test checks the counts.
+     - now
    * - 7
      - In fractional lock the fbdiv edges straddle the ref-domain toggle, so a naive monitor reads
        no change for many cycles, flags loss of reference and freezes mod.
@@ -80,29 +87,33 @@ Findings on the plan
        its own domain with a Gray readout.
      - Directed Icarus test of ``synth_ctrl`` sweeping the fbdiv-to-ref offset in 20 ps steps
        over +-1.5 oscillator periods at 8.505, 10.25 and 10.5, dither on and off (no lor), and
-       with ref stopped high and low (lor within 16 periods); model lor row.
-     - now (logic); later (model)
+       with ref stopped high and low (lor within 16 periods); model lor row (11.6 to 11.7
+       periods); logic bench holding lock 250 us at nine ratios, two with dither (no lor).
+     - now
    * - 8
      - A fixed high time of floor(N_int/2) cycles puts each edge pair up to 0.375 T_osc off centre.
      - minor
      - half = round((N_int + alpha)/2), set by ``synth_ctrl``; the loop benches apply it.
      - Icarus tests of the unit and half choice; XOR slope sweep at 9.5 and 11.5 in the model
-       (xor_slope row).
-     - now (logic, loop benches); later (model)
+       (xor_slope row, least margin 38 ps at ss).
+     - now
    * - 9
      - At ss and 125 C with ref stopped high, 90 nA on 2 pF droops 2.07% in 10 us.
      - serious
      - S2 and the preset switch are T-switches and the hold input keeps S2 open. C2 was 3.2 pF
        and is now 1.2 pF for damping (finding 20); the droop stays far inside the budget.
-     - ``mssf_droop`` bench with ref stopped high and low, feeding the holdover row.
-     - now (bench); later (model)
+     - ``mssf_droop`` bench with ref stopped high and low; the model bench measures its own
+       droop at each corner for the holdover row (0.34 to 0.47 %).
+     - now
    * - 10
      - A 17 C rise moves the ring 0.87% past the slope boundary and nothing re-centres it.
      - serious
      - I0's tempco set against the ring's, clocked window comparators on vctrl, and a tracker
        that steps cap by one code.
-     - Model run with the ring ramped from the tt to the ss fit.
-     - later
+     - Logic bench: a 1 ms ramp at 8.5 and 9.5 from the tt fit to a fit of the same netlist at
+       125 C (no lol, XOR margin 378 and 738 ps). The bench runs at tt alone, so the ramp does
+       not reach the ss corner's process and supply (pending).
+     - now (at tt); ss ramp open
    * - 11
      - ref stops during the band search, the count reaches 2860 and the search ends 9% low with
        calfail clear.
@@ -110,8 +121,9 @@ Findings on the plan
      - lor aborts and restarts the search, a lock timeout retries once and then sets calfail.
      - Directed Icarus test of ``synth_ctrl`` dropping ref for 3 and 6 us, high and low, in each
        step from trim to tap enable (each relocks), and a loop that never locks (one retry,
-       then calfail); logic bench on the model.
-     - now (logic); later (model)
+       then calfail); logic bench on the model, the same 20 dropouts with a STATUS read in each
+       (all relock).
+     - now
    * - 12
      - A ring loop needs 100 to 200 points per cycle, so one bench running both ratios takes 48 to
        96 minutes.
@@ -171,8 +183,8 @@ Review of the first transistor loop
      - serious
      - The trim is frozen in lock, and a restart retrims.
      - Directed Icarus test (drift in lock steps cap, trim unchanged); model jitter row with the
-       sequencer running.
-     - now (logic); later (model)
+       sequencer running; the logic bench's temperature ramp keeps the trim frozen.
+     - now
    * - 17
      - A resistor-only replica misses the 235 ohm of XOR driver and S1 in R_eq.
      - serious
@@ -186,14 +198,16 @@ Review of the first transistor loop
      - refdcc holds the reference at 50 +- 1% for 40 to 60% in and feeds xorcomb, nonov, outbuf
        and the logic. lock_frac now runs with refin at 45%.
      - ``refdcc`` bench at 40, 45, 50, 55 and 60% at every corner (project row ``refdcc_duty``)
-       and at the four crossings; model at 8.5 with 45 and 55%.
-     - now (bench); later (model)
+       and at the four crossings; model xor_margin over the fraction sweep with refin at 45, 50
+       and 55%.
+     - now
    * - 19
      - At N = 8.5 the static window is about +-0.44 ns, and the tracker's span alone is +-0.22 ns.
      - serious
      - The model's xor_margin row over the fraction sweep judges it.
-     - Model xor_margin row at every corner, with tracking and drift.
-     - later
+     - Model xor_margin row at every corner with the tracker running (188, 38 and 370 ps at tt,
+       ss and ff), and the logic bench's ramp.
+     - now
    * - 20
      - The loop rings. A 1 ns step overshot by 32, 27 and 37% at tt, ss and ff, about zeta = 0.4.
      - serious
@@ -201,7 +215,8 @@ Review of the first transistor loop
        at tt. With the trim, a 1 ns step overshoots by 21.4, 19.5 and 27.1% at tt, ss and ff
        (CI run of 3e47806), so the aim is not met. The loop gain must come down, mostly at ff,
        where K_VCO/f is 9.95 %/V against 7.46 at tt, and that is done with the ring's repair.
-     - The lock benches print overshoot_pct and settle_ns; model peaking and bandwidth rows.
+     - The lock benches print overshoot_pct and settle_ns; model peaking and bandwidth rows;
+       lock_int compares the model's response to the same step (agreement_pct).
      - now (runs); open (pending)
    * - 21
      - The ΣΔ residue at 10.25 is larger than budgeted at ff (fREF/4 line -27.8 dBc, 9.1 ps).
@@ -209,8 +224,10 @@ Review of the first transistor loop
      - Not fixed yet. The faster pole of finding 20 filters the fREF/4 line less (-29.8 dBc at
        tt against -34.8 before), so the trim, FIR beta and the loop gain at ff must be chosen
        with the model.
-     - Model jitter row by source at every corner; lock_frac prints the fREF/4 line.
-     - later
+     - Model jitter row by source at every corner (residue 11.8, 10.5 and 14.8 ps, largest
+       at ff, where the loop is fastest); lock_frac prints the fREF/4 line and compares its
+       vctrl ripple with the model's.
+     - now; jitter missed (pending)
 
 Found while building
 --------------------
@@ -233,8 +250,8 @@ Found while building
      - The Gray count is sampled on ref's falling edge and lol is flagged only at an accumulated
        error of two.
      - Directed Icarus test holding lock for 30000 periods at 8.51 and 11.1 with dither (no lol);
-       fraction sweep in the logic bench on the model.
-     - now (logic); later (model)
+       fraction sweep in the logic bench on the model (no lol).
+     - now
    * - B2
      - The modulator seed is taken at reset, before the fraction is written, so 0x4000 written
        afterwards gives period 8 and 11 to 16 ps.
@@ -242,8 +259,8 @@ Found while building
      - The modulator reseeds its first accumulator with alpha/2 whenever a new fraction takes
        effect.
      - Icarus tests of ``mash11`` and of ``synth_ctrl`` with the fraction written over APB after
-       reset (period 4); model jitter bench.
-     - now (logic); later (model)
+       reset (period 4); the model's cold starts write the fraction over APB after reset.
+     - now
    * - B3
      - ref returns 2 us after stopping, the first ph2 shares C1 onto C2 and moves the output 3.6%,
        then the sequencer starts a band search under a live clock.
@@ -280,4 +297,14 @@ Found while building
        did. The deck holds one thread and no XSPICE device.
      - ``tests/test_modulator.py`` (period 4 at 0x4000, reset word, changes on the falling edges,
        bit order, garbled output); lock benches at every corner in CI.
+     - now
+   * - B6
+     - ngspice's notes on stderr shared one pipe with its printed values, and a noise deck's log
+       held ``vp_vctrl_02 = -1.7Note: Starting dynamic gmin stepping``, which the log reader took
+       as -1.7 instead of -0.017.
+     - serious
+     - ngspice's two streams are read apart and written to the log one after the other, and a
+       value must end at a space or the line's end.
+     - ``tests/test_ngspice.py`` (a value cut by a note fails); every bench that reads values
+       from its logs.
      - now

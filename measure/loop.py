@@ -200,3 +200,29 @@ def place_reference(tap_edge, lag, source_delay, period, earliest):
     if source_delay < 0:
         raise MeasureError(f"the corrected reference cannot lead its source ({source_delay:.4g} s)")
     return earliest + (tap_edge - lag - source_delay - earliest) % period
+
+
+def agreement_pct(model_lags, model_settled, loop_lags, loop_settled, periods, step=None):
+    """Largest difference of two phase-error responses over periods, as a percentage of the step.
+
+    Each response is a lag per reference period from the first period after
+    closing, taken against its own settled lag, so a static offset between
+    the two does not count. The step is the transistor loop's first phase
+    error unless it is given, as it must be where the responses are averaged
+    over the modulator's pattern and no longer start at the step.
+    """
+    responses = []
+    for name, lags, settled in (("model", model_lags, model_settled), ("loop", loop_lags, loop_settled)):
+        lags = np.asarray(lags, dtype=float)
+        if lags.ndim != 1 or lags.size < periods:
+            raise MeasureError(f"{name}: {lags.size} periods, {periods} needed")
+        if not (np.all(np.isfinite(lags[:periods])) and math.isfinite(settled)):
+            raise MeasureError(f"{name}: the response holds a value that is not finite")
+        responses.append(lags[:periods] - settled)
+    if periods < 2:
+        raise MeasureError("the comparison needs two or more periods")
+    if step is None:
+        step = responses[1][0]
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the loop's response has no step")
+    return float(np.max(np.abs(responses[0] - responses[1])) / abs(step) * 100)

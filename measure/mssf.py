@@ -4,21 +4,9 @@ import math
 
 import numpy as np
 
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, finite_array
 
 KAISER_WEIGHTS = (0.274, 0.452, 0.274)
-
-
-def _finite_array(values, least, what):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{what}: not numbers") from error
-    if values.ndim != 1 or values.size < least:
-        raise MeasureError(f"{what}: {values.size} values, at least {least} needed")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{what}: a value is not finite")
-    return values
 
 
 def combiner_weights(all_low, all_high, one_high, one_low):
@@ -28,8 +16,8 @@ def combiner_weights(all_low, all_high, one_high, one_low):
     detector k low and the others high. Each weight is the mean of the two
     shares, so the nfet and pfet driver resistances count equally.
     """
-    one_high = _finite_array(one_high, 1, "one-high levels")
-    one_low = _finite_array(one_low, 1, "one-low levels")
+    one_high = finite_array(one_high, 1, "one-high levels")
+    one_low = finite_array(one_low, 1, "one-low levels")
     if one_high.size != one_low.size:
         raise MeasureError("one-high and one-low levels differ in count")
     swing = float(all_high) - float(all_low)
@@ -42,8 +30,8 @@ def combiner_weights(all_low, all_high, one_high, one_low):
 
 def weight_error_pct(weights, design=KAISER_WEIGHTS):
     """Largest |w/alpha - 1| over the taps, in percent."""
-    weights = _finite_array(weights, 1, "weights")
-    design = _finite_array(design, 1, "design weights")
+    weights = finite_array(weights, 1, "weights")
+    design = finite_array(design, 1, "design weights")
     if weights.size != design.size:
         raise MeasureError(f"{weights.size} weights for {design.size} design values")
     if np.any(design <= 0):
@@ -53,9 +41,9 @@ def weight_error_pct(weights, design=KAISER_WEIGHTS):
 
 def sample_at(time, value, instants):
     """value interpolated at each instant, which must lie inside the record."""
-    time = _finite_array(time, 2, "time")
-    value = _finite_array(value, 2, "value")
-    instants = _finite_array(instants, 1, "sampling instants")
+    time = finite_array(time, 2, "time")
+    value = finite_array(value, 2, "value")
+    instants = finite_array(instants, 1, "sampling instants")
     if time.size != value.size:
         raise MeasureError("time and value differ in length")
     if instants[0] < time[0] or instants[-1] > time[-1]:
@@ -69,7 +57,7 @@ def fit_pole(samples, least=6):
     Each sample is regressed on the one before, y[n+1] = z y[n] + c, so neither
     the start nor the final value needs to be known. Returns (z, final).
     """
-    samples = _finite_array(samples, least, "pole samples")
+    samples = finite_array(samples, least, "pole samples")
     before, after = samples[:-1], samples[1:]
     spread = np.ptp(before)
     if spread <= 1e-6 * max(1.0, float(np.max(np.abs(samples)))):
@@ -92,8 +80,8 @@ def pole_mhz(z, fref):
 
 def droop_mv_per_us(time, value, start, stop, least=20):
     """Slope of a straight-line fit to value over [start, stop], in mV/us."""
-    time = _finite_array(time, 2, "time")
-    value = _finite_array(value, 2, "value")
+    time = finite_array(time, 2, "time")
+    value = finite_array(value, 2, "value")
     if time.size != value.size:
         raise MeasureError("time and value differ in length")
     if not stop > start or start < time[0] or stop > time[-1]:
@@ -107,5 +95,5 @@ def droop_mv_per_us(time, value, start, stop, least=20):
 
 def worst_abs(values):
     """The largest magnitude among values."""
-    values = _finite_array(values, 1, "values")
+    values = finite_array(values, 1, "values")
     return float(np.max(np.abs(values)))

@@ -65,23 +65,24 @@ def run(deck_text, folder, name, timeout_s=3600):
         result = subprocess.run(
             ["ngspice", "-b", deck.name],
             cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            capture_output=True,
             text=True,
             timeout=timeout_s,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
     except subprocess.TimeoutExpired as error:
         raise MeasureError(f"{name}: ngspice ran past {timeout_s} s") from error
-    log.write_text(result.stdout)
+    # Notes on stderr would land inside printed values if both shared one pipe.
+    text = result.stdout + result.stderr
+    log.write_text(text)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited {result.returncode}; see {log}")
     for pattern in ERROR_PATTERNS:
-        match = pattern.search(result.stdout)
+        match = pattern.search(text)
         if match:
-            line = result.stdout[match.start():].splitlines()[0]
+            line = text[match.start():].splitlines()[0]
             raise MeasureError(f"{name}: ngspice reported '{line.strip()}'; see {log}")
-    return result.stdout
+    return text
 
 
 TRANSIENT_OP = "Transient op started"
@@ -96,7 +97,7 @@ def check_operating_point(log, name):
 
 def measured(log, name):
     """The value of a .meas or print result 'name = value' in an ngspice log."""
-    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)(?=\s|$)", log, re.MULTILINE)
     if not matches:
         raise MeasureError(f"the log has no value for {name}")
     return float(matches[-1])

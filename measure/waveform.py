@@ -89,3 +89,16 @@ def print_figure(name, number):
     if number is None or not math.isfinite(number):
         raise MeasureError(f"{name} has no finite value")
     print(f"{name} = {number:.6g}")
+
+
+def finite_array(values, least, what):
+    """values as a one-dimensional float array of at least least finite numbers."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what}: not numbers") from error
+    if values.ndim != 1 or values.size < least:
+        raise MeasureError(f"{what}: {values.size} values, at least {least} needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what}: a value is not finite")
+    return values

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.loop import (cycles_between, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,
+from measure.loop import (agreement_pct, cycles_between, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,
                           period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
 from measure.waveform import MeasureError
 
@@ -260,3 +260,48 @@ def test_place_reference_rejects_bad_input():
         place_reference(42e-9, 2.5e-9, 0.4e-9, 0.0, 0.5e-9)
     with pytest.raises(MeasureError):
         place_reference(float("nan"), 2.5e-9, 0.4e-9, 10e-9, 0.5e-9)
+
+
+def damped(step, periods, pole, settled=2.5e-9):
+    return settled + step * pole ** np.arange(periods)
+
+
+def test_agreement_known_answer():
+    loop = damped(1e-9, 40, 0.7)
+    model = damped(1e-9, 40, 0.7) + 0.1e-9 * (np.arange(40) == 3)
+    assert agreement_pct(model, 2.5e-9, loop, 2.5e-9, 40) == pytest.approx(10.0)
+
+
+def test_agreement_ignores_static_offset_and_is_not_symmetric_in_step():
+    loop = damped(1e-9, 40, 0.7)
+    model = damped(1e-9, 40, 0.7, settled=2.6e-9)
+    assert agreement_pct(model, 2.6e-9, loop, 2.5e-9, 40) == pytest.approx(0.0, abs=1e-9)
+    # a model step twice the loop's differs by the whole step
+    assert agreement_pct(damped(2e-9, 40, 0.7), 2.5e-9, loop, 2.5e-9, 40) == pytest.approx(100.0)
+    # the step is the loop's, so the same pair the other way round reads half
+    assert agreement_pct(loop, 2.5e-9, damped(2e-9, 40, 0.7), 2.5e-9, 40) == pytest.approx(50.0)
+
+
+def test_agreement_sign_of_response():
+    loop = damped(1e-9, 40, 0.7)
+    assert agreement_pct(damped(-1e-9, 40, 0.7), 2.5e-9, loop, 2.5e-9, 40) == pytest.approx(200.0)
+
+
+def test_agreement_needs_inputs():
+    loop = damped(1e-9, 40, 0.7)
+    with pytest.raises(MeasureError):
+        agreement_pct(loop[:10], 2.5e-9, loop, 2.5e-9, 40)
+    with pytest.raises(MeasureError):
+        agreement_pct(np.where(np.arange(40) == 5, np.nan, loop), 2.5e-9, loop, 2.5e-9, 40)
+    with pytest.raises(MeasureError):
+        agreement_pct(loop, 2.5e-9, np.full(40, 2.5e-9), 2.5e-9, 40)
+
+
+def test_agreement_with_a_given_step():
+    loop = damped(1e-9, 40, 0.7)
+    model = loop + 0.05e-9 * (np.arange(40) == 7)
+    # the averaged responses start past the step, so the step is given
+    assert agreement_pct(model[4:], 2.5e-9, loop[4:], 2.5e-9, 30, step=1e-9) == pytest.approx(5.0)
+    assert agreement_pct(model[4:], 2.5e-9, loop[4:], 2.5e-9, 30, step=0.5e-9) == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        agreement_pct(model, 2.5e-9, loop, 2.5e-9, 30, step=0.0)

@@ -15,12 +15,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from bench.loop.modulator import mash_lines  # noqa: E402
+from bench.model.binary import build_model, need, run_case  # noqa: E402
+from bench.model.fit import fit_for_preset, write_fit  # noqa: E402
 from bench.rccal.search import find_trim  # noqa: E402
 from bench.refdcc.settle import settled_state  # noqa: E402
 from bench.ring.preset import find_preset  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.duty import edge_delays, period_duties  # noqa: E402
-from measure.loop import (frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,  # noqa: E402
+from measure.loop import (agreement_pct, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,  # noqa: E402
                           period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
 from measure.waveform import MeasureError, crossings, load_wrdata, merge_repeated_times, print_figure  # noqa: E402
 
@@ -67,6 +69,11 @@ RING_KICK_NODE = "phase1"
 
 # The centre tap locks about a quarter period behind ref.
 QUADRATURE = 2.5e-9
+
+# model against transistors: the periods compared from closing, and the
+# periods the model averages for its settled lag, as the loop's 200 ns
+AGREEMENT_PERIODS = 40
+MODEL_SETTLED_PERIODS = 20
 
 
 def bits(name, value, width):
@@ -232,6 +239,36 @@ def check_start(columns, preset, name):
         raise MeasureError(f"{name}: vctrl starts at {start:.4f} V, not at the preset {preset['vctrl']:.4f} V")
 
 
+def vctrl_per_period(columns, ref_edges, periods):
+    """vctrl at each of the last reference rising edges, as the model records it."""
+    return np.interp(ref_edges[-periods:], columns["time"], columns["v(xcore.vctrl)"])
+
+
+def model_response(folder, settings, preset, first_lag, periods):
+    """Fit the model at this corner, run it from the same preset and step, and return its record."""
+    build_model()
+    keys, comments, report = fit_for_preset(folder, settings["trim"], preset, preset["levels"])
+    fit = folder / "fit.txt"
+    write_fit(fit, keys, comments, title="loop model fit for the lock bench's preset at this corner")
+    figures, seconds = run_case(folder, fit, "preset", trace="model.csv", n_int=settings["n_int"],
+                                frac=settings["frac"], range=preset["range"], cap=preset["cap"],
+                                trim=settings["trim"], unit=settings["unit"], half=settings["half"],
+                                vctrl=f"{preset['vctrl']:.6f}", lag_s=f"{first_lag:.6e}",
+                                duty=settings["duty"] / 100, periods=periods,
+                                settled_periods=MODEL_SETTLED_PERIODS)
+    with open(folder / "model.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) < AGREEMENT_PERIODS:
+        raise MeasureError(f"the model's record holds {len(rows)} periods")
+    try:
+        lags = np.array([float(row["tap1_lag_s"]) for row in rows])
+        vctrl = np.array([float(row["vctrl_v"]) for row in rows])
+    except (KeyError, ValueError) as error:
+        raise MeasureError("the model's record is garbled") from error
+    return {"lags": lags, "vctrl": vctrl, "settled": need(figures, "settled_lag_s", "preset"),
+            "seconds": seconds, "fit_seconds": report["cpu_seconds"]["total"]}
+
+
 def check_modulator(settings):
     if settings["frac"] and not settings["modulator"]:
         raise MeasureError("a fractional ratio needs the modulator")
@@ -371,6 +408,22 @@ def main():
     if settings["step"]:
         print_figure("overshoot_pct", overshoot_pct(times, lags, CLOSE, settled, step))
         print_figure("settle_ns", settle_ns(times, lags, CLOSE, settled, SETTLE_BAND, step))
+    if settings["step"]:
+        # the model from the same preset, trim and first phase error
+        model = model_response(folder, settings, preset, closed[0, 1], closed.shape[0])
+        model_lags, loop_lags = model["lags"], closed[:, 1]
+        if onset:
+            _, model_lags = period_average(np.arange(model_lags.size - onset), model_lags[onset:], pattern)
+            _, loop_lags = period_average(closed[onset:, 0], loop_lags[onset:], pattern)
+        print_figure("agreement_pct", agreement_pct(model_lags, model["settled"], loop_lags, settled,
+                                                    AGREEMENT_PERIODS - onset - pattern + 1, step=step))
+        print_figure("model_settled_lag_ns", model["settled"] * 1e9)
+        ripple_periods = int(round(settings["settled"] * FREF))
+        print_figure("vctrl_ripple_mv", np.ptp(vctrl_per_period(columns, ref_edges, ripple_periods)) * 1e3)
+        print_figure("model_vctrl_ripple_mv", np.ptp(model["vctrl"][-ripple_periods:]) * 1e3)
+        print_figure("model_fit_cpu_minutes", model["fit_seconds"] / 60)
+        print_figure("model_cpu_seconds", model["seconds"])
+        print_figure("model_speed_ratio", cpu_minutes * 60 / model["seconds"])
     if variant == "lock_int":
         print_figure("ref_spur_dbc", spur_dbc(osc_edges, FREF, start=stop - 200e-9))
     if variant == "lock_frac":

@@ -113,4 +113,6 @@ def find_preset(folder, target_hz):
         "vctrl": float(vctrl),
         "kvco_hz_per_v": float(slope),
         "f_at_vctrl_hz": float(checked),
+        "window": [(float(v), float(f)) for v, f in zip(voltages, window)],
+        "levels": {name: float(value) for name, value in levels.items()},
     }

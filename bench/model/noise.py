@@ -1,0 +1,659 @@
+"""Device-noise keys of the loop model, estimated from .noise and the ring's impulse sensitivity."""
+
+import math
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from bench.rccal.search import find_trim, trim_sources  # noqa: E402
+from bench.ring import ring_deck  # noqa: E402
+from bench.ring.preset import find_preset  # noqa: E402
+from measure import ngspice, noise  # noqa: E402
+from measure.waveform import MeasureError, crossings, load_wrdata, print_figure  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+TARGET_HZ = 1.025e9
+STAGES = 3
+
+# impulse sensitivity run
+KICKS = 40
+CHECK_KICKS = 8
+KICK_CHARGE = 5e-15
+CHECK_CHARGE = 10e-15
+KICK_HALF_WIDTH = 4e-12
+KICK_SPACING = 4
+SETTLE_PERIODS = 2
+AVERAGE_PERIODS = 1.75
+LEAD_PERIODS = 20
+POINTS_PER_CYCLE = 200
+LINEARITY_LIMIT_PCT = 10.0
+
+# ring bias points
+BIAS_POINTS = 24
+OFFSET_HZ = 1e6
+WHITE_HZ = 100e6
+SLOPE_HZ = 100e3
+ADMITTANCE_HZ = 100e6
+TRANSFER_HZ = 1e6
+
+# K_VCO from band runs, against the one the ISF and the gate transfers predict
+KVCO_STEP_V = 0.02
+KVCO_LIMIT_PCT = 30.0
+
+# The stage devices and bank switches count as each stage's own noise. Everything else
+# in the ring and the bias block reaches the stages only through the starve gates.
+LOCAL = re.compile(r"^m\.xr\.xm(?:ps|p|ns|n)[123]\.|^m\.xr\.xmsw|^m\.xr\.xmbuf")
+
+# detector and hold node
+DETECTOR_LOW_HZ = 10e3
+DETECTOR_HIGH_HZ = 100e9
+DETECTOR_POINTS_PER_DECADE = 10
+PROBE_HZ = 1e6
+
+# tap edge
+EDGE_S = 30e-12
+FB_CYCLES = 6
+EDGE_SETTLE_CYCLES = 6
+EDGE_POINTS_PER_CYCLE = 200
+EDGE_NOISE_HZ = 100e6
+DRIVEN_BY = ["xdl.q0", "xdl.clk", "xdl.clk2", "xdl.clk1", "vco"]
+DRIVING = ["xxor.tapb0", "xxor.xnor0", "xxor.xor0"]
+HELD = ["vco", "fbdiv", "xdl.clk1", "xdl.clk2", "xdl.clk", "xdl.xtap0.a", "xdl.xtap0.b",
+        "xdl.q0", "tap0", "xxor.tapb0", "xxor.xnor0", "xxor.xor0"]
+
+# ring-only jitter: a first-order high-pass at the loop's f_K
+JITTER_LOW_HZ = 10e3
+JITTER_HIGH_HZ = 50e6
+LOOP_CORNER_HZ = 3.3e6
+BUDGET_DBC_AT_1GHZ = -95.0
+
+
+class CpuClock:
+    """CPU seconds spent by ngspice since the last reading."""
+
+    def __init__(self):
+        self.last = self._now()
+
+    @staticmethod
+    def _now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self):
+        now = self._now()
+        spent, self.last = now - self.last, now
+        return spent
+
+
+def fill(template, values):
+    text = (HERE / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = re.search(r"@\w+@", text)
+    if leftover:
+        raise MeasureError(f"{template}: {leftover.group()} is not filled in")
+    return text
+
+
+def code_pins(range_code, cap_code, vdd):
+    """The ring's range and cap pins tied to the rails for one band."""
+    levels = ring_deck.code_levels(range_code, cap_code, vdd)
+    order = ["vrange1", "vrange0"] + [f"vcap{bit}" for bit in range(7, -1, -1)]
+    return " ".join("vdda" if levels[name] > 0 else "0" for name in order)
+
+
+def values_file(name):
+    return f"{name}_values.txt"
+
+
+def run_with_values(deck, folder, name):
+    """Run a deck whose control lines print to values_file(name), and read that file.
+
+    ngspice's notes on stderr can cut into a printed line of the log, so values are
+    printed to their own file.
+    """
+    path = folder / values_file(name)
+    path.unlink(missing_ok=True)
+    ngspice.run(deck, folder, name)
+    return noise.read_values(path)
+
+
+def noise_lines(output, source, low_hz, high_hz, stem, vectors="all"):
+    """.noise at two frequencies, written to stem.txt, with every device's share for 'all'."""
+    summary = " 1" if vectors == "all" else ""
+    return [
+        f"alter {source} ac=1",
+        f"noise v({output}) {source} lin 2 {low_hz:.6e} {high_hz:.6e}{summary}",
+        "setplot noise1",
+        f"wrdata {stem}.txt {vectors}",
+        "destroy all",
+        f"alter {source} ac=0",
+    ]
+
+
+def capacitance_lines(source, current, name, hz, target):
+    """Capacitance at a node from the imaginary part of its admittance."""
+    return [
+        f"alter {source} ac=1",
+        f"ac lin 1 {hz:.6e} {hz:.6e}",
+        f"let {name} = imag({current})/{2 * math.pi * hz:.9e}",
+        f"print {name} >> {target}",
+        "destroy all",
+        f"alter {source} ac=0",
+    ]
+
+
+# impulse sensitivity
+
+def kick_times(period):
+    """Kick times: the sweep at the base charge, then the linearity check at twice it."""
+    sweep = [(LEAD_PERIODS + k * KICK_SPACING + k / KICKS) * period for k in range(KICKS)]
+    start = LEAD_PERIODS + KICKS * KICK_SPACING + 1
+    check = [(start + k * KICK_SPACING + k / CHECK_KICKS) * period for k in range(CHECK_KICKS)]
+    return np.array(sweep), np.array(check)
+
+
+def kick_pwl(times, charges):
+    points = ["0 0"]
+    for time, charge in zip(times, charges):
+        peak = charge / KICK_HALF_WIDTH
+        points += [f"{time - KICK_HALF_WIDTH:.9e} 0", f"{time:.9e} {peak:.6e}",
+                   f"{time + KICK_HALF_WIDTH:.9e} 0"]
+    return " ".join(points)
+
+
+def run_isf(folder, preset, vdd):
+    """Impulse sensitivity of the first stage output per coulomb, from one kicked transient."""
+    period = 1 / preset["f_at_vctrl_hz"]
+    sweep, check = kick_times(period)
+    kicks = np.concatenate((sweep, check))
+    charges = np.array([KICK_CHARGE] * KICKS + [CHECK_CHARGE] * CHECK_KICKS)
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    step = period / POINTS_PER_CYCLE
+    deck = fill("noise_isf.sp", {
+        "VCTRL": f"{preset['vctrl']:.6g}",
+        "CODE_PINS": code_pins(preset["range"], preset["cap"], vdd),
+        "KICKS": kick_pwl(kicks, charges),
+        "STEP": f"{step:.6e}",
+        "STOP": f"{stop:.6e}",
+    })
+    ngspice.run(deck, folder, "noise_isf")
+
+    nodes = ("phase1", "phase2", "phase3")
+    wave = load_wrdata(folder / "isf.txt", [f"v(x{copy}.{node})" for copy in ("quiet", "kicked")
+                                            for node in nodes] + ["v(vcoquiet)", "v(vcokicked)"])
+    time = wave["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasureError("the kicked transient ended early")
+    half = vdd / 2
+
+    quiet_vco = crossings(time, wave["v(vcoquiet)"], half, "rise")
+    kicked_vco = crossings(time, wave["v(vcokicked)"], half, "rise")
+    measured = float(np.mean(np.diff(quiet_vco[quiet_vco > LEAD_PERIODS * period / 2])))
+
+    times, offsets = [], []
+    for node in nodes:
+        for edge in ("rise", "fall"):
+            quiet = crossings(time, wave[f"v(xquiet.{node})"], half, edge)
+            kicked = crossings(time, wave[f"v(xkicked.{node})"], half, edge)
+            paired, offset = noise.edge_offsets(quiet, kicked, measured)
+            times.append(paired)
+            offsets.append(offset)
+    shifts = noise.phase_shifts(np.concatenate(times), np.concatenate(offsets), kicks, measured,
+                                SETTLE_PERIODS, AVERAGE_PERIODS)
+    phases = noise.kick_phases(kicked_vco, kicks)
+    per_charge = noise.impulse_sensitivity(shifts, charges, 1.0)
+
+    # bias points from the last quiet cycle before the first kick
+    before = quiet_vco[quiet_vco < kicks[0] - KICK_HALF_WIDTH]
+    if before.size < 2:
+        raise MeasureError("no whole quiet cycle before the first kick")
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    instants = before[-2] + bias_phases * (before[-1] - before[-2])
+    levels = np.array([np.interp(instants, time, wave[f"v(xquiet.{node})"]) for node in nodes]).T
+
+    return {
+        "period": measured,
+        "phases": phases[:KICKS],
+        "per_charge": per_charge[:KICKS],
+        "check_phases": phases[KICKS:],
+        "check_per_charge": per_charge[KICKS:],
+        "bias_phases": bias_phases,
+        "bias_levels": levels,
+    }
+
+
+def linearity_error_pct(isf):
+    """Largest miss of the double kicks against the sweep, in percent of the sweep's peak."""
+    expected = noise.periodic_interp(isf["phases"], isf["per_charge"], isf["check_phases"])
+    peak = np.max(np.abs(isf["per_charge"]))
+    return float(np.max(np.abs(isf["check_per_charge"] - expected)) / peak * 100)
+
+
+# ring bias points
+
+def hold_lines(levels):
+    return [f"alter vhold{stage + 1} dc={level:.6f}" for stage, level in enumerate(levels)]
+
+
+def ring_steps(levels, target):
+    """Local noise, capacitances and starve-gate transfers at every bias point."""
+    lines = []
+    for point, level in enumerate(levels):
+        tag = f"{point:02d}"
+        lines += hold_lines(level)
+        lines += noise_lines("sense1", "vhold1", OFFSET_HZ, WHITE_HZ, f"ring_noise_{tag}")
+        for stage in (1, 2, 3):
+            lines += capacitance_lines(f"vhold{stage}", f"i(vsense{stage})", f"cnode{stage}_{tag}",
+                                       ADMITTANCE_HZ, target)
+        for source in ("ingate", "ipgate", "vctrl"):
+            lines += [
+                f"alter {source} ac=1",
+                f"ac lin 1 {TRANSFER_HZ:.6e} {TRANSFER_HZ:.6e}",
+                f"let vn_{source}_{tag} = real(v(xr.ngate))",
+                f"let vp_{source}_{tag} = real(v(xr.pgate))",
+                f"let in_{source}_{tag} = -real(i(vsense1))",
+                f"print vn_{source}_{tag} vp_{source}_{tag} in_{source}_{tag} >> {target}",
+                "destroy all",
+                f"alter {source} ac=0",
+            ]
+    return lines
+
+
+def fm_steps(levels):
+    lines = []
+    for point, level in enumerate(levels):
+        lines += hold_lines(level)
+        lines += noise_lines("fm", "vctrl", SLOPE_HZ, OFFSET_HZ, f"ring_fm_{point:02d}")
+    return lines
+
+
+def device_noise(folder, stem, low_hz, high_hz, select):
+    """Flicker and other noise of the selected devices at the two frequencies of one run."""
+    columns = load_wrdata(folder / f"{stem}.txt", ["onoise_spectrum"])
+    if not np.allclose(columns["frequency"], [low_hz, high_hz], rtol=1e-6):
+        raise MeasureError(f"{stem} holds frequencies {columns['frequency']}")
+    parts = noise.generator_densities(columns)
+    chosen = {device: value for device, value in parts.items() if select(device)}
+    if not chosen:
+        raise MeasureError(f"{stem}: no device was selected")
+    return chosen
+
+
+def is_local(device):
+    return bool(LOCAL.match(device))
+
+
+def measured_kvco(folder, preset, vdd):
+    """K_VCO (Hz/V) about the preset vctrl, from two band runs."""
+    runs = [(preset["range"], preset["cap"], preset["vctrl"] + sign * KVCO_STEP_V, f"kvco_{index}")
+            for index, sign in enumerate((-1, 1))]
+    low, high = ring_deck.run_bands(folder, "noise_kvco", runs, vdd)
+    return (high - low) / (2 * KVCO_STEP_V)
+
+
+def run_ring_noise(folder, preset, isf, vdd):
+    """Ring phase noise at 1 MHz, white and flicker, from the bias points and the ISF."""
+    pins = code_pins(preset["range"], preset["cap"], vdd)
+    levels = isf["bias_levels"]
+    points = range(len(levels))
+    deck = fill("noise_ring.sp", {"VCTRL": f"{preset['vctrl']:.6g}", "CODE_PINS": pins,
+                                  "KN": "0", "KP": "0",
+                                  "STEPS": "\n".join(ring_steps(levels, values_file("noise_ring")))})
+    values = run_with_values(deck, folder, "noise_ring")
+
+    white, flicker = [], {}
+    for point in points:
+        parts = device_noise(folder, f"ring_noise_{point:02d}", OFFSET_HZ, WHITE_HZ, is_local)
+        white.append(sum(other[1] for _, other in parts.values()))
+        for device, (device_flicker, _) in parts.items():
+            flicker.setdefault(device, []).append(device_flicker[0])
+    capacitance = np.array([[values[f"cnode{stage}_{point:02d}"] for stage in (1, 2, 3)]
+                            for point in points])
+    if np.any(capacitance <= 0):
+        raise MeasureError("a stage output shows no capacitance")
+
+    def response(source, point):
+        return tuple(values[f"{name}_{source}_{point:02d}"] for name in ("vn", "vp", "in"))
+
+    transfers = np.array([noise.partial_transfers(response("ingate", point), response("ipgate", point))
+                          for point in points])
+    phases, per_charge, bias = isf["phases"], isf["per_charge"], isf["bias_phases"]
+    gain_n = STAGES * noise.frequency_sensitivity(phases, per_charge, bias, transfers[:, 0])
+    gain_p = STAGES * noise.frequency_sensitivity(phases, per_charge, bias, transfers[:, 1])
+    if not (gain_n > 0 and gain_p < 0):
+        raise MeasureError(f"the ring speeds up by {gain_n:.4g} rad/s/V from ngate and {gain_p:.4g} "
+                           "from pgate, but must speed up as ngate rises and pgate falls")
+    control = np.mean([response("vctrl", point)[:2] for point in points], axis=0)
+    kvco_isf = (gain_n * control[0] + gain_p * control[1]) / (2 * math.pi)
+    kvco_bands = measured_kvco(folder, preset, vdd)
+    kvco_error = (kvco_isf / kvco_bands - 1) * 100
+    if abs(kvco_error) > KVCO_LIMIT_PCT:
+        raise MeasureError(f"the ISF predicts K_VCO {kvco_isf / 1e6:.2f} MHz/V against "
+                           f"{kvco_bands / 1e6:.2f} from the band runs")
+
+    # Shared sources, as frequency noise through the starve gates. vctrl reaches the
+    # stages through the same two gates, so the band runs' K_VCO scales both gains.
+    scale = kvco_bands / kvco_isf
+    deck = fill("noise_ring.sp", {"VCTRL": f"{preset['vctrl']:.6g}", "CODE_PINS": pins,
+                                  "KN": f"{gain_n * scale:.9e}", "KP": f"{gain_p * scale:.9e}",
+                                  "STEPS": "\n".join(fm_steps(levels))})
+    ngspice.run(deck, folder, "noise_ring_fm")
+    shared = [device_noise(folder, f"ring_fm_{point:02d}", SLOPE_HZ, OFFSET_HZ,
+                           lambda device: not is_local(device)) for point in points]
+    shared_flicker = np.mean([[sum(part[0][row] for part in parts.values()) for row in (0, 1)]
+                              for parts in shared], axis=0)
+    shared_white = float(np.mean([sum(part[1][1] for part in parts.values()) for parts in shared]))
+
+    # each stage's own sources, with the cycle's bias points
+    local_white = STAGES * noise.white_frequency_psd(phases, per_charge, bias, white)
+    local_by_device = {device: STAGES * noise.flicker_frequency_psd(phases, per_charge, bias, density)
+                       for device, density in flicker.items()}
+    local_flicker = sum(local_by_device.values())
+
+    shared_by_device = {}
+    for parts in shared:
+        for device, (device_flicker, other) in parts.items():
+            shared_by_device[device] = shared_by_device.get(device, 0.0) \
+                + (device_flicker[1] + other[1]) / len(shared)
+
+    q_max = float(np.mean(capacitance[:, 0])) * vdd
+    gamma_rms, gamma_dc = noise.isf_rms_dc(phases, per_charge * q_max)
+    white_total = local_white + shared_white
+    flicker_total = local_flicker + float(shared_flicker[1])
+    return {
+        "f_hz": 1 / isf["period"],
+        "q_max_c": q_max,
+        "node_capacitance_f": capacitance.mean(axis=0),
+        "gamma_rms": gamma_rms,
+        "gamma_dc": gamma_dc,
+        "fm_gain_ngate": gain_n,
+        "fm_gain_pgate": gain_p,
+        "kvco_isf_hz_per_v": kvco_isf,
+        "kvco_bands_hz_per_v": kvco_bands,
+        "kvco_error_pct": kvco_error,
+        "fm_scale": scale,
+        "white_local": local_white,
+        "white_shared": shared_white,
+        "flicker_local": local_flicker,
+        "flicker_shared": float(shared_flicker[1]),
+        "flicker_exponent": noise.power_law_exponent(shared_flicker[0], SLOPE_HZ,
+                                                     shared_flicker[1], OFFSET_HZ),
+        "white_dbc": noise.dbc(noise.phase_noise(white_total, OFFSET_HZ)),
+        "flicker_dbc": noise.dbc(noise.phase_noise(flicker_total, OFFSET_HZ)),
+        "local_by_device": local_by_device,
+        "shared_by_device": shared_by_device,
+    }
+
+
+# detector sample and hold share
+
+def run_detector(folder, trim_code, vdd):
+    """Noise sampled on C0 + C1 at the end of ph1, and the capacitances of the share."""
+    ph1_on = [f"alter vph1 dc={vdd:.6g}", "alter vph2 dc=0"]
+    ph_off = ["alter vph1 dc=0", "alter vph2 dc=0"]
+    sweep = f"dec {DETECTOR_POINTS_PER_DECADE}"
+    target = values_file("noise_detector")
+    steps = (ph1_on
+             + ["alter vph1 ac=1",
+                f"noise v(xmssf.v1) vph1 {sweep} {DETECTOR_LOW_HZ:.6e} {DETECTOR_HIGH_HZ:.6e} 1",
+                "setplot noise2", "print all > detector_total.txt", "destroy all", "alter vph1 ac=0"]
+             + capacitance_lines("iprobe1", "1/v(xmssf.v1)", "csampled", PROBE_HZ, target)
+             + ph_off
+             + capacitance_lines("iprobe1", "1/v(xmssf.v1)", "cfirst", PROBE_HZ, target)
+             + capacitance_lines("iprobe2", "1/v(vctrl)", "csecond", PROBE_HZ, target))
+    deck = fill("noise_detector.sp", {"TRIM_SOURCES": trim_sources(trim_code), "STEPS": "\n".join(steps)})
+    (folder / "detector_total.txt").unlink(missing_ok=True)
+    values = run_with_values(deck, folder, "noise_detector")
+
+    totals = {name: value for name, value in noise.read_values(folder / "detector_total.txt").items()
+              if name.startswith("onoise_total")}
+    parts = noise.generator_densities(totals, noise.INTEGRATED)
+    flicker = sum(float(value[0][0]) for value in parts.values())
+    other = sum(float(value[1][0]) for value in parts.values())
+    return {
+        "sampled_v": math.sqrt(flicker + other),
+        "sampled_flicker_v": math.sqrt(flicker),
+        "c_sampled_f": values["csampled"],
+        "c_first_f": values["cfirst"],
+        "c_second_f": values["csecond"],
+    }
+
+
+# tap edge
+
+def node_name(node):
+    return re.sub(r"\W", "_", node)
+
+
+def hold_elements(nodes):
+    lines = []
+    for node in nodes:
+        if node in ("vco", "fbdiv"):
+            continue
+        name = node_name(node)
+        lines += [f"vhold_{name} hold_{name} 0 dc 0 ac 0", f"vsense_{name} hold_{name} {node} 0",
+                  f"hsense_{name} sense_{name} 0 vsense_{name} 1"]
+    return "\n".join(lines)
+
+
+def run_edge(folder, period, trim_code, vdd, temp_c):
+    """rms jitter of the tap0 edge as XOR0 passes it on, for a rising and a falling tap."""
+    fb_period = FB_CYCLES * period
+    stop = (EDGE_SETTLE_CYCLES + FB_CYCLES) * period
+    recorded = [f"v({node})" for node in HELD]
+    deck = fill("noise_edge.sp", {
+        "EDGE": f"{EDGE_S:.6g}",
+        "HIGH": f"{period / 2 - EDGE_S:.6e}",
+        "PERIOD": f"{period:.6e}",
+        "FB_DELAY": f"{3.25 * period:.6e}",
+        "FB_HIGH": f"{fb_period / 2 - EDGE_S:.6e}",
+        "FB_PERIOD": f"{fb_period:.6e}",
+        "TRIM_SOURCES": trim_sources(trim_code),
+        "STEP": f"{period / EDGE_POINTS_PER_CYCLE:.6e}",
+        "STOP": f"{stop:.6e}",
+        "VECTORS": " ".join(recorded),
+    })
+    ngspice.run(deck, folder, "noise_edge")
+    wave = load_wrdata(folder / "edge.txt", recorded)
+    time = wave["time"]
+    half = vdd / 2
+    edges = {node: np.sort(np.concatenate([crossings(time, wave[f"v({node})"], half, edge)
+                                           for edge in ("rise", "fall")])) for node in HELD}
+
+    events = []
+    settled = edges["tap0"][edges["tap0"] > EDGE_SETTLE_CYCLES * period]
+    if settled.size < 2:
+        raise MeasureError("tap0 does not switch twice after the settling cycles")
+    for anchor in settled[:2]:
+        path = noise.edge_path(edges, (DRIVEN_BY, DRIVING), ("tap0", anchor), period)
+        clock, flop = path["xdl.clk"], path["xdl.q0"]
+        precharged = edges["xdl.xtap0.b"][(edges["xdl.xtap0.b"] > clock) & (edges["xdl.xtap0.b"] < flop)]
+        if precharged.size > 1:
+            raise MeasureError("the tap flop's precharged node switches twice in one edge")
+        if precharged.size:
+            path["xdl.xtap0.b"] = float(precharged[0])
+        path.pop("vco")
+        events.append(path)
+
+    steps = []
+    for index, path in enumerate(events):
+        for node, instant in path.items():
+            tag = f"{index}_{node_name(node)}"
+            for held in HELD:
+                level = float(np.interp(instant, time, wave[f"v({held})"]))
+                source = f"v{held}" if held in ("vco", "fbdiv") else f"vhold_{node_name(held)}"
+                steps.append(f"alter {source} dc={level:.6f}")
+            name = node_name(node)
+            steps += noise_lines(f"sense_{name}", f"vhold_{name}", EDGE_NOISE_HZ / 10, EDGE_NOISE_HZ,
+                                 f"edge_{tag}", vectors="onoise_spectrum")
+            steps += capacitance_lines(f"vhold_{name}", f"i(vsense_{name})", f"cedge_{tag}", ADMITTANCE_HZ,
+                                       values_file("noise_edge_hold"))
+    deck = fill("noise_edge_hold.sp", {"TRIM_SOURCES": trim_sources(trim_code), "HOLDS": hold_elements(HELD),
+                                       "STEPS": "\n".join(steps)})
+    values = run_with_values(deck, folder, "noise_edge_hold")
+
+    jitters, stages = [], []
+    for index, path in enumerate(events):
+        terms = []
+        for node, instant in path.items():
+            tag = f"{index}_{node_name(node)}"
+            columns = load_wrdata(folder / f"edge_{tag}.txt", ["onoise_spectrum"])
+            if not math.isclose(columns["frequency"][-1], EDGE_NOISE_HZ, rel_tol=1e-6):
+                raise MeasureError(f"edge_{tag} ends at {columns['frequency'][-1]:.4g} Hz")
+            density = float(columns["onoise_spectrum"][-1]) ** 2
+            capacitance = values[f"cedge_{tag}"]
+            slope = noise.slope_at(time, wave[f"v({node})"], instant)
+            terms.append(noise.edge_jitter(density, capacitance, slope, vdd, temp_c))
+            stages.append((index, node, terms[-1], capacitance, slope, density))
+        jitters.append(noise.root_sum_square(terms))
+    return {"edge_jitter_s": noise.worst(jitters), "edges_s": jitters, "stages": stages}
+
+
+# ring-only jitter
+
+def ring_jitter(white_dbc, flicker_dbc, carrier_hz):
+    return noise.integrated_jitter(white_dbc, flicker_dbc, carrier_hz, JITTER_LOW_HZ, JITTER_HIGH_HZ,
+                                   highpass_hz=LOOP_CORNER_HZ)
+
+
+def estimate_noise(folder, target_hz=TARGET_HZ, preset=None, trim_code=None):
+    """The noise keys of the fit file at the run's corner, for the band nearest target_hz.
+
+    header.spice and cells.spice must be staged in folder, where the runs go and where
+    noise.fit (the keys with how each was estimated) and noise_summary.txt are written.
+    preset and trim_code may pass find_preset's and find_trim's answers to reuse them.
+    """
+    folder = pathlib.Path(folder)
+    corner = ngspice.corner()
+    vdd, temp_c = corner["vdd"], corner["temp"]
+    clock = CpuClock()
+    cpu = {}
+
+    if preset is None:
+        preset = find_preset(folder, target_hz)
+    if trim_code is None:
+        trim_code = find_trim(folder)
+    cpu["preset_and_trim"] = clock.lap()
+    isf = run_isf(folder, preset, vdd)
+    linearity = linearity_error_pct(isf)
+    if linearity > LINEARITY_LIMIT_PCT:
+        raise MeasureError(f"the double kicks miss the sweep by {linearity:.1f} % of its peak")
+    cpu["isf"] = clock.lap()
+    ring = run_ring_noise(folder, preset, isf, vdd)
+    cpu["ring_noise"] = clock.lap()
+    detector = run_detector(folder, trim_code, vdd)
+    cpu["detector"] = clock.lap()
+    edge = run_edge(folder, isf["period"], trim_code, vdd, temp_c)
+    cpu["edge"] = clock.lap()
+
+    keys = {
+        "ring_noise_f_hz": ring["f_hz"],
+        "ring_white_l1m_dbc": ring["white_dbc"],
+        "ring_flicker_l1m_dbc": ring["flicker_dbc"],
+        "detector_noise_v": detector["sampled_v"],
+        "hold_noise_v": noise.share_noise_v(detector["c_first_f"], detector["c_second_f"], temp_c),
+        "edge_jitter_s": edge["edge_jitter_s"],
+    }
+    details = {
+        "corner": corner, "preset": preset, "trim_code": trim_code, "isf": isf, "ring": ring,
+        "detector": detector, "edge": edge, "cpu": cpu, "linearity_pct": linearity,
+        "ktc_sampled_v": noise.ktc_v(detector["c_sampled_f"], temp_c),
+        "ring_jitter_s": ring_jitter(ring["white_dbc"], ring["flicker_dbc"], ring["f_hz"]),
+    }
+    write_results(folder, keys, details)
+    return keys
+
+
+def fit_lines(keys, details):
+    """The noise keys as fit-file lines, each after a comment on how it was estimated."""
+    ring, detector = details["ring"], details["detector"]
+    return [
+        "# Device-noise estimates (schematic, .noise and the ring's impulse sensitivity), "
+        f"corner {details['corner']['name']}",
+        f"# ring: ISF of {KICKS} charge kicks, .noise at {BIAS_POINTS} bias points of the cycle, "
+        f"starve-gate noise scaled to the band runs' K_VCO by {ring['fm_scale']:.3f}; "
+        f"Gamma_rms {ring['gamma_rms']:.3f}, Gamma_dc {ring['gamma_dc']:.4f}",
+        f"ring_noise_f_hz = {keys['ring_noise_f_hz']:.9g}",
+        f"ring_white_l1m_dbc = {keys['ring_white_l1m_dbc']:.4f}",
+        f"ring_flicker_l1m_dbc = {keys['ring_flicker_l1m_dbc']:.4f}",
+        "# detector: .noise of xorcomb and mssf in ph1 with XOR0 high, integrated on C1 from "
+        f"{DETECTOR_LOW_HZ:g} to {DETECTOR_HIGH_HZ:g} Hz (kT/(C0 + C1) alone {details['ktc_sampled_v']:.4g} V)",
+        f"detector_noise_v = {keys['detector_noise_v']:.6g}",
+        f"# hold: kT/C of the share of C1 ({detector['c_first_f'] * 1e12:.3f} pF) with C2 "
+        f"({detector['c_second_f'] * 1e12:.3f} pF), as left on C2",
+        f"hold_noise_v = {keys['hold_noise_v']:.6g}",
+        "# edges: .noise current and capacitance of each node from vco to XOR0 at its crossing, "
+        "over its slope, rss, worse of the two tap edges",
+        f"edge_jitter_s = {keys['edge_jitter_s']:.6g}",
+    ]
+
+
+def write_results(folder, keys, details):
+    isf, ring, edge = details["isf"], details["ring"], details["edge"]
+    (folder / "noise.fit").write_text("\n".join(fit_lines(keys, details)) + "\n")
+
+    with open(folder / "noise_isf.csv", "w") as handle:
+        handle.write("phase,isf_per_fc,charge_fc\n")
+        for phases, values, charge in ((isf["phases"], isf["per_charge"], KICK_CHARGE),
+                                       (isf["check_phases"], isf["check_per_charge"], CHECK_CHARGE)):
+            for phase, value in zip(phases, values):
+                handle.write(f"{phase:.5f},{value * 1e-15:.6e},{charge * 1e15:g}\n")
+
+    lines = [f"{name} = {value:.6g}" for name, value in keys.items()]
+    lines += [
+        f"band: range {details['preset']['range']} cap {details['preset']['cap']} "
+        f"vctrl {details['preset']['vctrl']:.4f} V, trim code {details['trim_code']}",
+        f"q_max = {ring['q_max_c'] * 1e15:.1f} fC, stage output C = "
+        + ", ".join(f"{value * 1e15:.1f}" for value in ring["node_capacitance_f"]) + " fF",
+        f"isf linearity (double kicks) = {details['linearity_pct']:.2f} % of peak",
+        f"K_VCO from the ISF {ring['kvco_isf_hz_per_v'] / 1e6:.2f} MHz/V, from band runs "
+        f"{ring['kvco_bands_hz_per_v'] / 1e6:.2f} MHz/V, so the starve-gate gains are scaled by "
+        f"{ring['fm_scale']:.3f}",
+        f"detector: flicker part {details['detector']['sampled_flicker_v'] * 1e6:.2f} uV of "
+        f"{keys['detector_noise_v'] * 1e6:.2f} uV, kT/(C0 + C1) {details['ktc_sampled_v'] * 1e6:.2f} uV "
+        f"with C0 + C1 = {details['detector']['c_sampled_f'] * 1e12:.3f} pF",
+        f"frequency noise at 1 MHz, (rad/s)^2/Hz: white local {ring['white_local']:.4g}, "
+        f"shared {ring['white_shared']:.4g}; flicker local {ring['flicker_local']:.4g}, "
+        f"shared {ring['flicker_shared']:.4g}, exponent {ring['flicker_exponent']:.3f}",
+        f"L(1 MHz) at 1 GHz = {scaled_total_dbc(keys):.2f} dBc/Hz against {BUDGET_DBC_AT_1GHZ} dBc/Hz",
+        f"ring-only jitter, 10 kHz to 50 MHz through a first-order high-pass at "
+        f"{LOOP_CORNER_HZ / 1e6:g} MHz = {details['ring_jitter_s'] * 1e12:.2f} ps",
+        "largest shared sources at 1 MHz, (rad/s)^2/Hz:",
+    ]
+    for device, value in sorted(ring["shared_by_device"].items(), key=lambda item: -item[1])[:8]:
+        lines.append(f"  {device} {value:.4g}")
+    lines.append("edge stages (edge, node, jitter fs, C fF, slope V/ns, noise A^2/Hz):")
+    for index, node, jitter, capacitance, slope, density in edge["stages"]:
+        lines.append(f"  {index} {node} {jitter * 1e15:.2f} {capacitance * 1e15:.2f} "
+                     f"{slope * 1e-9:.2f} {density:.3g}")
+    lines.append("ngspice CPU seconds: " + ", ".join(f"{name} {value:.1f}"
+                                                    for name, value in details["cpu"].items()))
+    (folder / "noise_summary.txt").write_text("\n".join(lines) + "\n")
+    details["summary"] = lines
+
+
+def scaled_total_dbc(keys):
+    """Total L at 1 MHz offset scaled to a 1 GHz carrier."""
+    total = 10 ** (keys["ring_white_l1m_dbc"] / 10) + 10 ** (keys["ring_flicker_l1m_dbc"] / 10)
+    return noise.dbc(total) - 20 * math.log10(keys["ring_noise_f_hz"] / 1e9)
+
+
+def main():
+    folder = ngspice.run_folder()
+    ngspice.stage(folder)
+    keys = estimate_noise(folder)
+    for name, value in keys.items():
+        print_figure(name, value)
+    print_figure("ring_l1m_at_1ghz_dbc", scaled_total_dbc(keys))
+    for line in (folder / "noise_summary.txt").read_text().splitlines()[len(keys):]:
+        print(f"# {line}")
+
+
+if __name__ == "__main__":
+    ngspice.bench_main("model_noise", main)

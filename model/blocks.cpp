@@ -1,0 +1,397 @@
+// Fitted behaviour of the analog blocks
+#include "blocks.h"
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+#include <tuple>
+
+namespace model {
+
+namespace {
+
+constexpr double PI = 3.14159265358979323846;
+constexpr double OFFSET_HZ = 1e6;
+
+double from_dbc(double dbc) { return std::pow(10.0, dbc / 10.0); }
+
+}  // namespace
+
+// normal deviates
+
+double Gaussian::uniform() {
+    return (static_cast<double>(engine_() >> 11) + 0.5) * (1.0 / 9007199254740992.0);
+}
+
+double Gaussian::operator()() {
+    if (has_spare_) {
+        has_spare_ = false;
+        return spare_;
+    }
+    double u, v, s;
+    do {
+        u = 2 * uniform() - 1;
+        v = 2 * uniform() - 1;
+        s = u * u + v * v;
+    } while (s >= 1 || s == 0);
+    const double scale = std::sqrt(-2 * std::log(s) / s);
+    spare_ = v * scale;
+    has_spare_ = true;
+    return u * scale;
+}
+
+// ring noise
+
+RingNoise::RingNoise(double white_l1m_dbc, double flicker_l1m_dbc, double noise_f_hz, std::uint64_t seed)
+    : enabled_(true), gaussian_(seed) {
+    if (!(noise_f_hz > 0)) throw ModelError("the ring noise needs a positive ring_noise_f_hz");
+    // L(f) = f0^2 S_y(f) / (2 f^2), so white FM gives S_y = 2 L(1 MHz) (1 MHz / f0)^2
+    // and flicker FM gives S_y = 2 L(1 MHz) (1 MHz)^3 / (f0^2 f).
+    const double scale = OFFSET_HZ / noise_f_hz;
+    white_sy_ = 2 * from_dbc(white_l1m_dbc) * scale * scale;
+    flicker_sy_1hz_ = 2 * from_dbc(flicker_l1m_dbc) * scale * scale * OFFSET_HZ;
+
+    // A first-order process of variance s^2 and corner fc has S_y = 4 s^2 w/(w^2 + (2 pi f)^2),
+    // w = 2 pi fc. Spread m per decade with equal variances they sum to s^2 m/(f ln 10).
+    constexpr int PER_DECADE = 2;
+    const double variance = flicker_sy_1hz_ * std::log(10.0) / PER_DECADE;
+    for (double exponent = 2.5; exponent <= 8.51; exponent += 1.0 / PER_DECADE) {
+        corners_hz_.push_back(std::pow(10.0, exponent));
+        sigma_.push_back(std::sqrt(variance));
+        state_.push_back(std::sqrt(variance) * gaussian_());
+    }
+    decay_.assign(corners_hz_.size(), 0.0);
+}
+
+void RingNoise::cycle(double f, double& delay_s, double& offset) {
+    delay_s = 0;
+    offset = 0;
+    if (!enabled_) return;
+    const double period = 1 / f;
+    // per-cycle period jitter of white FM: sigma^2 = S_y / (2 f)
+    delay_s = std::sqrt(white_sy_ / (2 * f)) * gaussian_();
+
+    // The decay factors follow the period only when it moves by more than
+    // 0.1 %, which keeps exp() out of most cycles.
+    if (std::fabs(period - decay_period_) > 1e-3 * period) {
+        decay_period_ = period;
+        for (std::size_t k = 0; k < corners_hz_.size(); ++k)
+            decay_[k] = std::exp(-2 * PI * corners_hz_[k] * period);
+    }
+    for (std::size_t k = 0; k < corners_hz_.size(); ++k) {
+        const double a = decay_[k];
+        state_[k] = a * state_[k] + std::sqrt(1 - a * a) * sigma_[k] * gaussian_();
+        offset += state_[k];
+    }
+}
+
+// oscillator
+
+void Oscillator::start(double t, double f_nominal) {
+    running_ = true;
+    t_phase_ = t;
+    phase_ = 0;
+    offset_ = 0;
+    nominal_ = f_nominal;
+    frequency_ = f_nominal;
+    if (!(f_nominal > 0)) throw ModelError("the ring would start at a frequency that is not positive");
+}
+
+void Oscillator::stop() { running_ = false; }
+
+void Oscillator::set_frequency(double t, double f_nominal) {
+    if (!(f_nominal > 0)) throw ModelError("the ring frequency is not positive at this control voltage");
+    if (running_) {
+        phase_ += (t - t_phase_) * frequency_;
+        t_phase_ = t;
+    }
+    nominal_ = f_nominal;
+    frequency_ = nominal_ * (1 + offset_);
+}
+
+double Oscillator::next_edge() const {
+    return t_phase_ + std::max(0.0, 1 - phase_) / frequency_;
+}
+
+double Oscillator::edge(RingNoise* noise) {
+    const double t = next_edge();
+    ++edges_;
+    t_phase_ = t;
+    phase_ = 0;
+    if (noise && noise->enabled()) {
+        double delay = 0;
+        noise->cycle(nominal_, delay, offset_);
+        frequency_ = nominal_ * (1 + offset_);
+        phase_ = -delay * frequency_;
+    }
+    return t;
+}
+
+double Oscillator::cycles_at(double t) const {
+    if (!running_) return static_cast<double>(edges_) + phase_;
+    return static_cast<double>(edges_) + phase_ + (t - t_phase_) * frequency_;
+}
+
+double ring_frequency(const Params& params, int range, int cap, double vctrl) {
+    if (range < 0 || range >= RANGES || cap < 0 || cap >= CAP_CODES)
+        throw ModelError("band code out of range");
+    if (std::isnan(params.kvco_rel[range]))
+        throw ModelError("the fit has no kvco_rel." + std::to_string(range) + " for the range the loop entered");
+    const double dv = vctrl - params.vmid;
+    return params.band_hz[range][cap] * (1 + params.kvco_rel[range] * dv + params.kvco_curv[range] * dv * dv);
+}
+
+// divider
+
+Divider::Divider(int load_edge, int length, int half)
+    : load_edge_(load_edge), length_(length), next_(length), high_(half) {
+    set_state(0, length, length, half);
+}
+
+void Divider::set_state(int position, int length, int next_length, int half) {
+    if (length < MOD_MIN || length > MOD_MAX || next_length < MOD_MIN || next_length > MOD_MAX)
+        throw ModelError("divider modulus out of range");
+    if (half < 1 || half >= length) throw ModelError("divider high time does not fit its cycle");
+    position_ = position;
+    length_ = length;
+    next_ = next_length;
+    high_ = half;
+}
+
+Divider::Step Divider::edge(int mod, int half) {
+    Step step;
+    ++position_;
+    const int sample = load_edge_ >= 1 ? load_edge_ : length_ + load_edge_;
+    if (sample < 1 || sample > length_)
+        throw ModelError("the divider's load edge " + std::to_string(load_edge_) + " lies outside a cycle of " +
+                         std::to_string(length_));
+    if (position_ == sample) {
+        if (mod < MOD_MIN || mod > MOD_MAX) throw ModelError("modulus word " + std::to_string(mod) + " out of range");
+        next_ = mod;
+    }
+    if (position_ == length_) {
+        step.rise = true;
+        position_ = 0;
+        length_ = next_;
+        if (half < 1 || half >= length_)
+            throw ModelError("divider high time " + std::to_string(half) + " does not fit a cycle of " +
+                             std::to_string(length_));
+        high_ = half;
+    } else if (position_ == high_) {
+        step.fall = true;
+    }
+    return step;
+}
+
+// delay line
+
+const std::array<bool, TAPS>& DelayLine::edge(bool sample, int unit, bool tapen) {
+    const unsigned m = 8 + static_cast<unsigned>(std::min(unit, 4));
+    index_ = (index_ + 1) % SIZE;
+    history_[index_] = sample;
+    const bool centre = history_[(index_ + SIZE - m) % SIZE];
+    taps_[1] = centre;
+    taps_[0] = tapen ? sample : centre;
+    taps_[2] = tapen ? static_cast<bool>(history_[(index_ + SIZE - 2 * m) % SIZE]) : centre;
+    return taps_;
+}
+
+// detector
+
+Detector::Detector(const Params& params)
+    : params_(params), tau_s_(params.tau_by_code[0]), v0_(params.vmid), v1_(params.vmid), vctrl_(params.vmid) {}
+
+void Detector::set_params(double t, const Params& params) {
+    advance(t);
+    params_ = params;
+}
+
+void Detector::set_tau(double t, double tau_s) {
+    if (!(tau_s > 0)) throw ModelError("the detector's tau is not positive");
+    advance(t);
+    tau_s_ = tau_s;
+}
+
+double Detector::drive() const {
+    double sum = 0;
+    for (int tap = 0; tap < TAPS; ++tap)
+        if (inputs_[0] != inputs_[tap + 1]) sum += params_.weights[tap];
+    return params_.vdd * sum;
+}
+
+void Detector::advance(double t) {
+    const double dt = t - t_;
+    if (dt <= 0) return;
+    const double target = drive();
+    if (s1_) {
+        v0_ = target + (v0_ - target) * std::exp(-dt / tau_s_);
+        v1_ = v0_;
+    } else {
+        v0_ = target + (v0_ - target) * std::exp(-dt / (tau_s_ * params_.c0_share));
+    }
+    if (hold_) {
+        if (std::isnan(params_.droop_v_per_s)) throw ModelError("the fit has no droop_v_per_s, and hold is set");
+        vctrl_ += params_.droop_v_per_s * dt;
+    }
+    if (preset_) v1_ = vctrl_ = params_.vmid;
+    t_ = t;
+}
+
+void Detector::set_input(double t, int input, bool level) {
+    advance(t);
+    inputs_[input] = level;
+}
+
+void Detector::ph1_rise(double t) {
+    advance(t);
+    if (preset_) return;
+    const double shared = params_.c0_share * v0_ + (1 - params_.c0_share) * v1_;
+    v0_ = v1_ = shared;
+    s1_ = true;
+}
+
+void Detector::ph1_fall(double t, double noise_v) {
+    advance(t);
+    if (!s1_) return;
+    s1_ = false;
+    v1_ += noise_v;
+}
+
+void Detector::ph2_rise(double t, double noise_v) {
+    advance(t);
+    if (preset_ || hold_) return;
+    vctrl_ = params_.share_z * vctrl_ + (1 - params_.share_z) * v1_ + noise_v;
+    v1_ = vctrl_;
+}
+
+void Detector::set_preset(double t, bool on) {
+    advance(t);
+    preset_ = on;
+    if (on) {
+        s1_ = false;
+        v1_ = vctrl_ = params_.vmid;
+    }
+}
+
+void Detector::set_hold(double t, bool on) {
+    advance(t);
+    hold_ = on;
+}
+
+void Detector::set_state(double v0, double v1, double vctrl) {
+    v0_ = v0;
+    v1_ = v1;
+    vctrl_ = vctrl;
+}
+
+// counter
+
+void Counter::edge(bool cnten) {
+    if (!clear_ && second_) count_ = (count_ + 1) & COUNT_MASK;
+    second_ = first_;
+    first_ = cnten;
+}
+
+void Counter::set_clear(bool clear) {
+    clear_ = clear;
+    if (clear) count_ = 0;
+}
+
+// detector self-check
+
+void fit_pole(const std::vector<double>& samples, double& pole, double& final_value) {
+    const std::size_t pairs = samples.size() - 1;
+    if (samples.size() < 6) throw ModelError("too few samples for a pole");
+    double mean_x = 0, mean_y = 0;
+    for (std::size_t i = 0; i < pairs; ++i) {
+        mean_x += samples[i];
+        mean_y += samples[i + 1];
+    }
+    mean_x /= pairs;
+    mean_y /= pairs;
+    double sxx = 0, sxy = 0;
+    for (std::size_t i = 0; i < pairs; ++i) {
+        sxx += (samples[i] - mean_x) * (samples[i] - mean_x);
+        sxy += (samples[i] - mean_x) * (samples[i + 1] - mean_y);
+    }
+    if (!(sxx > 0)) throw ModelError("the step response does not move");
+    pole = sxy / sxx;
+    if (!(pole > 0 && pole < 1)) throw ModelError("the pole fit gives z = " + std::to_string(pole));
+    const double offset = mean_y - pole * mean_x;
+    final_value = offset / (1 - pole);
+}
+
+DetectorFigures detector_figures(const Params& params, double tau_s) {
+    // the mssf_pole bench's schedule, from its first ref edge
+    const double period = 1 / params.fref_hz;
+    constexpr int PERIODS = 50;
+    constexpr int STEP_PERIOD = 30;
+    constexpr int SETTLED = 5;
+    constexpr int FIT = 15;
+    constexpr double STEP = 100e-12;
+    const double preset_end = 39e-9;
+    const double sample_offset = 4.5e-9;
+
+    enum Kind { INPUT, PH1_RISE, PH1_FALL, PH2_RISE, PRESET_OFF, SAMPLE };
+    struct Event {
+        double t;
+        int order;
+        Kind kind;
+        int input;
+        bool level;
+    };
+    std::vector<Event> events;
+    int order = 0;
+    auto add = [&](double t, Kind kind, int input = 0, bool level = false) {
+        events.push_back({t, order++, kind, input, level});
+    };
+    const double d = params.xor_delay_s;
+    for (int n = 0; n <= PERIODS; ++n) {
+        const double rise = n * period;
+        const double fall = rise + period / 2;
+        add(rise + d, INPUT, 0, true);
+        add(fall + d, INPUT, 0, false);
+        add(Nonov::ph1_rise(params, rise), PH1_RISE);
+        add(Nonov::ph1_fall(params, fall), PH1_FALL);
+        add(Nonov::ph2_rise(params, fall), PH2_RISE);
+        const double tap = rise + period / 4 + (n >= STEP_PERIOD ? STEP : 0.0);
+        for (int input = 1; input <= TAPS; ++input) {
+            add(tap + d, INPUT, input, true);
+            add(tap + period / 2 + d, INPUT, input, false);
+        }
+        if (n < PERIODS) add(rise + sample_offset, SAMPLE);
+    }
+    add(preset_end, PRESET_OFF);
+    std::sort(events.begin(), events.end(),
+              [](const Event& a, const Event& b) { return std::tie(a.t, a.order) < std::tie(b.t, b.order); });
+
+    Detector detector(params);
+    detector.set_tau(0, tau_s);
+    detector.set_preset(0, true);
+    std::vector<double> samples;
+    for (const Event& event : events) {
+        switch (event.kind) {
+            case INPUT: detector.set_input(event.t, event.input, event.level); break;
+            case PH1_RISE: detector.ph1_rise(event.t); break;
+            case PH1_FALL: detector.ph1_fall(event.t, 0); break;
+            case PH2_RISE: detector.ph2_rise(event.t, 0); break;
+            case PRESET_OFF: detector.set_preset(event.t, false); break;
+            case SAMPLE:
+                detector.advance(event.t);
+                samples.push_back(detector.vctrl());
+                break;
+        }
+    }
+
+    double centre = 0;
+    for (int n = STEP_PERIOD - SETTLED; n < STEP_PERIOD; ++n) centre += samples[n] / SETTLED;
+    DetectorFigures figures{};
+    double final_value = 0;
+    fit_pole(std::vector<double>(samples.begin() + STEP_PERIOD, samples.begin() + STEP_PERIOD + FIT), figures.pole_z,
+             final_value);
+    figures.centre_v = centre;
+    figures.kpd_v_per_s = (final_value - centre) / STEP;
+    return figures;
+}
+
+}  // namespace model

@@ -1,0 +1,573 @@
+// Known-answer tests of the loop model's blocks and fit reader
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "blocks.h"
+#include "check.h"
+#include "fit.h"
+#include "logic.h"
+#include "loop.h"
+
+using namespace model;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+std::string design_fit_path;
+
+void check_near(double measured, double expected, double tolerance, const std::string& what) {
+    char text[256];
+    std::snprintf(text, sizeof text, "%s: %.12g against %.12g (tolerance %.3g)", what.c_str(), measured, expected,
+                  tolerance);
+    check(std::fabs(measured - expected) <= tolerance, text);
+}
+
+void check_throws(const std::function<void()>& call, const std::string& what, const std::string& mention = "") {
+    check_throws_of<ModelError>(call, what, mention);
+}
+
+// A small fit with round numbers, independent of the design fit
+Fit test_fit() {
+    Fit fit;
+    fit.corner = "test";
+    fit.vdd = 1.8;
+    fit.temp_c = 27;
+    fit.fref_hz = 1e8;
+    fit.vmid = 0.45;
+    fit.vlo = 0.36;
+    fit.vhi = 0.54;
+    for (int range = 0; range < RANGES; ++range) {
+        fit.band_hz[range].assign(CAP_CODES, 1e9);
+        fit.kvco_rel[range] = 0.08;
+        fit.kvco_curv[range] = -0.05;
+    }
+    fit.band_hz[2][77] = 1.02e9;
+    fit.mmd_delay_s = 0.25e-9;
+    fit.mmd_load_edge = -1;
+    fit.dline_setup_s = 0.06e-9;
+    fit.dline_rise_s = 0.12e-9;
+    fit.dline_fall_s = 0.12e-9;
+    fit.xor_delay_s = 0.3e-9;
+    fit.weights = {0.274, 0.452, 0.274};
+    fit.tau_s = 1e-9;
+    fit.c0_share = 1.0 / 7;
+    fit.share_z = 0.4;
+    fit.nonov_delay_s = 0.15e-9;
+    fit.nonov_gap_s = 0.2e-9;
+    fit.kpd_v_per_s = 0.4e9;
+    fit.centre_v = 0.45;
+    fit.pole_z = 0.4;
+    fit.trim_code = 50;
+    for (int code = 0; code < TRIM_CODES; ++code) fit.trim_law.push_back(0.5 + code / 100.0);
+    fit.rccal_threshold = 1.005;
+    fit.refdcc_delay_s = 0.3e-9;
+    fit.refdcc_duty_in = {0.40, 0.45, 0.50, 0.55, 0.60};
+    fit.refdcc_duty_out = {0.498, 0.499, 0.5, 0.501, 0.502};
+    fit.droop_v_per_s = 0;
+    return fit;
+}
+
+class FixedLogic : public Logic {
+  public:
+    explicit FixedLogic(const LogicOutputs& out) : out_(out) {}
+    LogicOutputs eval(const LogicInputs&) override { return out_; }
+
+  private:
+    LogicOutputs out_;
+};
+
+LogicOutputs fixed_codes(int range, int cap, int mod, int half, int unit, bool tapen) {
+    LogicOutputs out;
+    out.trim = 50;
+    out.range = range;
+    out.cap = cap;
+    out.mod = mod;
+    out.half = half;
+    out.unit = unit;
+    out.tapen = tapen;
+    out.pd = false;
+    out.preset = false;
+    out.hold = true;
+    out.cntclr = true;
+    return out;
+}
+
+// Loop with fixed codes, S2 held open and vctrl at vctrl from t = -prerun
+std::unique_ptr<Loop> fixed_loop(const Fit& fit, const LogicOutputs& out, double vctrl, bool reference,
+                                 double first_rise = 2e-9) {
+    LoopSettings settings;
+    settings.pclk_hz = 0;
+    settings.reference = reference;
+    settings.refin_first_rise_s = first_rise;
+    settings.prerun_s = 40e-9;
+    settings.prerun_vctrl = vctrl;
+    return std::make_unique<Loop>(fit, nullptr, 0, std::make_unique<FixedLogic>(out), settings);
+}
+
+bool contains(const std::vector<double>& times, double t, double tolerance) {
+    const auto found = std::lower_bound(times.begin(), times.end(), t - tolerance);
+    return found != times.end() && *found <= t + tolerance;
+}
+
+// oscillator
+
+void oscillator_band_and_gain() {
+    const Fit fit = test_fit();
+    const Params params = params_of(fit);
+
+    // f = band (1 + k1 dv + k2 dv^2), on both sides of vmid
+    for (double dv : {0.2, -0.15}) {
+        const double expected = 1.02e9 * (1 + 0.08 * dv - 0.05 * dv * dv);
+        check_near(ring_frequency(params, 2, 77, 0.45 + dv), expected, 1e-6, "ring_frequency");
+        Oscillator oscillator;
+        oscillator.start(0, ring_frequency(params, 2, 77, 0.45 + dv));
+        const int cycles = 100000;
+        double t = 0;
+        for (int n = 0; n < cycles; ++n) t = oscillator.edge(nullptr);
+        check_near(cycles / t / expected, 1.0, 1e-10, "free-running frequency at dv " + std::to_string(dv));
+    }
+
+    // a change within a cycle keeps the phase reached
+    Oscillator oscillator;
+    oscillator.start(0, 1e9);
+    oscillator.set_frequency(0.37e-9, 2e9);
+    check_near(oscillator.next_edge(), 0.37e-9 + 0.63 / 2e9, 1e-21, "edge after a change of frequency");
+
+    // in the loop, with S2 open, counted at the reference grid
+    auto loop = fixed_loop(fit, fixed_codes(2, 77, 10, 5, 2, true), 0.65, true);
+    loop->run_until(2.1e-6);
+    const auto& cycles = loop->grid_cycles();
+    const double span = loop->grid_time(static_cast<long long>(cycles.size()) - 1) - loop->grid_time(10);
+    const double measured = (cycles.back() - cycles[10]) / span;
+    check_near(measured / (1.02e9 * (1 + 0.08 * 0.2 - 0.05 * 0.04)), 1.0, 1e-10, "loop oscillator at vctrl 0.65 V");
+}
+
+// divider
+
+void divider_period_and_high_time() {
+    Fit fit = test_fit();
+    fit.dline_fall_s = 0.15e-9;
+    auto loop = fixed_loop(fit, fixed_codes(0, 0, 11, 5, 2, true), 0.45, false);
+    loop->run_until(1e-6);
+    const double period = 1e-9;
+    const auto& rises = loop->fbdiv_rises();
+    const auto& falls = loop->fbdiv_falls();
+    check(rises.size() > 50, "too few fbdiv cycles");
+    for (std::size_t k = 1; k < rises.size(); ++k)
+        check_near(rises[k] - rises[k - 1], 11 * period, 1e-15, "fbdiv period");
+    for (std::size_t k = 0; k + 1 < rises.size(); ++k) {
+        const auto fall = std::upper_bound(falls.begin(), falls.end(), rises[k]);
+        check(fall != falls.end(), "fbdiv never fell");
+        if (fall != falls.end()) check_near(*fall - rises[k], 5 * period, 1e-15, "fbdiv high time");
+    }
+    const auto& tap_rises = loop->tap_rises()[0];
+    const auto& tap_falls = loop->tap_falls()[0];
+    for (std::size_t k = 1; k < tap_rises.size(); ++k)
+        check_near(tap_rises[k] - tap_rises[k - 1], 11 * period, 1e-15, "tap0 period");
+    const auto fall = std::upper_bound(tap_falls.begin(), tap_falls.end(), tap_rises[2]);
+    check_near(*fall - tap_rises[2], 5 * period + 0.03e-9, 1e-15, "tap0 high time with a slower fall");
+
+    // which word sets which cycle: load edge -1 samples on the edge before the
+    // launching edge, load edge 3 on the third edge after it
+    for (int load_edge : {-1, 3}) {
+        Divider divider(load_edge, 10, 5);
+        const int change = 37;
+        std::vector<int> launches;
+        for (int n = 1; n < 120; ++n)
+            if (divider.edge(n < change ? 10 : 12, 5).rise) launches.push_back(n);
+        for (std::size_t j = 1; j + 1 < launches.size(); ++j) {
+            const int sample = load_edge < 0 ? launches[j] + load_edge : launches[j - 1] + load_edge;
+            const int expected = sample < change ? 10 : 12;
+            check(launches[j + 1] - launches[j] == expected,
+                  "load edge " + std::to_string(load_edge) + ": cycle " + std::to_string(j) + " has " +
+                      std::to_string(launches[j + 1] - launches[j]) + " edges, " + std::to_string(expected) +
+                      " expected");
+        }
+    }
+    check_throws([] {
+        Divider divider(12, 10, 5);
+        for (int n = 0; n < 30; ++n) divider.edge(10, 5);
+    }, "load edge past the cycle");
+    check_throws([] {
+        Divider divider(-1, 10, 5);
+        for (int n = 0; n < 30; ++n) divider.edge(16, 5);
+    }, "modulus 16", "16");
+    check_throws([] {
+        Divider divider(-1, 10, 5);
+        for (int n = 0; n < 30; ++n) divider.edge(7, 7);
+    }, "high time as long as the cycle");
+}
+
+// delay line
+
+void taps_lag_m_and_2m() {
+    const Fit fit = test_fit();
+    const double period = 1e-9;
+    for (int unit = 0; unit <= 4; ++unit) {
+        const int m = 8 + unit;
+        auto loop = fixed_loop(fit, fixed_codes(0, 0, 13, 6, unit, true), 0.45, false);
+        loop->run_until(1e-6);
+        const auto& taps = loop->tap_rises();
+        check(taps[2].size() > 40, "too few tap2 edges");
+        for (std::size_t k = 3; k < taps[2].size(); ++k) {
+            check(contains(taps[0], taps[2][k] - 2 * m * period, 1e-15), "tap2 is not 2M after tap0 at unit " +
+                                                                              std::to_string(unit));
+            check(contains(taps[1], taps[2][k] - m * period, 1e-15), "tap2 is not M after tap1 at unit " +
+                                                                         std::to_string(unit));
+        }
+    }
+
+    // tapen low puts the centre tap on all three
+    auto loop = fixed_loop(fit, fixed_codes(0, 0, 13, 6, 2, false), 0.45, false);
+    loop->run_until(1e-6);
+    const auto& taps = loop->tap_rises();
+    check(taps[0] == taps[1] && taps[2] == taps[1] && taps[1].size() > 40, "tapen low: taps differ from the centre");
+
+    // retiming latency of tap0 after the launching edge, by setup time
+    for (auto [setup, cycles] : {std::pair{0.06e-9, 1}, std::pair{0.8e-9, 2}, std::pair{-0.3e-9, 0}}) {
+        Fit shifted = test_fit();
+        shifted.dline_setup_s = setup;
+        // a flop's output follows its sample, as in the line that captures on the falling edge
+        if (setup < 0) shifted.dline_rise_s = shifted.dline_fall_s = 0.5e-9;
+        auto retimed = fixed_loop(shifted, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false);
+        retimed->run_until(0.5e-6);
+        const auto& fbdiv = retimed->fbdiv_rises();
+        const auto& tap0 = retimed->tap_rises()[0];
+        for (std::size_t k = 2; k + 2 < fbdiv.size(); ++k) {
+            const double launch = fbdiv[k] - shifted.mmd_delay_s;
+            check(contains(tap0, launch + cycles * period + shifted.dline_rise_s, 1e-15),
+                  "setup " + std::to_string(setup * 1e9) + " ns: tap0 is not " + std::to_string(cycles) +
+                      " cycles after the launching edge");
+        }
+    }
+    Fit reaching = test_fit();
+    reaching.dline_setup_s = -1.5e-9;
+    check_throws([&] { fixed_loop(reaching, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false)->run_until(1e-7); },
+                 "a sample after the tap changes", "dline_setup_s");
+}
+
+// sampled detector
+
+// Steady V1 at the end of ph1 with ref high for the first half period and tap
+// k high for half a period from lag k. It holds for n <= d <= n + g and
+// n + g < lag + d < T/2 + n, with d the XOR delay, n nonov's delay and g its gap.
+double closed_form_v1(const Params& p, double tau, const std::array<double, TAPS>& lags,
+                      const std::array<double, TAPS>& weights) {
+    const double period = 1 / p.fref_hz;
+    const double d = p.xor_delay_s;
+    const double start = p.nonov_delay_s + p.nonov_gap_s;
+    const double end = period / 2 + p.nonov_delay_s;
+    const double c = p.c0_share;
+    const double tau0 = c * tau;
+    const double gamma = std::exp(-(end - start) / tau);
+    const double alpha = std::exp(-(period / 2 + p.nonov_gap_s) / tau0);
+    double beta = 0, delta = 0;
+    for (int k = 0; k < TAPS; ++k) {
+        const double lag = lags[k];
+        delta += weights[k] * p.vdd * (std::exp(-(end - lag - d) / tau) - gamma);
+        const double tail = std::exp(-(start - d) / tau0);
+        beta += weights[k] * p.vdd *
+                ((1 - std::exp(-lag / tau0)) * std::exp(-(period / 2 - lag) / tau0) * tail + (1 - tail));
+    }
+    return (gamma * c * beta + delta) / (1 - gamma * (c * alpha + 1 - c));
+}
+
+// The detector fed with those edges for sixty periods; V1 after the last ph1
+double simulated_v1(const Params& p, double tau, const std::array<double, TAPS>& lags) {
+    const double period = 1 / p.fref_hz;
+    struct Step {
+        double t;
+        int order;
+        int kind;
+        int input;
+        bool level;
+    };
+    std::vector<Step> steps;
+    int order = 0;
+    for (int n = 0; n < 60; ++n) {
+        const double rise = n * period;
+        const double fall = rise + period / 2;
+        steps.push_back({rise + p.xor_delay_s, order++, 0, 0, true});
+        steps.push_back({fall + p.xor_delay_s, order++, 0, 0, false});
+        steps.push_back({Nonov::ph1_rise(p, rise), order++, 1, 0, false});
+        steps.push_back({Nonov::ph1_fall(p, fall), order++, 2, 0, false});
+        for (int k = 0; k < TAPS; ++k) {
+            steps.push_back({rise + lags[k] + p.xor_delay_s, order++, 0, k + 1, true});
+            steps.push_back({rise + lags[k] + period / 2 + p.xor_delay_s, order++, 0, k + 1, false});
+        }
+    }
+    std::sort(steps.begin(), steps.end(),
+              [](const Step& a, const Step& b) { return std::tie(a.t, a.order) < std::tie(b.t, b.order); });
+    Detector detector(p);
+    detector.set_tau(0, tau);
+    for (const Step& step : steps) {
+        if (step.kind == 0) detector.set_input(step.t, step.input, step.level);
+        else if (step.kind == 1) detector.ph1_rise(step.t);
+        else detector.ph1_fall(step.t, 0);
+    }
+    return detector.v1();
+}
+
+void detector_characteristic() {
+    const Params p = params_of(test_fit());
+    const double tau = 1e-9;
+    const std::array<double, TAPS> kaiser = {0.274, 0.452, 0.274};
+    const std::vector<std::array<double, TAPS>> cases = {
+        {1.5e-9, 1.5e-9, 1.5e-9}, {2.5e-9, 2.5e-9, 2.5e-9}, {3.5e-9, 3.5e-9, 3.5e-9}, {2.2e-9, 2.5e-9, 3.1e-9}};
+    for (const auto& lags : cases) {
+        const double expected = closed_form_v1(p, tau, lags, kaiser);
+        check_near(simulated_v1(p, tau, lags), expected, 1e-9, "V1 at lags " + std::to_string(lags[0] * 1e9) +
+                                                                   ", " + std::to_string(lags[2] * 1e9) + " ns");
+
+        // each of these slips must move the answer far past the tolerance
+        const std::array<double, TAPS> mirrored = {5e-9 - lags[0], 5e-9 - lags[1], 5e-9 - lags[2]};
+        check(std::fabs(closed_form_v1(p, 2 * tau, lags, kaiser) - expected) > 1e-3, "tau x2 is not distinguished");
+        check(std::fabs(closed_form_v1(p, tau, mirrored, kaiser) - expected) > 1e-3 || lags[0] == 2.5e-9,
+              "the falling slope is not distinguished");
+    }
+    const std::array<double, TAPS> uneven = {2.2e-9, 2.5e-9, 3.1e-9};
+    check(std::fabs(closed_form_v1(p, tau, uneven, {0.452, 0.274, 0.274}) - closed_form_v1(p, tau, uneven, kaiser)) >
+              1e-3,
+          "swapped weights are not distinguished");
+
+    // the slope is positive: a later tap raises V1
+    const std::array<double, TAPS> quadrature = {2.5e-9, 2.5e-9, 2.5e-9};
+    const std::array<double, TAPS> later = {2.51e-9, 2.51e-9, 2.51e-9};
+    const double slope = (simulated_v1(p, tau, later) - simulated_v1(p, tau, quadrature)) / 10e-12;
+    const double expected_slope =
+        (closed_form_v1(p, tau, later, kaiser) - closed_form_v1(p, tau, quadrature, kaiser)) / 10e-12;
+    check(slope > 0, "the detector's slope is negative at quadrature");
+    check_near(slope / expected_slope, 1.0, 1e-5, "slope at quadrature");
+
+    // the mssf_pole schedule: centre, DC gain, and the pole z + (1 - z)(1 - c) exp(-T_ph1 / tau)
+    const DetectorFigures figures = detector_figures(p, tau);
+    const std::array<double, TAPS> stepped = {2.6e-9, 2.6e-9, 2.6e-9};
+    check_near(figures.centre_v, closed_form_v1(p, tau, quadrature, kaiser), 1e-9, "centre");
+    check_near(figures.kpd_v_per_s,
+               (closed_form_v1(p, tau, stepped, kaiser) - closed_form_v1(p, tau, quadrature, kaiser)) / 100e-12,
+               1e-9 * 1e10, "K_PD");
+    // The regression's last samples sit 1e-7 V from the final value, so rounding limits it to about 1e-9.
+    const double gamma = std::exp(-(5e-9 - p.nonov_gap_s) / tau);
+    check_near(figures.pole_z, p.share_z + (1 - p.share_z) * (1 - p.c0_share) * gamma, 1e-7, "pole");
+
+    // the same characteristic through the loop's own event timing, S2 open
+    Fit fit = test_fit();
+    fit.band_hz[0][0] = 1e9;
+    const LogicOutputs codes = fixed_codes(0, 0, 10, 5, 2, true);
+    auto open = fixed_loop(fit, codes, 0.45, false);
+    open->run_until(60e-9);
+    const auto& open_taps = open->tap_rises()[1];
+    const double lag = 2.2e-9;
+    const double tap = *std::lower_bound(open_taps.begin(), open_taps.end(), 5e-9);
+    auto loop = fixed_loop(fit, codes, 0.45, true, tap - lag - fit.refdcc_delay_s);
+    loop->run_until(1e-6);
+    const auto& rises = loop->ref_rises();
+    const auto& taps = loop->tap_rises()[1];
+    check_near(*std::lower_bound(taps.begin(), taps.end(), rises[50]) - rises[50], lag, 1e-15, "loop lag");
+    check_near(loop->periods().back().v1, closed_form_v1(p, tau, {lag, lag, lag}, kaiser), 1e-9, "V1 in the loop");
+}
+
+// ring noise
+
+void fft(std::vector<std::complex<double>>& data) {
+    const std::size_t n = data.size();
+    for (std::size_t i = 1, j = 0; i < n; ++i) {
+        std::size_t bit = n >> 1;
+        for (; j & bit; bit >>= 1) j ^= bit;
+        j ^= bit;
+        if (i < j) std::swap(data[i], data[j]);
+    }
+    for (std::size_t length = 2; length <= n; length <<= 1) {
+        const std::complex<double> step = std::polar(1.0, -2 * pi / static_cast<double>(length));
+        for (std::size_t start = 0; start < n; start += length) {
+            std::complex<double> w = 1;
+            for (std::size_t k = 0; k < length / 2; ++k) {
+                const auto even = data[start + k];
+                const auto odd = data[start + k + length / 2] * w;
+                data[start + k] = even + odd;
+                data[start + k + length / 2] = even - odd;
+                w *= step;
+            }
+        }
+    }
+}
+
+// L(1 MHz) of a free-running ring from its edge times, via the PSD of the
+// period deviations (Welch, Hann) divided by |1 - exp(-j w)|^2, referred to
+// 1 MHz by the slope of the part under test
+double measured_l1m_dbc(double f0, RingNoise noise, double slope) {
+    Oscillator oscillator;
+    oscillator.start(0, f0);
+    const std::size_t count = 1 << 20;
+    std::vector<double> deviation(count);
+    double previous = 0;
+    for (std::size_t n = 0; n < count; ++n) {
+        const double t = oscillator.edge(&noise);
+        deviation[n] = (t - previous) - 1 / f0;
+        previous = t;
+    }
+    const std::size_t segment = 1 << 14;
+    std::vector<double> window(segment), psd(segment / 2 + 1, 0.0);
+    double window_power = 0;
+    for (std::size_t i = 0; i < segment; ++i) {
+        window[i] = 0.5 - 0.5 * std::cos(2 * pi * i / segment);
+        window_power += window[i] * window[i];
+    }
+    int segments = 0;
+    for (std::size_t start = segment; start + segment <= count; start += segment / 2) {
+        double mean = 0;
+        for (std::size_t i = 0; i < segment; ++i) mean += deviation[start + i] / segment;
+        std::vector<std::complex<double>> data(segment);
+        for (std::size_t i = 0; i < segment; ++i) data[i] = (deviation[start + i] - mean) * window[i];
+        fft(data);
+        for (std::size_t k = 0; k <= segment / 2; ++k) psd[k] += std::norm(data[k]);
+        ++segments;
+    }
+    double sum = 0;
+    int bins = 0;
+    for (std::size_t k = 1; k < segment / 2; ++k) {
+        const double f = f0 * k / segment;
+        if (f < 0.8e6 || f > 1.25e6) continue;
+        const double sy = 2 * psd[k] / (f0 * window_power * segments);
+        const double sx = sy / (4 * std::pow(std::sin(pi * f / f0), 2));
+        sum += 2 * pi * pi * f0 * f0 * sx * std::pow(f / 1e6, slope);
+        ++bins;
+    }
+    return 10 * std::log10(sum / bins);
+}
+
+void ring_noise_level() {
+    // white FM alone, at the fit frequency and at 0.8 of it (L scales with f^2)
+    const RingNoise white(-95, -250, 1e9, 11);
+    check_near(measured_l1m_dbc(1e9, white, 2), -95, 1.0, "white FM L(1 MHz) at 1 GHz (dBc/Hz)");
+    check_near(measured_l1m_dbc(0.8e9, white, 2), -95 + 20 * std::log10(0.8), 1.0,
+               "white FM L(1 MHz) at 0.8 GHz (dBc/Hz)");
+
+    // flicker FM alone
+    const RingNoise flicker(-250, -97, 1e9, 12);
+    check_near(measured_l1m_dbc(1e9, flicker, 3), -97, 1.0, "flicker FM L(1 MHz) at 1 GHz (dBc/Hz)");
+
+    // a white level 6 dB off must be told apart
+    check(std::fabs(measured_l1m_dbc(1e9, RingNoise(-89, -250, 1e9, 13), 2) + 95) > 3,
+          "a 6 dB error in the white level is not distinguished");
+
+    // silent without noise
+    Oscillator oscillator;
+    oscillator.start(0, 1e9);
+    double t = 0;
+    for (int n = 0; n < 1000; ++n) t = oscillator.edge(nullptr);
+    check_near(t, 1000e-9, 1e-18, "noiseless edges");
+}
+
+// fit reader
+
+std::string read_text(const std::string& path) {
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string replace_line(const std::string& text, const std::string& key, const std::string& line) {
+    std::istringstream lines(text);
+    std::string current, result;
+    while (std::getline(lines, current)) {
+        if (current.rfind(key + " =", 0) == 0) {
+            if (!line.empty()) result += line + "\n";
+        } else {
+            result += current + "\n";
+        }
+    }
+    return result;
+}
+
+void fit_reader() {
+    const std::string text = read_text(design_fit_path);
+    check(!text.empty(), "cannot read " + design_fit_path);
+    const Fit fit = parse_fit(text, "design");
+    check(fit.trim_code == 50 && fit.mmd_load_edge == -1 && fit.band_hz[3].size() == 256, "design fit fields");
+    check_near(fit.band_hz[0][0], 1.06e9, 1, "band_hz.0 at cap 0");
+    check(fit.edge_jitter_s.has_value(), "noise keys not read");
+
+    check_throws([&] { parse_fit(replace_line(text, "tau_s", ""), "fit"); }, "missing key", "tau_s");
+    check_throws([&] { parse_fit(text + "tau_extra = 1\n", "fit"); }, "unknown key", "tau_extra");
+    check_throws([&] { parse_fit(text + "vmid = 0.45\n", "fit"); }, "repeated key", "vmid");
+    check_throws([&] { parse_fit(replace_line(text, "vmid", "vmid = 0.45x"), "fit"); }, "garbled number", "0.45x");
+    check_throws([&] { parse_fit(replace_line(text, "xor_delay_s", "xor_delay_s = nan"), "fit"); }, "nan", "nan");
+    check_throws([&] { parse_fit(replace_line(text, "trim_code", "trim_code = 50.5"), "fit"); }, "integer", "50.5");
+    check_throws([&] { parse_fit(replace_line(text, "weights", "weights = 0.274 0.452"), "fit"); }, "short list",
+                 "weights");
+    check_throws([&] { parse_fit(replace_line(text, "corner", "corner tt"), "fit"); }, "line without =");
+    check_throws([&] { parse_fit(replace_line(text, "weights", "weights = 0.3 0.452 0.274"), "fit"); },
+                 "weights not summing to 1");
+    check_throws([] { read_fit("build/model/nokit_missing_fit.txt"); }, "missing file");
+
+    // a fit without the noise keys still reads; a noisy run then needs them
+    std::string quiet = text;
+    for (const char* key : {"ring_noise_f_hz", "ring_white_l1m_dbc", "ring_flicker_l1m_dbc", "detector_noise_v",
+                            "hold_noise_v", "edge_jitter_s"})
+        quiet = replace_line(quiet, key, "");
+    const Fit silent = parse_fit(quiet, "quiet");
+    require_noise_keys(silent, parse_noise("none"));
+    check_throws([&] { require_noise_keys(silent, parse_noise("ring")); }, "ring noise without its keys",
+                 "ring_noise_f_hz");
+    check_throws([] { parse_noise("thermal"); }, "unknown noise source", "thermal");
+
+    // a lock bench's fit holds the gain of one range and no droop
+    std::string single = replace_line(replace_line(text, "kvco_rel.0", ""), "kvco_curv.0", "");
+    single = replace_line(single, "droop_v_per_s", "");
+    const Params one_range = params_of(parse_fit(single, "single"));
+    ring_frequency(one_range, 1, 0, fit.vmid);
+    check_throws([&] { ring_frequency(one_range, 0, 0, fit.vmid); }, "a range without its gain", "kvco_rel.0");
+    check_throws([&] { parse_fit(replace_line(text, "kvco_curv.2", ""), "fit"); }, "kvco_rel without kvco_curv",
+                 "kvco_curv.2");
+    std::string gainless = text;
+    for (int range = 0; range < RANGES; ++range)
+        for (const char* key : {"kvco_rel.", "kvco_curv."})
+            gainless = replace_line(gainless, key + std::to_string(range), "");
+    check_throws([&] { parse_fit(gainless, "fit"); }, "no range with a gain", "kvco_rel");
+}
+
+// counter and duty table
+
+void counter_and_duty() {
+    Counter counter;
+    counter.set_clear(false);
+    for (int n = 0; n < 500; ++n) counter.edge(n >= 10 && n < 110);
+    check(counter.value() == 100, "counter: " + std::to_string(counter.value()) + " edges, 100 expected");
+    counter.set_clear(true);
+    check(counter.value() == 0, "counter not cleared");
+    counter.set_clear(false);
+    for (int n = 0; n < 5000; ++n) counter.edge(true);
+    check(counter.value() == (4998 & COUNT_MASK), "counter does not wrap at 12 bits");
+
+    const Params p = params_of(test_fit());
+    check_near(corrected_duty(p, 0.425), 0.4985, 1e-12, "duty between points");
+    check_near(corrected_duty(p, 0.6), 0.502, 1e-12, "duty at the end");
+    check_throws([&] { corrected_duty(p, 0.35); }, "duty below the table");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    design_fit_path = argc > 1 ? argv[1] : "tests/cases/model/fit_tt_design.txt";
+    run("oscillator_band_and_gain", oscillator_band_and_gain);
+    run("divider_period_and_high_time", divider_period_and_high_time);
+    run("taps_lag_m_and_2m", taps_lag_m_and_2m);
+    run("detector_characteristic", detector_characteristic);
+    run("ring_noise_level", ring_noise_level);
+    run("fit_reader", fit_reader);
+    run("counter_and_duty", counter_and_duty);
+    return summary();
+}

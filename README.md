@@ -26,7 +26,9 @@ instances. The control logic, synth_ctrl, is synthesisable SystemVerilog in `rtl
 `doc/synth_ctrl.md`). Its MASH 1-1 modulator drives the transistor decks with the words that its RTL gives in Icarus
 on the deck's reference edges, and the rest of it is tested in Icarus with stand-ins for the
 analog blocks.
-The loop model and the drawn ring are not built yet (see `signoff/pending`).
+The loop model (`model/`, described in `doc/model.md`) is an event-driven C++ simulator around
+synth_ctrl as Verilator builds it, fitted at each corner from ngspice runs of the blocks. The ring
+is not drawn yet (see `signoff/pending`).
 
 ## Detector centre and reference duty
 
@@ -71,10 +73,24 @@ from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) whi
 | mmd_retime_loads | mmd_retime.wrong_loads | (ss and ff only) | 0 | 0 | 0 | schematic, `mmd_retime` bench |
 | dline_delays | dline.wrong_delays | 0 | 0 | 0 | 0 | schematic, `dline` bench |
 | vcocnt_counts | vcocnt.count_error_abs | 0 | 0 | 0 | 0 | schematic, `vcocnt` bench |
+| bandwidth_low | model.bw_low_mhz | 7.97 | 6.29 | 9.32 | ≥ 4 MHz | model fitted at the corner, `model` bench (ratios 8.0, 10.25, 12.0) |
+| bandwidth_high | model.bw_high_mhz | 8.45 | 7.49 | **10.54 (missed)** | ≤ 10 MHz | model, `model` bench |
+| peaking | model.peaking_db | 0.01 | 0.00 | 0.22 | ≤ 3 dB | model, `model` bench |
+| cold_start | model.lock_us | 8.40 | 8.40 | 8.40 | ≤ 10 us | model, `model` bench (trim, band search, tap enable; fraction written over APB after reset) |
+| jitter | model.jitter_ps | **37.7 (missed)** | **36.4 (missed)** | **38.3 (missed)** | ≤ 15 ps | model, `model` bench, ratio 10.25, device noise estimated |
+| xor_slope | model.xor_margin_ps | 188 | 38 | 370 | ≥ 0 ps | model, `model` bench, 20 ratios from 8 to 12, refin at 45, 50 and 55 % |
+| loss_of_reference | model.lor_periods | 11.6 | 11.7 | 11.6 | ≤ 16 periods | model, `model` bench, refin stopped high and low |
+| holdover | model.holdover_pct | 0.38 | 0.34 | 0.47 | ≤ 2 % | model, `model` bench, droop from this corner's own run |
+| model_agreement | lock_int.agreement_pct | 13.3 | **21.9 (missed)** | @AGREE_FF@ | ≤ 20 % | model and transistor loop run, `lock_int` |
+| logic_bench | logic.failures | 0 | (no corner) | (no corner) | 0 | model at the tt fit, `logic` bench (43 cases) |
 
-The model rows (bandwidth, peaking, cold start, jitter, XOR slope, loss of reference, holdover),
-the model agreement, the logic bench and the flow's rows are not met yet and stand in
-`signoff/pending` with their reasons.
+The stretch rows are printed and gate nothing. All three are missed, from the same runs:
+jitter_typical_stretch 37.7 ps at tt against 10, jitter_fractions_stretch 92.2, 89.5 and 99.7 ps
+against 15 and fractional_spur_stretch -15.6, -15.0 and -16.3 dBc against -35, both worst at
+8.03, whose fractional line at 3 MHz lies inside the loop's bandwidth.
+
+The flow's rows are not met yet and stand in `signoff/pending` with their reasons, as do the
+missed figures above.
 
 The rows after combiner_matching are the project's own. `refdcc_duty` holds the corrector's
 worst duty error for 40 to 60% in to 1%, `detector_centre` holds the trimmed detector's centre
@@ -124,7 +140,24 @@ stand-ins for the oscillator, divider, counter and comparators:
 | 3 and 6 us dropouts, high and low, in each step from trim to tap enable | all relock |
 | τ out of range either way, comparator stuck either way, target above or below every band, loop that never locks | calfail |
 
-These are logic simulations against stand-ins. The closed-loop versions come with the model.
+These are logic simulations against stand-ins. The logic bench (`bench/logic/run.py`, bench
+`logic`) closes synth_ctrl's loops around the loop model instead, fitted at tt by the bench itself,
+and judges 43 cases, each against its expected outcome:
+
+| Case | Expected | Result (model at the tt fit) |
+|---|---|---|
+| Cold starts at 8.0, 8.5, 9.5, 9.53, 10.25, 10.5 and 12.0, reset released at a random phase of the count gate (fixed seed) | locked within 10 us, no calfail, cap within one code of the best in the fit's table | locked in 8.38 to 8.43 us, each cap the best code of its range |
+| Target above every band, and below every band | calfail, with a STATUS read over APB completing | calfail at 7.11 and 6.46 us |
+| Replica that reads fast at every code, and slow at every code | calfail | calfail at 0.30 us |
+| refin stopped for 3 and 6 us, high and low, in the trim, the range and cap searches, on the centre tap and after tap enable (20 cases) | locked or calfail, with a status read completing | lor after 9.1 to 14.2 periods, all relock |
+| 2 us dropout in lock | lor within 16 periods, no search before the holdover ends, relock | lor after 11.65 periods, holdover 10.23 us, relock |
+| Lock held 250 us at nine ratios from 8.1 to 11.96, two with dither | no lol, lor or calfail | none; least XOR margin 378 ps (8.5) |
+| Temperature ramp from 27 to 125 °C over 1 ms, at 8.5 and 9.5 | no lol, XOR margin ≥ 0 | none; margins 378 and 738 ps |
+
+The plan asks for the ramp from the tt to the ss fit. The bench runs at tt alone, with its header
+and netlist, so its second fit is made from the same netlist with the decks at 125 °C: the ramp
+is a temperature ramp at the typical process and supply, not a ramp to the ss corner (listed in
+`signoff/pending`).
 
 ## Transistor loop run
 
@@ -158,6 +191,29 @@ point at ff was found only by a transient ramp that drops the .ic; a run whose l
 fallback, or whose vctrl does not start at its preset, fails (note "lock_frac at ff stalled in
 the clean-clone run").
 
+lock_int and lock_frac then fit the loop model at their own corner (`fit_for_preset` in
+`bench/model/fit.py`: the band table from the ring's probe codes with the preset band measured,
+the preset range's gain, the detector from a 30-period pole run at the run's trim code, the
+divider's and delay line's delays and refdcc's duty, 4.3 to 5.3 CPU minutes) and run it from the
+same band, vctrl, trim and first phase error (`preset` case). agreement_pct is the largest
+difference between the model's and the transistors' centre-tap lag over the first 40 reference
+periods after closing, each against its own settled lag, as a percentage of the transistors'
+phase step; in lock_frac both lags are first averaged over the modulator's period of four from
+the fifth edge on. The model_agreement row holds lock_int's figure to 20 %. lock_frac also prints
+the peak-to-peak vctrl ripple over the last 20 reference periods of both, the check on the
+modulator's residue (design review, finding 21).
+
+| Run | agreement_pct | Settled lag, transistors and model (ns) | vctrl ripple, transistors and model (mV) |
+|---|---|---|---|
+| lock_int tt | 13.3 | 2.560, 2.532 | 0.27, 0.00 |
+| lock_int ss | 21.9 | 2.417, 2.360 | 2.21, 0.00 |
+| lock_int ff | @LI_FF@ | | |
+| lock_frac tt | 22.8 | 2.442, 2.289 | 80.4, 82.2 |
+
+The model runs the deck's 0.56 us after closing in about 0.01 CPU seconds, against 25.4 CPU
+minutes for the lock_frac deck at tt, a ratio of about 1.5e5 (`model_speed_ratio`, printed by
+every lock run).
+
 The table records each loop run of the CI run named under Results, with every bench sharing the
 eight cores. CPU minutes are those of the closed-loop deck; each bench also spends about six
 minutes on the trim, the preset, refdcc's settled state and the pre-run (bench CPU minutes 32.2 to
@@ -181,6 +237,45 @@ step"). The loop gain itself must come down, mostly at ff, where K_VCO/f is 9.95
 at tt (ring bench, CI run of 3e47806), and that moves the ring's band widths, so it is done with
 the ring's repair. The faster pole filters the modulator's pattern less: the fREF/4 line of
 lock_frac is -27.1, -29.8 and -22.7 dBc at tt, ss and ff, against -34.8 dBc at tt with 3.2 pF.
+
+## Loop model
+
+The model (`model/`, `doc/model.md`) replaces each analog block by its fitted behaviour and keeps
+synth_ctrl as Verilator builds it. The ring integrates its phase from vctrl and its band, the
+divider and the delay line count oscillator edges, and the XORs, the combiner and the sampling
+filter are solved as the piecewise-exponential circuit that they are. Every parameter comes from
+a fit file that the bench writes at its own corner (`bench/model/fit.py`): the ring's band table
+at vmid from a stepped sweep of all 1024 codes, its gain per range from band runs at vlo, vmid and
+vhi, the trim code from the replica's search, the detector from the mssf_pole deck (τ, the XOR
+path's delay and the share fitted so that the same equations reproduce that run's centre, K_PD
+and pole), the divider's and delay line's delays, refdcc's duty and the hold node's droop. Each
+run checks that the model's detector reproduces the figures it was fitted to.
+
+Random jitter is an estimate. ngspice's devices are silent in transient, so `bench/model/noise.py`
+estimates the device noise from the ring's impulse sensitivity function (40 charge kicks in one
+transient) with .noise at 24 bias points of its cycle, .noise of the combiner and filter in ph1,
+kT/C of the share and the tap edges' noise over their slopes, and the model injects it with fixed
+seeds. The estimate puts the ring at -70.5 dBc/Hz at 1 MHz from 1 GHz at tt, 25 dB over the plan's
+-95, and nearly all of it comes from the starve-gate mirror that all three stages share (note "Ring
+phase noise is set by the starve-gate mirror"). A type-I loop leaves the ring's flicker FM rising
+as 1/f below its bandwidth, so the jitter row misses:
+
+| Jitter at 10.25, 10 kHz to 50 MHz (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| every source (estimate) | 37.7 | 36.4 | 38.3 |
+| ring alone, with the modulator's residue | 37.7 | 36.4 | 38.3 |
+| modulator's residue alone (noiseless, deterministic) | 11.8 | 10.5 | 14.8 |
+| detector sample, share or tap edges alone, with the residue | 11.8 | 10.5 | 14.8 |
+
+The residue follows the loop's bandwidth at 10.25 (8.1, 7.5 and 9.8 MHz at tt, ss and ff), which
+sets how much of the modulator's fREF/4 line passes. The model's fREF/4 line at 10.25 (noiseless,
+refin at 50 %) is -25.4, -26.4 and -23.4 dBc, against -27.1, -29.8 and -22.7 dBc in the
+transistor lock_frac runs (refin at 45 %, CI run of 3e47806). `doc/plots/phase_noise.png` shows the phase noise
+by source at tt.
+
+A cold start takes the model about 0.01 s of CPU and a 1 ms jitter record about 2 s. The figures
+of this section are from `signoff sim` runs of this tree while designing
+(`signoff sim signoff/reissuesynth.toml model --corner tt`, and ss and ff).
 
 ## Crossings
 
@@ -223,7 +318,7 @@ loop deck now sets rshunt, and the bench fails a run from such a start.
 
 The project needs `signoff`, the sign-off command of this machine: only `SIGNOFF PASS` on its
 last line is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list. It
-also uses ngspice, Icarus Verilog, Python 3
+also uses ngspice, Icarus Verilog, Verilator 5 and a C++17 compiler (for the loop model), Python 3
 with numpy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 On a fresh machine two commands do all of the set-up:
@@ -231,11 +326,11 @@ On a fresh machine two commands do all of the set-up:
 | Command | What it does |
 |---|---|
 | `make lock` | installs the Python packages and runs the locked loop at typical (`lock_int` and `lock_frac` at tt), printing their figures |
-| `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
+| `make test` | installs the Python packages, builds the loop model and its test programs, and runs the tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs `signoff run signoff/reissuesynth.toml` whole on every core, as CI does, and
-`make plots` redraws the plots in `doc/plots/` from the last tt runs of the ring and lock_frac
-benches. The committed lock transient and tuning curves predate refdcc, rccal and the present
+`make plots` redraws the plots in `doc/plots/` from the last tt runs of the ring, lock_frac and
+model benches. The committed lock transient and tuning curves predate refdcc, rccal and the present
 C2. CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pending`, runs
 `signoff run` on each configuration in `signoff/` and prints its own CPU time.
 
@@ -245,6 +340,7 @@ C2. CI (`.ci/run`) installs what it uses, runs the tests, prints `signoff/pendin
 |---|---|
 | `spice/` | one subcircuit per block, and `synth_core.spice` with the instances |
 | `rtl/` | synth_ctrl and its parts, the MASH 1-1 modulator |
+| `model/` | the C++ loop model around the Verilated synth_ctrl, its measurements and their test programs |
 | `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks and `bench/crossings/` the crossings configuration, which CI does not run |
 | `measure/` | the measurements the benches use, each with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -96,3 +96,14 @@ overshoots by 21.4 % at tt, 19.5 % at ss and 27.1 % at ff, settling in 114, 134 
 ss are within 0.1 point of the figures above; ff moved from 25.6 to 27.1 %, with the same lock lag
 (2.65 ns) and vctrl (0.477 V). The fREF/4 line of lock_frac is -27.1, -29.8 and -22.7 dBc at tt,
 ss and ff.
+
+## The loop model at ff
+
+The loop model fitted at each corner (`signoff sim signoff/reissuesynth.toml model`, schematic
+fits) puts the closed-loop bandwidth at ratio 8.0 at 8.45 MHz at tt and 10.54 MHz at ff, against
+the row's 10 MHz. At ff the band search puts 0.8 GHz in range 0, whose K_VCO/f is 9.5 %/V (the
+fit's k1), while tt puts it in range 2 at 7.4 %/V. So bandwidth_high misses for the same reason
+as the overshoot, and the fix is the same: the spread of K_VCO/f over the corners must come down
+in the ring. The model's peaking stays at 0.2 dB or less at every corner, and its response to the
+1 ns step of lock_int at tt overshoots by about 12 % against the transistors' 21 %, an agreement of
+13.3 % of the step.

@@ -1,0 +1,31 @@
+# Ring phase noise is set by the starve-gate mirror
+
+The device-noise estimate of the loop model (`bench/model/noise.py`, schematic, band nearest
+1.025 GHz) puts the free-running ring at about -70 dBc/Hz at 1 MHz offset, scaled to 1 GHz, at
+every corner. The loop budget of the architecture ("reissuesynth architecture", Loop budget) gives
+the ring -95 dBc/Hz for its 4 ps share of the jitter, so the ring misses by about 25 dB. Through a
+first-order high-pass at f_K = 3.3 MHz this leaves 43 to 59 ps rms from 10 kHz to 50 MHz (an
+estimate), against 15 ps for the whole loop.
+
+| Corner | L(1 MHz) at 1 GHz (dBc/Hz) | white part (dBc/Hz) | flicker part (dBc/Hz) | ring-only jitter (ps) |
+|---|---|---|---|---|
+| tt | -70.5 | -79.5 | -70.9 | 48.4 |
+| ss | -71.5 | -78.7 | -72.1 | 43.3 |
+| ff | -68.9 | -79.9 | -69.0 | 58.6 |
+
+The stage devices themselves are quiet. Their own noise, weighted by the impulse sensitivity at 24
+points of the cycle, is 24 to 28 dB below the total. Almost all of it comes from the devices that
+carry the starve current of all three stages at once: Mngate and Mcopy (1.35/0.3 um), Mref and
+Mibias (2/1 um), then Mpmirror and the bias block's output mirror. Their noise moves ngate and
+pgate, so every stage's current, and with it the frequency, moves together. A relative noise of
+the mirror current turns almost one for one into relative frequency noise. Mngate alone is about
+45 % of the total at tt (-73.8 dBc/Hz), mostly flicker, which for its 0.4 um² of gate is about
+1e-13 per Hz of the current at 1 MHz.
+
+The fix is not in the cell yet. The devices that carry the whole starve current need far more gate
+area, since flicker falls with W·L: Mngate, Mcopy and Mpgate with a smaller mirror ratio at the
+stage sources' and sinks' own length, and Mref, Mibias and Mpmirror several times larger. The
+fixed part of the bias can also be filtered with an RC before it is summed with the vctrl pair.
+ngate and pgate themselves must stay fast, because vctrl reaches the stages through them. Every
+change moves K_VCO and the bands, so the ring bench and this estimate must be rerun at all three
+corners.
