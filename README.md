@@ -52,7 +52,7 @@ the detector_centre row misses at ss and ff (see Results and `signoff/pending`).
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
 Every figure in the table below is from the last CI run (`.ci/run` on a clean clone of commit
-3e47806, started 08:03 UTC on 2026-12-21), which prints them in its sign-off table, except
+b96c1f5, started 13:06 UTC on 2026-12-21), which prints them in its sign-off table, except
 combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
 from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing.
 
@@ -81,7 +81,7 @@ from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) whi
 | xor_slope | model.xor_margin_ps | 188 | 38 | 370 | ≥ 0 ps | model, `model` bench, 20 ratios from 8 to 12, refin at 45, 50 and 55 % |
 | loss_of_reference | model.lor_periods | 11.6 | 11.7 | 11.6 | ≤ 16 periods | model, `model` bench, refin stopped high and low |
 | holdover | model.holdover_pct | 0.38 | 0.34 | 0.47 | ≤ 2 % | model, `model` bench, droop from this corner's own run |
-| model_agreement | lock_int.agreement_pct | 13.3 | **21.9 (missed)** | @AGREE_FF@ | ≤ 20 % | model and transistor loop run, `lock_int` |
+| model_agreement | lock_int.agreement_pct | 13.3 | **21.9 (missed)** | 13.7 | ≤ 20 % | model and transistor loop run, `lock_int` |
 | logic_bench | logic.failures | 0 | (no corner) | (no corner) | 0 | model at the tt fit, `logic` bench (43 cases) |
 
 The stretch rows are printed and gate nothing. All three are missed, from the same runs:
@@ -207,7 +207,7 @@ modulator's residue (design review, finding 21).
 |---|---|---|---|
 | lock_int tt | 13.3 | 2.560, 2.532 | 0.27, 0.00 |
 | lock_int ss | 21.9 | 2.417, 2.360 | 2.21, 0.00 |
-| lock_int ff | @LI_FF@ | | |
+| lock_int ff | 13.7 | 2.646, 2.640 | 0.62, 0.00 |
 | lock_frac tt | 22.8 | 2.442, 2.289 | 80.4, 82.2 |
 
 The model runs the deck's 0.56 us after closing in about 0.01 CPU seconds, against 25.4 CPU
@@ -270,12 +270,18 @@ as 1/f below its bandwidth, so the jitter row misses:
 The residue follows the loop's bandwidth at 10.25 (8.1, 7.5 and 9.8 MHz at tt, ss and ff), which
 sets how much of the modulator's fREF/4 line passes. The model's fREF/4 line at 10.25 (noiseless,
 refin at 50 %) is -25.4, -26.4 and -23.4 dBc, against -27.1, -29.8 and -22.7 dBc in the
-transistor lock_frac runs (refin at 45 %, CI run of 3e47806). `doc/plots/phase_noise.png` shows the phase noise
+transistor lock_frac runs (refin at 45 %, CI run of 3e47806).
+
+ff is the worst corner on both counts. Its ring is the noisiest (flicker part -69.0 dBc/Hz at
+1 MHz against -70.9 at tt), and its loop is the fastest, because K_VCO/f is highest there and it
+passes the most residue. Two changes are needed, both in the ring: far more gate area, or a
+filtered fixed part, in the starve-gate mirror that the stages share, and a smaller spread of
+K_VCO/f over the corners (notes "Ring phase noise is set by the starve-gate mirror" and "Loop rang
+after a phase step"). `doc/plots/phase_noise.png` shows the phase noise
 by source at tt.
 
 A cold start takes the model about 0.01 s of CPU and a 1 ms jitter record about 2 s. The figures
-of this section are from `signoff sim` runs of this tree while designing
-(`signoff sim signoff/reissuesynth.toml model --corner tt`, and ss and ff).
+of this section are from the CI run named under Results.
 
 ## Crossings
 
