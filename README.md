@@ -205,14 +205,16 @@ modulator's residue (design review, finding 21).
 
 | Run | agreement_pct | Settled lag, transistors and model (ns) | vctrl ripple, transistors and model (mV) |
 |---|---|---|---|
-| lock_int tt | 13.3 | 2.560, 2.532 | 0.27, 0.00 |
-| lock_int ss | 21.9 | 2.417, 2.360 | 2.21, 0.00 |
+| lock_int tt | 13.3 | 2.560, 2.531 | 0.27, 0.00 |
+| lock_int ss | **21.9** | 2.417, 2.360 | 2.21, 0.00 |
 | lock_int ff | 13.7 | 2.646, 2.640 | 0.62, 0.00 |
-| lock_frac tt | 22.8 | 2.442, 2.289 | 80.4, 82.2 |
+| lock_frac tt | **22.8** | 2.442, 2.289 | 80.4, 82.2 |
+| lock_frac ss | 17.9 | 2.470, 2.246 | 85.1, 85.4 |
+| lock_frac ff | **41.0** | 2.622, 2.527 | 87.4, 90.5 |
 
-The model runs the deck's 0.56 us after closing in about 0.01 CPU seconds, against 25.4 CPU
-minutes for the lock_frac deck at tt, a ratio of about 1.5e5 (`model_speed_ratio`, printed by
-every lock run).
+The model runs the deck's 0.56 us after closing in about 0.01 CPU seconds, against 26 to 33 CPU
+minutes for the transistor deck, a ratio of 1.9e5 to 2.3e5 (`model_speed_ratio`, printed by every
+lock run). The figures of this table are from the CI run named under Results.
 
 The table records each loop run of the CI run named under Results, with every bench sharing the
 eight cores. CPU minutes are those of the closed-loop deck; each bench also spends about six
@@ -295,30 +297,21 @@ same reason as at ss and ff.
 
 ## CI time
 
-The clean-clone run of commit 3e47806 (`.ci/run` with CI=true, an empty HOME and no standard
-input, on this eight-core machine) took 55.7 minutes of wall time and 377.9 CPU minutes (375.1
-user and 2.8 system, from the script's own `times` line; /usr/bin/time gave 375.1 and 2.8). It
-ended SIGNOFF OPEN, every failure on the pending list, and the planted logic fault was caught.
+The clean-clone run of commit b96c1f5 (`.ci/run` with CI=true, an empty HOME and no standard
+input, on this eight-core machine) took 78.9 minutes of wall time and 533.8 CPU minutes (529.4
+user and 4.4 system, from the script's own `times` line; /usr/bin/time gave the same). It ended
+SIGNOFF OPEN, every failure on the pending list, and the planted logic fault was caught.
 
 That is far over the 200 CPU minutes that a two-core machine needs to finish within CI's 120
-minutes. The seven loop benches alone took 226.6 CPU minutes by their own count (32.2 to 39.2 each,
-the power run 16.8), 27 to 33 of them in each closed-loop deck at 50 to 52 points per oscillator
-cycle, against 18 to 23 at the same points per cycle in the run of 8982f0d, whose decks held the
-modulator in d_cosim. Why a time point cost about half as much again in this run was not taken
-apart; the lock_int deck at tt had also taken 26.5 CPU minutes earlier the same day with four decks
-sharing the machine. The stepped ring sweep (from 32.5 to about 12 CPU minutes a corner in the run
-that measured it), the short power run and one repetition of the divider's retiming sweep are in. A
-longer step ceiling in the loop decks would save about a quarter but moved the settled lag by 38 ps
-at 30 ps (note "Loop decks ran past the bench time-out"), so it was not taken. The plan's route for
-a corner whose loop run passes 30 minutes is the two-run substitute, settling on a behavioural
-oscillator and dividers fitted at that corner and then ten reference periods on transistors; it
-needs the fitted blocks of the loop model and is pending with it.
-
-The two clean-clone runs before this one (commits 8982f0d and 9a9848e) ended SIGNOFF FAIL on
-lock_frac at ff alone, whose closed-loop deck ran for over 70 CPU minutes and then past its time-
-out. Run again under signoff's start-up file, that bench's closed-loop operating point fell back to
-a transient one that drops the .ic (note "lock_frac at ff stalled in the clean-clone run"); the
-loop deck now sets rshunt, and the bench fails a run from such a start.
+minutes, and 155.9 minutes more than the run of 3e47806 (377.9). The new benches and fits took
+most of the rise, by their own counts: the model bench 30.9, 30.0 and 33.9 CPU minutes at tt, ss
+and ff (about 21 of each in its fit, 10 of those in the ring sweep at vmid), the logic bench about
+28 for its two fits, and each lock run 4.4 to 7.2 more for the fit behind its agreement figure.
+The lock benches took 37.8, 36.9 and 44.5 (lock_int) and 39.7, 36.5 and 45.0 CPU minutes
+(lock_frac) at tt, ss and ff, and the power run 16.1. The plan's route for a corner whose loop
+run passes 30 minutes is the two-run substitute, settling on a behavioural oscillator and
+dividers fitted at that corner and then ten reference periods on transistors; the model's fits
+now exist, but the substitute is not built.
 
 ## Tools and set-up
 
