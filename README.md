@@ -236,7 +236,7 @@ C2 is now 1.2 pF instead of 3.2 pF, which moves the sharing pole from 6.6 to abo
 brought the overshoot of a 1 ns step from 32, 27 and 37% (tt, ss, ff) down, but the aim of 20% at
 every corner is not met: lock_int overshoots by 21.4, 19.5 and 27.1% (note "Loop rang after a phase
 step"). The loop gain itself must come down, mostly at ff, where K_VCO/f is 9.95 %/V against 7.46
-at tt (ring bench, CI run of 3e47806), and that moves the ring's band widths, so it is done with
+at tt (ring bench, CI run of b96c1f5), and that moves the ring's band widths, so it is done with
 the ring's repair. The faster pole filters the modulator's pattern less: the fREF/4 line of
 lock_frac is -27.1, -29.8 and -22.7 dBc at tt, ss and ff, against -34.8 dBc at tt with 3.2 pF.
 
@@ -272,15 +272,15 @@ as 1/f below its bandwidth, so the jitter row misses:
 The residue follows the loop's bandwidth at 10.25 (8.1, 7.5 and 9.8 MHz at tt, ss and ff), which
 sets how much of the modulator's fREF/4 line passes. The model's fREF/4 line at 10.25 (noiseless,
 refin at 50 %) is -25.4, -26.4 and -23.4 dBc, against -27.1, -29.8 and -22.7 dBc in the
-transistor lock_frac runs (refin at 45 %, CI run of 3e47806).
+transistor lock_frac runs (refin at 45 %).
 
 ff is the worst corner on both counts. Its ring is the noisiest (flicker part -69.0 dBc/Hz at
 1 MHz against -70.9 at tt), and its loop is the fastest, because K_VCO/f is highest there and it
 passes the most residue. Two changes are needed, both in the ring: far more gate area, or a
 filtered fixed part, in the starve-gate mirror that the stages share, and a smaller spread of
 K_VCO/f over the corners (notes "Ring phase noise is set by the starve-gate mirror" and "Loop rang
-after a phase step"). `doc/plots/phase_noise.png` shows the phase noise
-by source at tt.
+after a phase step"). `doc/plots/phase_noise.png` shows the phase noise by source at tt, drawn
+from the model bench's records of the same run.
 
 A cold start takes the model about 0.01 s of CPU and a 1 ms jitter record about 2 s. The figures
 of this section are from the CI run named under Results.
