@@ -11,7 +11,7 @@ def test_figures_parsed():
 
 def test_garbled_or_missing_output_fails():
     for text in ("lock_us = fast\n", "lock_us 8.4\n", "lock_us = 1\nlock_us = 2\n", "", "# only a comment\n",
-                 " = 3\n"):
+                 " = 3\n", "jitter_ps = nan\n", "lock_us = inf\n"):
         with pytest.raises(MeasureError):
             parse_figures(text, "case")
     with pytest.raises(MeasureError):

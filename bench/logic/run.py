@@ -15,9 +15,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from bench.model.binary import MODEL, build_model  # noqa: E402
 from measure.waveform import MeasureError, print_figure  # noqa: E402
 
-MODEL = ROOT / "build" / "model" / "synth_model"
 FREF = 100e6
 SEED = 11
 
@@ -599,13 +599,6 @@ def hot_fit(folder, typical, codes):
                         title=f"loop model fit at tt and {HOT_C} C for the logic bench's ramp, from block runs "
                               "on the schematic")
     return path, moves, levels, report
-
-
-def build_model():
-    result = subprocess.run(["flock", "build/.model.lock", "make", "-s", "model"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not MODEL.is_file():
-        raise MeasureError(f"make model failed: {(result.stdout + result.stderr).strip()[-2000:]}")
 
 
 def main():

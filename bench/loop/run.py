@@ -408,7 +408,7 @@ def main():
     if settings["step"]:
         print_figure("overshoot_pct", overshoot_pct(times, lags, CLOSE, settled, step))
         print_figure("settle_ns", settle_ns(times, lags, CLOSE, settled, SETTLE_BAND, step))
-    if settings["step"]:
+
         # the model from the same preset, trim and first phase error
         model = model_response(folder, settings, preset, closed[0, 1], closed.shape[0])
         model_lags, loop_lags = model["lags"], closed[:, 1]

@@ -1,5 +1,6 @@
 """The loop model's binary: build it once and run its cases."""
 
+import math
 import pathlib
 import resource
 import subprocess
@@ -35,6 +36,8 @@ def parse_figures(text, label):
             figures[name] = float(value)
         except ValueError as error:
             raise MeasureError(f"model {label}: unparsed line {line!r}") from error
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"model {label}: {name} is not finite")
     if not figures:
         raise MeasureError(f"model {label} printed no figure")
     return figures
