@@ -52,7 +52,8 @@ the detector_centre row misses at ss and ff (see Results and `signoff/pending`).
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
 Every figure in the table below is from the last CI run (`.ci/run` on a clean clone of commit
-b96c1f5, started 13:06 UTC on 2026-12-21), which prints them in its sign-off table, except
+fdbe99c, started 18:27 UTC on 2026-12-21), which prints them in its sign-off table and gave the
+same figures as the run of b96c1f5 before it, except
 combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
 from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) while designing.
 
@@ -297,13 +298,16 @@ same reason as at ss and ff.
 
 ## CI time
 
-The clean-clone run of commit b96c1f5 (`.ci/run` with CI=true, an empty HOME and no standard
-input, on this eight-core machine) took 78.9 minutes of wall time and 533.8 CPU minutes (529.4
-user and 4.4 system, from the script's own `times` line; /usr/bin/time gave the same). It ended
-SIGNOFF OPEN, every failure on the pending list, and the planted logic fault was caught.
+The clean-clone run of commit fdbe99c (`.ci/run` with CI=true, an empty HOME and no standard
+input, on this eight-core machine) took 520.9 CPU minutes (516.5 user and 4.4 system, from the
+script's own `times` line; /usr/bin/time gave the same) and 88.1 minutes of wall time. For most
+of its first hour up to four other ngspice processes (a ring bench and design runs) shared the
+machine, so its wall time is longer than that of the run of b96c1f5, which took 78.9 minutes and
+533.8 CPU minutes (529.4 user and 4.4 system). Both ended SIGNOFF OPEN, every failure on the
+pending list, and the planted logic fault was caught.
 
-That is far over the 200 CPU minutes that a two-core machine needs to finish within CI's 120
-minutes, and 155.9 minutes more than the run of 3e47806 (377.9). The new benches and fits took
+The figures below are from the run of b96c1f5. Its CPU time is far over the 200 CPU minutes that
+a two-core machine needs to finish within CI's 120 minutes, and 155.9 minutes more than the run of 3e47806 (377.9). The new benches and fits took
 most of the rise, by their own counts: the model bench 30.9, 30.0 and 33.9 CPU minutes at tt, ss
 and ff (about 21 of each in its fit, 10 of those in the ring sweep at vmid), the logic bench about
 28 for its two fits, and each lock run 4.4 to 7.2 more for the fit behind its agreement figure.
