@@ -1,5 +1,6 @@
-// APB3 register block on PCLK. Every access completes at once, with PREADY
-// high and no error, and unmapped addresses read as zero.
+// APB3 register block on PCLK. Every access completes at once with PREADY
+// high, and unmapped addresses read as zero. A write that would put the ratio
+// outside 8 to 12 answers PSLVERR and leaves every register as it was.
 
 `timescale 1ns / 1ps
 
@@ -12,6 +13,7 @@ module synth_apb (
     input  logic [7:0]  paddr,
     input  logic [31:0] pwdata,
     output logic [31:0] prdata,
+    output logic        pslverr,
 
     // settings
     output logic        enable,
@@ -46,12 +48,37 @@ module synth_apb (
   localparam logic [5:0] TRIMCODE = 6'h05;
   localparam logic [5:0] BANDCODE = 6'h06;
   localparam logic [5:0] COUNT    = 6'h07;
+  localparam logic [5:0] RATIO    = 6'h08;
+
+  localparam logic [3:0] N_MIN = 4'd8;
+  localparam logic [3:0] N_MAX = 4'd12;
 
   logic [5:0] word;
   logic       write;
+  logic       nint_bad, fraction_bad, ratio_bad;
+  logic       refused;
 
   assign word = paddr[7:2];
   assign write = psel && penable && pwrite;
+
+  // range checks
+  // NINT and FRACTION are each judged against the other's present value.
+  // Bits above a field count as part of its value, so 0x1A is not taken as 10.
+  assign nint_bad = pwdata < 32'(N_MIN) || pwdata > 32'(N_MAX)
+                    || (pwdata[3:0] == N_MAX && frac != '0);
+  assign fraction_bad = pwdata[31:16] != '0 || (n_int == N_MAX && pwdata[15:0] != '0);
+  assign ratio_bad = pwdata[31:20] != '0 || pwdata[19:16] < N_MIN || pwdata[19:16] > N_MAX
+                     || (pwdata[19:16] == N_MAX && pwdata[15:0] != '0);
+
+  always_comb
+    case (word)
+      NINT:     refused = write && nint_bad;
+      FRACTION: refused = write && fraction_bad;
+      RATIO:    refused = write && ratio_bad;
+      default:  refused = 1'b0;
+    endcase
+
+  assign pslverr = refused;
 
   // writes
   always_ff @(posedge pclk or negedge rst_n)
@@ -66,7 +93,7 @@ module synth_apb (
       band_override  <= 1'b0;
       range_override <= '0;
       cap_override   <= 8'd128;
-    end else if (write) begin
+    end else if (write && !refused) begin
       case (word)
         CONTROL:
           {outsel, centre_only, restart_allow, dither, enable} <= pwdata[4:0];
@@ -74,6 +101,8 @@ module synth_apb (
           n_int <= pwdata[3:0];
         FRACTION:
           frac <= pwdata[15:0];
+        RATIO:
+          {n_int, frac} <= pwdata[19:0];
         BAND: begin
           cap_override   <= pwdata[7:0];
           range_override <= pwdata[9:8];
@@ -95,12 +124,13 @@ module synth_apb (
       TRIMCODE: prdata[5:0] = trim;
       BANDCODE: prdata[9:0] = {range, cap};
       COUNT:    prdata[11:0] = last_count;
+      RATIO:    prdata[19:0] = {n_int, frac};
       default:  prdata = '0;
     endcase
   end
 
-  // the low address bits and the upper write bits are not decoded
+  // the low address bits are not decoded
   logic unused;
-  assign unused = ^{paddr[1:0], pwdata[31:17], pwdata[15:10]};
+  assign unused = ^paddr[1:0];
 
 endmodule

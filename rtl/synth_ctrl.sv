@@ -89,6 +89,7 @@ module synth_ctrl (
       .paddr         (paddr),
       .pwdata        (pwdata),
       .prdata        (prdata),
+      .pslverr       (pslverr),
       .enable        (enable_p),
       .dither        (dither_p),
       .restart_allow (restart_allow_p),
@@ -112,7 +113,6 @@ module synth_ctrl (
   );
 
   assign pready = 1'b1;
-  assign pslverr = 1'b0;
 
   // settings into ref
   logic        enable_r, dither_r, centre_only_r, outsel_r;
@@ -136,51 +136,62 @@ module synth_ctrl (
                   range_override_r, cap_override_r, n_int_r, frac_r})
   );
 
-  // ratio, clamped to the divider's range
-  logic [3:0]  n_int;
+  // ratio
+  // The registers refuse a ratio outside 8 to 12, so no clamp is needed here.
+  localparam logic [19:0] RATIO_RESET = {4'd10, 16'd0};
+
   logic [19:0] ratio;
   logic [19:0] ratio_last;
-  logic [2:0]  half_next;
+  logic [19:0] ratio_word;
+  logic [19:0] ratio_out;
 
-  assign n_int = n_int_r < 4'd8 ? 4'd8 : n_int_r > 4'd12 ? 4'd12 : n_int_r;
-  assign ratio = {n_int, frac_r};
-  assign half_next = 3'((ratio + 20'h10000) >> 17);
+  assign ratio = {n_int_r, frac_r};
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n)
-      ratio_last <= {4'd10, 16'd0};
+      ratio_last <= RATIO_RESET;
     else
       ratio_last <= ratio;
 
-  // unit length and divider high time
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      unit <= 3'd2;
-      half <= 3'd5;
-    end else if (!frozen) begin
-      unit <= n_int + {3'd0, frac_r[15]} > 4'd12 ? 3'd4 : 3'(n_int + {3'd0, frac_r[15]} - 4'd8);
-      half <= half_next;
-    end
-
   // modulator
-  // Its output is registered once more on the falling edge, so that it
-  // freezes with the codes.
+  // mash11 reseeds on the edge after a new fraction reaches it, so its integer
+  // part is fed one edge later, from ratio_last. The first word with the new
+  // N_int is then also the first word of the new sequence.
   logic [3:0] mash_mod;
 
   mash11 modulator (
       .clk      (ref_clk),
       .rst_n    (ref_rst_n),
-      .n_int    (n_int),
+      .n_int    (ratio_last[19:16]),
       .frac     (frac_r),
       .dither_en(dither_r),
       .mod      (mash_mod)
   );
 
+  // ratio of mash11's present word
   always_ff @(negedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n)
-      mod <= MOD_RESET;
-    else if (!frozen)
-      mod <= mash_mod;
+      ratio_word <= RATIO_RESET;
+    else
+      ratio_word <= ratio_last;
+
+  // modulus, unit length and divider high time
+  // All three are registered on one falling edge from one word, so a new
+  // ratio reaches the divider and the delay line in the same reference period.
+  // mash11's word is registered once more here so that it freezes with the
+  // codes.
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      mod       <= MOD_RESET;
+      unit      <= 3'd2;
+      half      <= 3'd5;
+      ratio_out <= RATIO_RESET;
+    end else if (!frozen) begin
+      mod       <= mash_mod;
+      unit      <= 3'(ratio_word[19:16] + {3'd0, ratio_word[15]} - 4'd8);
+      half      <= 3'((ratio_word + 20'h10000) >> 17);
+      ratio_out <= ratio_word;
+    end
 
   // lock detection
   logic [FB_BITS-1:0] fb_gray, fb_gray_r;
@@ -219,7 +230,7 @@ module synth_ctrl (
       .range_override(range_override_r),
       .cap_override  (cap_override_r),
       .ratio         (ratio),
-      .ratio_changed (ratio != ratio_last),
+      .ratio_last    (ratio_last),
       .rcslow        (rcslow),
       .vchi          (vchi),
       .vclo          (vclo),
@@ -287,7 +298,7 @@ module synth_ctrl (
       .rst_n   (fb_fall_rst_n),
       .ref_gray(ref_gray),
       .mod     (mod),
-      .ratio   (ratio),
+      .ratio   (ratio_out),
       .permit  (!selsyn_fb || restart_allow_fb),
       .lor     (lor_fb),
       .ref_ok  (ref_ok_fb)

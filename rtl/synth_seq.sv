@@ -2,8 +2,9 @@
 // the range and the cap code by counting oscillator cycles against N, closes
 // the loop on the centre tap, enables the outer taps and waits for lock. In
 // lock it steps the cap code when vctrl sits outside the comparator window,
-// and it restarts on loss of lock or a new ratio. While loss of reference
-// freezes it, every code holds.
+// and it restarts on loss of lock. A new ratio in lock is left to the tracker
+// if it lies within one cap step, and otherwise searches the band again with
+// the trim kept. While loss of reference freezes it, every code holds.
 
 `timescale 1ns / 1ps
 
@@ -19,7 +20,7 @@ module synth_seq (
     input  logic [1:0]  range_override,
     input  logic [7:0]  cap_override,
     input  logic [19:0] ratio,
-    input  logic        ratio_changed,
+    input  logic [19:0] ratio_last,
 
     // analog core
     input  logic        rcslow,
@@ -72,10 +73,15 @@ module synth_seq (
   localparam int TRACK_PERIODS = 256;
   localparam logic [7:0] CAP_MIDDLE = 8'd128;
 
+  // A cap step moves the band by 0.3 to 0.9 %, so a new ratio within 1/256
+  // of the old one is left to the tracker.
+  localparam int TRACK_REACH_SHIFT = 8;
+
   // count phases
   localparam logic [1:0] CLEAR = 2'd0;
   localparam logic [1:0] COUNT = 2'd1;
   localparam logic [1:0] READ  = 2'd2;
+  localparam logic [1:0] WAIT  = 2'd3;
 
   // trim steps below the six code bits
   localparam logic [2:0] LOW_END  = 3'd7;
@@ -104,6 +110,12 @@ module synth_seq (
   logic [9:0]  count_periods;
   logic [7:0]  trial_next;
 
+  // new ratio
+  logic        ratio_changed;
+  logic [19:0] ratio_step;
+  logic        ratio_held;
+  logic        trimmed;
+
   // tracking
   logic [8:0]  track_high;
   logic [8:0]  track_low;
@@ -117,6 +129,13 @@ module synth_seq (
       {rcslow_q, vchi_q, vclo_q} <= '0;
     else
       {rcslow_q, vchi_q, vclo_q} <= {rcslow, vchi, vclo};
+
+  // new ratio, held by the tracker or searched for
+  assign ratio_changed = ratio != ratio_last;
+  assign ratio_step = ratio > ratio_last ? ratio - ratio_last : ratio_last - ratio;
+  assign ratio_held = state == LOCKED && ratio_step <= (ratio_last >> TRACK_REACH_SHIFT);
+  assign trimmed = state == RANGE || state == CAP || state == CENTRE || state == TAPS
+                   || state == LOCKED;
 
   // count error in 2^-16 cycles per reference period
   assign count_periods = state == RANGE ? 10'(RANGE_PERIODS) : 10'(CAP_PERIODS);
@@ -181,7 +200,24 @@ module synth_seq (
       calfail     <= 1'b0;
       synth_valid <= 1'b0;
       retried     <= 1'b0;
-    end else if (state == IDLE || state == HOLDOVER || ratio_changed) begin
+    end else if (ratio_changed && !ratio_held && trimmed && !band_override) begin
+      // search the band again for a new ratio, with vctrl preset and the trim kept
+      state       <= RANGE;
+      phase       <= WAIT;
+      timer       <= '0;
+      range       <= 2'd0;
+      range_trial <= 2'd0;
+      cap         <= CAP_MIDDLE;
+      best_error  <= '1;
+      preset      <= 1'b1;
+      tapen       <= 1'b0;
+      cnten       <= 1'b0;
+      cntclr      <= 1'b1;
+      lock_run    <= 1'b0;
+      locked      <= 1'b0;
+      synth_valid <= 1'b0;
+      retried     <= 1'b0;
+    end else if (state == IDLE || state == HOLDOVER || (ratio_changed && !ratio_held)) begin
       // start, or restart after holdover or on a new ratio
       state       <= TRIM;
       pd          <= 1'b0;
@@ -246,6 +282,11 @@ module synth_seq (
         // range and cap counts, each cleared, counted and read
         RANGE, CAP: begin
           case (phase)
+            WAIT: begin
+              timer <= timer + 1'b1;
+              if (timer == 10'(SETTLE_PERIODS - 1))
+                phase <= CLEAR;
+            end
             CLEAR: begin
               cntclr <= 1'b0;
               cnten  <= 1'b1;
@@ -259,7 +300,7 @@ module synth_seq (
                 phase <= READ;
               end
             end
-            default: begin
+            READ: begin
               last_count <= cnt;
               cntclr     <= 1'b1;
               phase      <= CLEAR;

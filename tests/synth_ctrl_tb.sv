@@ -53,6 +53,9 @@ module synth_ctrl_tb;
   int    drop_level = 0;
   real   drop_us = 3.0;
   int    seed = 7;
+  int    new_nint = 8;
+  int    new_frac = 16'h8000;
+  int    write_mode = 0;
 
   function automatic real ratio();
     return n_int + frac / 65536.0 + (dither ? 1.0 / 131072.0 : 0.0);
@@ -219,6 +222,15 @@ module synth_ctrl_tb;
   always @(posedge cntclr) cnt = 12'd0;
 
   // APB
+  // The response is taken 4 ns before the edge that ends the access phase.
+  logic last_pslverr, last_pready;
+  int   stray_errors = 0;
+  int   read_errors = 0;
+
+  always #1
+    if (pslverr !== 1'b0 && !(psel === 1'b1 && penable === 1'b1 && pready === 1'b1))
+      stray_errors++;
+
   task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
     @(posedge pclk);
     #1;
@@ -228,6 +240,9 @@ module synth_ctrl_tb;
     pwdata = data;
     @(posedge pclk);
     #1 penable = 1'b1;
+    #20;
+    last_pslverr = pslverr;
+    last_pready = pready;
     @(posedge pclk);
     #1;
     psel = 1'b0;
@@ -243,6 +258,9 @@ module synth_ctrl_tb;
     paddr = address;
     @(posedge pclk);
     #1 penable = 1'b1;
+    #20;
+    if (pslverr !== 1'b0 || pready !== 1'b1)
+      read_errors++;
     @(posedge pclk);
     data = prdata;
     #1;
@@ -255,6 +273,7 @@ module synth_ctrl_tb;
   localparam logic [7:0] FRACTION = 8'h08;
   localparam logic [7:0] STATUS = 8'h0C;
   localparam logic [7:0] BAND = 8'h10;
+  localparam logic [7:0] RATIO = 8'h20;
 
   // event counts
   int lol_rises = 0;
@@ -348,6 +367,111 @@ module synth_ctrl_tb;
     end
   endtask
 
+
+  // register writes judged against the range
+  logic [31:0] settings_before[5];
+  logic [31:0] settings_after[5];
+  logic [19:0] ref_ratio_before;
+
+  function automatic logic [7:0] setting_address(input int index);
+    case (index)
+      0: return CONTROL;
+      1: return NINT;
+      2: return FRACTION;
+      3: return BAND;
+      default: return RATIO;
+    endcase
+  endfunction
+
+  task automatic judged_write(input string name, input logic [7:0] address, input logic [31:0] data);
+    logic [31:0] value;
+    int changed;
+    for (int i = 0; i < 5; i++) begin
+      apb_read(setting_address(i), value);
+      settings_before[i] = value;
+    end
+    ref_ratio_before = dut.ratio;
+    apb_write(address, data);
+    #400;
+    changed = 0;
+    for (int i = 0; i < 5; i++) begin
+      apb_read(setting_address(i), value);
+      settings_after[i] = value;
+      if (value !== settings_before[i])
+        changed++;
+    end
+    result({name, "_pslverr"}, last_pslverr);
+    result({name, "_pready"}, last_pready);
+    result({name, "_changed"}, changed);
+    result({name, "_ref_changed"}, dut.ratio !== ref_ratio_before);
+    result({name, "_nint"}, settings_after[1]);
+    result({name, "_fraction"}, settings_after[2]);
+  endtask
+
+  // a new ratio in lock
+  localparam int RECORD_PERIODS = 400;
+  int record_mod[RECORD_PERIODS];
+  int record_unit[RECORD_PERIODS];
+  int record_half[RECORD_PERIODS];
+  int preset_rises = 0;
+  int locked_falls = 0;
+  int trim_entries = 0;
+
+  always @(posedge preset) preset_rises++;
+  always @(negedge locked) locked_falls++;
+  always @(posedge ref_clk)
+    if (dut.sequencer.state == 4'd1)
+      trim_entries++;
+
+  task automatic record_words();
+    for (int k = 0; k < RECORD_PERIODS; k++) begin
+      @(posedge ref_clk);
+      #0.1;
+      record_mod[k] = mod;
+      record_unit[k] = unit;
+      record_half[k] = half;
+    end
+  endtask
+
+  // the first period of the new ratio, from its seed word, and the periods around it
+  task automatic judge_words(input int old_nint, input int old_frac);
+    int first_word, first_unit, first_half, late, total;
+    int unit_new, half_new, unit_old, half_old;
+    unit_new = new_nint + (new_frac >> 15) - 8;
+    half_new = (new_nint * 65536 + new_frac + 65536) >> 17;
+    unit_old = old_nint + (old_frac >> 15) - 8;
+    half_old = (old_nint * 65536 + old_frac + 65536) >> 17;
+    first_word = -1;
+    first_unit = -1;
+    first_half = -1;
+    for (int k = RECORD_PERIODS - 1; k >= 0; k--) begin
+      if (record_mod[k] == new_nint)
+        first_word = k;
+      if (record_unit[k] == unit_new && (k == 0 || record_unit[k - 1] == unit_old))
+        first_unit = k;
+      if (record_half[k] == half_new && (k == 0 || record_half[k - 1] == half_old))
+        first_half = k;
+    end
+    late = 0;
+    total = 0;
+    if (first_word >= 1) begin
+      for (int k = first_word; k < RECORD_PERIODS; k++)
+        if (record_unit[k] != unit_new || record_half[k] != half_new)
+          late++;
+      for (int k = 0; k < first_word; k++)
+        if (record_unit[k] != unit_old || record_half[k] != half_old
+            || record_mod[k] - old_nint < -1 || record_mod[k] - old_nint > 2)
+          late++;
+      for (int k = first_word; k < first_word + 64 && k < RECORD_PERIODS; k++)
+        total += record_mod[k];
+    end
+    result("first_word", first_word);
+    result("unit_offset", first_unit - first_word);
+    result("half_offset", first_half - first_word);
+    result("mixed_periods", late);
+    result("new_mean", total / 64.0);
+  endtask
+
   initial begin
     #1;
     rst_n = 1'b0;
@@ -366,6 +490,9 @@ module synth_ctrl_tb;
     void'($value$plusargs("drop_state=%d", drop_state));
     void'($value$plusargs("drop_level=%d", drop_level));
     void'($value$plusargs("drop_us=%f", drop_us));
+    void'($value$plusargs("new_nint=%d", new_nint));
+    void'($value$plusargs("new_frac=%d", new_frac));
+    void'($value$plusargs("write_mode=%d", write_mode));
 
     if (case_name == "cold_start" || case_name == "lock_hold") begin
       // cold start to lock, then a long hold
@@ -561,6 +688,78 @@ module synth_ctrl_tb;
       result("lol_rises", lol_rises);
       result("locked_after", locked);
       result("trim_change", int'(trim) - int'(trim_held));
+    end else if (case_name == "apb_ranges") begin
+      // writes in and out of the ratio range, with ENABLE low
+      #50 rst_n = 1'b1;
+      presetn = 1'b1;
+      #100;
+      judged_write("nint_7", NINT, 32'd7);
+      judged_write("nint_13", NINT, 32'd13);
+      judged_write("nint_26", NINT, 32'h1A);
+      judged_write("nint_12", NINT, 32'd12);
+      judged_write("fraction_at_12", FRACTION, 32'h4000);
+      judged_write("nint_11", NINT, 32'd11);
+      judged_write("fraction_at_11", FRACTION, 32'h4000);
+      judged_write("nint_12_over_fraction", NINT, 32'd12);
+      judged_write("fraction_17_bits", FRACTION, 32'h1_4000);
+      judged_write("ratio_12_25", RATIO, 32'hC_4000);
+      judged_write("ratio_7_5", RATIO, 32'h7_8000);
+      judged_write("ratio_8_5", RATIO, 32'h8_8000);
+      judged_write("fraction_zero", FRACTION, 32'h0);
+      judged_write("nint_12_after_zero", NINT, 32'd12);
+      result("stray_errors", stray_errors);
+      result("read_errors", read_errors);
+    end else if (case_name == "ratio_in_lock") begin
+      // lock, then a new ratio written in one word, as NINT then FRACTION, or as FRACTION alone
+      int old_nint, old_frac;
+      start(32'h1);
+      wait_lock(20000.0);
+      result("locked_before", locked);
+      old_nint = n_int;
+      old_frac = frac;
+      trim_held = trim;
+      cap_held = cap;
+      repeat (200) @(posedge ref_clk);
+      lol_rises = 0;
+      preset_rises = 0;
+      locked_falls = 0;
+      trim_entries = 0;
+      search_seen = 1'b0;
+      fork
+        record_words();
+      join_none
+      repeat (20) @(posedge ref_clk);
+      n_int = new_nint;
+      frac = new_frac;
+      case (write_mode)
+        0: apb_write(RATIO, 32'(new_nint << 16 | new_frac));
+        1: begin
+          apb_write(NINT, 32'(new_nint));
+          apb_write(FRACTION, 32'(new_frac));
+        end
+        default: apb_write(FRACTION, 32'(new_frac));
+      endcase
+      enable_time = $realtime;
+      #1000;
+      if (!locked) begin
+        wait_lock(20000.0);
+        result("relock_ns", lock_time - enable_time);
+      end else begin
+        result("relock_ns", 0);
+      end
+      #(RECORD_PERIODS * REF_PERIOD);
+      result("locked", locked);
+      result("calfail", calfail);
+      result("lol_rises", lol_rises);
+      result("preset_rises", preset_rises);
+      result("locked_falls", locked_falls);
+      result("search_seen", search_seen);
+      result("trim_entries", trim_entries);
+      result("trim_change", int'(trim) - int'(trim_held));
+      result("band_error_pct", 100.0 * (band_ghz(range, cap) / target_ghz() - 1.0));
+      result("unit", unit);
+      result("half", half);
+      judge_words(old_nint, old_frac);
     end else begin
       $fatal(1, "unknown case %s", case_name);
     end

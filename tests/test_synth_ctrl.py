@@ -173,3 +173,88 @@ def test_tracking_steps_cap_against_drift(image):
     assert 3 <= figures["cap_steps"] <= 8
     assert figures["lol_rises"] == 0 and figures["locked_after"] == 1
     assert figures["trim_change"] == 0
+
+
+# NINT and FRACTION as read after each write of the apb_ranges case
+REFUSED_WRITES = {
+    "nint_7": (10, 0), "nint_13": (10, 0), "nint_26": (10, 0),
+    "fraction_at_12": (12, 0), "nint_12_over_fraction": (11, FRAC_0_25),
+    "fraction_17_bits": (11, FRAC_0_25), "ratio_12_25": (11, FRAC_0_25), "ratio_7_5": (11, FRAC_0_25),
+}
+ACCEPTED_WRITES = {
+    "nint_12": (12, 0), "nint_11": (11, 0), "fraction_at_11": (11, FRAC_0_25),
+    "ratio_8_5": (8, FRAC_0_5), "fraction_zero": (8, 0), "nint_12_after_zero": (12, 0),
+}
+
+
+@pytest.fixture(scope="module")
+def apb_ranges(image):
+    return run(image, "apb_ranges")
+
+
+@pytest.mark.parametrize("name", list(REFUSED_WRITES))
+def test_out_of_range_write_is_refused(apb_ranges, name):
+    figures = apb_ranges
+    assert figures[f"{name}_pslverr"] == 1 and figures[f"{name}_pready"] == 1
+    assert figures[f"{name}_changed"] == 0 and figures[f"{name}_ref_changed"] == 0
+    assert (figures[f"{name}_nint"], figures[f"{name}_fraction"]) == REFUSED_WRITES[name]
+
+
+@pytest.mark.parametrize("name", list(ACCEPTED_WRITES))
+def test_in_range_write_is_taken(apb_ranges, name):
+    figures = apb_ranges
+    assert figures[f"{name}_pslverr"] == 0 and figures[f"{name}_pready"] == 1
+    assert figures[f"{name}_changed"] >= 1 and figures[f"{name}_ref_changed"] == 1
+    assert (figures[f"{name}_nint"], figures[f"{name}_fraction"]) == ACCEPTED_WRITES[name]
+
+
+def test_pslverr_only_in_the_access_phase(apb_ranges):
+    # sampled every nanosecond, and every read's response
+    assert apb_ranges["stray_errors"] == 0
+    assert apb_ranges["read_errors"] == 0
+
+
+@pytest.mark.parametrize("nint, frac, unit, half", [(8, FRAC_0_5, 1, 4), (8, 0, 0, 4)], ids=["8.5", "8.0"])
+def test_ratio_in_one_word_reaches_unit_half_and_seed_together(image, nint, frac, unit, half):
+    # 10.25 never gives the word 8, so the first 8 is the new sequence's seed word
+    figures = run(image, "ratio_in_lock", nint=10, frac=FRAC_0_25, write_mode=0, new_nint=nint,
+                  new_frac=frac)
+    assert figures["locked_before"] == 1
+    assert figures["first_word"] > 0
+    assert figures["unit_offset"] == 0 and figures["half_offset"] == 0
+    assert figures["mixed_periods"] == 0
+    assert abs(figures["new_mean"] - (nint + frac / 65536)) <= 1 / 64
+    assert figures["unit"] == unit and figures["half"] == half
+    assert 0 < figures["relock_ns"] < 10000
+    assert figures["preset_rises"] == 1 and figures["trim_entries"] == 0 and figures["trim_change"] == 0
+    assert figures["locked"] == 1 and figures["calfail"] == 0 and figures["lol_rises"] == 0
+    assert abs(figures["band_error_pct"]) <= 0.4
+
+
+def test_ratio_as_nint_then_fraction_relocks(image):
+    figures = run(image, "ratio_in_lock", nint=10, frac=FRAC_0_25, write_mode=1, new_nint=8,
+                  new_frac=FRAC_0_5)
+    assert 0 < figures["relock_ns"] < 10000
+    assert figures["trim_entries"] == 0 and figures["trim_change"] == 0
+    assert figures["locked"] == 1 and figures["calfail"] == 0
+    assert figures["unit"] == 1 and figures["half"] == 4
+    assert abs(figures["band_error_pct"]) <= 0.4
+
+
+def test_small_ratio_change_is_held_by_the_tracker(image):
+    # 10.25 to 10.27 is 0.2 %, inside the tracker's 1/256
+    figures = run(image, "ratio_in_lock", nint=10, frac=FRAC_0_25, write_mode=2, new_nint=10, new_frac=17695)
+    assert figures["relock_ns"] == 0
+    assert figures["preset_rises"] == 0 and figures["search_seen"] == 0
+    assert figures["locked_falls"] == 0 and figures["lol_rises"] == 0
+    assert figures["locked"] == 1 and figures["calfail"] == 0
+
+
+def test_larger_ratio_change_searches_again(image):
+    # 10.25 to 10.35 is 1 %, beyond the tracker
+    figures = run(image, "ratio_in_lock", nint=10, frac=FRAC_0_25, write_mode=2, new_nint=10, new_frac=22938)
+    assert figures["preset_rises"] == 1 and figures["search_seen"] == 1
+    assert 0 < figures["relock_ns"] < 10000
+    assert figures["trim_entries"] == 0 and figures["trim_change"] == 0
+    assert figures["locked"] == 1 and figures["calfail"] == 0
+    assert abs(figures["band_error_pct"]) <= 0.4
