@@ -1,4 +1,4 @@
-// The logic bench's case: cold starts, reference dropouts and long holds of synth_ctrl on the model
+// The logic bench's case: cold starts, reference dropouts, long holds and ratio changes of synth_ctrl on the model
 #include "logic_bench.h"
 
 #include <algorithm>
@@ -22,6 +22,8 @@ namespace model {
 namespace {
 
 // APB registers
+constexpr std::uint8_t NINT = 0x04;
+constexpr std::uint8_t FRACTION = 0x08;
 constexpr std::uint8_t STATUS = 0x0C;
 constexpr std::uint8_t TRIMCODE = 0x14;
 constexpr std::uint8_t BANDCODE = 0x18;
@@ -50,6 +52,10 @@ constexpr int CAP_FIRST_COUNT = 5;
 
 // A dropout in lock comes halfway through this window after the locked pin.
 constexpr double LOCKED_WINDOW_S = 4e-6;
+
+// The locked pin falls within a few PCLK and ref cycles of a new ratio, or
+// not at all if the tracker holds it.
+constexpr double RATIO_CROSSING_S = 1e-6;
 
 // synth_ctrl behind a second APB master that makes reads, with a record of the pins
 class Probe : public Logic {
@@ -466,6 +472,74 @@ void run_hold(const Run& bench, Keys& keys) {
     write_periods(bench, loop);
 }
 
+
+// ratio: lock, then a new ratio written in lock
+
+void run_ratio(const Run& bench, Keys& keys) {
+    const Ratio ratio = read_ratio(keys);
+    Keys next_keys({{"ratio", keys.word("new_ratio")}});
+    const Ratio next = read_ratio(next_keys);
+    next_keys.finish();
+    const double ref_delay = read_ref_delay(keys, bench.fit);
+    const double settle_s = keys.number("settle_us", 2) * 1e-6;
+    const double timeout_s = keys.number("timeout_us", 20) * 1e-6;
+    keys.finish();
+    if (next.n_int == ratio.n_int && next.frac == ratio.frac) throw ModelError("new_ratio is the ratio itself");
+
+    Closed closed = cold_start(bench, ratio, ref_delay);
+    Loop& loop = *closed.loop;
+    run_to_outcome(loop, timeout_s);
+    const LogicOutputs at_lock = loop.outputs();
+    bench.figure("first_calfail", at_lock.calfail);
+    if (!at_lock.locked) {
+        bench.comment("no first lock, so no ratio change");
+        bench.figure("first_locked", 0);
+        return;
+    }
+    const double locked = loop.now();
+    bench.figure("first_locked", 1);
+    bench.figure("first_lock_us", locked * 1e6);
+    loop.run_until(locked + settle_s);
+    using Out = LogicOutputs;
+    bench.figure("falls_before_write",
+                 count_changes(*closed.probe, locked, [](const Out& a, const Out& b) { return a.locked && !b.locked; }));
+
+    // 12.0 is reached through its fraction first, since NINT = 12 over a fraction is refused
+    const double written = loop.now();
+    if (next.n_int == 12) {
+        loop.write_register(FRACTION, static_cast<std::uint32_t>(next.frac));
+        loop.write_register(NINT, static_cast<std::uint32_t>(next.n_int));
+    } else {
+        loop.write_register(NINT, static_cast<std::uint32_t>(next.n_int));
+        loop.write_register(FRACTION, static_cast<std::uint32_t>(next.frac));
+    }
+    loop.run_until(written + RATIO_CROSSING_S, [&] { return !loop.outputs().locked; });
+    const bool fell = !loop.outputs().locked;
+    if (fell) run_to_outcome(loop, written + timeout_s);
+    const LogicOutputs out = loop.outputs();
+    const double search = first_change(*closed.probe, written, [](const Out& a, const Out& b) { return !a.preset && b.preset; });
+    bench.comment(format("%.6f", next.mean()) + " written at " + format("%.4f us", written * 1e6) + ", " +
+                  (fell ? std::string(out.locked ? "locked again" : out.calfail ? "calfail" : "no outcome") + " at " +
+                              format("%.4f us", loop.now() * 1e6)
+                        : std::string("locked pin held")));
+    bench.figure("write_us", written * 1e6);
+    bench.figure("locked_fell", fell);
+    bench.figure("search_us", search < 0 ? -1 : search * 1e6);
+    bench.figure("locked", out.locked);
+    bench.figure("calfail", out.calfail);
+    bench.figure("relock_us", fell ? (loop.now() - written) * 1e6 : 0);
+    bench.figure("lol_rises", count_rises(loop, "lol", locked));
+    bench.figure("lor_rises", count_rises(loop, "lor", locked));
+    bench.figure("calfail_rises", count_rises(loop, "calfail", locked));
+    bench.figure("trim_changes",
+                 count_changes(*closed.probe, locked, [](const Out& a, const Out& b) { return a.trim != b.trim; }));
+    bench.figure("unit", out.unit);
+    bench.figure("half", out.half);
+    print_pins(bench, loop);
+    read_status(bench, closed, "read_after");
+    write_periods(bench, loop);
+}
+
 }  // namespace
 
 void run_logic(const Arguments& arguments, std::ostream& out) {
@@ -473,9 +547,10 @@ void run_logic(const Arguments& arguments, std::ostream& out) {
 
     Keys keys(arguments.keys);
     const std::string run = keys.word("run");
-    const std::map<std::string, Case> runs = {{"start", run_start}, {"dropout", run_dropout}, {"hold", run_hold}};
+    const std::map<std::string, Case> runs = {
+        {"start", run_start}, {"dropout", run_dropout}, {"hold", run_hold}, {"ratio", run_ratio}};
     const auto chosen = runs.find(run);
-    if (chosen == runs.end()) throw ModelError("run= takes start, dropout or hold");
+    if (chosen == runs.end()) throw ModelError("run= takes start, dropout, hold or ratio");
 
     run_timed(bench, "case logic, run " + run, check_detector, chosen->second, keys);
 }

@@ -7,7 +7,7 @@
 
 namespace model {
 
-// The logic case: run=start, dropout or hold, each closed around synth_ctrl
+// The logic case: run=start, dropout, hold or ratio, each closed around synth_ctrl
 // with a second APB master that reads the status registers.
 void run_logic(const Arguments& arguments, std::ostream& out);
 

@@ -73,8 +73,8 @@ module synth_seq (
   localparam int TRACK_PERIODS = 256;
   localparam logic [7:0] CAP_MIDDLE = 8'd128;
 
-  // A cap step moves the band by 0.3 to 0.9 %, so a new ratio within 1/256
-  // of the old one is left to the tracker.
+  // One cap step moves the band by roughly 1/256 of its frequency, so a new
+  // ratio within 1/256 of the old one is left to the tracker.
   localparam int TRACK_REACH_SHIFT = 8;
 
   // count phases

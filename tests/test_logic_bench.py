@@ -222,6 +222,60 @@ def test_ramp_needs_a_margin():
     assert bench.judge_ramp(hold_record(xor_margin_ps=-0.5), 200)
 
 
+def ratio_record(fit, ratio, **changes):
+    _, best = bench.expected_band(fit, ratio)
+    figures = {"first_locked": 1, "first_lock_us": 8.4, "falls_before_write": 0, "locked_fell": 1, "locked": 1,
+               "calfail": 0, "calfail_rises": 0, "relock_us": 8.12, "trim": 50, "range": 3, "cap": best[3],
+               "read_after_status": status(6, locked=1), "read_after_trimcode": 50,
+               "read_after_bandcode": 3 << 8 | best[3]}
+    figures.update(changes)
+    return figures
+
+
+def test_ratio_change_passes():
+    fit = small_fit()
+    assert bench.judge_ratio_change(ratio_record(fit, 10.1), fit, 10.1) == []
+    # a change that the tracker holds needs no relock
+    assert bench.judge_ratio_change(ratio_record(fit, 10.1, locked_fell=0, relock_us=0), fit, 10.1) == []
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({"first_locked": 0}, "no lock before"),
+    ({"falls_before_write": 1}, "lock lost before"),
+    ({"calfail": 1}, "calfail"),
+    ({"calfail_rises": 1}, "calfail"),
+    ({"locked": 0, "read_after_status": status(3)}, "no lock after"),
+    ({"relock_us": 10.2}, "after the new ratio"),
+    ({"range": 2, "read_after_bandcode": 2 << 8}, "range 2"),
+    ({"read_after_status": status(6, locked=1, calfail=1)}, "CALFAIL"),
+    ({"read_after_trimcode": 51}, "TRIM register"),
+])
+def test_ratio_change_fails_each_expectation(changes, problem):
+    fit = small_fit()
+    record = ratio_record(fit, 10.1)
+    record.update(changes)
+    problems = bench.judge_ratio_change(record, fit, 10.1)
+    assert any(problem in text for text in problems), problems
+
+
+@pytest.mark.parametrize("offset, passes", [(1, True), (-2, False), (2, False)])
+def test_ratio_change_judges_the_band_of_the_new_ratio(offset, passes):
+    fit = small_fit()
+    _, best = bench.expected_band(fit, 10.1)
+    cap = best[3] + offset
+    record = ratio_record(fit, 10.1, cap=cap, read_after_bandcode=3 << 8 | cap)
+    assert (bench.judge_ratio_change(record, fit, 10.1) == []) == passes
+    # the old ratio's best code is not the new one's
+    assert bench.judge_ratio_change(ratio_record(fit, 10.1), fit, 9.0)
+
+
+def test_ratio_case_is_last_and_keeps_the_other_draws():
+    cases = bench.all_cases()
+    assert cases[-1].name == "ratio_10.25_to_8.5_in_lock"
+    assert "new_ratio=8.5" in cases[-1].arguments
+    assert len({case.name for case in cases}) == len(cases) == 44
+
+
 def test_judge_case_turns_garbled_or_short_output_into_a_failure():
     case = bench.Case("cold", [], "", lambda figures, fit: bench.judge_calfail(figures), bench.got_start)
     passed, got = bench.judge_case(case, "calfail = 1\nlocked = 0\nread_after_status = 1800\n", {})
@@ -331,6 +385,27 @@ def test_ramp_reports_both_ends(model, tmp_path):
     assert bench.judge_ramp(figures, 60) == []
 
 
+def test_ratio_in_lock_searches_again_with_the_trim_kept(model):
+    figures = logic(model, "run=ratio", "ratio=10.25", "new_ratio=8.5", "ref_delay_ns=3.7")
+    assert figures["locked_fell"] == 1 and 0 < figures["relock_us"] < 10
+    assert figures["write_us"] < figures["search_us"] < figures["write_us"] + 0.5
+    assert figures["trim_changes"] == 0
+    assert figures["unit"] == 1 and figures["half"] == 4
+    assert bench.judge_ratio_change(figures, bench.read_fit(DESIGN_FIT), 8.5) == []
+
+
+def test_small_ratio_in_lock_is_held(model):
+    figures = logic(model, "run=ratio", "ratio=10.25", "new_ratio=10.27", "ref_delay_ns=3.7")
+    assert figures["locked_fell"] == 0 and figures["relock_us"] == 0
+    assert figures["search_us"] == -1 and figures["lol_rises"] == 0
+
+
+def test_ratio_to_12_is_written_fraction_first(model):
+    figures = logic(model, "run=ratio", "ratio=11.5", "new_ratio=12.0", "ref_delay_ns=3.7")
+    assert figures["locked"] == 1 and figures["calfail"] == 0
+    assert figures["unit"] == 4 and figures["half"] == 6
+
+
 def test_hold_ending_before_the_ramp_fails(model):
     result = subprocess.run([str(model), "--fit", str(DESIGN_FIT), "--fit2", str(DESIGN_FIT), "--ramp-us", "100",
                              "logic", "run=hold", "ratio=9.5", "ref_delay_ns=3.7", "hold_us=20"],
@@ -345,6 +420,9 @@ def test_hold_ending_before_the_ramp_fails(model):
     ["run=dropout", "ratio=10.25", "ref_delay_ns=3.7", "step=sleep", "level=low", "drop_us=2", "resume_phase=0"],
     ["run=dropout", "ratio=10.25", "ref_delay_ns=3.7", "step=cap", "level=middle", "drop_us=2", "resume_phase=0"],
     ["run=dropout", "ratio=10.25", "ref_delay_ns=3.7", "step=cap", "level=low", "drop_us=2", "resume_phase=1"],
+    ["run=ratio", "ratio=10.25", "new_ratio=10.25", "ref_delay_ns=3.7"],
+    ["run=ratio", "ratio=10.25", "new_ratio=12.5", "ref_delay_ns=3.7"],
+    ["run=ratio", "ratio=10.25", "ref_delay_ns=3.7"],
 ])
 def test_bad_arguments_fail(model, arguments):
     result = subprocess.run([str(model), "--fit", str(DESIGN_FIT), "logic", *arguments], capture_output=True,

@@ -43,6 +43,10 @@ LOCKED_DROPOUT_US = 2
 SWEEP = ((8.1, 0), (8.5, 0), (9.03, 0), (9.5, 0), (10.25, 0), (10.77, 1), (11.1, 1), (11.5, 0), (11.96, 0))
 HOLD_US = 250
 
+# a ratio written in lock, as NINT and then FRACTION, this long after the locked pin
+RATIO_CHANGE = (10.25, 8.5)
+RATIO_SETTLE_US = 2
+
 # The plan's ramp runs from the tt to the ss fit. This bench has only the tt
 # header and netlist, so its ramp runs from 27 C to HOT_C at the typical
 # process and supply, with the second fit made from the same netlist with the
@@ -278,6 +282,30 @@ def judge_locked_dropout(figures):
     return problems
 
 
+def judge_ratio_change(figures, fit, ratio):
+    if need(figures, "first_locked") != 1:
+        return ["no lock before the new ratio"]
+    problems = []
+    if need(figures, "falls_before_write") != 0:
+        problems.append("lock lost before the new ratio was written")
+    if need(figures, "calfail") != 0 or need(figures, "calfail_rises") != 0:
+        problems.append("calfail")
+    if need(figures, "locked") != 1:
+        problems.append("no lock after the new ratio")
+    elif need(figures, "relock_us") > LOCK_LIMIT_US:
+        problems.append(f"lock {figures['relock_us']:.3f} us after the new ratio")
+    ranges, best = expected_band(fit, ratio)
+    picked, cap = need_integer(figures, "range"), need_integer(figures, "cap")
+    if picked not in ranges:
+        problems.append(f"range {picked}, not {' or '.join(map(str, ranges))}")
+    elif abs(cap - best[picked]) > BAND_CODES:
+        problems.append(f"cap {cap} against the best {best[picked]}")
+    if need(figures, "locked") == 1:
+        problems += judge_status_read(figures, "read_after", "locked", {"locked": 1, "calfail": 0, "lor": 0})
+    problems += judge_codes_read(figures)
+    return problems
+
+
 def judge_hold(figures, hold_us):
     if need(figures, "locked") != 1:
         return ["no lock"]
@@ -326,6 +354,20 @@ def got_dropout(figures, fit=None):
         if name in figures:
             text += f", {name.replace('_us', '').replace('_periods', '').replace('_', ' ')} {figures[name]:.2f} {unit}"
     return text
+
+
+def got_ratio_change(figures, fit, ratio):
+    text = f"first lock at {figures.get('first_lock_us', -1):.3f} us"
+    if "relock_us" in figures:
+        text += (f", locked {figures['relock_us']:.3f} us after the write" if figures.get("locked_fell")
+                 else ", locked pin held through the write")
+    if figures.get("search_us", -1) >= 0:
+        text += f", search from {figures['search_us']:.3f} us"
+    if "trim_changes" in figures:
+        text += f", trim changes {figures['trim_changes']:.0f}, lol rises {figures.get('lol_rises', -1):.0f}"
+    text += ", " + got_start(figures)
+    ranges, best = expected_band(fit, ratio)
+    return text + f" (best cap {', '.join(f'{best[r]} in range {r}' for r in ranges)} for {ratio:g} at vmid)"
 
 
 def got_hold(figures, fit=None):
@@ -431,9 +473,25 @@ def ramp_cases(rng):
     return cases
 
 
+def ratio_cases(rng):
+    old, new = RATIO_CHANGE
+    delay = rng.uniform(0.5, 10.5)
+    return [Case(
+        f"ratio_{old:g}_to_{new:g}_in_lock",
+        ["run=ratio", f"ratio={old}", f"new_ratio={new}", f"ref_delay_ns={delay:.4f}",
+         f"settle_us={RATIO_SETTLE_US}"],
+        f"locked at {old:g}, then {new:g} written {RATIO_SETTLE_US:g} us into lock and locked again within "
+        f"{LOCK_LIMIT_US:g} us of the write, no calfail, cap within {BAND_CODES} code of the best for {new:g}, "
+        f"status and code reads agreeing",
+        lambda figures, fit: judge_ratio_change(figures, fit, new),
+        lambda figures, fit: got_ratio_change(figures, fit, new))]
+
+
 def all_cases():
+    # the ratio case comes last, so that the earlier cases keep their draws
     rng = np.random.default_rng(SEED)
-    return cold_cases(rng) + calfail_cases(rng) + dropout_cases(rng) + hold_cases(rng) + ramp_cases(rng)
+    return (cold_cases(rng) + calfail_cases(rng) + dropout_cases(rng) + hold_cases(rng) + ramp_cases(rng)
+            + ratio_cases(rng))
 
 
 # running
