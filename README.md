@@ -127,6 +127,11 @@ and loss-of-reference detectors, the band tracker and the APB3 registers. `doc/s
 gives its pins, registers, sequence and crossings. It is clean under `verilator --lint-only
 -Wall` and synthesises in Yosys with no latches.
 
+A register write that would put the ratio outside 8.0 to 12.0 (NINT outside 8 to 12, or 12 with a
+non-zero fraction) answers pslverr and changes nothing. A ratio written in lock reaches the
+modulator's seed, unit and half in one reference period. A change within 1/256 of the old ratio
+is left to the loop and the tracker, and a larger one searches the band again with the trim kept.
+
 The directed tests in `tests/test_synth_ctrl.py` run in the test command, in Icarus, with
 stand-ins for the oscillator, divider, counter and comparators:
 
@@ -140,10 +145,13 @@ stand-ins for the oscillator, divider, counter and comparators:
 | 2 us dropout | restart 10.28 us after lor when allowed, none while clkout stays on the synthesized clock |
 | 3 and 6 us dropouts, high and low, in each step from trim to tap enable | all relock |
 | τ out of range either way, comparator stuck either way, target above or below every band, loop that never locks | calfail |
+| NINT 7, 13 or 0x1A, NINT 12 over a fraction, a fraction over NINT 12, RATIO 7.5 or 12.25 | pslverr in the access phase only, no register changes; good writes taken |
+| 10.25 to 8.5 or 8.0 in lock | new seed word, unit and half in the same period; relock 8.01 us with the trim kept |
+| 10.25 to 10.27 in lock, and to 10.35 | held with no search; a search and relock after 8.01 us |
 
 These are logic simulations against stand-ins. The logic bench (`bench/logic/run.py`, bench
 `logic`) closes synth_ctrl's loops around the loop model instead, fitted at tt by the bench itself,
-and judges 43 cases, each against its expected outcome:
+and judges 44 cases, each against its expected outcome:
 
 | Case | Expected | Result (model at the tt fit) |
 |---|---|---|
@@ -154,6 +162,10 @@ and judges 43 cases, each against its expected outcome:
 | 2 us dropout in lock | lor within 16 periods, no search before the holdover ends, relock | lor after 11.65 periods, holdover 10.23 us, relock |
 | Lock held 250 us at nine ratios from 8.1 to 11.96, two with dither | no lol, lor or calfail | none; least XOR margin 378 ps (8.5) |
 | Temperature ramp from 27 to 125 °C over 1 ms, at 8.5 and 9.5 | no lol, XOR margin ≥ 0 | none; margins 378 and 738 ps |
+| 10.25 locked, then 8.5 written in lock as NINT and FRACTION 2 us later | locked again within 10 us of the write, no calfail, cap within one code of the best for 8.5 | locked 8.12 us after the write on range 2, cap 121 (the best), trim kept |
+
+The last row is from `signoff sim signoff/reissuesynth.toml logic --corner tt` on commit abbaeb9,
+in which the other 43 cases gave the figures above again (failures 0).
 
 The plan asks for the ramp from the tt to the ss fit. The bench runs at tt alone, with its header
 and netlist, so its second fit is made from the same netlist with the decks at 125 °C: the ramp

@@ -23,7 +23,7 @@ The reference pin is called `ref_clk` in the RTL because `ref` is a SystemVerilo
 | fbdiv | in | 1 | clock | divider output |
 | pclk, presetn | in | 1 | clock | APB clock and reset |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | PCLK | APB3 request |
-| prdata[31:0], pready, pslverr | out | | PCLK | APB3 response, with pready always 1 and pslverr always 0 |
+| prdata[31:0], pready, pslverr | out | | PCLK | APB3 response. pready is always 1, and pslverr is high in the access phase of a refused write |
 | rcslow | in | 1 | ref | rccal's comparator, read at the end of ph1 |
 | vchi, vclo | in | 1 | ref | mssf's window comparators, high when vctrl is above vhi or below vlo |
 | cnt[11:0] | in | 12 | vco | vcocnt's count, read only while the counter is stopped |
@@ -53,17 +53,32 @@ Addresses are byte offsets. Every access completes in the access phase, and unma
 | | | 2 RESTART_ALLOW | rw | 0 | lets a new search start after holdover while clkout is on the synthesized clock |
 | | | 3 CENTRE_ONLY | rw | 0 | keeps the outer taps off |
 | | | 4 OUTSEL | rw | 0 | puts clkout on the synthesized clock once locked |
-| 0x04 | NINT | 3:0 | rw | 10 | integer ratio, used clamped to 8 to 12 |
-| 0x08 | FRACTION | 15:0 | rw | 0 | fraction α in units of 2^-16 |
+| 0x04 | NINT | 3:0 | rw | 10 | integer ratio N_int, 8 to 12 |
+| 0x08 | FRACTION | 15:0 | rw | 0 | fraction α in units of 2^-16, which must be 0 while N_int is 12 |
 | 0x0C | STATUS | 0 LOCKED, 1 LOL, 2 LOR, 3 CALFAIL, 4 REF_OK, 11:8 STATE | ro | | REF_OK means the monitor has seen 16 good reference cycles |
 | 0x10 | BAND | 7:0 CAP, 9:8 RANGE, 16 OVERRIDE | rw | cap 128 | with OVERRIDE set the search is skipped and this band is used |
 | 0x14 | TRIM | 5:0 | ro | | trim code in use |
 | 0x18 | BANDCODE | 7:0 CAP, 9:8 RANGE | ro | | band code in use |
 | 0x1C | COUNT | 11:0 | ro | | last oscillator count of the search |
+| 0x20 | RATIO | 15:0 FRACTION, 19:16 NINT | rw | 10.0 | the same two registers, written in one access |
 
 STATE reads 0 idle, 1 trim, 2 range, 3 cap, 4 centre tap, 5 tap enable, 6 locked, 7 failed and 8 holdover. Every field but LOR and REF_OK comes from the ref domain, so it stops moving while ref is stopped. LOR and REF_OK come straight from the fbdiv domain, and LOCKED reads 0 while LOR is set. A status read therefore always completes and shows the loss.
 
-A change of NINT or FRACTION restarts the sequence, and the modulator reseeds its first accumulator with α/2 when a new fraction arrives (so 0x4000 gives the period-4 sequence). Writing NINT and then FRACTION can restart the search twice, which costs nothing but time.
+### Refused writes
+
+The ratio must stay within 8.0 to 12.0, which is both the product's range and the divider's. A write that would take it outside is refused. The access still completes at once with pready high, pslverr is high in its access phase, and no register changes, so the ref domain never sees the value. NINT and FRACTION are each judged against the other's present value, and bits above a field count as part of its value (0x1A written to NINT is 26, not 10).
+
+| Write | Response |
+|---|---|
+| NINT below 8 or above 12 (7, 13, 0x1A) | pslverr, nothing changes |
+| NINT = 12 while FRACTION is not 0 | pslverr, nothing changes |
+| NINT = 12 while FRACTION is 0 | accepted |
+| FRACTION not 0 while NINT is 12 | pslverr, nothing changes |
+| FRACTION above 0xFFFF | pslverr, nothing changes |
+| RATIO with bits 19:16 below 8 or above 12, with 12 and a non-zero fraction, or with any of bits 31:20 set | pslverr, nothing changes |
+| any other write, and every read | accepted, pslverr low |
+
+So 12.0 is reached from 11.5 by writing FRACTION = 0 first and NINT = 12 after it, or by writing RATIO = 0xC0000 in one access. From 12.0 back to 11.5, NINT goes first.
 
 ## Start-up sequence
 
@@ -95,9 +110,9 @@ The directed test at 10.25 reads 8.26 µs from the ENABLE write to the locked pi
 
 ## Modulator, unit and duty
 
-The modulator is `rtl/mash11.sv` as it stands, clocked by ref with N_int clamped to 8 to 12. Its output, already registered on the falling edge of ref, is registered once more on the falling edge so that it can be frozen. mod therefore still moves only on falling edges, one period later than mash11's own output, which makes no difference to the loop.
+The modulator is `rtl/mash11.sv` as it stands, clocked by ref. It takes the fraction as the crossing delivers it and N_int one edge later, for the reason given under "Changing the ratio". Its output, already registered on the falling edge of ref, is registered once more on the falling edge so that it can be frozen. mod therefore still moves only on falling edges, one period later than mash11's own output, which makes no difference to the loop.
 
-unit = M − 8 with M = N_int if α < 0.5 and N_int + 1 otherwise, limited to 4. half = round((N_int + α)/2), which comes to ⌈N_int/2⌉ for every α below 1. Both are registered on ref and frozen with the band.
+unit = M − 8 with M = N_int if α < 0.5 and N_int + 1 otherwise, which is at most 4 because 12 takes no fraction. half = round((N_int + α)/2), which comes to ⌈N_int/2⌉ for every α below 1. Both are registered on the same falling edge as mod, from the ratio of the word that mod takes there, and all three are frozen with the band.
 
 ## Lock detection
 
@@ -125,6 +140,25 @@ The monitor needs fbdiv running. Before the first ENABLE, or with pd high, the r
 
 In lock the sequencer watches vchi and vclo. If either stays high for 256 periods, cap steps by one code, towards a faster band for vchi and a slower one for vclo, and tracking then pauses for 256 periods while the loop settles. The hysteresis comes from the vlo to vhi window itself, since one cap step moves vctrl back by less than the window. The trim never moves in lock, because a single comparator has no dead band and would toggle between two codes. Drift is left to a restart.
 
+## Changing the ratio
+
+Software can write a new ratio at any time. The crossing delivers NINT and FRACTION to the ref domain together, on one rising edge of ref. The modulator sees the new fraction on that edge and reseeds its first accumulator with α/2 on the next one, and N_int reaches it on that next edge too. When the fraction changes, the first word with the new N_int is therefore also the first word of the new sequence (N_int + 0). mod, unit and half are then registered on one falling edge from that word, so the divider and the delay line never run a period in which the new N_int meets the old unit or half. A change of N_int alone keeps the modulator's sequence, since its fraction has not moved.
+
+What the sequencer does next depends on its state and on the size of the change.
+
+| State when the new ratio arrives | Change | What follows |
+|---|---|---|
+| locked | within 1/256 of the old ratio (0.39 %, about one cap step) | No search. The loop follows with locked high, and the tracker steps cap if vctrl leaves the window |
+| locked | larger | The band is searched again from the range step with the trim kept. preset and cntclr rise, selsyn and locked fall, and preset is held for three periods before the first range count so that vctrl starts the count at vmid |
+| range, cap, centre tap or tap enable | any | The band search restarts in the same way |
+| idle, trim, failed or holdover | any | The sequence starts again from the trim, as after ENABLE |
+
+With the band override set, a change that the tracker cannot hold restarts from the trim and goes straight to the centre tap on the given band. No ratio change sets lol.
+
+In the directed test from 10.25 to 8.5 in lock, the search runs the range and cap steps without the trim, and the locked pin rises again 8.0 µs after the write. A change from 10.25 to 10.27 is held.
+
+Writing NINT and then FRACTION passes through an intermediate ratio (8.25 on the way from 10.25 to 8.5), and the two usually cross into ref separately. For a large change that costs nothing, since the second one just restarts the range step a few tens of nanoseconds after the first. A small change across an integer is different. 9.999 to 10.001 written as NINT and then FRACTION passes through 10.999 and forces a search, so such a change should be written to RATIO in one access.
+
 ## Clock domains and crossings
 
 | From | To | Signals | How it is made safe |
@@ -146,7 +180,7 @@ Each clock and each clock edge has its own reset synchronizer (ref, fbdiv rising
 
 ## Verification
 
-The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3317 generic cells, 608 of them flip-flops, before mapping to sky130hd).
+The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3763 generic cells, 652 of them flip-flops, before mapping to sky130hd).
 
 `bench/reset` is the reset test (bench `reset`, row logic_reset). It runs the clocks, drives every input to a fixed level, applies rst_n and presetn, reads every register once and prints `unknown_outputs`, the number of output bits that were ever X or Z from the assertion of reset onwards. It reads 0 (`signoff sim signoff/reissuesynth.toml reset --corner tt`, logic simulation in Icarus).
 
@@ -167,5 +201,12 @@ The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with 
 | loop that never locks | one retry, then calfail | two tap enables, calfail |
 | band override with CENTRE_ONLY | no search, lock on the given band with the outer taps off | locked, tapen low |
 | oscillator drifting 2 % in lock | cap steps, no lol, trim frozen | 6 steps |
+| NINT written as 7, 13 and 0x1A, NINT 12 over a fraction, a fraction over NINT 12, FRACTION 0x14000, RATIO 7.5 and 12.25 | pslverr, no register changes, the ref domain's ratio unchanged | as expected |
+| NINT 12 and 11, FRACTION 0x4000 at 11, RATIO 8.5, FRACTION 0 and then NINT 12 | accepted without pslverr | as expected |
+| pslverr sampled every nanosecond through those writes, and on every read | high only in a write's access phase, with pready high | never outside it |
+| 10.25 to 8.5 and to 8.0 in lock, written to RATIO | the new sequence's first word, unit and half in the same period, relock under 10 µs, no trim | same period, relock 8.01 µs, trim kept |
+| 10.25 to 8.5 in lock, written as NINT and then FRACTION | relock under 10 µs, no trim | 8.01 µs |
+| 10.25 to 10.27 in lock (0.2 %) | held, no search | held, locked never fell |
+| 10.25 to 10.35 in lock (1 %) | search again with the trim kept | relock 8.01 µs |
 
-The whole file runs in about 12 s of CPU time.
+The whole file runs in about 9 s of CPU time.
