@@ -110,7 +110,7 @@ module reset_tb;
     #1000;
 
     // every register read back once
-    for (int address = 0; address < 32; address += 4)
+    for (int address = 0; address <= 32; address += 4)
       apb_read(8'(address));
     #500;
     checking = 1'b0;

@@ -153,7 +153,7 @@ What the sequencer does next depends on its state and on the size of the change.
 | range, cap, centre tap or tap enable | any | The band search restarts in the same way |
 | idle, trim, failed or holdover | any | The sequence starts again from the trim, as after ENABLE |
 
-With the band override set, a change that the tracker cannot hold restarts from the trim and goes straight to the centre tap on the given band. No ratio change sets lol.
+With the band override set, a change that the tracker cannot hold restarts from the trim and goes straight to the centre tap on the given band. No ratio change sets lol. Each change is judged against the ratio just before it, so a ramp of small steps is held, and the band follows it only as fast as the tracker steps cap (one code in 256 periods). A faster ramp can take the loop out of lock, and the slip then sets lol and restarts the sequence, as any slip does.
 
 In the directed test from 10.25 to 8.5 in lock, the search runs the range and cap steps without the trim, and the locked pin rises again 8.0 µs after the write. A change from 10.25 to 10.27 is held.
 
