@@ -41,7 +41,7 @@ MODEL_SOURCES := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.h)
 RTL := $(wildcard rtl/*.sv)
 MASH_MODEL := build/model/mash/Vmash11__ALL.a
-LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp
+LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp model/ring_spectrum.cpp
 
 model: build/model/synth_model build/model/test_loop
 

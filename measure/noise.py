@@ -342,6 +342,81 @@ def integrated_jitter(white_dbc, flicker_dbc, carrier_hz, low_hz, high_hz,
     return math.sqrt(phase_variance) / (2 * math.pi * _positive(carrier_hz, "carrier"))
 
 
+# spectra
+
+def sweep_frequencies(frequency, low_hz, high_hz, per_decade):
+    """The frequencies of a logarithmic .noise sweep, checked to span low_hz to high_hz."""
+    frequency = _rising(finite_array(frequency, 2, "sweep frequencies"), "sweep frequencies")
+    if not (math.isclose(frequency[0], low_hz, rel_tol=1e-6) and frequency[-1] >= high_hz * (1 - 1e-6)):
+        raise MeasureError(f"the sweep runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                           f"not from {low_hz:.4g} to {high_hz:.4g}")
+    steps = np.log10(frequency[1:] / frequency[:-1])
+    if np.max(steps) > 1.0001 / per_decade:
+        raise MeasureError(f"the sweep has fewer than {per_decade} points a decade")
+    return frequency
+
+
+def same_grid(grid, frequency, what):
+    """frequency, once it matches the grid of an earlier run (or if there is none yet)."""
+    frequency = np.asarray(frequency, dtype=float)
+    if grid is not None and (grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-6)):
+        raise MeasureError(f"{what} has another frequency grid")
+    return frequency
+
+
+def grid_index(frequency, at_hz):
+    """Index of the grid point at at_hz, which the grid must hold."""
+    frequency = finite_array(frequency, 1, "grid")
+    index = int(np.argmin(np.abs(np.log(frequency / _positive(at_hz, "frequency")))))
+    if not math.isclose(frequency[index], at_hz, rel_tol=1e-4):
+        raise MeasureError(f"the grid holds no point at {at_hz:.4g} Hz")
+    return index
+
+
+def error_transfer(step_response, fs, frequency):
+    """|1 - H(f)|^2 of a loop from its sampled output response to an input step at sample 0.
+
+    The step's size drops out, as in the model's bandwidth measurement, and the
+    response must have settled by the record's end.
+    """
+    step = finite_array(step_response, 16, "step response")
+    final = step[-1]
+    if final == 0:
+        raise MeasureError("the step response ends at zero")
+    tail = step[-max(step.size // 5, 8):]
+    if np.max(np.abs(tail - final)) > 0.01 * abs(final):
+        raise MeasureError("the step response has not settled by its end")
+    impulse = np.diff(np.concatenate(([0.0], step / final)))
+    frequency = finite_array(frequency, 1, "frequencies")
+    if np.any(frequency <= 0) or np.any(frequency > _positive(fs, "sample rate") / 2):
+        raise MeasureError("the frequencies must lie between 0 and half the sample rate")
+    turns = np.exp(-2j * math.pi * np.outer(frequency / fs, np.arange(impulse.size)))
+    return np.abs(1 - turns @ impulse) ** 2
+
+
+def loop_jitter_s(frequency, sy, low_hz, high_hz, error=None, points=2000):
+    """rms time error (s) of a ring whose fractional frequency has the one-sided spectrum sy.
+
+    sy is given on a rising grid and interpolated on log scales; above the grid it is
+    held at its last value, which for falling flicker overstates it. error is a
+    function giving |1 - H(f)|^2 of the loop around the ring (None for a free ring).
+    Both sidebands are integrated from low_hz to high_hz.
+    """
+    frequency = _rising(finite_array(frequency, 2, "frequencies"), "frequencies")
+    sy = finite_array(sy, frequency.size, "spectrum")
+    if sy.size != frequency.size or np.any(sy < 0):
+        raise MeasureError("the spectrum needs one value >= 0 at every frequency")
+    low_hz, high_hz = _positive(low_hz, "low frequency"), _positive(high_hz, "high frequency")
+    if low_hz < frequency[0] * (1 - 1e-6) or high_hz <= low_hz:
+        raise MeasureError(f"the band {low_hz:.4g} to {high_hz:.4g} Hz starts below the spectrum")
+    offset = np.geomspace(low_hz, high_hz, points)
+    level = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.maximum(sy, 1e-300))))
+    phase = level / (2 * math.pi * offset) ** 2
+    if error is not None:
+        phase = phase * finite_array(error(offset), points, "error transfer")
+    return math.sqrt(float(np.trapezoid(phase, offset)))
+
+
 # sampled noise and edges
 
 def ktc_v(capacitance, temp_c):
@@ -427,3 +502,173 @@ def root_sum_square(values):
 def worst(values):
     """The largest of several estimates, refusing an empty or garbled list."""
     return float(np.max(finite_array(values, 1, "estimates")))
+
+
+# stage and shared devices, by nets
+
+FET = re.compile(r"fet")
+
+
+def _netlist_lines(text):
+    """Logical lines of a SPICE netlist, lower case, with continuations joined and comments cut."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(" $")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise MeasureError("the netlist starts with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def parse_subcircuits(text):
+    """Subcircuits of a netlist as {name: (ports, elements)}, elements as (name, nodes, model)."""
+    circuits, current = {}, None
+    for line in _netlist_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"subcircuit {words[1]} starts inside {current[0]}")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends outside a subcircuit")
+            name, ports, elements = current
+            if name in circuits:
+                raise MeasureError(f"subcircuit {name} is defined twice")
+            circuits[name] = (ports, elements)
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise MeasureError(f"cannot read the element line '{line}'")
+            if words[0][0] in "xmq":
+                nodes, model = nodes[:-1], nodes[-1]
+            else:
+                nodes, model = nodes[:2], None
+            current[2].append((words[0], nodes, model))
+    if current is not None:
+        raise MeasureError(f"subcircuit {current[0]} has no .ends")
+    return circuits
+
+
+def flatten(circuits, top, prefix=""):
+    """Leaf elements of a subcircuit as (path, nodes, model), with nets named as in the flat deck.
+
+    An instance of a subcircuit that the netlist defines is opened up. Any other element,
+    kit devices included, is a leaf. The top's ports keep their own names.
+    """
+    if top not in circuits:
+        raise MeasureError(f"the netlist has no subcircuit {top}")
+    ports, elements = circuits[top]
+    return _flatten(circuits, elements, {port: port for port in ports}, prefix, [top])
+
+
+def _flatten(circuits, elements, mapping, prefix, stack):
+    leaves = []
+    for name, nodes, model in elements:
+        nets = [mapping.get(node, prefix + node) if node not in ("0", "gnd") else "0" for node in nodes]
+        if name[0] == "x" and model in circuits:
+            if model in stack:
+                raise MeasureError(f"subcircuit {model} instantiates itself")
+            ports, inner = circuits[model]
+            if len(ports) != len(nets):
+                raise MeasureError(f"{prefix}{name} gives {len(nets)} nodes to {model}'s {len(ports)} ports")
+            leaves += _flatten(circuits, inner, dict(zip(ports, nets)), f"{prefix}{name}.", stack + [model])
+        else:
+            leaves.append((prefix + name, nets, model))
+    return leaves
+
+
+def _channel(nodes, model):
+    """The nodes that carry an element's current: a transistor's drain and source, else all of them."""
+    if model and FET.search(model) and len(nodes) == 4:
+        return [nodes[0], nodes[2]]
+    return nodes
+
+
+def stage_nets(elements, outputs, boundary):
+    """Each stage's own nets, from its output outwards through the channels of the devices.
+
+    The walks from all the outputs advance one device at a time together. A net that
+    two stages reach in the same step belongs to neither and ends both walks, as does
+    a boundary net (the cell's ports and rails), so a rail shared by the stages stays
+    shared while each stage keeps the nodes between it and its switches.
+    """
+    neighbours = {}
+    for _, nodes, model in elements:
+        channel = _channel(nodes, model)
+        for net in channel:
+            neighbours.setdefault(net, set()).update(channel)
+    owner = {output: index for index, output in enumerate(outputs)}
+    closed = set(boundary) | set(outputs)
+    frontier = [{output} for output in outputs]
+    while any(frontier):
+        reached = {}
+        for index, nets in enumerate(frontier):
+            for net in nets:
+                for other in neighbours.get(net, ()):
+                    if other not in closed:
+                        reached.setdefault(other, set()).add(index)
+        frontier = [set() for _ in outputs]
+        for net, stages in reached.items():
+            closed.add(net)
+            if len(stages) == 1:
+                owner[net] = stages.pop()
+                frontier[owner[net]].add(net)
+    return [{net for net, index in owner.items() if index == stage} for stage in range(len(outputs))]
+
+
+class DeviceSplit:
+    """Tells each noisy device of the ring and bias cells apart as a stage's own or shared.
+
+    A device is a stage's own when any of its terminals lies on that stage's own nets.
+    Every other device of the ring and of the bias cell is shared, since its noise
+    reaches all the stages together.
+    """
+
+    def __init__(self, netlist_text, ring="ring", bias="bias", ring_instance="xr", bias_instance="xbias",
+                 outputs=("phase1", "phase2", "phase3")):
+        circuits = parse_subcircuits(netlist_text)
+        ports = circuits.get(ring, ([], []))[0]
+        ring_prefix, bias_prefix = ring_instance + ".", bias_instance + "."
+        ring_elements = flatten(circuits, ring, ring_prefix)
+        nets = {net for _, nodes, _ in ring_elements for net in nodes}
+        missing = [output for output in outputs if output not in nets and ring_prefix + output not in nets]
+        if missing:
+            raise MeasureError(f"the ring has no stage output {', '.join(missing)}")
+        outputs = [output if output in nets else ring_prefix + output for output in outputs]
+        own = stage_nets(ring_elements, outputs, set(ports) | {"0"})
+        self.stage_of = {}
+        for path, nodes, model in ring_elements:
+            # a switch's gate is the stage before it, so its channel names the stage
+            stages = [index + 1 for index, nets_of in enumerate(own) if set(_channel(nodes, model)) & nets_of]
+            stages = stages or [index + 1 for index, nets_of in enumerate(own) if set(nodes) & nets_of]
+            self.stage_of[path] = stages[0] if stages else 0
+        for path, _, _ in flatten(circuits, bias, bias_prefix):
+            self.stage_of[path] = 0
+        self.stage_nets = own
+
+    def _element(self, device):
+        """The netlist element behind an ngspice noise device such as m.xr.xmps1.msky130_fd_pr__pfet_01v8."""
+        kind, dot, path = device.lower().partition(".")
+        if not dot:
+            raise MeasureError(f"cannot read the noise device name {device}")
+        parts = path.split(".")
+        for cut in range(len(parts), 0, -1):
+            candidate = ".".join(parts[:cut])
+            if candidate in self.stage_of:
+                return candidate
+        raise MeasureError(f"the noise device {device} belongs to neither the ring nor the bias cell")
+
+    def stage(self, device):
+        """The stage (1, 2, 3) whose own device this is, or 0 for a shared device."""
+        return self.stage_of[self._element(device)]
+
+    def is_local(self, device):
+        return self.stage(device) != 0

@@ -11,9 +11,6 @@ namespace model {
 namespace {
 
 constexpr double PI = 3.14159265358979323846;
-constexpr double OFFSET_HZ = 1e6;
-
-double from_dbc(double dbc) { return std::pow(10.0, dbc / 10.0); }
 
 }  // namespace
 
@@ -42,23 +39,12 @@ double Gaussian::operator()() {
 
 // ring noise
 
-RingNoise::RingNoise(double white_l1m_dbc, double flicker_l1m_dbc, double noise_f_hz, std::uint64_t seed)
-    : enabled_(true), gaussian_(seed) {
-    if (!(noise_f_hz > 0)) throw ModelError("the ring noise needs a positive ring_noise_f_hz");
-    // L(f) = f0^2 S_y(f) / (2 f^2), so white FM gives S_y = 2 L(1 MHz) (1 MHz / f0)^2
-    // and flicker FM gives S_y = 2 L(1 MHz) (1 MHz)^3 / (f0^2 f).
-    const double scale = OFFSET_HZ / noise_f_hz;
-    white_sy_ = 2 * from_dbc(white_l1m_dbc) * scale * scale;
-    flicker_sy_1hz_ = 2 * from_dbc(flicker_l1m_dbc) * scale * scale * OFFSET_HZ;
-
-    // A first-order process of variance s^2 and corner fc has S_y = 4 s^2 w/(w^2 + (2 pi f)^2),
-    // w = 2 pi fc. Spread m per decade with equal variances they sum to s^2 m/(f ln 10).
-    constexpr int PER_DECADE = 2;
-    const double variance = flicker_sy_1hz_ * std::log(10.0) / PER_DECADE;
-    for (double exponent = 2.5; exponent <= 8.51; exponent += 1.0 / PER_DECADE) {
-        corners_hz_.push_back(std::pow(10.0, exponent));
-        sigma_.push_back(std::sqrt(variance));
-        state_.push_back(std::sqrt(variance) * gaussian_());
+RingNoise::RingNoise(const RingSpectrum& spectrum, std::uint64_t seed)
+    : enabled_(true), white_sy_(spectrum.white_sy), gaussian_(seed) {
+    for (const FirstOrder& process : spectrum.processes) {
+        corners_hz_.push_back(process.corner_hz);
+        sigma_.push_back(std::sqrt(process.variance));
+        state_.push_back(sigma_.back() * gaussian_());
     }
     decay_.assign(corners_hz_.size(), 0.0);
 }

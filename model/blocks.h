@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "fit.h"
+#include "ring_spectrum.h"
 
 namespace model {
 
@@ -30,12 +31,12 @@ class Gaussian {
 };
 
 // Ring phase noise as a per-cycle perturbation. White FM delays each edge by
-// an independent amount, and flicker FM is a sum of first-order processes
-// two per decade, which adds a slowly varying fractional frequency offset.
+// an independent amount, and the spectrum's first-order processes add a slowly
+// varying fractional frequency offset.
 class RingNoise {
   public:
     RingNoise() = default;
-    RingNoise(double white_l1m_dbc, double flicker_l1m_dbc, double noise_f_hz, std::uint64_t seed);
+    RingNoise(const RingSpectrum& spectrum, std::uint64_t seed);
 
     bool enabled() const { return enabled_; }
 
@@ -43,14 +44,9 @@ class RingNoise {
     // fractional frequency offset that holds for that cycle.
     void cycle(double f, double& delay_s, double& offset);
 
-    // one-sided S_y of each part (1/Hz, and 1/Hz at 1 Hz for flicker)
-    double white_sy() const { return white_sy_; }
-    double flicker_sy_1hz() const { return flicker_sy_1hz_; }
-
   private:
     bool enabled_ = false;
     double white_sy_ = 0;
-    double flicker_sy_1hz_ = 0;
     std::vector<double> corners_hz_;
     std::vector<double> sigma_;
     std::vector<double> state_;

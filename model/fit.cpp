@@ -59,6 +59,16 @@ class Reader {
         if (entry.words.size() != count)
             fail(entry.line, key + " has " + std::to_string(entry.words.size()) + " values, " +
                                  std::to_string(count) + " expected");
+        return parsed(key, entry);
+    }
+
+    // a list of any length, empty when the key is left out
+    std::vector<double> optional_list(const std::string& key) {
+        if (!has(key)) return {};
+        return parsed(key, find(key));
+    }
+
+    std::vector<double> parsed(const std::string& key, const Entry& entry) const {
         std::vector<double> result;
         for (const auto& word : entry.words) {
             errno = 0;
@@ -166,7 +176,17 @@ void validate(const Fit& fit, const std::string& name) {
                          "refdcc_duty_in must rise");
     }
     check(fit.refdcc_delay_s >= 0, name, "refdcc_delay_s must not be negative");
-    if (fit.ring_noise_f_hz) check(*fit.ring_noise_f_hz > 0, name, "ring_noise_f_hz must be positive");
+    const std::size_t points = fit.ring_fm_hz.size();
+    check(fit.ring_fm_local_sy.size() == points && fit.ring_fm_shared_sy.size() == points, name,
+          "ring_fm_hz, ring_fm_local_sy and ring_fm_shared_sy go together, with one value per frequency");
+    if (points) check(points >= 4, name, "the ring's noise spectrum needs 4 or more frequencies");
+    for (std::size_t k = 0; k < points; ++k) {
+        check(fit.ring_fm_hz[k] > (k ? fit.ring_fm_hz[k - 1] : 0.0), name, "ring_fm_hz must rise from above 0");
+        check(fit.ring_fm_local_sy[k] >= 0 && fit.ring_fm_shared_sy[k] >= 0, name,
+              "the ring's noise spectra must not be negative");
+        check(fit.ring_fm_local_sy[k] + fit.ring_fm_shared_sy[k] > 0, name,
+              "the ring's noise spectrum must be positive at every frequency");
+    }
     for (const auto& level : {fit.detector_noise_v, fit.hold_noise_v, fit.edge_jitter_s})
         if (level) check(*level >= 0, name, "a noise level must not be negative");
 }
@@ -220,9 +240,9 @@ Fit parse_fit(const std::string& text, const std::string& name) {
     fit.refdcc_duty_out = to_array<DUTY_POINTS>(reader.numbers("refdcc_duty_out", DUTY_POINTS));
     // left out where the run never sets hold; the detector stops if it does
     fit.droop_v_per_s = reader.optional_number("droop_v_per_s").value_or(std::nan(""));
-    fit.ring_noise_f_hz = reader.optional_number("ring_noise_f_hz");
-    fit.ring_white_l1m_dbc = reader.optional_number("ring_white_l1m_dbc");
-    fit.ring_flicker_l1m_dbc = reader.optional_number("ring_flicker_l1m_dbc");
+    fit.ring_fm_hz = reader.optional_list("ring_fm_hz");
+    fit.ring_fm_local_sy = reader.optional_list("ring_fm_local_sy");
+    fit.ring_fm_shared_sy = reader.optional_list("ring_fm_shared_sy");
     fit.detector_noise_v = reader.optional_number("detector_noise_v");
     fit.hold_noise_v = reader.optional_number("hold_noise_v");
     fit.edge_jitter_s = reader.optional_number("edge_jitter_s");
@@ -267,9 +287,9 @@ Params params_of(const Fit& fit) {
     params.refdcc_duty_in = fit.refdcc_duty_in;
     params.refdcc_duty_out = fit.refdcc_duty_out;
     params.droop_v_per_s = fit.droop_v_per_s;
-    params.ring_noise_f_hz = fit.ring_noise_f_hz.value_or(0);
-    params.ring_white_l1m_dbc = fit.ring_white_l1m_dbc.value_or(0);
-    params.ring_flicker_l1m_dbc = fit.ring_flicker_l1m_dbc.value_or(0);
+    params.ring_fm_hz = fit.ring_fm_hz;
+    for (std::size_t k = 0; k < fit.ring_fm_hz.size(); ++k)
+        params.ring_fm_sy.push_back(fit.ring_fm_local_sy[k] + fit.ring_fm_shared_sy[k]);
     params.detector_noise_v = fit.detector_noise_v.value_or(0);
     params.hold_noise_v = fit.hold_noise_v.value_or(0);
     params.edge_jitter_s = fit.edge_jitter_s.value_or(0);
@@ -318,9 +338,6 @@ Params blend(const Params& a, const Params& b, double weight) {
     result.refdcc_duty_in = mix(a.refdcc_duty_in, b.refdcc_duty_in, weight);
     result.refdcc_duty_out = mix(a.refdcc_duty_out, b.refdcc_duty_out, weight);
     result.droop_v_per_s = mix(a.droop_v_per_s, b.droop_v_per_s, weight);
-    result.ring_noise_f_hz = mix(a.ring_noise_f_hz, b.ring_noise_f_hz, weight);
-    result.ring_white_l1m_dbc = mix(a.ring_white_l1m_dbc, b.ring_white_l1m_dbc, weight);
-    result.ring_flicker_l1m_dbc = mix(a.ring_flicker_l1m_dbc, b.ring_flicker_l1m_dbc, weight);
     result.detector_noise_v = mix(a.detector_noise_v, b.detector_noise_v, weight);
     result.hold_noise_v = mix(a.hold_noise_v, b.hold_noise_v, weight);
     result.edge_jitter_s = mix(a.edge_jitter_s, b.edge_jitter_s, weight);

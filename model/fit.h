@@ -53,10 +53,11 @@ struct Fit {
     std::array<double, DUTY_POINTS> refdcc_duty_out{};
     double droop_v_per_s = 0;
 
-    // noise keys, written by a separate bench and needed only by noisy runs
-    std::optional<double> ring_noise_f_hz;
-    std::optional<double> ring_white_l1m_dbc;
-    std::optional<double> ring_flicker_l1m_dbc;
+    // noise keys, written by a separate bench and needed only by noisy runs; the
+    // ring's are one-sided S_y (1/Hz) of its own stages and of the shared devices
+    std::vector<double> ring_fm_hz;
+    std::vector<double> ring_fm_local_sy;
+    std::vector<double> ring_fm_shared_sy;
     std::optional<double> detector_noise_v;
     std::optional<double> hold_noise_v;
     std::optional<double> edge_jitter_s;
@@ -95,9 +96,8 @@ struct Params {
     std::array<double, DUTY_POINTS> refdcc_duty_out{};
     double droop_v_per_s = 0;
 
-    double ring_noise_f_hz = 0;
-    double ring_white_l1m_dbc = 0;
-    double ring_flicker_l1m_dbc = 0;
+    std::vector<double> ring_fm_hz;
+    std::vector<double> ring_fm_sy;
     double detector_noise_v = 0;
     double hold_noise_v = 0;
     double edge_jitter_s = 0;

@@ -37,11 +37,8 @@ void require_noise_keys(const Fit& fit, const NoiseSources& noise) {
     auto need = [&](const std::optional<double>& value, const char* key) {
         if (!value) throw ModelError("the fit has no " + std::string(key) + ", which this noise needs");
     };
-    if (noise.ring) {
-        need(fit.ring_noise_f_hz, "ring_noise_f_hz");
-        need(fit.ring_white_l1m_dbc, "ring_white_l1m_dbc");
-        need(fit.ring_flicker_l1m_dbc, "ring_flicker_l1m_dbc");
-    }
+    if (noise.ring && fit.ring_fm_hz.empty())
+        throw ModelError("the fit has no ring_fm_hz, ring_fm_local_sy and ring_fm_shared_sy, which this noise needs");
     if (noise.detector) need(fit.detector_noise_v, "detector_noise_v");
     if (noise.hold) need(fit.hold_noise_v, "hold_noise_v");
     if (noise.edges) need(fit.edge_jitter_s, "edge_jitter_s");
@@ -69,8 +66,7 @@ Loop::Loop(const Fit& fit, const Fit* fit2, double ramp_s, std::unique_ptr<Logic
         ramp_s_ = ramp_s;
     }
     if (settings.noise.ring)
-        ring_noise_ = RingNoise(params_.ring_white_l1m_dbc, params_.ring_flicker_l1m_dbc, params_.ring_noise_f_hz,
-                                4 * settings.seed + 1);
+        ring_noise_ = RingNoise(fit_ring_spectrum(params_.ring_fm_hz, params_.ring_fm_sy), 4 * settings.seed + 1);
     if (settings.prerun_s < 0) throw ModelError("the pre-run cannot be negative");
     duty_ = settings.refin_duty;
     ref_high_s_ = corrected_duty(params_, duty_) / params_.fref_hz;

@@ -13,7 +13,8 @@ MODEL = ROOT / "build" / "model" / "synth_model"
 FIT = ROOT / "tests" / "cases" / "model" / "fit_tt_design.txt"
 HEADERS = sorted((ROOT / "model").glob("*.h"))
 TEST_SOURCES = [ROOT / "model" / name
-                for name in ("fit.cpp", "blocks.cpp", "loop.cpp", "tests/test_loop.cpp", "tests/check.h")]
+                for name in ("fit.cpp", "blocks.cpp", "loop.cpp", "ring_spectrum.cpp", "tests/test_loop.cpp",
+                             "tests/check.h")]
 MODEL_SOURCES = sorted((ROOT / "model").glob("*.cpp")) + sorted((ROOT / "rtl").glob("*.sv"))
 
 CASES = [
@@ -21,7 +22,7 @@ CASES = [
     "divider_period_and_high_time",
     "taps_lag_m_and_2m",
     "detector_characteristic",
-    "ring_noise_level",
+    "ring_noise_spectrum",
     "fit_reader",
     "counter_and_duty",
 ]
@@ -186,5 +187,12 @@ def test_bad_fit_fails(model, tmp_path, changes, message):
 
 
 def test_noise_needs_its_keys(model, tmp_path):
-    fit = write_fit(tmp_path / "fit.txt", {"ring_white_l1m_dbc": None})
-    assert "ring_white_l1m_dbc" in run_model(model, "jitter", "ratio=10.25", fit=fit, fails=True)
+    fit = write_fit(tmp_path / "fit.txt", {"ring_fm_hz": None, "ring_fm_local_sy": None, "ring_fm_shared_sy": None})
+    assert "ring_fm_hz" in run_model(model, "jitter", "ratio=10.25", fit=fit, fails=True)
+
+
+def test_ring_spectrum_that_no_process_sum_follows_fails(model, tmp_path):
+    levels = fit_value("ring_fm_shared_sy")
+    zigzag = " ".join(f"{level * (10 if index % 2 else 1):.6g}" for index, level in enumerate(levels))
+    fit = write_fit(tmp_path / "fit.txt", {"ring_fm_shared_sy": zigzag})
+    assert "1 dB" in run_model(model, "jitter", "ratio=10.25", fit=fit, fails=True)

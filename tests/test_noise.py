@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -473,3 +474,167 @@ def test_a_repeated_or_missing_value_fails(tmp_path):
         noise.read_values(path)
     with pytest.raises(MeasureError):
         noise.read_values(tmp_path / "absent.txt")
+
+
+# stage and shared devices
+
+SPLIT_NETLIST = pathlib.Path(__file__).resolve().parent / "cases" / "noise_split.spice"
+
+
+@pytest.fixture(scope="module")
+def split():
+    return noise.DeviceSplit(SPLIT_NETLIST.read_text())
+
+
+@pytest.mark.parametrize("device, stage", [
+    ("m.xr.xmsrc1.msky130_fd_pr__pfet_01v8", 1),
+    ("m.xr.xmfix1.msky130_fd_pr__nfet_01v8", 1),
+    ("m.xr.xmvar1.msky130_fd_pr__nfet_01v8", 1),
+    ("m.xr.xmbank1.msky130_fd_pr__nfet_01v8", 1),
+    ("m.xr.xmp2.msky130_fd_pr__pfet_01v8", 2),
+    ("m.xr.xmq7.msky130_fd_pr__nfet_01v8", 2),
+    ("m.xr.xhalf3.xmsink.msky130_fd_pr__nfet_01v8", 3),
+    ("m.xr.xmbufn.msky130_fd_pr__nfet_01v8", 3),
+])
+def test_stage_devices_by_their_nets(split, device, stage):
+    assert split.stage(device) == stage
+    assert split.is_local(device)
+
+
+@pytest.mark.parametrize("device", [
+    "m.xr.xmns9.msky130_fd_pr__nfet_01v8",
+    "m.xr.xmfixdiode.msky130_fd_pr__nfet_01v8",
+    "m.xr.xmctrl.msky130_fd_pr__nfet_01v8",
+    "m.xr.xmpgate.msky130_fd_pr__pfet_01v8",
+    "m.xr.xmdrv.msky130_fd_pr__nfet_01v8",
+    "m.xbias.xmout.msky130_fd_pr__nfet_01v8",
+    "r.xbias.rset",
+])
+def test_shared_devices_by_their_nets(split, device):
+    assert split.stage(device) == 0
+    assert not split.is_local(device)
+
+
+def test_stage_nets_stop_at_the_rails_and_the_next_stage(split):
+    assert split.stage_nets[0] == {"xr.phase1", "xr.ptop1", "xr.foot1", "xr.bank1"}
+    assert split.stage_nets[2] == {"xr.phase3", "xr.ptop3", "xr.xhalf3.foot"}
+
+
+def test_a_rail_that_the_stages_share_is_shared():
+    text = SPLIT_NETLIST.read_text()
+    for stage in (1, 2, 3):
+        text = text.replace(f"XMsrc{stage} ptop{stage} pbias vdda vdda", f"XMsrc{stage} ptop{stage} pbias prail vdda")
+    text = text.replace("XMpgate pbias", "XMrail prail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4\nXMpgate pbias")
+    shared_rail = noise.DeviceSplit(text)
+    assert all("xr.prail" not in nets for nets in shared_rail.stage_nets)
+    assert shared_rail.stage("m.xr.xmsrc2.msky130_fd_pr__pfet_01v8") == 2
+    assert shared_rail.stage("m.xr.xmrail.msky130_fd_pr__pfet_01v8") == 0
+
+
+def test_a_device_outside_ring_and_bias_fails(split):
+    with pytest.raises(MeasureError):
+        split.stage("m.xother.xm1.msky130_fd_pr__nfet_01v8")
+    with pytest.raises(MeasureError):
+        split.stage("nodot")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".ends\n\n.subckt half", "\n.subckt half"),
+    lambda text: text.replace("phase3", "output3"),
+    lambda text: text.replace(".subckt ring", ".subckt oscillator"),
+    lambda text: text.replace("Xhalf3 phase3 phase2 ptop3 vss nfix half", "Xhalf3 phase3 phase2 ptop3 half"),
+])
+def test_a_garbled_netlist_fails(change):
+    with pytest.raises(MeasureError):
+        noise.DeviceSplit(change(SPLIT_NETLIST.read_text()))
+
+
+# spectra
+
+def test_sweep_frequencies_are_checked():
+    grid = np.geomspace(1e4, 1e7, 16)
+    assert noise.sweep_frequencies(grid, 1e4, 1e7, 5) == pytest.approx(grid)
+    with pytest.raises(MeasureError):
+        noise.sweep_frequencies(grid[1:], 1e4, 1e7, 5)
+    with pytest.raises(MeasureError):
+        noise.sweep_frequencies(grid[:-1], 1e4, 1e7, 5)
+    with pytest.raises(MeasureError):
+        noise.sweep_frequencies(grid[::2], 1e4, 1e7, 5)
+    with pytest.raises(MeasureError):
+        noise.sweep_frequencies(grid[::-1], 1e4, 1e7, 5)
+
+
+def test_grid_index_and_same_grid():
+    grid = np.geomspace(1e4, 1e7, 16)
+    assert noise.grid_index(grid, 1e6) == 10
+    with pytest.raises(MeasureError):
+        noise.grid_index(grid, 2e6)
+    assert noise.same_grid(None, grid, "run") is not None
+    with pytest.raises(MeasureError):
+        noise.same_grid(grid, grid * 1.01, "run")
+
+
+def test_free_ring_jitter_of_white_fm():
+    # S_y = W gives a time error spectrum W / (2 pi f)^2, so W (1/f1 - 1/f2) / (4 pi^2)
+    grid = np.geomspace(1e4, 1e7, 16)
+    jitter = noise.loop_jitter_s(grid, np.full(16, 1e-16), 1e4, 1e7)
+    assert jitter == pytest.approx(math.sqrt(1e-16 * (1e-4 - 1e-7)) / (2 * math.pi), rel=1e-3)
+
+
+def test_jitter_holds_the_last_level_above_the_grid():
+    grid = np.geomspace(1e4, 1e7, 16)
+    jitter = noise.loop_jitter_s(grid, np.full(16, 1e-16), 1e7, 5e7)
+    assert jitter == pytest.approx(math.sqrt(1e-16 * (1e-7 - 2e-8)) / (2 * math.pi), rel=1e-3)
+
+
+def test_jitter_of_flicker_fm_against_the_integrated_form():
+    # S_y = A/f gives A (1/f1^2 - 1/f2^2) / (8 pi^2)
+    grid = np.geomspace(1e4, 1e7, 31)
+    jitter = noise.loop_jitter_s(grid, 1e-7 / grid, 1e4, 1e7)
+    assert jitter == pytest.approx(math.sqrt(1e-7 * (1e-8 - 1e-14) / 2) / (2 * math.pi), rel=2e-3)
+
+
+def test_loop_jitter_through_a_high_pass():
+    grid = np.geomspace(1e4, 1e7, 16)
+    free = noise.loop_jitter_s(grid, np.full(16, 1e-16), 1e4, 1e7)
+    closed = noise.loop_jitter_s(grid, np.full(16, 1e-16), 1e4, 1e7, lambda f: f**2 / (f**2 + 1e6**2))
+    # only the part above 1 MHz is left, about sqrt(1/1 MHz) of sqrt(1/10 kHz)
+    assert closed / free == pytest.approx(math.sqrt(math.pi / 2 * 1e-6 / 1e-4), rel=0.1)
+
+
+def test_loop_jitter_refuses_a_garbled_spectrum():
+    grid = np.geomspace(1e4, 1e7, 16)
+    with pytest.raises(MeasureError):
+        noise.loop_jitter_s(grid, np.full(15, 1e-16), 1e4, 1e7)
+    with pytest.raises(MeasureError):
+        noise.loop_jitter_s(grid, np.full(16, -1e-16), 1e4, 1e7)
+    with pytest.raises(MeasureError):
+        noise.loop_jitter_s(grid, np.full(16, 1e-16), 1e3, 1e7)
+
+
+def first_order_step(pole, count=400):
+    """Output of a loop y_k = pole y_(k-1) + (1 - pole) after a unit step at sample 0."""
+    return 1 - pole ** (np.arange(count) + 1)
+
+
+def test_error_transfer_of_a_first_order_loop():
+    fs, pole = 100e6, 0.7
+    frequency = np.array([1e4, 1e6, 10e6, 49e6])
+    closed = (1 - pole) / (1 - pole * np.exp(-2j * math.pi * frequency / fs))
+    expected = np.abs(1 - closed) ** 2
+    assert noise.error_transfer(first_order_step(pole), fs, frequency) == pytest.approx(expected, rel=1e-6)
+    # a step of either size or sign gives the same transfer
+    assert noise.error_transfer(-3 * first_order_step(pole), fs, frequency) == pytest.approx(expected, rel=1e-6)
+
+
+def test_error_transfer_refuses_an_unsettled_or_garbled_step():
+    with pytest.raises(MeasureError):
+        noise.error_transfer(first_order_step(0.999), 100e6, [1e6])
+    with pytest.raises(MeasureError):
+        noise.error_transfer(np.zeros(100), 100e6, [1e6])
+    with pytest.raises(MeasureError):
+        noise.error_transfer(first_order_step(0.7), 100e6, [60e6])
+    step = first_order_step(0.7)
+    step[3] = float("nan")
+    with pytest.raises(MeasureError):
+        noise.error_transfer(step, 100e6, [1e6])

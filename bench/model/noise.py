@@ -41,13 +41,14 @@ SLOPE_HZ = 100e3
 ADMITTANCE_HZ = 100e6
 TRANSFER_HZ = 1e6
 
+# frequency-noise spectra, with the white point above them for the local run
+SPECTRUM_LOW_HZ = 10e3
+SPECTRUM_HIGH_HZ = 10e6
+POINTS_PER_DECADE = 5
+
 # K_VCO from band runs, against the one the ISF and the gate transfers predict
 KVCO_STEP_V = 0.02
 KVCO_LIMIT_PCT = 30.0
-
-# The stage devices and bank switches count as each stage's own noise. Everything else
-# in the ring and the bias block reaches the stages only through the starve gates.
-LOCAL = re.compile(r"^m\.xr\.xm(?:ps|p|ns|n)[123]\.|^m\.xr\.xmsw|^m\.xr\.xmbuf")
 
 # detector and hold node
 DETECTOR_LOW_HZ = 10e3
@@ -123,12 +124,16 @@ def run_with_values(deck, folder, name):
     return noise.read_values(path)
 
 
-def noise_lines(output, source, low_hz, high_hz, stem, vectors="all"):
-    """.noise at two frequencies, written to stem.txt, with every device's share for 'all'."""
+def log_sweep(low_hz, high_hz):
+    return f"dec {POINTS_PER_DECADE} {low_hz:.6e} {high_hz:.6e}"
+
+
+def noise_lines(output, source, sweep, stem, vectors="all"):
+    """.noise over a sweep, written to stem.txt, with every device's share for 'all'."""
     summary = " 1" if vectors == "all" else ""
     return [
         f"alter {source} ac=1",
-        f"noise v({output}) {source} lin 2 {low_hz:.6e} {high_hz:.6e}{summary}",
+        f"noise v({output}) {source} {sweep}{summary}",
         "setplot noise1",
         f"wrdata {stem}.txt {vectors}",
         "destroy all",
@@ -247,7 +252,7 @@ def ring_steps(levels, target):
     for point, level in enumerate(levels):
         tag = f"{point:02d}"
         lines += hold_lines(level)
-        lines += noise_lines("sense1", "vhold1", OFFSET_HZ, WHITE_HZ, f"ring_noise_{tag}")
+        lines += noise_lines("sense1", "vhold1", log_sweep(SPECTRUM_LOW_HZ, WHITE_HZ), f"ring_noise_{tag}")
         for stage in (1, 2, 3):
             lines += capacitance_lines(f"vhold{stage}", f"i(vsense{stage})", f"cnode{stage}_{tag}",
                                        ADMITTANCE_HZ, target)
@@ -269,24 +274,19 @@ def fm_steps(levels):
     lines = []
     for point, level in enumerate(levels):
         lines += hold_lines(level)
-        lines += noise_lines("fm", "vctrl", SLOPE_HZ, OFFSET_HZ, f"ring_fm_{point:02d}")
+        lines += noise_lines("fm", "vctrl", log_sweep(SPECTRUM_LOW_HZ, SPECTRUM_HIGH_HZ), f"ring_fm_{point:02d}")
     return lines
 
 
 def device_noise(folder, stem, low_hz, high_hz, select):
-    """Flicker and other noise of the selected devices at the two frequencies of one run."""
+    """Frequencies and the flicker and other noise of the selected devices in one run's sweep."""
     columns = load_wrdata(folder / f"{stem}.txt", ["onoise_spectrum"])
-    if not np.allclose(columns["frequency"], [low_hz, high_hz], rtol=1e-6):
-        raise MeasureError(f"{stem} holds frequencies {columns['frequency']}")
+    frequency = noise.sweep_frequencies(columns["frequency"], low_hz, high_hz, POINTS_PER_DECADE)
     parts = noise.generator_densities(columns)
     chosen = {device: value for device, value in parts.items() if select(device)}
     if not chosen:
         raise MeasureError(f"{stem}: no device was selected")
-    return chosen
-
-
-def is_local(device):
-    return bool(LOCAL.match(device))
+    return frequency, chosen
 
 
 def measured_kvco(folder, preset, vdd):
@@ -298,7 +298,8 @@ def measured_kvco(folder, preset, vdd):
 
 
 def run_ring_noise(folder, preset, isf, vdd):
-    """Ring phase noise at 1 MHz, white and flicker, from the bias points and the ISF."""
+    """Ring frequency noise from 10 kHz to 10 MHz by device, from the bias points and the ISF."""
+    split = noise.DeviceSplit((folder / "cells.spice").read_text())
     pins = code_pins(preset["range"], preset["cap"], vdd)
     levels = isf["bias_levels"]
     points = range(len(levels))
@@ -307,12 +308,18 @@ def run_ring_noise(folder, preset, isf, vdd):
                                   "STEPS": "\n".join(ring_steps(levels, values_file("noise_ring")))})
     values = run_with_values(deck, folder, "noise_ring")
 
-    white, flicker = [], {}
+    white, flicker, grid = [], {}, None
     for point in points:
-        parts = device_noise(folder, f"ring_noise_{point:02d}", OFFSET_HZ, WHITE_HZ, is_local)
-        white.append(sum(other[1] for _, other in parts.values()))
+        frequency, parts = device_noise(folder, f"ring_noise_{point:02d}", SPECTRUM_LOW_HZ, WHITE_HZ,
+                                        split.is_local)
+        grid = noise.same_grid(grid, frequency, f"ring_noise_{point:02d}")
+        white.append(sum(other[-1] for _, other in parts.values()))
         for device, (device_flicker, _) in parts.items():
-            flicker.setdefault(device, []).append(device_flicker[0])
+            flicker.setdefault(device, []).append(device_flicker)
+    if any(len(densities) != len(levels) for densities in flicker.values()):
+        raise MeasureError("the bias points do not list the same stage devices")
+    band = grid <= SPECTRUM_HIGH_HZ * (1 + 1e-6)
+    frequency = grid[band]
     capacitance = np.array([[values[f"cnode{stage}_{point:02d}"] for stage in (1, 2, 3)]
                             for point in points])
     if np.any(capacitance <= 0):
@@ -344,28 +351,32 @@ def run_ring_noise(folder, preset, isf, vdd):
                                   "KN": f"{gain_n * scale:.9e}", "KP": f"{gain_p * scale:.9e}",
                                   "STEPS": "\n".join(fm_steps(levels))})
     ngspice.run(deck, folder, "noise_ring_fm")
-    shared = [device_noise(folder, f"ring_fm_{point:02d}", SLOPE_HZ, OFFSET_HZ,
-                           lambda device: not is_local(device)) for point in points]
-    shared_flicker = np.mean([[sum(part[0][row] for part in parts.values()) for row in (0, 1)]
-                              for parts in shared], axis=0)
-    shared_white = float(np.mean([sum(part[1][1] for part in parts.values()) for parts in shared]))
+    shared_by_device = {}
+    for point in points:
+        fm_grid, parts = device_noise(folder, f"ring_fm_{point:02d}", SPECTRUM_LOW_HZ, SPECTRUM_HIGH_HZ,
+                                      lambda device: not split.is_local(device))
+        noise.same_grid(frequency, fm_grid, f"ring_fm_{point:02d}")
+        for device, (device_flicker, other) in parts.items():
+            shared_by_device.setdefault(device, []).append(device_flicker + other)
+    if any(len(densities) != len(levels) for densities in shared_by_device.values()):
+        raise MeasureError("the bias points do not list the same shared devices")
+    shared_by_device = {device: np.mean(densities, axis=0) for device, densities in shared_by_device.items()}
 
     # each stage's own sources, with the cycle's bias points
     local_white = STAGES * noise.white_frequency_psd(phases, per_charge, bias, white)
-    local_by_device = {device: STAGES * noise.flicker_frequency_psd(phases, per_charge, bias, density)
-                       for device, density in flicker.items()}
-    local_flicker = sum(local_by_device.values())
-
-    shared_by_device = {}
-    for parts in shared:
-        for device, (device_flicker, other) in parts.items():
-            shared_by_device[device] = shared_by_device.get(device, 0.0) \
-                + (device_flicker[1] + other[1]) / len(shared)
+    local_by_device = {
+        device: STAGES * np.array([noise.flicker_frequency_psd(phases, per_charge, bias,
+                                                               [density[index] for density in densities])
+                                   for index in np.flatnonzero(band)])
+        for device, densities in flicker.items()}
+    local = local_white + sum(local_by_device.values())
+    shared = sum(shared_by_device.values())
 
     q_max = float(np.mean(capacitance[:, 0])) * vdd
     gamma_rms, gamma_dc = noise.isf_rms_dc(phases, per_charge * q_max)
-    white_total = local_white + shared_white
-    flicker_total = local_flicker + float(shared_flicker[1])
+    at_offset = noise.grid_index(frequency, OFFSET_HZ)
+    at_slope = noise.grid_index(frequency, SLOPE_HZ)
+    coloured = local - local_white + shared
     return {
         "f_hz": 1 / isf["period"],
         "q_max_c": q_max,
@@ -378,16 +389,16 @@ def run_ring_noise(folder, preset, isf, vdd):
         "kvco_bands_hz_per_v": kvco_bands,
         "kvco_error_pct": kvco_error,
         "fm_scale": scale,
+        "frequency_hz": frequency,
+        "local": local,
+        "shared": shared,
         "white_local": local_white,
-        "white_shared": shared_white,
-        "flicker_local": local_flicker,
-        "flicker_shared": float(shared_flicker[1]),
-        "flicker_exponent": noise.power_law_exponent(shared_flicker[0], SLOPE_HZ,
-                                                     shared_flicker[1], OFFSET_HZ),
-        "white_dbc": noise.dbc(noise.phase_noise(white_total, OFFSET_HZ)),
-        "flicker_dbc": noise.dbc(noise.phase_noise(flicker_total, OFFSET_HZ)),
         "local_by_device": local_by_device,
         "shared_by_device": shared_by_device,
+        "stage_of": {device: split.stage(device) for device in local_by_device},
+        "l1m_dbc": noise.dbc(noise.phase_noise(float(local[at_offset] + shared[at_offset]), OFFSET_HZ)),
+        "flicker_exponent": noise.power_law_exponent(coloured[at_slope], SLOPE_HZ, coloured[at_offset],
+                                                     OFFSET_HZ),
     }
 
 
@@ -490,8 +501,9 @@ def run_edge(folder, period, trim_code, vdd, temp_c):
                 source = f"v{held}" if held in ("vco", "fbdiv") else f"vhold_{node_name(held)}"
                 steps.append(f"alter {source} dc={level:.6f}")
             name = node_name(node)
-            steps += noise_lines(f"sense_{name}", f"vhold_{name}", EDGE_NOISE_HZ / 10, EDGE_NOISE_HZ,
-                                 f"edge_{tag}", vectors="onoise_spectrum")
+            steps += noise_lines(f"sense_{name}", f"vhold_{name}",
+                                 f"lin 2 {EDGE_NOISE_HZ / 10:.6e} {EDGE_NOISE_HZ:.6e}", f"edge_{tag}",
+                                 vectors="onoise_spectrum")
             steps += capacitance_lines(f"vhold_{name}", f"i(vsense_{name})", f"cedge_{tag}", ADMITTANCE_HZ,
                                        values_file("noise_edge_hold"))
     deck = fill("noise_edge_hold.sp", {"TRIM_SOURCES": trim_sources(trim_code), "HOLDS": hold_elements(HELD),
@@ -517,17 +529,22 @@ def run_edge(folder, period, trim_code, vdd, temp_c):
 
 # ring-only jitter
 
-def ring_jitter(white_dbc, flicker_dbc, carrier_hz):
-    return noise.integrated_jitter(white_dbc, flicker_dbc, carrier_hz, JITTER_LOW_HZ, JITTER_HIGH_HZ,
-                                   highpass_hz=LOOP_CORNER_HZ)
+def fractional(spectrum, carrier_hz):
+    """S_y (1/Hz) from an angular frequency noise spectrum in (rad/s)^2/Hz."""
+    return np.asarray(spectrum) / (2 * math.pi * carrier_hz) ** 2
+
+
+def highpass_error(frequency):
+    return frequency**2 / (frequency**2 + LOOP_CORNER_HZ**2)
 
 
 def estimate_noise(folder, target_hz=TARGET_HZ, preset=None, trim_code=None):
-    """The noise keys of the fit file at the run's corner, for the band nearest target_hz.
+    """The noise keys of the fit file at the run's corner, for the band nearest target_hz, and details.
 
     header.spice and cells.spice must be staged in folder, where the runs go and where
-    noise.fit (the keys with how each was estimated) and noise_summary.txt are written.
-    preset and trim_code may pass find_preset's and find_trim's answers to reuse them.
+    noise.fit (the keys with how each was estimated), noise_summary.txt and
+    ring_sources.csv (each device's S_y) are written. preset and trim_code may pass
+    find_preset's and find_trim's answers to reuse them.
     """
     folder = pathlib.Path(folder)
     corner = ngspice.corner()
@@ -552,22 +569,41 @@ def estimate_noise(folder, target_hz=TARGET_HZ, preset=None, trim_code=None):
     edge = run_edge(folder, isf["period"], trim_code, vdd, temp_c)
     cpu["edge"] = clock.lap()
 
+    carrier = ring["f_hz"]
     keys = {
-        "ring_noise_f_hz": ring["f_hz"],
-        "ring_white_l1m_dbc": ring["white_dbc"],
-        "ring_flicker_l1m_dbc": ring["flicker_dbc"],
+        "ring_fm_hz": ring["frequency_hz"],
+        "ring_fm_local_sy": fractional(ring["local"], carrier),
+        "ring_fm_shared_sy": fractional(ring["shared"], carrier),
         "detector_noise_v": detector["sampled_v"],
         "hold_noise_v": noise.share_noise_v(detector["c_first_f"], detector["c_second_f"], temp_c),
         "edge_jitter_s": edge["edge_jitter_s"],
     }
+    total = keys["ring_fm_local_sy"] + keys["ring_fm_shared_sy"]
     details = {
         "corner": corner, "preset": preset, "trim_code": trim_code, "isf": isf, "ring": ring,
         "detector": detector, "edge": edge, "cpu": cpu, "linearity_pct": linearity,
         "ktc_sampled_v": noise.ktc_v(detector["c_sampled_f"], temp_c),
-        "ring_jitter_s": ring_jitter(ring["white_dbc"], ring["flicker_dbc"], ring["f_hz"]),
+        "l1m_at_1ghz_dbc": ring["l1m_dbc"] - 20 * math.log10(carrier / 1e9),
+        "ring_jitter_s": noise.loop_jitter_s(ring["frequency_hz"], total, JITTER_LOW_HZ, JITTER_HIGH_HZ,
+                                             highpass_error),
+        "sources": source_spectra(ring),
     }
     write_results(folder, keys, details)
-    return keys
+    return keys, details
+
+
+def source_spectra(ring):
+    """Every device's S_y as (device, kind, stage, spectrum), shared devices first, largest at 1 MHz first."""
+    at = noise.grid_index(ring["frequency_hz"], OFFSET_HZ)
+    rows = [(device, "shared", 0, fractional(spectrum, ring["f_hz"]))
+            for device, spectrum in ring["shared_by_device"].items()]
+    rows += [(device, "local", ring["stage_of"][device], fractional(spectrum, ring["f_hz"]))
+             for device, spectrum in ring["local_by_device"].items()]
+    return sorted(rows, key=lambda row: (row[1] != "shared", -row[3][at]))
+
+
+def list_line(name, values):
+    return f"{name} = " + " ".join(f"{float(value):.6g}" for value in values)
 
 
 def fit_lines(keys, details):
@@ -578,10 +614,11 @@ def fit_lines(keys, details):
         f"corner {details['corner']['name']}",
         f"# ring: ISF of {KICKS} charge kicks, .noise at {BIAS_POINTS} bias points of the cycle, "
         f"starve-gate noise scaled to the band runs' K_VCO by {ring['fm_scale']:.3f}; "
-        f"Gamma_rms {ring['gamma_rms']:.3f}, Gamma_dc {ring['gamma_dc']:.4f}",
-        f"ring_noise_f_hz = {keys['ring_noise_f_hz']:.9g}",
-        f"ring_white_l1m_dbc = {keys['ring_white_l1m_dbc']:.4f}",
-        f"ring_flicker_l1m_dbc = {keys['ring_flicker_l1m_dbc']:.4f}",
+        f"Gamma_rms {ring['gamma_rms']:.3f}, Gamma_dc {ring['gamma_dc']:.4f}; "
+        f"one-sided S_y of the stages' own and the shared devices at {ring['f_hz'] / 1e9:.4f} GHz",
+        list_line("ring_fm_hz", keys["ring_fm_hz"]),
+        list_line("ring_fm_local_sy", keys["ring_fm_local_sy"]),
+        list_line("ring_fm_shared_sy", keys["ring_fm_shared_sy"]),
         "# detector: .noise of xorcomb and mssf in ph1 with XOR0 high, integrated on C1 from "
         f"{DETECTOR_LOW_HZ:g} to {DETECTOR_HIGH_HZ:g} Hz (kT/(C0 + C1) alone {details['ktc_sampled_v']:.4g} V)",
         f"detector_noise_v = {keys['detector_noise_v']:.6g}",
@@ -605,8 +642,18 @@ def write_results(folder, keys, details):
             for phase, value in zip(phases, values):
                 handle.write(f"{phase:.5f},{value * 1e-15:.6e},{charge * 1e15:g}\n")
 
-    lines = [f"{name} = {value:.6g}" for name, value in keys.items()]
-    lines += [
+    with open(folder / "ring_sources.csv", "w") as handle:
+        handle.write("device,kind,stage,frequency_hz,sy_per_hz\n")
+        for device, kind, stage, spectrum in details["sources"]:
+            for frequency, value in zip(ring["frequency_hz"], spectrum):
+                handle.write(f"{device},{kind},{stage},{frequency:.6e},{value:.6e}\n")
+
+    at = noise.grid_index(ring["frequency_hz"], OFFSET_HZ)
+    lines = [
+        f"L(1 MHz) at 1 GHz = {details['l1m_at_1ghz_dbc']:.2f} dBc/Hz against {BUDGET_DBC_AT_1GHZ} dBc/Hz",
+        f"detector_noise_v = {keys['detector_noise_v']:.6g}",
+        f"hold_noise_v = {keys['hold_noise_v']:.6g}",
+        f"edge_jitter_s = {keys['edge_jitter_s']:.6g}",
         f"band: range {details['preset']['range']} cap {details['preset']['cap']} "
         f"vctrl {details['preset']['vctrl']:.4f} V, trim code {details['trim_code']}",
         f"q_max = {ring['q_max_c'] * 1e15:.1f} fC, stage output C = "
@@ -618,16 +665,15 @@ def write_results(folder, keys, details):
         f"detector: flicker part {details['detector']['sampled_flicker_v'] * 1e6:.2f} uV of "
         f"{keys['detector_noise_v'] * 1e6:.2f} uV, kT/(C0 + C1) {details['ktc_sampled_v'] * 1e6:.2f} uV "
         f"with C0 + C1 = {details['detector']['c_sampled_f'] * 1e12:.3f} pF",
-        f"frequency noise at 1 MHz, (rad/s)^2/Hz: white local {ring['white_local']:.4g}, "
-        f"shared {ring['white_shared']:.4g}; flicker local {ring['flicker_local']:.4g}, "
-        f"shared {ring['flicker_shared']:.4g}, exponent {ring['flicker_exponent']:.3f}",
-        f"L(1 MHz) at 1 GHz = {scaled_total_dbc(keys):.2f} dBc/Hz against {BUDGET_DBC_AT_1GHZ} dBc/Hz",
+        f"frequency noise at 1 MHz, (rad/s)^2/Hz: stages {ring['local'][at]:.4g} (white part "
+        f"{ring['white_local']:.4g}), shared {ring['shared'][at]:.4g}; exponent of the falling part "
+        f"from 100 kHz to 1 MHz {ring['flicker_exponent']:.3f}",
         f"ring-only jitter, 10 kHz to 50 MHz through a first-order high-pass at "
         f"{LOOP_CORNER_HZ / 1e6:g} MHz = {details['ring_jitter_s'] * 1e12:.2f} ps",
-        "largest shared sources at 1 MHz, (rad/s)^2/Hz:",
+        "largest shared sources, L(1 MHz) at 1 GHz in dBc/Hz:",
     ]
-    for device, value in sorted(ring["shared_by_device"].items(), key=lambda item: -item[1])[:8]:
-        lines.append(f"  {device} {value:.4g}")
+    for device, _, _, spectrum in [row for row in details["sources"] if row[1] == "shared"][:8]:
+        lines.append(f"  {device} {level_at_1ghz(spectrum[at]):.2f}")
     lines.append("edge stages (edge, node, jitter fs, C fF, slope V/ns, noise A^2/Hz):")
     for index, node, jitter, capacitance, slope, density in edge["stages"]:
         lines.append(f"  {index} {node} {jitter * 1e15:.2f} {capacitance * 1e15:.2f} "
@@ -638,20 +684,17 @@ def write_results(folder, keys, details):
     details["summary"] = lines
 
 
-def scaled_total_dbc(keys):
-    """Total L at 1 MHz offset scaled to a 1 GHz carrier."""
-    total = 10 ** (keys["ring_white_l1m_dbc"] / 10) + 10 ** (keys["ring_flicker_l1m_dbc"] / 10)
-    return noise.dbc(total) - 20 * math.log10(keys["ring_noise_f_hz"] / 1e9)
+def level_at_1ghz(sy, offset_hz=OFFSET_HZ):
+    """L (dBc/Hz) at an offset of a 1 GHz carrier whose fractional frequency has S_y there."""
+    return noise.dbc(1e18 * sy / (2 * offset_hz**2))
 
 
 def main():
     folder = ngspice.run_folder()
     ngspice.stage(folder)
-    keys = estimate_noise(folder)
-    for name, value in keys.items():
-        print_figure(name, value)
-    print_figure("ring_l1m_at_1ghz_dbc", scaled_total_dbc(keys))
-    for line in (folder / "noise_summary.txt").read_text().splitlines()[len(keys):]:
+    _, details = estimate_noise(folder)
+    print_figure("ring_l1m_at_1ghz_dbc", details["l1m_at_1ghz_dbc"])
+    for line in details["summary"][1:]:
         print(f"# {line}")
 
 

@@ -403,21 +403,27 @@ void fft(std::vector<std::complex<double>>& data) {
     }
 }
 
-// L(1 MHz) of a free-running ring from its edge times, via the PSD of the
-// period deviations (Welch, Hann) divided by |1 - exp(-j w)|^2, referred to
-// 1 MHz by the slope of the part under test
-double measured_l1m_dbc(double f0, RingNoise noise, double slope) {
+// S_y of a free-running ring from its cycles: the Welch PSD (Hann, half overlap) of each
+// cycle's fractional frequency, averaged over the bins within 25 % of each frequency, and
+// the given spectrum averaged over the same bins
+struct Measured {
+    std::vector<double> measured;
+    std::vector<double> expected;
+};
+
+Measured measured_sy(double f0, RingNoise noise, const std::function<double(double)>& given,
+                     const std::vector<double>& at_hz) {
     Oscillator oscillator;
     oscillator.start(0, f0);
-    const std::size_t count = 1 << 20;
-    std::vector<double> deviation(count);
+    const std::size_t count = 1 << 23;
+    const std::size_t segment = 1 << 18;
+    std::vector<double> y(count);
     double previous = 0;
     for (std::size_t n = 0; n < count; ++n) {
         const double t = oscillator.edge(&noise);
-        deviation[n] = (t - previous) - 1 / f0;
+        y[n] = 1 / (f0 * (t - previous)) - 1;
         previous = t;
     }
-    const std::size_t segment = 1 << 14;
     std::vector<double> window(segment), psd(segment / 2 + 1, 0.0);
     double window_power = 0;
     for (std::size_t i = 0; i < segment; ++i) {
@@ -427,40 +433,73 @@ double measured_l1m_dbc(double f0, RingNoise noise, double slope) {
     int segments = 0;
     for (std::size_t start = segment; start + segment <= count; start += segment / 2) {
         double mean = 0;
-        for (std::size_t i = 0; i < segment; ++i) mean += deviation[start + i] / segment;
+        for (std::size_t i = 0; i < segment; ++i) mean += y[start + i] / segment;
         std::vector<std::complex<double>> data(segment);
-        for (std::size_t i = 0; i < segment; ++i) data[i] = (deviation[start + i] - mean) * window[i];
+        for (std::size_t i = 0; i < segment; ++i) data[i] = (y[start + i] - mean) * window[i];
         fft(data);
         for (std::size_t k = 0; k <= segment / 2; ++k) psd[k] += std::norm(data[k]);
         ++segments;
     }
-    double sum = 0;
-    int bins = 0;
-    for (std::size_t k = 1; k < segment / 2; ++k) {
-        const double f = f0 * k / segment;
-        if (f < 0.8e6 || f > 1.25e6) continue;
-        const double sy = 2 * psd[k] / (f0 * window_power * segments);
-        const double sx = sy / (4 * std::pow(std::sin(pi * f / f0), 2));
-        sum += 2 * pi * pi * f0 * f0 * sx * std::pow(f / 1e6, slope);
-        ++bins;
+    Measured result;
+    for (double f : at_hz) {
+        double sum = 0, expected = 0;
+        int bins = 0;
+        for (std::size_t k = 1; k < segment / 2; ++k) {
+            const double bin = f0 * static_cast<double>(k) / segment;
+            if (bin < f / 1.25 || bin > f * 1.25) continue;
+            sum += 2 * psd[k] / (f0 * window_power * segments);
+            expected += given(bin);
+            ++bins;
+        }
+        result.measured.push_back(10 * std::log10(sum / bins));
+        result.expected.push_back(10 * std::log10(expected / bins));
     }
-    return 10 * std::log10(sum / bins);
+    return result;
 }
 
-void ring_noise_level() {
-    // white FM alone, at the fit frequency and at 0.8 of it (L scales with f^2)
-    const RingNoise white(-95, -250, 1e9, 11);
-    check_near(measured_l1m_dbc(1e9, white, 2), -95, 1.0, "white FM L(1 MHz) at 1 GHz (dBc/Hz)");
-    check_near(measured_l1m_dbc(0.8e9, white, 2), -95 + 20 * std::log10(0.8), 1.0,
-               "white FM L(1 MHz) at 0.8 GHz (dBc/Hz)");
+// white FM, flicker FM and a bias filtered at 30 kHz that stands 10 dB over the flicker there
+double given_sy(double f) { return 2e-17 + 1.5e-7 / f + 3e-11 / (1 + (f / 30e3) * (f / 30e3)); }
 
-    // flicker FM alone
-    const RingNoise flicker(-250, -97, 1e9, 12);
-    check_near(measured_l1m_dbc(1e9, flicker, 3), -97, 1.0, "flicker FM L(1 MHz) at 1 GHz (dBc/Hz)");
+void ring_noise_spectrum() {
+    std::vector<double> grid, levels;
+    for (int k = 0; k <= 15; ++k) {
+        grid.push_back(1e4 * std::pow(10.0, k / 5.0));
+        levels.push_back(given_sy(grid.back()));
+    }
+    const RingSpectrum spectrum = fit_ring_spectrum(grid, levels);
+    check(spectrum.worst_db <= 1.0, "fit misses the grid by " + std::to_string(spectrum.worst_db) + " dB");
+    for (int k = 0; k < 15; ++k) {
+        const double between = 1e4 * std::pow(10.0, (k + 0.5) / 5.0);
+        check_near(10 * std::log10(spectrum_sy(spectrum, between) / given_sy(between)), 0, 1.0,
+                   "fitted S_y between grid points (dB)");
+    }
 
-    // a white level 6 dB off must be told apart
-    check(std::fabs(measured_l1m_dbc(1e9, RingNoise(-89, -250, 1e9, 13), 2) + 95) > 3,
-          "a 6 dB error in the white level is not distinguished");
+    // synthesized at 250 MHz, where 2^23 cycles cover 10 kHz many times over
+    const std::vector<double> at = {1e4, 3.16e4, 1e5, 3.16e5, 1e6, 3.16e6, 1e7};
+    const Measured synthesized = measured_sy(250e6, RingNoise(spectrum, 11), given_sy, at);
+    for (std::size_t k = 0; k < at.size(); ++k)
+        check_near(synthesized.measured[k], synthesized.expected[k], 1.0,
+                   "synthesized S_y at " + std::to_string(at[k]) + " Hz (dB)");
+
+    // a spectrum 3 dB higher must be told apart
+    std::vector<double> doubled = levels;
+    for (double& level : doubled) level *= 2;
+    const Measured louder = measured_sy(250e6, RingNoise(fit_ring_spectrum(grid, doubled), 12), given_sy, at);
+    for (std::size_t k = 0; k < at.size(); ++k)
+        check(louder.measured[k] - louder.expected[k] > 2, "a 3 dB louder spectrum is not distinguished at " +
+                                                              std::to_string(at[k]) + " Hz");
+
+    // what the fit refuses
+    check_throws([&] { fit_ring_spectrum({1e4, 1e5, 1e6}, {1e-12, 1e-13, 1e-14}); }, "too few points", "frequencies");
+    std::vector<double> falling = grid;
+    std::swap(falling[3], falling[4]);
+    check_throws([&] { fit_ring_spectrum(falling, levels); }, "frequencies out of order", "rise");
+    std::vector<double> negative = levels;
+    negative[5] = -1e-15;
+    check_throws([&] { fit_ring_spectrum(grid, negative); }, "negative level", "positive");
+    std::vector<double> zigzag = levels;
+    for (std::size_t k = 0; k < zigzag.size(); k += 2) zigzag[k] *= 10;
+    check_throws([&] { fit_ring_spectrum(grid, zigzag); }, "a spectrum no sum of processes follows", "1 dB");
 
     // silent without noise
     Oscillator oscillator;
@@ -515,13 +554,33 @@ void fit_reader() {
 
     // a fit without the noise keys still reads; a noisy run then needs them
     std::string quiet = text;
-    for (const char* key : {"ring_noise_f_hz", "ring_white_l1m_dbc", "ring_flicker_l1m_dbc", "detector_noise_v",
+    for (const char* key : {"ring_fm_hz", "ring_fm_local_sy", "ring_fm_shared_sy", "detector_noise_v",
                             "hold_noise_v", "edge_jitter_s"})
         quiet = replace_line(quiet, key, "");
     const Fit silent = parse_fit(quiet, "quiet");
     require_noise_keys(silent, parse_noise("none"));
     check_throws([&] { require_noise_keys(silent, parse_noise("ring")); }, "ring noise without its keys",
-                 "ring_noise_f_hz");
+                 "ring_fm_hz");
+
+    // the ring's spectrum keys
+    check(fit.ring_fm_hz.size() == 16 && fit.ring_fm_shared_sy.size() == 16, "ring spectrum keys not read");
+    const Params with_spectrum = params_of(fit);
+    check_near(with_spectrum.ring_fm_sy[0], fit.ring_fm_local_sy[0] + fit.ring_fm_shared_sy[0], 1e-30,
+               "the model's ring spectrum is the sum of the two parts");
+    check_throws([&] { parse_fit(replace_line(text, "ring_fm_shared_sy", ""), "fit"); }, "one spectrum key missing",
+                 "ring_fm_hz");
+    const std::string local_line = "ring_fm_local_sy = 3.17e-16 3.17e-16 3.17e-16 3.17e-16 3.17e-16 3.17e-16 "
+                                   "3.17e-16 3.17e-16 3.17e-16 3.17e-16 3.17e-16 3.17e-16 3.17e-16 3.17e-16 "
+                                   "3.17e-16";
+    check_throws([&] { parse_fit(replace_line(text, "ring_fm_local_sy", local_line), "fit"); },
+                 "a spectrum one value short", "one value per frequency");
+    check_throws([&] { parse_fit(replace_line(text, "ring_fm_local_sy", local_line + " 3.17e-1x"), "fit"); },
+                 "a garbled spectrum value", "3.17e-1x");
+    check_throws([&] { parse_fit(replace_line(text, "ring_fm_local_sy", local_line + " -1e-16"), "fit"); },
+                 "a negative spectrum value", "negative");
+    check_throws([&] { parse_fit(replace_line(text, "ring_fm_hz", "ring_fm_hz = 1e4 1e5 1e5 1e6 1e7 2e7 3e7 4e7 "
+                                                                  "5e7 6e7 7e7 8e7 9e7 1e8 2e8 3e8"), "fit"); },
+                 "frequencies that do not rise", "rise");
     check_throws([] { parse_noise("thermal"); }, "unknown noise source", "thermal");
 
     // a lock bench's fit holds the gain of one range and no droop
@@ -566,7 +625,7 @@ int main(int argc, char** argv) {
     run("divider_period_and_high_time", divider_period_and_high_time);
     run("taps_lag_m_and_2m", taps_lag_m_and_2m);
     run("detector_characteristic", detector_characteristic);
-    run("ring_noise_level", ring_noise_level);
+    run("ring_noise_spectrum", ring_noise_spectrum);
     run("fit_reader", fit_reader);
     run("counter_and_duty", counter_and_duty);
     return summary();
