@@ -60,21 +60,50 @@ droop_v_per_s. The droop is applied once per oscillator cycle, which at 5.6 V/s 
 a few nanovolts a cycle. pd high stops the ring, and when pd falls it starts at the band's frequency
 with φ = 0.
 
-Ring noise acts per cycle. L(f) = f0² S_y(f)/(2 f²), where S_y is the one-sided spectrum of the
-fractional frequency, and the noise keys give L at a 1 MHz offset for a ring at ring_noise_f_hz
-(f_n). Since L scales as f0² at a fixed offset, S_y is the same at every frequency:
+Ring noise acts per cycle. The fit gives it as the one-sided spectrum S_y of the ring's
+fractional frequency on a grid from 10 kHz to 10 MHz (ring_fm_hz), in two parts: the stages' own
+devices (ring_fm_local_sy) and the devices whose noise reaches all three stages together
+(ring_fm_shared_sy). Since L(f) = f0² S_y(f)/(2 f²), S_y is the same at every carrier, and the
+model injects the sum of the two parts as it stands.
 
-| Part | S_y | In the model |
-|---|---|---|
-| white FM | 2 L_w(1 MHz) (1 MHz/f_n)² | each edge is delayed by an independent normal amount with variance S_y/(2f), f the cycle's nominal frequency |
-| flicker FM | 2 L_f(1 MHz) (1 MHz)³/(f_n² f) | the frequency is multiplied by 1 + y, y a sum of first-order processes updated every cycle |
+The sum is fitted with non-negative weights on a white part and on first-order processes, two
+per decade with corners from 1 kHz to 100 MHz, every grid point weighed by its relative error. A
+process of variance s² and corner f_c has S_y = 4 s² ω_c/(ω_c² + (2πf)²). A spectrum that the
+fit misses by more than 1 dB at any grid point stops the run.
 
-The flicker sum has two processes per decade with corners from 316 Hz to 316 MHz. A process of
-variance s² and corner f_c has S_y = 4 s² ω_c/(ω_c² + (2πf)²), and with m equal processes per
-decade they add up to s² m/(f ln 10). Each process therefore gets s² = A ln 10/m for
-S_y = A/f, and the sum stays within 0.05 dB of A/f from 10 kHz to 10 MHz and within 0.15 dB at
-30 MHz. Each noise source has its own
-stream, seeded from `--seed`, so turning one source off leaves the others' draws unchanged.
+| Part | In the model |
+|---|---|
+| white FM | each edge is delayed by an independent normal amount with variance S_y/(2f), f the cycle's nominal frequency |
+| first-order processes | the frequency is multiplied by 1 + y, y the sum of the processes, each updated every cycle |
+
+Above 10 MHz the spectrum follows the fitted sum, which the grid no longer pins down. The loop
+passes the ring's noise there almost unchanged, but S_y/f² is small by then. Each noise source
+has its own stream, seeded from `--seed`, so turning one source off leaves the others' draws
+unchanged.
+
+### Ring noise estimate
+
+bench/model/noise.py takes the ring's impulse sensitivity from 40 charge kicks in one transient
+and runs .noise from 10 kHz to 10 MHz, five points a decade, at 24 bias points of the cycle. A
+stage's own devices are found by nets. From each stage output the netlist is walked through the
+channels of the devices on it (a transistor's drain and source, both ends of a capacitor or
+resistor), and every stage advances one device at a time. The walk stops at the ring's ports and
+at any net that two stages reach in the same step, so each stage keeps its output and the nodes
+between its starve devices and its switches, while a rail or bias that the stages share stays
+shared. A device with any terminal on a stage's own nets is that stage's. Every other device of
+the ring and of the bias cell is shared.
+
+| Part | How its frequency noise is found |
+|---|---|
+| stages' own | noise current into the held stage output, flicker weighted by the ISF's mean and the rest by its rms, times three |
+| shared | noise at the starve gates, times the gates' frequency gains from the ISF, scaled to the band runs' K_VCO |
+
+The model bench judges the ring by two rows. ring_pn_dbc is the free-running ring's L(1 MHz),
+scaled to a 1 GHz carrier. shared_jitter_max_ps is the largest jitter of a single shared device
+through the closed loop at 10.25, integrated from 10 kHz to 50 MHz as the jitter row is. It is
+computed from the device's S_y times |1 − H(f)|², where H comes from the model's own step
+response at 10.25, the run behind the bandwidth rows, and S_y is held at its 10 MHz level above
+the grid. The bench's log names the largest shared devices, and ring_jitter.csv lists them all.
 
 ### Divider
 
@@ -237,14 +266,15 @@ ring enters it, and a missing droop_v_per_s fails only when hold is set.
 | refdcc_delay_s | s | refin rise to ref rise | refdcc runs |
 | refdcc_duty_in, refdcc_duty_out | | corrected duty for five input duties | refdcc runs |
 | droop_v_per_s | V/s | vctrl slope while hold is set | droop run |
-| ring_noise_f_hz | Hz | ring frequency of the noise estimate | noise runs |
-| ring_white_l1m_dbc, ring_flicker_l1m_dbc | dBc/Hz | white and flicker FM parts of L(1 MHz) | noise runs |
+| ring_fm_hz | Hz | rising grid of the ring's noise spectrum, 13 points or more | noise runs |
+| ring_fm_local_sy, ring_fm_shared_sy | 1/Hz | S_y of the stages' own and of the shared devices, one value per grid point | noise runs |
 | detector_noise_v | V | rms added to V1 at each ph1 end | noise runs |
 | hold_noise_v | V | rms added to vctrl at each share | noise runs |
 | edge_jitter_s | s | rms jitter of each tap edge | noise runs |
 
 With `--fit2` and `--ramp-us` every numeric parameter moves linearly from the first fit to the
-second over the ramp, updated at each rising edge of ref. τ is blended per trim code in seconds
+second over the ramp, updated at each rising edge of ref, except the ring's noise spectrum,
+which stays the first fit's. τ is blended per trim code in seconds
 (tau_s · trim_law), so two fits with different trim codes still agree on the τ that a frozen
 code gives. mmd_load_edge must be the same in both.
 
@@ -327,8 +357,8 @@ design-value fit. The block tests check known answers:
 | divider_period_and_high_time | fbdiv and tap0 repeat every mod cycles and stay high half cycles (tap0 plus the fall delay less the rise delay), and the word that sets each cycle is the one on the load edge, for k = −1 and k = 3 |
 | taps_lag_m_and_2m | tap1 and tap2 follow tap0 by M and 2M cycles for unit 0 to 4, all three are the centre with tapen low, and tap0 comes 0, 1 or 2 cycles after the launching edge as the setup time asks |
 | detector_characteristic | V1 matches the closed form to 1 nV at three lags and with uneven taps, the slope is positive, the mssf_pole schedule gives the closed form's centre, K_PD and z_eff, and the loop's own event timing gives the same V1 |
-| ring_noise_level | L(1 MHz) of the free-running ring within 1 dB of the white and flicker levels, and of the white level at 0.8 of the fit frequency |
-| fit_reader | the design fit reads, and a missing key, an unknown key, a repeated key, a garbled number, a nan, a fractional integer, a short list and unequal weights fail; a fit with one range's gain and no droop reads, and the ring in another range fails |
+| ring_noise_spectrum | a spectrum of white FM, flicker FM and a bias filtered at 30 kHz is fitted within 1 dB on and between its grid points, and a free-running ring at 250 MHz synthesizes it within 1 dB from 10 kHz to 10 MHz, while a spectrum 3 dB higher is told apart; too few points, falling frequencies, a negative level and a zigzag that no sum of processes follows fail |
+| fit_reader | the design fit reads, and a missing key, an unknown key, a repeated key, a garbled number, a nan, a fractional integer, a short list and unequal weights fail, as do a ring spectrum key left out, one value short, garbled or negative, and a grid that does not rise; a fit with one range's gain and no droop reads, and the ring in another range fails |
 | counter_and_duty | the counter counts the edges of its window and wraps at 12 bits, and the duty table interpolates and refuses an input outside it |
 
 Each known answer is tight enough that a doubled τ, a swapped XOR sense, a mirrored slope, swapped
