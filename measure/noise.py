@@ -506,9 +506,6 @@ def worst(values):
 
 # stage and shared devices, by nets
 
-FET = re.compile(r"fet")
-
-
 def _netlist_lines(text):
     """Logical lines of a SPICE netlist, lower case, with continuations joined and comments cut."""
     lines = []
@@ -533,7 +530,11 @@ def parse_subcircuits(text):
         if words[0] == ".subckt":
             if current is not None:
                 raise MeasureError(f"subcircuit {words[1]} starts inside {current[0]}")
-            ports = [word for word in words[2:] if "=" not in word]
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
             current = (words[1], ports, [])
         elif words[0] == ".ends":
             if current is None:
@@ -587,7 +588,7 @@ def _flatten(circuits, elements, mapping, prefix, stack):
 
 def _channel(nodes, model):
     """The nodes that carry an element's current: a transistor's drain and source, else all of them."""
-    if model and FET.search(model) and len(nodes) == 4:
+    if model and "fet" in model and len(nodes) == 4:
         return [nodes[0], nodes[2]]
     return nodes
 

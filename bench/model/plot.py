@@ -81,7 +81,7 @@ def main(folder, target, title):
     _, residue = read_psd(folder / "psd_none.csv")
     inside = (freqs >= BAND[0]) & (freqs <= BAND[1])
 
-    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    figure, axis = plt.subplots(figsize=(7.2, 4.6), dpi=100)
     axis.semilogx(grid, free_running_dbc(grid, total), color="black", linewidth=1.2, label="ring, free-running")
     for device, colour in zip(ranked, SHARED_COLOURS):
         axis.semilogx(grid, free_running_dbc(grid, sources[device][2]), color=colour, linewidth=0.8,
@@ -99,7 +99,7 @@ def main(folder, target, title):
     axis.set_ylim(-170, max(0.0, float(np.max(free_running_dbc(grid, total)))) + 5)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(title, fontsize=9)
+    axis.set_title(title, fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6.5, loc="lower left")
     figure.tight_layout()

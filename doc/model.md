@@ -374,6 +374,12 @@ dline_rise_s, dline_fall_s and dline_setup_s at the fit's frequency, and at othe
 every tap moves by the change of half a period. All three taps move together, so the lags and the
 loop are unchanged, and only the taps' delay behind the ring edges is off.
 
+The jitter case's 1 ms record holds only about four Welch segments at 10 kHz. With a flicker ring
+spectrum (S_y = 1e-7/f) in a tt fit, seeds 1, 2 and 3 put the PSD between 8 and 12 kHz 6.5, 1.6
+and 2.6 dB under that spectrum through |1 − H|², and from 100 kHz to 1 MHz within 2.3 dB of it.
+In-band flicker of one source is therefore judged by shared_jitter_max_ps, which integrates the
+spectrum itself.
+
 The model has no comparator offset, no switch charge injection, no supply or substrate coupling
 and no mismatch beyond what the fit's weights hold. Leakage acts only while hold is set, and the
 bias levels do not start up but are there when pd falls.
