@@ -46,9 +46,11 @@ Findings on the plan
        5.6 to 6.2 ps instead of 4 ps.
      - serious
      - Ring target L(1 MHz) <= -95 dBc/Hz at 1 GHz, f_K raised to 3.3 MHz.
-     - Ring noise estimate from the impulse sensitivity function and .noise in the model bench:
-       -70.5 dBc/Hz at 1 MHz from 1 GHz at tt, set by the starve-gate mirror that the three
-       stages share, so the jitter row misses (note on the ring's phase noise).
+     - Ring noise estimate from the impulse sensitivity function and .noise from 10 kHz to
+       10 MHz in the model bench, with rows on the ring's L(1 MHz) (ring_phase_noise) and on the
+       largest shared device's jitter through the loop (shared_source_jitter): -70.5 dBc/Hz and
+       23.7 ps at tt, set by the starve-gate mirror that the three stages share, so the jitter
+       row misses (note on the ring's phase noise).
      - now (estimate); missed (pending)
    * - 4
      - At ff the bare ring runs 35% fast and 0.65 GHz becomes 0.88 GHz. An 8-bit bank sized to the

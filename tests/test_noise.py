@@ -638,3 +638,10 @@ def test_error_transfer_refuses_an_unsettled_or_garbled_step():
     step[3] = float("nan")
     with pytest.raises(MeasureError):
         noise.error_transfer(step, 100e6, [1e6])
+
+
+def test_subcircuit_parameters_are_not_ports():
+    circuits = noise.parse_subcircuits(".subckt cell a b params: w=1 l=2\nR1 a b 1k\n.ends\n"
+                                       ".subckt other a b w=1\n+ l=2\nC1 a b 1f\n.ends\n")
+    assert circuits["cell"][0] == ["a", "b"]
+    assert circuits["other"] == (["a", "b"], [("c1", ["a", "b"], None)])

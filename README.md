@@ -256,35 +256,45 @@ run checks that the model's detector reproduces the figures it was fitted to.
 
 Random jitter is an estimate. ngspice's devices are silent in transient, so `bench/model/noise.py`
 estimates the device noise from the ring's impulse sensitivity function (40 charge kicks in one
-transient) with .noise at 24 bias points of its cycle, .noise of the combiner and filter in ph1,
-kT/C of the share and the tap edges' noise over their slopes, and the model injects it with fixed
-seeds. The estimate puts the ring at -70.5 dBc/Hz at 1 MHz from 1 GHz at tt, 25 dB over the plan's
--95, and nearly all of it comes from the starve-gate mirror that all three stages share (note "Ring
-phase noise is set by the starve-gate mirror"). A type-I loop leaves the ring's flicker FM rising
-as 1/f below its bandwidth, so the jitter row misses:
+transient) with .noise from 10 kHz to 10 MHz at 24 bias points of its cycle, .noise of the combiner
+and filter in ph1, kT/C of the share and the tap edges' noise over their slopes. Each device of
+the ring and bias cells gets its own frequency-noise spectrum, and a device counts as a stage's own
+when a terminal lies on that stage's nets and as shared otherwise. The model injects the ring's
+summed spectrum with fixed seeds, and the bench integrates each shared device alone through the
+loop's own |1 − H|². The estimate puts the ring at -70.5 dBc/Hz at 1 MHz from 1 GHz at tt, 25 dB
+over the plan's -95, and nearly all of it comes from the starve-gate mirror that all three stages
+share (note "Ring phase noise is set by the starve-gate mirror"). A type-I loop leaves the ring's
+flicker FM rising as 1/f below its bandwidth, so the jitter row misses:
 
 | Jitter at 10.25, 10 kHz to 50 MHz (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| every source (estimate) | 37.7 | 36.4 | 38.3 |
-| ring alone, with the modulator's residue | 37.7 | 36.4 | 38.3 |
+| every source (estimate) | 35.3 | 33.9 | 37.6 |
+| ring alone, with the modulator's residue | 35.3 | 33.9 | 37.6 |
 | modulator's residue alone (noiseless, deterministic) | 11.8 | 10.5 | 14.8 |
 | detector sample, share or tap edges alone, with the residue | 11.8 | 10.5 | 14.8 |
+| largest shared device alone (Mngate), from its spectrum | 23.7 | 22.0 | 29.7 |
+
+| Ring rows (estimate) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| ring_phase_noise, L(1 MHz) at 1 GHz (dBc/Hz) | -70.5 | -71.5 | -68.9 | -95 |
+| shared_source_jitter (ps) | 23.7 | 22.0 | 29.7 | 1.5 |
 
 The residue follows the loop's bandwidth at 10.25 (8.1, 7.5 and 9.8 MHz at tt, ss and ff), which
 sets how much of the modulator's fREF/4 line passes. The model's fREF/4 line at 10.25 (noiseless,
 refin at 50 %) is -25.4, -26.4 and -23.4 dBc, against -27.1, -29.8 and -22.7 dBc in the
 transistor lock_frac runs (refin at 45 %).
 
-ff is the worst corner on both counts. Its ring is the noisiest (flicker part -69.0 dBc/Hz at
-1 MHz against -70.9 at tt), and its loop is the fastest, because K_VCO/f is highest there and it
+ff is the worst corner on both counts. Its ring is the noisiest (-68.9 dBc/Hz at 1 MHz against
+-70.5 at tt), and its loop is the fastest, because K_VCO/f is highest there and it
 passes the most residue. Two changes are needed, both in the ring: far more gate area, or a
 filtered fixed part, in the starve-gate mirror that the stages share, and a smaller spread of
 K_VCO/f over the corners (notes "Ring phase noise is set by the starve-gate mirror" and "Loop rang
-after a phase step"). `doc/plots/phase_noise.png` shows the phase noise by source at tt, drawn
-from the model bench's records of the same run.
+after a phase step"). `doc/plots/phase_noise.png` shows the ring's phase noise by source at tt,
+free-running and through the loop, drawn from the model bench's records.
 
-A cold start takes the model about 0.01 s of CPU and a 1 ms jitter record about 2 s. The figures
-of this section are from the CI run named under Results.
+A cold start takes the model about 0.01 s of CPU and a 1 ms jitter record about 2 s. The jitter
+and ring figures of this section are from the model bench at tt, ss and ff on 659e56b
+(schematic), and the others from the CI run named under Results.
 
 ## Crossings
 

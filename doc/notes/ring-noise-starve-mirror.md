@@ -29,3 +29,29 @@ fixed part of the bias can also be filtered with an RC before it is summed with 
 ngate and pgate themselves must stay fast, because vctrl reaches the stages through them. Every
 change moves K_VCO and the bands, so the ring bench and this estimate must be rerun at all three
 corners.
+
+## Each shared source through the loop
+
+The estimate now gives every device's frequency noise as a spectrum from 10 kHz to 10 MHz, and the
+model bench integrates each shared device alone through the loop's own error transfer |1 − H|² at
+10.25, from 10 kHz to 50 MHz (model bench at tt, ss and ff, schematic, runs of 659e56b). The
+free-running ring is unchanged at -70.5, -71.5 and -68.9 dBc/Hz. Its coloured noise falls as
+f^-0.8 in frequency from 100 kHz to 1 MHz, a little flatter than flicker, so extending L(1 MHz)
+as 1/f³ had overstated the low offsets. With the spectra the model's jitter row reads 35.3, 33.9
+and 37.6 ps at tt, ss and ff, against 37.7, 36.4 and 38.3 ps before. Every large shared device is
+several times over the 1.5 ps that one shared source may take:
+
+| Jitter through the loop (ps) | tt | ss | ff |
+|---|---|---|---|
+| Mngate | 23.7 | 22.0 | 29.7 |
+| Mref | 15.8 | 15.0 | 15.2 |
+| Mibias | 15.6 | 14.6 | 15.0 |
+| Mcopy | 12.5 | 12.9 | 7.1 |
+| Mpmirror | 6.7 | 7.2 | 5.9 |
+| bias block's Mpdiode | 5.7 | 6.3 | 4.9 |
+| whole ring | 36.9 | 35.5 | 38.8 |
+| the stages' own devices | 1.6 | 1.8 | 2.6 |
+
+Mngate's noise density must therefore come down by about 26 dB at ff, and that of every device in
+the table by at least 10 dB. The rebuilt ring is judged by these figures at every corner, and
+`ring_jitter.csv` in the model bench's folder lists every device.
