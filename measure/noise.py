@@ -293,20 +293,23 @@ def frequency_sensitivity(isf_phases, isf_per_charge, bias_phases, transfer):
     return periodic_mean(isf_phases, finite_array(isf_per_charge, 3, "isf") * current)
 
 
-def partial_transfers(first, second):
-    """Partial transfers (g_a, g_b) of i = g_a v_a + g_b v_b from two excitations.
+def partial_transfers(*excitations):
+    """Partial transfers (g_1 .. g_n) of i = sum g_k v_k from n excitations.
 
-    Each excitation is a tuple (v_a, v_b, i) of responses to one injection.
+    Each excitation is a tuple (v_1, .., v_n, i) of responses to one injection.
     """
+    count = len(excitations)
     try:
-        matrix = np.array([first[:2], second[:2]], dtype=float)
-        current = np.array([first[2], second[2]], dtype=float)
-    except (TypeError, ValueError, IndexError) as error:
-        raise MeasureError("an excitation is not three numbers") from error
-    if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(current))):
+        rows = np.array(excitations, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"the excitations are not {count} tuples of {count + 1} numbers") from error
+    if count < 1 or rows.shape != (count, count + 1):
+        raise MeasureError(f"the excitations are not {count} tuples of {count + 1} numbers")
+    if not np.all(np.isfinite(rows)):
         raise MeasureError("an excitation is not finite")
-    if abs(np.linalg.det(matrix)) < 1e-9 * np.max(np.abs(matrix)) ** 2:
-        raise MeasureError("the two excitations do not separate the nodes")
+    matrix, current = rows[:, :count], rows[:, count]
+    if abs(np.linalg.det(matrix)) < 1e-9 * np.max(np.abs(matrix)) ** count:
+        raise MeasureError("the excitations do not separate the nodes")
     return tuple(float(value) for value in np.linalg.solve(matrix, current))
 
 
@@ -317,29 +320,6 @@ def power_law_exponent(low_psd, low_hz, high_psd, high_hz):
         raise MeasureError("the high frequency is not above the low one")
     return math.log(_positive(low_psd, "low density") / _positive(high_psd, "high density")) \
         / math.log(high_hz / low_hz)
-
-
-def integrated_jitter(white_dbc, flicker_dbc, carrier_hz, low_hz, high_hz,
-                      highpass_hz=0.0, reference_offset_hz=1e6, points=2000):
-    """rms jitter (s) of L = white (1/f^2) + flicker (1/f^3) parts given at the reference offset.
-
-    L is taken through a first-order high-pass at highpass_hz (0 for none) and integrated
-    on a log grid from low_hz to high_hz, both sidebands.
-    """
-    low_hz, high_hz = _positive(low_hz, "low frequency"), _positive(high_hz, "high frequency")
-    if high_hz <= low_hz:
-        raise MeasureError("the band is empty")
-    if not (math.isfinite(highpass_hz) and highpass_hz >= 0):
-        raise MeasureError(f"high-pass corner {highpass_hz!r} is not a number >= 0")
-    for value in (white_dbc, flicker_dbc):
-        if not math.isfinite(value):
-            raise MeasureError(f"phase noise {value!r} dBc/Hz is not a number")
-    offset = np.geomspace(low_hz, high_hz, points)
-    ratio = reference_offset_hz / offset
-    level = 10 ** (white_dbc / 10) * ratio**2 + 10 ** (flicker_dbc / 10) * ratio**3
-    level *= offset**2 / (offset**2 + highpass_hz**2)
-    phase_variance = 2 * np.trapezoid(level, offset)
-    return math.sqrt(phase_variance) / (2 * math.pi * _positive(carrier_hz, "carrier"))
 
 
 # spectra
@@ -654,6 +634,21 @@ class DeviceSplit:
         for path, _, _ in flatten(circuits, bias, bias_prefix):
             self.stage_of[path] = 0
         self.stage_nets = own
+
+        # the nets outside the stages that the stage devices hang on, by which the shared
+        # devices reach the stages: a gate, and the channel of a device that no stage drives
+        inside = set().union(*own)
+        reached = set()
+        for path, nodes, model in ring_elements:
+            if not self.stage_of[path]:
+                continue
+            if model and "fet" in model and len(nodes) == 4:
+                reached |= set() if nodes[1] in inside else {nodes[0], nodes[1], nodes[2]}
+            else:
+                reached |= set(nodes)
+        self.bias_nets = sorted(reached - inside - set(ports) - {"0"})
+        if not self.bias_nets:
+            raise MeasureError("no net outside the stages reaches a stage device")
 
     def _element(self, device):
         """The netlist element behind an ngspice noise device such as m.xr.xmps1.msky130_fd_pr__pfet_01v8."""

@@ -241,6 +241,13 @@ def test_partial_transfers_solve_both_orders():
     assert noise.partial_transfers(second, first) == pytest.approx((2.0, -5.0))
 
 
+def test_partial_transfers_of_three_nodes():
+    # i = 1 va + 2 vb - 3 vc
+    excitations = [(1.0, 0.0, 0.5, -0.5), (0.0, 1.0, 0.2, 1.4), (0.3, 0.3, 1.0, -2.1)]
+    assert noise.partial_transfers(*excitations) == pytest.approx((1.0, 2.0, -3.0))
+    assert noise.partial_transfers(*excitations[::-1]) == pytest.approx((1.0, 2.0, -3.0))
+
+
 def test_partial_transfers_refuse_one_direction_twice():
     with pytest.raises(MeasureError):
         noise.partial_transfers((1.0, 2.0, 3.0), (2.0, 4.0, 6.0))
@@ -253,38 +260,6 @@ def test_power_law_exponent_of_flicker():
     assert noise.power_law_exponent(1e-20, 1e5, 1e-22, 1e6) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
         noise.power_law_exponent(1e-20, 1e6, 1e-21, 1e5)
-
-
-def test_integrated_white_jitter_matches_the_closed_form():
-    white = -100.0
-    level = 10 ** (white / 10) * 1e12
-    expected = math.sqrt(2 * level * (1 / 1e4 - 1 / 50e6)) / (2 * math.pi * 1e9)
-    found = noise.integrated_jitter(white, -400.0, 1e9, 1e4, 50e6, points=20000)
-    assert found == pytest.approx(expected, rel=1e-3)
-
-
-def test_integrated_white_jitter_through_a_high_pass():
-    white, corner = -100.0, 3e6
-    level = 10 ** (white / 10) * 1e12
-    integral = level / corner * (math.atan(50e6 / corner) - math.atan(1e4 / corner))
-    expected = math.sqrt(2 * integral) / (2 * math.pi * 1e9)
-    found = noise.integrated_jitter(white, -400.0, 1e9, 1e4, 50e6, highpass_hz=corner, points=20000)
-    assert found == pytest.approx(expected, rel=1e-3)
-
-
-def test_integrated_flicker_jitter_matches_the_closed_form():
-    flicker = -90.0
-    level = 10 ** (flicker / 10) * 1e18
-    expected = math.sqrt(level * (1 / 1e4**2 - 1 / 50e6**2)) / (2 * math.pi * 1e9)
-    found = noise.integrated_jitter(-400.0, flicker, 1e9, 1e4, 50e6, points=20000)
-    assert found == pytest.approx(expected, rel=1e-3)
-
-
-def test_integrated_jitter_refuses_an_empty_band():
-    with pytest.raises(MeasureError):
-        noise.integrated_jitter(-100.0, -100.0, 1e9, 50e6, 1e4)
-    with pytest.raises(MeasureError):
-        noise.integrated_jitter(float("nan"), -100.0, 1e9, 1e4, 50e6)
 
 
 def test_dbc_refuses_zero():
@@ -645,3 +620,8 @@ def test_subcircuit_parameters_are_not_ports():
                                        ".subckt other a b w=1\n+ l=2\nC1 a b 1f\n.ends\n")
     assert circuits["cell"][0] == ["a", "b"]
     assert circuits["other"] == (["a", "b"], [("c1", ["a", "b"], None)])
+
+
+def test_the_nets_into_the_stages(split):
+    # the stage sinks' fixed and vctrl biases and the sources' gate; vcob hangs on phase3 only
+    assert split.bias_nets == ["xr.nctl", "xr.nfix", "xr.pbias"]

@@ -246,8 +246,22 @@ def hold_lines(levels):
     return [f"alter vhold{stage + 1} dc={level:.6f}" for stage, level in enumerate(levels)]
 
 
-def ring_steps(levels, target):
-    """Local noise, capacitances and starve-gate transfers at every bias point."""
+def injections(nets):
+    return "\n".join(f"iinject{index} 0 {net} dc 0 ac 0" for index, net in enumerate(nets))
+
+
+def fm_sources(nets, gains):
+    """Controlled sources that sum gain times voltage over the nets into node fm."""
+    lines, below = [], "0"
+    for index, (net, gain) in enumerate(zip(nets, gains)):
+        node = "fm" if index == len(nets) - 1 else f"fm{index}"
+        lines.append(f"efm{index} {node} {below} {net} 0 {gain:.9e}")
+        below = node
+    return "\n".join(lines)
+
+
+def ring_steps(levels, nets, target):
+    """Local noise, capacitances and the transfers of the bias nets and vctrl at every bias point."""
     lines = []
     for point, level in enumerate(levels):
         tag = f"{point:02d}"
@@ -256,17 +270,12 @@ def ring_steps(levels, target):
         for stage in (1, 2, 3):
             lines += capacitance_lines(f"vhold{stage}", f"i(vsense{stage})", f"cnode{stage}_{tag}",
                                        ADMITTANCE_HZ, target)
-        for source in ("ingate", "ipgate", "vctrl"):
-            lines += [
-                f"alter {source} ac=1",
-                f"ac lin 1 {TRANSFER_HZ:.6e} {TRANSFER_HZ:.6e}",
-                f"let vn_{source}_{tag} = real(v(xr.ngate))",
-                f"let vp_{source}_{tag} = real(v(xr.pgate))",
-                f"let in_{source}_{tag} = -real(i(vsense1))",
-                f"print vn_{source}_{tag} vp_{source}_{tag} in_{source}_{tag} >> {target}",
-                "destroy all",
-                f"alter {source} ac=0",
-            ]
+        for source in [f"iinject{index}" for index in range(len(nets))] + ["vctrl"]:
+            names = [f"v{index}_{source}_{tag}" for index in range(len(nets))] + [f"in_{source}_{tag}"]
+            lines += [f"alter {source} ac=1", f"ac lin 1 {TRANSFER_HZ:.6e} {TRANSFER_HZ:.6e}"]
+            lines += [f"let {name} = real(v({net}))" for name, net in zip(names, nets)]
+            lines += [f"let {names[-1]} = -real(i(vsense1))", f"print {' '.join(names)} >> {target}",
+                      "destroy all", f"alter {source} ac=0"]
     return lines
 
 
@@ -300,12 +309,13 @@ def measured_kvco(folder, preset, vdd):
 def run_ring_noise(folder, preset, isf, vdd):
     """Ring frequency noise from 10 kHz to 10 MHz by device, from the bias points and the ISF."""
     split = noise.DeviceSplit((folder / "cells.spice").read_text())
+    nets = split.bias_nets
     pins = code_pins(preset["range"], preset["cap"], vdd)
     levels = isf["bias_levels"]
     points = range(len(levels))
     deck = fill("noise_ring.sp", {"VCTRL": f"{preset['vctrl']:.6g}", "CODE_PINS": pins,
-                                  "KN": "0", "KP": "0",
-                                  "STEPS": "\n".join(ring_steps(levels, values_file("noise_ring")))})
+                                  "INJECTIONS": injections(nets), "FM": fm_sources(nets, [0.0] * len(nets)),
+                                  "STEPS": "\n".join(ring_steps(levels, nets, values_file("noise_ring")))})
     values = run_with_values(deck, folder, "noise_ring")
 
     white, flicker, grid = [], {}, None
@@ -326,29 +336,29 @@ def run_ring_noise(folder, preset, isf, vdd):
         raise MeasureError("a stage output shows no capacitance")
 
     def response(source, point):
-        return tuple(values[f"{name}_{source}_{point:02d}"] for name in ("vn", "vp", "in"))
+        names = [f"v{index}_{source}_{point:02d}" for index in range(len(nets))] + [f"in_{source}_{point:02d}"]
+        return tuple(values[name] for name in names)
 
-    transfers = np.array([noise.partial_transfers(response("ingate", point), response("ipgate", point))
+    transfers = np.array([noise.partial_transfers(*[response(f"iinject{index}", point)
+                                                    for index in range(len(nets))])
                           for point in points])
     phases, per_charge, bias = isf["phases"], isf["per_charge"], isf["bias_phases"]
-    gain_n = STAGES * noise.frequency_sensitivity(phases, per_charge, bias, transfers[:, 0])
-    gain_p = STAGES * noise.frequency_sensitivity(phases, per_charge, bias, transfers[:, 1])
-    if not (gain_n > 0 and gain_p < 0):
-        raise MeasureError(f"the ring speeds up by {gain_n:.4g} rad/s/V from ngate and {gain_p:.4g} "
-                           "from pgate, but must speed up as ngate rises and pgate falls")
-    control = np.mean([response("vctrl", point)[:2] for point in points], axis=0)
-    kvco_isf = (gain_n * control[0] + gain_p * control[1]) / (2 * math.pi)
+    gains = [STAGES * noise.frequency_sensitivity(phases, per_charge, bias, transfers[:, index])
+             for index in range(len(nets))]
+    control = [response("vctrl", point)[-1] for point in points]
+    kvco_isf = STAGES * noise.frequency_sensitivity(phases, per_charge, bias, control) / (2 * math.pi)
     kvco_bands = measured_kvco(folder, preset, vdd)
     kvco_error = (kvco_isf / kvco_bands - 1) * 100
     if abs(kvco_error) > KVCO_LIMIT_PCT:
         raise MeasureError(f"the ISF predicts K_VCO {kvco_isf / 1e6:.2f} MHz/V against "
                            f"{kvco_bands / 1e6:.2f} from the band runs")
 
-    # Shared sources, as frequency noise through the starve gates. vctrl reaches the
-    # stages through the same two gates, so the band runs' K_VCO scales both gains.
+    # Shared sources, as frequency noise through the bias nets. vctrl reaches the stages
+    # through the same nets or beside them, so the band runs' K_VCO scales every gain.
     scale = kvco_bands / kvco_isf
     deck = fill("noise_ring.sp", {"VCTRL": f"{preset['vctrl']:.6g}", "CODE_PINS": pins,
-                                  "KN": f"{gain_n * scale:.9e}", "KP": f"{gain_p * scale:.9e}",
+                                  "INJECTIONS": injections(nets),
+                                  "FM": fm_sources(nets, [gain * scale for gain in gains]),
                                   "STEPS": "\n".join(fm_steps(levels))})
     ngspice.run(deck, folder, "noise_ring_fm")
     shared_by_device = {}
@@ -383,8 +393,8 @@ def run_ring_noise(folder, preset, isf, vdd):
         "node_capacitance_f": capacitance.mean(axis=0),
         "gamma_rms": gamma_rms,
         "gamma_dc": gamma_dc,
-        "fm_gain_ngate": gain_n,
-        "fm_gain_pgate": gain_p,
+        "bias_nets": nets,
+        "fm_gains": gains,
         "kvco_isf_hz_per_v": kvco_isf,
         "kvco_bands_hz_per_v": kvco_bands,
         "kvco_error_pct": kvco_error,
@@ -613,7 +623,8 @@ def fit_lines(keys, details):
         "# Device-noise estimates (schematic, .noise and the ring's impulse sensitivity), "
         f"corner {details['corner']['name']}",
         f"# ring: ISF of {KICKS} charge kicks, .noise at {BIAS_POINTS} bias points of the cycle, "
-        f"starve-gate noise scaled to the band runs' K_VCO by {ring['fm_scale']:.3f}; "
+        f"noise on the nets into the stages ({', '.join(ring['bias_nets'])}) scaled to the band runs' "
+        f"K_VCO by {ring['fm_scale']:.3f}; "
         f"Gamma_rms {ring['gamma_rms']:.3f}, Gamma_dc {ring['gamma_dc']:.4f}; "
         f"one-sided S_y of the stages' own and the shared devices at {ring['f_hz'] / 1e9:.4f} GHz",
         list_line("ring_fm_hz", keys["ring_fm_hz"]),
@@ -660,8 +671,10 @@ def write_results(folder, keys, details):
         + ", ".join(f"{value * 1e15:.1f}" for value in ring["node_capacitance_f"]) + " fF",
         f"isf linearity (double kicks) = {details['linearity_pct']:.2f} % of peak",
         f"K_VCO from the ISF {ring['kvco_isf_hz_per_v'] / 1e6:.2f} MHz/V, from band runs "
-        f"{ring['kvco_bands_hz_per_v'] / 1e6:.2f} MHz/V, so the starve-gate gains are scaled by "
-        f"{ring['fm_scale']:.3f}",
+        f"{ring['kvco_bands_hz_per_v'] / 1e6:.2f} MHz/V, so the gains of the nets into the stages are "
+        f"scaled by {ring['fm_scale']:.3f}",
+        "nets into the stages and their gains before scaling, rad/s per V: "
+        + ", ".join(f"{net} {gain:.4g}" for net, gain in zip(ring["bias_nets"], ring["fm_gains"])),
         f"detector: flicker part {details['detector']['sampled_flicker_v'] * 1e6:.2f} uV of "
         f"{keys['detector_noise_v'] * 1e6:.2f} uV, kT/(C0 + C1) {details['ktc_sampled_v'] * 1e6:.2f} uV "
         f"with C0 + C1 = {details['detector']['c_sampled_f'] * 1e12:.3f} pF",

@@ -19,13 +19,11 @@ vhold3 hold3 0 dc 0 ac 0
 vsense3 hold3 xr.phase3 0
 hsense3 sense3 0 vsense3 1
 
-* injections into the starve gates
-ingate 0 xr.ngate dc 0 ac 0
-ipgate 0 xr.pgate dc 0 ac 0
+* injections into the nets by which the shared devices reach the stages
+@INJECTIONS@
 
-* angular frequency deviation from the starve gates (rad/s per volt)
-efmn fmn 0 xr.ngate 0 @KN@
-efm fm fmn xr.pgate 0 @KP@
+* angular frequency deviation from those nets (rad/s per volt)
+@FM@
 
 .control
 set num_threads=1

@@ -91,12 +91,15 @@ resistor), and every stage advances one device at a time. The walk stops at the 
 at any net that two stages reach in the same step, so each stage keeps its output and the nodes
 between its starve devices and its switches, while a rail or bias that the stages share stays
 shared. A device with any terminal on a stage's own nets is that stage's. Every other device of
-the ring and of the bias cell is shared.
+the ring and of the bias cell is shared, and it reaches the stages through the gates of their
+devices and through the channels of those devices that no stage drives. The bench injects into
+each such net in turn to find its gain, so a ring with other bias nets needs no change to the
+bench.
 
 | Part | How its frequency noise is found |
 |---|---|
 | stages' own | noise current into the held stage output, flicker weighted by the ISF's mean and the rest by its rms, times three |
-| shared | noise at the starve gates, times the gates' frequency gains from the ISF, scaled to the band runs' K_VCO |
+| shared | noise on the nets outside the stages that the stage devices hang on (today the starve gates), times each net's frequency gain from the ISF, scaled to the band runs' K_VCO |
 
 The model bench judges the ring by two rows. ring_pn_dbc is the free-running ring's L(1 MHz),
 scaled to a 1 GHz carrier. shared_jitter_max_ps is the largest jitter of a single shared device
