@@ -652,7 +652,7 @@ class DeviceSplit:
 
     def _element(self, device):
         """The netlist element behind an ngspice noise device such as m.xr.xmps1.msky130_fd_pr__pfet_01v8."""
-        kind, dot, path = device.lower().partition(".")
+        _, dot, path = device.lower().partition(".")
         if not dot:
             raise MeasureError(f"cannot read the noise device name {device}")
         parts = path.split(".")
