@@ -4,8 +4,10 @@ import csv
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
+from bench.model import noise as noise_bench
 from cpp_cases import ROOT, check_all_passed, check_case_passed, check_cases_listed, require_fresh, run_binary
 
 TESTS = ROOT / "build" / "model" / "test_loop"
@@ -196,3 +198,20 @@ def test_ring_spectrum_that_no_process_sum_follows_fails(model, tmp_path):
     zigzag = " ".join(f"{level * (10 if index % 2 else 1):.6g}" for index, level in enumerate(levels))
     fit = write_fit(tmp_path / "fit.txt", {"ring_fm_shared_sy": zigzag})
     assert "1 dB" in run_model(model, "jitter", "ratio=10.25", fit=fit, fails=True)
+
+
+def test_the_noise_bench_lines_read_in_the_model(model, tmp_path):
+    grid = np.geomspace(1e4, 1e7, 16)
+    keys = {"ring_fm_hz": grid, "ring_fm_local_sy": np.full(16, 3.17e-16), "ring_fm_shared_sy": 3.17e-10 / grid,
+            "detector_noise_v": 4.2e-5, "hold_noise_v": 3.4e-5, "edge_jitter_s": 0.3e-12}
+    details = {"corner": {"name": "tt"}, "ktc_sampled_v": 3.8e-5,
+               "ring": {"fm_scale": 0.9, "gamma_rms": 2.3, "gamma_dc": 0.03, "f_hz": 1.025e9,
+                        "bias_nets": ["xr.ngate", "xr.pgate"]},
+               "detector": {"c_first_f": 2.4e-12, "c_second_f": 1.3e-12}}
+    noise_keys = {name for name in keys}
+    lines = [line for line in fit_lines() if line.split("=")[0].strip() not in noise_keys]
+    path = tmp_path / "fit.txt"
+    path.write_text("\n".join(lines + noise_bench.fit_lines(keys, details)) + "\n")
+    noisy = run_model(model, "jitter", "ratio=10.25", "noise=ring", fit=path)
+    design = run_model(model, "jitter", "ratio=10.25", "noise=ring")
+    assert noisy["jitter_ps"] == pytest.approx(design["jitter_ps"], rel=1e-3)
