@@ -98,7 +98,7 @@ bench.
 
 | Part | How its frequency noise is found |
 |---|---|
-| stages' own | noise current into the held stage output, flicker weighted by the ISF's mean and the rest by its rms, times three |
+| stages' own | noise current into the held stage output, flicker weighted by the ISF's mean and the rest, read at 100 MHz, by its rms, times three |
 | shared | noise on the nets outside the stages that the stage devices hang on (today the starve gates), times each net's frequency gain from the ISF, scaled to the band runs' K_VCO |
 
 The model bench judges the ring by two rows. ring_pn_dbc is the free-running ring's L(1 MHz),
