@@ -30,7 +30,7 @@ plots: deps
 	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt \
 	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
 	$(PYTHON) bench/model/plot.py build/signoff/reissuesynth.sim.model/spec/model/tt doc/plots/phase_noise.png \
-	  "Phase noise by source at 10.25, tt (loop model, device noise estimated)"
+	  "Ring phase noise by source at 10.25, tt (loop model with estimated device noise, schematic)"
 
 signoff: deps model
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
@@ -41,7 +41,7 @@ MODEL_SOURCES := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.h)
 RTL := $(wildcard rtl/*.sv)
 MASH_MODEL := build/model/mash/Vmash11__ALL.a
-LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp
+LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp model/ring_spectrum.cpp
 
 model: build/model/synth_model build/model/test_loop
 
