@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import ring_deck  # noqa: E402
+from tuning_port import tuning_port  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure import ring  # noqa: E402
 from measure.waveform import MeasureError, load_wrdata, print_figure  # noqa: E402
@@ -94,6 +95,12 @@ def main():
     print_figure("power_band_range", near_top[0])
     print_figure("power_band_cap", near_top[1])
     print_figure("sweep_s", swept)
+
+    # tuning port at the band near 1 GHz
+    port = tuning_port(folder, near_1g[0], near_1g[1], levels["vmid"], vdd)
+    print_figure("tune_delay_ns", port["delay_s"] * 1e9)
+    print_figure("tune_pole_mhz", port["pole_hz"] / 1e6)
+    print_figure("tune_kvco_pct_per_v", 100 * port["kvco_rel_per_v"])
 
 
 if __name__ == "__main__":
