@@ -226,3 +226,64 @@ def agreement_pct(model_lags, model_settled, loop_lags, loop_settled, periods, s
     if step == 0 or not math.isfinite(step):
         raise MeasureError("the loop's response has no step")
     return float(np.max(np.abs(responses[0] - responses[1])) / abs(step) * 100)
+
+
+def ringing_mhz(times, lags, close, settled):
+    """Ringing frequency of a step response, from its first two crossings of the settled value, in MHz.
+
+    The crossings of a second-order step response lie half a ringing period
+    apart. Raises unless the response crosses twice.
+    """
+    times, lags = _check_response(times, lags, close)
+    error = lags - settled
+    if not math.isfinite(settled):
+        raise MeasureError("the settled value is not finite")
+    side = error > 0
+    index = np.nonzero(side[:-1] != side[1:])[0]
+    if index.size < 2:
+        raise MeasureError(f"the response crosses its settled value {index.size} times, twice needed")
+    instants = []
+    for k in index[:2]:
+        e0, e1 = error[k], error[k + 1]
+        instants.append(times[k] + (times[k + 1] - times[k]) * e0 / (e0 - e1))
+    return float(1 / (2 * (instants[1] - instants[0])) / 1e6)
+
+
+def damping_from_overshoot(overshoot):
+    """Damping factor of the second-order loop whose step overshoots by overshoot percent."""
+    if not (math.isfinite(overshoot) and 0 < overshoot < 100):
+        raise MeasureError(f"an overshoot of {overshoot} % implies no second-order damping")
+    decrement = -math.log(overshoot / 100)
+    return decrement / math.hypot(math.pi, decrement)
+
+
+def implied_peaking_db(overshoot):
+    """Closed-loop peaking of the second-order loop whose step overshoots by overshoot percent, in dB."""
+    zeta = damping_from_overshoot(overshoot)
+    if zeta >= 1 / math.sqrt(2):
+        return 0.0
+    return float(-20 * math.log10(2 * zeta * math.sqrt(1 - zeta * zeta)))
+
+
+def implied_bandwidth_mhz(overshoot, ringing):
+    """-3 dB bandwidth of the second-order loop with this overshoot (%) and ringing frequency (MHz)."""
+    zeta = damping_from_overshoot(overshoot)
+    if not (math.isfinite(ringing) and ringing > 0):
+        raise MeasureError(f"a ringing frequency of {ringing} MHz implies no bandwidth")
+    natural = ringing / math.sqrt(1 - zeta * zeta)
+    square = zeta * zeta
+    return float(natural * math.sqrt(1 - 2 * square + math.sqrt(2 - 4 * square + 4 * square * square)))
+
+
+def points_apart(model, transistors):
+    """|model - transistors|, for two figures in the same unit."""
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise MeasureError("a figure to compare is not finite")
+    return float(abs(model - transistors))
+
+
+def percent_apart(model, transistors):
+    """|model - transistors| as a percentage of the transistors' figure."""
+    if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:
+        raise MeasureError(f"cannot compare {model} against {transistors}")
+    return float(abs(model - transistors) / transistors * 100)

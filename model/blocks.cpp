@@ -141,6 +141,62 @@ double ring_frequency(const Params& params, int range, int cap, double vctrl) {
     return params.band_hz[range][cap] * (1 + params.kvco_rel[range] * dv + params.kvco_curv[range] * dv * dv);
 }
 
+// tuning port
+
+TuningPort::TuningPort(double delay_s, double tau_s) : delay_s_(delay_s), tau_s_(tau_s) {
+    if (!(delay_s >= 0 && tau_s >= 0)) throw ModelError("the tuning port's delay and time constant must not be negative");
+}
+
+void TuningPort::set_response(double delay_s, double tau_s) {
+    if (!(delay_s >= 0 && tau_s >= 0)) throw ModelError("the tuning port's delay and time constant must not be negative");
+    delay_s_ = delay_s;
+    tau_s_ = tau_s;
+}
+
+void TuningPort::reset(double t, double vctrl) {
+    t_state_ = last_set_ = t;
+    output_ = input_ = vctrl;
+    pending_.clear();
+}
+
+void TuningPort::set(double t, double vctrl) {
+    if (t < last_set_) throw ModelError("the tuning port was set out of time order");
+    last_set_ = t;
+    if (!pending_.empty() && pending_.back().first == t + delay_s_) pending_.back().second = vctrl;
+    else pending_.emplace_back(t + delay_s_, vctrl);
+}
+
+namespace {
+
+double relax(double output, double input, double elapsed, double tau) {
+    if (tau == 0) return input;
+    return input + (output - input) * std::exp(-elapsed / tau);
+}
+
+}  // namespace
+
+double TuningPort::at(double t) const {
+    if (t < t_state_) throw ModelError("the tuning port was read before its committed time");
+    double time = t_state_, output = output_, input = input_;
+    for (const auto& [arrival, value] : pending_) {
+        if (arrival > t) break;
+        output = relax(output, input, arrival - time, tau_s_);
+        time = arrival;
+        input = value;
+    }
+    return relax(output, input, t - time, tau_s_);
+}
+
+void TuningPort::advance(double t) {
+    while (!pending_.empty() && pending_.front().first <= t) {
+        const auto [arrival, value] = pending_.front();
+        pending_.pop_front();
+        output_ = relax(output_, input_, arrival - t_state_, tau_s_);
+        t_state_ = arrival;
+        input_ = value;
+    }
+}
+
 // divider
 
 Divider::Divider(int load_edge, int length, int half)

@@ -3,6 +3,8 @@
 
 #include <array>
 #include <cstdint>
+#include <deque>
+#include <utility>
 #include <random>
 #include <vector>
 
@@ -92,6 +94,37 @@ class Oscillator {
 
 // Ring frequency at a band and control voltage
 double ring_frequency(const Params& params, int range, int cap, double vctrl);
+
+// Tuning port: the control voltage that sets the ring's frequency follows
+// vctrl through a pure delay and then one pole. With both at zero it is
+// vctrl itself.
+class TuningPort {
+  public:
+    TuningPort() = default;
+    TuningPort(double delay_s, double tau_s);
+
+    bool passes_at_once() const { return delay_s_ == 0 && tau_s_ == 0; }
+    // new delay and time constant for the changes set from now on
+    void set_response(double delay_s, double tau_s);
+
+    // settled at vctrl from t on, with no change pending
+    void reset(double t, double vctrl);
+    // vctrl takes a new value at t; times must not fall
+    void set(double t, double vctrl);
+    // the port's output at t, with every change set so far
+    double at(double t) const;
+    // forget the changes that reached the pole before t
+    void advance(double t);
+
+  private:
+    double delay_s_ = 0;
+    double tau_s_ = 0;
+    double t_state_ = 0;
+    double output_ = 0;
+    double input_ = 0;
+    double last_set_ = 0;
+    std::deque<std::pair<double, double>> pending_;
+};
 
 // Multi-modulus divider. load_edge >= 1 samples mod on that edge after the
 // launching edge; load_edge <= 0 counts back from the edge that ends the

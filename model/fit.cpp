@@ -141,6 +141,8 @@ void validate(const Fit& fit, const std::string& name) {
     for (int range = 0; range < RANGES; ++range)
         for (double value : fit.band_hz[range])
             check(value > 0, name, "every band frequency must be positive");
+    check(fit.tune_delay_s >= 0, name, "tune_delay_s must not be negative");
+    check(fit.tune_pole_hz > 0, name, "tune_pole_hz must be positive");
     check(fit.mmd_delay_s >= 0, name, "mmd_delay_s must not be negative");
     check(fit.dline_rise_s >= 0 && fit.dline_fall_s >= 0, name, "the tap delays must not be negative");
     check(fit.xor_delay_s >= 0, name, "xor_delay_s must not be negative");
@@ -197,6 +199,8 @@ Fit parse_fit(const std::string& text, const std::string& name) {
     }
     if (std::all_of(fit.kvco_rel.begin(), fit.kvco_rel.end(), [](double k) { return std::isnan(k); }))
         throw ModelError(name + ": no range has kvco_rel and kvco_curv");
+    fit.tune_delay_s = reader.number("tune_delay_s");
+    fit.tune_pole_hz = reader.number("tune_pole_hz");
     fit.mmd_delay_s = reader.number("mmd_delay_s");
     fit.mmd_load_edge = reader.integer("mmd_load_edge");
     fit.dline_setup_s = reader.number("dline_setup_s");
@@ -250,6 +254,8 @@ Params params_of(const Fit& fit) {
         for (int code = 0; code < CAP_CODES; ++code) params.band_hz[range][code] = fit.band_hz[range][code];
     params.kvco_rel = fit.kvco_rel;
     params.kvco_curv = fit.kvco_curv;
+    params.tune_delay_s = fit.tune_delay_s;
+    params.tune_tau_s = 1 / (2 * std::acos(-1.0) * fit.tune_pole_hz);
     params.mmd_delay_s = fit.mmd_delay_s;
     params.mmd_load_edge = fit.mmd_load_edge;
     params.dline_setup_s = fit.dline_setup_s;
@@ -302,6 +308,8 @@ Params blend(const Params& a, const Params& b, double weight) {
         result.band_hz[range] = mix(a.band_hz[range], b.band_hz[range], weight);
     result.kvco_rel = mix(a.kvco_rel, b.kvco_rel, weight);
     result.kvco_curv = mix(a.kvco_curv, b.kvco_curv, weight);
+    result.tune_delay_s = mix(a.tune_delay_s, b.tune_delay_s, weight);
+    result.tune_tau_s = mix(a.tune_tau_s, b.tune_tau_s, weight);
     result.mmd_delay_s = mix(a.mmd_delay_s, b.mmd_delay_s, weight);
     result.dline_setup_s = mix(a.dline_setup_s, b.dline_setup_s, weight);
     result.dline_rise_s = mix(a.dline_rise_s, b.dline_rise_s, weight);

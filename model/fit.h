@@ -30,6 +30,8 @@ struct Fit {
     std::array<std::vector<double>, RANGES> band_hz;
     std::array<double, RANGES> kvco_rel{};
     std::array<double, RANGES> kvco_curv{};
+    double tune_delay_s = 0;
+    double tune_pole_hz = 0;
     double mmd_delay_s = 0;
     int mmd_load_edge = 0;
     double dline_setup_s = 0;
@@ -77,6 +79,8 @@ struct Params {
     std::array<std::array<double, CAP_CODES>, RANGES> band_hz{};
     std::array<double, RANGES> kvco_rel{};
     std::array<double, RANGES> kvco_curv{};
+    double tune_delay_s = 0;
+    double tune_tau_s = 0;
     double mmd_delay_s = 0;
     int mmd_load_edge = 0;
     double dline_setup_s = 0;

@@ -97,8 +97,8 @@ Loop::Loop(const Fit& fit, const Fit* fit2, double ramp_s, std::unique_ptr<Logic
     detector_.set_preset(now_, outputs_.preset);
     detector_.set_hold(now_, outputs_.hold);
     counter_.set_clear(outputs_.cntclr);
-    if (!outputs_.pd)
-        oscillator_.start(now_, ring_frequency(params_, outputs_.range, outputs_.cap, detector_.vctrl()));
+    tuning_ = TuningPort(params_.tune_delay_s, params_.tune_tau_s);
+    if (!outputs_.pd) start_oscillator(now_);
 
     schedule(0, Kind::RESET);
     if (settings.reference) {
@@ -194,7 +194,7 @@ void Loop::apply(double t, const LogicOutputs& before) {
     }
     if (after.pd != before.pd) {
         if (after.pd) oscillator_.stop();
-        else oscillator_.start(t, ring_frequency(params_, after.range, after.cap, detector_.vctrl()));
+        else start_oscillator(t);
     }
     if (after.range != before.range || after.cap != before.cap || after.preset != before.preset ||
         after.hold != before.hold)
@@ -211,8 +211,24 @@ void Loop::apply(double t, const LogicOutputs& before) {
 
 void Loop::update_frequency(double t) {
     detector_.advance(t);
+    tuning_.set(t, detector_.vctrl());
     if (oscillator_.running())
-        oscillator_.set_frequency(t, ring_frequency(params_, outputs_.range, outputs_.cap, detector_.vctrl()));
+        oscillator_.set_frequency(t, ring_frequency(params_, outputs_.range, outputs_.cap, ring_control(t)));
+}
+
+void Loop::start_oscillator(double t) {
+    detector_.advance(t);
+    tuning_.reset(t, detector_.vctrl());
+    oscillator_.start(t, ring_frequency(params_, outputs_.range, outputs_.cap, detector_.vctrl()));
+}
+
+// The frequency holds between updates, so the port is read halfway to the
+// edge that the present frequency gives, which leaves an error of second
+// order in the cycle over the port's time constant.
+double Loop::ring_control(double t) {
+    if (tuning_.passes_at_once()) return detector_.vctrl();
+    tuning_.advance(t);
+    return tuning_.at((t + oscillator_.next_edge()) / 2);
 }
 
 void Loop::update_params(double t) {
@@ -221,6 +237,7 @@ void Loop::update_params(double t) {
     params_ = blend(params_first_, params_second_, weight);
     detector_.set_params(t, params_);
     detector_.set_tau(t, params_.tau_by_code[outputs_.trim]);
+    tuning_.set_response(params_.tune_delay_s, params_.tune_tau_s);
     ref_high_s_ = corrected_duty(params_, duty_) / params_first_.fref_hz;
     update_frequency(t);
 }
@@ -242,6 +259,10 @@ double Loop::jitter() {
 void Loop::oscillator_edge() {
     const double t = oscillator_.edge(settings_.noise.ring ? &ring_noise_ : nullptr);
     now_ = t;
+
+    // the tuning port moves the frequency between vctrl's own changes
+    if (!tuning_.passes_at_once() && !detector_.hold())
+        oscillator_.set_frequency(t, ring_frequency(params_, outputs_.range, outputs_.cap, ring_control(t)));
 
     // hold-node droop, taken once per cycle
     if (detector_.hold()) update_frequency(t);

@@ -148,6 +148,8 @@ class Loop {
     void evaluate(double t);
     void apply(double t, const LogicOutputs& before);
     void update_frequency(double t);
+    void start_oscillator(double t);
+    double ring_control(double t);
     void update_params(double t);
     void apb_step();
     bool fbdiv_at(double t) const;
@@ -170,6 +172,7 @@ class Loop {
     LogicOutputs outputs_;
 
     Oscillator oscillator_;
+    TuningPort tuning_;
     RingNoise ring_noise_;
     Divider divider_;
     DelayLine delay_line_;

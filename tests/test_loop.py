@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from measure.loop import (agreement_pct, cycles_between, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,
-                          period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
+from measure.loop import (agreement_pct, cycles_between, damping_from_overshoot, frequency_error_ppm, high_time,
+                          implied_bandwidth_mhz, implied_peaking_db, mean_over_periods, overshoot_pct, percent_apart,
+                          period_average, phase_error_per_period, place_reference, points_apart, ringing_mhz,
+                          settle_ns, spur_dbc)
 from measure.waveform import MeasureError
 
 FREF = 100e6
@@ -305,3 +307,73 @@ def test_agreement_with_a_given_step():
     assert agreement_pct(model[4:], 2.5e-9, loop[4:], 2.5e-9, 30, step=0.5e-9) == pytest.approx(10.0)
     with pytest.raises(MeasureError):
         agreement_pct(model, 2.5e-9, loop, 2.5e-9, 30, step=0.0)
+
+
+def damped_step(overshoot, ringing_hz, periods=60, step=1e-9, settled=2.5e-9):
+    """Lag per reference period of a second-order loop's phase-error response to a step."""
+    decrement = -math.log(overshoot / 100)
+    zeta = decrement / math.hypot(math.pi, decrement)
+    omega = 2 * math.pi * ringing_hz
+    sigma = zeta * omega / math.sqrt(1 - zeta * zeta)
+    times = np.arange(periods) / FREF
+    error = np.exp(-sigma * times) * (np.cos(omega * times) + sigma / omega * np.sin(omega * times))
+    return times, settled + step * error
+
+
+def test_damped_step_known_overshoot_and_ringing():
+    times, lags = damped_step(21.4, 5.2e6)
+    assert overshoot_pct(times, lags, 0, 2.5e-9) == pytest.approx(21.4, abs=0.6)
+    assert ringing_mhz(times, lags, 0, 2.5e-9) == pytest.approx(5.2, rel=0.02)
+
+
+def test_ringing_tells_a_factor_of_two():
+    slow = ringing_mhz(*damped_step(25, 3e6, periods=100), 0, 2.5e-9)
+    fast = ringing_mhz(*damped_step(25, 6e6, periods=100), 0, 2.5e-9)
+    assert fast / slow == pytest.approx(2, rel=0.03)
+
+
+def test_ringing_needs_two_crossings():
+    times = np.arange(40) / FREF
+    lags = 2.5e-9 + 1e-9 * np.exp(-times / 30e-9)
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, lags, 0, 2.5e-9)
+
+
+def test_ringing_garbled_input_fails():
+    times, lags = damped_step(21.4, 5.2e6)
+    lags[5] = np.nan
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, lags, 0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        ringing_mhz(times[:-1], lags, 0, 2.5e-9)
+
+
+def test_implied_peaking_known_answers():
+    # zeta 0.462 for 19.5 %, and 0.34 for 32 %
+    assert damping_from_overshoot(19.5) == pytest.approx(0.4614, abs=0.002)
+    assert implied_peaking_db(19.5) == pytest.approx(1.73, abs=0.05)
+    assert implied_peaking_db(32) == pytest.approx(3.9, abs=0.1)
+    assert implied_peaking_db(2) == 0.0
+    for bad in (0, 100, -5, math.nan):
+        with pytest.raises(MeasureError):
+            implied_peaking_db(bad)
+
+
+def test_implied_bandwidth_known_answer():
+    # zeta 1/sqrt(2) (4.32 %) puts the -3 dB point at the natural frequency
+    zeta = 1 / math.sqrt(2)
+    overshoot = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+    assert implied_bandwidth_mhz(overshoot, 5.0 * math.sqrt(1 - zeta * zeta)) == pytest.approx(5.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        implied_bandwidth_mhz(20, 0)
+
+
+def test_agreement_figures_both_orders():
+    assert points_apart(12.0, 21.4) == pytest.approx(9.4)
+    assert points_apart(21.4, 12.0) == pytest.approx(9.4)
+    assert percent_apart(5.5, 5.0) == pytest.approx(10.0)
+    assert percent_apart(5.0, 5.5) == pytest.approx(100 * 0.5 / 5.5)
+    with pytest.raises(MeasureError):
+        percent_apart(5.0, 0.0)
+    with pytest.raises(MeasureError):
+        points_apart(math.nan, 20.0)

@@ -22,6 +22,7 @@ CASES = [
     "taps_lag_m_and_2m",
     "detector_characteristic",
     "ring_noise_level",
+    "tuning_port_step",
     "fit_reader",
     "counter_and_duty",
 ]

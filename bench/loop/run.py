@@ -22,8 +22,9 @@ from bench.refdcc.settle import settled_state  # noqa: E402
 from bench.ring.preset import find_preset  # noqa: E402
 from measure import ngspice  # noqa: E402
 from measure.duty import edge_delays, period_duties  # noqa: E402
-from measure.loop import (agreement_pct, frequency_error_ppm, high_time, mean_over_periods, overshoot_pct,  # noqa: E402
-                          period_average, phase_error_per_period, place_reference, settle_ns, spur_dbc)
+from measure.loop import (agreement_pct, frequency_error_ppm, high_time, implied_bandwidth_mhz,  # noqa: E402
+                          implied_peaking_db, mean_over_periods, overshoot_pct, percent_apart, period_average,
+                          phase_error_per_period, place_reference, points_apart, ringing_mhz, settle_ns, spur_dbc)
 from measure.waveform import MeasureError, crossings, load_wrdata, merge_repeated_times, print_figure  # noqa: E402
 
 FREF = 100e6
@@ -37,18 +38,21 @@ MODULATOR_ONSET = 4
 # flop sees it 20 ps later, as the co-simulated modulator did.
 RELEASE_DELAY = 70e-12
 
-# The lock runs close on a 1 ns phase step. The power run starts near its lock
+# The lock runs close on a 1 ns phase step. lock_int places it from the lock
+# point that the pre-run and the fit's detector give at its corner, and
+# lock_frac from the quarter period, because its taps move with the
+# modulator's words once the loop closes. The power run starts near its lock
 # point and stops once ten settled reference periods are in. Its modulus is a
 # static word: the modulator's reset parks mod at 10, so at ratio 12 the taps
 # would move by two oscillator cycles a period until it leaves reset, and the
 # pre-run could not place ref at the lock point.
 VARIANTS = {
     "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
-                 "modulator": True},
+                 "modulator": True, "from_lock": True},
     "lock_frac": {"n_int": 10, "frac": 0x4000, "duty": 45, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
-                  "modulator": True},
+                  "modulator": True, "from_lock": False},
     "power": {"n_int": 12, "frac": 0x0000, "duty": 50, "step": 0.0, "stop": 250e-9, "settled": 100e-9,
-              "modulator": False},
+              "modulator": False, "from_lock": True},
 }
 
 # The reference pin, and the corrected reference from refdcc, which clocks the
@@ -157,17 +161,19 @@ def first_tap(columns, vdd):
     return taps[0]
 
 
-def lock_point(settings, preset, columns, target_hz, vdd):
+def lock_point(settings, preset, columns, target_hz, vdd, centre=DETECTOR_CENTRE, slope=DETECTOR_SLOPE):
     """Lag of the centre tap behind the corrected reference at the lock point.
 
     The open-loop pre-run gives the oscillator's frequency in the whole deck,
     and with it the vctrl that the loop will settle at. The lag is placed
-    where the sampled detector gives that vctrl. C2 keeps the preset, which
-    leaves the taps exactly where the pre-run found them, and the loop then
-    moves vctrl within a few periods for a lag error of a few tens of ps.
-    This needs taps that do not depend on ref, so the modulus must be static.
+    where the sampled detector (centre in V, slope in V/s) gives that vctrl.
+    C2 keeps the preset, which leaves the taps exactly where the pre-run found
+    them, and the loop then moves vctrl within a few periods for a lag error
+    of a few tens of ps. This needs taps that do not depend on ref, so the
+    modulus must be static: at an integer ratio the modulator's reset word is
+    the ratio itself.
     """
-    if settings["modulator"]:
+    if settings["frac"]:
         raise MeasureError("the lock point needs a static modulus")
     oscillator = edges(columns, "v(xcore.vco)", vdd)
     oscillator = oscillator[oscillator > PRERUN / 2]
@@ -175,7 +181,7 @@ def lock_point(settings, preset, columns, target_hz, vdd):
         raise MeasureError("too few oscillator edges in the pre-run")
     frequency = (oscillator.size - 1) / (oscillator[-1] - oscillator[0])
     vctrl = preset["vctrl"] + (target_hz - frequency) / preset["kvco_hz_per_v"]
-    lag = QUADRATURE + (vctrl - DETECTOR_CENTRE) / DETECTOR_SLOPE
+    lag = QUADRATURE + (vctrl - centre) / slope
     print(f"lock point: {frequency / 1e9:.6f} GHz at the preset, vctrl {vctrl:.4f}, lag {lag * 1e9:.3f} ns")
     return lag
 
@@ -244,12 +250,17 @@ def vctrl_per_period(columns, ref_edges, periods):
     return np.interp(ref_edges[-periods:], columns["time"], columns["v(xcore.vctrl)"])
 
 
-def model_response(folder, settings, preset, first_lag, periods):
-    """Fit the model at this corner, run it from the same preset and step, and return its record."""
+def model_fit(folder, settings, preset):
+    """Fit the model at this corner for the preset; returns the fit file, its keys and the fit's CPU seconds."""
     build_model()
     keys, comments, report = fit_for_preset(folder, settings["trim"], preset, preset["levels"])
     fit = folder / "fit.txt"
     write_fit(fit, keys, comments, title="loop model fit for the lock bench's preset at this corner")
+    return fit, keys, report["cpu_seconds"]["total"]
+
+
+def model_response(folder, settings, preset, fit, first_lag, periods):
+    """Run the model from the same preset and step, and return its record."""
     figures, seconds = run_case(folder, fit, "preset", trace="model.csv", n_int=settings["n_int"],
                                 frac=settings["frac"], range=preset["range"], cap=preset["cap"],
                                 trim=settings["trim"], unit=settings["unit"], half=settings["half"],
@@ -265,8 +276,15 @@ def model_response(folder, settings, preset, first_lag, periods):
         vctrl = np.array([float(row["vctrl_v"]) for row in rows])
     except (KeyError, ValueError) as error:
         raise MeasureError("the model's record is garbled") from error
-    return {"lags": lags, "vctrl": vctrl, "settled": need(figures, "settled_lag_s", "preset"),
-            "seconds": seconds, "fit_seconds": report["cpu_seconds"]["total"]}
+    return {"lags": lags, "vctrl": vctrl, "settled": need(figures, "settled_lag_s", "preset"), "seconds": seconds}
+
+
+def damping_figures(times, lags, settled, step):
+    """Overshoot (%), ringing (MHz) and the second-order peaking (dB) and bandwidth (MHz) that they imply."""
+    overshoot = overshoot_pct(times, lags, times[0], settled, step)
+    ringing = ringing_mhz(times, lags, times[0], settled)
+    return {"overshoot": overshoot, "ringing": ringing, "peaking": implied_peaking_db(overshoot),
+            "bandwidth": implied_bandwidth_mhz(overshoot, ringing)}
 
 
 def check_modulator(settings):
@@ -302,6 +320,10 @@ def main():
     preset = find_preset(folder, ratio * FREF)
     print(f"preset range = {preset['range']}, cap = {preset['cap']}, vctrl = {preset['vctrl']:.4f}")
 
+    # the model at this corner, whose detector also places lock_int's step
+    if settings["step"]:
+        fit, keys, fit_seconds = model_fit(folder, settings, preset)
+
     # Hold keeps C2 apart and the modulator stays in reset until CLOSE, so up
     # to then the oscillator, divider and taps run the same whatever ref does.
     # A pre-run with the loop never closed gives the centre tap's edges.
@@ -325,9 +347,14 @@ def main():
     delay = corrector_delay(columns, corner["vdd"])
     ref_high = high_time(edges(columns, XOR_REFERENCE, corner["vdd"]),
                          edges(columns, XOR_REFERENCE, corner["vdd"], "fall"), start=PRERUN_LEAD + PERIOD)
-    lag = QUADRATURE + settings["step"]
     if not settings["step"]:
         lag = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"])
+    elif settings["from_lock"]:
+        lock_estimate = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"],
+                                   keys["centre_v"], keys["kpd_v_per_s"])
+        lag = lock_estimate + settings["step"]
+    else:
+        lag = QUADRATURE + settings["step"]
     ref_delay = place_reference(first_tap(columns, corner["vdd"]), lag, delay, PERIOD, EARLIEST_LEAD)
     print(f"refdcc delay {delay * 1e9:.3f} ns, refin first rises at {ref_delay * 1e9:.3f} ns")
 
@@ -410,7 +437,7 @@ def main():
         print_figure("settle_ns", settle_ns(times, lags, CLOSE, settled, SETTLE_BAND, step))
 
         # the model from the same preset, trim and first phase error
-        model = model_response(folder, settings, preset, closed[0, 1], closed.shape[0])
+        model = model_response(folder, settings, preset, fit, closed[0, 1], closed.shape[0])
         model_lags, loop_lags = model["lags"], closed[:, 1]
         if onset:
             _, model_lags = period_average(np.arange(model_lags.size - onset), model_lags[onset:], pattern)
@@ -421,7 +448,26 @@ def main():
         ripple_periods = int(round(settings["settled"] * FREF))
         print_figure("vctrl_ripple_mv", np.ptp(vctrl_per_period(columns, ref_edges, ripple_periods)) * 1e3)
         print_figure("model_vctrl_ripple_mv", np.ptp(model["vctrl"][-ripple_periods:]) * 1e3)
-        print_figure("model_fit_cpu_minutes", model["fit_seconds"] / 60)
+        print_figure("model_fit_cpu_minutes", fit_seconds / 60)
+        print_figure("tune_delay_ns", keys["tune_delay_s"] * 1e9)
+        print_figure("tune_pole_mhz", keys["tune_pole_hz"] / 1e6)
+
+        # damping of both on the same step, which the modulator's pattern would mask in lock_frac
+        if not onset:
+            loop_damping = damping_figures(times, lags, settled, step)
+            model_times = CLOSE + PERIOD * np.arange(model["lags"].size)
+            model_damping = damping_figures(model_times, model["lags"], model["settled"],
+                                            model["lags"][0] - model["settled"])
+            print_figure("lock_estimate_ns", lock_estimate * 1e9)
+            print_figure("ringing_mhz", loop_damping["ringing"])
+            print_figure("implied_peaking_db", loop_damping["peaking"])
+            print_figure("implied_bandwidth_mhz", loop_damping["bandwidth"])
+            print_figure("model_overshoot_pct", model_damping["overshoot"])
+            print_figure("model_ringing_mhz", model_damping["ringing"])
+            print_figure("model_implied_peaking_db", model_damping["peaking"])
+            print_figure("model_implied_bandwidth_mhz", model_damping["bandwidth"])
+            print_figure("overshoot_diff_pts", points_apart(model_damping["overshoot"], loop_damping["overshoot"]))
+            print_figure("ringing_diff_pct", percent_apart(model_damping["ringing"], loop_damping["ringing"]))
         print_figure("model_cpu_seconds", model["seconds"])
         print_figure("model_speed_ratio", cpu_minutes * 60 / model["seconds"])
     if variant == "lock_int":

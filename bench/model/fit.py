@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench" / "ring"))
 
 import ring_deck  # noqa: E402
+from tuning_port import tuning_port  # noqa: E402
 from bench.mmd import retime  # noqa: E402
 from bench.mssf import droop as droop_bench  # noqa: E402
 from bench.mssf import pole as pole_bench  # noqa: E402
@@ -44,7 +45,7 @@ INTEGERS = ("mmd_load_edge", "trim_code")
 ORDER = (["corner", "vdd", "temp_c", "fref_hz", "vmid", "vlo", "vhi"]
          + [f"band_hz.{r}" for r in range(RANGES)]
          + [f"kvco_rel.{r}" for r in range(RANGES)] + [f"kvco_curv.{r}" for r in range(RANGES)]
-         + ["mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
+         + ["tune_delay_s", "tune_pole_hz", "mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
             "xor_delay_s", "weights", "tau_s", "c0_share", "share_z", "nonov_delay_s", "nonov_gap_s",
             "kpd_v_per_s", "centre_v", "pole_z", "trim_code", "trim_law", "rccal_threshold",
             "refdcc_delay_s", "refdcc_duty_in", "refdcc_duty_out", "droop_v_per_s"])
@@ -838,6 +839,16 @@ def _detector_keys(keys, comments, folder, found, vdd, stimulus, name):
     return twin, figures
 
 
+def _tuning_keys(keys, comments, folder, range_code, cap_code, vctrl, vdd):
+    port = tuning_port(folder, range_code, cap_code, vctrl, vdd)
+    keys["tune_delay_s"], keys["tune_pole_hz"] = port["delay_s"], port["pole_hz"]
+    comments["tune_delay_s"] = comments["tune_pole_hz"] = (
+        f"ring's frequency after up and down vctrl steps at range {range_code}, cap {cap_code}, {vctrl:.4f} V "
+        f"({port['frequency_hz'] / 1e9:.4f} GHz), fitted as a delay and one pole ({100 * port['misfit']:.1f} % "
+        f"rms misfit, K_VCO/f {100 * port['kvco_rel_per_v']:.2f} %/V)")
+    return port
+
+
 def _block_keys(keys, comments, results, frequency):
     mmd, dline, refdcc = results["mmd"], results["dline"], results["refdcc"]
     ghz = frequency / 1e9
@@ -905,6 +916,11 @@ def fit_model(folder):
                 f"(spread {spread[r][0]:.4f}/V and {spread[r][1]:.3f}/V^2)")
         comments[f"kvco_rel.{r}"] = comments[f"kvco_curv.{r}"] = text
 
+    sweep = results["sweep"]
+    near = min(((r, c) for r in range(RANGES) for c in range(CODES)),
+               key=lambda band: abs(sweep[band[0]][band[1]] - BLOCK_FREQUENCY))
+    port = _tuning_keys(keys, comments, folder, *near, levels["vmid"], vdd)
+
     found = results["detector"]
     name = f"pole run at trim code {found['trim_code']} (mssf_pole stimulus, schematic)"
     twin, figures = _detector_keys(keys, comments, folder, found, vdd, BENCH_STIMULUS, name)
@@ -917,14 +933,14 @@ def fit_model(folder):
     comments["droop_v_per_s"] = (f"mssf_droop with ref stopped {worst}, the faster of "
                                  f"{rates['high']:+.3g} (high) and {rates['low']:+.3g} (low) mV/us")
     report = {"cpu_seconds": {**seconds, "total": _cpu() - started}, "trim_seconds": found["trim_seconds"],
-              "twin": figures, "spread": spread, "dline": results["dline"], "mmd": results["mmd"]}
+              "twin": figures, "spread": spread, "dline": results["dline"], "mmd": results["mmd"], "tuning": port}
     return keys, comments, report
 
 
 def fit_for_preset(folder, trim_code, preset, levels):
     """The fit for a lock bench that already holds the trim code, the preset and the bias levels.
 
-    preset holds range, cap, f_at_vctrl_hz and window, the three (vctrl, frequency)
+    preset holds range, cap, vctrl, f_at_vctrl_hz and window, the three (vctrl, frequency)
     points of the preset band at vlo, vmid and vhi; levels holds vmid, vlo and vhi.
     The band tables come from the probe codes with the preset band measured; only the
     preset's range gets k1 and k2, and the droop is left out, since a lock run uses
@@ -936,6 +952,7 @@ def fit_for_preset(folder, trim_code, preset, levels):
     started = _cpu()
     try:
         range_code, cap_code, window = preset["range"], preset["cap"], preset["window"]
+        vctrl = float(preset["vctrl"])
         frequency = float(preset["f_at_vctrl_hz"])
         vmid = levels["vmid"]
         points = sorted((float(v), float(f)) for v, f in window)
@@ -971,6 +988,8 @@ def fit_for_preset(folder, trim_code, preset, levels):
         for name in (f"kvco_rel.{r}", f"kvco_curv.{r}"):
             comments[name] = f"{name} is left out: the lock run stays in range {range_code}"
 
+    port = _tuning_keys(keys, comments, folder, range_code, cap_code, vctrl, vdd)
+
     found = results["detector"]
     name = f"short pole run at trim code {trim_code} (mssf_pole deck, {SHORT_STIMULUS.periods} periods)"
     twin, figures = _detector_keys(keys, comments, folder, found, vdd, SHORT_STIMULUS, name)
@@ -978,5 +997,5 @@ def fit_for_preset(folder, trim_code, preset, levels):
     _block_keys(keys, comments, results, frequency)
     comments["droop_v_per_s"] = "droop_v_per_s is left out: the lock run never sets hold"
     report = {"cpu_seconds": {**seconds, "total": _cpu() - started},
-              "twin": figures, "dline": results["dline"], "mmd": results["mmd"]}
+              "twin": figures, "dline": results["dline"], "mmd": results["mmd"], "tuning": port}
     return keys, comments, report

@@ -53,6 +53,8 @@ Fit test_fit() {
         fit.kvco_curv[range] = -0.05;
     }
     fit.band_hz[2][77] = 1.02e9;
+    fit.tune_delay_s = 0;
+    fit.tune_pole_hz = 1e12;
     fit.mmd_delay_s = 0.25e-9;
     fit.mmd_load_edge = -1;
     fit.dline_setup_s = 0.06e-9;
@@ -492,6 +494,31 @@ std::string replace_line(const std::string& text, const std::string& key, const 
     return result;
 }
 
+void tuning_port_step() {
+    const double delay = 2e-9, tau = 4.5e-9, t0 = 10e-9;
+    TuningPort port(delay, tau);
+    port.reset(0, 0.45);
+    port.set(t0, 0.47);
+    check_near(port.at(t0 + delay / 2), 0.45, 1e-12, "no change inside the delay");
+    check_near(port.at(t0 + delay + tau), 0.45 + 0.02 * (1 - std::exp(-1.0)), 1e-12, "one time constant in");
+    port.advance(t0 + delay + tau);
+    port.set(t0 + 3 * tau, 0.45);
+    const double back = 0.45 + 0.02 * (1 - std::exp(-3.0));
+    check_near(port.at(t0 + 3 * tau + delay), back, 1e-12, "second change waits for its own delay");
+    check_near(port.at(t0 + 3 * tau + delay + tau), 0.45 + (back - 0.45) * std::exp(-1.0), 1e-12,
+               "second change relaxes with the same pole");
+    check_near(port.at(1), 0.45, 1e-9, "settles at the last value");
+    check_throws([&] { port.set(t0, 0.46); }, "set out of time order", "order");
+    check_throws([&] { port.at(0); }, "read before the committed time", "committed");
+    check_throws([] { TuningPort(-1e-9, 1e-9); }, "negative delay", "negative");
+
+    TuningPort direct;
+    direct.reset(0, 0.4);
+    direct.set(1e-9, 0.5);
+    check(direct.passes_at_once(), "a port with no delay and no pole passes vctrl at once");
+    check_near(direct.at(1e-9), 0.5, 1e-15, "a port with no delay and no pole");
+}
+
 void fit_reader() {
     const std::string text = read_text(design_fit_path);
     check(!text.empty(), "cannot read " + design_fit_path);
@@ -501,6 +528,9 @@ void fit_reader() {
     check(fit.edge_jitter_s.has_value(), "noise keys not read");
 
     check_throws([&] { parse_fit(replace_line(text, "tau_s", ""), "fit"); }, "missing key", "tau_s");
+    check_throws([&] { parse_fit(replace_line(text, "tune_pole_hz", ""), "fit"); }, "missing port key", "tune_pole_hz");
+    check_throws([&] { parse_fit(replace_line(text, "tune_delay_s", "tune_delay_s = -1e-9"), "fit"); },
+                 "negative port delay", "tune_delay_s");
     check_throws([&] { parse_fit(text + "tau_extra = 1\n", "fit"); }, "unknown key", "tau_extra");
     check_throws([&] { parse_fit(text + "vmid = 0.45\n", "fit"); }, "repeated key", "vmid");
     check_throws([&] { parse_fit(replace_line(text, "vmid", "vmid = 0.45x"), "fit"); }, "garbled number", "0.45x");
@@ -567,6 +597,7 @@ int main(int argc, char** argv) {
     run("taps_lag_m_and_2m", taps_lag_m_and_2m);
     run("detector_characteristic", detector_characteristic);
     run("ring_noise_level", ring_noise_level);
+    run("tuning_port_step", tuning_port_step);
     run("fit_reader", fit_reader);
     run("counter_and_duty", counter_and_duty);
     return summary();
