@@ -27,6 +27,30 @@ def _edges(edges, what):
     return edges
 
 
+def relative_curve(voltages, frequencies, reference_hz, slack=2e-4):
+    """Frequencies over reference_hz, held from falling by more than slack between neighbours.
+
+    Past the pair's knee the curve is flat, where a run's own scatter can
+    step it down by a few ppm. Such a step is taken as flat, a larger one raises.
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < 3:
+        raise MeasureError("the curve needs three or more (vctrl, frequency) points")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies)) and math.isfinite(reference_hz)):
+        raise MeasureError("the curve holds a value that is not finite")
+    if np.any(np.diff(voltages) <= 0):
+        raise MeasureError("the curve's control voltages must rise")
+    if not (reference_hz > 0 and np.all(frequencies > 0)):
+        raise MeasureError("the curve's frequencies must be positive")
+    relative = frequencies / reference_hz
+    if np.any(np.diff(relative) < -slack):
+        raise MeasureError(f"the frequency falls as vctrl rises: {np.round(relative, 5).tolist()}")
+    if relative[-1] <= relative[0]:
+        raise MeasureError("the frequency does not rise over the curve")
+    return np.maximum.accumulate(relative)
+
+
 def read_edges(path, level, name="v(vco)"):
     """Rising edges of one wrdata column at level."""
     columns = load_wrdata(path, ["time", name])

@@ -132,13 +132,35 @@ double Oscillator::cycles_at(double t) const {
     return static_cast<double>(edges_) + phase_ + (t - t_phase_) * frequency_;
 }
 
+namespace {
+
+// measured tuning curve, held flat past its ends
+double curve_at(const Params& params, double vctrl) {
+    const auto& v = params.tune_curve_v;
+    const auto& rel = params.tune_curve_rel;
+    if (vctrl <= v.front()) return rel.front();
+    for (int point = 1; point < CURVE_POINTS; ++point)
+        if (vctrl <= v[point])
+            return rel[point - 1] + (rel[point] - rel[point - 1]) * (vctrl - v[point - 1]) / (v[point] - v[point - 1]);
+    return rel.back();
+}
+
+}  // namespace
+
+// Inside vlo to vhi the ring follows its range's own gain terms. A phase
+// step drives vctrl far past vhi, where the V-to-I pair runs out of tail
+// current, so outside the window the measured curve's shape carries on from
+// the window's edge.
 double ring_frequency(const Params& params, int range, int cap, double vctrl) {
     if (range < 0 || range >= RANGES || cap < 0 || cap >= CAP_CODES)
         throw ModelError("band code out of range");
     if (std::isnan(params.kvco_rel[range]))
         throw ModelError("the fit has no kvco_rel." + std::to_string(range) + " for the range the loop entered");
-    const double dv = vctrl - params.vmid;
-    return params.band_hz[range][cap] * (1 + params.kvco_rel[range] * dv + params.kvco_curv[range] * dv * dv);
+    const double edge = std::clamp(vctrl, params.vlo, params.vhi);
+    const double dv = edge - params.vmid;
+    double relative = 1 + params.kvco_rel[range] * dv + params.kvco_curv[range] * dv * dv;
+    if (vctrl != edge) relative *= curve_at(params, vctrl) / curve_at(params, edge);
+    return params.band_hz[range][cap] * relative;
 }
 
 // tuning port

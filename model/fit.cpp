@@ -143,6 +143,15 @@ void validate(const Fit& fit, const std::string& name) {
             check(value > 0, name, "every band frequency must be positive");
     check(fit.tune_delay_s >= 0, name, "tune_delay_s must not be negative");
     check(fit.tune_pole_hz > 0, name, "tune_pole_hz must be positive");
+    for (int point = 0; point < CURVE_POINTS; ++point) {
+        check(fit.tune_curve_rel[point] > 0, name, "tune_curve_rel must be positive");
+        if (point) {
+            check(fit.tune_curve_v[point] > fit.tune_curve_v[point - 1], name, "tune_curve_v must rise");
+            check(fit.tune_curve_rel[point] >= fit.tune_curve_rel[point - 1], name, "tune_curve_rel must not fall");
+        }
+    }
+    check(fit.tune_curve_v.front() <= fit.vlo && fit.tune_curve_v.back() >= fit.vhi, name,
+          "tune_curve_v must span vlo to vhi");
     check(fit.mmd_delay_s >= 0, name, "mmd_delay_s must not be negative");
     check(fit.dline_rise_s >= 0 && fit.dline_fall_s >= 0, name, "the tap delays must not be negative");
     check(fit.xor_delay_s >= 0, name, "xor_delay_s must not be negative");
@@ -201,6 +210,8 @@ Fit parse_fit(const std::string& text, const std::string& name) {
         throw ModelError(name + ": no range has kvco_rel and kvco_curv");
     fit.tune_delay_s = reader.number("tune_delay_s");
     fit.tune_pole_hz = reader.number("tune_pole_hz");
+    fit.tune_curve_v = to_array<CURVE_POINTS>(reader.numbers("tune_curve_v", CURVE_POINTS));
+    fit.tune_curve_rel = to_array<CURVE_POINTS>(reader.numbers("tune_curve_rel", CURVE_POINTS));
     fit.mmd_delay_s = reader.number("mmd_delay_s");
     fit.mmd_load_edge = reader.integer("mmd_load_edge");
     fit.dline_setup_s = reader.number("dline_setup_s");
@@ -256,6 +267,8 @@ Params params_of(const Fit& fit) {
     params.kvco_curv = fit.kvco_curv;
     params.tune_delay_s = fit.tune_delay_s;
     params.tune_tau_s = 1 / (2 * std::acos(-1.0) * fit.tune_pole_hz);
+    params.tune_curve_v = fit.tune_curve_v;
+    params.tune_curve_rel = fit.tune_curve_rel;
     params.mmd_delay_s = fit.mmd_delay_s;
     params.mmd_load_edge = fit.mmd_load_edge;
     params.dline_setup_s = fit.dline_setup_s;
@@ -310,6 +323,8 @@ Params blend(const Params& a, const Params& b, double weight) {
     result.kvco_curv = mix(a.kvco_curv, b.kvco_curv, weight);
     result.tune_delay_s = mix(a.tune_delay_s, b.tune_delay_s, weight);
     result.tune_tau_s = mix(a.tune_tau_s, b.tune_tau_s, weight);
+    result.tune_curve_v = mix(a.tune_curve_v, b.tune_curve_v, weight);
+    result.tune_curve_rel = mix(a.tune_curve_rel, b.tune_curve_rel, weight);
     result.mmd_delay_s = mix(a.mmd_delay_s, b.mmd_delay_s, weight);
     result.dline_setup_s = mix(a.dline_setup_s, b.dline_setup_s, weight);
     result.dline_rise_s = mix(a.dline_rise_s, b.dline_rise_s, weight);

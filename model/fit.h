@@ -14,6 +14,7 @@ constexpr int CAP_CODES = 256;
 constexpr int TRIM_CODES = 64;
 constexpr int DUTY_POINTS = 5;
 constexpr int TAPS = 3;
+constexpr int CURVE_POINTS = 12;
 
 struct ModelError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -32,6 +33,8 @@ struct Fit {
     std::array<double, RANGES> kvco_curv{};
     double tune_delay_s = 0;
     double tune_pole_hz = 0;
+    std::array<double, CURVE_POINTS> tune_curve_v{};
+    std::array<double, CURVE_POINTS> tune_curve_rel{};
     double mmd_delay_s = 0;
     int mmd_load_edge = 0;
     double dline_setup_s = 0;
@@ -81,6 +84,8 @@ struct Params {
     std::array<double, RANGES> kvco_curv{};
     double tune_delay_s = 0;
     double tune_tau_s = 0;
+    std::array<double, CURVE_POINTS> tune_curve_v{};
+    std::array<double, CURVE_POINTS> tune_curve_rel{};
     double mmd_delay_s = 0;
     int mmd_load_edge = 0;
     double dline_setup_s = 0;

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.tuning_port import fit_delay_pole, read_edges, step_deviation
+from measure.tuning_port import fit_delay_pole, read_edges, relative_curve, step_deviation
 from measure.waveform import MeasureError
 
 F0 = 1.0e9
@@ -78,3 +78,24 @@ def test_reads_edges(tmp_path):
     path.write_text("time v(vco)\n" + "\n".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, vco)) + "\n")
     edges = read_edges(path, 0.9)
     assert np.diff(edges) == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_relative_curve_known_answer():
+    volts = [0.2, 0.4, 0.6, 0.8, 1.0]
+    hertz = [0.98e9, 0.995e9, 1.01e9, 1.02e9, 1.02e9 - 100]
+    relative = relative_curve(volts, hertz, 1e9)
+    assert relative == pytest.approx([0.98, 0.995, 1.01, 1.02, 1.02], abs=1e-9)
+
+
+def test_relative_curve_refuses_a_falling_or_garbled_curve():
+    volts = [0.2, 0.4, 0.6, 0.8]
+    with pytest.raises(MeasureError):
+        relative_curve(volts, [1.02e9, 1.01e9, 1.0e9, 0.99e9], 1e9)
+    with pytest.raises(MeasureError):
+        relative_curve(volts, [0.98e9, 1.0e9, 0.99e9, 1.01e9], 1e9)
+    with pytest.raises(MeasureError):
+        relative_curve(volts[::-1], [0.98e9, 0.99e9, 1.0e9, 1.01e9], 1e9)
+    with pytest.raises(MeasureError):
+        relative_curve(volts, [0.98e9, np.nan, 1.0e9, 1.01e9], 1e9)
+    with pytest.raises(MeasureError):
+        relative_curve(volts, [0.98e9, 0.99e9, 1.0e9], 1e9)

@@ -39,13 +39,14 @@ GAIN_CAPS = (0, 128, 255)
 WORKERS = 2
 
 # fit file keys in the interface's order, and the length of each list
-LISTS = {**{f"band_hz.{r}": CODES for r in range(RANGES)}, "weights": 3, "trim_law": TRIM_CODES,
+LISTS = {**{f"band_hz.{r}": CODES for r in range(RANGES)}, "tune_curve_v": 12, "tune_curve_rel": 12,
+         "weights": 3, "trim_law": TRIM_CODES,
          "refdcc_duty_in": 5, "refdcc_duty_out": 5}
 INTEGERS = ("mmd_load_edge", "trim_code")
 ORDER = (["corner", "vdd", "temp_c", "fref_hz", "vmid", "vlo", "vhi"]
          + [f"band_hz.{r}" for r in range(RANGES)]
          + [f"kvco_rel.{r}" for r in range(RANGES)] + [f"kvco_curv.{r}" for r in range(RANGES)]
-         + ["tune_delay_s", "tune_pole_hz", "mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
+         + ["tune_delay_s", "tune_pole_hz", "tune_curve_v", "tune_curve_rel", "mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
             "xor_delay_s", "weights", "tau_s", "c0_share", "share_z", "nonov_delay_s", "nonov_gap_s",
             "kpd_v_per_s", "centre_v", "pole_z", "trim_code", "trim_law", "rccal_threshold",
             "refdcc_delay_s", "refdcc_duty_in", "refdcc_duty_out", "droop_v_per_s"])
@@ -842,10 +843,13 @@ def _detector_keys(keys, comments, folder, found, vdd, stimulus, name):
 def _tuning_keys(keys, comments, folder, range_code, cap_code, vctrl, vdd):
     port = tuning_port(folder, range_code, cap_code, vctrl, vdd)
     keys["tune_delay_s"], keys["tune_pole_hz"] = port["delay_s"], port["pole_hz"]
+    keys["tune_curve_v"], keys["tune_curve_rel"] = port["curve_v"], port["curve_rel"]
     comments["tune_delay_s"] = comments["tune_pole_hz"] = (
         f"ring's frequency after up and down vctrl steps at range {range_code}, cap {cap_code}, {vctrl:.4f} V "
         f"({port['frequency_hz'] / 1e9:.4f} GHz), fitted as a delay and one pole ({100 * port['misfit']:.1f} % "
         f"rms misfit, K_VCO/f {100 * port['kvco_rel_per_v']:.2f} %/V)")
+    comments["tune_curve_v"] = comments["tune_curve_rel"] = (
+        f"band runs at range {range_code}, cap {cap_code}, frequency over that at {vctrl:.4f} V")
     return port
 
 

@@ -55,6 +55,11 @@ Fit test_fit() {
     fit.band_hz[2][77] = 1.02e9;
     fit.tune_delay_s = 0;
     fit.tune_pole_hz = 1e12;
+    fit.tune_curve_v = {0.1, 0.2, 0.3, 0.36, 0.45, 0.54, 0.6, 0.65, 0.7, 0.8, 1.0, 1.2};
+    for (int point = 0; point < CURVE_POINTS; ++point) {
+        const double dv = fit.tune_curve_v[point] - 0.45;
+        fit.tune_curve_rel[point] = 1 + 0.08 * dv - 0.05 * dv * dv;
+    }
     fit.mmd_delay_s = 0.25e-9;
     fit.mmd_load_edge = -1;
     fit.dline_setup_s = 0.06e-9;
@@ -139,6 +144,17 @@ void oscillator_band_and_gain() {
         for (int n = 0; n < cycles; ++n) t = oscillator.edge(nullptr);
         check_near(cycles / t / expected, 1.0, 1e-10, "free-running frequency at dv " + std::to_string(dv));
     }
+
+    // past vhi the measured curve's shape, here flattening above 0.7 V
+    Fit flat = fit;
+    for (int point = 9; point < CURVE_POINTS; ++point) flat.tune_curve_rel[point] = flat.tune_curve_rel[8];
+    const Params saturating = params_of(flat);
+    const double at_vhi = 1.02e9 * (1 + 0.08 * 0.09 - 0.05 * 0.09 * 0.09);
+    const double shape = (1 + 0.08 * 0.25 - 0.05 * 0.25 * 0.25) / (1 + 0.08 * 0.09 - 0.05 * 0.09 * 0.09);
+    check_near(ring_frequency(saturating, 2, 77, 0.9), at_vhi * shape, 1e-3, "ring_frequency past the curve's knee");
+    check_near(ring_frequency(saturating, 2, 77, 1.5), at_vhi * shape, 1e-3, "ring_frequency past the curve's end");
+    check_near(ring_frequency(saturating, 2, 77, 0.5), ring_frequency(params, 2, 77, 0.5), 1e-6,
+               "ring_frequency inside the window");
 
     // a change within a cycle keeps the phase reached
     Oscillator oscillator;
