@@ -287,6 +287,21 @@ def damping_figures(times, lags, settled, step):
             "bandwidth": implied_bandwidth_mhz(overshoot, ringing)}
 
 
+def response_start(settings):
+    """Earliest reference edge of the step response.
+
+    The loop closes at CLOSE, and the first share after it passes on the
+    detector's sample from the ph1 of the last reference edge before CLOSE,
+    which the model's first period stands for. With the step placed from the
+    lock point that edge is where the step starts, and the first edge after
+    CLOSE already carries up to a period of correction (0.12 ns at ff). The
+    step placed at quadrature keeps the first edge after CLOSE.
+    """
+    if settings["step"] and settings["from_lock"]:
+        return CLOSE - PERIOD
+    return CLOSE
+
+
 def check_modulator(settings):
     if settings["frac"] and not settings["modulator"]:
         raise MeasureError("a fractional ratio needs the modulator")
@@ -406,7 +421,7 @@ def main():
     # the response is read from the fifth edge on, against the step at the
     # first.
     pattern = 65536 // math.gcd(settings["frac"], 65536)
-    closed = phase[phase[:, 0] >= CLOSE]
+    closed = phase[phase[:, 0] >= response_start(settings)]
     onset = MODULATOR_ONSET if pattern > 1 else 0
     if closed.shape[0] < onset + pattern + 4:
         raise MeasureError("too few centre-tap edges after the loop closed")
@@ -433,8 +448,9 @@ def main():
     print_figure("lag_offset_ns", (lock_lag - high / 2) * 1e9)
     print_figure("vctrl_v", vctrl)
     if settings["step"]:
-        print_figure("overshoot_pct", overshoot_pct(times, lags, CLOSE, settled, step))
-        print_figure("settle_ns", settle_ns(times, lags, CLOSE, settled, SETTLE_BAND, step))
+        first = closed[0, 0]
+        print_figure("overshoot_pct", overshoot_pct(times, lags, first, settled, step))
+        print_figure("settle_ns", settle_ns(times, lags, first, settled, SETTLE_BAND, step) - (CLOSE - first) * 1e9)
 
         # the model from the same preset, trim and first phase error
         model = model_response(folder, settings, preset, fit, closed[0, 1], closed.shape[0])
@@ -455,7 +471,7 @@ def main():
         # damping of both on the same step, which the modulator's pattern would mask in lock_frac
         if not onset:
             loop_damping = damping_figures(times, lags, settled, step)
-            model_times = CLOSE + PERIOD * np.arange(model["lags"].size)
+            model_times = first + PERIOD * np.arange(model["lags"].size)
             model_damping = damping_figures(model_times, model["lags"], model["settled"],
                                             model["lags"][0] - model["settled"])
             print_figure("lock_estimate_ns", lock_estimate * 1e9)

@@ -53,7 +53,37 @@ The ring's frequency at band (r, c) and control voltage v is
 
     f = band_hz[r][c] · (1 + k1[r] (v − vmid) + k2[r] (v − vmid)²)
 
-with k1 = kvco_rel and k2 = kvco_curv. The phase φ (in cycles) grows at f between events, and a
+with k1 = kvco_rel and k2 = kvco_curv, for v from vlo to vhi. A phase step drives vctrl well past
+that window (a 1 ns step at tt takes it from 0.46 to 0.93 V), where the V-to-I pair runs out of
+tail current and the ring's gain falls from 7.6 %/V at vmid to about 1 %/V at 0.95 V. Outside the
+window the frequency at the window's nearer edge is therefore scaled by the measured static curve
+C(v) of tune_curve_v and tune_curve_rel, interpolated linearly and held flat past its ends:
+
+    f(v) = f(vhi) · C(v)/C(vhi) above vhi, and f(vlo) · C(v)/C(vlo) below vlo
+
+The v that sets f is not vctrl itself but the output of the tuning port, a pure delay
+tune_delay_s followed by one pole at tune_pole_hz. It stands for the V-to-I's tail and gate nodes
+and the starve mirrors between vctrl and the stages, which lag a vctrl step by a few ns before the
+frequency follows. The model keeps the history of vctrl's changes and reads the port's output
+halfway through each cycle. The frequency is set again at every rising edge and at every change
+of vctrl, so between those points it holds, and the error is of second order in the cycle over
+the pole's time constant (about 1 ns against 4.5 ns). When the ring starts, the port starts
+settled at vctrl.
+
+The ring bench and both fits measure the port with the same function (`bench/ring/tuning_port.py`).
+The ring runs at one band and vctrl, and after 60 ns the vctrl source steps by +20 mV in one run
+and by −20 mV in a second, each for 50 ns with a 10 ps step. The frequency of every whole cycle is
+taken from the rising edges, and half the difference of the two runs, cycle by cycle, is the
+response. The difference removes the ring's own drift after its start and the even part of its
+tuning curve. The fit is a delay and one pole averaged over each cycle as the cycle frequency
+averages it, by a grid search over the delay and the time constant with the gain solved at each
+point. It fails when the frequency moves against the step, when the rms misfit exceeds 8 % of the
+step, when the time constant is too long for the run, or when the runs differ before the step.
+The band runs of the static curve are the preset finder's, at 0.1 to 1.2 V in 0.1 V steps, and
+the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 3,
+cap 119, 0.4617 V) the delay is 2.20 ns and the pole 35.2 MHz (4.5 ns), and the cycle right after
+the step moves 11 % of the way against it, a feedthrough too short to matter to the loop. The
+phase φ (in cycles) grows at f between events, and a
 rising edge comes each time φ reaches a whole cycle. A change of f keeps the phase reached. vctrl
 is constant between the filter's events, except while hold is set, when it droops at
 droop_v_per_s. The droop is applied once per oscillator cycle, which at 5.6 V/s moves vctrl by
@@ -220,6 +250,9 @@ ring enters it, and a missing droop_v_per_s fails only when hold is set.
 | band_hz.0 to band_hz.3 | Hz | 256 band frequencies per range at vmid | ring sweep at vmid |
 | kvco_rel.0 to kvco_rel.3 | 1/V | k1 per range | ring band runs at vlo, vmid and vhi |
 | kvco_curv.0 to kvco_curv.3 | 1/V² | k2 per range | ring band runs at vlo, vmid and vhi |
+| tune_delay_s | s | delay of the tuning port | ±20 mV vctrl steps at one band (the preset's, or the one nearest 1 GHz at vmid) |
+| tune_pole_hz | Hz | pole of the tuning port | the same runs |
+| tune_curve_v, tune_curve_rel | V, | 12 points of the static curve, f over f at the steps' vctrl, not falling | band runs of the same band |
 | mmd_delay_s | s | launching edge to fbdiv's edges | delay runs |
 | mmd_load_edge | integer | edge that samples mod (see Divider) | delay runs |
 | dline_setup_s | s | fbdiv lead that a tap takes on that edge | delay runs |
@@ -323,11 +356,12 @@ design-value fit. The block tests check known answers:
 
 | Case | Known answer |
 |---|---|
-| oscillator_band_and_gain | a free-running ring at vmid + 0.2 and − 0.15 V gives band (1 + k1 dv + k2 dv²) to 1e-10, alone and in the loop with S2 open |
+| oscillator_band_and_gain | a free-running ring at vmid + 0.2 and − 0.15 V gives band (1 + k1 dv + k2 dv²) to 1e-10, alone and in the loop with S2 open, and past vhi a curve that flattens above 0.7 V caps the frequency |
 | divider_period_and_high_time | fbdiv and tap0 repeat every mod cycles and stay high half cycles (tap0 plus the fall delay less the rise delay), and the word that sets each cycle is the one on the load edge, for k = −1 and k = 3 |
 | taps_lag_m_and_2m | tap1 and tap2 follow tap0 by M and 2M cycles for unit 0 to 4, all three are the centre with tapen low, and tap0 comes 0, 1 or 2 cycles after the launching edge as the setup time asks |
 | detector_characteristic | V1 matches the closed form to 1 nV at three lags and with uneven taps, the slope is positive, the mssf_pole schedule gives the closed form's centre, K_PD and z_eff, and the loop's own event timing gives the same V1 |
 | ring_noise_level | L(1 MHz) of the free-running ring within 1 dB of the white and flicker levels, and of the white level at 0.8 of the fit frequency |
+| tuning_port_step | a vctrl step reaches the port's output after the delay and 1 − 1/e of the way one time constant later, a second change waits for its own delay, the output settles at the last value, and a change out of time order or a read before the committed time fails |
 | fit_reader | the design fit reads, and a missing key, an unknown key, a repeated key, a garbled number, a nan, a fractional integer, a short list and unequal weights fail; a fit with one range's gain and no droop reads, and the ring in another range fails |
 | counter_and_duty | the counter counts the edges of its window and wraps at 12 bits, and the duty table interpolates and refuses an input outside it |
 
