@@ -46,8 +46,11 @@ RELEASE_DELAY = 70e-12
 # static word: the modulator's reset parks mod at 10, so at ratio 12 the taps
 # would move by two oscillator cycles a period until it leaves reset, and the
 # pre-run could not place ref at the lock point.
+# lock_int stops at 0.5 us. By then its lag drifts by no more than 3.1 ps
+# over the last 200 ns at any corner (15 ppm of frequency error), and at
+# 0.45 us it still drifted by 8.3 ps at tt.
 VARIANTS = {
-    "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
+    "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 500e-9, "settled": 200e-9,
                  "modulator": True, "from_lock": True},
     "lock_frac": {"n_int": 10, "frac": 0x4000, "duty": 45, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
                   "modulator": True, "from_lock": False},
@@ -445,6 +448,10 @@ def main():
     print_figure("freq_error_ppm", abs(error))
     print_figure("phase_step_ns", (closed[0, 1] - lock_lag) * 1e9)
     print_figure("lock_lag_ns", lock_lag * 1e9)
+    window = lags[times >= stop - settings["settled"]]
+    if window.size < 2:
+        raise MeasureError("fewer than two lags in the settled window")
+    print_figure("settled_drift_ps", abs(window[-1] - window[0]) * 1e12)
     print_figure("lag_offset_ns", (lock_lag - high / 2) * 1e9)
     print_figure("vctrl_v", vctrl)
     if settings["step"]:
