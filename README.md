@@ -168,14 +168,21 @@ through 100 ohm with 100 ps edges and clkout loaded with 200 fF. refin runs at 5
 lock_int and power and at 45% for lock_frac. Each run first finds, at its own corner through the
 netlist that signoff hands it, the τ trim code by the sequencer's successive approximation on
 rccal (`bench/rccal/search.py`), the band code and vctrl that give the target frequency
-(`bench/ring/preset.py`), and refdcc's settled state (`bench/refdcc/settle.py`). A pre-run of
-45 ns with the loop held open finds the centre tap's edges and the corrected reference's delay,
-and refin is then placed so that the centre tap starts 1 ns later than its lock point, a quarter
-period behind the corrected reference. The loop closes at 35 ns and the run goes on to 0.6 us.
-The frequency error is taken over the last 20 reference periods from the oscillator's edges, the
+(`bench/ring/preset.py`), and refdcc's settled state (`bench/refdcc/settle.py`). lock_int and
+lock_frac then fit the loop model (below). A pre-run of 45 ns with the loop held open finds the
+centre tap's edges, the corrected reference's delay and the oscillator's frequency at the preset.
+In lock_int refin is placed so that the centre tap starts 1 ns later than its lock point, which
+the pre-run's frequency, the preset's K_VCO and the fitted detector's centre and K_PD give (within
+22 ps of the settled lag at tt, ss and ff). lock_frac still places the step a quarter period
+behind the corrected reference, because its taps move with the modulator's words once the loop
+closes. The loop closes at 35 ns, and lock_int runs to 0.5 us and lock_frac to 0.6 us. The
+frequency error is taken over the last 20 reference periods from the oscillator's edges, the
 reference spur from the modulation of those edges at 100 MHz over the last 200 ns, and the
 overshoot and settling time from the centre tap's lag (in lock_frac averaged over the
-modulator's period of four, so its overshoot is not a damping measure). The power bench starts at
+modulator's period of four, so its overshoot is not a damping measure). lock_int reads the step
+response from the last reference edge before closing, whose detector sample the first share
+passes on, and lock_frac from the first edge after it. settled_drift_ps is the lag's change over
+the last 200 ns, which the frequency error averages (5 ps is 25 ppm). The power bench starts at
 its lock point at ratio 12 and averages the supply over the last 10 reference periods of a 250 ns
 run.
 
@@ -192,17 +199,50 @@ point at ff was found only by a transient ramp that drops the .ic; a run whose l
 fallback, or whose vctrl does not start at its preset, fails (note "lock_frac at ff stalled in
 the clean-clone run").
 
-lock_int and lock_frac then fit the loop model at their own corner (`fit_for_preset` in
+lock_int and lock_frac fit the loop model at their own corner (`fit_for_preset` in
 `bench/model/fit.py`: the band table from the ring's probe codes with the preset band measured,
-the preset range's gain, the detector from a 30-period pole run at the run's trim code, the
-divider's and delay line's delays and refdcc's duty, 4.3 to 5.3 CPU minutes) and run it from the
-same band, vctrl, trim and first phase error (`preset` case). agreement_pct is the largest
+the preset range's gain, the ring's tuning port and static curve at the preset band and vctrl,
+the detector from a 30-period pole run at the run's trim code, the divider's and delay line's
+delays and refdcc's duty) and run it from the same band, vctrl, trim and first phase error
+(`preset` case). agreement_pct is the largest
 difference between the model's and the transistors' centre-tap lag over the first 40 reference
 periods after closing, each against its own settled lag, as a percentage of the transistors'
 phase step; in lock_frac both lags are first averaged over the modulator's period of four from
 the fifth edge on. The model_agreement row holds lock_int's figure to 20 %. lock_frac also prints
 the peak-to-peak vctrl ripple over the last 20 reference periods of both, the check on the
 modulator's residue (design review, finding 21).
+
+lock_int also reads the damping of both on the same step. overshoot_pct and model_overshoot_pct
+are the largest excursion past the settled lag as a share of the step, and ringing_mhz and
+model_ringing_mhz come from the first two crossings of the settled lag, which a second-order
+response places half a ringing period apart. implied_peaking_db and implied_bandwidth_mhz read
+each step as that of a second-order loop (ζ from the overshoot, ω_n from ζ and the ringing). The
+rows loop_damping (transistor overshoot at most 20 %), model_overshoot_agreement (the two
+overshoots within 3 points, overshoot_diff_pts) and model_ringing_agreement (the ringing within
+10 % of the transistors', ringing_diff_pct) hold them at every corner. The figures below are from
+`signoff sim signoff/reissuesynth.toml lock_int --corner tt` (and ss, ff) at commit 4d529aa,
+schematic, on this machine, one or two runs at a time; the table after it is from the CI run
+named under Results, before the model had its tuning port.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_estimate_ns, lock_lag_ns | 2.538, 2.561 | 2.402, 2.418 | 2.638, 2.646 |
+| phase_step_ns | 0.981 | 0.980 | 0.993 |
+| overshoot_pct, model_overshoot_pct | **20.6**, 23.0 | **20.2**, 23.0 | **22.0**, 24.2 |
+| ringing_mhz, model_ringing_mhz | 6.86, 6.50 | 6.03, 5.22 | 8.07, 7.70 |
+| implied_peaking_db, model's | 1.91, 2.30 | 1.84, 2.29 | 2.14, 2.50 |
+| implied_bandwidth_mhz, model's | 10.19, 9.70 | 8.94, 7.79 | 12.02, 11.52 |
+| overshoot_diff_pts | 2.44 | 2.81 | 2.23 |
+| ringing_diff_pct | 5.3 | **13.4** | 4.6 |
+| agreement_pct | 8.96 | 13.45 | 2.36 |
+| tune_delay_ns, tune_pole_mhz | 2.20, 35.2 | 2.89, 25.0 | 1.71, 61.4 |
+| freq_error_ppm, ref_spur_dbc, settled_drift_ps | 5.3, -76.0, 3.0 | 19.9, -72.1, 2.7 | 1.4, -70.8, 0.5 |
+| cpu_minutes (deck), bench_cpu_minutes, bench wall minutes | 1.31, 2.32, 2.1 | 1.25, 2.70, 2.4 | 1.62, 3.28, 2.9 |
+
+The model's overshoot was about 12 % before it had the ring's tuning port, and about 35 % at tt
+with the port but with its vctrl-to-frequency law extrapolated past vhi (note "Loop rang after a
+phase step"). lock_frac's agreement_pct with the same model is 15.9, 14.7 and 32.0 % at tt, ss and
+ff (`signoff sim ... lock_frac`, 0.6 us).
 
 | Run | agreement_pct | Settled lag, transistors and model (ns) | vctrl ripple, transistors and model (mV) |
 |---|---|---|---|
@@ -316,6 +356,18 @@ The lock benches took 37.8, 36.9 and 44.5 (lock_int) and 39.7, 36.5 and 45.0 CPU
 run passes 30 minutes is the two-run substitute, settling on a behavioural oscillator and
 dividers fitted at that corner and then ten reference periods on transistors; the model's fits
 now exist, but the substitute is not built.
+
+CI's cost is counted in lock-deck units, because CPU seconds vary about tenfold between machines
+here. At its end `.ci/run` writes bash's `times` (user and system time of the script and of
+everything it ran) to `build/ci_times.txt`, and `measure/ci_cost.py` divides that by the
+bench_cpu_minutes that lock_int printed at tt in the same run
+(`build/signoff/reissuesynth/**/lock_int/tt/command.log`). It prints both figures and the ratio,
+and CI fails after printing when the ratio passes 20 or when either figure cannot be read. The run
+of fdbe99c reads 520.9 / 37.8 = 13.8 units. The shorter lock_int deck (0.5 us, note "Loop decks
+ran past the bench time-out") lowers that denominator too, so a run with it will read somewhat
+more units than the same work did before. On this machine the lock_int bench at tt took 2.32 CPU
+minutes at 0.5 us (`signoff sim`, schematic), of which 1.31 in the closed-loop deck; the CI run
+at this commit has not been made.
 
 ## Tools and set-up
 

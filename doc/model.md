@@ -81,9 +81,9 @@ point. It fails when the frequency moves against the step, when the rms misfit e
 step, when the time constant is too long for the run, or when the runs differ before the step.
 The band runs of the static curve are the preset finder's, at 0.1 to 1.2 V in 0.1 V steps, and
 the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 3,
-cap 119, 0.4617 V) the delay is 2.20 ns and the pole 35.2 MHz (4.5 ns), and the cycle right after
-the step moves 11 % of the way against it, a feedthrough too short to matter to the loop. The
-phase φ (in cycles) grows at f between events, and a
+cap 119, 0.4617 V) the delay is 2.20 ns and the pole 35.2 MHz (4.5 ns). In a run of the ring alone
+at tt (range 2, cap 128, vmid) the cycle right after the step moved 11 % of the way against it, a
+feedthrough too short to matter to the loop, which the fit leaves as misfit. The phase φ (in cycles) grows at f between events, and a
 rising edge comes each time φ reaches a whole cycle. A change of f keeps the phase reached. vctrl
 is constant between the filter's events, except while hold is set, when it droops at
 droop_v_per_s. The droop is applied once per oscillator cycle, which at 5.6 V/s moves vctrl by

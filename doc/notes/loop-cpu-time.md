@@ -44,3 +44,33 @@ machine:
 | 40 ps | 17559 | 1192 | -36.0 | -57.4 | 0.492 | +54 ps |
 
 The step is not yet converged at 30 ps, and the saving stops there, so the ceiling stays at 20 ps.
+
+## The settled tail
+
+The lock decks ran to 0.6 us. Only the last 200 ns give figures (the frequency error over the
+last 20 reference periods, which the lock rows ask for, and the reference spur), so the time
+between settling and that window cost CPU without a figure. The transient up to a given time
+does not depend on what follows it, so we cut the waveforms of 0.6 us lock_int runs
+(`signoff sim signoff/reissuesynth.toml lock_int --corner tt`, `ss` and `ff`, schematic, with the
+step placed from the lock point) at earlier stops and measured the last 200 ns before each stop
+again. Drift is the centre tap's lag change over that window, which the frequency error averages
+(5 ps is 25 ppm).
+
+| Stop | tt: error (ppm), spur (dBc), drift (ps) | ss | ff |
+|---|---|---|---|
+| 0.40 us | +186.3, -55.8, 23.1 | +189.1, -77.0, 44.1 | +13.9, -75.0, 6.9 |
+| 0.45 us | -38.7, -76.8, 8.3 | +85.0, -60.8, 6.6 | -8.4, -71.9, 1.6 |
+| 0.50 us | +5.3, -76.0, 3.1 | -19.9, -72.1, 2.6 | -1.4, -70.8, 0.5 |
+| 0.55 us | +11.4, -71.0, 1.5 | +21.5, -76.2, 5.1 | +2.5, -71.7, 1.2 |
+| 0.60 us | +1.5, -73.1, 0.3 | +20.0, -73.9, 3.3 | -1.4, -69.6, 0.0 |
+
+At 0.5 us every corner drifts by 3.1 ps or less, and the spur stays within 3 dB of the 0.6 us
+figure, so lock_int now stops there. At 0.45 us tt and ss still drift by 8.3 and 6.6 ps and ss
+reads 85 ppm. The 0.5 us run at tt then gave 5.3 ppm and -76.0 dBc, as the cut waveform did. Its
+closed-loop deck took 1.31 CPU minutes against 1.60 for the 0.6 us deck (both on this machine,
+each beside one other run).
+
+lock_frac keeps 0.6 us. Its lag, averaged over the modulator's period of four, drifts by 2.2 ps
+(tt) and 5.9 ps (ss) over the last 200 ns at 0.5 us, and its frequency error there is 23.0 and
+21.9 ppm against 3.3 and 13.3 ppm at 0.6 us (lock_frac runs at tt and ss, cut the same way). At
+0.55 us ss still reads 28.5 ppm.

@@ -107,3 +107,55 @@ as the overshoot, and the fix is the same: the spread of K_VCO/f over the corner
 in the ring. The model's peaking stays at 0.2 dB or less at every corner, and its response to the
 1 ns step of lock_int at tt overshoots by about 12 % against the transistors' 21 %, an agreement of
 13.3 % of the step.
+
+## The model's tuning port
+
+The model overshot the 1 ns step by about 12 % while the transistor loop overshot by 19.5 to
+27.1 %, and its peaking row read 0.01 to 0.22 dB. The calculation above needed a 6.9 ns lag from
+vctrl to the ring's frequency, which the model did not have. The ring bench and both fits now
+measure that port (`bench/ring/tuning_port.py`, doc "Loop model", section "Ring"): ±20 mV steps of
+vctrl at one band, fitted as a delay and one pole. In the lock_int fits it reads 2.20 ns and
+35.2 MHz at tt (4.5 ns), 2.89 ns and 25.0 MHz at ss and 1.71 ns and 61.4 MHz at ff, so about
+6.7 ns in all at tt, close to the calculation's 6.9 ns.
+
+With the port alone the model overshot by 34.9 % at tt against 20.8 % (first lock_int run of this
+change, `signoff sim`, schematic). The step drives vctrl from 0.46 to 0.93 V, far past vhi, where
+the vctrl pair has steered all of its tail current and the ring's gain falls from 7.6 %/V at vmid
+to about 1 %/V. Band runs of the preset band at tt (range 3, cap 119) from 0.1 to 1.2 V:
+
+| vctrl (V) | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 |
+|---|---|---|---|---|---|---|---|---|---|
+| f over f at vmid | 0.9883 | 0.9959 | 1.0036 | 1.0109 | 1.0171 | 1.0219 | 1.0248 | 1.0259 | 1.0263 |
+
+The model's quadratic, fitted from vlo to vhi, put 0.93 V 3.6 % above vmid's frequency against the
+ring's 2.5 %. The fit therefore carries this static curve as well, and outside vlo to vhi the model
+follows its shape. The model then overshoots by 23.1 % at tt.
+
+The lag's response is now read from the last reference edge before closing. The first share after
+closing passes on the detector's sample from that edge's ph1, and it is the model's first period.
+The first edge after closing already carries part of the correction, up to a whole period when the
+loop closes in ph1: at ff the step read there was 0.88 ns and the overshoot 24.8 %, while the
+same deck read from the edge before gives 0.99 ns and 22.0 %. The loop_damping row's figure therefore
+moved with the definition at ff, not with the loop. The step is also placed from the measured lock
+point now, not from the quarter period, so it is 0.98 to 0.99 ns at every corner.
+
+Final runs (`signoff sim signoff/reissuesynth.toml lock_int --corner tt`, ss and ff at commit
+4d529aa, schematic, 0.5 us):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| overshoot, transistors and model (%) | 20.6, 23.0 | 20.2, 23.0 | 22.0, 24.2 |
+| ringing, transistors and model (MHz) | 6.86, 6.50 | 6.03, 5.22 | 8.07, 7.70 |
+| implied peaking, transistors and model (dB) | 1.91, 2.30 | 1.84, 2.29 | 2.14, 2.50 |
+| agreement_pct | 8.96 | 13.45 | 2.36 |
+
+loop_damping misses at every corner by 0.2 to 2.0 points, and the loop gain still has to come down
+with the ring's repair. model_overshoot_agreement holds at every corner (2.2 to 2.8 points), and
+model_ringing_agreement misses at ss, where the model rings at 5.22 MHz against 6.03.
+
+We checked the port against the loop itself. Fitting a delay and a pole, with the static curve, to
+the lock_int runs' own vctrl and cycle frequencies over the first 250 ns gives 2.0 ns and 4.0 ns
+at tt (2.20 and 4.5 ns from the bench) and 2.75 and 5.5 ns at ss (2.89 and 6.4 ns), so the small
+step reads about 10 % more lag than the loop's large swing sees. Rerunning the ss model with the
+loop's own port gives an overshoot of 20.8 % but a ringing of 5.24 MHz, so the ringing miss at ss
+does not come from the port. Its cause in the ss fit is not taken apart yet.
