@@ -297,7 +297,7 @@ def response_start(settings):
     detector's sample from the ph1 of the last reference edge before CLOSE,
     which the model's first period stands for. With the step placed from the
     lock point that edge is where the step starts, and the first edge after
-    CLOSE already carries up to a period of correction (0.12 ns at ff). The
+    CLOSE already carries up to a period of correction (0.11 ns at ff). The
     step placed at quadrature keeps the first edge after CLOSE.
     """
     if settings["step"] and settings["from_lock"]:
@@ -371,6 +371,7 @@ def main():
         lock_estimate = lock_point(settings, preset, columns, ratio * FREF, corner["vdd"],
                                    keys["centre_v"], keys["kpd_v_per_s"])
         lag = lock_estimate + settings["step"]
+        print_figure("lock_estimate_ns", lock_estimate * 1e9)
     else:
         lag = QUADRATURE + settings["step"]
     ref_delay = place_reference(first_tap(columns, corner["vdd"]), lag, delay, PERIOD, EARLIEST_LEAD)
@@ -481,7 +482,6 @@ def main():
             model_times = first + PERIOD * np.arange(model["lags"].size)
             model_damping = damping_figures(model_times, model["lags"], model["settled"],
                                             model["lags"][0] - model["settled"])
-            print_figure("lock_estimate_ns", lock_estimate * 1e9)
             print_figure("ringing_mhz", loop_damping["ringing"])
             print_figure("implied_peaking_db", loop_damping["peaking"])
             print_figure("implied_bandwidth_mhz", loop_damping["bandwidth"])

@@ -46,7 +46,8 @@ INTEGERS = ("mmd_load_edge", "trim_code")
 ORDER = (["corner", "vdd", "temp_c", "fref_hz", "vmid", "vlo", "vhi"]
          + [f"band_hz.{r}" for r in range(RANGES)]
          + [f"kvco_rel.{r}" for r in range(RANGES)] + [f"kvco_curv.{r}" for r in range(RANGES)]
-         + ["tune_delay_s", "tune_pole_hz", "tune_curve_v", "tune_curve_rel", "mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
+         + ["tune_delay_s", "tune_pole_hz", "tune_curve_v", "tune_curve_rel",
+            "mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
             "xor_delay_s", "weights", "tau_s", "c0_share", "share_z", "nonov_delay_s", "nonov_gap_s",
             "kpd_v_per_s", "centre_v", "pole_z", "trim_code", "trim_law", "rccal_threshold",
             "refdcc_delay_s", "refdcc_duty_in", "refdcc_duty_out", "droop_v_per_s"])
