@@ -326,6 +326,24 @@ from the model bench's records of the same run.
 A cold start takes the model about 0.01 s of CPU and a 1 ms jitter record about 2 s. The figures
 of this section are from the CI run named under Results.
 
+Since that run the model's ring follows vctrl through its tuning port and, outside vlo to vhi,
+through the band's static curve (doc "Loop model", section "Ring"). The model bench then reads
+(`signoff sim signoff/reissuesynth.toml model` at each corner, commit 04d5294, schematic):
+
+| Figure | tt | ss | ff | CI run named under Results, tt, ss, ff |
+|---|---|---|---|---|
+| bw_low_mhz | 9.23 | 7.55 | 10.53 | 7.97, 6.29, 9.32 |
+| bw_high_mhz | 9.68 | 8.68 | **11.68** | 8.45, 7.49, **10.54** |
+| peaking_db | 1.21 | 1.42 | 1.58 | 0.01, 0.00, 0.22 |
+| lock_us | 8.40 | 8.40 | 8.40 | 8.40, 8.40, 8.40 |
+| jitter_ps (estimate) | **39.5** | **38.7** | **40.6** | **37.7**, **36.4**, **38.3** |
+| jitter_none_ps (noiseless residue) | 11.5 | 8.4 | 16.2 | 11.8, 10.5, 14.8 |
+| xor_margin_ps | 168 | 31 | 354 | 188, 38, 370 |
+
+The port's lag raises the closed loop's peaking and with it the -3 dB bandwidth, so
+bandwidth_high misses at ff by more than before, and the lower damping lets more of the
+modulator's residue through at ff.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at slow and cold (ss, 1.71 V, -40 °C), fast
