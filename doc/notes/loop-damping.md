@@ -159,3 +159,8 @@ at tt (2.20 and 4.5 ns from the bench) and 2.75 and 5.5 ns at ss (2.89 and 6.4 n
 step reads about 10 % more lag than the loop's large swing sees. Rerunning the ss model with the
 loop's own port gives an overshoot of 20.8 % but a ringing of 5.24 MHz, so the ringing miss at ss
 does not come from the port. Its cause in the ss fit is not taken apart yet.
+
+With the port and the curve the model bench's peaking row reads 1.21, 1.42 and 1.58 dB at tt, ss
+and ff (`signoff sim signoff/reissuesynth.toml model`, commit 04d5294, schematic), against 0.01 to
+0.22 dB before, still under the transistor steps' implied 1.8 to 2.1 dB. bandwidth_high at ff rose
+from 10.54 to 11.68 MHz with it.
