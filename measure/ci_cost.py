@@ -10,8 +10,8 @@ import sys
 
 LIMIT_UNITS = 20
 BENCH_FIGURE = "bench_cpu_minutes"
-# where signoff run leaves the lock_int bench's output at tt
-BENCH_LOG = "build/signoff/reissuesynth/**/lock_int/tt/command.log"
+# where signoff run leaves the lock_int bench's output at tt (build/signoff/NAME/spec/BENCH/CORNER)
+BENCH_LOG = "build/signoff/reissuesynth/spec/lock_int/tt/command.log"
 
 TIMES_FIELD = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
 

@@ -379,7 +379,8 @@ CI's cost is counted in lock-deck units, because CPU seconds vary about tenfold 
 here. At its end `.ci/run` writes bash's `times` (user and system time of the script and of
 everything it ran) to `build/ci_times.txt`, and `measure/ci_cost.py` divides that by the
 bench_cpu_minutes that lock_int printed at tt in the same run
-(`build/signoff/reissuesynth/**/lock_int/tt/command.log`). It prints both figures and the ratio,
+(`build/signoff/reissuesynth/spec/lock_int/tt/command.log`, where `signoff sim` likewise leaves
+`build/signoff/reissuesynth.sim.lock_int/spec/lock_int/tt/command.log`). It prints both figures and the ratio,
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read. The run
 of fdbe99c reads 520.9 / 37.8 = 13.8 units. The shorter lock_int deck (0.5 us, note "Loop decks
 ran past the bench time-out") lowers that denominator too, so a run with it will read somewhat
