@@ -53,13 +53,12 @@ The ring's frequency at band (r, c) and control voltage v is
 
     f = band_hz[r][c] · (1 + k1[r] (v − vmid) + k2[r] (v − vmid)²)
 
-with k1 = kvco_rel and k2 = kvco_curv, for v from vlo to vhi. A phase step drives vctrl well past
-that window (a 1 ns step at tt takes it from 0.46 to 0.93 V), where the V-to-I pair runs out of
-tail current and the ring's gain falls from 7.6 %/V at vmid to about 1 %/V at 0.95 V. Outside the
-window the frequency at the window's nearer edge is therefore scaled by the measured static curve
-C(v) of tune_curve_v and tune_curve_rel, interpolated linearly and held flat past its ends:
-
-    f(v) = f(vhi) · C(v)/C(vhi) above vhi, and f(vlo) · C(v)/C(vlo) below vlo
+with k1 = kvco_rel and k2 = kvco_curv, for v from vlo to vhi. The phase φ (in cycles) grows at f
+between events, and a rising edge comes each time φ reaches a whole cycle. A change of f keeps the
+phase reached. vctrl is constant between the filter's events, except while hold is set, when it
+droops at droop_v_per_s. The droop is applied once per oscillator cycle, which at 5.6 V/s moves
+vctrl by a few nanovolts a cycle. pd high stops the ring, and when pd falls it starts at the band's
+frequency with φ = 0.
 
 The v that sets f is not vctrl itself but the output of the tuning port, a pure delay
 tune_delay_s followed by one pole at tune_pole_hz. It stands for the V-to-I's tail and gate nodes
@@ -69,6 +68,14 @@ halfway through each cycle. The frequency is set again at every rising edge and 
 of vctrl, so between those points it holds, and the error is of second order in the cycle over
 the pole's time constant (about 1 ns against 4.5 ns). When the ring starts, the port starts
 settled at vctrl.
+
+A phase step drives v well past the window (a 1 ns step at tt takes it from 0.46 to 0.93 V),
+where the V-to-I pair runs out of tail current and the ring's gain falls from 7.6 %/V at vmid to
+about 1 %/V at 0.95 V. Outside the window the frequency at the window's nearer edge is therefore
+scaled by the measured static curve C(v) of tune_curve_v and tune_curve_rel, interpolated linearly
+and held flat past its ends:
+
+    f(v) = f(vhi) · C(v)/C(vhi) above vhi, and f(vlo) · C(v)/C(vlo) below vlo
 
 The ring bench and both fits measure the port with the same function (`bench/ring/tuning_port.py`).
 The ring runs at one band and vctrl, and after 60 ns the vctrl source steps by +20 mV in one run
@@ -83,12 +90,9 @@ The band runs of the static curve are the preset finder's, at 0.1 to 1.2 V in 0.
 the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 3,
 cap 119, 0.4617 V) the delay is 2.20 ns and the pole 35.2 MHz (4.5 ns). In a run of the ring alone
 at tt (range 2, cap 128, vmid) the cycle right after the step moved 11 % of the way against it, a
-feedthrough too short to matter to the loop, which the fit leaves as misfit. The phase φ (in cycles) grows at f between events, and a
-rising edge comes each time φ reaches a whole cycle. A change of f keeps the phase reached. vctrl
-is constant between the filter's events, except while hold is set, when it droops at
-droop_v_per_s. The droop is applied once per oscillator cycle, which at 5.6 V/s moves vctrl by
-a few nanovolts a cycle. pd high stops the ring, and when pd falls it starts at the band's frequency
-with φ = 0.
+feedthrough too short to matter to the loop, which the fit leaves as misfit. The two step runs
+took 3.3 CPU seconds and the curve's band runs 3.6 there, on the machine where the lock runs of
+the README took 1.3 to 1.6 CPU minutes for their closed-loop decks.
 
 Ring noise acts per cycle. L(f) = f0² S_y(f)/(2 f²), where S_y is the one-sided spectrum of the
 fractional frequency, and the noise keys give L at a 1 MHz offset for a ring at ring_noise_f_hz
