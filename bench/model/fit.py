@@ -945,8 +945,9 @@ def fit_model(folder):
 def fit_for_preset(folder, trim_code, preset, levels):
     """The fit for a lock bench that already holds the trim code, the preset and the bias levels.
 
-    preset holds range, cap, vctrl, f_at_vctrl_hz and window, the three (vctrl, frequency)
-    points of the preset band at vlo, vmid and vhi; levels holds vmid, vlo and vhi.
+    preset holds range, cap, f_at_vctrl_hz and window, the three (vctrl, frequency)
+    points of the preset band at vlo, vmid and vhi, and may hold vctrl, where the
+    tuning port is measured (vmid without it); levels holds vmid, vlo and vhi.
     The band tables come from the probe codes with the preset band measured; only the
     preset's range gets k1 and k2, and the droop is left out, since a lock run uses
     neither. The detector is fitted to the short pole stimulus.
@@ -957,9 +958,9 @@ def fit_for_preset(folder, trim_code, preset, levels):
     started = _cpu()
     try:
         range_code, cap_code, window = preset["range"], preset["cap"], preset["window"]
-        vctrl = float(preset["vctrl"])
         frequency = float(preset["f_at_vctrl_hz"])
         vmid = levels["vmid"]
+        vctrl = float(preset.get("vctrl", vmid))
         points = sorted((float(v), float(f)) for v, f in window)
     except (KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"the preset {preset!r} or levels {levels!r} lack a field") from error
