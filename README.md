@@ -275,10 +275,11 @@ averaged over the modulator's period of four, so it is not a damping measure.
 
 C2 is now 1.2 pF instead of 3.2 pF, which moves the sharing pole from 6.6 to about 14 MHz and
 brought the overshoot of a 1 ns step from 32, 27 and 37% (tt, ss, ff) down, but the aim of 20% at
-every corner is not met: lock_int overshoots by 21.4, 19.5 and 27.1% (note "Loop rang after a phase
-step"). The loop gain itself must come down, mostly at ff, where K_VCO/f is 9.95 %/V against 7.46
-at tt (ring bench, CI run of b96c1f5), and that moves the ring's band widths, so it is done with
-the ring's repair. The faster pole filters the modulator's pattern less: the fREF/4 line of
+every corner is not met: lock_int overshoots by 21.4, 19.5 and 27.1% in the CI run, and by 20.6,
+20.2 and 22.0 % with the step placed from the lock point (note "Loop rang after a phase step").
+The loop gain itself must come down, mostly at ff, where K_VCO/f is 9.95 %/V against 7.46 at tt
+(ring bench, CI run of b96c1f5), and that moves the ring's band widths, so it is done with the
+ring's repair. The faster pole filters the modulator's pattern less: the fREF/4 line of
 lock_frac is -27.1, -29.8 and -22.7 dBc at tt, ss and ff, against -34.8 dBc at tt with 3.2 pF.
 
 ## Loop model
