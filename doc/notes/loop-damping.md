@@ -158,7 +158,11 @@ the lock_int runs' own vctrl and cycle frequencies over the first 250 ns gives 2
 at tt (2.20 and 4.5 ns from the bench) and 2.75 and 5.5 ns at ss (2.89 and 6.4 ns), so the small
 step reads about 10 % more lag than the loop's large swing sees. Rerunning the ss model with the
 loop's own port gives an overshoot of 20.8 % but a ringing of 5.24 MHz, so the ringing miss at ss
-does not come from the port. Its cause in the ss fit is not taken apart yet.
+does not come from the port. The step's first shares differ instead: at ss vctrl reaches 0.71 V
+after the first share on transistors and 0.84 V in the model, and 0.83 against 1.02 V one period
+later, while at tt the first share gives 0.81 against 0.88 V. The model's detector and share are
+fitted to the mssf_pole deck's small step, and at ss they overstate the response to a lag 0.9 ns
+past quadrature. We have not taken that apart further.
 
 With the port and the curve the model bench's peaking row reads 1.21, 1.42 and 1.58 dB at tt, ss
 and ff (`signoff sim signoff/reissuesynth.toml model`, commit 04d5294, schematic), against 0.01 to
