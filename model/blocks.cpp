@@ -118,13 +118,91 @@ double Oscillator::cycles_at(double t) const {
     return static_cast<double>(edges_) + phase_ + (t - t_phase_) * frequency_;
 }
 
+namespace {
+
+// measured tuning curve, held flat past its ends
+double curve_at(const Params& params, double vctrl) {
+    const auto& v = params.tune_curve_v;
+    const auto& rel = params.tune_curve_rel;
+    if (vctrl <= v.front()) return rel.front();
+    for (int point = 1; point < CURVE_POINTS; ++point)
+        if (vctrl <= v[point])
+            return rel[point - 1] + (rel[point] - rel[point - 1]) * (vctrl - v[point - 1]) / (v[point] - v[point - 1]);
+    return rel.back();
+}
+
+}  // namespace
+
+// Inside vlo to vhi the ring follows its range's own gain terms. A phase
+// step drives vctrl far past vhi, where the V-to-I pair runs out of tail
+// current, so outside the window the measured curve's shape carries on from
+// the window's edge.
 double ring_frequency(const Params& params, int range, int cap, double vctrl) {
     if (range < 0 || range >= RANGES || cap < 0 || cap >= CAP_CODES)
         throw ModelError("band code out of range");
     if (std::isnan(params.kvco_rel[range]))
         throw ModelError("the fit has no kvco_rel." + std::to_string(range) + " for the range the loop entered");
-    const double dv = vctrl - params.vmid;
-    return params.band_hz[range][cap] * (1 + params.kvco_rel[range] * dv + params.kvco_curv[range] * dv * dv);
+    const double edge = std::clamp(vctrl, params.vlo, params.vhi);
+    const double dv = edge - params.vmid;
+    double relative = 1 + params.kvco_rel[range] * dv + params.kvco_curv[range] * dv * dv;
+    if (vctrl != edge) relative *= curve_at(params, vctrl) / curve_at(params, edge);
+    return params.band_hz[range][cap] * relative;
+}
+
+// tuning port
+
+TuningPort::TuningPort(double delay_s, double tau_s) : delay_s_(delay_s), tau_s_(tau_s) {
+    if (!(delay_s >= 0 && tau_s >= 0)) throw ModelError("the tuning port's delay and time constant must not be negative");
+}
+
+void TuningPort::set_response(double delay_s, double tau_s) {
+    if (!(delay_s >= 0 && tau_s >= 0)) throw ModelError("the tuning port's delay and time constant must not be negative");
+    delay_s_ = delay_s;
+    tau_s_ = tau_s;
+}
+
+void TuningPort::reset(double t, double vctrl) {
+    t_state_ = last_set_ = t;
+    output_ = input_ = vctrl;
+    pending_.clear();
+}
+
+void TuningPort::set(double t, double vctrl) {
+    if (t < last_set_) throw ModelError("the tuning port was set out of time order");
+    last_set_ = t;
+    if (!pending_.empty() && pending_.back().first == t + delay_s_) pending_.back().second = vctrl;
+    else pending_.emplace_back(t + delay_s_, vctrl);
+}
+
+namespace {
+
+double relax(double output, double input, double elapsed, double tau) {
+    if (tau == 0) return input;
+    return input + (output - input) * std::exp(-elapsed / tau);
+}
+
+}  // namespace
+
+double TuningPort::at(double t) const {
+    if (t < t_state_) throw ModelError("the tuning port was read before its committed time");
+    double time = t_state_, output = output_, input = input_;
+    for (const auto& [arrival, value] : pending_) {
+        if (arrival > t) break;
+        output = relax(output, input, arrival - time, tau_s_);
+        time = arrival;
+        input = value;
+    }
+    return relax(output, input, t - time, tau_s_);
+}
+
+void TuningPort::advance(double t) {
+    while (!pending_.empty() && pending_.front().first <= t) {
+        const auto [arrival, value] = pending_.front();
+        pending_.pop_front();
+        output_ = relax(output_, input_, arrival - t_state_, tau_s_);
+        t_state_ = arrival;
+        input_ = value;
+    }
 }
 
 // divider

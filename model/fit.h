@@ -14,6 +14,7 @@ constexpr int CAP_CODES = 256;
 constexpr int TRIM_CODES = 64;
 constexpr int DUTY_POINTS = 5;
 constexpr int TAPS = 3;
+constexpr int CURVE_POINTS = 12;
 
 struct ModelError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -30,6 +31,10 @@ struct Fit {
     std::array<std::vector<double>, RANGES> band_hz;
     std::array<double, RANGES> kvco_rel{};
     std::array<double, RANGES> kvco_curv{};
+    double tune_delay_s = 0;
+    double tune_pole_hz = 0;
+    std::array<double, CURVE_POINTS> tune_curve_v{};
+    std::array<double, CURVE_POINTS> tune_curve_rel{};
     double mmd_delay_s = 0;
     int mmd_load_edge = 0;
     double dline_setup_s = 0;
@@ -78,6 +83,10 @@ struct Params {
     std::array<std::array<double, CAP_CODES>, RANGES> band_hz{};
     std::array<double, RANGES> kvco_rel{};
     std::array<double, RANGES> kvco_curv{};
+    double tune_delay_s = 0;
+    double tune_tau_s = 0;
+    std::array<double, CURVE_POINTS> tune_curve_v{};
+    std::array<double, CURVE_POINTS> tune_curve_rel{};
     double mmd_delay_s = 0;
     int mmd_load_edge = 0;
     double dline_setup_s = 0;

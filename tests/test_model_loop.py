@@ -25,6 +25,7 @@ CASES = [
     "taps_lag_m_and_2m",
     "detector_characteristic",
     "ring_noise_spectrum",
+    "tuning_port_step",
     "fit_reader",
     "counter_and_duty",
 ]

@@ -53,6 +53,13 @@ Fit test_fit() {
         fit.kvco_curv[range] = -0.05;
     }
     fit.band_hz[2][77] = 1.02e9;
+    fit.tune_delay_s = 0;
+    fit.tune_pole_hz = 1e12;
+    fit.tune_curve_v = {0.1, 0.2, 0.3, 0.36, 0.45, 0.54, 0.6, 0.65, 0.7, 0.8, 1.0, 1.2};
+    for (int point = 0; point < CURVE_POINTS; ++point) {
+        const double dv = fit.tune_curve_v[point] - 0.45;
+        fit.tune_curve_rel[point] = 1 + 0.08 * dv - 0.05 * dv * dv;
+    }
     fit.mmd_delay_s = 0.25e-9;
     fit.mmd_load_edge = -1;
     fit.dline_setup_s = 0.06e-9;
@@ -137,6 +144,17 @@ void oscillator_band_and_gain() {
         for (int n = 0; n < cycles; ++n) t = oscillator.edge(nullptr);
         check_near(cycles / t / expected, 1.0, 1e-10, "free-running frequency at dv " + std::to_string(dv));
     }
+
+    // past vhi the measured curve's shape, here flattening above 0.7 V
+    Fit flat = fit;
+    for (int point = 9; point < CURVE_POINTS; ++point) flat.tune_curve_rel[point] = flat.tune_curve_rel[8];
+    const Params saturating = params_of(flat);
+    const double at_vhi = 1.02e9 * (1 + 0.08 * 0.09 - 0.05 * 0.09 * 0.09);
+    const double shape = (1 + 0.08 * 0.25 - 0.05 * 0.25 * 0.25) / (1 + 0.08 * 0.09 - 0.05 * 0.09 * 0.09);
+    check_near(ring_frequency(saturating, 2, 77, 0.9), at_vhi * shape, 1e-3, "ring_frequency past the curve's knee");
+    check_near(ring_frequency(saturating, 2, 77, 1.5), at_vhi * shape, 1e-3, "ring_frequency past the curve's end");
+    check_near(ring_frequency(saturating, 2, 77, 0.5), ring_frequency(params, 2, 77, 0.5), 1e-6,
+               "ring_frequency inside the window");
 
     // a change within a cycle keeps the phase reached
     Oscillator oscillator;
@@ -531,6 +549,31 @@ std::string replace_line(const std::string& text, const std::string& key, const 
     return result;
 }
 
+void tuning_port_step() {
+    const double delay = 2e-9, tau = 4.5e-9, t0 = 10e-9;
+    TuningPort port(delay, tau);
+    port.reset(0, 0.45);
+    port.set(t0, 0.47);
+    check_near(port.at(t0 + delay / 2), 0.45, 1e-12, "no change inside the delay");
+    check_near(port.at(t0 + delay + tau), 0.45 + 0.02 * (1 - std::exp(-1.0)), 1e-12, "one time constant in");
+    port.advance(t0 + delay + tau);
+    port.set(t0 + 3 * tau, 0.45);
+    const double back = 0.45 + 0.02 * (1 - std::exp(-3.0));
+    check_near(port.at(t0 + 3 * tau + delay), back, 1e-12, "second change waits for its own delay");
+    check_near(port.at(t0 + 3 * tau + delay + tau), 0.45 + (back - 0.45) * std::exp(-1.0), 1e-12,
+               "second change relaxes with the same pole");
+    check_near(port.at(1), 0.45, 1e-9, "settles at the last value");
+    check_throws([&] { port.set(t0, 0.46); }, "set out of time order", "order");
+    check_throws([&] { port.at(0); }, "read before the committed time", "committed");
+    check_throws([] { TuningPort(-1e-9, 1e-9); }, "negative delay", "negative");
+
+    TuningPort direct;
+    direct.reset(0, 0.4);
+    direct.set(1e-9, 0.5);
+    check(direct.passes_at_once(), "a port with no delay and no pole passes vctrl at once");
+    check_near(direct.at(1e-9), 0.5, 1e-15, "a port with no delay and no pole");
+}
+
 void fit_reader() {
     const std::string text = read_text(design_fit_path);
     check(!text.empty(), "cannot read " + design_fit_path);
@@ -540,6 +583,9 @@ void fit_reader() {
     check(fit.edge_jitter_s.has_value(), "noise keys not read");
 
     check_throws([&] { parse_fit(replace_line(text, "tau_s", ""), "fit"); }, "missing key", "tau_s");
+    check_throws([&] { parse_fit(replace_line(text, "tune_pole_hz", ""), "fit"); }, "missing port key", "tune_pole_hz");
+    check_throws([&] { parse_fit(replace_line(text, "tune_delay_s", "tune_delay_s = -1e-9"), "fit"); },
+                 "negative port delay", "tune_delay_s");
     check_throws([&] { parse_fit(text + "tau_extra = 1\n", "fit"); }, "unknown key", "tau_extra");
     check_throws([&] { parse_fit(text + "vmid = 0.45\n", "fit"); }, "repeated key", "vmid");
     check_throws([&] { parse_fit(replace_line(text, "vmid", "vmid = 0.45x"), "fit"); }, "garbled number", "0.45x");
@@ -626,6 +672,7 @@ int main(int argc, char** argv) {
     run("taps_lag_m_and_2m", taps_lag_m_and_2m);
     run("detector_characteristic", detector_characteristic);
     run("ring_noise_spectrum", ring_noise_spectrum);
+    run("tuning_port_step", tuning_port_step);
     run("fit_reader", fit_reader);
     run("counter_and_duty", counter_and_duty);
     return summary();
