@@ -71,7 +71,7 @@ minutes against 1.60 for the 0.6 us deck (both on this machine, each beside one 
 
 We tried lock_int at 0.5 us and went back to 0.6 us. lock_int's own CPU at tt is the unit in which
 CI's cost is counted, so cutting its tail shrinks the unit by about as much as it saves. The
-bench at tt took 2.41 CPU minutes at 0.5 us and 2.67 at 0.6 us (`signoff sim`, user and system time), while the whole run
+bench at tt took 2.41 CPU minutes of user time at 0.5 us and 2.67 of user and system time at 0.6 us (`signoff sim`), while the whole run
 kept nearly all of its cost, and the count would have risen from about 18 units to over 20.
 Savings that lower the count must come from the benches that are not lock decks.
 
