@@ -139,3 +139,101 @@ def gain_per_volt(f_lo, f_hi, v_lo, v_hi):
         raise MeasureError(f"control window is empty or reversed: {v_lo} to {v_hi}")
     low, high = check_bands([(f_lo, f_hi)])[0]
     return (high - low) / (v_hi - v_lo) / ((high + low) / 2)
+
+
+# band search of the sequencer
+
+RANGE_PERIODS = 16
+CAP_PERIODS = 64
+CAP_MIDDLE = 128
+LAST_CAP = 255
+FRACTION_ONE = 1 << 16
+
+
+def count_error(frequency, target_hz, reference_hz, periods):
+    """The sequencer's count error, in 2^-16 oscillator cycles per reference period.
+
+    The counter is taken to read the whole cycles inside the window, so a
+    count is floor(f * periods / f_ref).
+    """
+    count = math.floor(frequency * periods / reference_hz)
+    ratio = round(target_hz / reference_hz * FRACTION_ONE)
+    return count * (FRACTION_ONE // periods) - ratio
+
+
+def band_search(frequency_at, target_hz, reference_hz=100e6):
+    """The range and cap code that the sequencer's search ends on.
+
+    frequency_at(range, cap) gives the band's frequency at vmid. The range
+    with the least count error at cap 128 wins, the earlier one on a tie.
+    The cap code is then found bit by bit (a fast count keeps the bit), and
+    the nearer of the two codes that bracket the target is taken, the fast
+    one on a tie. A target outside the range raises MeasureError, where the
+    sequencer sets calfail.
+    """
+    def error(range_code, cap_code, periods):
+        value = frequency_at(range_code, cap_code)
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"no frequency for range {range_code}, cap {cap_code}: {value!r}")
+        return count_error(value, target_hz, reference_hz, periods)
+
+    range_errors = [abs(error(range_code, CAP_MIDDLE, RANGE_PERIODS)) for range_code in range(4)]
+    best = min(range(4), key=lambda range_code: (range_errors[range_code], range_code))
+
+    # successive approximation, a larger code is slower
+    cap = CAP_MIDDLE
+    fast = None
+    slow = None
+    for step in range(7, -1, -1):
+        measured = error(best, cap, CAP_PERIODS)
+        if measured > 0:
+            fast = (cap, measured)
+        else:
+            slow = (cap, measured)
+        if step:
+            cap = (cap if measured > 0 else (fast[0] if fast else 0)) | 1 << (step - 1)
+    if measured > 0:
+        if cap == LAST_CAP:
+            raise MeasureError(f"{target_hz / 1e9:.4f} GHz is below range {best} at its slowest code")
+        if slow is None or slow[0] != cap + 1:
+            slow = (cap + 1, error(best, cap + 1, CAP_PERIODS))
+        fast = (cap, measured)
+    elif fast is None:
+        measured = error(best, 0, CAP_PERIODS)
+        if measured < 0:
+            raise MeasureError(f"{target_hz / 1e9:.4f} GHz is above range {best} at cap 0")
+        fast = (0, measured)
+    return best, (slow[0] if abs(slow[1]) < abs(fast[1]) else fast[0])
+
+
+def range_overlap(table, span_low, span_high):
+    """Least overlap of neighbouring cap codes inside one range, as a share of the narrower width.
+
+    table maps (range, cap) to (f_lo, f_hi). A pair of codes counts when
+    either band reaches into [span_low, span_high]. Returns the fraction and
+    the (range, cap) of the faster code of the worst pair.
+    """
+    least, where = math.inf, None
+    for (range_code, cap_code), band in sorted(table.items()):
+        neighbour = table.get((range_code, cap_code + 1))
+        if neighbour is None:
+            continue
+        (low_a, high_a), (low_b, high_b) = check_bands([band, neighbour])
+        if max(high_a, high_b) < span_low or min(low_a, low_b) > span_high:
+            continue
+        share = (min(high_a, high_b) - max(low_a, low_b)) / min(high_a - low_a, high_b - low_b)
+        if share < least:
+            least, where = share, (range_code, cap_code)
+    if where is None:
+        raise MeasureError("no neighbouring codes reach the span")
+    return least, where
+
+
+def largest_deviation(values, reference):
+    """Largest relative deviation of values from reference, as a fraction."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"values to compare are missing or not finite: {values!r}")
+    if not (math.isfinite(reference) and reference > 0):
+        raise MeasureError(f"reference must be positive: {reference!r}")
+    return max(abs(value / reference - 1) for value in values)

@@ -25,12 +25,14 @@ XMoffk kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMoffn drive pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shuts the core
 
 * window divider
-* Taps at 0.30, 0.25 and 0.20 of vdda. To retune, set each resistor to its
+* Taps at 0.31, 0.25 and 0.19 of vdda. To retune, set each resistor to its
 * share of 240 k and use l = (R - 590)/1112 um, which takes out the contact.
-Xrhi vdda vhi vss sky130_fd_pr__res_high_po_0p35 l=150.5 $ 0.70 of the string, 168 k
-Xrmid vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=10.26 $ 0.05, 12 k
-Xrlo vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=10.26 $ 0.05, 12 k
-Xrbottom vlo vss vss sky130_fd_pr__res_high_po_0p35 l=42.63 $ 0.20, 48 k
+* The window is 0.12 vdda wide, so a band is still 1/0.85 of the ring's
+* largest cap step at 1.71 V and 10 % under the ring's typical K_VCO/f.
+Xrhi vdda vhi vss sky130_fd_pr__res_high_po_0p35 l=148.4 $ 0.69 of the string, 165.6 k
+Xrmid vhi vmid vss sky130_fd_pr__res_high_po_0p35 l=12.42 $ 0.06, 14.4 k
+Xrlo vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=12.42 $ 0.06, 14.4 k
+Xrbottom vlo vss vss sky130_fd_pr__res_high_po_0p35 l=40.48 $ 0.19, 45.6 k
 
 * vmid decoupling
 * The mssf's T-switch tie dumps about 1 fC into vmid at every ph2 edge. The

@@ -1,11 +1,11 @@
-* Three-stage current-starved ring with range slices and a binary MIM band bank
+* Three-stage current-starved ring with fixed and vctrl starve pairs, range slices and a binary MIM band bank
 
 .subckt ring vdda vss vctrl ibias range1 range0 cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0 vco
 
 * I0 from the bias block
-XMibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 diode, long for matching
-XMref pmirror ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I0 copy for the slices
-XMpmirror pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vsg leaves the tails headroom at 1.71 V
+XMibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 diode, 16 um2 for flicker
+XMref pmirror ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 copy for the slices
+XMpmirror pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ slice gate, 64 um2 for flicker
 
 * window centre
 Xrtop vdda vref vss sky130_fd_pr__res_high_po_0p35 l=107.4 $ 120 k
@@ -14,94 +14,174 @@ Xrbottom vref vss vss sky130_fd_pr__res_high_po_0p35 l=35.44 $ 40 k, vref = 0.25
 * range select
 XMrange0n range0n range0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XMrange0p range0n range0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMslice0 slice0 range0n vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drop under 10 mV
 XMrange1n range1n range1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XMrange1p range1n range1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
-XMslice0 slice0 range0n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop under 10 mV
-XMslice1 slice1 range1n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drop under 10 mV
+XMslice1 slice1 range1n vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ drop under 10 mV
 
-* V-to-I slices
-* Each slice adds a fixed current and a PMOS pair that steers part of its
-* tail into ngate as vctrl rises. The range bits switch whole slices, so the
-* pair's transconductance scales with the current and K_VCO/f holds in
-* every range (weights 2, 1 and 2 give 1, 1.5, 2 and 2.5 x).
-XMfixedbase ngate pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 units of 10 uA
-XMtailbase tailbase pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.9 l=1.3 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 4.3 % of the fixed part sets K_VCO
-XMctrlbase vss vctrl tailbase vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ lvt reads vctrl down to 0.15 V
-XMcentrebase ngate vref tailbase vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ matches Mctrlbase
-
-XMfixed0 ngate pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit
-XMtail0 tail0 pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=0.45 l=1.3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ 1 unit
-XMctrl0 vss vctrl tail0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.45 l=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ 1 unit
-XMcentre0 ngate vref tail0 vdda sky130_fd_pr__pfet_01v8_lvt w=0.45 l=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ 1 unit
-
-XMfixed1 ngate pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 units
-XMtail1 tail1 pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=0.9 l=1.3 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 2 units
-XMctrl1 vss vctrl tail1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 2 units
-XMcentre1 ngate vref tail1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 2 units
+* fixed current and V-to-I slices
+* Each slice adds a fixed current into nfixed and a degenerated lvt pair
+* whose vref side feeds nvctrl. The range bits switch whole slices. The
+* upper slices' pairs get 20 to 25 % more transconductance per unit, because
+* the ring's frequency follows its current less steeply at higher current,
+* so K_VCO/f holds within a few % over the ranges at one cap code.
+XMfixedbase nfixed pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.6 ps=340.6 $ 2 units of about 0.12 mA into nfixed
+XMtailbasea tailbasea pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
+XMtailbaseb tailbaseb pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
+XMctrlbase vss vctrl tailbasea vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
+XMcentrebase nvctrl vref tailbaseb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches Mctrl
+Xrdegbase tailbasea tailbaseb vss sky130_fd_pr__res_high_po_0p35 l=33.37 $ sets the slice transconductance
+XMfixed0 nfixed pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.6 ps=170.6 $ 1 unit
+XMtail0a tail0a pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
+XMtail0b tail0b pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
+XMctrl0 vss vctrl tail0a vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt reads vctrl down to 0.15 V
+XMcentre0 nvctrl vref tail0b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Mctrl
+Xrdeg0 tail0a tail0b vss sky130_fd_pr__res_high_po_0p35 l=53.52 $ sets the slice transconductance
+XMfixed1 nfixed pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.6 ps=340.6 $ 2 units
+XMtail1a tail1a pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
+XMtail1b tail1b pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
+XMctrl1 vss vctrl tail1a vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
+XMcentre1 nvctrl vref tail1b vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches Mctrl
+Xrdeg1 tail1a tail1b vss sky130_fd_pr__res_high_po_0p35 l=25.1 $ sets the slice transconductance
 
 * starve gates
-XMngate ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.3 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ 47x into the stage sinks
-XMcopy pgate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.3 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ 1:1 copy for the PMOS side
-XMpgate pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=3.4 l=0.3 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 47x into the stage sources
+* Every diode here feeds all three stages at once, so each carries a quarter
+* of the stage device it drives, and the fixed ones are 1 um long for gate
+* area. At equal gate voltage a 0.3 um stage device carries more per square
+* than a 1 um diode (2.2 times for the NMOS, 6.7 times for the PMOS), and
+* the fixed diodes' widths include that. nfixed and pfixed carry no filter.
+XMnfixed nfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ fixed sink diode, a quarter of a stage sink's current
+XMpcopy pfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ copy of nfixed for the PMOS side
+XMpfixed pfixed pfixed vdda vdda sky130_fd_pr__pfet_01v8 w=203 l=1 ad=58.87 as=58.87 pd=406.6 ps=406.6 $ fixed source diode, a quarter of a stage source's current
+XMnvctrl nvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ vctrl sink diode, a quarter of Mnc, light node
+XMpvcopy pvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ copy of nvctrl for the PMOS side
+XMpvctrl pvctrl pvctrl vdda vdda sky130_fd_pr__pfet_01v8 w=3.75 l=0.3 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ vctrl source diode, a quarter of Mpc, light node
 
 * three starved stages
-XMps1 ptop1 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ current source, 2 x Lmin for flicker
+* A stage has a fixed pair (Mps, Mns) for about 90 % of its current and a
+* vctrl pair (Mpc, Mnc) for the rest, in parallel into ptop and nfoot.
+XMps1 ptop1 pfixed vdda vdda sky130_fd_pr__pfet_01v8 w=145 l=0.3 ad=42.05 as=42.05 pd=290.6 ps=290.6 $ fixed source, 2 x Lmin for flicker
+XMpc1 ptop1 pvctrl vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ vctrl source, a tenth of the fixed one
 XMp1 phase1 phase3 ptop1 vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ switch, stronger than the source
 XMn1 phase1 phase3 nfoot1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ switch, stronger than the sink
-XMns1 nfoot1 ngate vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ current sink, 2 x Lmin for flicker
-XMps2 ptop2 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ current source, 2 x Lmin for flicker
+XMns1 nfoot1 nfixed vss vss sky130_fd_pr__nfet_01v8 w=58 l=0.3 ad=16.82 as=16.82 pd=116.6 ps=116.6 $ fixed sink, 2 x Lmin for flicker
+XMnc1 nfoot1 nvctrl vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ vctrl sink, a tenth of the fixed one
+XMps2 ptop2 pfixed vdda vdda sky130_fd_pr__pfet_01v8 w=145 l=0.3 ad=42.05 as=42.05 pd=290.6 ps=290.6 $ fixed source, 2 x Lmin for flicker
+XMpc2 ptop2 pvctrl vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ vctrl source, a tenth of the fixed one
 XMp2 phase2 phase1 ptop2 vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ switch, stronger than the source
 XMn2 phase2 phase1 nfoot2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ switch, stronger than the sink
-XMns2 nfoot2 ngate vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ current sink, 2 x Lmin for flicker
-XMps3 ptop3 pgate vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ current source, 2 x Lmin for flicker
+XMns2 nfoot2 nfixed vss vss sky130_fd_pr__nfet_01v8 w=58 l=0.3 ad=16.82 as=16.82 pd=116.6 ps=116.6 $ fixed sink, 2 x Lmin for flicker
+XMnc2 nfoot2 nvctrl vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ vctrl sink, a tenth of the fixed one
+XMps3 ptop3 pfixed vdda vdda sky130_fd_pr__pfet_01v8 w=145 l=0.3 ad=42.05 as=42.05 pd=290.6 ps=290.6 $ fixed source, 2 x Lmin for flicker
+XMpc3 ptop3 pvctrl vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ vctrl source, a tenth of the fixed one
 XMp3 phase3 phase2 ptop3 vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ switch, stronger than the source
 XMn3 phase3 phase2 nfoot3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ switch, stronger than the sink
-XMns3 nfoot3 ngate vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ current sink, 2 x Lmin for flicker
+XMns3 nfoot3 nfixed vss vss sky130_fd_pr__nfet_01v8 w=58 l=0.3 ad=16.82 as=16.82 pd=116.6 ps=116.6 $ fixed sink, 2 x Lmin for flicker
+XMnc3 nfoot3 nvctrl vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ vctrl sink, a tenth of the fixed one
 * fixed load
-XCload1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 82 fF sets the cap0 step near 0.5 %
-XCload2 phase2 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 82 fF
-XCload3 phase3 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ 82 fF
+XCload1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF sets the cap0 step near 0.6 %
+XCload2 phase2 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF
+XCload3 phase3 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF
+
+* open-plate hold
+* An open bit's lower plate is tied to vhold through Mhold and a resistor,
+* so it swings about vhold and stays above ground, and the open switch never
+* conducts. The hold must be linear and vhold stiff. A plain NMOS hold
+* conducts on one side of the swing only, and the plates' rectified current
+* then moved a divider-fed vhold with vctrl, which gave a tuning response
+* with a tail of tens of ns and four times the gain at cap 0.
+XMfollow vss vref vhold vhold sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ vhold about 0.6 V above vref, 1.5 k out
+Xrfollow vdda vhold vss sky130_fd_pr__res_high_po_0p35 l=14.76 $ 17 k, about 50 uA through the follower
+XCdecouple vhold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the plates' currents off vhold
+XMcapn0 cap0n cap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp0 cap0n cap0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn1 cap1n cap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp1 cap1n cap1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn2 cap2n cap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp2 cap2n cap2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn3 cap3n cap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp3 cap3n cap3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn4 cap4n cap4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp4 cap4n cap4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn5 cap5n cap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp5 cap5n cap5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn6 cap6n cap6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp6 cap6n cap6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMcapn7 cap7n cap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMcapp7 cap7n cap7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 
 * band bank
 * The four low bits sit on single stages and cap0 is a series pair, since
 * 2 x 2 um is the smallest MIM. The upper bits are split evenly over the
-* three stages, because a bit loaded on one stage also slows the next
-* stage's input ramp and gave an 11 % step at the 95 to 96 carry. They are
-* also trimmed 5 to 10 % below binary, since the low bits lose weight to
-* their off-state residue. Every code step then stays under 1.1 % at tt.
-XCbank0a phase1 bank0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ series pair, 4.7 fF step
+* three stages and trimmed so that every carry steps by about one cap0 step
+* at tt. The carries drift with the corner (cap 127 to 128 by -0.6 % at ss
+* and +1.6 % at ff), because bits on one stage and bits on three weigh
+* slightly differently there.
+XCbank0a phase1 bank0 sky130_fd_pr__cap_mim_m3_1 w=2.17 l=2.17 $ series pair, 5.9 fF step
 XCbank0b bank0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ shorted when cap0 is high
-XMsw0 bank0 cap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+XMsw0 bank0 cap0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
+XMhold0 bank0 cap0n hold0 vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ well under Rhold, so the hold stays linear
+Xrhold0 hold0 vhold vss sky130_fd_pr__res_high_po_0p35 l=70.47 $ R x C 1.5 ns
 XCbank1 phase2 bank1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.5 fF, smallest MIM
-XMsw1 bank1 cap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-XCbank2 phase3 bank2 sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86 $ 19 fF
-XMsw2 bank2 cap2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Ron x C under 10 ps
-XCbank3 phase1 bank3 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12 $ 37 fF
-XMsw3 bank3 cap3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Ron x C under 10 ps
-XCbank4a phase1 bank4a sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 $ 3 x 23.4 fF
-XMsw4a bank4a cap4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
-XCbank4b phase2 bank4b sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 $ 3 x 23.4 fF
-XMsw4b bank4b cap4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
-XCbank4c phase3 bank4c sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 $ 3 x 23.4 fF
-XMsw4c bank4c cap4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
-XCbank5a phase1 bank5a sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 $ 3 x 45.4 fF
-XMsw5a bank5a cap5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron x C under 10 ps
-XCbank5b phase2 bank5b sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 $ 3 x 45.4 fF
-XMsw5b bank5b cap5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron x C under 10 ps
-XCbank5c phase3 bank5c sky130_fd_pr__cap_mim_m3_1 w=4.58 l=4.58 $ 3 x 45.4 fF
-XMsw5c bank5c cap5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron x C under 10 ps
-XCbank6a phase1 bank6a sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 3 x 89.5 fF
-XMsw6a bank6a cap6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron x C under 10 ps
-XCbank6b phase2 bank6b sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 3 x 89.5 fF
-XMsw6b bank6b cap6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron x C under 10 ps
-XCbank6c phase3 bank6c sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 3 x 89.5 fF
-XMsw6c bank6c cap6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ron x C under 10 ps
-XCbank7a phase1 bank7a sky130_fd_pr__cap_mim_m3_1 w=9.23 l=9.23 $ 3 x 178 fF
-XMsw7a bank7a cap7 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron x C under 10 ps
-XCbank7b phase2 bank7b sky130_fd_pr__cap_mim_m3_1 w=9.23 l=9.23 $ 3 x 178 fF
-XMsw7b bank7b cap7 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron x C under 10 ps
-XCbank7c phase3 bank7c sky130_fd_pr__cap_mim_m3_1 w=9.23 l=9.23 $ 3 x 178 fF
-XMsw7c bank7c cap7 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron x C under 10 ps
+XMsw1 bank1 cap1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
+XMhold1 bank1 cap1n hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well under Rhold, so the hold stays linear
+Xrhold1 hold1 vhold vss sky130_fd_pr__res_high_po_0p35 l=141.5 $ R x C 1.5 ns
+XCbank2 phase3 bank2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77 $ 17 fF
+XMsw2 bank2 cap2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Ron x C under 10 ps
+XMhold2 bank2 cap2n hold2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ well under Rhold, so the hold stays linear
+Xrhold2 hold2 vhold vss sky130_fd_pr__res_high_po_0p35 l=83.78 $ R x C 1.5 ns
+XCbank3 phase1 bank3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF
+XMsw3 bank3 cap3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x C under 10 ps
+XMhold3 bank3 cap3n hold3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ well under Rhold, so the hold stays linear
+Xrhold3 hold3 vhold vss sky130_fd_pr__res_high_po_0p35 l=41.62 $ R x C 1.5 ns
+XCbank4a phase1 bank4a sky130_fd_pr__cap_mim_m3_1 w=3.215 l=3.215 $ 3 x 23 fF
+XMsw4a bank4a cap4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Ron x C under 10 ps
+XMhold4a bank4a cap4n hold4a vss sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 $ well under Rhold, so the hold stays linear
+Xrhold4a hold4a vhold vss sky130_fd_pr__res_high_po_0p35 l=63.7 $ R x C 1.5 ns
+XCbank4b phase2 bank4b sky130_fd_pr__cap_mim_m3_1 w=3.215 l=3.215
+XMsw4b bank4b cap4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Ron x C under 10 ps
+XMhold4b bank4b cap4n hold4b vss sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 $ well under Rhold, so the hold stays linear
+Xrhold4b hold4b vhold vss sky130_fd_pr__res_high_po_0p35 l=63.7 $ R x C 1.5 ns
+XCbank4c phase3 bank4c sky130_fd_pr__cap_mim_m3_1 w=3.215 l=3.215
+XMsw4c bank4c cap4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Ron x C under 10 ps
+XMhold4c bank4c cap4n hold4c vss sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 $ well under Rhold, so the hold stays linear
+Xrhold4c hold4c vhold vss sky130_fd_pr__res_high_po_0p35 l=63.7 $ R x C 1.5 ns
+XCbank5a phase1 bank5a sky130_fd_pr__cap_mim_m3_1 w=4.525 l=4.525 $ 3 x 45 fF
+XMsw5a bank5a cap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Ron x C under 10 ps
+XMhold5a bank5a cap5n hold5a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under Rhold, so the hold stays linear
+Xrhold5a hold5a vhold vss sky130_fd_pr__res_high_po_0p35 l=33.19 $ R x C 1.5 ns
+XCbank5b phase2 bank5b sky130_fd_pr__cap_mim_m3_1 w=4.525 l=4.525
+XMsw5b bank5b cap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Ron x C under 10 ps
+XMhold5b bank5b cap5n hold5b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under Rhold, so the hold stays linear
+Xrhold5b hold5b vhold vss sky130_fd_pr__res_high_po_0p35 l=33.19 $ R x C 1.5 ns
+XCbank5c phase3 bank5c sky130_fd_pr__cap_mim_m3_1 w=4.525 l=4.525
+XMsw5c bank5c cap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Ron x C under 10 ps
+XMhold5c bank5c cap5n hold5c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under Rhold, so the hold stays linear
+Xrhold5c hold5c vhold vss sky130_fd_pr__res_high_po_0p35 l=33.19 $ R x C 1.5 ns
+XCbank6a phase1 bank6a sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36 $ 3 x 86 fF
+XMsw6a bank6a cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
+XMhold6a bank6a cap6n hold6a vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
+Xrhold6a hold6a vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
+XCbank6b phase2 bank6b sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
+XMsw6b bank6b cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
+XMhold6b bank6b cap6n hold6b vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
+Xrhold6b hold6b vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
+XCbank6c phase3 bank6c sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
+XMsw6c bank6c cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
+XMhold6c bank6c cap6n hold6c vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
+Xrhold6c hold6c vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
+XCbank7a phase1 bank7a sky130_fd_pr__cap_mim_m3_1 w=9.03 l=9.03 $ 3 x 170 fF
+XMsw7a bank7a cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
+XMhold7a bank7a cap7n hold7a vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
+Xrhold7a hold7a vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
+XCbank7b phase2 bank7b sky130_fd_pr__cap_mim_m3_1 w=9.03 l=9.03
+XMsw7b bank7b cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
+XMhold7b bank7b cap7n hold7b vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
+Xrhold7b hold7b vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
+XCbank7c phase3 bank7c sky130_fd_pr__cap_mim_m3_1 w=9.03 l=9.03
+XMsw7c bank7c cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
+XMhold7c bank7c cap7n hold7c vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
+Xrhold7c hold7c vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
 
 * output
 XMbuf1n vcob phase3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on phase3
@@ -125,16 +205,30 @@ Cwcap5 cap5 vss 2f
 Cwcap6 cap6 vss 2f
 Cwcap7 cap7 vss 2f
 Cwpmirror pmirror vss 10f
-Cwngate ngate vss 10f
-Cwpgate pgate vss 10f
+Cwnfixed nfixed vss 10f
+Cwpfixed pfixed vss 10f
+Cwnvctrl nvctrl vss 5f
+Cwpvctrl pvctrl vss 5f
 Cwvref vref vss 2f
+Cwvhold vhold vss 2f
 Cwrange0n range0n vss 2f
 Cwrange1n range1n vss 2f
 Cwslice0 slice0 vss 2f
 Cwslice1 slice1 vss 2f
-Cwtailbase tailbase vss 2f
-Cwtail0 tail0 vss 2f
-Cwtail1 tail1 vss 2f
+Cwcap0n cap0n vss 1f
+Cwcap1n cap1n vss 1f
+Cwcap2n cap2n vss 1f
+Cwcap3n cap3n vss 1f
+Cwcap4n cap4n vss 1f
+Cwcap5n cap5n vss 1f
+Cwcap6n cap6n vss 1f
+Cwcap7n cap7n vss 1f
+Cwtailbasea tailbasea vss 2f
+Cwtailbaseb tailbaseb vss 2f
+Cwtail0a tail0a vss 2f
+Cwtail0b tail0b vss 2f
+Cwtail1a tail1a vss 2f
+Cwtail1b tail1b vss 2f
 Cwvcob vcob vss 2f
 Cwphase1 phase1 vss 5f
 Cwphase2 phase2 vss 5f
@@ -149,6 +243,22 @@ Cwbank0 bank0 vss 1f
 Cwbank1 bank1 vss 1f
 Cwbank2 bank2 vss 1f
 Cwbank3 bank3 vss 1f
+Cwhold0 hold0 vss 1f
+Cwhold1 hold1 vss 1f
+Cwhold2 hold2 vss 1f
+Cwhold3 hold3 vss 1f
+Cwhold4a hold4a vss 1f
+Cwhold4b hold4b vss 1f
+Cwhold4c hold4c vss 1f
+Cwhold5a hold5a vss 1f
+Cwhold5b hold5b vss 1f
+Cwhold5c hold5c vss 1f
+Cwhold6a hold6a vss 1f
+Cwhold6b hold6b vss 1f
+Cwhold6c hold6c vss 1f
+Cwhold7a hold7a vss 1f
+Cwhold7b hold7b vss 1f
+Cwhold7c hold7c vss 1f
 Cwbank4a bank4a vss 1f
 Cwbank4b bank4b vss 1f
 Cwbank4c bank4c vss 1f

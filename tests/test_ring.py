@@ -283,3 +283,130 @@ def test_chunks_keep_within_the_spread():
     for run in runs:
         assert guesses[run[0]] / guesses[run[-1]] <= ring_deck.CHUNK_SPREAD
         assert len(run) <= ring_deck.CHUNK_CODES
+
+
+# sequencer band search
+
+def toy_table(step=0.004, gain=0.06, window=(0.36, 0.54)):
+    """Bands of the toy ring at vlo and vhi, for every range and cap code."""
+    table = {}
+    for range_code in range(4):
+        for cap_code in range(256):
+            centre = 0.8e9 * 1.25 ** range_code / (1 + step * cap_code) ** 0.9
+            half = centre * gain * (window[1] - window[0]) / 2
+            table[range_code, cap_code] = (centre - half, centre + half)
+    return table
+
+
+def centre_of(table):
+    return lambda range_code, cap_code: sum(table[range_code, cap_code]) / 2
+
+
+def test_count_error_is_zero_on_target():
+    assert ring.count_error(1.0e9, 1.0e9, 100e6, 64) == 0
+    assert ring.count_error(1.0e9 * 1.002, 1.0e9, 100e6, 64) == 1024
+    assert ring.count_error(0.999e9, 1.0e9, 100e6, 16) == -4096
+
+
+@pytest.mark.parametrize("target", [0.8e9, 1.0e9, 1.2e9])
+def test_band_search_ends_on_the_nearest_code_of_the_central_range(target):
+    table = toy_table()
+    at = centre_of(table)
+    range_code, cap_code = ring.band_search(at, target)
+    expected_range = min(range(4), key=lambda r: abs(at(r, 128) - target))
+    assert range_code == expected_range
+    nearest = min(range(256), key=lambda c: abs(at(range_code, c) - target))
+    assert abs(cap_code - nearest) <= 1
+    assert abs(at(range_code, cap_code) / target - 1) < 0.003
+
+
+def test_band_search_takes_the_earlier_range_on_a_tie():
+    at = {(r, 128): 1.0e9 * (1 + 0.05 * abs(r - 1.5)) for r in range(4)}
+
+    def frequency(range_code, cap_code):
+        return at[range_code, 128] * (1 - 0.002 * (cap_code - 128))
+
+    # ranges 1 and 2 count the same at cap 128, ranges 0 and 3 are farther
+    assert ring.band_search(frequency, 1.025e9)[0] == 1
+    assert ring.band_search(frequency, 1.03e9)[0] == 1
+    assert ring.band_search(frequency, 1.08e9)[0] == 0
+
+
+def test_band_search_picks_the_nearer_bracketing_code():
+    # codes 100 and 101 bracket the target, 101 is nearer
+    def frequency(range_code, cap_code):
+        return 1.0e9 - (cap_code - 100) * 4e6 + (3e6 if range_code else 0)
+
+    assert ring.band_search(frequency, 1.0e9 - 2.5e6) == (0, 101)
+    assert ring.band_search(frequency, 1.0e9 - 1.5e6) == (0, 100)
+
+
+@pytest.mark.parametrize("target", [0.2e9, 3.0e9])
+def test_band_search_refuses_a_target_outside_the_range(target):
+    with pytest.raises(MeasureError):
+        ring.band_search(centre_of(toy_table()), target)
+
+
+def test_band_search_refuses_a_missing_frequency():
+    table = toy_table()
+    at = centre_of(table)
+    with pytest.raises(MeasureError):
+        ring.band_search(lambda r, c: float("nan") if c == 128 else at(r, c), 1.0e9)
+
+
+# overlap inside one range
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_overlap_finds_a_gap_that_another_range_fills(order):
+    table = {}
+    for cap_code in range(4):
+        low = 1.0e9 * (1 - 0.008 * cap_code)
+        table[0, cap_code] = (low - 10e6, low)
+        table[1, cap_code] = (low - 14e6, low - 4e6)
+    # range 0, cap 1 to 2 leaves a 2 MHz gap, 20 % of the 10 MHz width
+    table[0, 2] = (table[0, 1][0] - 12e6, table[0, 1][0] - 2e6)
+    table = dict(list(table.items())[::order])
+    assert ring.least_overlap(list(table.values()), 0.8e9, 1.2e9) > 0
+    share, where = ring.range_overlap(table, 0.8e9, 1.2e9)
+    assert share == pytest.approx(-0.2, rel=1e-6)
+    assert where == (0, 1)
+
+
+def test_range_overlap_leaves_out_codes_outside_the_span():
+    # codes 0 and 1 leave a gap above 1.2 GHz, and codes 2 and 3 overlap by half
+    table = {(0, 0): (1.40e9, 1.41e9), (0, 1): (1.30e9, 1.31e9),
+             (0, 2): (1.205e9, 1.215e9), (0, 3): (1.195e9, 1.21e9)}
+    share, where = ring.range_overlap(table, 0.8e9, 1.2e9)
+    assert share == pytest.approx(0.5, rel=1e-6)
+    assert where == (0, 2)
+
+
+def test_range_overlap_refuses_garbled_or_empty_tables():
+    with pytest.raises(MeasureError):
+        ring.range_overlap({(0, 0): (1.0e9, float("nan")), (0, 1): (0.99e9, 1.0e9)}, 0.8e9, 1.2e9)
+    with pytest.raises(MeasureError):
+        ring.range_overlap({(0, 0): (1.0e9, 1.01e9)}, 0.8e9, 1.2e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_deviation_in_either_order(order):
+    values = [0.060, 0.050, 0.062][::order]
+    assert ring.largest_deviation(values, 0.058) == pytest.approx(0.008 / 0.058, rel=1e-9)
+
+
+def test_largest_deviation_refuses_missing_values():
+    with pytest.raises(MeasureError):
+        ring.largest_deviation([], 0.058)
+    with pytest.raises(MeasureError):
+        ring.largest_deviation([0.05, float("nan")], 0.058)
+    with pytest.raises(MeasureError):
+        ring.largest_deviation([0.05], 0.0)
+
+
+def test_codes_that_open_a_bit_skip_more_edges():
+    skips = ring_deck.step_skips([6, 7, 8, 9, 10])
+    assert skips[0] == ring_deck.SWEEP_LEAD_EDGES
+    # 6 to 7 closes cap0 only, 7 to 8 opens three bits, 8 to 9 closes, 9 to 10 opens cap0
+    assert skips[1:] == [ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP,
+                         ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP]
+    assert ring_deck.SWEEP_OPEN_SKIP > ring_deck.SWEEP_SKIP

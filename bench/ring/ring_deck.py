@@ -24,6 +24,7 @@ NEAR_CODES = 4
 # stepped sweep
 SWEEP_LEAD_EDGES = 48
 SWEEP_SKIP = 1
+SWEEP_OPEN_SKIP = 4
 SWEEP_PERIODS = 4
 SWEEP_SLACK = 0.95
 SWEEP_PROBE_STOP_S = 24e-9
@@ -194,11 +195,23 @@ def code_pwl(bit, codes, starts, vdd):
     return " ".join(f"{time:.9e} {value:.6g}" for time, value in points)
 
 
+# A bit that opens leaves its lower plate to settle onto vhold through the
+# hold (R x C about 1.5 ns), and a band read in the first edges after it
+# reads up to 1 % low. Codes that open a bit therefore skip more edges.
+
+def step_skips(codes):
+    """Edges skipped after each step of a chunk, the first being its lead-in."""
+    skips = [SWEEP_LEAD_EDGES]
+    for earlier, later in zip(codes, codes[1:]):
+        skips.append(SWEEP_OPEN_SKIP if earlier & ~later else SWEEP_SKIP)
+    return skips
+
+
 def chunk_steps(range_code, codes, guesses, vdd, stem):
     """Control lines of one chunk, with its step times and its end."""
     slots = []
-    for index, code in enumerate(codes):
-        edges = (SWEEP_LEAD_EDGES if index == 0 else SWEEP_SKIP) + SWEEP_PERIODS + 1
+    for code, skip in zip(codes, step_skips(codes)):
+        edges = skip + SWEEP_PERIODS + 1
         slots.append(edges / (SWEEP_SLACK * guesses[code]))
     starts = np.concatenate(([0.0], np.cumsum(slots)[:-1]))
     stop = float(f"{starts[-1] + slots[-1]:.6e}")
@@ -233,7 +246,7 @@ def sweep_level(folder, name, vctrl, vdd):
     for range_code, codes, starts, stop, stem in plans:
         data = load_wrdata(folder / f"{stem}.txt", ["v(vco)"])
         time = data[next(iter(data))]
-        skips = [SWEEP_LEAD_EDGES] + [SWEEP_SKIP] * (len(codes) - 1)
+        skips = step_skips(codes)
         try:
             measured = stepped_frequencies(time, data["v(vco)"], vdd / 2, starts, stop,
                                            skip=skips, least_periods=SWEEP_PERIODS)

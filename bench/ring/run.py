@@ -19,6 +19,13 @@ from measure.waveform import MeasureError, load_wrdata, print_figure  # noqa: E4
 SPAN_HZ = (0.8e9, 1.2e9)
 KVCO_AT_HZ = 1.0e9
 POWER_AT_HZ = 1.2e9
+SEARCH_TARGETS_HZ = (0.8e9, 1.0e9, 1.2e9)
+REFERENCE_HZ = 100e6
+
+# K_VCO/f of the band that the band search picks for 1.0 GHz at tt (range 2,
+# cap 123 in the ring bench's tt run of the two-pair ring, schematic). A bench
+# at ss or ff cannot see the tt run, so the spread is taken against this.
+TT_KVCO_AT_1GHZ = 0.0589
 
 
 def sweep(folder, vdd, levels):
@@ -79,6 +86,16 @@ def main():
     near_top = bands[ring.nearest_band(pairs, POWER_AT_HZ)]
     watts = power(folder, vdd, near_top[0], near_top[1], levels["vmid"])
 
+    # bands the sequencer's search would pick, counted at vmid
+    table = {(range_code, cap_code): (f_lo, f_hi) for range_code, cap_code, f_lo, f_hi in bands}
+    picks = {}
+    for target in SEARCH_TARGETS_HZ:
+        range_code, cap_code = ring.band_search(lambda r, c: sum(table[r, c]) / 2, target, REFERENCE_HZ)
+        picks[target] = (range_code, cap_code,
+                         ring.gain_per_volt(*table[range_code, cap_code], levels["vlo"], levels["vhi"]))
+    spread = ring.largest_deviation([gain for _, _, gain in picks.values()], TT_KVCO_AT_1GHZ)
+    inside, worst_pair = ring.range_overlap(table, *SPAN_HZ)
+
     print_figure("cover_low_ghz", low / 1e9)
     print_figure("cover_high_ghz", high / 1e9)
     print_figure("overlap_pct", 100 * overlap)
@@ -93,6 +110,15 @@ def main():
     print_figure("kvco_band_cap", near_1g[1])
     print_figure("power_band_range", near_top[0])
     print_figure("power_band_cap", near_top[1])
+    print_figure("kvco_spread_pct", 100 * spread)
+    for target, (range_code, cap_code, gain) in picks.items():
+        tag = f"{target / 1e9:.1f}".replace(".", "g")
+        print_figure(f"search_{tag}_range", range_code)
+        print_figure(f"search_{tag}_cap", cap_code)
+        print_figure(f"search_{tag}_kvco_pct_per_v", 100 * gain)
+    print_figure("range_overlap_pct", 100 * inside)
+    print_figure("range_overlap_range", worst_pair[0])
+    print_figure("range_overlap_cap", worst_pair[1])
     print_figure("sweep_s", swept)
 
 
