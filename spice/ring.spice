@@ -3,8 +3,8 @@
 .subckt ring vdda vss vctrl ibias range1 range0 cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0 vco
 
 * I0 from the bias block
-XMibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 diode, 16 um2 for flicker
-XMref pmirror ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 copy for the slices
+XMibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I0 diode, 128 um2 for flicker
+XMref pmirror ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I0 copy for the slices
 XMpmirror pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ slice gate, 64 um2 for flicker
 
 * window centre
@@ -78,8 +78,9 @@ XMp3 phase3 phase2 ptop3 vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13
 XMn3 phase3 phase2 nfoot3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ switch, stronger than the sink
 XMns3 nfoot3 nfixed vss vss sky130_fd_pr__nfet_01v8 w=58 l=0.3 ad=16.82 as=16.82 pd=116.6 ps=116.6 $ fixed sink, 2 x Lmin for flicker
 XMnc3 nfoot3 nvctrl vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ vctrl sink, a tenth of the fixed one
+
 * fixed load
-XCload1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF sets the cap0 step near 0.6 %
+XCload1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF keeps the cap0 step under 1 % at ss
 XCload2 phase2 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF
 XCload3 phase3 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF
 
@@ -90,8 +91,8 @@ XCload3 phase3 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF
 * conducts on one side of the swing only, and the plates' rectified current
 * then moved a divider-fed vhold with vctrl, which gave a tuning response
 * with a tail of tens of ns and four times the gain at cap 0.
-XMfollow vss vref vhold vhold sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ vhold about 0.6 V above vref, 1.5 k out
-Xrfollow vdda vhold vss sky130_fd_pr__res_high_po_0p35 l=14.76 $ 17 k, about 50 uA through the follower
+XMfollow vss vref vhold vhold sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ vhold about 0.67 V above vref, 1.5 k out
+Xrfollow vdda vhold vss sky130_fd_pr__res_high_po_0p35 l=14.76 $ 17 k, about 43 uA through the follower
 XCdecouple vhold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the plates' currents off vhold
 XMcapn0 cap0n cap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XMcapp0 cap0n cap0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
@@ -114,9 +115,9 @@ XMcapp7 cap7n cap7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * The four low bits sit on single stages and cap0 is a series pair, since
 * 2 x 2 um is the smallest MIM. The upper bits are split evenly over the
 * three stages and trimmed so that every carry steps by about one cap0 step
-* at tt. The carries drift with the corner (cap 127 to 128 by -0.6 % at ss
-* and +1.6 % at ff), because bits on one stage and bits on three weigh
-* slightly differently there.
+* at tt. The carries drift with the corner (cap 127 to 128 of range 1 by
+* -1.0 % at ss and +1.4 % at ff), because bits on one stage and bits on
+* three weigh slightly differently there.
 XCbank0a phase1 bank0 sky130_fd_pr__cap_mim_m3_1 w=2.17 l=2.17 $ series pair, 5.9 fF step
 XCbank0b bank0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ shorted when cap0 is high
 XMsw0 bank0 cap0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps

@@ -1,6 +1,6 @@
 # Ring oscillator and bias
 
-The oscillator is a three-stage current-starved ring. Each stage is an inverter pair of switches between a PMOS current source and an NMOS current sink, and every source and sink mirrors one control current, so the frequency follows that current. The current comes from a V-to-I that reads vctrl at MOS gates only. The band is chosen by range[1:0], which scales the current, and by cap[7:0], a binary cap_mim_m3_1 bank on the stage outputs. A two-inverter buffer restores full-swing CMOS on vco and drives the 60 fF of the four vco loads.
+The oscillator is a three-stage current-starved ring. Each stage is an inverter pair of switches between two PMOS sources and two NMOS sinks. One source and one sink of every stage form the fixed pair, which carries about 90 % of the current from a bias made quiet by gate area. The other two form the vctrl pair, which carries only the share that sets K_VCO. The band is chosen by range[1:0], which scales both currents together, and by cap[7:0], a binary cap_mim_m3_1 bank on the stage outputs. A two-inverter buffer restores full-swing CMOS on vco and drives the 60 fF of the four vco loads.
 
 The bias block makes I0 (about 20 uA) and the three window levels vmid, vlo and vhi for the mssf.
 
@@ -17,52 +17,98 @@ The bias block makes I0 (about 20 uA) and the three window levels vmid, vlo and 
 | bias | vdda, vss | supply | analog supply and ground |
 | bias | pd | input | high powers down I0 (ibias off) |
 | bias | ibias | output | I0 sourced out of a PMOS mirror |
-| bias | vmid, vlo, vhi | output | 0.25, 0.20 and 0.30 of vdda, for MOS gates and the preset switch only |
+| bias | vmid, vlo, vhi | output | 0.25, 0.19 and 0.31 of vdda, for MOS gates and the preset switch only |
 
 ## Ring
 
-The stage sources and sinks are 160/0.3 um and 64/0.3 um, at twice the minimum length because their flicker noise is the ring's phase noise. The switches are 48/0.15 um and 24/0.15 um. At 0.3 um the switches, and not the sources, set the stage current while the input ramps through mid-swing, and the frequency then barely follows the control current. A fixed 82 fF MIM on every stage output sets the node capacitance so that the smallest cap step is near 0.5 %.
+### Stages
 
-The control current into the ngate diode is the sum of up to three V-to-I slices. A slice holds a fixed PMOS source and a small lvt PMOS pair whose tail is 4.3 % of the fixed current. The pair compares vctrl with vref, which is 0.25 of vdda from a res_high_po divider inside the ring, so it sits at the same fraction as vmid. As vctrl rises the pair steers more of its tail into ngate. The lvt pair still works with vctrl at 0.15 V. The frequency rises monotonically from 0.15 to 0.9 V, and its slope about halves towards both ends as the pair runs out of linear range.
+The stage switches are 48/0.15 um and 24/0.15 um. The fixed source and sink are 145/0.3 and 58/0.3 um, at twice the minimum length for flicker, and the vctrl source and sink are 15/0.3 and 6.4/0.3 um. The two pairs of a stage drive the same ptop and nfoot nodes. A fixed 58 fF MIM on every stage output sets the node capacitance so that the cap0 step stays near 0.6 % at the fast end of range 0.
 
-The range bits switch whole slices (weights 2, 1 and 2, so the current is 1, 1.5, 2 and 2.5 times), and the pair's transconductance therefore scales with the current. At tt the four ranges give 1.06, 1.34, 1.55 and 1.75 GHz at cap 0.
+### Fixed bias
 
-The cap bank is binary and placed as follows. cap0 is two 2 x 2 um MIMs in series, and its switch shorts the lower one, because 2 x 2 um is the smallest MIM. The upper bits are split evenly over the three stages and trimmed 5 to 10 % below binary, which keeps every step between neighbouring codes positive and at most 1.06 % at tt.
+Every device that feeds the stages' gates reaches all three stages at once, so its noise moves the three stage currents together, and a relative noise of that current turns almost one for one into a relative frequency noise. The ring therefore feeds the stage devices from diodes that carry a quarter of the stage device's own current, rather than the 1/47 of the earlier cell.
 
-| Bit | MIM | Stage output |
-|---|---|---|
-| cap0 | 2 x 2 um pair in series (4.7 fF step) | phase1 |
-| cap1 | 2 x 2 um (9.5 fF) | phase2 |
-| cap2 | 2.86 x 2.86 um (19 fF) | phase3 |
-| cap3 | 4.12 x 4.12 um (37 fF) | phase1 |
-| cap4 | three of 3.24 x 3.24 um (3 x 23.4 fF) | all three |
-| cap5 | three of 4.58 x 4.58 um (3 x 45.4 fF) | all three |
-| cap6 | three of 6.5 x 6.5 um (3 x 89.5 fF) | all three |
-| cap7 | three of 9.23 x 9.23 um (3 x 178 fF) | all three |
+| Device | Size (um) | Current at tt | Role |
+|---|---|---|---|
+| Mibias, Mref | 16/8 | 20 uA | I0 diode and its copy |
+| Mpmirror | 32/2 | 20 uA | gate of the slices |
+| Mfixed slices | 85/1 a unit | 125 uA a unit | fixed current into nfixed |
+| Mnfixed, Mpcopy | 27/1 | 2 to 5 units (0.25 to 0.55 mA) | fixed sink diode, and its copy into pfixed |
+| Mpfixed | 203/1 | 2 to 5 units (0.25 to 0.55 mA) | fixed source diode |
+| Mnvctrl, Mpvcopy | 1.6/0.3 | 25 to 55 uA | vctrl sink diode, and its copy into pvctrl |
+| Mpvctrl | 3.75/0.3 | 25 to 55 uA | vctrl source diode |
 
-Every bit switch is an NMOS to vss with W in proportion to its capacitance (Ron x C under 10 ps).
+The fixed diodes are 1 um long. At the same gate voltage a 0.3 um stage device carries more per square than a 1 um diode, 2.2 times for the NMOS and 6.7 times for the PMOS at tt, so the diodes' widths are set for a current ratio of 4 and not a geometric one. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is. The I0 path in front of the slices (Mibias, Mref, Mpmirror and the bias block's output mirror) carries only 20 uA and is mirrored up about 100 times into a stage device, so it is quiet by gate area alone.
+
+### Tuning
+
+Each range slice holds a fixed PMOS into nfixed, two tail PMOS of a tenth of the unit each, and an lvt pair degenerated by a res_high_po resistor. The pair compares vctrl with vref, which is 0.25 of vdda from a res_high_po divider inside the ring, so it sits at the same fraction as vmid. As vctrl rises the pair steers more of its tail into nvctrl. The degeneration sets the slope, so K_VCO/f follows the ratio of two res_high_po resistances and I0 rather than the pair's gm. The range bits switch whole slices (weights 2, 1 and 2 units, so the current is 1, 1.5, 2 and 2.5 times), and the pair's transconductance scales with the current. The upper slices get 20 and 25 % more transconductance per unit than the base slice, because the ring's frequency follows its current less steeply at higher current.
+
+| Slice | Units | Rdeg | Pair (lvt) |
+|---|---|---|---|
+| base | 2 | 37.7 k | 12/0.5 |
+| range0 | 1 | 60.1 k | 6/0.5 |
+| range1 | 2 | 28.5 k | 12/0.5 |
+
+K_VCO/f still falls by about 20 % from cap 200 to cap 20 at every corner and range, because at small load the switches, and not the sources, set more of each edge. That spread is what remains of the ±10 % goal at ss (see Results).
+
+nvctrl and pvctrl are light (diodes of 1.6/0.3 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. A 20 mV step of vctrl applied with a 20 ps edge (ring and bias only, schematic, by hand) moves the frequency as follows:
+
+| Corner, band | 63 % | 90 % | Note |
+|---|---|---|---|
+| tt, range 2, cap 123 | 1.2 ns | 3.2 ns | 94 % after 14 periods, the rest within tens of ns |
+| ss, range 3, cap 86 | 2.2 ns | 4.2 ns | 95 % after 14 periods |
+| ff, range 1, cap 159 | 1.2 ns | 2.2 ns | 96 % after 14 periods |
+| tt, earlier cell, range 2, cap 82 | 8.0 ns | 15.0 ns | starve gates driven by 30 uA |
+
+### Band bank
+
+The bank is binary and placed as follows. cap0 is two MIMs in series, and its switch shorts the lower one, because 2 x 2 um is the smallest MIM. The upper bits are split evenly over the three stages and trimmed so that every carry steps by about one cap0 step at tt.
+
+| Bit | MIM | Stage output | Switch | Hold resistor |
+|---|---|---|---|---|
+| cap0 | 2.17 x 2.17 in series with 2 x 2 um (5.9 fF step) | phase1 | 1/0.15 | 79 k |
+| cap1 | 2 x 2 um (9.5 fF) | phase2 | 1/0.15 | 158 k |
+| cap2 | 2.77 x 2.77 um (17 fF) | phase3 | 1.5/0.15 | 94 k |
+| cap3 | 4 x 4 um (35 fF) | phase1 | 2.5/0.15 | 47 k |
+| cap4 | three of 3.215 x 3.215 um (3 x 23 fF) | all three | 1.5/0.15 | 71 k |
+| cap5 | three of 4.525 x 4.525 um (3 x 45 fF) | all three | 3/0.15 | 38 k |
+| cap6 | three of 6.36 x 6.36 um (3 x 85 fF) | all three | 6/0.15 | 19 k |
+| cap7 | three of 9.03 x 9.03 um (3 x 168 fF) | all three | 12/0.15 | 9.7 k |
+
+Every bit switch is an NMOS to vss with W in proportion to its capacitance. An open switch must not conduct when its drain swings below ground, so every lower plate is tied to vhold through an NMOS (gate high while the bit is open) and a res_high_po resistor, for an R x C of about 1.5 ns. The plate then swings about vhold (1.12 V at tt) and stays above ground. The hold has to be linear and vhold stiff, and vhold comes from an lvt PMOS follower of vref with 1 pF on it (see the note on the open-plate hold). A bit that opens with the ring running needs a few ns for its plate to settle onto vhold.
+
+The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.0 % at ss and +1.4 % at ff against -0.1 % at tt, because bits on one stage and bits on three weigh slightly differently at each corner. At ff this leaves a gap inside range 1 (see Results and the note on the bank carries).
 
 ## Bias
 
-I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the lvt PMOS mirror copies the current into Msense, into the core and out of ibias. With constant I0 the ring runs about 7 % slower at -40 °C and 5 % faster at 125 °C than at 27 °C. Msense is wide, so its Vgs falls with temperature and I0 drops from 21.2 uA at -40 °C to 18.1 uA at 125 °C. With this bias the ring's frequency (range 1, cap 64, vctrl at vmid, tt) is 2.6 % lower at -40 °C and 0.9 % lower at 125 °C than at 27 °C.
+I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the lvt PMOS mirror copies the current into Msense, into the core and out of ibias. With constant I0 the ring runs about 7 % slower at -40 °C and 5 % faster at 125 °C than at 27 °C. Msense is wide, so its Vgs falls with temperature and I0 drops from 21.2 uA at -40 °C to 18.1 uA at 125 °C. These figures are from the earlier ring and were not rerun for the two-pair ring.
 
 A weak pull-up drives the start-up device while the core is off and is pulled low once drive rises. pd high shuts the mirror, the core and the start-up, and ibias then falls to about 70 mV at the ring's diode. The window divider (240 k in total) stays on.
+
+The window is 0.12 of vdda wide (vlo 0.19, vhi 0.31 of vdda). A band is K_VCO/f x (vhi - vlo) wide, and 15 % overlap needs it to be at least 1/0.85 of the largest cap step. At 10 % under the typical K_VCO/f of 5.92 %/V and at 1.71 V that is 1.09 % against steps of up to 0.9 % at the fast end of range 0, where the cap0 step is largest. The earlier window of 0.10 of vdda left the top of range 0 at tt with steps as wide as its bands.
 
 vmid has a 3 pF MIM, because the mssf's T-switch dumps about 1 fC into it at every ph2 edge. With the divider's 45 k source resistance vmid settles with a 135 ns time constant.
 
 ## Testbench
 
-The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then measures every band (4 ranges x 256 cap codes) at both levels, vlo and vhi in two ngspice processes side by side. The cap code is stepped with the ring running, so the bias nodes settle once for each chunk of codes and not once for each band. A chunk starts the ring off its metastable point at its first code, skips 48 edges and measures 4 periods. Every later code arrives with a 100 ps edge, and the bench skips one edge and measures the next 4 periods. One transient has one time step, a fiftieth of the period of the chunk's fastest code with trap, so a chunk ends where the frequency has fallen by 15 % or after 64 codes. The lengths of the steps come from a coarse probe of cap 0, 64, 128, 192 and 255 in every range, interpolated by period. Note that a bit that opens with the ring running leaves its lower plate at a level set by the moment it opened, which moves the band by up to 0.2 % at tt and 1 % at ff (see the notes on how the bits were switched and on the stepped sweep).
+The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then measures every band (4 ranges x 256 cap codes) at both levels, vlo and vhi in two ngspice processes side by side. The cap code is stepped with the ring running, so the bias nodes settle once for each chunk of codes and not once for each band. A chunk starts the ring off its metastable point at its first code, skips 48 edges and measures 4 periods. Every later code arrives with a 100 ps edge, and the bench skips one edge, or four where the code opens a bit, and measures the next 4 periods. One transient has one time step, a fiftieth of the period of the chunk's fastest code with trap, so a chunk ends where the frequency has fallen by 15 % or after 64 codes. The lengths of the steps come from a coarse probe of cap 0, 64, 128, 192 and 255 in every range, interpolated by period.
 
 | Figure | Meaning |
 |---|---|
 | cover_low_ghz, cover_high_ghz | ends of the connected cover of all bands that holds 1.0 GHz |
 | overlap_pct | least overlap of neighbouring bands (by centre frequency) that reach into 0.8 to 1.2 GHz, as a share of the narrower width |
+| range_overlap_pct | least overlap of neighbouring cap codes inside one range, for the pairs that reach into 0.8 to 1.2 GHz, as a share of the narrower width; range_overlap_range and range_overlap_cap name the faster code of the worst pair |
 | kvco_pct_per_v | K_VCO/f of the band whose centre is nearest 1.0 GHz |
 | kvco_span_min_pct_per_v, kvco_span_max_pct_per_v | least and greatest K_VCO/f of the bands that reach into 0.8 to 1.2 GHz |
+| search_0g8_range, search_0g8_cap, search_0g8_kvco_pct_per_v | the band the sequencer's search picks for 0.8 GHz and its K_VCO/f, likewise for 1g0 and 1g2 |
+| kvco_spread_pct | largest deviation of those three K_VCO/f from the typical value at 1.0 GHz |
 | power_mw | ring plus bias from vdda over whole cycles, band nearest 1.2 GHz, vctrl at vmid |
 | vmid_v, vlo_v, vhi_v | bias outputs at the corner |
 | sweep_s | wall time of the bias point and the sweep |
+
+The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.92 %/V, range 2, cap 124 in the tt run below) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
 
 bands.csv in the run folder lists range, cap, f_lo_hz and f_hi_hz for every band. `python3 bench/ring/plot.py RUN/bands.csv` draws doc/plots/ring_tuning.png from it.
 
@@ -70,23 +116,25 @@ The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ri
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from the `ring` bench (stepped sweep) in the clean-clone CI run of commit 3e47806, with every bench of the configuration running at once on eight cores. The band nearest 1.0 GHz gives kvco_pct_per_v, and the band nearest 1.2 GHz gives power_mw.
+All figures are from the schematic with estimated wire loads, from the `ring` bench of this cell run alone (`signoff sim signoff/reissuesynth.toml ring --corner X`, stepped sweep).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.326 | 0.252 | 0.435 |
-| cover_high_ghz | 1.722 | 1.256 | 2.385 |
-| overlap_pct (15 or more) | 63.0 | 6.0 (missed) | 81.5 |
-| kvco_pct_per_v | 7.46 (range 2, cap 82) | 5.97 (range 1, cap 3) | 9.95 (range 1, cap 114) |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 6.2 to 8.3 | 5.4 to 6.9 | 4.7 to 10.5 |
-| power_mw | 3.34 (range 1, cap 14) | 3.52 (range 3, cap 21) | 4.22 (range 1, cap 73) |
-| vmid, vlo, vhi (V) | 0.454, 0.361, 0.547 | 0.431, 0.343, 0.519 | 0.477, 0.379, 0.574 |
-| sweep wall time | 15.5 min | 15.1 min | 16.0 min |
+| cover_low_ghz | 0.423 | 0.319 | 0.568 |
+| cover_high_ghz (ss: 1.53 or more) | 2.023 | 1.552 | 2.796 |
+| overlap_pct (15 or more) | 66.1 | 50.4 | 72.2 |
+| range_overlap_pct (15 or more) | 23.8 (range 0, cap 2) | 20.4 (range 0, cap 6) | **4.0 (range 1, cap 127), missed** |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 138: 5.88 | 2, 111: 5.76 | 0, 141: 5.99 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 124: 5.92 | 3, 86: 5.04 | 1, 161: 6.21 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 110: 5.46 | 3, 46: 4.77 | 1, 112: 6.11 |
+| kvco_spread_pct (10 or less) | 7.7 | **19.5, missed** | 5.0 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.11 to 8.38 | 4.61 to 5.86 | 5.74 to 6.54 |
+| power_mw | **6.88 (range 3, cap 110), over 4.5** | 4.74 (range 2, cap 26) | 8.99 (range 3, cap 213) |
+| vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
+| CPU time of the bench | 3.7 min (1.9 min of wall time) | 3.6 min (1.8 min of wall time) | 3.9 min (1.9 min of wall time) |
 
-The sweep is 2048 band runs in two ngspice processes, stepped with the ring running from one band to the next (note on the stepped ring sweep). The wall times above were taken with the machine shared by every other bench; the CPU time of the sweep was not recorded in that run.
+The tt run gives K_VCO/f of 5.92 %/V at 1.0 GHz against the aim of 5.8, 21 % under the 7.46 of the earlier cell. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 86 and 46, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at tt and ss, and at ff the cap 127 to 128 carry of range 1 leaves the least overlap. The 8.38 %/V at the top of the tt span is range 3, cap 128, the code after the largest carry, where the seven plates that open are still settling in the sweep. Its neighbour cap 129 reads 6.7 %/V and the rest of the span stays between 5.11 and 6.11 %/V.
 
-K_VCO/f moves with the corner (about 5 %/V at ss to 10 %/V at ff) and by up to 30 % between bands at one corner, so the loop model must take it per band from bands.csv rather than as one number.
+power_mw misses the 4.5 mW of the plan. About 2.6 mW of the 6.9 mW at tt (range 3) is bias current, chiefly the fixed diodes and their copies at a quarter of the stage current, and the rest is the stages (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
 
-At ss the overlap misses the specification's 15 %. The note on the ss band overlap gives the cause and the next fix. The figure judges all bands in frequency order, so the four ranges fill each other's gaps. Inside a single range, between 0.8 and 1.2 GHz (figures of the earlier sweep from a fresh operating point per band, not recomputed for the run above), the least overlap is 15.7 % (range 0) to 51 % (range 3) at tt, but ranges 1 and 2 have gaps at ff (-3.5 and -25 %) and every range but range 2 has one at ss. The sequencer's binary search inside one range can therefore end next to a gap at ss and ff.
-
-The frequency rises monotonically with vctrl from 0.15 to 0.9 V at ss and ff in range 0 at cap 0 and range 3 at cap 255, and its slope about halves at both ends. With the settling fix, find_preset at tt for 1.0 GHz returns range 3, cap 119 and vctrl 0.462 V, and the closed loop's pre-run, held open at that preset, ran at 0.9995 GHz.
+The device-noise estimate of the loop model was not rerun with this cell. A comparison by hand (tt, range 2, cap 123, .noise of replica stage devices on the four starve gates, schematic) puts the relative noise of the stage current at 1 MHz 11 dB under the earlier cell's, and 16 dB under it at 10 kHz. Taken against the model's -70.9 dBc/Hz flicker part of the earlier cell, that is about -82 dBc/Hz at 1 MHz from 1 GHz, an estimate, still above the -95 of the budget. The largest shared sources are now Mibias and Mref, Mpmirror and the bias block's output mirror, then Mnfixed and Mpcopy (note on the ring's phase noise).

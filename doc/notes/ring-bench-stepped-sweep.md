@@ -47,3 +47,7 @@ We tried two shorter sweeps at tt (`signoff sim signoff/reissuesynth.toml ring -
 | shorter steps | 48 | 3 | 9, 9 | 0.66 % (range 1, cap 128, f_hi) | 62.344 | 6.17 to 8.31 | 8.3 |
 
 The rms difference was only 0.02 to 0.03 %, but every band beyond 0.05 % lies at a carry (cap 4, 16, 32, 48, 64, 80, 96 or 128) or up to seven codes after one. Shorter steps move the instants at which the bits switch against the ring's phase, and the plates that open with the ring running then float to another level, so those bands move by up to 0.7 % and band widths by up to 30 % (10 % in the second try). The first try widened the K_VCO/f span to 9.99 %/V and the second moved overlap_pct by 0.6 points. The bench therefore keeps 48 edges and 4 periods. The CPU minutes of both tries were measured with the loop benches running on the same machine, like the 12.9 above.
+
+## Codes that open a bit
+
+With the open-plate holds a bit that opens leaves its lower plate to settle onto vhold (R x C about 1.5 ns), and the band read in the first edges after it came out low. At tt the code after the 63 to 64 carry of range 1 read 0.97 % under code 63 and rose again at code 65, which gave range_overlap_pct = -3.3 (ring bench, tt, schematic). The bench now skips four edges instead of one after a code that opens a bit. The code after the carry then reads in line with its neighbours, and the least overlap inside a range moved to range 0, cap 9 to 10 (1.5 %), where the cap0 and cap1 steps are largest. The sweep's CPU time at tt rose from 182 to 215 s on this machine.

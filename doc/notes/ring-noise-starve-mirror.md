@@ -22,10 +22,15 @@ the mirror current turns almost one for one into relative frequency noise. Mngat
 45 % of the total at tt (-73.8 dBc/Hz), mostly flicker, which for its 0.4 um² of gate is about
 1e-13 per Hz of the current at 1 MHz.
 
-The fix is not in the cell yet. The devices that carry the whole starve current need far more gate
-area, since flicker falls with W·L: Mngate, Mcopy and Mpgate with a smaller mirror ratio at the
-stage sources' and sinks' own length, and Mref, Mibias and Mpmirror several times larger. The
-fixed part of the bias can also be filtered with an RC before it is summed with the vctrl pair.
-ngate and pgate themselves must stay fast, because vctrl reaches the stages through them. Every
-change moves K_VCO and the bands, so the ring bench and this estimate must be rerun at all three
-corners.
+## Two starve pairs
+
+The ring now gives every stage a fixed pair and a vctrl pair (ring and bias document). The fixed pair carries about 90 % of the stage current from Mnfixed and Mpfixed, 1 um long and each carrying a quarter of the stage device it drives. The vctrl pair is fed from small 0.3 um diodes that carry a quarter of its own current. Mibias and Mref grew from 2/1 to 16/8 um. Nothing is filtered. An earlier attempt on the old topology (Mibias and Mref 6/3 um, Mngate and Mcopy 3.7/1.8 um, Mpgate 28/0.9 um, an RC filter) reached -81.2 dBc/Hz at tt, and its filter would have needed a bypass from the sequencer.
+
+The loop model's noise estimate was not rerun. Its split of the ring into stage devices and shared devices reads the nets ngate and pgate, which the new ring no longer has. By hand, a .noise run with replica stage devices (58/0.3 and 145/0.3 um, drain at 0.9 V) on nfixed and pfixed, and the same replicas on the earlier ring's ngate and pgate, compared the relative noise of a stage device's current (tt, range 2, schematic, replica's own noise included):
+
+| Ring | NMOS side, 10 kHz | NMOS side, 1 MHz | PMOS side, 10 kHz | PMOS side, 1 MHz |
+|---|---|---|---|---|
+| earlier ring (ngate, pgate) | 3.81e-6 | 5.84e-7 | 5.37e-6 | 8.08e-7 |
+| two-pair ring (nfixed, pfixed) | 8.74e-7 | 2.37e-7 | 5.80e-7 | 1.55e-7 |
+
+Per root hertz, averaged over the two sides, that is 11 dB lower at 1 MHz and 16 dB lower at 10 kHz. Scaled from the model's -70.9 dBc/Hz flicker part of the earlier ring, the new ring would sit near -82 dBc/Hz at 1 MHz from 1 GHz, an estimate that is still 13 dB over the budget. At 1 MHz the largest shared sources are now Mref and Mibias (1.1e-7 each, mostly their white noise at 20 uA), Mpmirror (8.8e-8), the bias block's Mpdiode and Mout (8.4e-8 and 8.0e-8), then Mnfixed (6.8e-8), against 6.0e-8 for one stage sink's own noise. The I0 path carries 20 uA into a ratio of about 100, so the next step is more current or gate area in Mpmirror and the bias block's output mirror, then a larger I0.
