@@ -74,12 +74,12 @@ The bank is binary and placed as follows. cap0 is two MIMs in series, and its sw
 | cap3 | 4 x 4 um (35 fF) | phase1 | 2.5/0.15 | 47 k |
 | cap4 | three of 3.215 x 3.215 um (3 x 23 fF) | all three | 1.5/0.15 | 71 k |
 | cap5 | three of 4.525 x 4.525 um (3 x 45 fF) | all three | 3/0.15 | 38 k |
-| cap6 | three of 6.36 x 6.36 um (3 x 85 fF) | all three | 6/0.15 | 19 k |
-| cap7 | three of 9.03 x 9.03 um (3 x 168 fF) | all three | 12/0.15 | 9.7 k |
+| cap6 | three of 6.36 x 6.36 um (3 x 86 fF) | all three | 6/0.15 | 19 k |
+| cap7 | three of 9 x 9 um (3 x 169 fF) | all three | 12/0.15 | 9.7 k |
 
 Every bit switch is an NMOS to vss with W in proportion to its capacitance. An open switch must not conduct when its drain swings below ground, so every lower plate is tied to vhold through an NMOS (gate high while the bit is open) and a res_high_po resistor, for an R x C of about 1.5 ns. The plate then swings about vhold (1.12 V at tt) and stays above ground. The hold has to be linear and vhold stiff, and vhold comes from an lvt PMOS follower of vref with 1 pF on it (see the note on the open-plate hold). A bit that opens with the ring running needs a few ns for its plate to settle onto vhold.
 
-The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.0 % at ss and +1.4 % at ff against -0.1 % at tt, because bits on one stage and bits on three weigh slightly differently at each corner. At ff this leaves a gap inside range 1 (see Results and the note on the bank carries).
+The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.3 % at ss and +1.1 % at ff against -0.4 % at tt, because bits on one stage and bits on three weigh slightly differently at each corner. cap6 and cap7 are trimmed a little light so that both ends keep 15 % inside each range between 0.8 and 1.2 GHz, with little margin (note on the bank carries).
 
 ## Bias
 
@@ -87,7 +87,7 @@ I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the
 
 A weak pull-up drives the start-up device while the core is off and is pulled low once drive rises. pd high shuts the mirror, the core and the start-up, and ibias then falls to about 70 mV at the ring's diode. The window divider (240 k in total) stays on.
 
-The window is 0.12 of vdda wide (vlo 0.19, vhi 0.31 of vdda). A band is K_VCO/f x (vhi - vlo) wide, and 15 % overlap needs it to be at least 1/0.85 of the largest cap step. At 10 % under the typical K_VCO/f of 5.92 %/V and at 1.71 V that is 1.09 % against steps of up to 0.9 % at the fast end of range 0, where the cap0 step is largest. The earlier window of 0.10 of vdda left the top of range 0 at tt with steps as wide as its bands.
+The window is 0.12 of vdda wide (vlo 0.19, vhi 0.31 of vdda). A band is K_VCO/f x (vhi - vlo) wide, and 15 % overlap needs it to be at least 1/0.85 of the largest cap step. At 10 % under the typical K_VCO/f of 5.81 %/V and at 1.71 V a band is 1.07 % wide, so steps up to 0.91 % are allowed. The largest steps inside a range between 0.8 and 1.2 GHz are the cap0 and cap1 steps at the fast end of range 0, about 0.95 % at ss, so the rule holds there only because range 0 has about 5.7 %/V at ss and its bands are about 1.2 % wide. The earlier window of 0.10 of vdda left the top of range 0 at tt with steps as wide as its bands.
 
 vmid has a 3 pF MIM, because the mssf's T-switch dumps about 1 fC into it at every ph2 edge. With the divider's 45 k source resistance vmid settles with a 135 ns time constant.
 
@@ -108,7 +108,7 @@ The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd
 | vmid_v, vlo_v, vhi_v | bias outputs at the corner |
 | sweep_s | wall time of the bias point and the sweep |
 
-The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.92 %/V, range 2, cap 124 in the tt run below) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
+The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.81 %/V, range 2, cap 125 in the tt run below) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
 
 bands.csv in the run folder lists range, cap, f_lo_hz and f_hi_hz for every band. `python3 bench/ring/plot.py RUN/bands.csv` draws doc/plots/ring_tuning.png from it.
 
@@ -120,20 +120,20 @@ All figures are from the schematic with estimated wire loads, from the `ring` be
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.423 | 0.319 | 0.568 |
+| cover_low_ghz | 0.424 | 0.319 | 0.570 |
 | cover_high_ghz (ss: 1.53 or more) | 2.023 | 1.552 | 2.796 |
-| overlap_pct (15 or more) | 66.1 | 50.4 | 72.2 |
-| range_overlap_pct (15 or more) | 23.8 (range 0, cap 2) | 20.4 (range 0, cap 6) | **4.0 (range 1, cap 127), missed** |
-| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 138: 5.88 | 2, 111: 5.76 | 0, 141: 5.99 |
-| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 124: 5.92 | 3, 86: 5.04 | 1, 161: 6.21 |
-| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 110: 5.46 | 3, 46: 4.77 | 1, 112: 6.11 |
-| kvco_spread_pct (10 or less) | 7.7 | **19.5, missed** | 5.0 |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.11 to 8.38 | 4.61 to 5.86 | 5.74 to 6.54 |
-| power_mw | **6.88 (range 3, cap 110), over 4.5** | 4.74 (range 2, cap 26) | 8.99 (range 3, cap 213) |
+| overlap_pct (15 or more) | 71.3 | 50.6 | 76.7 |
+| range_overlap_pct (15 or more) | 23.9 (range 0, cap 2) | 20.4 (range 0, cap 6) | 25.4 (range 1, cap 127) |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 138: 5.87 | 2, 111: 5.75 | 0, 142: 5.97 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 125: 5.81 | 3, 86: 5.02 | 1, 162: 6.24 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 110: 5.48 | 3, 46: 4.76 | 1, 112: 6.07 |
+| kvco_spread_pct (10 or less) | 5.7 | **18.0, missed** | 7.5 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.11 to 6.82 | 4.58 to 5.86 | 5.74 to 6.50 |
+| power_mw | **6.88 (range 3, cap 110), over 4.5** | 4.74 (range 2, cap 26) | 5.33 (range 0, cap 48) |
 | vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
-| CPU time of the bench | 3.7 min (1.9 min of wall time) | 3.6 min (1.8 min of wall time) | 3.9 min (1.9 min of wall time) |
+| CPU time of the bench | 3.6 min (1.8 min of wall time) | 3.5 min (1.8 min of wall time) | 3.8 min (2.0 min of wall time) |
 
-The tt run gives K_VCO/f of 5.92 %/V at 1.0 GHz against the aim of 5.8, 21 % under the 7.46 of the earlier cell. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 86 and 46, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at tt and ss, and at ff the cap 127 to 128 carry of range 1 leaves the least overlap. The 8.38 %/V at the top of the tt span is range 3, cap 128, the code after the largest carry, where the seven plates that open are still settling in the sweep. Its neighbour cap 129 reads 6.7 %/V and the rest of the span stays between 5.11 and 6.11 %/V.
+The tt run gives K_VCO/f of 5.81 %/V at 1.0 GHz against the aim of 5.8, 22 % under the 7.46 of the earlier cell. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 86 and 46, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest, and at the cap 127 to 128 carry of range 1 at ff. The 6.8 %/V at the top of the tt span is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. The rest of the span stays between 5.1 and 6.1 %/V.
 
 power_mw misses the 4.5 mW of the plan. About 2.6 mW of the 6.9 mW at tt (range 3) is bias current, chiefly the fixed diodes and their copies at a quarter of the stage current, and the rest is the stages (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
 

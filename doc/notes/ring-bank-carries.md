@@ -8,12 +8,12 @@ Splitting cap4 to cap7 evenly over the three stages brought the worst carry step
 
 The two-pair ring's bank was retrimmed with its open-plate holds so that every carry of range 1 stepped by 0.2 to 0.7 % at tt (scratch runs by hand before the last trim, schematic). The same bank stepped by -0.6 % at ss and +1.6 % at ff at cap 127 to 128, and by -0.05 and +1.5 % at cap 63 to 64. Against cap4, which sits on all three stages, cap7 weighs 7.72 at tt, 7.61 at ss and 8.04 at ff, and cap0 to cap3 on single stages hold their ratios within 1 to 3 %. A carry of the top bit is the difference of two sums of about 70 % of the frequency, so a 2 % change in the bits' relative weight moves it by more than a band's width.
 
-The carries also grow with the range, that is with the stage current. cap6 and cap7 were finally trimmed 1.6 % below the tt optimum, which trades the ss carries (negative steps, which only add overlap while they stay under a band's width) against the ff ones. The ring bench then gives these steps at cap 127 to 128 (schematic, the runs of the ring's results table):
+The carries also grow with the range, that is with the stage current. cap6 and cap7 were therefore trimmed below the tt optimum, cap6 by 1.6 % and cap7 by 2.2 % of capacitance, which trades the ss carries (negative steps, which only add overlap while they stay under a band's width) against the ff ones. The ring bench then gives these steps at cap 127 to 128 (schematic, the runs of the ring's results table):
 
 | Corner | range 0 | range 1 | range 2 | range 3 |
 |---|---|---|---|---|
-| tt | -0.50 % | -0.11 % | +0.21 % | +0.40 % |
-| ss | -1.56 % | -1.04 % | -0.66 % | -0.38 % |
-| ff | +0.85 % | +1.37 % | +1.73 % | +2.00 % |
+| tt | -0.81 % | -0.39 % | -0.11 % | +0.14 % |
+| ss | -1.87 % | -1.34 % | -0.96 % | -0.69 % |
+| ff | +0.53 % | +1.06 % | +1.44 % | +1.70 % |
 
-Only the pairs that reach into 0.8 to 1.2 GHz count for the overlap: ranges 1 to 3 at tt, range 3 at ss, and ranges 0 and 1 at ff. range_overlap_pct still misses at ff at range 1, cap 127 to 128 (results table of the ring). Closing it needs a bank whose upper bits are not compared with the sum of single-stage bits, for example the top three bits decoded into seven equal elements inside the ring, which cuts each carry's error by four.
+Only the pairs that reach into 0.8 to 1.2 GHz count for the overlap: ranges 1 to 3 at tt, range 3 at ss, and ranges 0 and 1 at ff. Before the last 0.7 % off cap7 the ff step of range 1 was 1.37 % and range_overlap_pct read 4.0 % there. It now reads 25 %, but the ff carries of ranges 2 and 3 and the ss carries of ranges 0 and 1 leave gaps outside 0.8 to 1.2 GHz, and the margin is small at both ends. A bank whose upper bits are not compared with the sum of single-stage bits would close it for good, for example the top three bits decoded into seven equal elements inside the ring, which cuts each carry's error by four.
