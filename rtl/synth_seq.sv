@@ -71,6 +71,12 @@ module synth_seq (
   localparam int CENTRE_PERIODS = 64;
   localparam int LOCK_TIMEOUT = 512;
   localparam int TRACK_PERIODS = 256;
+
+  // A tracking window steps cap when vclo outnumbers vchi by TRACK_NET of its
+  // 256 periods, or the other way round. A run of 256 in a row waits for the
+  // top of the modulator's ripple to leave the window (31 mV at 8.5), and a
+  // count of one side alone steps on the wide ripple near a fraction of 0.1.
+  localparam logic signed [9:0] TRACK_NET = 10'sd64;
   localparam logic [7:0] CAP_MIDDLE = 8'd128;
 
   // One cap step moves the band by roughly 1/256 of its frequency, so a new
@@ -117,8 +123,9 @@ module synth_seq (
   logic        trimmed;
 
   // tracking
-  logic [8:0]  track_high;
-  logic [8:0]  track_low;
+  logic [7:0]  track_period;
+  logic signed [9:0] track_net;
+  logic signed [9:0] track_net_next;
   logic [8:0]  track_blank;
 
   // comparator samples
@@ -136,6 +143,9 @@ module synth_seq (
   assign ratio_held = state == LOCKED && ratio_step <= (ratio_last >> TRACK_REACH_SHIFT);
   assign trimmed = state == RANGE || state == CAP || state == CENTRE || state == TAPS
                    || state == LOCKED;
+
+  // vclo periods less vchi periods in the tracking window, this one included
+  assign track_net_next = track_net + (vclo_q ? 10'sd1 : 10'sd0) - (vchi_q ? 10'sd1 : 10'sd0);
 
   // count error in 2^-16 cycles per reference period
   assign count_periods = state == RANGE ? 10'(RANGE_PERIODS) : 10'(CAP_PERIODS);
@@ -175,8 +185,8 @@ module synth_seq (
       code_slow    <= '0;
       error_slow   <= '0;
       extra        <= 1'b0;
-      track_high   <= '0;
-      track_low    <= '0;
+      track_period <= '0;
+      track_net    <= '0;
       track_blank  <= '0;
     end else if (frozen) begin
       // holdover keeps the codes, taps and preset, and stops the counter
@@ -399,8 +409,8 @@ module synth_seq (
             lol         <= 1'b0;
             retried     <= 1'b0;
             synth_valid <= 1'b1;
-            track_high  <= '0;
-            track_low   <= '0;
+            track_period <= '0;
+            track_net   <= '0;
             track_blank <= '0;
           end else if (timer == 10'(LOCK_TIMEOUT - 1)) begin
             lock_run <= 1'b0;
@@ -425,18 +435,19 @@ module synth_seq (
           end else if (track_blank != 0) begin
             track_blank <= track_blank - 1'b1;
           end else begin
-            track_high <= vchi_q ? track_high + 1'b1 : '0;
-            track_low  <= vclo_q ? track_low + 1'b1 : '0;
-            if (vchi_q && track_high == 9'(TRACK_PERIODS - 1)) begin
-              if (cap != 8'd0)
-                cap <= cap - 1'b1;
-              track_high  <= '0;
-              track_blank <= 9'(TRACK_PERIODS - 1);
-            end else if (vclo_q && track_low == 9'(TRACK_PERIODS - 1)) begin
-              if (cap != 8'hFF)
-                cap <= cap + 1'b1;
-              track_low   <= '0;
-              track_blank <= 9'(TRACK_PERIODS - 1);
+            track_period <= track_period + 1'b1;
+            track_net    <= track_net_next;
+            if (track_period == 8'(TRACK_PERIODS - 1)) begin
+              track_net <= '0;
+              if (track_net_next <= -TRACK_NET) begin
+                if (cap != 8'd0)
+                  cap <= cap - 1'b1;
+                track_blank <= 9'(TRACK_PERIODS - 1);
+              end else if (track_net_next >= TRACK_NET) begin
+                if (cap != 8'hFF)
+                  cap <= cap + 1'b1;
+                track_blank <= 9'(TRACK_PERIODS - 1);
+              end
             end
           end
         end

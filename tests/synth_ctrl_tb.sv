@@ -56,6 +56,9 @@ module synth_ctrl_tb;
   int    new_nint = 8;
   int    new_frac = 16'h8000;
   int    write_mode = 0;
+  int    low_every = 0;
+  int    high_every = 0;
+  bit    pattern_on = 1'b0;
 
   function automatic real ratio();
     return n_int + frac / 65536.0 + (dither ? 1.0 / 131072.0 : 0.0);
@@ -126,11 +129,22 @@ module synth_ctrl_tb;
   endtask
 
   // window comparators on vctrl
+  // With pattern_on they show a fixed ripple instead, vclo high in one
+  // period of every low_every and vchi in one of every high_every, half a
+  // pattern later and never in the same period.
+  int pattern_count = 0;
+
   always @(negedge ref_clk) begin
     #0.3;
     update_band();
-    vchi = closed && reached && deviation > WINDOW;
-    vclo = closed && reached && deviation < -WINDOW;
+    if (pattern_on) begin
+      pattern_count++;
+      vclo = low_every > 0 && pattern_count % low_every == 0;
+      vchi = !vclo && high_every > 0 && pattern_count % high_every == high_every / 2;
+    end else begin
+      vchi = closed && reached && deviation > WINDOW;
+      vclo = closed && reached && deviation < -WINDOW;
+    end
   end
 
   // modulus words, one per reference period, for the divider while in lock
@@ -493,6 +507,8 @@ module synth_ctrl_tb;
     void'($value$plusargs("new_nint=%d", new_nint));
     void'($value$plusargs("new_frac=%d", new_frac));
     void'($value$plusargs("write_mode=%d", write_mode));
+    void'($value$plusargs("low_every=%d", low_every));
+    void'($value$plusargs("high_every=%d", high_every));
 
     if (case_name == "cold_start" || case_name == "lock_hold") begin
       // cold start to lock, then a long hold
@@ -688,6 +704,43 @@ module synth_ctrl_tb;
       result("lol_rises", lol_rises);
       result("locked_after", locked);
       result("trim_change", int'(trim) - int'(trim_held));
+    end else if (case_name == "tracking_pattern") begin
+      // a fixed comparator ripple in lock, each cap step timed in periods
+      int steps_up, steps_down, first_step, least_gap, last_step;
+      start(32'h1);
+      wait_lock(20000.0);
+      result("locked", locked);
+      @(posedge ref_clk);
+      pattern_on = 1'b1;
+      cap_held = cap;
+      steps_up = 0;
+      steps_down = 0;
+      first_step = -1;
+      least_gap = -1;
+      last_step = -1;
+      lol_rises = 0;
+      for (int period = 1; period <= 1800; period++) begin
+        @(posedge ref_clk);
+        #1;
+        if (cap != cap_held) begin
+          if (cap > cap_held)
+            steps_up++;
+          else
+            steps_down++;
+          if (first_step < 0)
+            first_step = period;
+          else if (least_gap < 0 || period - last_step < least_gap)
+            least_gap = period - last_step;
+          last_step = period;
+          cap_held = cap;
+        end
+      end
+      result("steps_up", steps_up);
+      result("steps_down", steps_down);
+      result("first_step", first_step);
+      result("least_gap", least_gap);
+      result("lol_rises", lol_rises);
+      result("locked_after", locked);
     end else if (case_name == "apb_ranges") begin
       // writes in and out of the ratio range, with ENABLE low
       #50 rst_n = 1'b1;

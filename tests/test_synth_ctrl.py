@@ -175,6 +175,40 @@ def test_tracking_steps_cap_against_drift(image):
     assert figures["trim_change"] == 0
 
 
+# A window steps cap when vclo outnumbers vchi by 64 of its 256 periods, or
+# the other way round. One period in three is 85, one in five is 51.
+def test_tracking_steps_on_a_ripple_below_the_window(image):
+    figures = run(image, "tracking_pattern", low_every=2)
+    assert figures["locked"] == 1 and figures["locked_after"] == 1 and figures["lol_rises"] == 0
+    assert figures["steps_down"] == 0
+    assert figures["steps_up"] >= 3
+    # the window runs from lock, so the pattern's first step lands 128 to 512 periods in
+    assert 128 <= figures["first_step"] <= 515
+    # 255 periods of blanking and then a whole window
+    assert figures["least_gap"] == 511
+
+
+def test_tracking_steps_down_on_a_ripple_above_the_window(image):
+    figures = run(image, "tracking_pattern", high_every=3)
+    assert figures["steps_up"] == 0 and figures["steps_down"] >= 3
+    assert figures["least_gap"] == 511
+
+
+def test_tracking_threshold_lies_between_one_in_five_and_one_in_three(image):
+    figures = run(image, "tracking_pattern", low_every=5)
+    assert figures["steps_up"] == 0 and figures["steps_down"] == 0
+    figures = run(image, "tracking_pattern", low_every=3)
+    assert figures["steps_up"] >= 3 and figures["steps_down"] == 0
+
+
+def test_tracking_holds_on_a_ripple_across_both_levels(image):
+    # vclo and vchi alternate, as with a ripple wider than the window
+    figures = run(image, "tracking_pattern", low_every=2, high_every=2)
+    assert figures["steps_up"] == 0 and figures["steps_down"] == 0
+    figures = run(image, "tracking_pattern", low_every=3, high_every=4)
+    assert figures["steps_up"] == 0 and figures["steps_down"] == 0
+
+
 # NINT and FRACTION as read after each write of the apb_ranges case
 REFUSED_WRITES = {
     "nint_7": (10, 0), "nint_13": (10, 0), "nint_26": (10, 0),
