@@ -138,7 +138,21 @@ The monitor needs fbdiv running. Before the first ENABLE, or with pd high, the r
 
 ## Tracking
 
-In lock the sequencer watches vchi and vclo. If either stays high for 256 periods, cap steps by one code, towards a faster band for vchi and a slower one for vclo, and tracking then pauses for 256 periods while the loop settles. The hysteresis comes from the vlo to vhi window itself, since one cap step moves vctrl back by less than the window. The trim never moves in lock, because a single comparator has no dead band and would toggle between two codes. Drift is left to a restart.
+In lock the sequencer keeps the band centred against drift with the window comparators vchi and vclo. It counts them over windows of 256 reference periods, the first one starting at lock, adding one for each period with vclo high and taking one away for each period with vchi high. At the end of a window the count decides:
+
+| Count at the end of a window | Action |
+|---|---|
+| +64 or more | cap + 1 (slower band), then 255 periods without counting |
+| −64 or less | cap − 1 (faster band), then 255 periods without counting |
+| anything else | nothing, and the next window starts |
+
+The pause lets the loop settle on the new code before the next window, so two steps are at least 511 periods apart. cap stops at 0 and 255.
+
+The count is a net share rather than a run of equal samples because vctrl carries the modulator's ripple. At 8.5 the ripple has period 2 and is about 31 mV peak to peak, so once its trough reaches vlo, vclo is high in every other period and the count reads +128. A tracker that waits for 256 high samples in a row steps only when the ripple's top has also crossed, with vctrl a whole ripple lower. The other extreme is a fraction near 0.1, where vctrl spreads from 0.29 to 0.62 V over both levels with its mean near the middle. In 250 µs holds of the model at the logic bench's hold ratios (tt, schematic fit), a 256-period window held up to 48 vclo periods (at 8.1) and up to 26 vchi periods (at 11.1 with dither), but one never outnumbered the other by more than 33, so these cases hold their code. A ripple that crosses both levels equally cancels in the count, so it never starts a step.
+
+The hysteresis comes from the vlo to vhi window itself. One cap step moves vctrl by 45 to 90 mV at tt near the codes of the 8.5 ramp (0.25 to 0.5 % at 5.6 %/V in range 1), less than the 221 mV window minus the ripple, so the code after a step sits well inside the window and the opposite comparator stays low. The trim never moves in lock, because a single comparator has no dead band and would toggle between two codes. Drift of the detector's centre is left to a restart.
+
+Note that the tracker can only act once vctrl has reached vlo or vhi. In a drift towards a faster ring, vctrl therefore touches vlo before every step, and the XOR margin at low ratios is set by vlo and by how far the detector's centre has drifted, not by the tracker. In the logic bench's ramp from 27 to 125 °C at 8.5 the centre moves from 0.450 to 0.488 V, the trough before each step sits at 0.341 V, and the margin is 81.6 ps (logic bench at tt, schematic).
 
 ## Changing the ratio
 
@@ -153,7 +167,7 @@ What the sequencer does next depends on its state and on the size of the change.
 | range, cap, centre tap or tap enable | any | The band search restarts in the same way |
 | idle, trim, failed or holdover | any | The sequence starts again from the trim, as after ENABLE |
 
-With the band override set, a change that the tracker cannot hold restarts from the trim and goes straight to the centre tap on the given band. No ratio change sets lol. Each change is judged against the ratio just before it, so a ramp of small steps is held, and the band follows it only as fast as the tracker steps cap (one code in 256 periods). A faster ramp can take the loop out of lock, and the slip then sets lol and restarts the sequence, as any slip does.
+With the band override set, a change that the tracker cannot hold restarts from the trim and goes straight to the centre tap on the given band. No ratio change sets lol. Each change is judged against the ratio just before it, so a ramp of small steps is held, and the band follows it only as fast as the tracker steps cap (one code in 511 periods). A faster ramp can take the loop out of lock, and the slip then sets lol and restarts the sequence, as any slip does.
 
 In the directed test from 10.25 to 8.5 in lock, the search runs the range and cap steps without the trim, and the locked pin rises again 8.0 µs after the write. A change from 10.25 to 10.27 is held.
 
@@ -180,7 +194,7 @@ Each clock and each clock edge has its own reset synchronizer (ref, fbdiv rising
 
 ## Verification
 
-The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3763 generic cells, 652 of them flip-flops, before mapping to sky130hd).
+The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3789 generic cells, 652 of them flip-flops, before mapping to sky130hd).
 
 `bench/reset` is the reset test (bench `reset`, row logic_reset). It runs the clocks, drives every input to a fixed level, applies rst_n and presetn, reads every register once and prints `unknown_outputs`, the number of output bits that were ever X or Z from the assertion of reset onwards. It reads 0 (`signoff sim signoff/reissuesynth.toml reset --corner tt`, logic simulation in Icarus).
 
@@ -201,6 +215,8 @@ The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with 
 | loop that never locks | one retry, then calfail | two tap enables, calfail |
 | band override with CENTRE_ONLY | no search, lock on the given band with the outer taps off | locked, tapen low |
 | oscillator drifting 2 % in lock | cap steps, no lol, trim frozen | 6 steps |
+| comparator pattern in lock: vclo in one period of 2, 3 or 5, vchi in one of 3 | a step every 511 periods for one in 2 or 3, none for one in 5 | 4 steps in 1800 periods for each of vclo in 2, vclo in 3 (up) and vchi in 3 (down), 511 periods apart, none for vclo in 5 |
+| vclo and vchi alternating, and vclo in one of 3 with vchi in one of 4 | no step | none |
 | NINT written as 7, 13 and 0x1A, NINT 12 over a fraction, a fraction over NINT 12, FRACTION 0x14000, RATIO 7.5 and 12.25 | pslverr, no register changes, the ref domain's ratio unchanged | as expected |
 | NINT 12 and 11, FRACTION 0x4000 at 11, RATIO 8.5, FRACTION 0 and then NINT 12 | accepted without pslverr | as expected |
 | pslverr sampled every nanosecond through those writes, and on every read | high only in a write's access phase, with pready high | never outside it |
