@@ -25,19 +25,19 @@ XMslice1 slice1 range1n vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as
 * upper slices' pairs get 20 to 25 % more transconductance per unit, because
 * the ring's frequency follows its current less steeply at higher current,
 * so K_VCO/f holds within a few % over the ranges at one cap code.
-XMfixedbase nfixed pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.6 ps=340.6 $ 2 units of about 0.12 mA into nfixed
+Xrfixedbase vdda nfixed vss sky130_fd_pr__res_high_po_1p41 l=15.15
 XMtailbasea tailbasea pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMtailbaseb tailbaseb pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMctrlbase vss vctrl tailbasea vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
 XMcentrebase nvctrl vref tailbaseb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches Mctrl
 Xrdegbase tailbasea tailbaseb vss sky130_fd_pr__res_high_po_0p35 l=33.37 $ sets the slice transconductance
-XMfixed0 nfixed pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=85 l=1 ad=24.65 as=24.65 pd=170.6 ps=170.6 $ 1 unit
+Xrfixed0 slice0 nfixed vss sky130_fd_pr__res_high_po_1p41 l=22.9
 XMtail0a tail0a pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
 XMtail0b tail0b pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
 XMctrl0 vss vctrl tail0a vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt reads vctrl down to 0.15 V
 XMcentre0 nvctrl vref tail0b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Mctrl
 Xrdeg0 tail0a tail0b vss sky130_fd_pr__res_high_po_0p35 l=53.52 $ sets the slice transconductance
-XMfixed1 nfixed pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.6 ps=340.6 $ 2 units
+Xrfixed1 slice1 nfixed vss sky130_fd_pr__res_high_po_1p41 l=15.14
 XMtail1a tail1a pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMtail1b tail1b pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMctrl1 vss vctrl tail1a vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
