@@ -25,19 +25,19 @@ XMslice1 slice1 range1n vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as
 * upper slices' pairs get 20 to 25 % more transconductance per unit, because
 * the ring's frequency follows its current less steeply at higher current,
 * so K_VCO/f holds within a few % over the ranges at one cap code.
-Xrfixedbase vdda nfixed vss sky130_fd_pr__res_high_po_1p41 l=15.15
+Xrfixedbase vdda nfixed vss sky130_fd_pr__res_high_po_1p41 l=13.92
 XMtailbasea tailbasea pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMtailbaseb tailbaseb pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMctrlbase vss vctrl tailbasea vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
 XMcentrebase nvctrl vref tailbaseb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches Mctrl
 Xrdegbase tailbasea tailbaseb vss sky130_fd_pr__res_high_po_0p35 l=33.37 $ sets the slice transconductance
-Xrfixed0 slice0 nfixed vss sky130_fd_pr__res_high_po_1p41 l=22.9
+Xrfixed0 slice0 nfixed vss sky130_fd_pr__res_high_po_1p41 l=25.25
 XMtail0a tail0a pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
 XMtail0b tail0b pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
 XMctrl0 vss vctrl tail0a vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt reads vctrl down to 0.15 V
 XMcentre0 nvctrl vref tail0b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Mctrl
 Xrdeg0 tail0a tail0b vss sky130_fd_pr__res_high_po_0p35 l=53.52 $ sets the slice transconductance
-Xrfixed1 slice1 nfixed vss sky130_fd_pr__res_high_po_1p41 l=15.14
+Xrfixed1 slice1 nfixed vss sky130_fd_pr__res_high_po_1p41 l=16.7
 XMtail1a tail1a pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMtail1b tail1b pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
 XMctrl1 vss vctrl tail1a vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
@@ -50,7 +50,7 @@ Xrdeg1 tail1a tail1b vss sky130_fd_pr__res_high_po_0p35 l=25.1 $ sets the slice 
 * area. At equal gate voltage a 0.3 um stage device carries more per square
 * than a 1 um diode (2.2 times for the NMOS, 6.7 times for the PMOS), and
 * the fixed diodes' widths include that. nfixed and pfixed carry no filter.
-XMnfixed nfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ fixed sink diode, a quarter of a stage sink's current
+XMnfixed nfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=90 l=4 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed sink diode, a quarter of a stage sink's current
 XMpcopy pfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ copy of nfixed for the PMOS side
 XMpfixed pfixed pfixed vdda vdda sky130_fd_pr__pfet_01v8 w=203 l=1 ad=58.87 as=58.87 pd=406.6 ps=406.6 $ fixed source diode, a quarter of a stage source's current
 XMnvctrl nvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ vctrl sink diode, a quarter of Mnc, light node
