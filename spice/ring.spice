@@ -5,7 +5,7 @@
 * I0 from the bias block
 XMibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I0 diode, 128 um2 for flicker
 XMref pmirror ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I0 copy for the slices
-XMpmirror pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ slice gate, 64 um2 for flicker
+XMpmirror pmirror pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail gate, 64 um2 for flicker
 
 * window centre
 Xrtop vdda vref vss sky130_fd_pr__res_high_po_0p35 l=107.4 $ 120 k
@@ -20,41 +20,46 @@ XMrange1p range1n range1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 XMslice1 slice1 range1n vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ drop under 10 mV
 
 * fixed current and V-to-I slices
-* Each slice adds a fixed current into nfixed and a degenerated lvt pair
-* whose vref side feeds nvctrl. The range bits switch whole slices. The
-* upper slices' pairs get 20 to 25 % more transconductance per unit, because
-* the ring's frequency follows its current less steeply at higher current,
-* so K_VCO/f holds within a few % over the ranges at one cap code.
-Xrfixedbase vdda nfixed vss sky130_fd_pr__res_high_po_1p41 l=13.92
-XMtailbasea tailbasea pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
-XMtailbaseb tailbaseb pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
+* Each slice adds a fixed current into nfixed through a res_high_po_1p41
+* resistor, and a degenerated lvt pair whose vref side feeds nvctrl. The
+* fixed current does not come from I0, so the I0 chain's noise reaches only
+* the vctrl share of the stage current. The range bits switch whole slices.
+* nfixed rises with the range, so each resistor is set for the nfixed level
+* of its range (0.85, 0.91, 0.94 and 0.99 V at tt). The upper slices' pairs
+* get more transconductance per unit, because the ring's frequency follows
+* its current less steeply at higher current.
+Xrfixedbase vdda nfixed vss sky130_fd_pr__res_high_po_1p41 l=13.92 $ 3.5 k, 0.27 mA into nfixed at range 0
+XMtailbasea tailbasea pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a copy of I0
+XMtailbaseb tailbaseb pmirror vdda vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a copy of I0
 XMctrlbase vss vctrl tailbasea vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
 XMcentrebase nvctrl vref tailbaseb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches Mctrl
-Xrdegbase tailbasea tailbaseb vss sky130_fd_pr__res_high_po_0p35 l=33.37 $ sets the slice transconductance
-Xrfixed0 slice0 nfixed vss sky130_fd_pr__res_high_po_1p41 l=25.25
-XMtail0a tail0a pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
-XMtail0b tail0b pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a tenth of the unit
+Xrdegbase tailbasea tailbaseb vss sky130_fd_pr__res_high_po_0p35 l=38.77 $ sets the slice transconductance
+Xrfixed0 slice0 nfixed vss sky130_fd_pr__res_high_po_1p41 l=25.25 $ 6.1 k, range 1 at 0.40 mA
+XMtail0a tail0a pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a copy of I0
+XMtail0b tail0b pmirror slice0 vdda sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ half the slice tail, a copy of I0
 XMctrl0 vss vctrl tail0a vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt reads vctrl down to 0.15 V
 XMcentre0 nvctrl vref tail0b vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Mctrl
-Xrdeg0 tail0a tail0b vss sky130_fd_pr__res_high_po_0p35 l=53.52 $ sets the slice transconductance
-Xrfixed1 slice1 nfixed vss sky130_fd_pr__res_high_po_1p41 l=16.7
-XMtail1a tail1a pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
-XMtail1b tail1b pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a tenth of the unit
+Xrdeg0 tail0a tail0b vss sky130_fd_pr__res_high_po_0p35 l=51.68 $ sets the slice transconductance
+Xrfixed1 slice1 nfixed vss sky130_fd_pr__res_high_po_1p41 l=16.7 $ 4.1 k, range 2 at 0.45 mA and range 3 at 0.55 mA
+XMtail1a tail1a pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a copy of I0
+XMtail1b tail1b pmirror slice1 vdda sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ half the slice tail, a copy of I0
 XMctrl1 vss vctrl tail1a vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt reads vctrl down to 0.15 V
 XMcentre1 nvctrl vref tail1b vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches Mctrl
-Xrdeg1 tail1a tail1b vss sky130_fd_pr__res_high_po_0p35 l=25.1 $ sets the slice transconductance
+Xrdeg1 tail1a tail1b vss sky130_fd_pr__res_high_po_0p35 l=29.18 $ sets the slice transconductance
 
 * starve gates
-* Every diode here feeds all three stages at once, so each carries a quarter
-* of the stage device it drives, and the fixed ones are 1 um long for gate
-* area. At equal gate voltage a 0.3 um stage device carries more per square
-* than a 1 um diode (2.2 times for the NMOS, 6.7 times for the PMOS), and
-* the fixed diodes' widths include that. nfixed and pfixed carry no filter.
-XMnfixed nfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=90 l=4 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ fixed sink diode, a quarter of a stage sink's current
+* Every diode here feeds all three stages at once, so each carries about a
+* quarter of the stage device it drives and is long for gate area. A long
+* diode is weaker per square at equal gate voltage than a 0.3 um stage
+* device, so its width is set to the level of the 0.3 um ratio and not to
+* a geometric one. Mnvctrl and Mpvcopy at 0.9 um raise the vctrl gain of the
+* NMOS side by about 19 %, which the slices' Rdeg takes back. nfixed and
+* pfixed carry no filter.
+XMnfixed nfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=133 l=6 ad=38.57 as=38.57 pd=266.58 ps=266.58 $ fixed sink diode, 800 um2 for flicker
 XMpcopy pfixed nfixed vss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ copy of nfixed for the PMOS side
 XMpfixed pfixed pfixed vdda vdda sky130_fd_pr__pfet_01v8 w=203 l=1 ad=58.87 as=58.87 pd=406.6 ps=406.6 $ fixed source diode, a quarter of a stage source's current
-XMnvctrl nvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ vctrl sink diode, a quarter of Mnc, light node
-XMpvcopy pvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ copy of nvctrl for the PMOS side
+XMnvctrl nvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ vctrl sink diode, a quarter of Mnc, 2.7 um2 for flicker
+XMpvcopy pvctrl nvctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of nvctrl for the PMOS side
 XMpvctrl pvctrl pvctrl vdda vdda sky130_fd_pr__pfet_01v8 w=3.75 l=0.3 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ vctrl source diode, a quarter of Mpc, light node
 
 * three starved stages
