@@ -24,9 +24,9 @@ SEARCH_TARGETS_HZ = (0.8e9, 1.0e9, 1.2e9)
 REFERENCE_HZ = 100e6
 
 # K_VCO/f of the band that the band search picks for 1.0 GHz at tt (range 2,
-# cap 125 in the ring bench's tt run of the two-pair ring, schematic). A bench
-# at ss or ff cannot see the tt run, so the spread is taken against this.
-TT_KVCO_AT_1GHZ = 0.0581
+# cap 122 in the ring bench's tt run of the resistor-fed ring, schematic). A
+# bench at ss or ff cannot see the tt run, so the spread is taken against this.
+TT_KVCO_AT_1GHZ = 0.0584
 
 
 def sweep(folder, vdd, levels):

@@ -1,8 +1,8 @@
 # Ring oscillator and bias
 
-The oscillator is a three-stage current-starved ring. Each stage is an inverter pair of switches between two PMOS sources and two NMOS sinks. One source and one sink of every stage form the fixed pair, which carries about 90 % of the current from a bias made quiet by gate area. The other two form the vctrl pair, which carries only the share that sets K_VCO. The band is chosen by range[1:0], which scales both currents together, and by cap[7:0], a binary cap_mim_m3_1 bank on the stage outputs. A two-inverter buffer restores full-swing CMOS on vco and drives the 60 fF of the four vco loads.
+The oscillator is a three-stage current-starved ring. Each stage is an inverter pair of switches between two PMOS sources and two NMOS sinks. One source and one sink of every stage form the fixed pair, which carries about 90 % of the current from res_high_po resistors into a large diode. The other two form the vctrl pair, which carries only the share that sets K_VCO and is fed from I0. The band is chosen by range[1:0], which scales both currents together, and by cap[7:0], a binary cap_mim_m3_1 bank on the stage outputs. A two-inverter buffer restores full-swing CMOS on vco and drives the 60 fF of the four vco loads.
 
-The bias block makes I0 (about 20 uA) and the three window levels vmid, vlo and vhi for the mssf.
+The bias block makes I0 (about 20 uA) for the ring's V-to-I and the three window levels vmid, vlo and vhi for the mssf.
 
 ## Ports
 
@@ -27,33 +27,38 @@ The stage switches are 48/0.15 um and 24/0.15 um. The fixed source and sink are 
 
 ### Fixed bias
 
-Every device that feeds the stages' gates reaches all three stages at once, so its noise moves the three stage currents together, and a relative noise of that current turns almost one for one into a relative frequency noise. The ring therefore feeds the stage devices from diodes that carry a quarter of the stage device's own current, rather than the 1/47 of the earlier cell.
+Every device that feeds the stages' gates reaches all three stages at once, so its noise moves the three stage currents together, and a relative noise of that current turns almost one for one into a relative frequency noise. The fixed current therefore does not come from I0. Three res_high_po_1p41 resistors, one from vdda and one from each range switch, drive nfixed, where a 133/6 um diode sets the gate of the stage sinks. A resistor's own noise is thermal and small at these currents, and the I0 chain (Mibias, Mref, Mpmirror and the bias block's mirror) now reaches only the vctrl share of the stage current, which cut its noise by about 20 dB. The diodes carry about a quarter of the stage device they drive.
 
 | Device | Size (um) | Current at tt | Role |
 |---|---|---|---|
-| Mibias, Mref | 16/8 | 20 uA | I0 diode and its copy |
-| Mpmirror | 32/2 | 20 uA | gate of the slices |
-| Mfixed slices | 85/1 a unit | 125 uA a unit | fixed current into nfixed |
-| Mnfixed, Mpcopy | 27/1 | 2 to 5 units (0.25 to 0.55 mA) | fixed sink diode, and its copy into pfixed |
-| Mpfixed | 203/1 | 2 to 5 units (0.25 to 0.55 mA) | fixed source diode |
-| Mnvctrl, Mpvcopy | 1.6/0.3 | 25 to 55 uA | vctrl sink diode, and its copy into pvctrl |
+| Rfixedbase | res_high_po_1p41, l = 13.92 (3.5 k) | 0.27 mA | fixed current from vdda, every range |
+| Rfixed0 | l = 25.25 (6.1 k) | 0.12 mA | fixed current from slice0 |
+| Rfixed1 | l = 16.7 (4.1 k) | 0.18 mA | fixed current from slice1 |
+| Mnfixed | 133/6 | 0.27 to 0.55 mA | fixed sink diode |
+| Mpcopy | 27/1 | 0.25 to 0.55 mA | copy of nfixed into pfixed |
+| Mpfixed | 203/1 | 0.25 to 0.55 mA | fixed source diode |
+| Mnvctrl, Mpvcopy | 3/0.9 | 25 to 55 uA | vctrl sink diode, and its copy into pvctrl |
 | Mpvctrl | 3.75/0.3 | 25 to 55 uA | vctrl source diode |
+| Mibias, Mref | 16/8 | 20 uA | I0 diode and its copy |
+| Mpmirror | 32/2 | 20 uA | gate of the slice tails |
 
-The fixed diodes are 1 um long. At the same gate voltage a 0.3 um stage device carries more per square than a 1 um diode, 2.2 times for the NMOS and 6.7 times for the PMOS at tt, so the diodes' widths are set for a current ratio of 4 and not a geometric one. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is. The I0 path in front of the slices (Mibias, Mref, Mpmirror and the bias block's output mirror) carries only 20 uA and is mirrored up about 100 times into a stage device, so it is quiet by gate area alone.
+nfixed rises with the current (0.85, 0.91, 0.94 and 0.99 V in ranges 0 to 3 at tt), so a resistor gives less current in the higher ranges than its share of a mirror would. The resistor lengths put nfixed at the level of the earlier I0-fed ring in every range, with range 1 and range 3 about 10 % and 3 % above it. Range 3 needs that to keep 1.53 GHz at ss, and range 1 is the cheapest place to take it. The long diodes are weaker per square at equal gate voltage than the 0.3 um stage devices, so their widths are set to the levels of the earlier diodes (27/1 and 1.6/0.3 um) and not to a geometric ratio. At 0.9 um the vctrl diodes also have a lower gm at the same current, which raises the vctrl gain of the NMOS side by about 19 %, and the slices' Rdeg takes that back. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is.
+
+The resistor current follows vdda, since it is (vdda - nfixed)/R, and it holds within +4 and -6 % from -40 to 125 °C (range 2, tt). The earlier I0-fed current fell with temperature, which partly offset the ring's own rise (Bias).
 
 ### Tuning
 
-Each range slice holds a fixed PMOS into nfixed, two tail PMOS of a tenth of the unit each, and an lvt pair degenerated by a res_high_po resistor. The pair compares vctrl with vref, which is 0.25 of vdda from a res_high_po divider inside the ring, so it sits at the same fraction as vmid. As vctrl rises the pair steers more of its tail into nvctrl. The degeneration sets most of the slope (the pair's 2/gm is about a fifth of Rdeg), so K_VCO/f follows res_high_po ratios and I0 more than the pair's gm. The range bits switch whole slices (weights 2, 1 and 2 units, so the current is 1, 1.5, 2 and 2.5 times), and the pair's transconductance scales with the current. The upper slices get 20 and 25 % more transconductance per unit than the base slice, because the ring's frequency follows its current less steeply at higher current.
+Each range slice holds a fixed resistor into nfixed, two tail PMOS mirrored from I0, and an lvt pair degenerated by a res_high_po resistor. The pair compares vctrl with vref, which is 0.25 of vdda from a res_high_po divider inside the ring, so it sits at the same fraction as vmid. As vctrl rises the pair steers more of its tail into nvctrl. The degeneration sets most of the slope (the pair's 2/gm is about a fifth of Rdeg), so K_VCO/f follows res_high_po ratios and I0 more than the pair's gm. The range bits switch whole slices (fixed current 1, 1.45, 1.65 and 2.0 times that of range 0 at tt), and the pair's transconductance scales with the tail. The range0 and range1 slices get more transconductance for their share of the current than the base slice, because the ring's frequency follows its current less steeply at higher current.
 
-| Slice | Units | Rdeg | Pair (lvt) |
+| Slice | Tail (units of 17/1 um) | Rdeg | Pair (lvt) |
 |---|---|---|---|
-| base | 2 | 37.7 k | 12/0.5 |
-| range0 | 1 | 60.1 k | 6/0.5 |
-| range1 | 2 | 28.5 k | 12/0.5 |
+| base | 2 | 43.7 k | 12/0.5 |
+| range0 | 1 | 58.1 k | 6/0.5 |
+| range1 | 2 | 33.0 k | 12/0.5 |
 
 K_VCO/f still falls by about 20 % from cap 200 to cap 20 at every corner and range, because at small load the switches, and not the sources, set more of each edge. That dependence on the cap code is why the spread misses ±10 % at ss (see Results).
 
-nvctrl and pvctrl are light (diodes of 1.6/0.3 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. A 20 mV step of vctrl applied with a 20 ps edge (ring and bias only, schematic, by hand) moves the frequency as follows:
+nvctrl and pvctrl are light (diodes of 3/0.9 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. The ring bench fits its response to a small vctrl step as a delay and a pole (tune_delay_ns, tune_pole_mhz), which the loop model takes at its corner. The longer vctrl diodes moved the pole from 231 to about 210 MHz at tt (ring bench, schematic). A 20 mV step of vctrl applied with a 20 ps edge to the cell before that change (ring and bias only, schematic, by hand) moved the frequency as follows:
 
 | Corner, band | 63 % | 90 % | Note |
 |---|---|---|---|
@@ -83,7 +88,18 @@ The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.
 
 ## Bias
 
-I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the lvt PMOS mirror copies the current into Msense, into the core and out of ibias. With constant I0 the ring runs about 7 % slower at -40 °C and 5 % faster at 125 °C than at 27 °C. Msense is wide, so its Vgs falls with temperature and I0 drops from 21.2 uA at -40 °C to 18.1 uA at 125 °C. These figures are from the earlier ring and were not rerun for the two-pair ring.
+I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the lvt PMOS mirror copies the current into Msense, into the core and out of ibias. Msense is wide, so its Vgs falls with temperature and I0 drops from 21.3 uA at -40 °C to 20.1 uA at 27 °C and 18.2 uA at 125 °C (tt, ring as load). I0 now feeds only the slice tails, so its temperature coefficient sets K_VCO and no longer the fixed current. The fixed current from the resistors changes little with temperature (Fixed bias), and the ring's own rise with temperature is then no longer offset. The band frequencies at vmid move as follows (tt, 1.8 V, schematic, by hand with the ring bench's band deck):
+
+| Band | Cell | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|---|
+| range 0, cap 128 | I0-fed fixed current | 0.585 GHz (-7.8 %) | 0.635 GHz | 0.646 GHz (+1.8 %) |
+| range 0, cap 128 | resistor-fed fixed current | 0.523 GHz (-16.4 %) | 0.625 GHz | 0.712 GHz (+13.9 %) |
+| range 2, cap 122 | I0-fed fixed current | 0.947 GHz (-6.3 %) | 1.011 GHz | 1.042 GHz (+3.1 %) |
+| range 2, cap 122 | resistor-fed fixed current | 0.887 GHz (-11.3 %) | 1.000 GHz | 1.095 GHz (+9.5 %) |
+| range 3, cap 64 | I0-fed fixed current | 1.388 GHz (-4.9 %) | 1.460 GHz | 1.493 GHz (+2.3 %) |
+| range 3, cap 64 | resistor-fed fixed current | 1.352 GHz (-8.3 %) | 1.475 GHz | 1.567 GHz (+6.3 %) |
+
+The band search runs at every enable, so this shows as a different band at each temperature. A drift after lock must be followed by the tracker's cap steps, about 0.12 %/K in range 2 against 0.06 %/K before.
 
 A weak pull-up drives the start-up device while the core is off and is pulled low once drive rises. pd high shuts the mirror, the core and the start-up, and ibias then falls to about 70 mV at the ring's diode. The window divider (240 k in total) stays on.
 

@@ -14,3 +14,5 @@ K_VCO/f depends on the cap code. Scratch runs at vlo and vhi (two-pair ring befo
 At small load the switches set more of each edge, so the frequency follows the starve current less steeply. The range slices were first given equal transconductance per unit, and K_VCO/f at cap 128 then fell from 7.1 %/V in range 0 to 6.0 %/V in range 3 at tt. The range0 and range1 slices now have 20 and 25 % more transconductance per unit, which flattens the ranges to within about 5 % at one cap code.
 
 What is left is the cap code. At ss the search puts 1.0 and 1.2 GHz in range 3 (cap 86 and 46), because ss is slow, and 1.2 GHz lands at a low cap code, where K_VCO/f is lowest (4.76 %/V against 5.81 at tt). Neither the range weights nor the overall gain can fix that, since the spread is a ratio. The stage would need switches stronger against the sources at small load, or a vctrl share that grows towards cap 0, and both move the bands and the power.
+
+With the resistor-fed fixed current and the retrimmed slices (ring bench, schematic), the spread reads 6.4 % at tt, 3.7 % at ff and still misses at ss, where the search picks range 3 at cap 88 and 48 for 1.0 and 1.2 GHz (5.15 and 4.83 %/V against 5.84 at tt).

@@ -60,3 +60,30 @@ The loop model's noise estimate was not rerun. Its split of the ring into stage 
 | two-pair ring (nfixed, pfixed) | 8.74e-7 | 2.37e-7 | 5.80e-7 | 1.55e-7 |
 
 Per root hertz, averaged over the two sides, that is 11 dB lower at 1 MHz and 16 dB lower at 10 kHz. Scaled from the model's -70.9 dBc/Hz flicker part of the earlier ring, the new ring would sit near -82 dBc/Hz at 1 MHz from 1 GHz, an estimate that is still 13 dB over the budget. At 1 MHz the largest shared sources are now Mref and Mibias (1.1e-7 each, mostly their white noise at 20 uA), Mpmirror (8.8e-8), the bias block's Mpdiode and Mout (8.4e-8 and 8.0e-8), then Mnfixed (6.8e-8), against 6.0e-8 for one stage sink's own noise. The I0 path carries 20 uA into a ratio of about 100, so the next step is more current or gate area in Mpmirror and the bias block's output mirror, then a larger I0.
+
+## Fixed current from resistors
+
+The model bench on the merged two-pair ring (tt, schematic, a5fcd78) gave 17.20 ps of jitter against a noiseless residue of 10.04 ps, so about 14 ps was the ring's. Nearly all of it came from the I0 chain, because I0 set the fixed current: Mref 7.34 ps, Mibias 6.96, Mpmirror 5.82, the bias block's Mpdiode 5.23 and Mout 4.98 ps through the loop. More current and longer devices in that chain would have needed about 14 dB for each of the five. We took the chain out of the fixed current instead. Three res_high_po_1p41 resistors from vdda and the two range switches now drive nfixed, and I0 feeds only the slice tails, so its noise reaches only the vctrl share of the stage current. The resistors' own noise is thermal and came out at 0.36 ps or less.
+
+The steps below were each judged by the model bench at tt (schematic, device noise estimated). The jitter is the model's jitter row and the residue its noiseless figure.
+
+| Cell | jitter (ps) | residue (ps) | ring_pn (dBc/Hz) | largest shared sources through the loop (ps) |
+|---|---|---|---|---|
+| fixed current from I0 (a5fcd78) | 17.20 | 10.04 | -79.93 | Mref 7.34, Mibias 6.96, Mpmirror 5.82 |
+| resistor feed, Mnfixed 27/1 | 10.53 | 9.04 | -88.12 | Mnfixed 3.93, Mnvctrl 2.85, Mpcopy 1.34 |
+| Mnfixed 90/4 | 10.24 | 9.23 | -90.01 | Mnvctrl 2.81, Mnfixed 1.95, Mpcopy 1.30 |
+| Mnvctrl and Mpvcopy 3/0.9, Rdeg 12 % longer | 10.09 | 9.34 | -91.57 | Mnfixed 1.95, Mnvctrl 1.49, Mpcopy 1.29 |
+| Mnfixed 133/6, Rdeg retrimmed (final) | 10.09 | 9.37 | -91.72 | Mnfixed 1.78, Mnvctrl 1.51, Mpcopy 1.29 |
+
+The I0 chain is now 0.8 ps or less a device (Mref 0.80, Mibias 0.75, Mpmirror 0.63). The resistor feed alone, at ss, gave 9.61 ps, -91.42 dBc/Hz and Mnfixed at 2.28 ps. Figures of the final cell at every corner are in the ring and bias document.
+
+A few things did not work as first set.
+
+- Resistor lengths that gave every range its earlier nfixed level left range 3 at ss with 412 to 424 uA against 436 uA in the I0-fed ring (operating point, ss, by hand), which would take the top of ss under 1.53 GHz, so they were not put on the bench. Range 3 got its current back through the range0 resistor, which puts range 1 about 10 % above its earlier current.
+- That extra current in range 1 lowered its K_VCO/f. The bench's search band for 0.8 GHz at tt fell to 5.30 %/V and the spread at tt rose to 8.8 % (ring bench, tt, resistor feed with Mnfixed 27/1). A 14 % shorter Rdeg in the range0 slice brought it to 5.64 %/V.
+- The first 0.9 um vctrl diodes, with every Rdeg 12 % longer, gave 6.01 %/V at 1.0 GHz at tt. Every Rdeg was then lengthened by 3.5 % more, for 5.84 %/V.
+- Growing Mnfixed from 360 to 800 um² took it only from 1.95 to 1.78 ps, so more gate area on that diode has little left to give.
+
+The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which is what keeps 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried.
+
+What is left over 1.5 ps are Mnfixed and, at some corners, Mnvctrl. The stage sink Mns1 (1.74 ps at tt) is a stage's own device and is not judged as shared. The next steps would be a larger Mpcopy and Mnfixed ratio against the stage devices, at the price of diode current, or longer stage devices, at the price of speed at ss.
