@@ -58,7 +58,7 @@ Each range slice holds a fixed resistor into nfixed, two tail PMOS mirrored from
 
 K_VCO/f still falls by about 20 % from cap 200 to cap 20 at every corner and range, because at small load the switches, and not the sources, set more of each edge. That dependence on the cap code is why the spread misses ±10 % at ss (see Results).
 
-nvctrl and pvctrl are light (diodes of 3/0.9 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. The ring bench fits its response to a small vctrl step as a delay and a pole (tune_delay_ns, tune_pole_mhz), which the loop model takes at its corner. The longer vctrl diodes moved the pole from 231 to about 210 MHz at tt (ring bench, schematic). A 20 mV step of vctrl applied with a 20 ps edge to the cell before that change (ring and bias only, schematic, by hand) moved the frequency as follows:
+nvctrl and pvctrl are light (diodes of 3/0.9 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. The ring bench fits its response to a small vctrl step as a delay and a pole (tune_delay_ns, tune_pole_mhz), which the loop model takes at its corner. With the 0.9 um vctrl diodes the fit reads 0.32 ns and 245 MHz at tt, against 0.23 ns and 231 MHz with the earlier 1.6/0.3 um diodes (ring bench, schematic). A 20 mV step of vctrl applied with a 20 ps edge to the cell before that change (ring and bias only, schematic, by hand) moved the frequency as follows:
 
 | Corner, band | 63 % | 90 % | Note |
 |---|---|---|---|
@@ -136,21 +136,30 @@ All figures are from the schematic with estimated wire loads, from the `ring` be
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.424 | 0.319 | 0.570 |
-| cover_high_ghz (ss: 1.53 or more) | 2.023 | 1.552 | 2.796 |
-| overlap_pct (15 or more) | 71.3 | 50.6 | 76.7 |
-| range_overlap_pct (15 or more) | 23.9 (range 0, cap 2) | 20.4 (range 0, cap 6) | 25.4 (range 1, cap 127) |
-| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 138: 5.87 | 2, 111: 5.75 | 0, 142: 5.97 |
-| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 125: 5.81 | 3, 86: 5.02 | 1, 162: 6.24 |
-| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 110: 5.48 | 3, 46: 4.76 | 1, 112: 6.07 |
-| kvco_spread_pct (10 or less) | 5.7 | **18.0, missed** | 7.5 |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.11 to 6.82 | 4.58 to 5.86 | 5.74 to 6.50 |
-| power_mw | **6.88 (range 3, cap 110), over 4.5** | 4.74 (range 2, cap 26) | 5.33 (range 0, cap 48) |
+| cover_low_ghz | 0.417 | 0.320 | 0.565 |
+| cover_high_ghz (ss: 1.53 or more) | 2.042 | 1.562 | 2.870 |
+| overlap_pct (15 or more) | 70.6 | 50.2 | 64.6 |
+| range_overlap_pct (15 or more) | 23.6 (range 0, cap 2) | 20.2 (range 0, cap 6) | 44.0 (range 0, cap 63) |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 154: 5.64 | 2, 109: 5.90 | 0, 139: 5.76 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 122: 5.84 | 3, 88: 5.15 | 0, 84: 5.67 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 113: 5.44 | 3, 48: 4.83 | 1, 131: 5.59 |
+| kvco_spread_pct (10 or less) | 6.9 | **17.3, missed** | 4.2 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.20 to 6.71 | 4.81 to 5.94 | 5.47 to 6.28 |
+| power_mw | **6.02 (range 2, cap 78), over 4.5** | 4.71 (range 2, cap 25) | **7.13 (range 1, cap 131), over 4.5** |
 | vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
-| CPU time of the bench | 3.6 min (1.8 min of wall time) | 3.5 min (1.8 min of wall time) | 3.8 min (2.0 min of wall time) |
+| tune_delay_ns, tune_pole_mhz | 0.32, 245 | 0.35, 133 | 0.30, 367 |
+| sweep_s (wall time of the sweep) | 107 | 105 | 111 |
 
-The tt run gives K_VCO/f of 5.81 %/V at 1.0 GHz against the aim of 5.8, 22 % under the 7.46 of the earlier cell. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 86 and 46, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest, and at the cap 127 to 128 carry of range 1 at ff. The 6.8 %/V at the top of the tt span is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. The rest of the span stays between 5.1 and 6.1 %/V.
+The tt run gives K_VCO/f of 5.84 %/V at 1.0 GHz against the aim of 5.8. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 88 and 48, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest. The 6.7 %/V at the top of the tt span is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. The rest of the span stays between 5.2 and 6.1 %/V.
 
-power_mw misses the 4.5 mW of the plan. About 2.6 mW of the 6.9 mW at tt (range 3) is bias current, chiefly the fixed diodes and their copies at a quarter of the stage current, and the rest is the stages (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
+power_mw misses the 4.5 mW of the plan at tt and ff. The band nearest 1.2 GHz is now in range 2 at tt and range 1 at ff, and a given band draws about what it drew with the I0-fed fixed current (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
 
-The device-noise estimate of the loop model was not rerun with this cell. A comparison by hand (tt, range 2, cap 123, .noise of replica stage devices on the four starve gates, schematic) puts the relative noise of the stage current at 1 MHz 11 dB under the earlier cell's, and 16 dB under it at 10 kHz. Taken against the model's -70.9 dBc/Hz flicker part of the earlier cell, that is about -82 dBc/Hz at 1 MHz from 1 GHz, an estimate, still above the -95 of the budget. The largest shared sources are now Mibias and Mref, Mpmirror and the bias block's output mirror, then Mnfixed and Mpcopy (note on the ring's phase noise).
+The loop model's device-noise estimate (model bench, schematic, band nearest 1.025 GHz) gives the following for this cell. The I0 chain's devices are 0.8 ps or less each at tt. What is left over 1.5 ps are the fixed sink diode Mnfixed (1.78, 1.23 and 2.89 ps at tt, ss and ff) and the vctrl sink diode Mnvctrl (1.51, 1.10 and 2.51 ps), and at ff a stage's own sink Mns1 reaches 3.58 ps (note on the ring's phase noise).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps, 10.25, 10 kHz to 50 MHz (15 or less, estimate) | 10.09 | 9.50 | 9.99 |
+| noiseless residue (ps) | 9.37 | 7.33 | 8.20 |
+| ring_pn_dbc, L(1 MHz) at 1 GHz (-95 or less) | **-91.72, missed** | **-94.12, missed** | **-88.52, missed** |
+| shared_jitter_max_ps (1.5 or less) | **1.78 (Mnfixed), missed** | 1.41 (Mpcopy) | **2.89 (Mnfixed), missed** |
+| bandwidth (MHz) | 5.80 to 6.28 | 4.85 to 6.64 | 5.20 to 5.73 |

@@ -15,4 +15,4 @@ At small load the switches set more of each edge, so the frequency follows the s
 
 What is left is the cap code. At ss the search puts 1.0 and 1.2 GHz in range 3 (cap 86 and 46), because ss is slow, and 1.2 GHz lands at a low cap code, where K_VCO/f is lowest (4.76 %/V against 5.81 at tt). Neither the range weights nor the overall gain can fix that, since the spread is a ratio. The stage would need switches stronger against the sources at small load, or a vctrl share that grows towards cap 0, and both move the bands and the power.
 
-With the resistor-fed fixed current and the retrimmed slices (ring bench, schematic), the spread reads 6.4 % at tt, 3.7 % at ff and still misses at ss, where the search picks range 3 at cap 88 and 48 for 1.0 and 1.2 GHz (5.15 and 4.83 %/V against 5.84 at tt).
+With the resistor-fed fixed current and the retrimmed slices (ring bench, schematic), the spread reads 6.9 % at tt and 4.2 % at ff. It still misses at ss (17.3 %), where the search picks range 3 at cap 88 and 48 for 1.0 and 1.2 GHz (5.15 and 4.83 %/V against 5.84 at tt).

@@ -86,4 +86,4 @@ A few things did not work as first set.
 
 The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which is what keeps 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried.
 
-What is left over 1.5 ps are Mnfixed and, at some corners, Mnvctrl. The stage sink Mns1 (1.74 ps at tt) is a stage's own device and is not judged as shared. The next steps would be a larger Mpcopy and Mnfixed ratio against the stage devices, at the price of diode current, or longer stage devices, at the price of speed at ss.
+What is left over 1.5 ps are Mnfixed (1.78 and 2.89 ps at tt and ff) and Mnvctrl (1.51 and 2.51 ps), while ss meets the row at 1.41 ps (Mpcopy). The stage sink Mns1 (1.74 ps at tt, 3.58 ps at ff) is a stage's own device and is not judged as shared. The next steps would be a larger Mpcopy and Mnfixed ratio against the stage devices, at the price of diode current, or longer stage devices, at the price of speed at ss.
