@@ -84,6 +84,6 @@ A few things did not work as first set.
 - The first 0.9 um vctrl diodes, with every Rdeg 12 % longer, gave 6.01 %/V at 1.0 GHz at tt. Every Rdeg was then lengthened by 3.5 % more, for 5.84 %/V.
 - Growing Mnfixed from 360 to 800 um² took it only from 1.95 to 1.78 ps, so more gate area on that diode has little left to give.
 
-The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which is what keeps 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried.
+The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which is what keeps 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried. The resistor feed also follows vdda. The band at range 2, cap 122 moves by 1.0 % per 10 mV of vdda against 0.58 % for the I0-fed ring (tt, by hand with the ring bench's band deck).
 
 What is left over 1.5 ps are Mnfixed (1.78 and 2.89 ps at tt and ff) and Mnvctrl (1.51 and 2.51 ps), while ss meets the row at 1.41 ps (Mpcopy). The stage sink Mns1 (1.74 ps at tt, 3.58 ps at ff) is a stage's own device and is not judged as shared. The next steps would be a larger Mpcopy and Mnfixed ratio against the stage devices, at the price of diode current, or longer stage devices, at the price of speed at ss.
