@@ -63,7 +63,7 @@ Per root hertz, averaged over the two sides, that is 11 dB lower at 1 MHz and 16
 
 ## Fixed current from resistors
 
-The model bench on the merged two-pair ring (tt, schematic, a5fcd78) gave 17.20 ps of jitter against a noiseless residue of 10.04 ps, so about 14 ps was the ring's. Nearly all of it came from the I0 chain, because I0 set the fixed current: Mref 7.34 ps, Mibias 6.96, Mpmirror 5.82, the bias block's Mpdiode 5.23 and Mout 4.98 ps through the loop. More current and longer devices in that chain would have needed about 14 dB for each of the five. We took the chain out of the fixed current instead. Three res_high_po_1p41 resistors from vdda and the two range switches now drive nfixed, and I0 feeds only the slice tails, so its noise reaches only the vctrl share of the stage current. The resistors' own noise is thermal and came out at 0.36 ps or less.
+The model bench on the merged two-pair ring (tt, schematic, a5fcd78) gave 17.20 ps of jitter against a noiseless residue of 10.04 ps, so about 14 ps was the ring's. Nearly all of it came from the I0 chain, because I0 set the fixed current: Mref 7.34 ps, Mibias 6.96, Mpmirror 5.82, the bias block's Mpdiode 5.23 and Mout 4.98 ps through the loop. More current and longer devices in that chain would have needed about 14 dB for each of the five. We took the chain out of the fixed current instead. Three res_high_po_1p41 resistors from vdda and the two range switches now drive nfixed, and I0 feeds only the slice tails, so its noise reaches only the vctrl share of the stage current. The resistors' own noise is thermal and came out at 0.41 ps or less.
 
 The steps below were each judged by the model bench at tt (schematic, device noise estimated). The jitter is the model's jitter row and the residue its noiseless figure.
 
@@ -75,7 +75,7 @@ The steps below were each judged by the model bench at tt (schematic, device noi
 | Mnvctrl and Mpvcopy 3/0.9, Rdeg 12 % longer | 10.09 | 9.34 | -91.57 | Mnfixed 1.95, Mnvctrl 1.49, Mpcopy 1.29 |
 | Mnfixed 133/6, Rdeg retrimmed (final) | 10.09 | 9.37 | -91.72 | Mnfixed 1.78, Mnvctrl 1.51, Mpcopy 1.29 |
 
-The I0 chain is now 0.8 ps or less a device (Mref 0.80, Mibias 0.75, Mpmirror 0.63). The resistor feed alone, at ss, gave 9.61 ps, -91.42 dBc/Hz and Mnfixed at 2.28 ps. Figures of the final cell at every corner are in the ring and bias document.
+The I0 chain is now 0.8 ps or less a device (Mref 0.80, Mibias 0.75, Mpmirror 0.63). The ring's part of the jitter, taken as the root of the difference of squares against the residue, fell from 14.0 to 3.7 ps at tt. At ff the I0-fed ring gave 21.12 ps against a residue of 9.27 ps (model bench, ff, a5fcd78), -77.72 dBc/Hz and Mref at 9.42 ps, and the final cell gives 9.99 ps against 8.20 ps, so the ring's part fell from 19.0 to 5.7 ps there. The resistor feed alone, at ss, gave 9.61 ps, -91.42 dBc/Hz and Mnfixed at 2.28 ps. Figures of the final cell at every corner are in the ring and bias document.
 
 A few things did not work as first set.
 
