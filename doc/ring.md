@@ -42,7 +42,7 @@ Every device that feeds the stages' gates reaches all three stages at once, so i
 | Mibias, Mref | 16/8 | 20 uA | I0 diode and its copy |
 | Mpmirror | 32/2 | 20 uA | gate of the slice tails |
 
-nfixed rises with the current (0.85, 0.91, 0.94 and 0.99 V in ranges 0 to 3 at tt), so a resistor gives less current in the higher ranges than its share of a mirror would. The resistor lengths put nfixed at the level of the earlier I0-fed ring in every range, with range 1 and range 3 about 10 % and 3 % above it. Range 3 needs that to keep 1.53 GHz at ss, and range 1 is the cheapest place to take it. The long diodes are weaker per square at equal gate voltage than the 0.3 um stage devices, so their widths are set to the levels of the earlier diodes (27/1 and 1.6/0.3 um) and not to a geometric ratio. At 0.9 um the vctrl diodes also have a lower gm at the same current, which raises the vctrl gain of the NMOS side by about 19 %, and the slices' Rdeg takes that back. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is.
+nfixed rises with the current (0.85, 0.91, 0.94 and 0.99 V in ranges 0 to 3 at tt), so a resistor gives less current in the higher ranges than its share of a mirror would. The resistor lengths put nfixed near the level of the earlier I0-fed ring in every range. Range 3 needs a little more than its plain share to keep 1.53 GHz at ss, and a shorter range0 resistor gives it, which leaves range 1 with about 12 % more current than before (operating point, tt). The long diodes are weaker per square at equal gate voltage than the 0.3 um stage devices, so their widths are set to the levels of the earlier diodes (27/1 and 1.6/0.3 um) and not to a geometric ratio. At 0.9 um the vctrl diodes also have a lower gm at the same current, which raises the vctrl gain of the NMOS side by about 19 %, and the slices' Rdeg takes that back. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is.
 
 The resistor current follows vdda, since it is (vdda - nfixed)/R. The band at range 2, cap 122 moves by 10.1 % from 1.75 to 1.85 V with vctrl at vmid (tt, by hand with the ring bench's band deck), about 1.0 % per 10 mV of vdda against 0.58 % for the I0-fed ring. A ripple on vdda therefore moves the frequency about 17 times as much as the same ripple on vctrl, and vdda must be kept quiet. The resistor current holds within +4 and -6 % from -40 to 125 °C (range 2, tt). The earlier I0-fed current fell with temperature, which partly offset the ring's own rise (Bias).
 

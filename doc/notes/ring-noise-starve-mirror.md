@@ -79,7 +79,7 @@ The I0 chain is now 0.8 ps or less a device (Mref 0.80, Mibias 0.75, Mpmirror 0.
 
 A few things did not work as first set.
 
-- Resistor lengths that gave every range its earlier nfixed level left range 3 at ss with 412 to 424 uA against 436 uA in the I0-fed ring (operating point, ss, by hand), which would take the top of ss under 1.53 GHz, so they were not put on the bench. Range 3 got its current back through the range0 resistor, which puts range 1 about 10 % above its earlier current.
+- Resistor lengths that gave every range its earlier nfixed level left range 3 at ss with 412 to 424 uA against 436 uA in the I0-fed ring (operating point, ss, by hand), which would take the top of ss under 1.53 GHz, so they were not put on the bench. Range 3 got its current back through the range0 resistor, which puts range 1 about 12 % above its earlier current.
 - That extra current in range 1 lowered its K_VCO/f. The bench's search band for 0.8 GHz at tt fell to 5.30 %/V and the spread at tt rose to 8.8 % (ring bench, tt, resistor feed with Mnfixed 27/1). A 14 % shorter Rdeg in the range0 slice brought it to 5.64 %/V.
 - The first 0.9 um vctrl diodes, with every Rdeg 12 % longer, gave 6.01 %/V at 1.0 GHz at tt. Every Rdeg was then lengthened by 3.5 % more, for 5.84 %/V.
 - Growing Mnfixed from 360 to 800 um² took it only from 1.95 to 1.78 ps, so more gate area on that diode has little left to give.
