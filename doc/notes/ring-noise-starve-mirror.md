@@ -75,7 +75,7 @@ The steps below were each judged by the model bench at tt (schematic, device noi
 | Mnvctrl and Mpvcopy 3/0.9, Rdeg 12 % longer | 10.09 | 9.34 | -91.57 | Mnfixed 1.95, Mnvctrl 1.49, Mpcopy 1.29 |
 | Mnfixed 133/6, Rdeg retrimmed (final) | 10.09 | 9.37 | -91.72 | Mnfixed 1.78, Mnvctrl 1.51, Mpcopy 1.29 |
 
-The I0 chain is now 0.8 ps or less a device (Mref 0.80, Mibias 0.75, Mpmirror 0.63). The ring's part of the jitter, taken as the root of the difference of squares against the residue, fell from 14.0 to 3.7 ps at tt. At ff the I0-fed ring gave 21.12 ps against a residue of 9.27 ps (model bench, ff, a5fcd78), -77.72 dBc/Hz and Mref at 9.42 ps, and the final cell gives 9.99 ps against 8.20 ps, so the ring's part fell from 19.0 to 5.7 ps there. The resistor feed alone, at ss, gave 9.61 ps, -91.42 dBc/Hz and Mnfixed at 2.28 ps. Figures of the final cell at every corner are in the ring and bias document.
+The I0 chain is now 0.8 ps or less a device (Mref 0.80, Mibias 0.75, Mpmirror 0.63). The ring's part of the jitter, taken as the root of the difference of squares against the residue, fell from 14.0 to 3.7 ps at tt. At ff the I0-fed ring gave 21.12 ps against a residue of 9.27 ps (model bench, ff, a5fcd78), -77.72 dBc/Hz and Mref at 9.42 ps, and the final cell gives 9.99 ps against 8.20 ps, so the ring's part fell from 19.0 to 5.7 ps there. At ss the final cell gives 9.50 ps against 7.33 ps (6.0 ps for the ring), against 16.38 ps for the I0-fed ring, whose residue at ss was not rerun. The resistor feed alone, at ss, gave 9.61 ps, -91.42 dBc/Hz and Mnfixed at 2.28 ps. Figures of the final cell at every corner are in the ring and bias document.
 
 A few things did not work as first set.
 
@@ -84,6 +84,6 @@ A few things did not work as first set.
 - The first 0.9 um vctrl diodes, with every Rdeg 12 % longer, gave 6.01 %/V at 1.0 GHz at tt. Every Rdeg was then lengthened by 3.5 % more, for 5.84 %/V.
 - Growing Mnfixed from 360 to 800 um² took it only from 1.95 to 1.78 ps, so more gate area on that diode has little left to give.
 
-The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which is what keeps 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried. The resistor feed also follows vdda. The band at range 2, cap 122 moves by 1.0 % per 10 mV of vdda against 0.58 % for the I0-fed ring (tt, by hand with the ring bench's band deck).
+The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which helps keep 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried. The resistor feed also follows vdda. The band at range 2, cap 122 moves by 1.0 % per 10 mV of vdda against 0.58 % for the I0-fed ring (tt, by hand with the ring bench's band deck).
 
 What is left over 1.5 ps are Mnfixed (1.78 and 2.89 ps at tt and ff) and Mnvctrl (1.51 and 2.51 ps), while ss meets the row at 1.41 ps (Mpcopy). The stage sink Mns1 (1.74 ps at tt, 3.58 ps at ff) is a stage's own device and is not judged as shared. The next steps would be a larger Mpcopy and Mnfixed ratio against the stage devices, at the price of diode current, or longer stage devices, at the price of speed at ss.
