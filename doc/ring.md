@@ -1,8 +1,8 @@
 # Ring oscillator and bias
 
-The oscillator is a three-stage current-starved ring. Each stage is an inverter pair of switches between two PMOS sources and two NMOS sinks. One source and one sink of every stage form the fixed pair, which carries about 90 % of the current from a bias made quiet by gate area. The other two form the vctrl pair, which carries only the share that sets K_VCO. The band is chosen by range[1:0], which scales both currents together, and by cap[7:0], a binary cap_mim_m3_1 bank on the stage outputs. A two-inverter buffer restores full-swing CMOS on vco and drives the 60 fF of the four vco loads.
+The oscillator is a three-stage current-starved ring. Each stage is an inverter pair of switches between two PMOS sources and two NMOS sinks. One source and one sink of every stage form the fixed pair, which carries about 90 % of the current from res_high_po resistors into a large diode. The other two form the vctrl pair, which carries only the share that sets K_VCO and is fed from I0. The band is chosen by range[1:0], which scales both currents together, and by cap[7:0], a binary cap_mim_m3_1 bank on the stage outputs. A two-inverter buffer restores full-swing CMOS on vco and drives the 60 fF of the four vco loads.
 
-The bias block makes I0 (about 20 uA) and the three window levels vmid, vlo and vhi for the mssf.
+The bias block makes I0 (about 20 uA) for the ring's V-to-I and the three window levels vmid, vlo and vhi for the mssf.
 
 ## Ports
 
@@ -27,33 +27,38 @@ The stage switches are 48/0.15 um and 24/0.15 um. The fixed source and sink are 
 
 ### Fixed bias
 
-Every device that feeds the stages' gates reaches all three stages at once, so its noise moves the three stage currents together, and a relative noise of that current turns almost one for one into a relative frequency noise. The ring therefore feeds the stage devices from diodes that carry a quarter of the stage device's own current, rather than the 1/47 of the earlier cell.
+Every device that feeds the stages' gates reaches all three stages at once, so its noise moves the three stage currents together, and a relative noise of that current turns almost one for one into a relative frequency noise. The fixed current therefore does not come from I0. Three res_high_po_1p41 resistors, one from vdda and one from each range switch, drive nfixed, where a 133/6 um diode sets the gate of the stage sinks. A resistor's own noise is thermal and small at these currents, and the I0 chain (Mibias, Mref, Mpmirror and the bias block's mirror) now reaches only the vctrl share of the stage current, which cut its noise by about 20 dB. The diodes carry about a quarter of the stage device they drive.
 
 | Device | Size (um) | Current at tt | Role |
 |---|---|---|---|
-| Mibias, Mref | 16/8 | 20 uA | I0 diode and its copy |
-| Mpmirror | 32/2 | 20 uA | gate of the slices |
-| Mfixed slices | 85/1 a unit | 125 uA a unit | fixed current into nfixed |
-| Mnfixed, Mpcopy | 27/1 | 2 to 5 units (0.25 to 0.55 mA) | fixed sink diode, and its copy into pfixed |
-| Mpfixed | 203/1 | 2 to 5 units (0.25 to 0.55 mA) | fixed source diode |
-| Mnvctrl, Mpvcopy | 1.6/0.3 | 25 to 55 uA | vctrl sink diode, and its copy into pvctrl |
+| Rfixedbase | res_high_po_1p41, l = 13.92 (3.5 k) | 0.27 mA | fixed current from vdda, every range |
+| Rfixed0 | l = 25.25 (6.1 k) | 0.12 mA | fixed current from slice0 |
+| Rfixed1 | l = 16.7 (4.1 k) | 0.18 mA | fixed current from slice1 |
+| Mnfixed | 133/6 | 0.27 to 0.55 mA | fixed sink diode |
+| Mpcopy | 27/1 | 0.25 to 0.55 mA | copy of nfixed into pfixed |
+| Mpfixed | 203/1 | 0.25 to 0.55 mA | fixed source diode |
+| Mnvctrl, Mpvcopy | 3/0.9 | 25 to 55 uA | vctrl sink diode, and its copy into pvctrl |
 | Mpvctrl | 3.75/0.3 | 25 to 55 uA | vctrl source diode |
+| Mibias, Mref | 16/8 | 20 uA | I0 diode and its copy |
+| Mpmirror | 32/2 | 20 uA | gate of the slice tails |
 
-The fixed diodes are 1 um long. At the same gate voltage a 0.3 um stage device carries more per square than a 1 um diode, 2.2 times for the NMOS and 6.7 times for the PMOS at tt, so the diodes' widths are set for a current ratio of 4 and not a geometric one. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is. The I0 path in front of the slices (Mibias, Mref, Mpmirror and the bias block's output mirror) carries only 20 uA and is mirrored up about 100 times into a stage device, so it is quiet by gate area alone.
+nfixed rises with the current (0.85, 0.91, 0.94 and 0.99 V in ranges 0 to 3 at tt), so a resistor gives less current in the higher ranges than its share of a mirror would. The resistor lengths put nfixed near the level of the earlier I0-fed ring in every range. Range 3 needs a little more than its plain share to keep 1.53 GHz at ss, and a shorter range0 resistor gives it, which leaves range 1 with about 12 % more current than before (operating point, tt). The long diodes are weaker per square at equal gate voltage than the 0.3 um stage devices, so their widths are set to the levels of the earlier diodes (27/1 and 1.6/0.3 um) and not to a geometric ratio. At 0.9 um the vctrl diodes also have a lower gm at the same current, which raises the vctrl gain of the NMOS side by about 19 %, and the slices' Rdeg takes that back. There is no filter on nfixed or pfixed, because the sequencer's range and cap counts read the current as it is.
+
+The resistor current follows vdda, since it is (vdda - nfixed)/R. The band at range 2, cap 122 moves by 10.1 % from 1.75 to 1.85 V with vctrl at vmid (tt, by hand with the ring bench's band deck), about 1.0 % per 10 mV of vdda against 0.58 % for the I0-fed ring. A ripple on vdda therefore moves the frequency about 17 times as much as the same ripple on vctrl, and vdda must be kept quiet. The resistor current holds within +4 and -6 % from -40 to 125 °C (range 2, tt). The earlier I0-fed current fell with temperature, which partly offset the ring's own rise (Bias).
 
 ### Tuning
 
-Each range slice holds a fixed PMOS into nfixed, two tail PMOS of a tenth of the unit each, and an lvt pair degenerated by a res_high_po resistor. The pair compares vctrl with vref, which is 0.25 of vdda from a res_high_po divider inside the ring, so it sits at the same fraction as vmid. As vctrl rises the pair steers more of its tail into nvctrl. The degeneration sets most of the slope (the pair's 2/gm is about a fifth of Rdeg), so K_VCO/f follows res_high_po ratios and I0 more than the pair's gm. The range bits switch whole slices (weights 2, 1 and 2 units, so the current is 1, 1.5, 2 and 2.5 times), and the pair's transconductance scales with the current. The upper slices get 20 and 25 % more transconductance per unit than the base slice, because the ring's frequency follows its current less steeply at higher current.
+Each range slice holds a fixed resistor into nfixed, two tail PMOS mirrored from I0, and an lvt pair degenerated by a res_high_po resistor. The pair compares vctrl with vref, which is 0.25 of vdda from a res_high_po divider inside the ring, so it sits at the same fraction as vmid. As vctrl rises the pair steers more of its tail into nvctrl. The degeneration sets most of the slope (the pair's 2/gm is about a fifth of Rdeg), so K_VCO/f follows res_high_po ratios and I0 more than the pair's gm. The range bits switch whole slices (fixed current 1, 1.45, 1.65 and 2.0 times that of range 0 at tt), and the pair's transconductance scales with the tail. The range0 and range1 slices get more transconductance for their share of the current than the base slice, because the ring's frequency follows its current less steeply at higher current.
 
-| Slice | Units | Rdeg | Pair (lvt) |
+| Slice | Tail (units of 17/1 um) | Rdeg | Pair (lvt) |
 |---|---|---|---|
-| base | 2 | 37.7 k | 12/0.5 |
-| range0 | 1 | 60.1 k | 6/0.5 |
-| range1 | 2 | 28.5 k | 12/0.5 |
+| base | 2 | 43.7 k | 12/0.5 |
+| range0 | 1 | 58.1 k | 6/0.5 |
+| range1 | 2 | 33.0 k | 12/0.5 |
 
 K_VCO/f still falls by about 20 % from cap 200 to cap 20 at every corner and range, because at small load the switches, and not the sources, set more of each edge. That dependence on the cap code is why the spread misses ±10 % at ss (see Results).
 
-nvctrl and pvctrl are light (diodes of 1.6/0.3 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. A 20 mV step of vctrl applied with a 20 ps edge (ring and bias only, schematic, by hand) moves the frequency as follows:
+nvctrl and pvctrl are light (diodes of 3/0.9 and 3.75/0.3 um and three small stage devices each, 25 to 55 uA), so the tuning port is fast. The ring bench fits its response to a small vctrl step as a delay and a pole (tune_delay_ns, tune_pole_mhz), which the loop model takes at its corner. With the 0.9 um vctrl diodes the fit reads 0.32 ns and 245 MHz at tt, against 0.23 ns and 231 MHz with the earlier 1.6/0.3 um diodes (ring bench, schematic). A 20 mV step of vctrl applied with a 20 ps edge to the cell before that change (ring and bias only, schematic, by hand) moved the frequency as follows:
 
 | Corner, band | 63 % | 90 % | Note |
 |---|---|---|---|
@@ -83,7 +88,18 @@ The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.
 
 ## Bias
 
-I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the lvt PMOS mirror copies the current into Msense, into the core and out of ibias. With constant I0 the ring runs about 7 % slower at -40 °C and 5 % faster at 125 °C than at 27 °C. Msense is wide, so its Vgs falls with temperature and I0 drops from 21.2 uA at -40 °C to 18.1 uA at 125 °C. These figures are from the earlier ring and were not rerun for the two-pair ring.
+I0 is Vgs/R. Msense holds its own Vgs across Rset (res_high_po, 38.6 k), and the lvt PMOS mirror copies the current into Msense, into the core and out of ibias. Msense is wide, so its Vgs falls with temperature and I0 drops from 21.3 uA at -40 °C to 20.1 uA at 27 °C and 18.2 uA at 125 °C (tt, ring as load). I0 now feeds only the slice tails, so its temperature coefficient sets K_VCO and no longer the fixed current. The fixed current from the resistors changes little with temperature (Fixed bias), and the ring's own rise with temperature is then no longer offset. The band frequencies at vmid move as follows (tt, 1.8 V, schematic, by hand with the ring bench's band deck):
+
+| Band | Cell | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|---|
+| range 0, cap 128 | I0-fed fixed current | 0.585 GHz (-7.8 %) | 0.635 GHz | 0.646 GHz (+1.8 %) |
+| range 0, cap 128 | resistor-fed fixed current | 0.523 GHz (-16.4 %) | 0.625 GHz | 0.712 GHz (+13.9 %) |
+| range 2, cap 122 | I0-fed fixed current | 0.947 GHz (-6.3 %) | 1.011 GHz | 1.042 GHz (+3.1 %) |
+| range 2, cap 122 | resistor-fed fixed current | 0.887 GHz (-11.3 %) | 1.000 GHz | 1.095 GHz (+9.5 %) |
+| range 3, cap 64 | I0-fed fixed current | 1.388 GHz (-4.9 %) | 1.460 GHz | 1.493 GHz (+2.3 %) |
+| range 3, cap 64 | resistor-fed fixed current | 1.352 GHz (-8.3 %) | 1.475 GHz | 1.567 GHz (+6.3 %) |
+
+The band search runs at every enable, so this shows as a different band at each temperature. A drift after lock must be followed by the tracker's cap steps, about 0.12 %/K in range 2 against 0.06 %/K before.
 
 A weak pull-up drives the start-up device while the core is off and is pulled low once drive rises. pd high shuts the mirror, the core and the start-up, and ibias then falls to about 70 mV at the ring's diode. The window divider (240 k in total) stays on.
 
@@ -120,21 +136,30 @@ All figures are from the schematic with estimated wire loads, from the `ring` be
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.424 | 0.319 | 0.570 |
-| cover_high_ghz (ss: 1.53 or more) | 2.023 | 1.552 | 2.796 |
-| overlap_pct (15 or more) | 71.3 | 50.6 | 76.7 |
-| range_overlap_pct (15 or more) | 23.9 (range 0, cap 2) | 20.4 (range 0, cap 6) | 25.4 (range 1, cap 127) |
-| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 138: 5.87 | 2, 111: 5.75 | 0, 142: 5.97 |
-| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 125: 5.81 | 3, 86: 5.02 | 1, 162: 6.24 |
-| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 110: 5.48 | 3, 46: 4.76 | 1, 112: 6.07 |
-| kvco_spread_pct (10 or less) | 5.7 | **18.0, missed** | 7.5 |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.11 to 6.82 | 4.58 to 5.86 | 5.74 to 6.50 |
-| power_mw | **6.88 (range 3, cap 110), over 4.5** | 4.74 (range 2, cap 26) | 5.33 (range 0, cap 48) |
+| cover_low_ghz | 0.417 | 0.320 | 0.565 |
+| cover_high_ghz (ss: 1.53 or more) | 2.042 | 1.562 | 2.870 |
+| overlap_pct (15 or more) | 70.6 | 50.2 | 64.6 |
+| range_overlap_pct (15 or more) | 23.6 (range 0, cap 2) | 20.2 (range 0, cap 6) | 44.0 (range 0, cap 63) |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 154: 5.64 | 2, 109: 5.90 | 0, 139: 5.76 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 122: 5.84 | 3, 88: 5.15 | 0, 84: 5.67 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 113: 5.44 | 3, 48: 4.83 | 1, 131: 5.59 |
+| kvco_spread_pct (10 or less) | 6.9 | **17.3, missed** | 4.2 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.20 to 6.71 | 4.81 to 5.94 | 5.47 to 6.28 |
+| power_mw | **6.02 (range 2, cap 78), over 4.5** | 4.71 (range 2, cap 25) | **7.13 (range 1, cap 131), over 4.5** |
 | vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
-| CPU time of the bench | 3.6 min (1.8 min of wall time) | 3.5 min (1.8 min of wall time) | 3.8 min (2.0 min of wall time) |
+| tune_delay_ns, tune_pole_mhz | 0.32, 245 | 0.35, 133 | 0.30, 367 |
+| sweep_s (wall time of the sweep) | 107 | 105 | 111 |
 
-The tt run gives K_VCO/f of 5.81 %/V at 1.0 GHz against the aim of 5.8, 22 % under the 7.46 of the earlier cell. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 86 and 46, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest, and at the cap 127 to 128 carry of range 1 at ff. The 6.8 %/V at the top of the tt span is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. The rest of the span stays between 5.1 and 6.1 %/V.
+The tt run gives K_VCO/f of 5.84 %/V at 1.0 GHz against the aim of 5.8. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 88 and 48, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest. The 6.7 %/V at the top of the tt span is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. The rest of the span stays between 5.2 and 6.1 %/V.
 
-power_mw misses the 4.5 mW of the plan. About 2.6 mW of the 6.9 mW at tt (range 3) is bias current, chiefly the fixed diodes and their copies at a quarter of the stage current, and the rest is the stages (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
+power_mw misses the 4.5 mW of the plan at tt and ff. The band nearest 1.2 GHz is now in range 2 at tt and range 1 at ff, and a given band draws about what it drew with the I0-fed fixed current (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
 
-The device-noise estimate of the loop model was not rerun with this cell. A comparison by hand (tt, range 2, cap 123, .noise of replica stage devices on the four starve gates, schematic) puts the relative noise of the stage current at 1 MHz 11 dB under the earlier cell's, and 16 dB under it at 10 kHz. Taken against the model's -70.9 dBc/Hz flicker part of the earlier cell, that is about -82 dBc/Hz at 1 MHz from 1 GHz, an estimate, still above the -95 of the budget. The largest shared sources are now Mibias and Mref, Mpmirror and the bias block's output mirror, then Mnfixed and Mpcopy (note on the ring's phase noise).
+The loop model's device-noise estimate (model bench, schematic, band nearest 1.025 GHz) gives the following for this cell. The I0 chain's devices are 0.8 ps or less each at tt. What is left over 1.5 ps are the fixed sink diode Mnfixed (1.78, 1.23 and 2.89 ps at tt, ss and ff) and the vctrl sink diode Mnvctrl (1.51, 1.10 and 2.51 ps), and at ff a stage's own sink Mns1 reaches 3.58 ps (note on the ring's phase noise).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps, 10.25, 10 kHz to 50 MHz (15 or less, estimate) | 10.09 | 9.50 | 9.99 |
+| noiseless residue (ps) | 9.37 | 7.33 | 8.20 |
+| ring_pn_dbc, L(1 MHz) at 1 GHz (-95 or less) | **-91.72, missed** | **-94.12, missed** | **-88.52, missed** |
+| shared_jitter_max_ps (1.5 or less) | **1.78 (Mnfixed), missed** | 1.41 (Mpcopy) | **2.89 (Mnfixed), missed** |
+| bandwidth (MHz) | 5.80 to 6.28 | 4.85 to 6.64 | 5.20 to 5.73 |
