@@ -228,25 +228,83 @@ def agreement_pct(model_lags, model_settled, loop_lags, loop_settled, periods, s
     return float(np.max(np.abs(responses[0] - responses[1])) / abs(step) * 100)
 
 
-def ringing_mhz(times, lags, close, settled):
-    """Ringing frequency of a step response, from its first two crossings of the settled value, in MHz.
+# The ringing is fitted over this span from the step, which holds a whole
+# ringing period down to 3.3 MHz and stops well before the slow tail of a
+# lightly ringing response can set the fit.
+RINGING_WINDOW = 300e-9
+RINGING_MISFIT = 0.05
+RINGING_DECAYS = (0.02, 3.0)
 
-    The crossings of a second-order step response lie half a ringing period
-    apart. Raises unless the response crosses twice.
+
+def _damped_fit(elapsed, error, frequency, decay):
+    """Least-squares settled value plus a damped cosine and sine at one frequency (Hz) and decay ratio."""
+    omega = 2 * math.pi * frequency
+    envelope = np.exp(-decay * omega * elapsed)
+    basis = np.column_stack([np.ones_like(elapsed), envelope * np.cos(omega * elapsed),
+                             envelope * np.sin(omega * elapsed)])
+    terms, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    return float(np.sqrt(np.mean((basis @ terms - error) ** 2))), terms
+
+
+def ringing_fit(times, lags, close, settled, window=RINGING_WINDOW):
+    """Second-order fit to a step response over window from its first sample.
+
+    The lag less settled, as a share of the first sample's step, is fitted as
+    c + exp(-r w t) (a cos w t + b sin w t), with the settled value c free, by
+    a grid over w and the decay ratio r = zeta / sqrt(1 - zeta^2) and a local
+    search. Returns the damped frequency (Hz), r, the fitted settled value
+    (share of the step) and the rms misfit (share of the step). Raises when
+    the response does not overshoot, when the best fit lies at the edge of
+    the frequencies or decays that the window and the sampling can tell, or
+    when it misses by more than RINGING_MISFIT.
     """
-    times, lags = _check_response(times, lags, close)
-    error = lags - settled
+    times, lags = _check_response(times, lags, close, least=8)
     if not math.isfinite(settled):
         raise MeasureError("the settled value is not finite")
-    side = error > 0
-    index = np.nonzero(side[:-1] != side[1:])[0]
-    if index.size < 2:
-        raise MeasureError(f"the response crosses its settled value {index.size} times, twice needed")
-    instants = []
-    for k in index[:2]:
-        e0, e1 = error[k], error[k + 1]
-        instants.append(times[k] + (times[k + 1] - times[k]) * e0 / (e0 - e1))
-    return float(1 / (2 * (instants[1] - instants[0])) / 1e6)
+    step = _step(lags, settled, None)
+    if not np.any((settled - lags) / step > 0):
+        raise MeasureError("the response never passes its settled value, so it has no ringing")
+    inside = times - times[0] <= window
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in the fit's window, at least 8 needed")
+    elapsed = times[inside] - times[0]
+    error = (lags[inside] - settled) / step
+
+    # Half a ringing period must fit in the window, and four samples in a period.
+    lowest = 1 / (2 * elapsed[-1])
+    highest = 1 / (4 * np.median(np.diff(elapsed)))
+    bounds = np.log([[lowest, highest], list(RINGING_DECAYS)])
+    grid = [np.linspace(*bounds[0], 60), np.linspace(*bounds[1], 40)]
+    misfit = {}
+
+    def score(point):
+        if point not in misfit:
+            misfit[point] = _damped_fit(elapsed, error, math.exp(point[0]), math.exp(point[1]))[0]
+        return misfit[point]
+
+    best = min(((f, d) for f in grid[0] for d in grid[1]), key=score)
+    spacing = np.array([grid[0][1] - grid[0][0], grid[1][1] - grid[1][0]])
+    while spacing.max() > 1e-4:
+        moves = [np.clip(np.array(best) + spacing * (i, j), bounds[:, 0], bounds[:, 1])
+                 for i in (-1, 0, 1) for j in (-1, 0, 1)]
+        better = min((tuple(move) for move in moves), key=score)
+        if better == best:
+            spacing /= 2
+        best = better
+
+    frequency, decay = math.exp(best[0]), math.exp(best[1])
+    rms, terms = _damped_fit(elapsed, error, frequency, decay)
+    for value, (low, high), what in ((best[0], bounds[0], "frequency"), (best[1], bounds[1], "decay")):
+        if min(value - low, high - value) < 0.02:
+            raise MeasureError(f"the second-order fit's {what} sits at the edge of its range, so no ringing is found")
+    if rms > RINGING_MISFIT:
+        raise MeasureError(f"no second-order response fits: {100 * rms:.1f} % rms of the step")
+    return {"frequency": frequency, "decay": decay, "settled": float(terms[0]), "misfit": rms}
+
+
+def ringing_mhz(times, lags, close, settled, window=RINGING_WINDOW):
+    """Damped frequency of the second-order fit to a step response (ringing_fit), in MHz."""
+    return float(ringing_fit(times, lags, close, settled, window)["frequency"] / 1e6)
 
 
 def damping_from_overshoot(overshoot):

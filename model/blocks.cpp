@@ -151,19 +151,23 @@ double ring_frequency(const Params& params, int range, int cap, double vctrl) {
 
 // tuning port
 
-TuningPort::TuningPort(double delay_s, double tau_s) : delay_s_(delay_s), tau_s_(tau_s) {
-    if (!(delay_s >= 0 && tau_s >= 0)) throw ModelError("the tuning port's delay and time constant must not be negative");
+TuningPort::TuningPort(double delay_s, double tau_s, double slow_tau_s, double slow_share) {
+    set_response(delay_s, tau_s, slow_tau_s, slow_share);
 }
 
-void TuningPort::set_response(double delay_s, double tau_s) {
-    if (!(delay_s >= 0 && tau_s >= 0)) throw ModelError("the tuning port's delay and time constant must not be negative");
+void TuningPort::set_response(double delay_s, double tau_s, double slow_tau_s, double slow_share) {
+    if (!(delay_s >= 0 && tau_s >= 0 && slow_tau_s >= 0))
+        throw ModelError("the tuning port's delay and time constants must not be negative");
+    if (!(slow_share >= 0 && slow_share < 1)) throw ModelError("the tuning port's slow share must lie in [0, 1)");
     delay_s_ = delay_s;
     tau_s_ = tau_s;
+    slow_tau_s_ = slow_tau_s;
+    slow_share_ = slow_share;
 }
 
 void TuningPort::reset(double t, double vctrl) {
     t_state_ = last_set_ = t;
-    output_ = input_ = vctrl;
+    output_ = slow_output_ = input_ = vctrl;
     pending_.clear();
 }
 
@@ -185,14 +189,17 @@ double relax(double output, double input, double elapsed, double tau) {
 
 double TuningPort::at(double t) const {
     if (t < t_state_) throw ModelError("the tuning port was read before its committed time");
-    double time = t_state_, output = output_, input = input_;
+    double time = t_state_, output = output_, slow = slow_output_, input = input_;
     for (const auto& [arrival, value] : pending_) {
         if (arrival > t) break;
         output = relax(output, input, arrival - time, tau_s_);
+        slow = relax(slow, input, arrival - time, slow_tau_s_);
         time = arrival;
         input = value;
     }
-    return relax(output, input, t - time, tau_s_);
+    output = relax(output, input, t - time, tau_s_);
+    slow = relax(slow, input, t - time, slow_tau_s_);
+    return (1 - slow_share_) * output + slow_share_ * slow;
 }
 
 void TuningPort::advance(double t) {
@@ -200,6 +207,7 @@ void TuningPort::advance(double t) {
         const auto [arrival, value] = pending_.front();
         pending_.pop_front();
         output_ = relax(output_, input_, arrival - t_state_, tau_s_);
+        slow_output_ = relax(slow_output_, input_, arrival - t_state_, slow_tau_s_);
         t_state_ = arrival;
         input_ = value;
     }
@@ -280,7 +288,7 @@ double Detector::drive() const {
     double sum = 0;
     for (int tap = 0; tap < TAPS; ++tap)
         if (inputs_[0] != inputs_[tap + 1]) sum += params_.weights[tap];
-    return params_.vdd * sum;
+    return params_.drive_v * sum;
 }
 
 void Detector::advance(double t) {

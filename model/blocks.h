@@ -92,16 +92,17 @@ class Oscillator {
 double ring_frequency(const Params& params, int range, int cap, double vctrl);
 
 // Tuning port: the control voltage that sets the ring's frequency follows
-// vctrl through a pure delay and then one pole. With both at zero it is
-// vctrl itself.
+// vctrl through a pure delay and then one pole, except for slow_share of it,
+// which follows through a slower pole. With the delay and both poles at zero
+// it is vctrl itself.
 class TuningPort {
   public:
     TuningPort() = default;
-    TuningPort(double delay_s, double tau_s);
+    TuningPort(double delay_s, double tau_s, double slow_tau_s = 0, double slow_share = 0);
 
-    bool passes_at_once() const { return delay_s_ == 0 && tau_s_ == 0; }
-    // new delay and time constant for the changes set from now on
-    void set_response(double delay_s, double tau_s);
+    bool passes_at_once() const { return delay_s_ == 0 && tau_s_ == 0 && (slow_share_ == 0 || slow_tau_s_ == 0); }
+    // new delay and time constants for the changes set from now on
+    void set_response(double delay_s, double tau_s, double slow_tau_s = 0, double slow_share = 0);
 
     // settled at vctrl from t on, with no change pending
     void reset(double t, double vctrl);
@@ -115,8 +116,11 @@ class TuningPort {
   private:
     double delay_s_ = 0;
     double tau_s_ = 0;
+    double slow_tau_s_ = 0;
+    double slow_share_ = 0;
     double t_state_ = 0;
     double output_ = 0;
+    double slow_output_ = 0;
     double input_ = 0;
     double last_set_ = 0;
     std::deque<std::pair<double, double>> pending_;

@@ -146,6 +146,7 @@ void check(bool condition, const std::string& name, const std::string& message) 
 void validate(const Fit& fit, const std::string& name) {
     check(fit.vdd > 0, name, "vdd must be positive");
     check(fit.fref_hz > 0, name, "fref_hz must be positive");
+    check(fit.drive_v > 0 && fit.drive_v <= fit.vdd, name, "drive_v must lie in (0, vdd]");
     check(fit.vlo < fit.vmid && fit.vmid < fit.vhi && fit.vhi < fit.vdd && fit.vlo > 0, name,
           "the bias levels must satisfy 0 < vlo < vmid < vhi < vdd");
     for (int range = 0; range < RANGES; ++range)
@@ -153,6 +154,8 @@ void validate(const Fit& fit, const std::string& name) {
             check(value > 0, name, "every band frequency must be positive");
     check(fit.tune_delay_s >= 0, name, "tune_delay_s must not be negative");
     check(fit.tune_pole_hz > 0, name, "tune_pole_hz must be positive");
+    check(fit.tune_slow_share >= 0 && fit.tune_slow_share < 1, name, "tune_slow_share must lie in [0, 1)");
+    check(fit.tune_slow_share == 0 || fit.tune_slow_pole_hz > 0, name, "tune_slow_pole_hz must be positive");
     for (int point = 0; point < CURVE_POINTS; ++point) {
         check(fit.tune_curve_rel[point] > 0, name, "tune_curve_rel must be positive");
         if (point) {
@@ -230,6 +233,9 @@ Fit parse_fit(const std::string& text, const std::string& name) {
         throw ModelError(name + ": no range has kvco_rel and kvco_curv");
     fit.tune_delay_s = reader.number("tune_delay_s");
     fit.tune_pole_hz = reader.number("tune_pole_hz");
+    // a fit from before the slow part was measured has a port of one pole
+    fit.tune_slow_share = reader.optional_number("tune_slow_share").value_or(0.0);
+    fit.tune_slow_pole_hz = reader.optional_number("tune_slow_pole_hz").value_or(0.0);
     fit.tune_curve_v = to_array<CURVE_POINTS>(reader.numbers("tune_curve_v", CURVE_POINTS));
     fit.tune_curve_rel = to_array<CURVE_POINTS>(reader.numbers("tune_curve_rel", CURVE_POINTS));
     fit.mmd_delay_s = reader.number("mmd_delay_s");
@@ -239,6 +245,8 @@ Fit parse_fit(const std::string& text, const std::string& name) {
     fit.dline_fall_s = reader.number("dline_fall_s");
     fit.xor_delay_s = reader.number("xor_delay_s");
     fit.weights = to_array<TAPS>(reader.numbers("weights", TAPS));
+    // a fit from before the large-step run drives the combiner rail to rail
+    fit.drive_v = reader.optional_number("drive_v").value_or(fit.vdd);
     fit.tau_s = reader.number("tau_s");
     fit.c0_share = reader.number("c0_share");
     fit.share_z = reader.number("share_z");
@@ -287,6 +295,8 @@ Params params_of(const Fit& fit) {
     params.kvco_curv = fit.kvco_curv;
     params.tune_delay_s = fit.tune_delay_s;
     params.tune_tau_s = 1 / (2 * std::acos(-1.0) * fit.tune_pole_hz);
+    params.tune_slow_share = fit.tune_slow_share;
+    params.tune_slow_tau_s = fit.tune_slow_share > 0 ? 1 / (2 * std::acos(-1.0) * fit.tune_slow_pole_hz) : 0.0;
     params.tune_curve_v = fit.tune_curve_v;
     params.tune_curve_rel = fit.tune_curve_rel;
     params.mmd_delay_s = fit.mmd_delay_s;
@@ -296,6 +306,7 @@ Params params_of(const Fit& fit) {
     params.dline_fall_s = fit.dline_fall_s;
     params.xor_delay_s = fit.xor_delay_s;
     params.weights = fit.weights;
+    params.drive_v = fit.drive_v;
     for (int code = 0; code < TRIM_CODES; ++code) params.tau_by_code[code] = fit.tau_s * fit.trim_law[code];
     params.c0_share = fit.c0_share;
     params.share_z = fit.share_z;
@@ -343,6 +354,8 @@ Params blend(const Params& a, const Params& b, double weight) {
     result.kvco_curv = mix(a.kvco_curv, b.kvco_curv, weight);
     result.tune_delay_s = mix(a.tune_delay_s, b.tune_delay_s, weight);
     result.tune_tau_s = mix(a.tune_tau_s, b.tune_tau_s, weight);
+    result.tune_slow_tau_s = mix(a.tune_slow_tau_s, b.tune_slow_tau_s, weight);
+    result.tune_slow_share = mix(a.tune_slow_share, b.tune_slow_share, weight);
     result.tune_curve_v = mix(a.tune_curve_v, b.tune_curve_v, weight);
     result.tune_curve_rel = mix(a.tune_curve_rel, b.tune_curve_rel, weight);
     result.mmd_delay_s = mix(a.mmd_delay_s, b.mmd_delay_s, weight);
@@ -351,6 +364,7 @@ Params blend(const Params& a, const Params& b, double weight) {
     result.dline_fall_s = mix(a.dline_fall_s, b.dline_fall_s, weight);
     result.xor_delay_s = mix(a.xor_delay_s, b.xor_delay_s, weight);
     result.weights = mix(a.weights, b.weights, weight);
+    result.drive_v = mix(a.drive_v, b.drive_v, weight);
     result.tau_by_code = mix(a.tau_by_code, b.tau_by_code, weight);
     result.c0_share = mix(a.c0_share, b.c0_share, weight);
     result.share_z = mix(a.share_z, b.share_z, weight);

@@ -33,6 +33,8 @@ struct Fit {
     std::array<double, RANGES> kvco_curv{};
     double tune_delay_s = 0;
     double tune_pole_hz = 0;
+    double tune_slow_pole_hz = 0;
+    double tune_slow_share = 0;
     std::array<double, CURVE_POINTS> tune_curve_v{};
     std::array<double, CURVE_POINTS> tune_curve_rel{};
     double mmd_delay_s = 0;
@@ -42,6 +44,7 @@ struct Fit {
     double dline_fall_s = 0;
     double xor_delay_s = 0;
     std::array<double, TAPS> weights{};
+    double drive_v = 0;
     double tau_s = 0;
     double c0_share = 0;
     double share_z = 0;
@@ -85,6 +88,8 @@ struct Params {
     std::array<double, RANGES> kvco_curv{};
     double tune_delay_s = 0;
     double tune_tau_s = 0;
+    double tune_slow_tau_s = 0;
+    double tune_slow_share = 0;
     std::array<double, CURVE_POINTS> tune_curve_v{};
     std::array<double, CURVE_POINTS> tune_curve_rel{};
     double mmd_delay_s = 0;
@@ -94,6 +99,7 @@ struct Params {
     double dline_fall_s = 0;
     double xor_delay_s = 0;
     std::array<double, TAPS> weights{};
+    double drive_v = 0;
     std::array<double, TRIM_CODES> tau_by_code{};
     double c0_share = 0;
     double share_z = 0;

@@ -93,7 +93,7 @@ Loop::Loop(const Fit& fit, const Fit* fit2, double ramp_s, std::unique_ptr<Logic
     detector_.set_preset(now_, outputs_.preset);
     detector_.set_hold(now_, outputs_.hold);
     counter_.set_clear(outputs_.cntclr);
-    tuning_ = TuningPort(params_.tune_delay_s, params_.tune_tau_s);
+    tuning_ = TuningPort(params_.tune_delay_s, params_.tune_tau_s, params_.tune_slow_tau_s, params_.tune_slow_share);
     if (!outputs_.pd) start_oscillator(now_);
 
     schedule(0, Kind::RESET);
@@ -233,7 +233,7 @@ void Loop::update_params(double t) {
     params_ = blend(params_first_, params_second_, weight);
     detector_.set_params(t, params_);
     detector_.set_tau(t, params_.tau_by_code[outputs_.trim]);
-    tuning_.set_response(params_.tune_delay_s, params_.tune_tau_s);
+    tuning_.set_response(params_.tune_delay_s, params_.tune_tau_s, params_.tune_slow_tau_s, params_.tune_slow_share);
     ref_high_s_ = corrected_duty(params_, duty_) / params_first_.fref_hz;
     update_frequency(t);
 }

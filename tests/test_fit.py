@@ -342,6 +342,89 @@ def test_fit_detector_recovers_known_parameters():
         assert figures[name] == pytest.approx(measured[name], rel=1e-4)
 
 
+def test_fit_detector_finds_the_drive_swing_from_the_large_step():
+    nonov = {"delay": 0.19e-9, "gap": 0.33e-9}
+    truth = Detector(vdd=1.06, tau=1.05e-9, c0_share=0.15, share_z=0.43, xor_delay=1.95e-9,
+                     nonov_delay=0.19e-9, nonov_gap=0.33e-9)
+    stimulus = fit.SHORT_STIMULUS
+    measured = fit.twin_figures(truth, VMID, stimulus)
+    twin, figures = fit.fit_detector(measured, 1.8, VMID, 0.15, nonov, stimulus)
+    assert twin.vdd == pytest.approx(1.06, rel=0.01)
+    assert figures["large"] == pytest.approx(measured["large"], abs=2e-3)
+    for name in fit.TARGETS:
+        assert figures[name] == pytest.approx(measured[name], rel=1e-4)
+
+    # rail to rail, the same small step answers the large one 20 % stronger or more
+    full, _ = fit.fit_detector({name: measured[name] for name in fit.TARGETS}, 1.8, VMID, 0.15, nonov,
+                               stimulus._replace(large_period=None))
+    assert full.vdd == 1.8
+    assert fit.twin_figures(full, VMID, stimulus)["large"][0] > 1.2 * measured["large"][0]
+
+
+def test_fit_detector_needs_the_large_step():
+    nonov = {"delay": 0.15e-9, "gap": 0.2e-9}
+    truth = Detector(vdd=1.8, tau=1.45e-9, c0_share=0.15, share_z=0.31, xor_delay=0.62e-9,
+                     nonov_delay=0.15e-9, nonov_gap=0.2e-9)
+    measured = fit.twin_figures(truth, VMID, fit.SHORT_STIMULUS)
+    for garbled in (None, measured["large"][:2], np.full(fit.LARGE_PERIODS, np.nan)):
+        broken = dict(measured)
+        if garbled is None:
+            del broken["large"]
+        else:
+            broken["large"] = garbled
+        with pytest.raises(MeasureError):
+            fit.fit_detector(broken, 1.8, VMID, 0.15, nonov, fit.SHORT_STIMULUS)
+
+
+def test_large_response_reads_after_the_share():
+    stimulus = fit.SHORT_STIMULUS
+    samples = np.full(stimulus.periods, 0.45)
+    samples[stimulus.large_period + 1:] = 0.45 + 0.1 * np.arange(1, stimulus.periods - stimulus.large_period)
+    assert fit.large_response(samples, stimulus) == pytest.approx([0.1, 0.2, 0.3, 0.4])
+    with pytest.raises(MeasureError):
+        fit.large_response(samples[:stimulus.large_period + 2], stimulus)
+
+
+# the tuning port's two poles
+def port_response(delay, fast, slow, share, gain=1e6, period=1e-9, lead=5, cycles=50):
+    starts = period * np.arange(-lead, cycles)
+    stops = starts + period
+    def integral(t, tau):
+        run = np.clip(t - delay, 0, None)
+        return run - tau * -np.expm1(-run / tau)
+    shape = ((1 - share) * (integral(stops, fast) - integral(starts, fast))
+             + share * (integral(stops, slow) - integral(starts, slow))) / period
+    return starts + 60e-9, stops + 60e-9, gain * shape
+
+
+def test_two_poles_known_answer():
+    starts, stops, values = port_response(0.4e-9, 0.62e-9, 12e-9, 0.12)
+    poles = fit.fit_two_poles(starts, stops, values, 60e-9)
+    assert poles["delay_s"] == pytest.approx(0.4e-9, abs=30e-12)
+    assert poles["tau_s"] == pytest.approx(0.62e-9, rel=0.1)
+    assert poles["slow_tau_s"] == pytest.approx(12e-9, rel=0.1)
+    assert poles["slow_share"] == pytest.approx(0.12, abs=0.01)
+    assert poles["gain"] == pytest.approx(1e6, rel=0.01)
+    assert poles["misfit"] < 0.01
+
+
+def test_two_poles_tell_the_slow_part():
+    one = fit.fit_two_poles(*port_response(0.4e-9, 0.62e-9, 12e-9, 0.0), 60e-9)
+    assert one["slow_share"] < 0.05
+    twice = fit.fit_two_poles(*port_response(0.4e-9, 0.62e-9, 6e-9, 0.24), 60e-9)
+    assert twice["slow_tau_s"] == pytest.approx(6e-9, rel=0.1)
+    assert twice["slow_share"] == pytest.approx(0.24, abs=0.01)
+
+
+def test_two_poles_refuse_a_falling_frequency():
+    starts, stops, values = port_response(0.4e-9, 0.62e-9, 12e-9, 0.12)
+    with pytest.raises(MeasureError):
+        fit.fit_two_poles(starts, stops, -values, 60e-9)
+    values[20] = np.nan
+    with pytest.raises(MeasureError):
+        fit.fit_two_poles(starts, stops, values, 60e-9)
+
+
 def test_fit_detector_refuses_a_falling_gain():
     nonov = {"delay": 0.15e-9, "gap": 0.2e-9}
     measured = {"centre_v": 0.45, "kpd_v_per_s": -0.46e9, "pole_z": 0.41}
@@ -359,9 +442,22 @@ def test_fit_detector_refuses_figures_it_cannot_reach():
 # the pole bench's tap source
 def test_tap_source_follows_the_pole_bench():
     from bench.mssf import pole
-    assert fit.tap_pwl(1.8, fit.BENCH_STIMULUS) == pole.tap_pwl(1.8)
+    bench_part = fit.BENCH_STIMULUS._replace(periods=pole.PERIODS, large_period=None)
+    assert fit.tap_pwl(1.8, bench_part) == pole.tap_pwl(1.8)
+    assert fit.tap_pwl(1.8, fit.BENCH_STIMULUS) != pole.tap_pwl(1.8)
     assert fit.tap_pwl(1.8, fit.SHORT_STIMULUS) != pole.tap_pwl(1.8)
     assert math.isclose(fit.SHORT_STIMULUS.preset_end, 20e-9)
+
+
+def test_large_step_follows_the_small_one():
+    from bench.mssf import pole
+    for stimulus in (fit.BENCH_STIMULUS, fit.SHORT_STIMULUS):
+        assert fit.tap_shift(stimulus, stimulus.step_period - 1) == 0
+        assert fit.tap_shift(stimulus, stimulus.step_period) == pytest.approx(pole.STEP)
+        assert fit.tap_shift(stimulus, stimulus.large_period - 1) == pytest.approx(pole.STEP)
+        assert fit.tap_shift(stimulus, stimulus.large_period) == pytest.approx(1e-9)
+        assert stimulus.large_period >= stimulus.step_period + pole.FIT
+        assert stimulus.periods >= stimulus.large_period + 1 + fit.LARGE_PERIODS
 
 
 # waveforms of the block runs, built from their edges

@@ -5,8 +5,8 @@ import pytest
 
 from measure.loop import (agreement_pct, cycles_between, damping_from_overshoot, frequency_error_ppm, high_time,
                           implied_bandwidth_mhz, implied_peaking_db, mean_over_periods, overshoot_pct, percent_apart,
-                          period_average, phase_error_per_period, place_reference, points_apart, ringing_mhz,
-                          settle_ns, spur_dbc)
+                          period_average, phase_error_per_period, place_reference, points_apart, ringing_fit,
+                          ringing_mhz, settle_ns, spur_dbc)
 from measure.waveform import MeasureError
 
 FREF = 100e6
@@ -323,20 +323,77 @@ def damped_step(overshoot, ringing_hz, periods=60, step=1e-9, settled=2.5e-9):
 def test_damped_step_known_overshoot_and_ringing():
     times, lags = damped_step(21.4, 5.2e6)
     assert overshoot_pct(times, lags, 0, 2.5e-9) == pytest.approx(21.4, abs=0.6)
-    assert ringing_mhz(times, lags, 0, 2.5e-9) == pytest.approx(5.2, rel=0.02)
+    assert ringing_mhz(times, lags, 0, 2.5e-9) == pytest.approx(5.2, rel=0.002)
+
+
+@pytest.mark.parametrize("overshoot", [3, 10, 25])
+@pytest.mark.parametrize("ringing_hz", [3e6, 4.5e6, 6e6])
+def test_ringing_fit_known_answers(overshoot, ringing_hz):
+    times, lags = damped_step(overshoot, ringing_hz)
+    fit = ringing_fit(times, lags, 0, 2.5e-9)
+    assert fit["frequency"] == pytest.approx(ringing_hz, rel=1e-3)
+    decrement = -math.log(overshoot / 100)
+    assert fit["decay"] == pytest.approx(decrement / math.pi, rel=1e-2)
+    assert fit["settled"] == pytest.approx(0, abs=1e-3)
+
+
+def slow_tail_and_ripple(times, lags, tail, ripple, settled=2.5e-9, step=1e-9):
+    """A share tail of the step left on a 400 ns tail, and a 25 MHz ripple of ripple times the step."""
+    error = (lags - settled) / step
+    error = error * (1 - tail) + tail * np.exp(-times / 400e-9) + ripple * np.sin(2 * math.pi * 25e6 * times + 0.3)
+    return settled + step * error
+
+
+@pytest.mark.parametrize("overshoot", [3, 10, 25])
+@pytest.mark.parametrize("tail, ripple", [(0.03, 0.0), (0.0, 0.02), (0.03, 0.02)])
+def test_ringing_with_a_slow_tail_and_ripple(overshoot, tail, ripple):
+    times, lags = damped_step(overshoot, 4.5e6)
+    spoilt = slow_tail_and_ripple(times, lags, tail, ripple)
+    assert ringing_mhz(times, spoilt, 0, 2.5e-9) == pytest.approx(4.5, rel=0.04)
 
 
 def test_ringing_tells_a_factor_of_two():
-    slow = ringing_mhz(*damped_step(25, 3e6, periods=100), 0, 2.5e-9)
-    fast = ringing_mhz(*damped_step(25, 6e6, periods=100), 0, 2.5e-9)
-    assert fast / slow == pytest.approx(2, rel=0.03)
+    for overshoot in (3, 25):
+        slow = ringing_mhz(*damped_step(overshoot, 3e6, periods=100), 0, 2.5e-9)
+        fast = ringing_mhz(*damped_step(overshoot, 6e6, periods=100), 0, 2.5e-9)
+        assert fast / slow == pytest.approx(2, rel=0.01)
 
 
-def test_ringing_needs_two_crossings():
-    times = np.arange(40) / FREF
-    lags = 2.5e-9 + 1e-9 * np.exp(-times / 30e-9)
+def test_ringing_of_a_step_either_way():
+    times, lags = damped_step(10, 4.5e6)
+    mirrored = 5e-9 - lags
+    assert ringing_mhz(times, mirrored, 0, 2.5e-9) == pytest.approx(4.5, rel=1e-3)
+    # the settled value on the wrong side leaves a response that never passes it
     with pytest.raises(MeasureError):
-        ringing_mhz(times, lags, 0, 2.5e-9)
+        ringing_mhz(times, lags, 0, 2.4e-9 - 0.2e-9)
+
+
+def test_ringing_needs_an_overshoot():
+    times = np.arange(60) / FREF
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, 2.5e-9 + 1e-9 * np.exp(-times / 30e-9), 0, 2.5e-9)
+    # overdamped, crossing its settled value by a hair
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, 2.5e-9 + 1e-9 * np.exp(-times / 30e-9) - 5e-12, 0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, 2.5e-9 + 1e-9 * (2 * np.exp(-times / 30e-9) - np.exp(-times / 60e-9)), 0, 2.5e-9)
+
+
+def test_ringing_refuses_a_growing_or_shapeless_response():
+    times = np.arange(60) / FREF
+    growing = 2.5e-9 + 1e-9 * np.exp(times / 200e-9) * np.cos(2 * math.pi * 4e6 * times)
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, growing, 0, 2.5e-9)
+    noise = 2.5e-9 + 1e-9 * np.random.default_rng(1).standard_normal(60)
+    noise[0] = 3.5e-9
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, noise, 0, 2.5e-9)
+
+
+def test_ringing_needs_samples_in_its_window():
+    times, lags = damped_step(10, 4.5e6)
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, lags, 0, 2.5e-9, window=50e-9)
 
 
 def test_ringing_garbled_input_fails():
@@ -346,6 +403,8 @@ def test_ringing_garbled_input_fails():
         ringing_mhz(times, lags, 0, 2.5e-9)
     with pytest.raises(MeasureError):
         ringing_mhz(times[:-1], lags, 0, 2.5e-9)
+    with pytest.raises(MeasureError):
+        ringing_mhz(times, lags, 0, math.nan)
 
 
 def test_implied_peaking_known_answers():

@@ -475,6 +475,9 @@ def main():
         print_figure("model_fit_cpu_minutes", fit_seconds / 60)
         print_figure("tune_delay_ns", keys["tune_delay_s"] * 1e9)
         print_figure("tune_pole_mhz", keys["tune_pole_hz"] / 1e6)
+        print_figure("tune_slow_pole_mhz", keys["tune_slow_pole_hz"] / 1e6)
+        print_figure("tune_slow_share_pct", 100 * keys["tune_slow_share"])
+        print_figure("drive_v", keys["drive_v"])
 
         # damping of both on the same step, which the modulator's pattern would mask in lock_frac
         if not onset:

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench" / "ring"))
 
 import ring_deck  # noqa: E402
-from tuning_port import tuning_port  # noqa: E402
+from tuning_port import EDGE_S as PORT_EDGE, SETTLE_S as PORT_SETTLE, tuning_port  # noqa: E402
 from bench.mmd import retime  # noqa: E402
 from bench.mssf import droop as droop_bench  # noqa: E402
 from bench.mssf import pole as pole_bench  # noqa: E402
@@ -28,6 +28,7 @@ from measure.dline import clock_to_edge, tap_edges  # noqa: E402
 from measure.duty import edge_delays, period_duties  # noqa: E402
 from measure.mmd import edge_indices  # noqa: E402
 from measure.mssf import KAISER_WEIGHTS  # noqa: E402
+from measure.tuning_port import read_edges, step_deviation  # noqa: E402
 from measure.waveform import MeasureError, crossings, load_wrdata  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -46,11 +47,14 @@ INTEGERS = ("mmd_load_edge", "trim_code")
 ORDER = (["corner", "vdd", "temp_c", "fref_hz", "vmid", "vlo", "vhi"]
          + [f"band_hz.{r}" for r in range(RANGES)]
          + [f"kvco_rel.{r}" for r in range(RANGES)] + [f"kvco_curv.{r}" for r in range(RANGES)]
-         + ["tune_delay_s", "tune_pole_hz", "tune_curve_v", "tune_curve_rel",
+         + ["tune_delay_s", "tune_pole_hz", "tune_slow_pole_hz", "tune_slow_share", "tune_curve_v", "tune_curve_rel",
             "mmd_delay_s", "mmd_load_edge", "dline_setup_s", "dline_rise_s", "dline_fall_s",
-            "xor_delay_s", "weights", "tau_s", "c0_share", "share_z", "nonov_delay_s", "nonov_gap_s",
+            "xor_delay_s", "weights", "drive_v", "tau_s", "c0_share", "share_z", "nonov_delay_s", "nonov_gap_s",
             "kpd_v_per_s", "centre_v", "pole_z", "trim_code", "trim_law", "rccal_threshold",
             "refdcc_delay_s", "refdcc_duty_in", "refdcc_duty_out", "droop_v_per_s"])
+
+# cycles of the port's response kept from before its step
+PORT_LEAD = 3e-9
 
 # fit_model times the divider and the delay line at the middle of the output range
 BLOCK_FREQUENCY = 1.0e9
@@ -323,13 +327,29 @@ def netlist_values(folder, vmid, vdd):
 
 # detector
 
-# the pole bench's stimulus: periods run, the period of the tap step, and the preset's end
-Stimulus = collections.namedtuple("Stimulus", "periods step_period preset_end")
+# The pole bench's stimulus: periods run, the period of the tap step, the preset's end,
+# and the period and size of a second, large step that follows the small one.
+Stimulus = collections.namedtuple("Stimulus", "periods step_period preset_end large_period large_step")
 
-BENCH_STIMULUS = Stimulus(pole_bench.PERIODS, pole_bench.STEP_PERIOD, pole_bench.PRESET_END)
+# A lock run's 1 ns phase step drives the detector far past the 100 ps step that
+# the centre, K_PD and pole come from, so each fit follows them with a step to
+# 1 ns past quadrature and reads the first LARGE_PERIODS periods after it.
+LARGE_STEP = 0.9e-9
+LARGE_PERIODS = 4
+LARGE_RUN = 15
+BENCH_STIMULUS = Stimulus(pole_bench.PERIODS + LARGE_RUN, pole_bench.STEP_PERIOD, pole_bench.PRESET_END,
+                          pole_bench.PERIODS, LARGE_STEP)
 # Shorter, for the lock benches' fit: the five settled periods still start eight periods
 # after the preset, and the fit's fifteen follow the step.
-SHORT_STIMULUS = Stimulus(30, 15, 20e-9)
+SHORT_STIMULUS = Stimulus(30 + LARGE_RUN, 15, 20e-9, 30, LARGE_STEP)
+
+
+def tap_shift(stimulus, n):
+    """Lag past quadrature of the taps in period n."""
+    shift = pole_bench.STEP if n >= stimulus.step_period else 0.0
+    if stimulus.large_period is not None and n >= stimulus.large_period:
+        shift += stimulus.large_step
+    return shift
 
 
 def tap_pwl(vdd, stimulus):
@@ -337,7 +357,7 @@ def tap_pwl(vdd, stimulus):
     period, edge = pole_bench.PERIOD, pole_bench.EDGE
     points = [(0.0, 0.0)]
     for n in range(stimulus.periods + 1):
-        shift = pole_bench.STEP if n >= stimulus.step_period else 0.0
+        shift = tap_shift(stimulus, n)
         rise = pole_bench.START + n * period + period / 4 + shift
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
@@ -350,7 +370,9 @@ PHASE_VECTORS = ["v(vctrl)", "v(vmid)", "v(ref)", "v(ph1)", "v(ph2)"]
 def pole_deck(code, vdd, stimulus):
     """The mssf_pole bench's deck with ph1 and ph2 written too."""
     taps = tap_pwl(vdd, stimulus)
-    if stimulus == BENCH_STIMULUS and taps != pole_bench.tap_pwl(vdd):
+    # up to the large step the model bench's run is the mssf_pole bench's
+    bench_part = stimulus._replace(periods=pole_bench.PERIODS, large_period=None)
+    if stimulus == BENCH_STIMULUS and tap_pwl(vdd, bench_part) != pole_bench.tap_pwl(vdd):
         raise MeasureError("the pole bench's tap source differs from the one fitted here")
     stop = pole_bench.START + stimulus.periods * pole_bench.PERIOD
     deck = (pathlib.Path(pole_bench.__file__).parent / "pole.sp").read_text().format(
@@ -401,6 +423,8 @@ def detector_run(folder, code, vdd, stimulus):
         raise MeasureError(f"vctrl still moves by {np.ptp(before) * 1e3:.2f} mV before the step")
     figures = detector.pole_figures(samples, stimulus.step_period, pole_bench.SETTLED, pole_bench.FIT,
                                     pole_bench.STEP)
+    if stimulus.large_period is not None:
+        figures["large"] = large_response(samples, stimulus)
     settled = stimulus.preset_end + pole_bench.PERIOD
     timing = nonov_timing(wave["time"], wave["v(ref)"], wave["v(ph1)"], wave["v(ph2)"], vdd, settled, stop)
     vmid = float(np.mean(np.interp(instants[stimulus.step_period - pole_bench.SETTLED:stimulus.step_period],
@@ -408,31 +432,56 @@ def detector_run(folder, code, vdd, stimulus):
     return {**figures, "vmid": vmid, "nonov": timing}
 
 
+def large_response(samples, stimulus):
+    """vctrl over the periods after the large step, less its level before it (V)."""
+    # vctrl is read late in ph1, before the share that passes the step on
+    start = stimulus.large_period
+    if samples.size < start + 1 + LARGE_PERIODS:
+        raise MeasureError(f"{samples.size} samples end before the large step's response")
+    return samples[start + 1:start + 1 + LARGE_PERIODS] - samples[start]
+
+
+def twin_samples(twin, vmid, stimulus):
+    """vctrl of the twin at the pole bench's sampling instants, with the large step if there is one."""
+    period, start, edge = pole_bench.PERIOD, pole_bench.START, pole_bench.EDGE
+    ref, taps = detector.pole_stimulus(period, start, edge, period / 4, pole_bench.STEP, stimulus.step_period,
+                                       stimulus.periods)
+    rises, falls = taps[0]
+    if stimulus.large_period is not None:
+        shift = np.where(np.arange(rises.size) >= stimulus.large_period, stimulus.large_step, 0.0)
+        rises, falls = rises + shift, falls + shift
+    instants = start + period * np.arange(stimulus.periods) + pole_bench.SAMPLE_OFFSET
+    state = detector.State(vmid, vmid, vmid, vmid)
+    _, samples = detector.run(twin, state, ref, [(rises, falls)] * detector.TAPS, 0.0, instants[-1], instants,
+                              preset_end=stimulus.preset_end + edge / 2, vmid=vmid)
+    return samples
+
+
 def twin_figures(twin, vmid, stimulus):
-    samples = detector.pole_run(twin, vmid, pole_bench.PERIOD, pole_bench.START, pole_bench.EDGE,
-                                pole_bench.PERIOD / 4, pole_bench.STEP, stimulus.step_period,
-                                stimulus.periods, stimulus.preset_end, pole_bench.SAMPLE_OFFSET)
-    return detector.pole_figures(samples, stimulus.step_period, pole_bench.SETTLED, pole_bench.FIT,
-                                 pole_bench.STEP)
+    samples = twin_samples(twin, vmid, stimulus)
+    figures = detector.pole_figures(samples, stimulus.step_period, pole_bench.SETTLED, pole_bench.FIT,
+                                    pole_bench.STEP)
+    if stimulus.large_period is not None:
+        figures["large"] = large_response(samples, stimulus)
+    return figures
 
 
 TARGETS = ("centre_v", "kpd_v_per_s", "pole_z")
 FIT_TOLERANCE = 0.01
+# the drive's swing is searched from this share of vdd up to vdd
+LOWEST_SWING = 0.3
+SWING_TOLERANCE = 1e-3
 
 
-def fit_detector(measured, vdd, vmid, c0_share, nonov, stimulus, weights=KAISER_WEIGHTS):
-    """tau, xor_delay and share_z for which the twin, driven as the pole bench drives the
-    block, gives the measured centre, K_PD and pole.
+def _fit_small_step(goal, swing, vmid, c0_share, nonov, stimulus, weights, start=None):
+    """tau, xor_delay and share_z that give the small step's figures at one drive swing.
 
-    A coarse grid over tau and the delay starts a Newton search on all three. Returns the
-    detector and the twin's figures; a fit worse than 1 % on any figure raises.
+    A coarse grid over tau and the delay starts a Newton search on all three,
+    unless start gives the point to search from. Returns the point and its
+    residue, as shares of the figures.
     """
-    goal = np.array([measured[name] for name in TARGETS], dtype=float)
-    if not np.all(np.isfinite(goal)) or goal[1] <= 0 or not 0 < goal[2] < 1:
-        raise MeasureError(f"the detector figures {measured} cannot be fitted")
-
     def make(tau, delay, share):
-        return detector.Detector(vdd=vdd, tau=tau, c0_share=c0_share, share_z=share, xor_delay=delay,
+        return detector.Detector(vdd=swing, tau=tau, c0_share=c0_share, share_z=share, xor_delay=delay,
                                  nonov_delay=nonov["delay"], nonov_gap=nonov["gap"], weights=weights)
 
     def error(point):
@@ -445,15 +494,18 @@ def fit_detector(measured, vdd, vmid, c0_share, nonov, stimulus, weights=KAISER_
             return np.full(3, np.inf)
         return np.array([figures[name] for name in TARGETS]) / goal - 1
 
-    best, best_norm = None, np.inf
-    for tau in np.geomspace(0.3e-9, 8e-9, 25):
-        for delay in np.linspace(-0.5e-9, 2.5e-9, 31):
-            residue = error((tau, delay, 0.33))[:2]
-            norm = float(np.hypot(*residue))
-            if norm < best_norm:
-                best, best_norm = np.array([tau, delay, 0.33]), norm
-    if best is None:
-        raise MeasureError("no point of the grid gives a settled twin")
+    if start is None:
+        best, best_norm = None, np.inf
+        for tau in np.geomspace(0.3e-9, 8e-9, 25):
+            for delay in np.linspace(-0.5e-9, 3.5e-9, 41):
+                residue = error((tau, delay, 0.33))[:2]
+                norm = float(np.hypot(*residue))
+                if norm < best_norm:
+                    best, best_norm = np.array([tau, delay, 0.33]), norm
+        if best is None:
+            raise MeasureError("no point of the grid gives a settled twin")
+    else:
+        best = np.array(start, dtype=float)
 
     scale = np.array([1e-9, 1e-9, 0.1])
     point, residue = best, error(best)
@@ -479,9 +531,67 @@ def fit_detector(measured, vdd, vmid, c0_share, nonov, stimulus, weights=KAISER_
             length /= 2
         else:
             break
-    if not np.max(np.abs(residue)) <= FIT_TOLERANCE:
+    return point, residue, make
+
+
+def fit_detector(measured, vdd, vmid, c0_share, nonov, stimulus, weights=KAISER_WEIGHTS):
+    """tau, xor_delay, share_z and the drive's swing for which the twin, driven as the pole
+    bench drives the block, gives the measured centre, K_PD and pole.
+
+    Without a large step the swing is vdd. With one, the swing is searched
+    (golden section) for the least squared misfit to the large step's first
+    periods, the other three being fitted to the small step at every swing,
+    because the small step alone cannot tell the swing from the delay.
+    Returns the detector and the twin's figures; a fit worse than 1 % on any
+    small-step figure raises.
+    """
+    goal = np.array([measured[name] for name in TARGETS], dtype=float)
+    if not np.all(np.isfinite(goal)) or goal[1] <= 0 or not 0 < goal[2] < 1:
+        raise MeasureError(f"the detector figures {measured} cannot be fitted")
+
+    def settle(swing, start=None):
+        point, residue, make = _fit_small_step(goal, swing, vmid, c0_share, nonov, stimulus, weights, start)
+        if not np.max(np.abs(residue)) <= FIT_TOLERANCE:
+            return point, residue, None
+        return point, residue, make(*point)
+
+    point, residue, twin = settle(vdd)
+    if stimulus.large_period is not None:
+        large = np.asarray(measured.get("large", ()), dtype=float)
+        if large.shape != (LARGE_PERIODS,) or not np.all(np.isfinite(large)):
+            raise MeasureError("the pole run gives no response to its large step")
+        tried = {}
+
+        def misfit(swing):
+            if swing not in tried:
+                found = settle(swing, point if twin is not None else None)
+                if found[2] is None:
+                    found = settle(swing)
+                error = np.inf if found[2] is None else float(
+                    np.sum((twin_figures(found[2], vmid, stimulus)["large"] - large) ** 2))
+                tried[swing] = (error, found)
+            return tried[swing][0]
+
+        ratio = (math.sqrt(5) - 1) / 2
+        low, high = LOWEST_SWING * vdd, vdd
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        while high - low > SWING_TOLERANCE * vdd:
+            if misfit(left) <= misfit(right):
+                high, right = right, left
+                left = high - ratio * (high - low)
+            else:
+                low, left = left, right
+                right = low + ratio * (high - low)
+        for swing in (vdd, low, high):
+            misfit(swing)
+        swing = min(tried, key=lambda value: tried[value][0])
+        if not np.isfinite(tried[swing][0]):
+            raise MeasureError("no drive swing lets the twin follow the large step")
+        if swing < (LOWEST_SWING + 2 * SWING_TOLERANCE) * vdd:
+            raise MeasureError(f"the large step wants a drive swing below {LOWEST_SWING} of vdd")
+        point, residue, twin = tried[swing][1]
+    if twin is None or not np.max(np.abs(residue)) <= FIT_TOLERANCE:
         raise MeasureError(f"the detector twin misses the pole run by {residue * 100} %")
-    twin = make(*point)
     return twin, twin_figures(twin, vmid, stimulus)
 
 
@@ -815,7 +925,7 @@ def _detector_keys(keys, comments, folder, found, vdd, stimulus, name):
     misses = ", ".join(f"{figure} {100 * (figures[figure] / found[figure] - 1):+.3f} %" for figure in TARGETS)
     timing = found["nonov"]
     keys.update({
-        "xor_delay_s": twin.xor_delay, "weights": list(KAISER_WEIGHTS), "tau_s": twin.tau,
+        "xor_delay_s": twin.xor_delay, "weights": list(KAISER_WEIGHTS), "drive_v": twin.vdd, "tau_s": twin.tau,
         "c0_share": c0_share, "share_z": twin.share_z,
         "nonov_delay_s": timing["delay"], "nonov_gap_s": timing["gap"],
         "kpd_v_per_s": found["kpd_v_per_s"], "centre_v": found["centre_v"], "pole_z": found["pole_z"],
@@ -825,6 +935,10 @@ def _detector_keys(keys, comments, folder, found, vdd, stimulus, name):
     comments.update({
         "xor_delay_s": twin_run, "tau_s": twin_run, "share_z": twin_run,
         "weights": "design Kaiser weights of the combiner",
+        "drive_v": (f"{twin_run}, the swing that best follows the first {LARGE_PERIODS} periods after a step to "
+                    f"{(pole_bench.STEP + LARGE_STEP) * 1e9:.1f} ns past quadrature (vctrl "
+                    + " ".join(f"{1e3 * value:+.0f}" for value in found["large"]) + " mV, twin "
+                    + " ".join(f"{1e3 * value:+.0f}" for value in figures["large"]) + " mV)"),
         "c0_share": (f"MIM capacitors and wire estimates of the netlist on sum and v1 at this corner "
                      f"(C0 {values['c0'] * 1e12:.4f} pF, C1 {values['c1'] * 1e12:.4f} pF)"),
         "nonov_delay_s": f"ref fall to ph1 fall in {name}",
@@ -841,14 +955,86 @@ def _detector_keys(keys, comments, folder, found, vdd, stimulus, name):
     return twin, figures
 
 
+def _step_integral(t, delay, tau):
+    """Integral from 0 to t of a unit first-order step that starts after delay."""
+    run = np.clip(t - delay, 0, None)
+    return run - tau * -np.expm1(-run / tau)
+
+
+def fit_two_poles(starts, stops, values, step_time):
+    """Delay, two time constants and their shares of A (1 - exp(-(t - step - delay) / tau)) sums.
+
+    Each value is the ring's frequency deviation averaged over one cycle from
+    its start to its stop, and the model is averaged the same way. Returns
+    the delay, the fast and slow time constants, the slow part's share of the
+    gain and the rms misfit as a share of the gain. Raises unless both parts
+    move the frequency the way of the step.
+    """
+    starts = np.asarray(starts, dtype=float) - step_time
+    stops = np.asarray(stops, dtype=float) - step_time
+    values = np.asarray(values, dtype=float)
+    keep = stops > -PORT_LEAD
+    starts, stops, values = starts[keep], stops[keep], values[keep]
+    if np.count_nonzero(starts >= 0) < 8 or not np.all(np.isfinite(values)):
+        raise MeasureError("the port's response is too short or not finite for two poles")
+    span = stops[-1]
+    width = stops - starts
+
+    def shapes(delays, taus):
+        d, tau = delays[:, None, None], taus[None, :, None]
+        return (_step_integral(stops, d, tau) - _step_integral(starts, d, tau)) / width
+
+    delays = np.arange(0, 1.0e-9 + 1e-15, 25e-12)
+    fast_taus = np.geomspace(20e-12, 4e-9, 48)
+    slow_taus = np.geomspace(2e-9, span / 2, 32)
+    fast, slow = shapes(delays, fast_taus), shapes(delays, slow_taus)
+    # normal equations of the two shares at every delay and pair of time constants
+    ff = np.sum(fast * fast, axis=2)[:, :, None]
+    ss = np.sum(slow * slow, axis=2)[:, None, :]
+    fs = np.einsum("dfn,dsn->dfs", fast, slow)
+    fv = np.sum(fast * values, axis=2)[:, :, None]
+    sv = np.sum(slow * values, axis=2)[:, None, :]
+    det = ff * ss - fs * fs
+    det = np.where(np.abs(det) > 0, det, np.nan)
+    a = (fv * ss - sv * fs) / det
+    b = (sv * ff - fv * fs) / det
+    misfit = (np.sum(values * values) - 2 * (a * fv + b * sv) + a * a * ff + 2 * a * b * fs + b * b * ss)
+    misfit = np.where((a > 0) & (b >= 0) & (slow_taus[None, None, :] > 2 * fast_taus[None, :, None]), misfit,
+                      np.inf)
+    if not np.any(np.isfinite(misfit)):
+        raise MeasureError("no pair of poles moves the frequency the way of the step")
+    i, j, k = np.unravel_index(np.nanargmin(misfit), misfit.shape)
+    gain = a[i, j, k] + b[i, j, k]
+    return {"delay_s": float(delays[i]), "tau_s": float(fast_taus[j]), "slow_tau_s": float(slow_taus[k]),
+            "slow_share": float(b[i, j, k] / gain), "gain": float(gain),
+            "misfit": float(math.sqrt(max(misfit[i, j, k], 0) / values.size) / gain)}
+
+
+def port_poles(folder, vdd):
+    """The tuning port's runs in folder, fitted with a delay and two poles."""
+    edges = {name: read_edges(pathlib.Path(folder) / f"{name}.txt", vdd / 2) for name in ("tune_up", "tune_down")}
+    step_time = PORT_SETTLE + PORT_EDGE / 2
+    starts, stops, deviation = step_deviation(edges["tune_up"], edges["tune_down"], step_time)
+    return fit_two_poles(starts, stops, deviation, step_time)
+
+
 def _tuning_keys(keys, comments, folder, range_code, cap_code, vctrl, vdd):
     port = tuning_port(folder, range_code, cap_code, vctrl, vdd)
-    keys["tune_delay_s"], keys["tune_pole_hz"] = port["delay_s"], port["pole_hz"]
+    poles = port_poles(folder, vdd)
+    if poles["misfit"] > port["misfit"]:
+        raise MeasureError(f"two poles fit the port worse than one ({poles['misfit']:.3f} against {port['misfit']:.3f})")
+    port["poles"] = poles
+    keys["tune_delay_s"] = poles["delay_s"]
+    keys["tune_pole_hz"] = 1 / (2 * math.pi * poles["tau_s"])
+    keys["tune_slow_pole_hz"] = 1 / (2 * math.pi * poles["slow_tau_s"])
+    keys["tune_slow_share"] = poles["slow_share"]
     keys["tune_curve_v"], keys["tune_curve_rel"] = port["curve_v"], port["curve_rel"]
-    comments["tune_delay_s"] = comments["tune_pole_hz"] = (
+    comments["tune_delay_s"] = comments["tune_pole_hz"] = comments["tune_slow_pole_hz"] = comments[
+        "tune_slow_share"] = (
         f"ring's frequency after up and down vctrl steps at range {range_code}, cap {cap_code}, {vctrl:.4f} V "
-        f"({port['frequency_hz'] / 1e9:.4f} GHz), fitted as a delay and one pole ({100 * port['misfit']:.1f} % "
-        f"rms misfit, K_VCO/f {100 * port['kvco_rel_per_v']:.2f} %/V)")
+        f"({port['frequency_hz'] / 1e9:.4f} GHz), fitted as a delay and two poles ({100 * poles['misfit']:.1f} % "
+        f"rms misfit, against {100 * port['misfit']:.1f} % for {port['delay_s'] * 1e9:.3f} ns and one pole at "
+        f"{port['pole_hz'] / 1e6:.1f} MHz; K_VCO/f {100 * port['kvco_rel_per_v']:.2f} %/V)")
     comments["tune_curve_v"] = comments["tune_curve_rel"] = (
         f"band runs at range {range_code}, cap {cap_code}, frequency over that at {vctrl:.4f} V")
     return port

@@ -42,6 +42,7 @@ Fit test_fit() {
     Fit fit;
     fit.corner = "test";
     fit.vdd = 1.8;
+    fit.drive_v = 1.8;
     fit.temp_c = 27;
     fit.fref_hz = 1e8;
     fit.vmid = 0.45;
@@ -293,9 +294,9 @@ double closed_form_v1(const Params& p, double tau, const std::array<double, TAPS
     double beta = 0, delta = 0;
     for (int k = 0; k < TAPS; ++k) {
         const double lag = lags[k];
-        delta += weights[k] * p.vdd * (std::exp(-(end - lag - d) / tau) - gamma);
+        delta += weights[k] * p.drive_v * (std::exp(-(end - lag - d) / tau) - gamma);
         const double tail = std::exp(-(start - d) / tau0);
-        beta += weights[k] * p.vdd *
+        beta += weights[k] * p.drive_v *
                 ((1 - std::exp(-lag / tau0)) * std::exp(-(period / 2 - lag) / tau0) * tail + (1 - tail));
     }
     return (gamma * c * beta + delta) / (1 - gamma * (c * alpha + 1 - c));
@@ -354,6 +355,16 @@ void detector_characteristic() {
         check(std::fabs(closed_form_v1(p, tau, mirrored, kaiser) - expected) > 1e-3 || lags[0] == 2.5e-9,
               "the falling slope is not distinguished");
     }
+    // the drive's swing scales V1, and the supply does not
+    Params half = p;
+    half.drive_v = p.drive_v / 2;
+    for (const auto& lags : cases)
+        check_near(simulated_v1(half, tau, lags), closed_form_v1(p, tau, lags, kaiser) / 2, 1e-9,
+                   "V1 with half the drive at lag " + std::to_string(lags[0] * 1e9) + " ns");
+    half.vdd = 2 * p.vdd;
+    check_near(simulated_v1(half, tau, cases[1]), closed_form_v1(p, tau, cases[1], kaiser) / 2, 1e-9,
+               "V1 follows the drive, not vdd");
+
     const std::array<double, TAPS> uneven = {2.2e-9, 2.5e-9, 3.1e-9};
     check(std::fabs(closed_form_v1(p, tau, uneven, {0.452, 0.274, 0.274}) - closed_form_v1(p, tau, uneven, kaiser)) >
               1e-3,
@@ -567,6 +578,26 @@ void tuning_port_step() {
     check_throws([&] { port.at(0); }, "read before the committed time", "committed");
     check_throws([] { TuningPort(-1e-9, 1e-9); }, "negative delay", "negative");
 
+    // a slow part: each pole carries its own share of the step
+    const double slow = 20e-9, share = 0.15;
+    TuningPort two(delay, tau, slow, share);
+    two.reset(0, 0.45);
+    two.set(t0, 0.47);
+    check_near(two.at(t0 + delay / 2), 0.45, 1e-12, "two poles: no change inside the delay");
+    for (double after : {tau, 3 * tau, slow, 3 * slow}) {
+        const double expected = 0.45 + 0.02 * ((1 - share) * (1 - std::exp(-after / tau)) +
+                                               share * (1 - std::exp(-after / slow)));
+        check_near(two.at(t0 + delay + after), expected, 1e-12, "two poles, " + std::to_string(after * 1e9) + " ns in");
+    }
+    TuningPort one(delay, tau);
+    one.reset(0, 0.45);
+    one.set(t0, 0.47);
+    check(one.at(t0 + delay + 3 * tau) - two.at(t0 + delay + 3 * tau) > 0.02 * share / 4,
+          "the slow part is not distinguished from one pole");
+    check(!two.passes_at_once(), "a port with a slow part does not pass at once");
+    check_throws([] { TuningPort(1e-9, 1e-9, 10e-9, 1.0); }, "slow share of one", "share");
+    check_throws([] { TuningPort(1e-9, 1e-9, -10e-9, 0.1); }, "negative slow pole", "negative");
+
     TuningPort direct;
     direct.reset(0, 0.4);
     direct.set(1e-9, 0.5);
@@ -586,6 +617,14 @@ void fit_reader() {
     check_throws([&] { parse_fit(replace_line(text, "tune_pole_hz", ""), "fit"); }, "missing port key", "tune_pole_hz");
     check_throws([&] { parse_fit(replace_line(text, "tune_delay_s", "tune_delay_s = -1e-9"), "fit"); },
                  "negative port delay", "tune_delay_s");
+    check_near(fit.drive_v, fit.vdd, 0, "a fit without drive_v drives rail to rail");
+    check(fit.tune_slow_share == 0, "a fit without tune_slow_share has a port of one pole");
+    const Fit swung = parse_fit(text + "drive_v = 1.1\ntune_slow_pole_hz = 8e6\ntune_slow_share = 0.12\n", "fit");
+    check_near(swung.drive_v, 1.1, 0, "drive_v");
+    check_near(params_of(swung).tune_slow_tau_s, 1 / (2 * std::acos(-1.0) * 8e6), 1e-18, "tune_slow_pole_hz");
+    check_throws([&] { parse_fit(text + "drive_v = 2.5\n", "fit"); }, "drive past vdd", "drive_v");
+    check_throws([&] { parse_fit(text + "tune_slow_share = 0.2\n", "fit"); }, "slow share without its pole",
+                 "tune_slow_pole_hz");
     check_throws([&] { parse_fit(text + "tau_extra = 1\n", "fit"); }, "unknown key", "tau_extra");
     check_throws([&] { parse_fit(text + "vmid = 0.45\n", "fit"); }, "repeated key", "vmid");
     check_throws([&] { parse_fit(replace_line(text, "vmid", "vmid = 0.45x"), "fit"); }, "garbled number", "0.45x");
