@@ -342,6 +342,7 @@ void preset(const Run& run, Keys& keys) {
     codes.n_int = ratio.n_int;
     codes.frac = ratio.frac;
     codes.dither = ratio.dither;
+    codes.release_falls = static_cast<int>(keys.integer("release_falls", 0));
     const double vctrl = keys.number("vctrl");
     const double lag = keys.number("lag_s");
     const long long periods = keys.integer("periods");
@@ -352,6 +353,7 @@ void preset(const Run& run, Keys& keys) {
         codes.trim >= TRIM_CODES || codes.unit < 0 || codes.unit > 4 || codes.half < 1)
         throw ModelError("a code is out of range");
     if (lag <= 0 || lag >= 1 / run.fit.fref_hz) throw ModelError("lag_s must lie within one reference period");
+    if (codes.release_falls < 0) throw ModelError("release_falls must not be negative");
     if (settled < 1 || periods < settled + 2) throw ModelError("periods must exceed settled_periods by 2 or more");
 
     const Params params = params_of(run.fit);

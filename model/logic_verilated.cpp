@@ -78,9 +78,13 @@ class Modulator : public Logic {
     ~Modulator() override { top_->final(); }
 
     LogicOutputs eval(const LogicInputs& in) override {
-        top_->rst_n = in.rst_n;
+        const bool falling = clock_ && !in.ref_clk;
+        clock_ = in.ref_clk;
+        top_->rst_n = in.rst_n && falls_ >= codes_.release_falls;
         top_->clk = in.ref_clk;
         top_->eval();
+        if (!in.rst_n) falls_ = 0;
+        else if (falling) ++falls_;
 
         LogicOutputs out;
         out.trim = codes_.trim;
@@ -102,6 +106,8 @@ class Modulator : public Logic {
 
   private:
     FixedCodes codes_;
+    bool clock_ = false;
+    int falls_ = 0;
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vmash11> top_;
 };

@@ -20,6 +20,8 @@ struct FixedCodes {
     int n_int = 10;
     int frac = 0;
     bool dither = false;
+    // ref falling edges after rst_n rises for which mash11 stays in reset
+    int release_falls = 0;
 };
 
 std::unique_ptr<Logic> make_modulator(const FixedCodes& codes);

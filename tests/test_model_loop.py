@@ -167,6 +167,22 @@ def test_preset_places_the_first_lag(model, tmp_path):
     assert 2e-9 < figures["settled_lag_s"] < 3e-9
 
 
+def test_preset_holds_the_modulator_for_its_first_fall(model, tmp_path):
+    records = {}
+    for release in (0, 1):
+        trace = tmp_path / f"preset{release}.csv"
+        run_model(model, "--trace", trace, "preset", "ratio=10.25", "range=3", "cap=87", "trim=50",
+                  "vctrl=0.4546", "lag_s=3.5e-9", "periods=40", f"release_falls={release}")
+        with open(trace) as handle:
+            records[release] = [float(row["tap1_lag_s"]) for row in csv.DictReader(handle)]
+    # the same first share, and the modulator's words one period later
+    assert records[1][:4] == pytest.approx(records[0][:4], abs=1e-15)
+    assert max(abs(a - b) for a, b in zip(records[0], records[1])) > 50e-12
+    assert "release_falls" in run_model(model, "preset", "ratio=10.25", "range=3", "cap=87", "trim=50",
+                                        "vctrl=0.4546", "lag_s=3.5e-9", "periods=40", "release_falls=-1",
+                                        fails=True)
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["coldstart"], "ratio"),
     (["coldstart", "ratio=10.25", "speed=2"], "speed"),

@@ -33,7 +33,7 @@ EDGE = 100e-12
 CLOSE = 35e-9
 PRERUN = 45e-9
 SETTLE_BAND = 0.05
-MODULATOR_ONSET = 4
+MODULATOR_ONSET = 5
 # rst_n's ramp from CLOSE crosses mid-supply 50 ps in, and the logic's input
 # flop sees it 20 ps later, as the co-simulated modulator did.
 RELEASE_DELAY = 70e-12
@@ -263,13 +263,18 @@ def model_fit(folder, settings, preset):
 
 
 def model_response(folder, settings, preset, fit, first_lag, periods):
-    """Run the model from the same preset and step, and return its record."""
+    """Run the model from the same preset and step, and return its record.
+
+    The deck's modulator leaves reset as the loop closes, after the falling
+    edge of the response's first period, and the model's is held that long.
+    """
+    release = 1 if response_start(settings) < CLOSE else 0
     figures, seconds = run_case(folder, fit, "preset", trace="model.csv", n_int=settings["n_int"],
                                 frac=settings["frac"], range=preset["range"], cap=preset["cap"],
                                 trim=settings["trim"], unit=settings["unit"], half=settings["half"],
                                 vctrl=f"{preset['vctrl']:.6f}", lag_s=f"{first_lag:.6e}",
                                 duty=settings["duty"] / 100, periods=periods,
-                                settled_periods=MODEL_SETTLED_PERIODS)
+                                settled_periods=MODEL_SETTLED_PERIODS, release_falls=release)
     with open(folder / "model.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     if len(rows) < AGREEMENT_PERIODS:
@@ -295,12 +300,11 @@ def response_start(settings):
 
     The loop closes at CLOSE, and the first share after it passes on the
     detector's sample from the ph1 of the last reference edge before CLOSE,
-    which the model's first period stands for. With the step placed from the
-    lock point that edge is where the step starts, and the first edge after
-    CLOSE already carries up to a period of correction (0.11 ns at ff). The
-    step placed at quadrature keeps the first edge after CLOSE.
+    which the model's first period stands for. The first edge after CLOSE
+    already carries up to a period of correction (0.11 ns at ff), and in
+    lock_frac the whole first share, which the model would miss.
     """
-    if settings["step"] and settings["from_lock"]:
+    if settings["step"]:
         return CLOSE - PERIOD
     return CLOSE
 
@@ -422,8 +426,8 @@ def main():
     # The modulator's pattern is averaged out of the lag over its period. Its
     # first words reach the centre tap three to four edges after closing, and
     # until then the divider counts the reset modulus, so in fractional mode
-    # the response is read from the fifth edge on, against the step at the
-    # first.
+    # the response is read from the sixth edge on (the first is the last edge
+    # before closing), against the step at the first.
     pattern = 65536 // math.gcd(settings["frac"], 65536)
     closed = phase[phase[:, 0] >= response_start(settings)]
     onset = MODULATOR_ONSET if pattern > 1 else 0

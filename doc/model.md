@@ -61,13 +61,19 @@ vctrl by a few nanovolts a cycle. pd high stops the ring, and when pd falls it s
 frequency with φ = 0.
 
 The v that sets f is not vctrl itself but the output of the tuning port, a pure delay
-tune_delay_s followed by one pole at tune_pole_hz. It stands for the V-to-I's tail and gate nodes
-and the starve mirrors between vctrl and the stages, which lag a vctrl step by a few ns before the
-frequency follows. The model keeps the history of vctrl's changes and reads the port's output
+tune_delay_s followed by two poles in parallel. The share tune_slow_share of the step passes
+through a slow pole at tune_slow_pole_hz and the rest through a fast one at tune_pole_hz:
+
+    v(t) = (1 − a) · P_fast[vctrl(t − t_d)] + a · P_slow[vctrl(t − t_d)]
+
+with a = tune_slow_share and P a first-order lag. The fast part stands for the starve pair's gate
+and the stage currents, which follow vctrl within about a nanosecond. The slow part is a bias node
+of the ring that settles over about 12 ns, and it carries about an eighth of the step at every
+band we fitted. The model keeps the history of vctrl's changes and reads the port's output
 halfway through each cycle. The frequency is set again at every rising edge and at every change
 of vctrl, so between those points it holds, and the error is of second order in the cycle over
-the pole's time constant (about 1 ns against 4.5 ns). When the ring starts, the port starts
-settled at vctrl.
+the fast pole's time constant (about 1 ns against 0.7 ns). When the ring starts, the port starts
+settled at vctrl. A fit without the slow keys has a port of one pole.
 
 A phase step drives v well past the window (a 1 ns step at tt takes it from 0.46 to 0.93 V),
 where the V-to-I pair runs out of tail current and the ring's gain falls from 7.6 %/V at vmid to
@@ -82,10 +88,17 @@ The ring runs at one band and vctrl, and after 60 ns the vctrl source steps by +
 and by −20 mV in a second, each for 50 ns with a 10 ps step. The frequency of every whole cycle is
 taken from the rising edges, and half the difference of the two runs, cycle by cycle, is the
 response. The difference removes the ring's own drift after its start and the even part of its
-tuning curve. The fit is a delay and one pole averaged over each cycle as the cycle frequency
-averages it, by a grid search over the delay and the time constant with the gain solved at each
-point. It fails when the frequency moves against the step, when the rms misfit exceeds 8 % of the
-step, when the time constant is too long for the run, or when the runs differ before the step.
+tuning curve. The ring bench fits a delay and one pole, averaged over each cycle as the cycle
+frequency averages it, by a grid search over the delay and the time constant with the gain solved
+at each point. It fails when the frequency moves against the step, when the rms misfit exceeds 8 %
+of the step, when the time constant is too long for the run, or when the runs differ before the
+step. The model's fits then fit the same response again with a delay and two poles
+(`fit_two_poles` in `bench/model/fit.py`), searching the delay (0 to 1 ns), the fast time
+constant (20 ps to 4 ns) and the slow one (2 ns to half the run) on grids with both shares solved
+at each point. They fail when either share would move the frequency against the step, and when
+two poles fit worse than one. At ss (lock_int's fit, range 3, cap 87, 0.482 V) one pole leaves
+2.6 % of the step as misfit with 0.20 ns and 148 MHz, and two poles leave 1.1 % with 0.38 ns,
+242 MHz and 12 % at 12.3 MHz.
 The band runs of the static curve are the preset finder's, at 0.1 to 1.2 V in 0.1 V steps, and
 the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 3,
 cap 119, 0.4617 V) the delay is 2.20 ns and the pole 35.2 MHz (4.5 ns). In a run of the ring alone
@@ -191,10 +204,10 @@ ph2 stays low while hold is set. If hold falls while ref is low, ph2 rises nonov
 
 Each XOR sees ref and its tap xor_delay_s late, and the combiner's drive is
 
-    D(t) = VDD · Σ_k w_k · (ref(t − d) ⊕ tap_k(t − d))
+    D(t) = V_D · Σ_k w_k · (ref(t − d) ⊕ tap_k(t − d))
 
-with d = xor_delay_s and w_k the weights. D is piecewise constant, and the three capacitor nodes
-follow it exactly:
+with d = xor_delay_s, w_k the weights and V_D = drive_v, the drive's swing. D is piecewise
+constant, and the three capacitor nodes follow it exactly:
 
 | Interval or event | C0 (sum) | C1 (V1) | C2 (vctrl) |
 |---|---|---|---|
@@ -240,8 +253,8 @@ Take ref high for T/2 and every tap high for T/2 from its lag ℓ_k, ph1 from s 
 e = T/2 + n (n = nonov_delay_s, g = nonov_gap_s, P = e − s), c = c0_share and τ0 = c τ. Then
 
     γ = exp(−P/τ),  α = exp(−(T/2 + g)/τ0),  u = exp(−(s − d)/τ0)
-    δ = VDD Σ w_k [exp(−(e − ℓ_k − d)/τ) − γ]
-    β = VDD Σ w_k [(1 − exp(−ℓ_k/τ0)) exp(−(T/2 − ℓ_k)/τ0) u + 1 − u]
+    δ = V_D Σ w_k [exp(−(e − ℓ_k − d)/τ) − γ]
+    β = V_D Σ w_k [(1 − exp(−ℓ_k/τ0)) exp(−(T/2 − ℓ_k)/τ0) u + 1 − u]
     V1 = (γ c β + δ) / (1 − γ (1 − c + c α))
 
 where δ is what ph1 adds from zero, β is what C0 collects while S1 is open, and the denominator is
@@ -255,7 +268,7 @@ Once S2 shares, the per-period pole of vctrl is
 since C1 starts each ph1 at the shared value. α is below 1e-13 for the usual τ0, so the second
 pole is negligible.
 
-For example, with T = 10 ns, VDD = 1.8 V, τ = 1 ns, d = 0.3 ns, n = 0.15 ns, g = 0.2 ns,
+For example, with T = 10 ns, V_D = 1.8 V, τ = 1 ns, d = 0.3 ns, n = 0.15 ns, g = 0.2 ns,
 c = 1/7, z = 0.4 and the Kaiser weights (the block tests' fit), V1 is 49.3 mV at ℓ = 1.5 ns,
 158.6 mV at 2.5 ns and 455.7 mV at 3.5 ns, the slope at 2.5 ns is 0.174 V/ns, and z_eff is
 0.40423.
@@ -266,6 +279,19 @@ step at period 30, vctrl read 4.5 ns into each period, the pole regressed on 15 
 step) at tau_s, and it fails unless the centre is within 1 mV of centre_v, K_PD within 2 % of
 kpd_v_per_s and the pole within 0.01 of pole_z. A detector that disagrees with the fit that made
 it would make every loop figure wrong, so it is never run.
+
+The fit (`fit_detector` in `bench/model/fit.py`) finds τ, d and z so that the same schedule gives
+the pole run's centre, K_PD and pole within 1 %. Those three figures come from a 100 ps step, and
+they leave the drive's swing free: a lower V_D with a longer d gives the same small step. A lock
+run's 1 ns step does not, because the later the XOR edges fall in ph1, the less the exponential
+after them can grow. So the pole run goes on after the small step with a step of the taps to 1 ns
+past quadrature, and drive_v is the swing, searched from 0.3 vdd to vdd by golden section with τ,
+d and z fitted again at each swing, whose twin follows vctrl over the first four periods after
+that step with the least squared misfit. At ss (lock_int's fit, trim code 16) the pole run moves
+vctrl by +252, +377, +457 and +506 mV in those periods. Driven rail to rail the twin gave about
++470 mV in the first, and the lock run's first share was 0.95 V in the model against 0.75 V on
+transistors. With drive_v = 1.06 V (d = 1.95 ns) the twin gives +278, +399, +453 and +476 mV.
+The centre, K_PD and pole are unchanged, so the small-signal loop is the same.
 
 ## Parameters
 
@@ -287,7 +313,8 @@ ring enters it, and a missing droop_v_per_s fails only when hold is set.
 | kvco_rel.0 to kvco_rel.3 | 1/V | k1 per range | ring band runs at vlo, vmid and vhi |
 | kvco_curv.0 to kvco_curv.3 | 1/V² | k2 per range | ring band runs at vlo, vmid and vhi |
 | tune_delay_s | s | delay of the tuning port | ±20 mV vctrl steps at one band (the preset's, or the one nearest 1 GHz at vmid) |
-| tune_pole_hz | Hz | pole of the tuning port | the same runs |
+| tune_pole_hz | Hz | fast pole of the tuning port | the same runs, a delay and two poles |
+| tune_slow_pole_hz, tune_slow_share | Hz, | slow pole of the tuning port and its share of the step (both optional, 0 by default) | the same runs, a delay and two poles |
 | tune_curve_v, tune_curve_rel | V, | 12 points of the static curve, f over f at the steps' vctrl, not falling | band runs of the same band |
 | mmd_delay_s | s | launching edge to fbdiv's edges | delay runs |
 | mmd_load_edge | integer | edge that samples mod (see Divider) | delay runs |
@@ -295,6 +322,7 @@ ring enters it, and a missing droop_v_per_s fails only when hold is set.
 | dline_rise_s, dline_fall_s | s | oscillator edge to a tap's rising or falling edge | delay runs |
 | xor_delay_s | s | effective XOR path delay | mssf_pole run |
 | weights | | combiner weights of tap0, tap1, tap2, summing to 1 | mssf_pole run |
+| drive_v | V | swing of the combiner's drive, at most vdd (optional, vdd by default) | mssf_pole run, first periods after a step to 1 ns past quadrature |
 | tau_s | s | R_eq (C0 + C1) at trim_code | mssf_pole run |
 | c0_share | | C0/(C0 + C1) | mssf_pole run |
 | share_z | | C2/(C1 + C2) | mssf_pole run |

@@ -168,3 +168,89 @@ With the port and the curve the model bench's peaking row reads 1.21, 1.42 and 1
 and ff (`signoff sim signoff/reissuesynth.toml model`, commit 04d5294, schematic), against 0.01 to
 0.22 dB before, still under the transistor steps' implied 1.8 to 2.1 dB. bandwidth_high at ff rose
 from 10.54 to 11.68 MHz with it.
+
+## The rebuilt ring: ringing from a second-order fit
+
+With the rebuilt ring (two starve pairs a stage, K_VCO/f 22 % lower, a tuning port of 0.2 to
+0.25 ns and 150 to 360 MHz) lock_int overshoots by 3.3 to 8.9 %. At ff the lag passes its settled
+value by 3.3 % and comes back along a slow tail, so its second crossing of the settled value came
+from the tail, and the two crossings read 1.26 MHz on transistors against 3.8 to 4.0 MHz in the
+model. The implied bandwidth of 1.79 MHz at ff followed from that and meant nothing.
+
+ringing_mhz and model_ringing_mhz are now the damped frequency of a second-order fit over the first
+300 ns from the step. The lag less its settled value, as a share of the step, is fitted as
+c + exp(−r ω t)(a cos ω t + b sin ω t), with the settled value c, a and b solved by least squares
+at each ω and decay ratio r, over a grid and then a local search. Transistors and model are read
+the same way. The fit raises when the lag never passes its settled value, when the best ω or r
+sits at the edge of what the window can tell (half a ringing period in 300 ns, four samples a
+period, r from 0.02 to 3), and when its rms misfit exceeds 5 % of the step. On synthetic
+second-order responses at 3, 10 and 25 % overshoot and 3 to 6 MHz it returns the frequency within
+0.1 %, within 4 % with a tail of 3 % of the step on 400 ns, a 25 MHz ripple of 2 % of the step, or
+both, and a factor of 2 in frequency within 1 %. On the runs below the misfit is 0.2 to 0.5 % of
+the step.
+
+Both methods on the same runs (`signoff sim signoff/reissuesynth.toml lock_int --corner tt`, ss
+and ff, commit b4a820f with the model changes of the next section, schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| overshoot_pct, model_overshoot_pct | 7.37, 6.56 | 8.90, 6.40 | 3.32, 3.06 |
+| ringing, first two crossings, transistors and model (MHz) | 4.62, 4.15 | 4.70, 4.54 | 1.26, 3.99 |
+| implied bandwidth from the crossings, transistors and model (MHz) | 6.58, 5.89 | 6.74, 6.44 | 1.79, 5.66 |
+| ringing_mhz, model_ringing_mhz, second-order fit (MHz) | 5.66, 5.48 | 4.95, 5.16 | 5.65, 5.54 |
+| implied_bandwidth_mhz, model's, from the fit (MHz) | 8.06, 7.78 | 7.09, 7.32 | 8.01, 7.85 |
+| ringing_diff_pct, crossings and fit | 10.2, 3.2 | 3.4, 4.1 | 217, 2.1 |
+
+Before the model changes (main at 466dab0, same benches) the crossings gave 4.62 against 4.31 MHz
+at tt, 4.70 against 4.47 at ss and 1.26 against 3.84 at ff, a ringing_diff_pct of 6.7, 4.9 and
+203.5. On the ss run of main the fit gives 4.95 MHz on transistors against 5.77 in main's model,
+16.6 %, so the new measure would have failed main's model at ss.
+
+## The rebuilt ring: the model's first periods
+
+On main, model_agreement missed at ss (21.8 % against 20, lock_int at ss, schematic). Period by
+period, the model's first share took vctrl to 0.95 V against 0.75 V on transistors, and 1.08
+against 0.87 V one period later, so its lag came back too fast and undershot its settled value
+least. Two things in the model were behind it.
+
+The detector answered a large lag too strongly. Its τ, XOR delay and share are fitted to the
+mssf_pole run's 100 ps step, and any drive swing with a matching delay fits that step equally
+well. A hand run of the same deck at ss with the taps stepped 1 ns past quadrature moved vctrl to
+0.766 V after the first share, where the twin fitted rail to rail gave 0.954 V. The fit's pole run
+now goes on with such a step, and the fit takes the drive swing (the new key drive_v) whose twin
+best follows vctrl over the first four periods after it (doc "Loop model", section "Detector
+characteristic"). The centre, K_PD and pole stay within 1 % of the small step's.
+
+The tuning port had a slow part that one pole could not carry. The loop's own cycle frequencies at
+ss, against the static curve at each period's mean vctrl, ran 1.1e-3 above it as vctrl fell
+(period 7) and 1.7e-3 below it as vctrl rose (period 1), which a port of 0.2 ns and 1.07 ns does
+not give. The ring bench's own ±20 mV steps show the same: a delay and two poles fit them with
+1.1 % rms misfit against 2.6 % for one pole, with 12 % of the step through a pole near 12 MHz. The
+model's port now has that slow part (tune_slow_pole_hz, tune_slow_share), fitted to the same runs
+(doc "Loop model", section "Ring").
+
+| Fit, lock_int | tt | ss | ff |
+|---|---|---|---|
+| drive_v (vdd) | 1.047 V (1.80) | 1.062 V (1.71) | 1.89 V (1.89) |
+| tune_delay_ns, tune_pole_mhz | 0.35, 425 | 0.38, 242 | 0.30, 532 |
+| tune_slow_pole_mhz, tune_slow_share_pct | 7.6, 11.6 | 12.3, 12.2 | 18.5, 8.4 |
+
+At ff the search ends at vdd, since the rail-to-rail twin already follows the large step best
+there.
+
+| Figure, lock_int | tt | ss | ff |
+|---|---|---|---|
+| agreement_pct, main | 10.9 | **21.8** | 1.3 |
+| agreement_pct, now | 2.15 | 7.91 | 0.78 |
+| overshoot_diff_pts, main | 2.67 | 2.95 | 1.04 |
+| overshoot_diff_pts, now | 0.81 | 2.50 | 0.26 |
+| lock_lag_ns, model_settled_lag_ns | 2.520, 2.499 | 2.536, 2.515 | 2.575, 2.572 |
+
+We reran the model alone on the ss run's preset and first lag with each change taken out of that
+run's fit. Main's fit (rail-to-rail twin, one pole) gives 21.8 % again. The swing alone gives
+9.9 % and an overshoot of 4.84 % against 8.90 (4.1 points apart), and the slow part alone gives
+20.3 % and 7.76 % (1.1 points), since it leaves the first share at 0.95 V. Both give 7.9 % and
+6.40 %, with the first share at 0.79 V against 0.75 V. The rest of the overshoot gap at ss is the
+model's settled lag, 21 ps earlier than the transistors', which counts that much less of the same
+trough as overshoot. The detector's centre in the loop sits below the pole deck's, whose taps are
+ideal sources, and that static offset is not in the model.
