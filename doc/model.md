@@ -92,7 +92,7 @@ tuning curve. The ring bench fits a delay and one pole, averaged over each cycle
 frequency averages it, by a grid search over the delay and the time constant with the gain solved
 at each point. It fails when the frequency moves against the step, when the rms misfit exceeds 8 %
 of the step, when the time constant is too long for the run, or when the runs differ before the
-step. The model's fits then fit the same response again with a delay and two poles
+step. The model's fits fit the same response again with a delay and two poles
 (`fit_two_poles` in `bench/model/fit.py`), searching the delay (0 to 1 ns), the fast time
 constant (20 ps to 4 ns) and the slow one (2 ns to half the run) on grids with both shares solved
 at each point. They fail when either share would move the frequency against the step, and when
@@ -100,8 +100,9 @@ two poles fit worse than one. At ss (lock_int's fit, range 3, cap 87, 0.482 V) o
 2.6 % of the step as misfit with 0.20 ns and 148 MHz, and two poles leave 1.1 % with 0.38 ns,
 242 MHz and 12 % at 12.3 MHz.
 The band runs of the static curve are the preset finder's, at 0.1 to 1.2 V in 0.1 V steps, and
-the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 3,
-cap 119, 0.4617 V) the delay is 2.20 ns and the pole 35.2 MHz (4.5 ns). In a run of the ring alone
+the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 1,
+cap 82, 0.447 V) one pole gives 0.26 ns and 272 MHz with 2.8 % misfit, and two poles give
+0.35 ns, 425 MHz and 11.6 % at 7.6 MHz with 1.0 %. In a run of the ring alone
 at tt (range 2, cap 128, vmid) the cycle right after the step moved 11 % of the way against it, a
 feedthrough too short to matter to the loop, which the fit leaves as misfit. The two step runs
 took 3.3 CPU seconds and the curve's band runs 3.6 there, on the machine where the lock runs of
@@ -242,9 +243,12 @@ the search once more, which costs nothing since ENABLE comes last.
 
 The preset case mirrors the transistor loop run (`bench/loop/run.py`), so it drives the codes
 directly and takes mod from `rtl/mash11.sv` alone, Verilated a second time under its own prefix
-(`Vmash11`). mash11 is held in reset until t = 0, as the deck's modulator is until the loop
-closes, and mod is its falling-edge register, with no second register as synth_ctrl adds. S2 is
-held open until t = 0 as well.
+(`Vmash11`). mash11 is held in reset until t = 0, and for `release_falls` falling edges of ref
+after it (0 by default), and mod is its falling-edge register, with no second register as
+synth_ctrl adds. S2 is held open until t = 0 alone. The lock benches compare the model from the
+deck's last reference edge before the loop closes, whose sample the first share passes on, and
+the deck's modulator leaves reset as the loop closes, after that period's falling edge, so they
+pass release_falls = 1.
 
 ## Detector characteristic
 
@@ -408,7 +412,8 @@ first rising edge lag_s before it. Up to the first share nothing depends on ref,
 checks that its first centre-tap edge is the open run's to 1 fs. settled_lag_s is the mean lag of
 the next centre-tap edge behind each ref edge over the last `settled_periods` (20), cut to whole
 periods of the modulator's pattern, and freq_error_ppm is the size of the ring's frequency error
-over the same periods. unit and half default to the logic's choice for the ratio.
+over the same periods. unit and half default to the logic's choice for the ratio, and a negative
+release_falls is an error.
 
 With `--trace` a case writes a CSV. preset writes period, ref_rise_s, tap1_lag_s and vctrl_v,
 bandwidth the step response, jitter the PSD by frequency, and the others one row per reference

@@ -254,3 +254,30 @@ run's fit. Main's fit (rail-to-rail twin, one pole) gives 21.8 % again. The swin
 model's settled lag, 21 ps earlier than the transistors', which counts that much less of the same
 trough as overshoot. The detector's centre in the loop sits below the pole deck's, whose taps are
 ideal sources, and that static offset is not in the model.
+
+lock_frac read its response from the first edge after closing, where the transistors' vctrl had
+already taken the first share (0.81 V at tt), while the model's first period was still at the
+preset (0.42 V), so the model ran one share behind. With the changes above lock_frac's agreement
+at tt rose from 20.0 % on main to 21.5 % for that reason (`signoff sim ... lock_frac --corner
+tt`, commit b4a820f, schematic). It now reads the response from the last edge before closing, as
+lock_int does, and the model's modulator is held in reset past that period's falling edge, as the
+deck's is until the loop closes, so the words of both reach the centre tap on the same edges. The
+modulator's onset moves to the sixth edge with it. The same lock_frac run then gives an agreement
+of 8.58 % (commit 6ae718e), with a vctrl ripple of 78.3 mV on transistors against 76.9 mV in the
+model. Its phase_step_ns now reads 1.37 ns and its overshoot 11.3 %, from the earlier edge, which
+still carries the reset modulus's ramp of a quarter cycle a period. Neither is a damping measure.
+The lag's own offset is larger in fractional mode. The model settles 136 ps earlier than the
+transistors at tt (2.242 against 2.378 ns), against 21 ps in lock_int, and that offset accounts for
+much of what is left of the 8.58 %.
+
+The two models part in fractional mode. On the lock_frac run above, the model with main's
+rail-to-rail detector and the slow part of the port gives 2.0 %, and with drive_v at 1.15, 1.3
+and 1.5 V it gives 6.4, 4.3 and 2.0 %, while lock_int at ss needs a swing near the fitted one
+(13.2 % at 1.15 V, 19.2 % at 1.3 V). A lower swing with a longer XOR delay leaves the sampled
+characteristic the same exponential up to a lag where the XOR edges fall past ph1, and flat from
+there, while the transistors' characteristic bends over more gradually. We kept the swing that
+the large step gives, since it meets both with margin. The model bench at tt (`signoff sim
+signoff/reissuesynth.toml model --corner tt`, commit 6ae718e, schematic) gives bw_low_mhz 5.68,
+bw_high_mhz 6.63, peaking_db 0 and jitter_ps 17.0 (estimate). Its own fit, turned back into main's
+detector and port and run on the model binary alone, gives 5.61, 6.80, 0 and 17.2, so the
+bandwidth at 10.25 moves from 6.80 to 5.73 MHz with the change.
