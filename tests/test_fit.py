@@ -416,6 +416,14 @@ def test_two_poles_tell_the_slow_part():
     assert twice["slow_share"] == pytest.approx(0.24, abs=0.01)
 
 
+def test_two_poles_keep_a_single_slow_pole_whole():
+    starts, stops, values = port_response(2.2e-9, 4.5e-9, 12e-9, 0.0)
+    poles = fit.fit_two_poles(starts, stops, values, 60e-9, 6.7e-9, 9e-9)
+    assert poles["slow_share"] <= 0.5
+    assert poles["tau_s"] == pytest.approx(4.5e-9, rel=0.15)
+    assert poles["misfit"] < fit.PORT_GRID_MISFIT
+
+
 def test_two_poles_refuse_a_falling_frequency():
     starts, stops, values = port_response(0.4e-9, 0.62e-9, 12e-9, 0.12)
     with pytest.raises(MeasureError):

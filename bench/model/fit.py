@@ -53,8 +53,10 @@ ORDER = (["corner", "vdd", "temp_c", "fref_hz", "vmid", "vlo", "vhi"]
             "kpd_v_per_s", "centre_v", "pole_z", "trim_code", "trim_law", "rccal_threshold",
             "refdcc_delay_s", "refdcc_duty_in", "refdcc_duty_out", "droop_v_per_s"])
 
-# cycles of the port's response kept from before its step
+# cycles of the port's response kept from before its step, and the misfit
+# (share of the step) that two poles on their grids may leave above one
 PORT_LEAD = 3e-9
+PORT_GRID_MISFIT = 0.005
 
 # fit_model times the divider and the delay line at the middle of the output range
 BLOCK_FREQUENCY = 1.0e9
@@ -961,11 +963,14 @@ def _step_integral(t, delay, tau):
     return run - tau * -np.expm1(-run / tau)
 
 
-def fit_two_poles(starts, stops, values, step_time):
+def fit_two_poles(starts, stops, values, step_time, longest_delay=1e-9, longest_fast=4e-9):
     """Delay, two time constants and their shares of A (1 - exp(-(t - step - delay) / tau)) sums.
 
     Each value is the ring's frequency deviation averaged over one cycle from
-    its start to its stop, and the model is averaged the same way. Returns
+    its start to its stop, and the model is averaged the same way. The delay
+    is searched up to longest_delay and the fast time constant up to
+    longest_fast, the slow one from twice the fast one to half the run, and
+    the slow part may carry at most half of the step. Returns
     the delay, the fast and slow time constants, the slow part's share of the
     gain and the rms misfit as a share of the gain. Raises unless both parts
     move the frequency the way of the step.
@@ -984,9 +989,9 @@ def fit_two_poles(starts, stops, values, step_time):
         d, tau = delays[:, None, None], taus[None, :, None]
         return (_step_integral(stops, d, tau) - _step_integral(starts, d, tau)) / width
 
-    delays = np.arange(0, 1.0e-9 + 1e-15, 25e-12)
-    fast_taus = np.geomspace(20e-12, 4e-9, 48)
-    slow_taus = np.geomspace(2e-9, span / 2, 32)
+    delays = np.linspace(0, longest_delay, 41)
+    fast_taus = np.geomspace(20e-12, longest_fast, 48)
+    slow_taus = np.geomspace(2e-9, span / 2, 40)
     fast, slow = shapes(delays, fast_taus), shapes(delays, slow_taus)
     # normal equations of the two shares at every delay and pair of time constants
     ff = np.sum(fast * fast, axis=2)[:, :, None]
@@ -999,8 +1004,9 @@ def fit_two_poles(starts, stops, values, step_time):
     a = (fv * ss - sv * fs) / det
     b = (sv * ff - fv * fs) / det
     misfit = (np.sum(values * values) - 2 * (a * fv + b * sv) + a * a * ff + 2 * a * b * fs + b * b * ss)
-    misfit = np.where((a > 0) & (b >= 0) & (slow_taus[None, None, :] > 2 * fast_taus[None, :, None]), misfit,
-                      np.inf)
+    # the slow part is the smaller one, so a port of one slow pole is not split
+    misfit = np.where((a > 0) & (b >= 0) & (b <= a) & (slow_taus[None, None, :] > 2 * fast_taus[None, :, None]),
+                      misfit, np.inf)
     if not np.any(np.isfinite(misfit)):
         raise MeasureError("no pair of poles moves the frequency the way of the step")
     i, j, k = np.unravel_index(np.nanargmin(misfit), misfit.shape)
@@ -1010,18 +1016,24 @@ def fit_two_poles(starts, stops, values, step_time):
             "misfit": float(math.sqrt(max(misfit[i, j, k], 0) / values.size) / gain)}
 
 
-def port_poles(folder, vdd):
-    """The tuning port's runs in folder, fitted with a delay and two poles."""
+def port_poles(folder, vdd, one_pole):
+    """The tuning port's runs in folder, fitted with a delay and two poles.
+
+    The fast part can be no slower than the one pole that the ring bench
+    fits, nor its delay longer than that pole's delay and time constant.
+    """
     edges = {name: read_edges(pathlib.Path(folder) / f"{name}.txt", vdd / 2) for name in ("tune_up", "tune_down")}
     step_time = PORT_SETTLE + PORT_EDGE / 2
     starts, stops, deviation = step_deviation(edges["tune_up"], edges["tune_down"], step_time)
-    return fit_two_poles(starts, stops, deviation, step_time)
+    return fit_two_poles(starts, stops, deviation, step_time, one_pole["delay_s"] + one_pole["tau_s"],
+                         max(2 * one_pole["tau_s"], 0.5e-9))
 
 
 def _tuning_keys(keys, comments, folder, range_code, cap_code, vctrl, vdd):
     port = tuning_port(folder, range_code, cap_code, vctrl, vdd)
-    poles = port_poles(folder, vdd)
-    if poles["misfit"] > port["misfit"]:
+    poles = port_poles(folder, vdd, port)
+    # the grids are coarser than the ring bench's refined one-pole fit
+    if poles["misfit"] > port["misfit"] + PORT_GRID_MISFIT:
         raise MeasureError(f"two poles fit the port worse than one ({poles['misfit']:.3f} against {port['misfit']:.3f})")
     port["poles"] = poles
     keys["tune_delay_s"] = poles["delay_s"]
