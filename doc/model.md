@@ -66,10 +66,10 @@ through a slow pole at tune_slow_pole_hz and the rest through a fast one at tune
 
     v(t) = (1 − a) · P_fast[vctrl(t − t_d)] + a · P_slow[vctrl(t − t_d)]
 
-with a = tune_slow_share and P a first-order lag. The fast part stands for the starve pair's gate
-and the stage currents, which follow vctrl within about a nanosecond. The slow part is a bias node
-of the ring that settles over about 12 ns, and it carries about an eighth of the step at every
-band we fitted. The model keeps the history of vctrl's changes and reads the port's output
+with a = tune_slow_share and P a first-order lag. The fast part follows vctrl within about a
+nanosecond. The slow part settles over 9 to 20 ns (7.8 to 18 MHz) and carries 8 to 12 % of the
+step in the lock_int fits at tt, ss and ff. We have not traced it to a node of the ring. The
+model keeps the history of vctrl's changes and reads the port's output
 halfway through each cycle. The frequency is set again at every rising edge and at every change
 of vctrl, so between those points it holds, and the error is of second order in the cycle over
 the fast pole's time constant (about 1 ns against 0.7 ns). When the ring starts, the port starts
@@ -93,16 +93,18 @@ frequency averages it, by a grid search over the delay and the time constant wit
 at each point. It fails when the frequency moves against the step, when the rms misfit exceeds 8 %
 of the step, when the time constant is too long for the run, or when the runs differ before the
 step. The model's fits fit the same response again with a delay and two poles
-(`fit_two_poles` in `bench/model/fit.py`), searching the delay (0 to 1 ns), the fast time
-constant (20 ps to 4 ns) and the slow one (2 ns to half the run) on grids with both shares solved
-at each point. They fail when either share would move the frequency against the step, and when
-two poles fit worse than one. At ss (lock_int's fit, range 3, cap 87, 0.482 V) one pole leaves
-2.6 % of the step as misfit with 0.20 ns and 148 MHz, and two poles leave 1.1 % with 0.38 ns,
-242 MHz and 12 % at 12.3 MHz.
+(`fit_two_poles` in `bench/model/fit.py`). The delay is searched up to the one-pole fit's delay
+and time constant together, the fast time constant from 20 ps to twice the one pole's (0.5 ns at
+least) and the slow one from 2 ns to half the run, on grids with both shares solved at each
+point. The slow part is the smaller share, so a port of one slow pole stays whole. The fit fails
+when either share would move the frequency against the step, and when two poles leave more than
+0.5 % of the step above the one-pole fit's misfit. At ss (lock_int's fit, range 3, cap 87,
+0.482 V) one pole leaves 2.6 % of the step as misfit with 0.20 ns and 148 MHz, and two poles
+leave 1.1 % with 0.38 ns, 245 MHz and 12 % at 12.2 MHz.
 The band runs of the static curve are the preset finder's, at 0.1 to 1.2 V in 0.1 V steps, and
 the curve must not fall by more than 2e-4 between neighbours. In the tt fit of lock_int (range 1,
 cap 82, 0.447 V) one pole gives 0.26 ns and 272 MHz with 2.8 % misfit, and two poles give
-0.35 ns, 425 MHz and 11.6 % at 7.6 MHz with 1.0 %. In a run of the ring alone
+0.34 ns, 419 MHz and 11.6 % at 7.8 MHz with 1.0 %. In a run of the ring alone
 at tt (range 2, cap 128, vmid) the cycle right after the step moved 11 % of the way against it, a
 feedthrough too short to matter to the loop, which the fit leaves as misfit. The two step runs
 took 3.3 CPU seconds and the curve's band runs 3.6 there, on the machine where the lock runs of
@@ -294,7 +296,7 @@ d and z fitted again at each swing, whose twin follows vctrl over the first four
 that step with the least squared misfit. At ss (lock_int's fit, trim code 16) the pole run moves
 vctrl by +252, +377, +457 and +506 mV in those periods. Driven rail to rail the twin gave about
 +470 mV in the first, and the lock run's first share was 0.95 V in the model against 0.75 V on
-transistors. With drive_v = 1.06 V (d = 1.95 ns) the twin gives +278, +399, +453 and +476 mV.
+transistors. With drive_v = 1.06 V (d = 1.95 ns) the twin gives +278, +399, +452 and +476 mV.
 The centre, K_PD and pole are unchanged, so the small-signal loop is the same.
 
 ## Parameters

@@ -190,16 +190,16 @@ both, and a factor of 2 in frequency within 1 %. On the runs below the misfit is
 the step.
 
 Both methods on the same runs (`signoff sim signoff/reissuesynth.toml lock_int --corner tt`, ss
-and ff, commit b4a820f with the model changes of the next section, schematic):
+and ff, commit 894dbc3 with the model changes of the next section, schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| overshoot_pct, model_overshoot_pct | 7.37, 6.56 | 8.90, 6.40 | 3.32, 3.06 |
-| ringing, first two crossings, transistors and model (MHz) | 4.62, 4.15 | 4.70, 4.54 | 1.26, 3.99 |
-| implied bandwidth from the crossings, transistors and model (MHz) | 6.58, 5.89 | 6.74, 6.44 | 1.79, 5.66 |
-| ringing_mhz, model_ringing_mhz, second-order fit (MHz) | 5.66, 5.48 | 4.95, 5.16 | 5.65, 5.54 |
-| implied_bandwidth_mhz, model's, from the fit (MHz) | 8.06, 7.78 | 7.09, 7.32 | 8.01, 7.85 |
-| ringing_diff_pct, crossings and fit | 10.2, 3.2 | 3.4, 4.1 | 217, 2.1 |
+| overshoot_pct, model_overshoot_pct | 7.37, 6.53 | 8.90, 6.42 | 3.32, 3.06 |
+| ringing, first two crossings, transistors and model (MHz) | 4.62, 4.18 | 4.70, 4.53 | 1.26, 3.99 |
+| implied bandwidth from the crossings, transistors and model (MHz) | 6.58, 5.93 | 6.74, 6.44 | 1.79, 5.66 |
+| ringing_mhz, model_ringing_mhz, second-order fit (MHz) | 5.66, 5.49 | 4.95, 5.15 | 5.65, 5.53 |
+| implied_bandwidth_mhz, model's, from the fit (MHz) | 8.06, 7.80 | 7.09, 7.32 | 8.01, 7.85 |
+| ringing_diff_pct, crossings and fit | 9.5, 3.0 | 3.6, 4.1 | 217, 2.2 |
 
 Before the model changes (main at 466dab0, same benches) the crossings gave 4.62 against 4.31 MHz
 at tt, 4.70 against 4.47 at ss and 1.26 against 3.84 at ff, a ringing_diff_pct of 6.7, 4.9 and
@@ -232,8 +232,12 @@ model's port now has that slow part (tune_slow_pole_hz, tune_slow_share), fitted
 | Fit, lock_int | tt | ss | ff |
 |---|---|---|---|
 | drive_v (vdd) | 1.047 V (1.80) | 1.062 V (1.71) | 1.89 V (1.89) |
-| tune_delay_ns, tune_pole_mhz | 0.35, 425 | 0.38, 242 | 0.30, 532 |
-| tune_slow_pole_mhz, tune_slow_share_pct | 7.6, 11.6 | 12.3, 12.2 | 18.5, 8.4 |
+| vctrl after the large step, pole run (mV) | +309, +413, +467, +500 | +252, +377, +457, +506 | +311, +434, +484, +505 |
+| the same, twin at drive_v (mV) | +298, +422, +473, +494 | +278, +399, +452, +476 | +327, +456, +507, +527 |
+| tune_delay_ns, tune_pole_mhz | 0.34, 419 | 0.38, 245 | 0.29, 514 |
+| tune_slow_pole_mhz, tune_slow_share_pct | 7.8, 11.6 | 12.2, 12.3 | 18.1, 8.3 |
+| one pole: delay (ns), pole (MHz), misfit (%) | 0.26, 272, 2.8 | 0.20, 148, 2.6 | 0.24, 361, 2.0 |
+| two poles: misfit (%) | 1.0 | 1.1 | 1.2 |
 
 At ff the search ends at vdd, since the rail-to-rail twin already follows the large step best
 there.
@@ -241,13 +245,15 @@ there.
 | Figure, lock_int | tt | ss | ff |
 |---|---|---|---|
 | agreement_pct, main | 10.9 | **21.8** | 1.3 |
-| agreement_pct, now | 2.15 | 7.91 | 0.78 |
+| agreement_pct, now | 2.15 | 7.89 | 0.81 |
 | overshoot_diff_pts, main | 2.67 | 2.95 | 1.04 |
-| overshoot_diff_pts, now | 0.81 | 2.50 | 0.26 |
+| overshoot_diff_pts, now | 0.84 | 2.48 | 0.26 |
 | lock_lag_ns, model_settled_lag_ns | 2.520, 2.499 | 2.536, 2.515 | 2.575, 2.572 |
 
-We reran the model alone on the ss run's preset and first lag with each change taken out of that
-run's fit. Main's fit (rail-to-rail twin, one pole) gives 21.8 % again. The swing alone gives
+The figures of "now" are from the runs at commit 894dbc3 named above.
+
+We reran the model alone on the preset and first lag of the ss run at commit b4a820f, with each
+change taken out of that run's fit. Main's fit (rail-to-rail twin, one pole) gives 21.8 % again. The swing alone gives
 9.9 % and an overshoot of 4.84 % against 8.90 (4.1 points apart), and the slow part alone gives
 20.3 % and 7.76 % (1.1 points), since it leaves the first share at 0.95 V. Both give 7.9 % and
 6.40 %, with the first share at 0.79 V against 0.75 V. The rest of the overshoot gap at ss is the
@@ -263,21 +269,21 @@ tt`, commit b4a820f, schematic). It now reads the response from the last edge be
 lock_int does, and the model's modulator is held in reset past that period's falling edge, as the
 deck's is until the loop closes, so the words of both reach the centre tap on the same edges. The
 modulator's onset moves to the sixth edge with it. The same lock_frac run then gives an agreement
-of 8.58 % (commit 6ae718e), with a vctrl ripple of 78.3 mV on transistors against 76.9 mV in the
-model. Its phase_step_ns now reads 1.37 ns and its overshoot 11.3 %, from the earlier edge, which
+of 8.58 % (commit 6ae718e), and 8.59 % at commit 894dbc3, with a vctrl ripple of 78.3 mV on
+transistors against 76.9 mV in the model. Its phase_step_ns now reads 1.37 ns and its overshoot 11.3 %, from the earlier edge, which
 still carries the reset modulus's ramp of a quarter cycle a period. Neither is a damping measure.
 The lag's own offset is larger in fractional mode. The model settles 136 ps earlier than the
 transistors at tt (2.242 against 2.378 ns), against 21 ps in lock_int, and that offset accounts for
 much of what is left of the 8.58 %.
 
-The two models part in fractional mode. On the lock_frac run above, the model with main's
+The two models part in fractional mode. On the lock_frac run of commit 6ae718e, the model with main's
 rail-to-rail detector and the slow part of the port gives 2.0 %, and with drive_v at 1.15, 1.3
 and 1.5 V it gives 6.4, 4.3 and 2.0 %, while lock_int at ss needs a swing near the fitted one
 (13.2 % at 1.15 V, 19.2 % at 1.3 V). A lower swing with a longer XOR delay leaves the sampled
 characteristic the same exponential up to a lag where the XOR edges fall past ph1, and flat from
 there, while the transistors' characteristic bends over more gradually. We kept the swing that
 the large step gives, since it meets both with margin. The model bench at tt (`signoff sim
-signoff/reissuesynth.toml model --corner tt`, commit 6ae718e, schematic) gives bw_low_mhz 5.68,
+signoff/reissuesynth.toml model --corner tt`, commit 894dbc3, schematic) gives bw_low_mhz 5.67,
 bw_high_mhz 6.63, peaking_db 0 and jitter_ps 17.0 (estimate). Its own fit, turned back into main's
 detector and port and run on the model binary alone, gives 5.61, 6.80, 0 and 17.2, so the
 bandwidth at 10.25 moves from 6.80 to 5.73 MHz with the change.
