@@ -201,9 +201,9 @@ and ff, commit 894dbc3 with the model changes of the next section, schematic):
 | implied_bandwidth_mhz, model's, from the fit (MHz) | 8.06, 7.80 | 7.09, 7.32 | 8.01, 7.85 |
 | ringing_diff_pct, crossings and fit | 9.5, 3.0 | 3.6, 4.1 | 217, 2.2 |
 
-Before the model changes (main at 466dab0, same benches) the crossings gave 4.62 against 4.31 MHz
-at tt, 4.70 against 4.47 at ss and 1.26 against 3.84 at ff, a ringing_diff_pct of 6.7, 4.9 and
-203.5. On the ss run of main the fit gives 4.95 MHz on transistors against 5.77 in main's model,
+Before the model changes (the lock_int runs of main at 466dab0, of which we reran ss) the
+crossings gave 4.62 against 4.31 MHz at tt, 4.70 against 4.47 at ss and 1.26 against 3.84 at ff,
+a ringing_diff_pct of 6.7, 4.9 and 203.5. On the ss run of main the fit gives 4.95 MHz on transistors against 5.77 in main's model,
 16.6 %, so the new measure would have failed main's model at ss.
 
 ## The rebuilt ring: the model's first periods
