@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was broken before any circuit was drawn, and again after the first transistor loop ran.
+The plan was broken before any circuit was drawn, again after the first transistor loop ran, and
+once more after the calibrated loop and its model ran.
 Each line below is a fault that could be shown with a concrete case, the fix we took, and the
 test or run that guards it. "Now" means the test exists in this tree and has been run: the
 Python and Icarus tests run in CI, and so does every bench that a sign-off row uses. "Later"
-means the test comes with the part it guards (the model or the layout), and that part stands in
+means the test comes with the part it guards (the layout or the detector's centring), and that part stands in
 the pending list until then.
 
 Findings on the plan
@@ -230,6 +231,117 @@ Review of the first transistor loop
        at ff, where the loop is fastest); lock_frac prints the fREF/4 line and compares its
        vctrl ripple with the model's.
      - now; jitter missed (pending)
+
+Review of the calibrated loop and its model
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 22
+     - The ring's noise is 25 dB over its budget. With estimated device noise at 10.25 the ring
+       was at -70.5, -71.5 and -68.9 dBc/Hz at 1 MHz from 1 GHz and the jitter 37.7, 36.4 and
+       38.3 ps, because the starve-gate diode (1.35/0.3 um) was mirrored 47 times into all
+       three stages.
+     - blocker
+     - Each stage has a fixed starve pair that carries about 90% of its current and a vctrl pair
+       for K_VCO alone. The fixed pair's diodes are 1 um long and carry a quarter of the current
+       of the stage device they drive, so no shared device is mirrored up by more than four. The
+       vctrl pair's diodes are small and fast. I0's mirror grew from 2/1 to 16/8 um. Nothing on
+       the fixed bias is filtered.
+     - The model bench prints ``ring_pn_dbc`` and ``shared_jitter_max_ps`` at every corner
+       (project rows ``ring_phase_noise`` and ``shared_source_jitter``) and the jitter row.
+     - now; ring_phase_noise and shared_source_jitter missed (pending)
+   * - 23
+     - The loop gain is centred too high. The bandwidth spread 6.3 to 10.5 MHz over corners and
+       ratios, the 1 ns step overshot by 21.4, 19.5 and 27.1%, and the fREF/4 residue was
+       14.8 ps at ff, all from K_VCO/f of 7.4 to 9.95 %/V.
+     - serious
+     - K_VCO/f at tt and 1.0 GHz is 5.81 %/V, 22% under 7.46. The range slices scale the vctrl
+       share with the fixed current, and the two upper slices get 20 and 25% more
+       transconductance per unit, so K_VCO/f holds across ranges at one cap code.
+     - Bandwidth rows on the model; ``lock_int`` prints the overshoot (project row
+       ``loop_damping``); the ring bench prints ``kvco_spread_pct`` (project row
+       ``kvco_spread``).
+     - now; kvco_spread missed at ss (pending)
+   * - 24
+     - The model's peaking contradicts the transistor step, and the agreement row cannot see it.
+       The model read 0.01 to 0.22 dB and about 12% overshoot, while the transistor steps
+       overshot by 19.5 to 27.1%.
+     - serious
+     - The ring bench measures the tuning port (a delay and one pole from up and down vctrl
+       steps, and the static curve from 0.1 to 1.2 V), and the model's fit takes the same
+       measurement at its corner. lock_int places its step from the measured lock point and
+       reads both responses from the last reference edge before closing.
+     - ``lock_int`` at every corner prints both overshoots, both ringing frequencies and the
+       implied peaking (project rows ``model_overshoot_agreement`` and
+       ``model_ringing_agreement``); the ring bench prints the tuning port.
+     - now
+   * - 25
+     - CI's CPU was counted in minutes, which vary tenfold between machines. The same clean-clone
+       run took 533.8 CPU minutes on one machine and 51.8 on another.
+     - serious
+     - CI's cost is counted in lock-deck units, its own CPU over the ``lock_int`` bench's CPU at
+       tt in the same run, held at 20 or less. lock_int keeps its 0.6 us, because a shorter unit raises the count.
+     - ``.ci/run`` prints both figures and their ratio, and fails past 20 units or when either
+       figure cannot be read; ``tests/test_ci_cost.py``.
+     - now
+   * - 26
+     - Out-of-range register writes were taken silently. NINT written as 7 or 13 ran at 8 or 12,
+       12 with a non-zero fraction asked for up to 1.3 GHz, and pslverr was tied low.
+     - serious
+     - Such a write answers pslverr and changes nothing. A ratio written in lock takes effect at
+       one reference edge with unit, half and the modulator's seed together, and the band is
+       searched again only when the new ratio is more than 1/256 away.
+     - Directed Icarus tests of every refused write and of the ratio change; logic-bench case
+       writing 10.25 and then 8.5 in lock.
+     - now
+   * - 27
+     - A filter on the ring's fixed bias breaks cold start. A 100 kHz filter leaves the range
+       counts at 15 to 48% of the final current, and the cap search ends 1.7% off.
+     - blocker
+     - No filter on the fixed bias. The shared devices are made quiet by gate area, so the range
+       counts read the final current and no bypass is needed.
+     - Model cold start at every corner.
+     - now
+   * - 28
+     - A lower K_VCO/f opens gaps inside the ranges. A band's width falls from 1.38% to 1.07%
+       while steps up to 1.1% remain, and a binary search that ends beside a gap makes the
+       tracker hunt between two codes.
+     - serious
+     - Every open lower plate is held at vhold through an NMOS and a resistor, so an open
+       switch no longer conducts below ground. The bank was retrimmed for the new gain, and the
+       window widened from 0.10 to 0.12 of vdda (vlo, vmid and vhi at 0.19, 0.25 and 0.31).
+     - The ring bench prints ``range_overlap_pct`` (project row ``range_overlap``) and the
+       band_overlap row at every corner.
+     - now
+   * - 29
+     - Clocking nonov through a copy of the XOR path lets S1 and the XORs overlap. S1 opens
+       150 ps before the XORs rise again at tt, and 0.52 to 0.81 ns more on the S1 side leaves
+       0 +- 50 ps.
+     - serious
+     - The copy follows the tap's path and xorcomb's ref buffer gains a stage. This comes with
+       the detector's centring.
+     - ``mssf_pole`` will print the S1-to-XOR margin at every corner and crossing, held at
+       100 ps by a project row.
+     - later
+   * - 30
+     - Ring noise judged at 1 MHz misses in-band flicker. A filtered bias 20 dB noisier below
+       its corner adds 6.5 to 15 ps integrated from 10 kHz in a type-I loop, while the model
+       extended L(1 MHz) as 1/f.
+     - serious
+     - The noise estimate gives every device's frequency noise as a spectrum from 10 kHz to
+       10 MHz, the model synthesizes the ring's noise from that spectrum, and each shared device
+       is integrated alone through the loop's error transfer from 10 kHz to 50 MHz.
+     - Model jitter by source at every corner; ``shared_source_jitter`` row.
+     - now
 
 Found while building
 --------------------
