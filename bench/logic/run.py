@@ -222,6 +222,13 @@ def judge_cold_start(figures, fit, ratio):
         problems.append("calfail")
     if need(figures, "locked") == 1 and need(figures, "outcome_us") > LOCK_LIMIT_US:
         problems.append(f"lock after {figures['outcome_us']:.3f} us")
+    return problems + judge_band_and_reads(figures, fit, ratio)
+
+
+
+def judge_band_and_reads(figures, fit, ratio):
+    """The picked band against the fit's best code, and the status and code reads after lock."""
+    problems = []
     ranges, best = expected_band(fit, ratio)
     picked, cap = need_integer(figures, "range"), need_integer(figures, "cap")
     if picked not in ranges:
@@ -230,9 +237,7 @@ def judge_cold_start(figures, fit, ratio):
         problems.append(f"cap {cap} against the best {best[picked]}")
     if need(figures, "locked") == 1:
         problems += judge_status_read(figures, "read_after", "locked", {"locked": 1, "calfail": 0, "lor": 0})
-    problems += judge_codes_read(figures)
-    return problems
-
+    return problems + judge_codes_read(figures)
 
 def judge_calfail(figures):
     problems = []
@@ -294,16 +299,7 @@ def judge_ratio_change(figures, fit, ratio):
         problems.append("no lock after the new ratio")
     elif need(figures, "relock_us") > LOCK_LIMIT_US:
         problems.append(f"lock {figures['relock_us']:.3f} us after the new ratio")
-    ranges, best = expected_band(fit, ratio)
-    picked, cap = need_integer(figures, "range"), need_integer(figures, "cap")
-    if picked not in ranges:
-        problems.append(f"range {picked}, not {' or '.join(map(str, ranges))}")
-    elif abs(cap - best[picked]) > BAND_CODES:
-        problems.append(f"cap {cap} against the best {best[picked]}")
-    if need(figures, "locked") == 1:
-        problems += judge_status_read(figures, "read_after", "locked", {"locked": 1, "calfail": 0, "lor": 0})
-    problems += judge_codes_read(figures)
-    return problems
+    return problems + judge_band_and_reads(figures, fit, ratio)
 
 
 def judge_hold(figures, hold_us):

@@ -19,6 +19,24 @@ with the bench unchanged, so a crossing's figure is directly comparable with the
 
 The ring bench (bench/ring/run.py) gives the ring's cover, overlap and gain, and the bias block's window levels, which it reads at the corner's supply.
 
+The ring with two starve pairs a stage and a resistor-fed fixed current was run at the four crossings on commit 4935ce0. Its tt column is the ring bench at tt on the same cell (`signoff sim signoff/reissuesynth.toml ring --corner tt`, ring as of commit 351a2bd, the cell of 4935ce0).
+
+| Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| cover_low_ghz | 0.417 | 0.219 | 0.628 | 0.331 | 0.537 | at most 0.8 |
+| cover_high_ghz | 2.042 | 1.293 | 2.428 | 1.833 | 2.277 | at least 1.2 |
+| overlap_pct | 70.6 | 42.6 | 68.4 | 57.6 | 72.3 | at least 15 |
+| range_overlap_pct | 23.6 | 30.1 | 50.5 | 15.1 | 37.9 | at least 15 |
+| kvco_spread_pct | 6.9 | **33.4** | **15.3** | 6.4 | 9.1 | at most 10 |
+| K_VCO/f at the picks for 0.8, 1.0, 1.2 GHz (%/V) | 5.64, 5.84, 5.44 | 7.79, 7.52, 7.16 | 6.73, 6.33, 5.37 | 6.21, 5.84, 5.62 | 5.39, 5.31, 5.42 |  |
+| bands picked for 0.8, 1.0, 1.2 GHz (range, cap) | 1 154, 2 122, 3 113 | 3 86, 3 40, 3 10 | 0 170, 0 107, 1 133 | 2 136, 3 117, 3 76 | 0 123, 1 148, 2 123 |  |
+| power_mw | 6.02 | 4.75 | 5.98 | 5.01 | 6.60 |  |
+| vmid_v, vlo_v, vhi_v | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.431, 0.326, 0.536 | 0.454, 0.343, 0.564 | 0.454, 0.343, 0.565 |  |
+
+The range rows hold at every crossing, and the tightest is again cover_high_ghz at ss_cold, 1.293 GHz, with every pick in range 3. Cold now costs the top end far more than before. The earlier cell reached 1.256 GHz at ss and 1.250 GHz at ss_cold, while the rebuilt one reaches 1.562 and 1.293 GHz, 17 % lower at -40 °C against under 1 % before, because the fixed current no longer comes from I0, whose temperature coefficient was set against the ring's. The drawn ring will need that margin. kvco_spread misses at ss_cold and ff_hot_low. At ss_cold K_VCO/f rises to 7.2 to 7.8 %/V at every pick, and at ff_hot_low the pick for 0.8 GHz sits at cap 170 of range 0 with 6.7 %/V. We have not taken the cause apart yet. A likely one is that the resistor-fed fixed current and the I0-fed vctrl share move differently with temperature, so their ratio, which sets K_VCO/f, moves with it. Both are listed in `signoff/pending`.
+
+The earlier ring, with one shared starve mirror, gave the table below (CI run of 3e47806 for tt).
+
 | Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | cover_low_ghz | 0.326 | 0.225 | 0.381 | 0.257 | 0.422 | at most 0.8 |
