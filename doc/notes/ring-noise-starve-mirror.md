@@ -87,3 +87,28 @@ A few things did not work as first set.
 The resistor feed raises the ring's temperature coefficient, since the I0-fed current fell with temperature and offset some of the ring's own rise. In range 2 at tt the band frequency now moves by -11.3 % at -40 °C and +9.5 % at 125 °C, against -6.3 % and +3.1 % before (table in the ring and bias document). The corner ss at 125 °C gains from it, which helps keep 1.53 GHz there. A resistor with a larger positive temperature coefficient, such as the n+ diffusion one (tc1 1.4e-3/K), would flatten the frequency but take the top of ss below 1.53 GHz, so it was not tried. The resistor feed also follows vdda. The band at range 2, cap 122 moves by 1.0 % per 10 mV of vdda against 0.58 % for the I0-fed ring (tt, by hand with the ring bench's band deck).
 
 What is left over 1.5 ps are Mnfixed (1.78 and 2.89 ps at tt and ff) and Mnvctrl (1.51 and 2.51 ps), while ss meets the row at 1.41 ps (Mpcopy). The stage sink Mns1 (1.74 ps at tt, 3.58 ps at ff) is a stage's own device and is not judged as shared. The next steps would be a larger Mpcopy and Mnfixed ratio against the stage devices, at the price of diode current, or longer stage devices, at the price of speed at ss.
+
+## Twice the current in the fixed sink diode (third attempt, not kept)
+
+Growing Mnfixed's gate area had stopped paying, so what was left in Mnfixed and Mnvctrl was mostly their thermal noise. Mnfixed already runs at a low gm/I (about 4.1 /V, 0.55 mA and 2.3 mS at range 3, tt, operating point by hand), and a diode's thermal noise relative to its current goes as gm/I². At the same gate voltage, twice the current halves that relative noise power, and the stages see the same bias.
+
+Two cells were run. In both, Mnfixed went from 133/6 to 266/6 um and each res_high_po_1p41 feed resistor got a twin in parallel, with the range switches twice as wide to keep their drop, so nfixed keeps its level. The first cell also doubled the vctrl side: Mnvctrl went from 3/0.9 to 6/0.9 um, and every slice got twice the tail and pair width and a twin Rdeg. The second cell kept the vctrl side as it was. Mpvcopy, Mpcopy, Mpfixed and the stages were left alone in both.
+
+| Figure | cell as built (4935ce0) | both sides doubled | fixed side doubled |
+|---|---|---|---|
+| model jitter_ps, tt and ff | 10.28, 9.99 | 10.15, 9.79 | 9.90, 9.79 |
+| model ring_pn_dbc, tt and ff | -91.72, -88.52 | -92.54, -89.51 | -92.14, -88.93 |
+| Mnfixed through the loop (ps), tt and ff | 1.86, 2.89 | 1.31, 1.98 | 1.32, 2.08 |
+| Mnvctrl through the loop (ps), tt and ff | 1.51, 2.51 | 1.14, 1.74 | 1.66, 2.55 |
+| shared_jitter_max_ps at tt | 1.86 (Mnfixed) | 1.38 (Mpcopy) | 1.66 (Mnvctrl) |
+| shared_jitter_max_ps at ff | 2.89 (Mnfixed) | 1.98 (Mnfixed) | 2.55 (Mnvctrl) |
+| ring range_overlap_pct at ss (15 or more) | 20.2 | 14.9 | 19.2 |
+| ring K_VCO/f of the 1.2 GHz pick at ss (%/V) | 4.83 | 4.80 | 4.78 |
+
+The model figures are from the model bench (schematic, device noise estimated) and the others from the ring bench. At ss the cell with the fixed side doubled gives 9.42 ps, -94.13 dBc/Hz and 1.42 ps (Mpcopy) against 9.50 ps, -94.12 dBc/Hz and 1.41 ps before, with Mnfixed at 0.89 ps, so ss neither gains nor loses. The tt figure of Mnvctrl before the change is from the earlier round, and the first cell was not run at ss in the model bench.
+
+Each doubled diode fell by close to the root of two, as expected for thermal noise. The first cell met the shared row at tt, but it left range 0 at ss with 14.9 % overlap between cap 6 and its neighbour, against 15 % needed, and moved the 0.8 GHz search at ss into range 3, so it was dropped first. The ss spread also grew slightly in both cells, because the search for 1.2 GHz lands on cap 47 or 48 of range 3 as before and that band's K_VCO/f came out a little lower.
+
+Getting Mnfixed under 1.5 ps at ff by the same route would take about four times the quarter-ratio current, some 1.6 mA more at range 3, and was not tried. With the fixed side doubled Mnvctrl becomes the largest shared source at tt and ff, so the next step on the shared row is the first cell's vctrl side with the range 0 overlap at ss retrimmed. The stage sinks are the largest single devices at every corner, so ring_pn needs quieter stage devices (longer, or degenerated) next.
+
+The second cell was not kept either. It draws 0.27 to 0.55 mA more from vdda (0.5 to 1.0 mW), and the ring bench's power figure at tt rose from 6.02 to 7.96 mW, most of it because the band nearest 1.2 GHz moved from range 2 into range 3. It also moves kvco_spread at ss from 17.26 to 18.09 % and range_overlap at ss from 20.2 to 19.2 %, and no row that was missed becomes met: ring_pn gains 0.4 dB and the largest shared source falls from 1.86 to 1.66 ps at tt and from 2.89 to 2.55 ps at ff. Up to a milliwatt for 0.4 dB is a poor trade while the stage sinks set the ring's level, so the ring stays as built in 4935ce0.
