@@ -52,7 +52,7 @@ RELEASE_DELAY = 70e-12
 VARIANTS = {
     "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
                  "modulator": True, "from_lock": True},
-    "lock_frac": {"n_int": 10, "frac": 0x4000, "duty": 45, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
+    "lock_frac": {"n_int": 10, "frac": 0x4000, "duty": 45, "step": 1e-9, "stop": 500e-9, "settled": 200e-9,
                   "modulator": True, "from_lock": False},
     "power": {"n_int": 12, "frac": 0x0000, "duty": 50, "step": 0.0, "stop": 250e-9, "settled": 100e-9,
               "modulator": False, "from_lock": True},

@@ -104,7 +104,8 @@ def main():
     ngspice.stage(folder)
     build_model()
 
-    keys, comments, _ = fit_model(folder)
+    keys, comments, report = fit_model(folder)
+    print("# fit CPU seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in report["cpu_seconds"].items()))
     _, noise_details = estimate_noise(folder, trim_code=keys["trim_code"])
     blocks = folder / "blocks.fit"
     write_fit(blocks, keys, comments, title=f"loop model fit at {keys['corner']} from this run's block simulations")

@@ -103,7 +103,7 @@ The band search runs at every enable, so this shows as a different band at each 
 
 A weak pull-up drives the start-up device while the core is off and is pulled low once drive rises. pd high shuts the mirror, the core and the start-up, and ibias then falls to about 70 mV at the ring's diode. The window divider (240 k in total) stays on.
 
-The window is 0.12 of vdda wide (vlo 0.19, vhi 0.31 of vdda). A band is K_VCO/f x (vhi - vlo) wide, and 15 % overlap needs it to be at least 1/0.85 of the largest cap step. At 10 % under the typical K_VCO/f of 5.81 %/V and at 1.71 V a band is 1.07 % wide, so steps up to 0.91 % are allowed. The largest steps inside a range between 0.8 and 1.2 GHz are the cap0 and cap1 steps at the fast end of range 0, about 0.95 % at ss, so the rule holds there only because range 0 has about 5.7 %/V at ss and its bands are about 1.2 % wide. The earlier window of 0.10 of vdda left the top of range 0 at tt with steps as wide as its bands.
+The window is 0.12 of vdda wide (vlo 0.19, vhi 0.31 of vdda). A band is K_VCO/f x (vhi - vlo) wide, and 15 % overlap needs it to be at least 1/0.85 of the largest cap step. At 10 % under the typical K_VCO/f of 5.84 %/V and at 1.71 V a band is 1.07 % wide, so steps up to 0.91 % are allowed. The largest steps inside a range between 0.8 and 1.2 GHz are the cap0 and cap1 steps at the fast end of range 0, about 0.95 % at ss, so the rule holds there only because range 0 has about 5.7 %/V at ss and its bands are about 1.2 % wide. The earlier window of 0.10 of vdda left the top of range 0 at tt with steps as wide as its bands.
 
 vmid has a 3 pF MIM, because the mssf's T-switch dumps about 1 fC into it at every ph2 edge. With the divider's 45 k source resistance vmid settles with a 135 ns time constant.
 
@@ -124,7 +124,7 @@ The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd
 | vmid_v, vlo_v, vhi_v | bias outputs at the corner |
 | sweep_s | wall time of the bias point and the sweep |
 
-The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.81 %/V, range 2, cap 125 in the tt run below) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
+The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.84 %/V, range 2, cap 122 in the tt run below) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
 
 bands.csv in the run folder lists range, cap, f_lo_hz and f_hi_hz for every band. `python3 bench/ring/plot.py RUN/bands.csv` draws doc/plots/ring_tuning.png from it.
 
