@@ -46,9 +46,9 @@ RELEASE_DELAY = 70e-12
 # static word: the modulator's reset parks mod at 10, so at ratio 12 the taps
 # would move by two oscillator cycles a period until it leaves reset, and the
 # pre-run could not place ref at the lock point.
-# lock_int keeps its 0.6 us. Its lag drifts by no more than 3.1 ps over the
-# 200 ns before 0.5 us at any corner, but its CPU at tt is CI's unit of
-# cost, so a shorter run would raise CI's count in lock-deck units.
+# lock_int keeps its 0.6 us, because its CPU at tt is CI's unit of cost and
+# a shorter run would raise CI's count in lock-deck units. lock_frac settles
+# within 100 ns of closing and stops at 0.5 us.
 VARIANTS = {
     "lock_int": {"n_int": 10, "frac": 0x0000, "duty": 50, "step": 1e-9, "stop": 600e-9, "settled": 200e-9,
                  "modulator": True, "from_lock": True},

@@ -39,10 +39,6 @@ TRIM_CODES = 64
 GAIN_CAPS = (0, 128, 255)
 WORKERS = 2
 
-# The model's band table needs each code's frequency at vmid to well under a
-# 64-period count, and two periods of a noiseless transient give that.
-FIT_SWEEP_PERIODS = 2
-
 # fit file keys in the interface's order, and the length of each list
 LISTS = {**{f"band_hz.{r}": CODES for r in range(RANGES)}, "tune_curve_v": 12, "tune_curve_rel": 12,
          "weights": 3, "trim_law": TRIM_CODES,
@@ -869,7 +865,7 @@ def _timed(function, *arguments):
 
 
 def _sweep(folder, vmid, vdd):
-    bands = ring_deck.sweep_level(folder, "fit_sweep", vmid, vdd, periods=FIT_SWEEP_PERIODS)
+    bands = ring_deck.sweep_level(folder, "fit_sweep", vmid, vdd)
     return {r: [bands[r, c] for c in range(CODES)] for r in range(RANGES)}
 
 

@@ -25,7 +25,7 @@ NEAR_CODES = 4
 SWEEP_LEAD_EDGES = 48
 SWEEP_SKIP = 1
 SWEEP_OPEN_SKIP = 4
-SWEEP_PERIODS = 3
+SWEEP_PERIODS = 2
 SWEEP_SLACK = 0.95
 SWEEP_PROBE_STOP_S = 24e-9
 SWEEP_PROBE_CODES = (0, 64, 128, 192, 255)
@@ -207,11 +207,11 @@ def step_skips(codes):
     return skips
 
 
-def chunk_steps(range_code, codes, guesses, vdd, stem, periods=SWEEP_PERIODS):
+def chunk_steps(range_code, codes, guesses, vdd, stem):
     """Control lines of one chunk, with its step times and its end."""
     slots = []
     for code, skip in zip(codes, step_skips(codes)):
-        edges = skip + periods + 1
+        edges = skip + SWEEP_PERIODS + 1
         slots.append(edges / (SWEEP_SLACK * guesses[code]))
     starts = np.concatenate(([0.0], np.cumsum(slots)[:-1]))
     stop = float(f"{starts[-1] + slots[-1]:.6e}")
@@ -228,7 +228,7 @@ def chunk_steps(range_code, codes, guesses, vdd, stem, periods=SWEEP_PERIODS):
     return lines, list(starts), stop
 
 
-def sweep_level(folder, name, vctrl, vdd, periods=SWEEP_PERIODS):
+def sweep_level(folder, name, vctrl, vdd):
     """Frequency of every band at one control level, as a dict keyed by (range, cap)."""
     probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd)
     lines = []
@@ -237,7 +237,7 @@ def sweep_level(folder, name, vctrl, vdd, periods=SWEEP_PERIODS):
         guesses = estimates(probed[range_code])
         for number, codes in enumerate(chunks(guesses)):
             stem = f"{name}_{range_code}_{number}"
-            chunk, starts, stop = chunk_steps(range_code, codes, guesses, vdd, stem, periods)
+            chunk, starts, stop = chunk_steps(range_code, codes, guesses, vdd, stem)
             lines += chunk
             plans.append((range_code, codes, starts, stop, stem))
     ngspice.run(sweep_deck_text(lines, vctrl), folder, name)
@@ -249,7 +249,7 @@ def sweep_level(folder, name, vctrl, vdd, periods=SWEEP_PERIODS):
         skips = step_skips(codes)
         try:
             measured = stepped_frequencies(time, data["v(vco)"], vdd / 2, starts, stop,
-                                           skip=skips, least_periods=periods)
+                                           skip=skips, least_periods=SWEEP_PERIODS)
         except MeasureError as error:
             raise MeasureError(f"{name}, {stem}: {error}") from error
         frequencies.update({(range_code, code): value for code, value in zip(codes, measured)})
