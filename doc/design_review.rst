@@ -29,9 +29,9 @@ Findings on the plan
      - C0 + C1 settle within ph1 (R_eq 0.8 kohm, C0 0.4 pF, C1 2.4 pF, C2 3.2 pF). The only pole
        is the C1/C2 share, and K_PD is the slope of the sampled characteristic.
      - ``mssf_pole`` bench fits the per-period pole (its fit has the known answer z = 0.5 at
-       11.0 MHz); model bandwidth and peaking rows (peaking 0.0 to 0.2 dB, bandwidth 6.3 to
-       10.5 MHz over the corners).
-     - now; bandwidth_high missed at ff (pending)
+       11.0 MHz); model bandwidth and peaking rows (peaking 0 dB, bandwidth 5.0 to 6.7 MHz over
+       the corners in the CI run of e5a9007).
+     - now
    * - 2
      - At 10.25 with LSB dither the residue is 17 to 22 ps, and from a zero state the modulator
        falls into period 8 with a line at 12.5 MHz (11 to 16 ps), against 15 ps.
@@ -40,8 +40,8 @@ Findings on the plan
        a new fraction takes effect, which gives period 4 at 0x4000.
      - Icarus known-answer test of ``mash11`` (period 4 with the seed, period 8 from zero,
        output only -1 to +2, reseed on a new fraction); model jitter row, whose noiseless
-       residue at 10.25 is 11.8, 10.5 and 14.8 ps at tt, ss and ff.
-     - now; jitter missed (pending)
+       residue at 10.25 is 9.6, 9.1 and 8.0 ps at tt, ss and ff (CI run of e5a9007).
+     - now
    * - 3
      - The ring is high-passed at f_K, not at the loop bandwidth, so L(1 MHz) = -92 dBc/Hz gives
        5.6 to 6.2 ps instead of 4 ps.
@@ -49,10 +49,10 @@ Findings on the plan
      - Ring target L(1 MHz) <= -95 dBc/Hz at 1 GHz, f_K raised to 3.3 MHz.
      - Ring noise estimate from the impulse sensitivity function and .noise from 10 kHz to
        10 MHz in the model bench, with rows on the ring's L(1 MHz) (ring_phase_noise) and on the
-       largest shared device's jitter through the loop (shared_source_jitter): -70.5 dBc/Hz and
-       23.7 ps at tt, set by the starve-gate mirror that the three stages share, so the jitter
-       row misses (note on the ring's phase noise).
-     - now (estimate); missed (pending)
+       largest shared device's jitter through the loop (shared_source_jitter): -91.7 dBc/Hz and
+       1.85 ps at tt with the rebuilt ring (CI run of e5a9007), against -70.5 dBc/Hz and 23.7 ps
+       before; the jitter row is met (note on the ring's phase noise).
+     - now (estimate); ring rows missed (pending)
    * - 4
      - At ff the bare ring runs 35% fast and 0.65 GHz becomes 0.88 GHz. An 8-bit bank sized to the
        smallest MIM costs 27 mW.
@@ -171,8 +171,9 @@ Review of the first transistor loop
      - serious
      - Ring retrimmed with the ss overlap fix to at least 1.53 GHz at ss in schematic. This comes
        with the ring's layout.
-     - ``ring`` bench at ss before drawing; range rows on the extracted ring.
-     - later
+     - ``ring`` bench at ss before drawing (1.562 GHz on the rebuilt ring, CI run of e5a9007);
+       range rows on the extracted ring.
+     - now (schematic); later (layout)
    * - 15
      - The tau trim cannot reach the corners. ff passives at -40 C need x1.54 against a 1.45 top.
      - blocker
@@ -208,8 +209,8 @@ Review of the first transistor loop
      - At N = 8.5 the static window is about +-0.44 ns, and the tracker's span alone is +-0.22 ns.
      - serious
      - The model's xor_margin row over the fraction sweep judges it.
-     - Model xor_margin row at every corner with the tracker running (188, 38 and 370 ps at tt,
-       ss and ff), and the logic bench's ramp.
+     - Model xor_margin row at every corner with the tracker running (378, 224 and 463 ps at tt,
+       ss and ff, CI run of e5a9007), and the logic bench's ramp (66 ps at 8.5).
      - now
    * - 20
      - The loop rings. A 1 ns step overshot by 32, 27 and 37% at tt, ss and ff, about zeta = 0.4.
@@ -217,20 +218,20 @@ Review of the first transistor loop
      - C2 is 1.2 pF instead of 3.2 pF, which moves the sharing pole from about 6.6 to 12.5 MHz
        at tt. With the trim, a 1 ns step overshoots by 21.4, 19.5 and 27.1% at tt, ss and ff
        (CI run of 3e47806), so the aim is not met. The loop gain must come down, mostly at ff,
-       where K_VCO/f is 9.95 %/V against 7.46 at tt, and that is done with the ring's repair.
-     - The lock benches print overshoot_pct and settle_ns; model peaking and bandwidth rows;
-       lock_int compares the model's response to the same step (agreement_pct).
-     - now (runs); open (pending)
+       where K_VCO/f is 9.95 %/V against 7.46 at tt. The rebuilt ring cut K_VCO/f to 5.8 %/V and
+       its tuning port's lag, and the step now overshoots by 4.5, 5.2 and 2.8 % (CI run of
+       e5a9007).
+     - The lock benches print overshoot_pct and settle_ns; the project row ``loop_damping``;
+       model peaking and bandwidth rows; lock_int compares the model's response to the same step.
+     - now
    * - 21
      - The ΣΔ residue at 10.25 is larger than budgeted at ff (fREF/4 line -27.8 dBc, 9.1 ps).
      - serious
-     - Not fixed yet. The faster pole of finding 20 filters the fREF/4 line less (-29.8 dBc at
-       tt against -34.8 before), so the trim, FIR beta and the loop gain at ff must be chosen
-       with the model.
-     - Model jitter row by source at every corner (residue 11.8, 10.5 and 14.8 ps, largest
-       at ff, where the loop is fastest); lock_frac prints the fREF/4 line and compares its
-       vctrl ripple with the model's.
-     - now; jitter missed (pending)
+     - The loop gain came down by about 22 % with the ring's K_VCO/f (finding 23). The fREF/4
+       line of lock_frac is -28.2, -29.0 and -28.0 dBc at tt, ss and ff (CI run of e5a9007).
+     - Model jitter row by source at every corner (residue 9.6, 9.1 and 8.0 ps); lock_frac
+       prints the fREF/4 line and compares its vctrl ripple with the model's.
+     - now
 
 Review of the calibrated loop and its model
 -------------------------------------------
@@ -252,10 +253,12 @@ Review of the calibrated loop and its model
        three stages.
      - blocker
      - Each stage has a fixed starve pair that carries about 90% of its current and a vctrl pair
-       for K_VCO alone. The fixed pair's diodes are 1 um long and carry a quarter of the current
-       of the stage device they drive, so no shared device is mirrored up by more than four. The
-       vctrl pair's diodes are small and fast. I0's mirror grew from 2/1 to 16/8 um. Nothing on
-       the fixed bias is filtered.
+       for K_VCO alone. The fixed current comes from res_high_po resistors into a 133/6 um diode,
+       so I0's mirror reaches only the vctrl share, and every diode carries a quarter of the
+       current of the stage device it drives, so no shared device is mirrored up by more than
+       four. Nothing on the fixed bias is filtered. Jitter 10.4, 9.7 and 9.9 ps (CI run of
+       e5a9007); the ring is still 1 to 6.5 dB over -95 dBc/Hz and Mnfixed over 1.5 ps at tt
+       and ff.
      - The model bench prints ``ring_pn_dbc`` and ``shared_jitter_max_ps`` at every corner
        (project rows ``ring_phase_noise`` and ``shared_source_jitter``) and the jitter row.
      - now; ring_phase_noise and shared_source_jitter missed (pending)
@@ -264,7 +267,7 @@ Review of the calibrated loop and its model
        ratios, the 1 ns step overshot by 21.4, 19.5 and 27.1%, and the fREF/4 residue was
        14.8 ps at ff, all from K_VCO/f of 7.4 to 9.95 %/V.
      - serious
-     - K_VCO/f at tt and 1.0 GHz is 5.81 %/V, 22% under 7.46. The range slices scale the vctrl
+     - K_VCO/f at tt and 1.0 GHz is 5.85 %/V (CI run of e5a9007), 22% under 7.46. The range slices scale the vctrl
        share with the fixed current, and the two upper slices get 20 and 25% more
        transconductance per unit, so K_VCO/f holds across ranges at one cap code.
      - Bandwidth rows on the model; ``lock_int`` prints the overshoot (project row

@@ -19,7 +19,7 @@ with the bench unchanged, so a crossing's figure is directly comparable with the
 
 The ring bench (bench/ring/run.py) gives the ring's cover, overlap and gain, and the bias block's window levels, which it reads at the corner's supply.
 
-The ring with two starve pairs a stage and a resistor-fed fixed current was run at the four crossings on commit 4935ce0. Its tt column is the ring bench at tt on the same cell (`signoff sim signoff/reissuesynth.toml ring --corner tt`, ring as of commit 351a2bd, the cell of 4935ce0).
+The ring with two starve pairs a stage and a resistor-fed fixed current was run at the four crossings on commit 4935ce0. Its tt column is the ring bench at tt on the same cell (`signoff sim signoff/reissuesynth.toml ring --corner tt`, ring as of commit 351a2bd, the cell of 4935ce0). These runs measured four periods a code, where the sweep now measures two (note on the stepped sweep).
 
 | Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -109,7 +109,7 @@ vmid has a 3 pF MIM, because the mssf's T-switch dumps about 1 fC into it at eve
 
 ## Testbench
 
-The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then measures every band (4 ranges x 256 cap codes) at both levels, vlo and vhi in two ngspice processes side by side. The cap code is stepped with the ring running, so the bias nodes settle once for each chunk of codes and not once for each band. A chunk starts the ring off its metastable point at its first code, skips 48 edges and measures 4 periods. Every later code arrives with a 100 ps edge, and the bench skips one edge, or four where the code opens a bit, and measures the next 4 periods. One transient has one time step, a fiftieth of the period of the chunk's fastest code with trap, so a chunk ends where the frequency has fallen by 15 % or after 64 codes. The lengths of the steps come from a coarse probe of cap 0, 64, 128, 192 and 255 in every range, interpolated by period.
+The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then measures every band (4 ranges x 256 cap codes) at both levels, vlo and vhi in two ngspice processes side by side. The cap code is stepped with the ring running, so the bias nodes settle once for each chunk of codes and not once for each band. A chunk starts the ring off its metastable point at its first code, skips 48 edges and measures 2 periods. Every later code arrives with a 100 ps edge, and the bench skips one edge, or four where the code opens a bit, and measures the next 2 periods. One transient has one time step, a fiftieth of the period of the chunk's fastest code with trap, so a chunk ends where the frequency has fallen by 15 % or after 64 codes. The lengths of the steps come from a coarse probe of cap 0, 64, 128, 192 and 255 in every range, interpolated by period.
 
 | Figure | Meaning |
 |---|---|
@@ -132,29 +132,29 @@ The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ri
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from the `ring` bench of this cell run alone (`signoff sim signoff/reissuesynth.toml ring --corner X`, stepped sweep).
+All figures are from the schematic with estimated wire loads, from the `ring` bench of the clean-clone CI run of e5a9007 (stepped sweep, two periods a code).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.417 | 0.320 | 0.565 |
+| cover_low_ghz | 0.417 | 0.320 | 0.564 |
 | cover_high_ghz (ss: 1.53 or more) | 2.042 | 1.562 | 2.870 |
-| overlap_pct (15 or more) | 70.6 | 50.2 | 64.6 |
-| range_overlap_pct (15 or more) | 23.6 (range 0, cap 2) | 20.2 (range 0, cap 6) | 44.0 (range 0, cap 63) |
-| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 154: 5.64 | 2, 109: 5.90 | 0, 139: 5.76 |
-| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 122: 5.84 | 3, 88: 5.15 | 0, 84: 5.67 |
-| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 113: 5.44 | 3, 48: 4.83 | 1, 131: 5.59 |
-| kvco_spread_pct (10 or less) | 6.9 | **17.3, missed** | 4.2 |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.20 to 6.71 | 4.81 to 5.94 | 5.47 to 6.28 |
-| power_mw | **6.02 (range 2, cap 78), over 4.5** | 4.71 (range 2, cap 25) | **7.13 (range 1, cap 131), over 4.5** |
+| overlap_pct (15 or more) | 71.0 | 53.5 | 65.0 |
+| range_overlap_pct (15 or more) | 23.6 (range 0, cap 6) | 19.4 (range 0, cap 9) | 41.8 (range 0, cap 63) |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 154: 5.64 | 2, 109: 5.93 | 0, 139: 5.70 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 122: 5.85 | 3, 88: 5.05 | 0, 84: 5.59 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 113: 5.47 | 3, 48: 4.80 | 1, 131: 5.55 |
+| kvco_spread_pct (10 or less) | 6.4 | **17.8, missed** | 5.0 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.20 to 7.42 | 4.80 to 5.93 | 5.33 to 6.37 |
+| power_mw | **6.02 (range 2, cap 78), over 4.5** | **5.37 (range 3, cap 48), over 4.5** | **7.13 (range 1, cap 131), over 4.5** |
 | vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
 | tune_delay_ns, tune_pole_mhz | 0.32, 245 | 0.35, 133 | 0.30, 367 |
-| sweep_s (wall time of the sweep) | 107 | 105 | 111 |
+| sweep_s (wall time of the sweep, every bench sharing the cores) | 170 | 162 | 174 |
 
-The tt run gives K_VCO/f of 5.84 %/V at 1.0 GHz against the aim of 5.8. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 88 and 48, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest. The 6.7 %/V at the top of the tt span is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. The rest of the span stays between 5.2 and 6.1 %/V.
+The tt run gives K_VCO/f of 5.84 %/V at 1.0 GHz against the aim of 5.8. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 88 and 48, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest. The top of the tt span (7.4 %/V) is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. It read 6.7 %/V with four periods a code. The rest of the span stays between 5.2 and 6.2 %/V.
 
-power_mw misses the 4.5 mW of the plan at tt and ff. The band nearest 1.2 GHz is now in range 2 at tt and range 1 at ff, and a given band draws about what it drew with the I0-fed fixed current (note on the ring's power). The loop's power row at ratio 12 was not rerun with this cell.
+power_mw misses the 4.5 mW of the plan at every corner. The band nearest 1.2 GHz is now in range 2 at tt and range 1 at ff, and a given band draws about what it drew with the I0-fed fixed current (note on the ring's power). The loop's power row at ratio 12 is met at 12.3 mW against 18 (power bench, same CI run).
 
-The loop model's device-noise estimate (model bench, schematic, band nearest 1.025 GHz) gives the following for this cell. The I0 chain's devices are 0.8 ps or less each at tt. What is left over 1.5 ps are the fixed sink diode Mnfixed (1.78, 1.23 and 2.89 ps at tt, ss and ff) and the vctrl sink diode Mnvctrl (1.51, 1.10 and 2.51 ps), and at ff a stage's own sink Mns1 reaches 3.58 ps (note on the ring's phase noise).
+The loop model's device-noise estimate (model bench, schematic, band nearest 1.025 GHz) gives the following for this cell, in signoff sim runs before the model's detector swing and two-pole port were added (the README gives the CI run's figures). The I0 chain's devices are 0.8 ps or less each at tt. What is left over 1.5 ps are the fixed sink diode Mnfixed (1.78, 1.23 and 2.89 ps at tt, ss and ff) and the vctrl sink diode Mnvctrl (1.51, 1.10 and 2.51 ps), and at ff a stage's own sink Mns1 reaches 3.58 ps (note on the ring's phase noise).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

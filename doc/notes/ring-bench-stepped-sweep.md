@@ -51,3 +51,16 @@ The rms difference was only 0.02 to 0.03 %, but every band beyond 0.05 % lies at
 ## Codes that open a bit
 
 With the open-plate holds a bit that opens leaves its lower plate to settle onto vhold (R x C about 1.5 ns), and the band read in the first edges after it came out low. At tt the code after the 63 to 64 carry of range 1 read 0.97 % under code 63 and rose again at code 65, which gave range_overlap_pct = -3.3 (ring bench, tt, schematic). The bench now skips four edges instead of one after a code that opens a bit. The code after the carry then reads in line with its neighbours, and the least overlap inside a range moved to range 0, cap 9 to 10 (1.5 %), where the cap0 and cap1 steps are largest. The sweep's CPU time at tt rose from 182 to 215 s on this machine.
+
+## Two periods a code with the held plates
+
+CI's cost is counted in lock-deck units, and the stepped sweeps were about a third of a clean-clone run (two levels in the ring bench and one in each fit of the model and logic benches, ten level sweeps a run). The shorter steps above failed because open plates floated to a level set by the moment they opened. The rebuilt ring holds every open plate at vhold, so we tried shorter steps again, and the sweep now measures two periods a code instead of four, with the lead-in and the skips unchanged. Against the four-period sweep of the clean-clone CI run of 973ec4f (ring bench, schematic):
+
+| Corner | rms difference of f_lo and f_hi | largest | bands beyond 0.05 % (of 2048) | band widths, median and largest difference | overlap_pct, range_overlap_pct, kvco_spread_pct, four periods | two periods |
+|---|---|---|---|---|---|---|
+| tt | 0.024 % | 0.19 % | 96 | 0.56 %, 10.4 % | 70.6, 23.6, 6.9 | 71.0, 23.6, 6.4 |
+| ss | 0.024 % | 0.16 % | 103 | 0.52 %, 16.7 % | 50.2, 20.2, 17.3 | 53.5, 19.4, 17.8 |
+| ff | 0.027 % | 0.19 % | 120 | 0.60 %, 12.8 % | 64.6, 44.0, 4.2 | 65.0, 41.8, 5.0 |
+
+Every row keeps its verdict, and the largest move is 3.3 points of overlap_pct at ss. The differences are larger than the 0.05 % we asked of a shorter sweep before, so a band's width is now known to about 1 % and the least overlaps to a point or two. A lead-in shorter than 48 edges was measured too and not taken. After 32 edges the band at range 0, cap 0 still reads 0.016 % high at tt and 0.049 % at ss, against 0.003 and 0.009 % after 48 (single chunk runs from the operating point at vlo, schematic). The sweep's wall time at tt fell from 132 s (four periods, beside one model bench) to 106 s (two periods, beside two ring benches and a model bench).
+

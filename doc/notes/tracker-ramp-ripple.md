@@ -33,3 +33,6 @@ Any tracker driven by vclo lets vctrl reach vlo before it steps, so with the win
 About 3.4 ps per mV, so 100 ps needs vlo at 0.348 V or more (0.193 of vdda). That narrows every band's width over the window by 2.4 %.
 
 The carry from cap 127 to 128 in range 1 steps the band by −0.39 % at tt, the wrong way for the tracker. The 8.5 ramp ends at cap 127. With the 125 °C bands moved 0.4 % and 0.8 % faster, so that the ramp crosses that carry, the same model runs read 34.9 ps (final cap 129) and 18.8 ps (final cap 130), with vctrl down to 0.327 and 0.320 V.
+
+With the fixed starve current from resistors the ring moves more with temperature, and in the clean-clone CI run of e5a9007 the band at 8.5 ends 10.7 % faster at the hot end. The tracker then steps cap 29 times over the ramp at 8.5 and 24 times at 9.5, with margins of 66 and 557 ps and no lol or lor (logic bench at tt, schematic).
+
