@@ -16,6 +16,8 @@ LEAD_CYCLES = 3
 # largest rms misfit and largest response before the step, as shares of the gain
 MISFIT_LIMIT = 0.08
 PRESTEP_LIMIT = 0.05
+# response kept from before the step by the two-pole fit
+TWO_POLE_LEAD_S = 3e-9
 
 
 def _edges(edges, what):
@@ -152,3 +154,56 @@ def fit_delay_pole(starts, stops, values, step_time):
         raise MeasureError("the runs differ before the step")
     return {"gain": gain, "delay_s": delay, "tau_s": tau, "pole_hz": 1 / (2 * math.pi * tau),
             "misfit": rms / gain}
+
+
+def fit_two_poles(starts, stops, values, step_time, longest_delay=1e-9, longest_fast=4e-9):
+    """Delay, two time constants and their shares of A (1 - exp(-(t - step - delay) / tau)) sums.
+
+    Each value is the ring's frequency deviation averaged over one cycle from
+    its start to its stop, and the model is averaged the same way. The delay
+    is searched up to longest_delay and the fast time constant up to
+    longest_fast, the slow one from twice the fast one to half the run, and
+    the slow part may carry at most half of the step. Returns
+    the delay, the fast and slow time constants, the slow part's share of the
+    gain and the rms misfit as a share of the gain. Raises unless both parts
+    move the frequency the way of the step.
+    """
+    starts = np.asarray(starts, dtype=float) - step_time
+    stops = np.asarray(stops, dtype=float) - step_time
+    values = np.asarray(values, dtype=float)
+    keep = stops > -TWO_POLE_LEAD_S
+    starts, stops, values = starts[keep], stops[keep], values[keep]
+    if np.count_nonzero(starts >= 0) < 8 or not np.all(np.isfinite(values)):
+        raise MeasureError("the port's response is too short or not finite for two poles")
+    span = stops[-1]
+    width = stops - starts
+
+    def shapes(delays, taus):
+        d, tau = delays[:, None, None], taus[None, :, None]
+        return (_integral(stops, d, tau) - _integral(starts, d, tau)) / width
+
+    delays = np.linspace(0, longest_delay, 41)
+    fast_taus = np.geomspace(20e-12, longest_fast, 48)
+    slow_taus = np.geomspace(2e-9, span / 2, 40)
+    fast, slow = shapes(delays, fast_taus), shapes(delays, slow_taus)
+    # normal equations of the two shares at every delay and pair of time constants
+    ff = np.sum(fast * fast, axis=2)[:, :, None]
+    ss = np.sum(slow * slow, axis=2)[:, None, :]
+    fs = np.einsum("dfn,dsn->dfs", fast, slow)
+    fv = np.sum(fast * values, axis=2)[:, :, None]
+    sv = np.sum(slow * values, axis=2)[:, None, :]
+    det = ff * ss - fs * fs
+    det = np.where(np.abs(det) > 0, det, np.nan)
+    a = (fv * ss - sv * fs) / det
+    b = (sv * ff - fv * fs) / det
+    misfit = (np.sum(values * values) - 2 * (a * fv + b * sv) + a * a * ff + 2 * a * b * fs + b * b * ss)
+    # the slow part is the smaller one, so a port of one slow pole is not split
+    misfit = np.where((a > 0) & (b >= 0) & (b <= a) & (slow_taus[None, None, :] > 2 * fast_taus[None, :, None]),
+                      misfit, np.inf)
+    if not np.any(np.isfinite(misfit)):
+        raise MeasureError("no pair of poles moves the frequency the way of the step")
+    i, j, k = np.unravel_index(np.nanargmin(misfit), misfit.shape)
+    gain = a[i, j, k] + b[i, j, k]
+    return {"delay_s": float(delays[i]), "tau_s": float(fast_taus[j]), "slow_tau_s": float(slow_taus[k]),
+            "slow_share": float(b[i, j, k] / gain), "gain": float(gain),
+            "misfit": float(math.sqrt(max(misfit[i, j, k], 0) / values.size) / gain)}

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from bench.model import fit
+from measure import tuning_port as port_measure
 from measure.detector import Detector
 from measure.waveform import MeasureError
 
@@ -399,7 +400,7 @@ def port_response(delay, fast, slow, share, gain=1e6, period=1e-9, lead=5, cycle
 
 def test_two_poles_known_answer():
     starts, stops, values = port_response(0.4e-9, 0.62e-9, 12e-9, 0.12)
-    poles = fit.fit_two_poles(starts, stops, values, 60e-9)
+    poles = port_measure.fit_two_poles(starts, stops, values, 60e-9)
     assert poles["delay_s"] == pytest.approx(0.4e-9, abs=30e-12)
     assert poles["tau_s"] == pytest.approx(0.62e-9, rel=0.1)
     assert poles["slow_tau_s"] == pytest.approx(12e-9, rel=0.1)
@@ -409,16 +410,16 @@ def test_two_poles_known_answer():
 
 
 def test_two_poles_tell_the_slow_part():
-    one = fit.fit_two_poles(*port_response(0.4e-9, 0.62e-9, 12e-9, 0.0), 60e-9)
+    one = port_measure.fit_two_poles(*port_response(0.4e-9, 0.62e-9, 12e-9, 0.0), 60e-9)
     assert one["slow_share"] < 0.05
-    twice = fit.fit_two_poles(*port_response(0.4e-9, 0.62e-9, 6e-9, 0.24), 60e-9)
+    twice = port_measure.fit_two_poles(*port_response(0.4e-9, 0.62e-9, 6e-9, 0.24), 60e-9)
     assert twice["slow_tau_s"] == pytest.approx(6e-9, rel=0.1)
     assert twice["slow_share"] == pytest.approx(0.24, abs=0.01)
 
 
 def test_two_poles_keep_a_single_slow_pole_whole():
     starts, stops, values = port_response(2.2e-9, 4.5e-9, 12e-9, 0.0)
-    poles = fit.fit_two_poles(starts, stops, values, 60e-9, 6.7e-9, 9e-9)
+    poles = port_measure.fit_two_poles(starts, stops, values, 60e-9, 6.7e-9, 9e-9)
     assert poles["slow_share"] <= 0.5
     assert poles["tau_s"] == pytest.approx(4.5e-9, rel=0.15)
     assert poles["misfit"] < fit.PORT_GRID_MISFIT
@@ -427,10 +428,10 @@ def test_two_poles_keep_a_single_slow_pole_whole():
 def test_two_poles_refuse_a_falling_frequency():
     starts, stops, values = port_response(0.4e-9, 0.62e-9, 12e-9, 0.12)
     with pytest.raises(MeasureError):
-        fit.fit_two_poles(starts, stops, -values, 60e-9)
+        port_measure.fit_two_poles(starts, stops, -values, 60e-9)
     values[20] = np.nan
     with pytest.raises(MeasureError):
-        fit.fit_two_poles(starts, stops, values, 60e-9)
+        port_measure.fit_two_poles(starts, stops, values, 60e-9)
 
 
 def test_fit_detector_refuses_a_falling_gain():

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench" / "ring"))
 
 import ring_deck  # noqa: E402
-from tuning_port import EDGE_S as PORT_EDGE, SETTLE_S as PORT_SETTLE, tuning_port  # noqa: E402
+from tuning_port import tuning_port  # noqa: E402
 from bench.mmd import retime  # noqa: E402
 from bench.mssf import droop as droop_bench  # noqa: E402
 from bench.mssf import pole as pole_bench  # noqa: E402
@@ -28,7 +28,7 @@ from measure.dline import clock_to_edge, tap_edges  # noqa: E402
 from measure.duty import edge_delays, period_duties  # noqa: E402
 from measure.mmd import edge_indices  # noqa: E402
 from measure.mssf import KAISER_WEIGHTS  # noqa: E402
-from measure.tuning_port import read_edges, step_deviation  # noqa: E402
+from measure.tuning_port import fit_two_poles  # noqa: E402
 from measure.waveform import MeasureError, crossings, load_wrdata  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -53,9 +53,7 @@ ORDER = (["corner", "vdd", "temp_c", "fref_hz", "vmid", "vlo", "vhi"]
             "kpd_v_per_s", "centre_v", "pole_z", "trim_code", "trim_law", "rccal_threshold",
             "refdcc_delay_s", "refdcc_duty_in", "refdcc_duty_out", "droop_v_per_s"])
 
-# cycles of the port's response kept from before its step, and the misfit
-# (share of the step) that two poles on their grids may leave above one
-PORT_LEAD = 3e-9
+# misfit (share of the step) that two poles on their grids may leave above one
 PORT_GRID_MISFIT = 0.005
 
 # fit_model times the divider and the delay line at the middle of the output range
@@ -957,81 +955,18 @@ def _detector_keys(keys, comments, folder, found, vdd, stimulus, name):
     return twin, figures
 
 
-def _step_integral(t, delay, tau):
-    """Integral from 0 to t of a unit first-order step that starts after delay."""
-    run = np.clip(t - delay, 0, None)
-    return run - tau * -np.expm1(-run / tau)
-
-
-def fit_two_poles(starts, stops, values, step_time, longest_delay=1e-9, longest_fast=4e-9):
-    """Delay, two time constants and their shares of A (1 - exp(-(t - step - delay) / tau)) sums.
-
-    Each value is the ring's frequency deviation averaged over one cycle from
-    its start to its stop, and the model is averaged the same way. The delay
-    is searched up to longest_delay and the fast time constant up to
-    longest_fast, the slow one from twice the fast one to half the run, and
-    the slow part may carry at most half of the step. Returns
-    the delay, the fast and slow time constants, the slow part's share of the
-    gain and the rms misfit as a share of the gain. Raises unless both parts
-    move the frequency the way of the step.
-    """
-    starts = np.asarray(starts, dtype=float) - step_time
-    stops = np.asarray(stops, dtype=float) - step_time
-    values = np.asarray(values, dtype=float)
-    keep = stops > -PORT_LEAD
-    starts, stops, values = starts[keep], stops[keep], values[keep]
-    if np.count_nonzero(starts >= 0) < 8 or not np.all(np.isfinite(values)):
-        raise MeasureError("the port's response is too short or not finite for two poles")
-    span = stops[-1]
-    width = stops - starts
-
-    def shapes(delays, taus):
-        d, tau = delays[:, None, None], taus[None, :, None]
-        return (_step_integral(stops, d, tau) - _step_integral(starts, d, tau)) / width
-
-    delays = np.linspace(0, longest_delay, 41)
-    fast_taus = np.geomspace(20e-12, longest_fast, 48)
-    slow_taus = np.geomspace(2e-9, span / 2, 40)
-    fast, slow = shapes(delays, fast_taus), shapes(delays, slow_taus)
-    # normal equations of the two shares at every delay and pair of time constants
-    ff = np.sum(fast * fast, axis=2)[:, :, None]
-    ss = np.sum(slow * slow, axis=2)[:, None, :]
-    fs = np.einsum("dfn,dsn->dfs", fast, slow)
-    fv = np.sum(fast * values, axis=2)[:, :, None]
-    sv = np.sum(slow * values, axis=2)[:, None, :]
-    det = ff * ss - fs * fs
-    det = np.where(np.abs(det) > 0, det, np.nan)
-    a = (fv * ss - sv * fs) / det
-    b = (sv * ff - fv * fs) / det
-    misfit = (np.sum(values * values) - 2 * (a * fv + b * sv) + a * a * ff + 2 * a * b * fs + b * b * ss)
-    # the slow part is the smaller one, so a port of one slow pole is not split
-    misfit = np.where((a > 0) & (b >= 0) & (b <= a) & (slow_taus[None, None, :] > 2 * fast_taus[None, :, None]),
-                      misfit, np.inf)
-    if not np.any(np.isfinite(misfit)):
-        raise MeasureError("no pair of poles moves the frequency the way of the step")
-    i, j, k = np.unravel_index(np.nanargmin(misfit), misfit.shape)
-    gain = a[i, j, k] + b[i, j, k]
-    return {"delay_s": float(delays[i]), "tau_s": float(fast_taus[j]), "slow_tau_s": float(slow_taus[k]),
-            "slow_share": float(b[i, j, k] / gain), "gain": float(gain),
-            "misfit": float(math.sqrt(max(misfit[i, j, k], 0) / values.size) / gain)}
-
-
-def port_poles(folder, vdd, one_pole):
-    """The tuning port's runs in folder, fitted with a delay and two poles.
+def port_poles(port):
+    """The tuning port's response, as tuning_port read it, fitted with a delay and two poles.
 
     The fast part can be no slower than the one pole that the ring bench
     fits, nor its delay longer than that pole's delay and time constant.
     """
-    edges = {name: read_edges(pathlib.Path(folder) / f"{name}.txt", vdd / 2) for name in ("tune_up", "tune_down")}
-    step_time = PORT_SETTLE + PORT_EDGE / 2
-    starts, stops, deviation = step_deviation(edges["tune_up"], edges["tune_down"], step_time)
-    return fit_two_poles(starts, stops, deviation, step_time, one_pole["delay_s"] + one_pole["tau_s"],
-                         max(2 * one_pole["tau_s"], 0.5e-9))
+    return fit_two_poles(*port["response"], port["delay_s"] + port["tau_s"], max(2 * port["tau_s"], 0.5e-9))
 
 
 def _tuning_keys(keys, comments, folder, range_code, cap_code, vctrl, vdd):
     port = tuning_port(folder, range_code, cap_code, vctrl, vdd)
-    poles = port_poles(folder, vdd, port)
+    poles = port_poles(port)
     # the grids are coarser than the ring bench's refined one-pole fit
     if poles["misfit"] > port["misfit"] + PORT_GRID_MISFIT:
         raise MeasureError(f"two poles fit the port worse than one ({poles['misfit']:.3f} against {port['misfit']:.3f})")

@@ -75,4 +75,5 @@ def tuning_port(folder, range_code, cap_code, vctrl, vdd, step_v=STEP_V):
     before = (starts < step_time) & (starts >= step_time - 20e-9)
     frequency = float(1 / (stops[before] - starts[before]).mean())
     return {**fit, "frequency_hz": frequency, "kvco_rel_per_v": fit["gain"] / frequency / step_v,
-            "range": range_code, "cap": cap_code, "vctrl": vctrl, "curve_v": list(CURVE_V), "curve_rel": list(curve)}
+            "range": range_code, "cap": cap_code, "vctrl": vctrl, "curve_v": list(CURVE_V), "curve_rel": list(curve),
+            "response": (starts, stops, deviation, step_time)}
