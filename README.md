@@ -75,7 +75,7 @@ the detector_centre row misses at ss and ff (see Results and `signoff/pending`).
 Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
 wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
 Every figure in the table is from the last CI run, `.ci/run` on a clean clone of commit
-e5a9007, started 01:35 UTC on 2026-12-22, which prints them in its sign-off table. The exception is
+afa74d7, started 01:55 UTC on 2026-12-22, which prints them in its sign-off table. The exception is
 combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
 from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit
 with the same xorcomb.
@@ -269,7 +269,7 @@ after the step. The implied peaking and bandwidth read each step as that of a se
 | lock_frac fREF/4 line (dBc) | -28.2 | -29.0 | -28.0 |
 | supply power in lock, lock_int and lock_frac (mW) | 10.18, 11.22 | 10.08, 10.74 | 10.49, 12.03 |
 | points per oscillator cycle, lock_int | 51 | 51 | 52 |
-| bench CPU minutes, lock_int and lock_frac | 3.39, 3.09 | 3.17, 2.99 | 4.19, 3.98 |
+| bench CPU minutes, lock_int and lock_frac | 3.41, 3.12 | 3.11, 2.78 | 3.86, 3.56 |
 
 The loop gain came down with the ring's K_VCO/f, and the tuning port's lag of about 7 ns is gone,
 so a 1 ns step overshoots by 4.5, 5.2 and
@@ -277,7 +277,7 @@ so a 1 ns step overshoots by 4.5, 5.2 and
 step"). The model now follows the transistors' first periods, because its detector's drive swing
 is fitted to a 1 ns step and its tuning port carries the small slow part that the ring bench's
 steps show. In the model the deck's 0.56 us after closing take about 0.006 CPU seconds, a ratio of
-about 21000 against the transistor deck (`model_speed_ratio`).
+about 19000 against the transistor deck (`model_speed_ratio`).
 
 ## Loop model
 
@@ -348,9 +348,10 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
 The clean-clone run named under Results (`.ci/run` with CI=true, an empty HOME and no standard
-input, on this eight-core machine) took 65.6 CPU minutes and about 11 minutes of wall
-time. lock_int's bench at tt took 3.39 CPU minutes in the same run, so
-the run cost 19.4 lock-deck units against the 20 allowed. It ended SIGNOFF OPEN, with every
+input, on this eight-core machine) took 62.8 CPU minutes (61.7 user and 1.0 system, from the script's `times`) and about 10 minutes
+of wall time. lock_int's bench at tt took 3.41 CPU minutes in the same run, so the run cost 18.43
+lock-deck units against the 20 allowed. The run of e5a9007 before it, with the same figures in
+every row, took 65.6 against 3.39, 19.37 units. It ended SIGNOFF OPEN, with every
 failure on the pending list, and the planted logic fault was caught. lock_int keeps its 0.6 us,
 because its own CPU is the unit, and cutting its tail would raise the count. The first clean-clone
 run with the rebuilt ring read 21.44 units and failed, and the sweep's two periods a code and

@@ -82,5 +82,4 @@ lock_frac keeps 0.6 us. Its lag, averaged over the modulator's period of four, d
 
 ## CI over 20 lock-deck units
 
-The first clean-clone CI run with the rebuilt ring, the tuning port and the noise spectra (973ec4f) took 70.6 CPU minutes against 3.29 for lock_int's bench at tt, 21.44 units, and CI failed on its cost alone. By their own counts the model bench took 5.8 to 6.9 CPU minutes a corner (about 4 of them in its fit, two thirds of that in the stepped sweep at vmid), the lock benches 3.2 to 4.3 each, and the logic bench 4.9. The ring bench prints only its wall time, and by that its two sweeps were the largest part of it. The stepped sweeps (two levels in each ring bench and one in each fit of the model and logic benches) were about a third of the run. Two changes brought it under the limit: the sweep measures two periods a code instead of four (note on the stepped sweep), and lock_frac stops at 0.5 us, where it reads 0.67, 1.06 and 0.70 ppm at tt, ss and ff (`signoff sim`, schematic) against 0.02, 0.31 and 0.05 ppm at 0.6 us. The clean-clone run of e5a9007 then took 65.6 CPU minutes against 3.39, 19.37 units, in about 11 minutes of wall time on eight cores.
-
+The first clean-clone CI run with the rebuilt ring, the tuning port and the noise spectra (973ec4f) took 70.6 CPU minutes against 3.29 for lock_int's bench at tt, 21.44 units, and CI failed on its cost alone. By their own counts the model bench took 5.8 to 6.9 CPU minutes a corner (about 4 of them in its fit, two thirds of that in the stepped sweep at vmid), the lock benches 3.2 to 4.3 each, and the logic bench 4.9. The ring bench prints only its wall time, and by that its two sweeps were the largest part of it. The stepped sweeps (two levels in each ring bench and one in each fit of the model and logic benches) were about a third of the run. Two changes brought it under the limit: the sweep measures two periods a code instead of four (note on the stepped sweep), and lock_frac stops at 0.5 us, where it reads 0.67, 1.06 and 0.70 ppm at tt, ss and ff (`signoff sim`, schematic) against 0.02, 0.31 and 0.05 ppm at 0.6 us. The clean-clone run of e5a9007 then took 65.6 CPU minutes against 3.39, 19.37 units, in about 11 minutes of wall time on eight cores. The run of afa74d7, whose code differs only in where the tuning port's two-pole fit lives, gave the same figures in every row and took 62.8 CPU minutes against 3.41, 18.43 units, in about 10 minutes.
