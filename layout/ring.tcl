@@ -1,0 +1,176 @@
+# Ring oscillator and band bank, drawn from the kit's device generators
+
+# drawing helpers, every coordinate in um on the 5 nm grid
+
+proc ongrid {v} { expr {round($v * 200) / 200.0} }
+proc um {v} { format %.3fum [ongrid $v] }
+
+proc internal {v} { expr {round($v * 200)} }
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# wires: a straight run of width w between two points on one axis
+proc hwire {layer y x1 x2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# vias centred on (x, y), with the directional metal overlaps drawn on both axes
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc mcon {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# a via stack from metal a up to metal b
+proc stack {x y a b} {
+    for {set level $a} {$level < $b} {incr level} { via$level $x $y }
+}
+
+# substrate and well ties: a strip of tap with contacts up to metal1
+proc tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
+    rect $diff $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+        rect locali [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
+        rect viali [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+        rect metal1 [expr {$x1 + 0.06}] [expr {$yc - 0.145}] [expr {$x2 - 0.06}] [expr {$yc + 0.145}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect $cont [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+        rect locali [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
+        rect viali [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+        rect metal1 [expr {$xc - 0.145}] [expr {$y1 + 0.06}] [expr {$xc + 0.145}] [expr {$y2 - 0.06}]
+    }
+}
+
+# a port label on metal, in the top cell
+proc pin {net layer x y} {
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
+}
+
+# rectangles of one layer in a saved cell, in um
+proc cell_rects {file layer} {
+    set rects {}
+    set current ""
+    set handle [open $file]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} { set current $name; continue }
+        if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend rects [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+# a kit device from its generator, saved to the build folder and placed
+# with its own origin at (x, y); returns the generated cell's name
+set build_dir [file normalize [expr {[info exists ::env(LAYOUT_BUILD)] ? $::env(LAYOUT_BUILD) : "build/layout"}]]
+file mkdir $build_dir
+proc device {type x y args} {
+    global build_dir
+    set name [magic::gencell_makecell sky130::$type {*}$args]
+    cellname filepath $name $build_dir
+    writeall force $name
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    getcell $name child 0 0 parent [um $x] [um $y]
+    return $name
+}
+
+# a transistor with its fingers strapped: gate on metal1 above and below,
+# source and drain on metal2 bars across the fingers at ys and yd (offsets
+# from the centre); returns a dict of the straps
+proc mos {type x y w l nf {ys ""} {yd ""}} {
+    global build_dir
+    set name [device $type $x $y w $w l $l nf $nf guard 0 topc 1 botc 1]
+    set half [expr {$w / 2.0}]
+    set stripes {}
+    set gates {}
+    foreach r [cell_rects $build_dir/$name.mag viali] {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set yc [expr {($y1 + $y2) / 2.0}]
+        if {abs($yc) < $half} { lappend stripes $xc } else { lappend gates [list $xc $yc] }
+    }
+    set stripes [lsort -real $stripes]
+    if {$ys eq ""} { set ys [expr {$w >= 1.5 ? $w / 4.0 : 0}] }
+    if {$yd eq ""} { set yd [expr {$w >= 1.5 ? -$w / 4.0 : 0}] }
+    set left [expr {$x + [lindex $stripes 0]}]
+    set right [expr {$x + [lindex $stripes end]}]
+    set result [dict create cell $name x1 $left x2 $right]
+
+    # gate straps and their join left of the fingers
+    set tops {}
+    set bottoms {}
+    foreach g $gates {
+        lassign $g gx gy
+        if {$gy > 0} { lappend tops [expr {$x + $gx}]; set ytop [expr {$y + $gy}] } \
+        else { lappend bottoms [expr {$x + $gx}]; set ybottom [expr {$y + $gy}] }
+    }
+    set gleft [expr {$left - 0.5}]
+    if {[llength $tops]} {
+        hwire metal1 $ytop $gleft [tcl::mathfunc::max {*}$tops] 0.23
+        dict set result gtop $ytop
+    }
+    if {[llength $bottoms]} {
+        hwire metal1 $ybottom $gleft [tcl::mathfunc::max {*}$bottoms] 0.23
+        dict set result gbottom $ybottom
+    }
+    if {[llength $tops] && [llength $bottoms]} {
+        vwire metal1 $gleft $ybottom $ytop 0.29
+    }
+    dict set result gx $gleft
+
+    # source and drain bars
+    set i 0
+    foreach sx $stripes {
+        set bar [expr {$i % 2 ? $yd : $ys}]
+        via1 [expr {$x + $sx}] [expr {$y + $bar}]
+        incr i
+    }
+    if {[llength $stripes] > 2 || $ys != $yd} {
+        hwire metal2 [expr {$y + $ys}] $left [expr {$nf > 1 ? $right : $left}] 0.32
+        if {$nf > 1} { hwire metal2 [expr {$y + $yd}] [expr {$left + 0.01}] $right 0.32 }
+    }
+    dict set result ys [expr {$y + $ys}]
+    dict set result yd [expr {$y + $yd}]
+    dict set result stripes [lmap sx $stripes {expr {$x + $sx}}]
+    return $result
+}
+
+# parts, each drawn from its own origin (x0, y0) straight into the top
+# cell; each returns a dict with bbox {x1 y1 x2 y2} and, for every net it
+# shares, a list of access points {layer x y}
+set here [file dirname [file normalize [info script]]]
+source $here/ring_stages.tcl
+source $here/ring_bank.tcl
+source $here/ring_bias.tcl
