@@ -90,23 +90,43 @@ def check_bands(bands):
     return checked
 
 
-def cover(bands, inside):
-    """Lowest and highest frequency of the connected cover that contains inside.
-
-    Bands are merged wherever they touch or overlap. If no cover contains
-    inside, the widest one is returned.
-    """
+def merged_covers(bands):
+    """Connected covers of bands, merged wherever they touch or overlap, in order."""
     merged = []
     for low, high in sorted(check_bands(bands)):
         if merged and low <= merged[-1][1]:
             merged[-1][1] = max(merged[-1][1], high)
         else:
             merged.append([low, high])
+    return [tuple(span) for span in merged]
+
+
+def cover(bands, inside):
+    """Lowest and highest frequency of the connected cover that contains inside.
+
+    If no cover contains inside, the widest one is returned.
+    """
+    merged = merged_covers(bands)
     for low, high in merged:
         if low <= inside <= high:
             return low, high
     low, high = max(merged, key=lambda span: span[1] / span[0])
     return low, high
+
+
+def cover_top(bands, target):
+    """Top of the connected cover that holds target, else the highest top below it.
+
+    Raises MeasureError when every band lies above target.
+    """
+    merged = merged_covers(bands)
+    for low, high in merged:
+        if low <= target <= high:
+            return high
+    tops = [high for _, high in merged if high < target]
+    if not tops:
+        raise MeasureError(f"every band lies above {target:.6g}")
+    return max(tops)
 
 
 def least_overlap(bands, span_low, span_high):

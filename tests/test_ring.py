@@ -163,6 +163,30 @@ def test_cover_without_the_point_takes_the_widest():
     assert ring.cover(bands, 1.0 * GHZ) == (1.10 * GHZ, 1.40 * GHZ)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_cover_top_of_the_cover_holding_the_target(order):
+    bands = [(1.00 * GHZ, 1.15 * GHZ), (1.14 * GHZ, 1.30 * GHZ),
+             (1.35 * GHZ, 1.60 * GHZ)][::order]
+    assert ring.cover_top(bands, 1.2 * GHZ) == pytest.approx(1.30 * GHZ)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cover_top_below_a_gap_at_the_target(order):
+    bands = [(0.90 * GHZ, 1.05 * GHZ), (1.00 * GHZ, 1.18 * GHZ),
+             (0.95 * GHZ, 1.10 * GHZ), (1.25 * GHZ, 1.60 * GHZ)][::order]
+    assert ring.cover_top(bands, 1.2 * GHZ) == pytest.approx(1.18 * GHZ)
+
+
+def test_cover_top_refuses_bands_all_above_the_target():
+    with pytest.raises(MeasureError):
+        ring.cover_top([(1.25 * GHZ, 1.60 * GHZ)], 1.2 * GHZ)
+
+
+def test_cover_top_refuses_a_garbled_band():
+    with pytest.raises(MeasureError):
+        ring.cover_top([(1.10 * GHZ, float("nan")), (1.0 * GHZ, 1.3 * GHZ)], 1.2 * GHZ)
+
+
 def test_nearest_band_by_centre():
     bands = [(0.98 * GHZ, 1.00 * GHZ), (1.21 * GHZ, 1.23 * GHZ), (1.185 * GHZ, 1.205 * GHZ)]
     assert ring.nearest_band(bands, 1.2 * GHZ) == 2

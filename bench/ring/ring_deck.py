@@ -132,11 +132,11 @@ def bias_levels(folder, vdd):
 # 16 and 48. A chunk ends where the estimated frequency has fallen by
 # CHUNK_SPREAD, because its time step is set for its fastest code.
 
-def sweep_probe(folder, name, vctrl, vdd):
-    """Rough frequency of the probe codes of every range at one control level."""
+def sweep_probe(folder, name, vctrl, vdd, ranges=range(4)):
+    """Rough frequency of the probe codes of ranges at one control level."""
     lines = []
     stems = {}
-    for range_code in range(4):
+    for range_code in ranges:
         for cap_code in SWEEP_PROBE_CODES:
             stem = f"{name}_{range_code}_{cap_code}"
             for source, level in code_levels(range_code, cap_code, vdd).items():
@@ -228,12 +228,12 @@ def chunk_steps(range_code, codes, guesses, vdd, stem):
     return lines, list(starts), stop
 
 
-def sweep_level(folder, name, vctrl, vdd):
-    """Frequency of every band at one control level, as a dict keyed by (range, cap)."""
-    probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd)
+def sweep_level(folder, name, vctrl, vdd, ranges=range(4)):
+    """Frequency of every band of ranges at one control level, as a dict keyed by (range, cap)."""
+    probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd, ranges)
     lines = []
     plans = []
-    for range_code in range(4):
+    for range_code in ranges:
         guesses = estimates(probed[range_code])
         for number, codes in enumerate(chunks(guesses)):
             stem = f"{name}_{range_code}_{number}"
