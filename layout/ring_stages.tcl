@@ -4,7 +4,7 @@
 # Mns with Mnc, vss rail, with its load MIM over the NMOS rows. Stage k
 # drives its phase from the right side of its column into the gates at the
 # left of column k+1; phase3 wraps back to column 1 on metal4 over the band.
-# Every phase leaves on a metal4 riser at the top for the bank.
+# Every phase leaves on metal4 at the bottom, through its load, for the bank.
 set stage_pitch 11.8
 set stage_rows [dict create \
     vss 0.5 nvctrl 1.6 nfixed 2.3 ns 5.5 n 11.1 band 13.7 wrap 14.4 \
@@ -93,16 +93,13 @@ proc draw_stages {x0 y0} {
             vwire metal2 [expr {$cx + $sx}] [dict get $ns yd] [dict get $n ys] 0.4
         }
 
-        # load over the NMOS rows, bottom plate onto the Mns sources
+        # load over the NMOS rows, bottom plate onto the Mns sources, and
+        # the phase on down through its top plate to the bank below
         device sky130_fd_pr__cap_mim_m3_1 [expr {$cx + 6.2}] [expr {$row(ns) + 1.9}] w 5.2 l 5.2
         rect metal3 [expr {$cx + 2.67}] [expr {[dict get $ns ys] - 0.19}] [expr {$cx + 9.73}] [expr {$row(ns) - 0.9}]
         foreach vx {3.4 5.0 6.6 8.2} { via2 [expr {$cx + $vx}] [dict get $ns ys] }
         wide_stack $dx [dict get $n yd]
-        vwire metal4 $dx [expr {$row(ns) + 3.9}] [dict get $n yd] 0.3
-
-        # riser to the bank
-        wide_stack $dx [dict get $p yd]
-        vwire metal4 $dx [dict get $p yd] $row(top) 0.4
+        vwire metal4 $dx $y0 [dict get $n yd] 0.4
 
         lappend drains [list $dx $gx]
     }
@@ -159,7 +156,7 @@ proc draw_stages {x0 y0} {
     dict set result vdda [list [list metal2 $x0 $row(vdda)] [list metal2 $x1 $row(vdda)]]
     dict set result vss [list [list metal2 $x0 $row(vss)] [list metal2 $x1 $row(vss)]]
     foreach k {0 1 2} {
-        dict set result phase[expr {$k + 1}] [list [list metal4 [lindex $drains $k 0] $row(top)]]
+        dict set result phase[expr {$k + 1}] [list [list metal4 [lindex $drains $k 0] $y0]]
     }
     dict set result vco [list [list metal2 $x1 $row(band)]]
     return $result
