@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reissuesynth.toml
 
-.PHONY: all deps lock test plots signoff clean model model-tests
+.PHONY: all deps lock test plots signoff clean model model-tests layout
 
 all: test
 
@@ -68,6 +68,19 @@ model-tests: build/model/test_measure
 build/model/test_measure: model/tests/test_measure.cpp model/tests/check.h model/measure.cpp model/measure.h
 	mkdir -p build/model
 	$(CXX) $(MODEL_FLAGS) -Imodel -o $@ model/tests/test_measure.cpp model/measure.cpp
+
+# the ring's layout, drawn by Magic from the kit's generators; Magic exits 0
+# after a script error, so the GDS is removed first and must come back
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: $(LAYOUT_SOURCES)
+	rm -f $@
+	mkdir -p build/layout
+	LAYOUT_BUILD=build/layout magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl </dev/null
+	test -s $@
 
 clean:
 	rm -rf build

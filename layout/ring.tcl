@@ -174,3 +174,112 @@ set here [file dirname [file normalize [info script]]]
 source $here/ring_stages.tcl
 source $here/ring_bank.tcl
 source $here/ring_bias.tcl
+
+# top cell: the bias at the left, the stages to its right and the bank under
+# both, with each phase riser of the stages over its bank trunk
+
+# The helpers count in internal units (5 nm), which Magic only uses once a
+# generator has run, so set them before the first shape.
+units internal
+load ring
+proc point {part net {index 0}} { lrange [lindex [dict get $part $net] $index] 1 2 }
+proc onto_metal3 {part net} {
+    lassign [lindex [dict get $part $net] 0] layer x y
+    switch $layer { metal2 { via2 $x $y } metal4 { via3 $x $y } }
+    return [list $x $y]
+}
+
+set bank [draw_bank 0 0]
+set bank_top [lindex [dict get $bank bbox] 3]
+
+# the stages' phase2 riser sits 19.7 right of their origin
+set stage_x [expr {[lindex [point $bank phase2] 0] - 19.7}]
+set stage_y [expr {$bank_top + 2.5}]
+set stages [draw_stages $stage_x $stage_y]
+
+# the bias part's right edge is 70.5 from its origin and its bottom 0.75 below
+set gap_x [expr {$stage_x - 6.0}]
+set bias [draw_bias [expr {$gap_x - 70.5}] [expr {$stage_y + 0.75}]]
+
+# phases: down from the stages, across above the bank, onto its trunks
+set jog_y [expr {$bank_top + 1.2}]
+foreach net {phase1 phase2 phase3} {
+    lassign [point $stages $net] xs ys
+    lassign [point $bank $net] xb yb
+    vwire metal4 $xs $jog_y $ys 0.4
+    hwire metal4 $jog_y $xs $xb 0.4
+    vwire metal4 $xb $yb $jog_y 0.4
+}
+
+# starve gates: metal3 out of the bias, metal2 down the gap, metal3 into the stages
+set column [expr {$stage_x - 1.2}]
+foreach net {nvctrl nfixed pfixed} {
+    lassign [onto_metal3 $bias $net] xb yb
+    lassign [point $stages $net] xs ys
+    hwire metal3 $yb $xb $column
+    via2 $column $yb
+    vwire metal2 $column $yb $ys
+    via2 $column $ys
+    hwire metal3 $ys $column $xs
+    set column [expr {$column - 1.0}]
+}
+lassign [onto_metal3 $bias pvctrl] xb yb
+lassign [point $stages pvctrl] xs ys
+hwire metal3 $yb $xb [expr {$stage_x - 0.5}]
+vwire metal3 [expr {$stage_x - 0.5}] $yb $ys
+hwire metal3 $ys [expr {$stage_x - 0.5}] $xs
+
+# plate hold: across the gap on metal4 and down to the bank's rail
+lassign [onto_metal3 $bias vhold] xb yb
+lassign [point $bank vhold] xh yh
+set hold_x [expr {$gap_x + 0.9}]
+via3 $xb $yb
+hwire metal4 $yb $xb $hold_x
+vwire metal4 $hold_x $yb [expr {$bank_top + 0.9}]
+hwire metal4 [expr {$bank_top + 0.9}] $hold_x $xh
+vwire metal4 $xh $yh [expr {$bank_top + 0.9}]
+via3 $xh $yh
+
+# supplies
+lassign [point $bias vdda 1] xb yb
+lassign [point $stages vdda] xs ys
+via2 $xb $yb
+hwire metal3 $yb $xb [expr {$stage_x - 0.4}] 0.6
+vwire metal3 [expr {$stage_x - 0.4}] $ys $yb 0.6
+via2 [expr {$stage_x - 0.4}] $ys
+hwire metal2 $ys [expr {$stage_x - 0.4}] $xs 0.6
+lassign [point $bank vdda] xb yb
+lassign [point $stages vdda 1] xs ys
+vwire metal3 $xb $yb $ys 1.0
+hwire metal3 $ys [expr {$xs - 2.5}] $xb 1.0
+foreach dx {1.0 1.6 2.2} { via2 [expr {$xs - $dx}] $ys }
+
+lassign [point $bias vss] xb yb
+lassign [point $stages vss] xs ys
+hwire metal2 $yb $xb [expr {$xs + 0.5}] 0.5
+lassign [point $bank vss] xv yv
+set vss_x [expr {$gap_x + 1.8}]
+vwire metal2 $xv $yv [expr {$bank_top + 1.6}] 0.5
+hwire metal2 [expr {$bank_top + 1.6}] $xv $vss_x 0.5
+vwire metal2 $vss_x [expr {$bank_top + 1.6}] $yb 0.5
+
+# ports
+foreach net {vctrl ibias range1 range0} {
+    lassign [lindex [dict get $bias $net] 0] layer x y
+    pin $net $layer [expr {$x + 0.15}] $y
+}
+foreach net {cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0} {
+    lassign [lindex [dict get $bank $net] 0] layer x y
+    pin $net $layer [expr {$x - 0.15}] $y
+}
+lassign [point $stages vco] x y
+pin vco metal2 [expr {$x - 0.2}] $y
+lassign [point $stages vdda 1] x y
+pin vdda metal2 [expr {$x - 0.6}] $y
+lassign [point $stages vss 1] x y
+pin vss metal2 [expr {$x - 0.6}] $y
+
+select top cell
+save $build_dir/ring.mag
+gds write $build_dir/ring.gds
+quit -noprompt

@@ -194,87 +194,4 @@ XMbuf1n vcob phase3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XMbuf1p vcob phase3 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small load on phase3
 XMbuf2n vco vcob vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 fF in under 60 ps
 XMbuf2p vco vcob vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 60 fF in under 60 ps
-
-* wire load estimates
-Cwvdda vdda vss 10f
-Cwvctrl vctrl vss 5f
-Cwibias ibias vss 5f
-Cwrange1 range1 vss 2f
-Cwrange0 range0 vss 2f
-Cwvco vco vss 10f
-Cwcap0 cap0 vss 2f
-Cwcap1 cap1 vss 2f
-Cwcap2 cap2 vss 2f
-Cwcap3 cap3 vss 2f
-Cwcap4 cap4 vss 2f
-Cwcap5 cap5 vss 2f
-Cwcap6 cap6 vss 2f
-Cwcap7 cap7 vss 2f
-Cwpmirror pmirror vss 10f
-Cwnfixed nfixed vss 10f
-Cwpfixed pfixed vss 10f
-Cwnvctrl nvctrl vss 5f
-Cwpvctrl pvctrl vss 5f
-Cwvref vref vss 2f
-Cwvhold vhold vss 2f
-Cwrange0n range0n vss 2f
-Cwrange1n range1n vss 2f
-Cwslice0 slice0 vss 2f
-Cwslice1 slice1 vss 2f
-Cwcap0n cap0n vss 1f
-Cwcap1n cap1n vss 1f
-Cwcap2n cap2n vss 1f
-Cwcap3n cap3n vss 1f
-Cwcap4n cap4n vss 1f
-Cwcap5n cap5n vss 1f
-Cwcap6n cap6n vss 1f
-Cwcap7n cap7n vss 1f
-Cwtailbasea tailbasea vss 2f
-Cwtailbaseb tailbaseb vss 2f
-Cwtail0a tail0a vss 2f
-Cwtail0b tail0b vss 2f
-Cwtail1a tail1a vss 2f
-Cwtail1b tail1b vss 2f
-Cwvcob vcob vss 2f
-Cwphase1 phase1 vss 5f
-Cwphase2 phase2 vss 5f
-Cwphase3 phase3 vss 5f
-Cwptop1 ptop1 vss 1f
-Cwnfoot1 nfoot1 vss 1f
-Cwptop2 ptop2 vss 1f
-Cwnfoot2 nfoot2 vss 1f
-Cwptop3 ptop3 vss 1f
-Cwnfoot3 nfoot3 vss 1f
-Cwbank0 bank0 vss 1f
-Cwbank1 bank1 vss 1f
-Cwbank2 bank2 vss 1f
-Cwbank3 bank3 vss 1f
-Cwhold0 hold0 vss 1f
-Cwhold1 hold1 vss 1f
-Cwhold2 hold2 vss 1f
-Cwhold3 hold3 vss 1f
-Cwhold4a hold4a vss 1f
-Cwhold4b hold4b vss 1f
-Cwhold4c hold4c vss 1f
-Cwhold5a hold5a vss 1f
-Cwhold5b hold5b vss 1f
-Cwhold5c hold5c vss 1f
-Cwhold6a hold6a vss 1f
-Cwhold6b hold6b vss 1f
-Cwhold6c hold6c vss 1f
-Cwhold7a hold7a vss 1f
-Cwhold7b hold7b vss 1f
-Cwhold7c hold7c vss 1f
-Cwbank4a bank4a vss 1f
-Cwbank4b bank4b vss 1f
-Cwbank4c bank4c vss 1f
-Cwbank5a bank5a vss 1f
-Cwbank5b bank5b vss 1f
-Cwbank5c bank5c vss 1f
-Cwbank6a bank6a vss 1f
-Cwbank6b bank6b vss 1f
-Cwbank6c bank6c vss 1f
-Cwbank7a bank7a vss 1f
-Cwbank7b bank7b vss 1f
-Cwbank7c bank7c vss 1f
 .ends ring
