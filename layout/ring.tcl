@@ -280,6 +280,7 @@ lassign [point $stages vss 1] x y
 pin vss metal2 [expr {$x - 0.6}] $y
 
 select top cell
-save $build_dir/ring.mag
+cellname filepath ring $build_dir
+save ring
 gds write $build_dir/ring.gds
 quit -noprompt

@@ -107,6 +107,7 @@ proc head_contact {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
+proc access {layer x y} { list $layer [ongrid $x] [ongrid $y] }
 proc resistor_width {nx} { expr {0.83 * ($nx - 1) + 0.35} }
 proc device_half {w nf} { expr {double($w) / $nf / 2.0 + 0.39} }
 
@@ -117,6 +118,7 @@ proc draw_bank {x0 y0} {
     set railx [expr {$x0 + 1.2}]
     set columnx [expr {$x0 + 2.6}]
     for {set c 0} {$c < 3} {incr c} {
+        # wide enough for the 9 um caps, which reach left over the resistors
         set width 7.2
         set switch 0
         foreach row $bank_rows {
@@ -252,10 +254,9 @@ proc draw_bank {x0 y0} {
             via1 $sx [expr {$bottom + 0.25}]
             hwire metal2 $liney(cap${bit}n) [expr {$columnleft(0) + 0.4}] $out
             hwire metal2 $liney(cap$bit) [expr {$columnleft(0) + 0.4}] $right
-            dict lappend result cap$bit [list metal2 [expr {$right - 0.3}] $liney(cap$bit)]
+            dict lappend result cap$bit [access metal2 [expr {$right - 0.3}] $liney(cap$bit)]
             incr k
         }
-        set last [expr {$inverterx + 2.2 * $k}]
         rect nwell [expr {$inverterx}] [expr {$bottom - 0.2}] [expr {$vddax + 0.5}] [expr {$bottom + 2.6}]
         tap n [expr {$inverterx + 0.2}] $bottom [expr {$vddax + 0.3}] [expr {$bottom + 0.5}]
         stack $vddax [expr {$bottom + 0.25}] 1 3
@@ -281,20 +282,20 @@ proc draw_bank {x0 y0} {
         set trunkx [expr {$capright($c) - 1.0}]
         set from [expr {[tcl::mathfunc::min {*}$lowest($c)] + 0.5}]
         vwire metal4 $trunkx $from [expr {$ytop - 0.3}] 0.8
-        dict lappend result phase[expr {$c + 1}] [list metal4 $trunkx [expr {$ytop - 0.3}]]
+        dict lappend result phase[expr {$c + 1}] [access metal4 $trunkx [expr {$ytop - 0.3}]]
     }
 
-    dict set result vss [list [list metal2 [expr {$x0 + 0.45}] [expr {$y - 0.25}]]]
-    dict set result vhold [list [list metal3 $railx [expr {$ytop - 0.3}]] [list metal3 $railx [expr {$y0 + 0.6}]]]
-    dict set result vdda [list [list metal3 $vddax [expr {$ytop - 0.3}]]]
-    dict set result bbox [list $x0 $y0 $right $ytop]
+    dict set result vss [list [access metal2 [expr {$x0 + 0.45}] [expr {$y - 0.25}]]]
+    dict set result vhold [list [access metal3 $railx [expr {$ytop - 0.3}]] [access metal3 $railx [expr {$y0 + 0.6}]]]
+    dict set result vdda [list [access metal3 $vddax [expr {$ytop - 0.3}]]]
+    dict set result bbox [lmap v [list $x0 $y0 $right $ytop] {ongrid $v}]
     return $result
 }
 
 # a MIM from the kit's generator with its capm's lower left corner at (x, y)
 proc place_mim {x y size {orientation 0}} {
     global build_dir
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size bconnect 0]
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
     cellname filepath $name $build_dir
     writeall force $name
     set corners [cell_boxes $build_dir/$name.mag mimcap]

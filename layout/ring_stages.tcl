@@ -7,7 +7,7 @@
 # Every phase leaves on metal4 at the bottom, through its load, for the bank.
 set stage_pitch 11.8
 set stage_rows [dict create \
-    vss 0.5 nvctrl 1.6 nfixed 2.3 ns 5.5 n 11.1 band 13.7 wrap 14.4 \
+    vss 0.5 nvctrl 1.6 nfixed 2.3 ns 5.4 n 11.1 band 13.7 wrap 14.4 \
     p 16.3 ps 25.58 pfixed 32.6 pvctrl 33.3 vdda 34.3 top 35.2]
 
 # a metal2 to metal4 stack with its metal3 pad grown to the minimum area
@@ -58,9 +58,9 @@ proc draw_stages {x0 y0} {
         set pc [mos $pfet [expr {$cx + 10.27}] $row(ps) 7.5 0.3 2 3.02 -3.02]
         hwire metal2 [dict get $ps ys] [expr {$cx + 1.4}] [expr {$cx + 10.86}] 0.32
         hwire metal2 [dict get $ps yd] [expr {$cx + 1.41}] [expr {$cx + 10.86}] 0.32
-        vwire metal1 $gx [dict get $ps gtop] $row(pfixed) 0.29
+        vwire metal1 $gx [dict get $ps gtop] $row(pfixed) 0.32
         stack $gx $row(pfixed) 1 3
-        vwire metal1 [dict get $pc gx] [dict get $pc gtop] $row(pvctrl) 0.29
+        vwire metal1 [dict get $pc gx] [dict get $pc gtop] $row(pvctrl) 0.32
         stack [dict get $pc gx] $row(pvctrl) 1 3
         foreach sx {2.58 4.94 7.3 10.86} {
             vwire metal2 [expr {$cx + $sx}] [dict get $ps ys] $row(vdda) 0.4
@@ -82,9 +82,9 @@ proc draw_stages {x0 y0} {
         set nc [mos $nfet [expr {$cx + 10.27}] $row(ns) 3.2 0.3 2 -1.2 1.2]
         hwire metal2 [dict get $ns ys] [expr {$cx + 1.4}] [expr {$cx + 10.86}] 0.32
         hwire metal2 [dict get $ns yd] [expr {$cx + 1.41}] [expr {$cx + 10.86}] 0.32
-        vwire metal1 $gx [dict get $ns gbottom] $row(nfixed) 0.29
+        vwire metal1 $gx [dict get $ns gbottom] $row(nfixed) 0.32
         stack $gx $row(nfixed) 1 3
-        vwire metal1 [dict get $nc gx] [dict get $nc gbottom] $row(nvctrl) 0.29
+        vwire metal1 [dict get $nc gx] [dict get $nc gbottom] $row(nvctrl) 0.32
         stack [dict get $nc gx] $row(nvctrl) 1 3
         foreach sx {2.58 4.94 7.3 10.86} {
             vwire metal2 [expr {$cx + $sx}] [dict get $ns ys] $row(vss) 0.4
