@@ -281,6 +281,6 @@ pin vss metal2 [expr {$x - 0.6}] $y
 
 select top cell
 cellname filepath ring $build_dir
-save ring
+writeall force ring
 gds write $build_dir/ring.gds
 quit -noprompt
