@@ -183,9 +183,14 @@ source $here/ring_bias.tcl
 units internal
 load ring
 proc point {part net {index 0}} { lrange [lindex [dict get $part $net] $index] 1 2 }
-proc onto_metal3 {part net} {
-    lassign [lindex [dict get $part $net] 0] layer x y
-    switch $layer { metal2 { via2 $x $y } metal4 { via3 $x $y } }
+proc onto_metal3 {part net {index 0}} {
+    lassign [lindex [dict get $part $net] $index] layer x y
+    if {$layer ne "metal3"} {
+        set out [expr {$x + 0.8}]
+        hwire $layer $y $x $out
+        switch $layer { metal2 { via2 $out $y } metal4 { via3 $out $y } }
+        set x $out
+    }
     return [list $x $y]
 }
 
@@ -197,9 +202,9 @@ set stage_x [expr {[lindex [point $bank phase2] 0] - 19.7}]
 set stage_y [expr {$bank_top + 2.5}]
 set stages [draw_stages $stage_x $stage_y]
 
-# the bias part's right edge is 70.5 from its origin and its bottom 0.75 below
+# the bias part's right edge is 70.66 from its origin and its bottom 0.875 below
 set gap_x [expr {$stage_x - 6.0}]
-set bias [draw_bias [expr {$gap_x - 70.5}] [expr {$stage_y + 0.75}]]
+set bias [draw_bias [expr {$gap_x - 70.66}] [expr {$stage_y + 0.875}]]
 
 # phases: down from the stages, across above the bank, onto its trunks
 set jog_y [expr {$bank_top + 1.2}]
@@ -232,7 +237,7 @@ hwire metal3 $ys [expr {$stage_x - 0.5}] $xs
 # plate hold: across the gap on metal4 and down to the bank's rail
 lassign [onto_metal3 $bias vhold] xb yb
 lassign [point $bank vhold] xh yh
-set hold_x [expr {$gap_x + 0.9}]
+set hold_x [expr {$gap_x + 1.4}]
 via3 $xb $yb
 hwire metal4 $yb $xb $hold_x
 vwire metal4 $hold_x $yb [expr {$bank_top + 0.9}]
@@ -241,9 +246,8 @@ vwire metal4 $xh $yh [expr {$bank_top + 0.9}]
 via3 $xh $yh
 
 # supplies
-lassign [point $bias vdda 1] xb yb
+lassign [onto_metal3 $bias vdda 1] xb yb
 lassign [point $stages vdda] xs ys
-via2 $xb $yb
 hwire metal3 $yb $xb [expr {$stage_x - 0.4}] 0.6
 vwire metal3 [expr {$stage_x - 0.4}] $ys $yb 0.6
 via2 [expr {$stage_x - 0.4}] $ys
