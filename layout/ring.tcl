@@ -230,9 +230,8 @@ foreach net {nvctrl nfixed pfixed} {
 }
 lassign [onto_metal3 $bias pvctrl] xb yb
 lassign [point $stages pvctrl] xs ys
-hwire metal3 $yb $xb [expr {$stage_x - 0.5}]
-vwire metal3 [expr {$stage_x - 0.5}] $yb $ys
-hwire metal3 $ys [expr {$stage_x - 0.5}] $xs
+hwire metal3 $yb $xb [expr {$xs - 0.6}]
+rect metal3 [expr {$xs - 0.6}] [expr {min($yb, $ys) - 0.15}] [expr {$xs + 0.3}] [expr {max($yb, $ys) + 0.15}]
 
 # plate hold: across the gap on metal4 and down to the bank's rail
 lassign [onto_metal3 $bias vhold] xb yb
@@ -248,10 +247,10 @@ via3 $xh $yh
 # supplies
 lassign [onto_metal3 $bias vdda 1] xb yb
 lassign [point $stages vdda] xs ys
-hwire metal3 $yb $xb [expr {$stage_x - 0.4}] 0.6
-vwire metal3 [expr {$stage_x - 0.4}] $ys $yb 0.6
-via2 [expr {$stage_x - 0.4}] $ys
-hwire metal2 $ys [expr {$stage_x - 0.4}] $xs 0.6
+hwire metal3 $yb $xb [expr {$stage_x - 0.5}] 1.0
+vwire metal3 [expr {$stage_x - 0.5}] [expr {$ys + 0.25}] $yb 1.0
+via2 [expr {$stage_x - 0.5}] [expr {$ys + 0.25}]
+hwire metal2 $ys [expr {$stage_x - 0.5}] $xs 0.6
 lassign [point $bank vdda] xb yb
 lassign [point $stages vdda 1] xs ys
 vwire metal3 $xb $yb $ys 1.0
@@ -260,7 +259,8 @@ foreach dx {1.0 1.6 2.2} { via2 [expr {$xs - $dx}] $ys }
 
 lassign [point $bias vss] xb yb
 lassign [point $stages vss] xs ys
-hwire metal2 $yb $xb [expr {$xs + 0.5}] 0.5
+hwire metal2 $yb $xb $gap_x 0.5
+hwire metal2 $yb $gap_x [expr {$xs + 0.5}] 1.0
 lassign [point $bank vss] xv yv
 set vss_x [expr {$gap_x + 1.8}]
 vwire metal2 $xv $yv [expr {$bank_top + 1.6}] 0.5
