@@ -176,7 +176,7 @@ source $here/ring_bank.tcl
 source $here/ring_bias.tcl
 
 # top cell: the bias at the left, the stages to its right and the bank under
-# both, with each phase riser of the stages over its bank trunk
+# both, with the stages' phase2 riser right over its bank trunk
 
 # The helpers count in internal units (5 nm), which Magic only uses once a
 # generator has run, so set them before the first shape.
