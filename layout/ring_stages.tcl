@@ -1,10 +1,4 @@
-# Three starved stages, their loads and the output buffer
-
-# Each stage is a column: vdda rail, Mps with Mpc, Mp, the phase band, Mn,
-# Mns with Mnc, vss rail, with its load MIM over the NMOS rows. Stage k
-# drives its phase from the right side of its column into the gates at the
-# left of column k+1; phase3 wraps back to column 1 on metal4 over the band.
-# Every phase leaves on metal4 at the bottom, through its load, for the bank.
+# Three starved stages, one column each, their loads and the output buffer
 set stage_pitch 11.8
 set stage_rows [dict create \
     vss 0.5 nvctrl 1.6 nfixed 2.3 ns 5.4 n 11.1 band 13.7 wrap 14.4 \
@@ -104,7 +98,9 @@ proc draw_stages {x0 y0} {
         lappend drains [list $dx $gx]
     }
 
-    # phase links: metal2 into the next column, phase3 back on metal4
+    # phase links: each drain join feeds the gates at the left of the next
+    # column on metal2. Phase3 runs back to column 1 on metal4 over the
+    # band, the one wire that the other two phases do not have.
     foreach k {0 1} {
         set from [lindex $drains $k 0]
         set to [lindex $drains [expr {$k + 1}] 1]
@@ -127,8 +123,8 @@ proc draw_stages {x0 y0} {
     set b2p [mos $pfet [expr {$bx + 4.82}] $row(p) 2 0.15 4 0.5 -0.5]
     set b2n [mos $nfet [expr {$bx + 4.34}] $row(n) 2 0.15 2 -0.5 0.5]
     foreach b [list $b1p $b1n $b2p $b2n] {
+        set rail [expr {[dict get $b ys] > $row(band) ? $row(vdda) : $row(vss)}]
         foreach sx [lmap {s d} [dict get $b stripes] {set s}] {
-            set rail [expr {[dict get $b ys] > $row(band) ? $row(vdda) : $row(vss)}]
             vwire metal2 $sx [dict get $b ys] $rail 0.3
         }
     }
