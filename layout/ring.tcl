@@ -79,13 +79,16 @@ proc pin {net layer x y} {
 
 # rectangles of one layer in a saved cell, in um
 proc cell_rects {file layer} {
+    # units are 10 nm unless the file gives a magscale
     set rects {}
     set current ""
+    set per_um 100.0
     set handle [open $file]
     foreach line [split [read $handle] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set per_um [expr {100.0 * $b / $a}]; continue }
         if {[regexp {^<< (\S+) >>} $line -> name]} { set current $name; continue }
         if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend rects [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
+            lappend rects [lmap v [list $a $b $c $d] {expr {$v / $per_um}}]
         }
     }
     close $handle
@@ -94,6 +97,9 @@ proc cell_rects {file layer} {
 
 # a kit device from its generator, saved to the build folder and placed
 # with its own origin at (x, y); returns the generated cell's name
+# box values follow the units setting, which starts in lambda (10 nm)
+units internal
+
 set build_dir [file normalize [expr {[info exists ::env(LAYOUT_BUILD)] ? $::env(LAYOUT_BUILD) : "build/layout"}]]
 file mkdir $build_dir
 proc device {type x y args} {

@@ -171,10 +171,11 @@ def estimates(probed):
     return list(1 / np.interp(np.arange(256), codes, periods))
 
 
-def chunks(guesses):
+def chunks(guesses, codes=range(256)):
     """Runs of neighbouring codes whose estimated frequency stays within CHUNK_SPREAD."""
-    runs = [[0]]
-    for code in range(1, len(guesses)):
+    codes = list(codes)
+    runs = [[codes[0]]]
+    for code in codes[1:]:
         first = runs[-1][0]
         if len(runs[-1]) >= CHUNK_CODES or guesses[first] / guesses[code] > CHUNK_SPREAD:
             runs.append([])
@@ -228,14 +229,14 @@ def chunk_steps(range_code, codes, guesses, vdd, stem):
     return lines, list(starts), stop
 
 
-def sweep_level(folder, name, vctrl, vdd, ranges=range(4)):
-    """Frequency of every band of ranges at one control level, as a dict keyed by (range, cap)."""
+def sweep_level(folder, name, vctrl, vdd, ranges=range(4), cap_codes=range(256)):
+    """Frequency of the given codes of ranges at one control level, as a dict keyed by (range, cap)."""
     probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd, ranges)
     lines = []
     plans = []
     for range_code in ranges:
         guesses = estimates(probed[range_code])
-        for number, codes in enumerate(chunks(guesses)):
+        for number, codes in enumerate(chunks(guesses, cap_codes)):
             stem = f"{name}_{range_code}_{number}"
             chunk, starts, stop = chunk_steps(range_code, codes, guesses, vdd, stem)
             lines += chunk
