@@ -184,9 +184,6 @@ source $here/ring_bias.tcl
 # top cell: the bias at the left, the stages to its right and the bank under
 # both, with the stages' phase2 riser right over its bank trunk
 
-# The helpers count in internal units (5 nm), which Magic only uses once a
-# generator has run, so set them before the first shape.
-units internal
 load ring
 proc point {part net {index 0}} { lrange [lindex [dict get $part $net] $index] 1 2 }
 proc onto_metal3 {part net {index 0}} {
