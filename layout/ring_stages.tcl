@@ -93,7 +93,7 @@ proc draw_stages {x0 y0} {
         rect metal3 [expr {$cx + 2.67}] [expr {[dict get $ns ys] - 0.19}] [expr {$cx + 9.73}] [expr {$row(ns) - 0.9}]
         foreach vx {3.4 5.0 6.6 8.2} { via2 [expr {$cx + $vx}] [dict get $ns ys] }
         wide_stack $dx [dict get $n yd]
-        vwire metal4 $dx $y0 [dict get $n yd] 0.4
+        vwire metal4 $dx [expr {$y0 + 0.2}] [dict get $n yd] 0.4
 
         lappend drains [list $dx $gx]
     }
@@ -152,7 +152,7 @@ proc draw_stages {x0 y0} {
     dict set result vdda [list [list metal2 $x0 $row(vdda)] [list metal2 $x1 $row(vdda)]]
     dict set result vss [list [list metal2 $x0 $row(vss)] [list metal2 $x1 $row(vss)]]
     foreach k {0 1 2} {
-        dict set result phase[expr {$k + 1}] [list [list metal4 [lindex $drains $k 0] $y0]]
+        dict set result phase[expr {$k + 1}] [list [list metal4 [lindex $drains $k 0] [expr {$y0 + 0.2}]]]
     }
     dict set result vco [list [list metal2 $x1 $row(band)]]
     return $result
