@@ -379,6 +379,21 @@ proc draw_bias {x0 y0} {
     vwire metal2 [bias_x 42.9] [dict get $pfixed ys] $vdd2
     hwire metal2 [dict get $pfixed ys] [bias_x 42.9] [dict get $pfixed x1] 0.32
 
+    # Every tie strip that carries a source or a resistor end is joined to its
+    # supply on metal1. A strip that met the rest of its net only through the
+    # well or the substrate counts as open in LVS.
+    # vss strips on the left, with a short return at the right for the copies
+    vwire metal1 [bias_x -0.45] $vss0 $vss2 0.4
+    foreach y [list $vss0 $vss1 $vss2] { hwire metal1 $y [bias_x -0.45] [bias_x 0.3] 0.29 }
+    vwire metal1 [bias_x 39.15] $vss0 $vss1 0.5
+
+    # upper vdda strip to the lower one
+    vwire metal1 [bias_x 38.9] $vdd1 $vdd2 0.6
+
+    # follower's vss strip down the right tie
+    vwire metal1 [bias_x 70.0] [bias_y 32.9] $vss3 0.29
+    vwire metal1 [bias_x 70.0] $vss0 [bias_y 0.0] 0.29
+
     # supply access
     via1 [bias_x 0.6] $vdd2
     hwire metal2 $vdd2 [bias_x -0.6] [bias_x 0.6]
