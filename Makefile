@@ -73,14 +73,21 @@ build/model/test_measure: model/tests/test_measure.cpp model/tests/check.h model
 # after a script error, so the GDS is removed first and must come back
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-layout: build/layout/ring.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds build/layout/ring.spice
 
 build/layout/ring.gds: $(LAYOUT_SOURCES)
-	rm -f $@
+	rm -rf $@ build/layout/flat
 	mkdir -p build/layout
-	LAYOUT_BUILD=build/layout magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl </dev/null
-	test -s $@
+	LAYOUT_BUILD=build/layout $(MAGIC) layout/ring.tcl </dev/null
+	test -s $@ && test -s build/layout/flat/ring.mag
+
+# our own extraction, which the sign-off matches against the schematic
+build/layout/ring.spice: build/layout/ring.gds layout/extract.tcl
+	rm -f $@
+	LAYOUT_BUILD=build/layout $(MAGIC) layout/extract.tcl </dev/null
+	grep -q '^.subckt ring vdda vss vctrl ibias range1 range0 cap7' $@
 
 clean:
 	rm -rf build

@@ -77,6 +77,12 @@ proc pin {net layer x y} {
     port make
 }
 
+# a plain label, so that an inner net keeps its name
+proc net_label {net layer x y} {
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
 # rectangles of one layer in a saved cell, in um
 proc cell_rects {file layer} {
     # units are 10 nm unless the file gives a magscale
@@ -270,7 +276,11 @@ vwire metal2 $xv $yv [expr {$bank_top + 1.6}] 0.5
 hwire metal2 [expr {$bank_top + 1.6}] $xv $vss_x 0.5
 vwire metal2 $vss_x [expr {$bank_top + 1.6}] $yb 0.5
 
-# ports
+# ports, in the subcircuit's order
+lassign [point $stages vdda 1] x y
+pin vdda metal2 [expr {$x - 0.6}] $y
+lassign [point $stages vss 1] x y
+pin vss metal2 [expr {$x - 0.6}] $y
 foreach net {vctrl ibias range1 range0} {
     lassign [lindex [dict get $bias $net] 0] layer x y
     pin $net $layer [expr {$x + 0.15}] $y
@@ -281,13 +291,22 @@ foreach net {cap7 cap6 cap5 cap4 cap3 cap2 cap1 cap0} {
 }
 lassign [point $stages vco] x y
 pin vco metal2 [expr {$x - 0.2}] $y
-lassign [point $stages vdda 1] x y
-pin vdda metal2 [expr {$x - 0.6}] $y
-lassign [point $stages vss 1] x y
-pin vss metal2 [expr {$x - 0.6}] $y
+
+# inner nets that the benches probe keep their names in our own extraction
+foreach net {phase1 phase2 phase3} {
+    lassign [point $stages $net] x y
+    net_label $net metal4 $x [expr {$y + 0.2}]
+}
 
 select top cell
 cellname filepath ring $build_dir
 writeall force ring
 gds write $build_dir/ring.gds
+
+# a flat copy named ring for the extraction, which runs in a fresh session
+cellname rename ring ring_drawn
+flatten ring
+file mkdir $build_dir/flat
+cellname filepath ring $build_dir/flat
+writeall force ring
 quit -noprompt
