@@ -129,6 +129,25 @@ def cover_top(bands, target):
     return max(tops)
 
 
+def band_shift(reference, other):
+    """Per range, the median ratio of other to reference in band centre and in band width.
+
+    Both are dicts keyed by (range, cap) holding (f_lo, f_hi), with the same keys.
+    The width is taken relative to the centre, so with one control window its ratio
+    is the ratio of K_VCO/f. Returns {range: (centre_ratio, width_ratio)}.
+    """
+    if set(reference) != set(other):
+        raise MeasureError("the two band tables do not hold the same codes")
+    ratios = {}
+    for key in sorted(reference):
+        (low_a, high_a), (low_b, high_b) = check_bands([reference[key], other[key]])
+        centre_a, centre_b = (low_a + high_a) / 2, (low_b + high_b) / 2
+        ratios.setdefault(key[0], []).append(
+            (centre_b / centre_a, ((high_b - low_b) / centre_b) / ((high_a - low_a) / centre_a)))
+    return {range_code: tuple(float(np.median(column)) for column in zip(*pairs))
+            for range_code, pairs in ratios.items()}
+
+
 def least_overlap(bands, span_low, span_high):
     """Least overlap of neighbouring bands, as a share of the narrower width.
 

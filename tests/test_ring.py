@@ -187,6 +187,32 @@ def test_cover_top_refuses_a_garbled_band():
         ring.cover_top([(1.10 * GHZ, float("nan")), (1.0 * GHZ, 1.3 * GHZ)], 1.2 * GHZ)
 
 
+def test_band_shift_reads_a_slower_ring_with_the_same_gain():
+    reference = {(0, 0): (1.00e9, 1.02e9), (0, 1): (0.99e9, 1.01e9), (1, 0): (1.50e9, 1.53e9)}
+    other = {key: (0.8 * low, 0.8 * high) for key, (low, high) in reference.items()}
+    shift = ring.band_shift(reference, other)
+    assert shift[0] == pytest.approx((0.8, 1.0))
+    assert shift[1] == pytest.approx((0.8, 1.0))
+
+
+def test_band_shift_reads_a_halved_gain_and_its_direction():
+    reference = {(2, 5): (1.00e9, 1.04e9)}
+    narrower = {(2, 5): (1.01e9, 1.03e9)}
+    assert ring.band_shift(reference, narrower)[2] == pytest.approx((1.0, 0.5))
+    assert ring.band_shift(narrower, reference)[2] == pytest.approx((1.0, 2.0))
+
+
+@pytest.mark.parametrize("other", [
+    {(0, 0): (1.0e9, 1.02e9)},
+    {(0, 0): (1.0e9, 1.02e9), (0, 1): (1.01e9, 0.99e9)},
+    {(0, 0): (1.0e9, 1.02e9), (0, 2): (0.99e9, 1.01e9)},
+])
+def test_band_shift_refuses_unlike_or_garbled_tables(other):
+    reference = {(0, 0): (1.0e9, 1.02e9), (0, 1): (0.99e9, 1.01e9)}
+    with pytest.raises(MeasureError):
+        ring.band_shift(reference, other)
+
+
 def test_nearest_band_by_centre():
     bands = [(0.98 * GHZ, 1.00 * GHZ), (1.21 * GHZ, 1.23 * GHZ), (1.185 * GHZ, 1.205 * GHZ)]
     assert ring.nearest_band(bands, 1.2 * GHZ) == 2
