@@ -898,10 +898,8 @@ proc draw_bias {x0 y0} {
     hwire metal2 $hold $followhold [bias_x 69.8] 0.32
     via1 [bias_x 68.05] $hold
     riser $followhold $ys3 $hold
-    set gx [dict get $follow gx]
-    wide_stack $gx [bias_y 51.5] 1 4
-    vwire metal4 $gx $yr [bias_y 51.5]
-    hwire metal4 $yr [bias_x 10.0] $gx
+    vwire metal1 [dict get $follow gx] [dict get $follow gbottom] $vss3 0.29
+    hwire metal4 $yr [bias_x 10.0] [expr {max($bottomref, $topref)}]
 
     # decoupling MIM over the sink diode
     device sky130_fd_pr__cap_mim_m3_1 [bias_x 56.3] [bias_y 16.8] w 22 l 22
