@@ -529,6 +529,8 @@ proc draw_bank {x0 y0} {
             tie $sourcex [dict get $sd ys] [expr {$tapy + 0.25}] 0.26
             hwire metal2 $ydev [dict get $hd x2] [dict get $sd x1] 0.26
             via2 $viax($column) $ydev
+            set node bank$bit[expr {$bit >= 4 ? [string index abc $column] : ""}]
+            net_label $node metal2 [expr {$viax($column) - 0.45}] $ydev
 
             # the bit's MIM, its right edge beside the bank via
             set capy [expr {$ydev - 0.6}]

@@ -148,6 +148,28 @@ def band_shift(reference, other):
             for range_code, pairs in ratios.items()}
 
 
+def swing_extremes(time, columns, start):
+    """Highest and lowest value of any of columns after time start.
+
+    Raises MeasureError when no sample lies after start or a column does not
+    match the time axis.
+    """
+    time = np.asarray(time, dtype=float)
+    after = time > start
+    if not np.any(after):
+        raise MeasureError(f"no sample after {start:.4g} s")
+    highs, lows = [], []
+    for column in columns:
+        column = np.asarray(column, dtype=float)
+        if column.shape != time.shape:
+            raise MeasureError("a column does not match the time axis")
+        highs.append(column[after].max())
+        lows.append(column[after].min())
+    if not highs:
+        raise MeasureError("no columns")
+    return max(highs), min(lows)
+
+
 def least_overlap(bands, span_low, span_high):
     """Least overlap of neighbouring bands, as a share of the narrower width.
 

@@ -98,8 +98,8 @@ XCload3 phase3 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF
 * with a tail of tens of ns and four times the gain at cap 0.
 * The hold still pulls harder below vhold than above it, so an open plate
 * rides about 0.4 V over vhold. vhold is one lvt Vsg above ground (0.69 to
-* 0.78 V over the corners), which keeps the plate's top near vdda and under
-* the switch's rating.
+* 0.78 V over the corners), which keeps the plate's top within 0.15 V of
+* vdda, so a 1.8 V switch never sees much more than its supply.
 XMfollow vss vss vhold vhold sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ vhold one Vsg above ground, 1.5 k out
 Xrfollow vdda vhold vss sky130_fd_pr__res_high_po_0p35 l=14.76 $ 17 k, about 43 uA through the follower
 XCdecouple vhold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the plates' currents off vhold

@@ -213,6 +213,27 @@ def test_band_shift_refuses_unlike_or_garbled_tables(other):
         ring.band_shift(reference, other)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_swing_extremes_after_the_start(order):
+    time = np.linspace(0, 10e-9, 1001)
+    first = 1.0 + 0.8 * np.sin(2 * np.pi * 1e9 * time)
+    second = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    first[time < 2e-9] = 3.0
+    high, low = ring.swing_extremes(time, [first, second][::order], 2e-9)
+    assert high == pytest.approx(1.8, abs=1e-3)
+    assert low == pytest.approx(0.2, abs=1e-3)
+
+
+def test_swing_extremes_refuses_an_empty_window_or_a_short_column():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        ring.swing_extremes(time, [np.zeros(101)], 20e-9)
+    with pytest.raises(MeasureError):
+        ring.swing_extremes(time, [np.zeros(100)], 1e-9)
+    with pytest.raises(MeasureError):
+        ring.swing_extremes(time, [], 1e-9)
+
+
 def test_nearest_band_by_centre():
     bands = [(0.98 * GHZ, 1.00 * GHZ), (1.21 * GHZ, 1.23 * GHZ), (1.185 * GHZ, 1.205 * GHZ)]
     assert ring.nearest_band(bands, 1.2 * GHZ) == 2

@@ -52,6 +52,35 @@ def power(folder, vdd, range_code, cap_code, vctrl):
     return -current * vdd
 
 
+PLATES = ["bank0", "bank1", "bank2", "bank3"] + [f"bank{bit}{stage}" for bit in (4, 5, 6, 7) for stage in "abc"]
+PLATE_STEP_S = 10e-12
+PLATE_STOP_S = 60e-9
+PLATE_FROM_S = 20e-9
+
+
+def plate_swing(folder, vdd, levels):
+    """Highest and lowest open plate over the fastest band at vhi and the slowest at vlo.
+
+    Every bit is open at cap 0, and the plates settle onto the hold within
+    the first 20 ns.
+    """
+    probes = " ".join(f"v(xring.{plate})" for plate in PLATES)
+    highs, lows = [], []
+    for range_code, vctrl, stem in ((3, levels["vhi"], "plate_fast"), (0, levels["vlo"], "plate_slow")):
+        lines = [f"alter {source} dc={level:.6g}" for source, level in ring_deck.code_levels(range_code, 0, vdd).items()]
+        lines += [f"alter vctrl dc={vctrl:.6g}",
+                  f"tran {PLATE_STEP_S:g} {PLATE_STOP_S:g} 0 {PLATE_STEP_S:g}",
+                  f"wrdata {stem}.txt {probes}",
+                  "destroy all"]
+        ngspice.run(ring_deck.deck_text(lines, vctrl), folder, stem)
+        data = load_wrdata(folder / f"{stem}.txt", [f"v(xring.{plate})" for plate in PLATES])
+        time = data[next(iter(data))]
+        high, low = ring.swing_extremes(time, [data[f"v(xring.{plate})"] for plate in PLATES], PLATE_FROM_S)
+        highs.append(high)
+        lows.append(low)
+    return max(highs), min(lows)
+
+
 def write_bands(path, bands):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -121,6 +150,10 @@ def main():
     print_figure("range_overlap_range", worst_pair[0])
     print_figure("range_overlap_cap", worst_pair[1])
     print_figure("sweep_s", swept)
+
+    plate_high, plate_low = plate_swing(folder, vdd, levels)
+    print_figure("plate_over_vdd_v", plate_high - vdd)
+    print_figure("plate_low_v", plate_low)
 
     # tuning port at the band near 1 GHz
     port = tuning_port(folder, near_1g[0], near_1g[1], levels["vmid"], vdd)

@@ -82,7 +82,7 @@ The bank is binary and placed as follows. cap0 is two MIMs in series, and its sw
 | cap6 | three of 6.36 x 6.36 um (3 x 86 fF) | all three | 6/0.15 | 19 k |
 | cap7 | three of 9 x 9 um (3 x 169 fF) | all three | 12/0.15 | 9.7 k |
 
-Every bit switch is an NMOS to vss with W in proportion to its capacitance. An open switch must not conduct when its drain swings below ground, so every lower plate is tied to vhold through an NMOS (gate high while the bit is open) and a res_high_po resistor, for an R x C of about 1.5 ns. The plate then swings about 0.4 V above vhold and stays above ground. The hold has to be nearly linear and vhold stiff, and vhold comes from an lvt PMOS with its gate at ground, one Vsg above it (0.75 V at tt), with 1 pF on it. An open plate at the fastest band swings from about 0.26 to 1.91 V at tt, which keeps the switch's drain under 1.95 V at every corner (see the note on the open-plate hold). A bit that opens with the ring running needs a few ns for its plate to settle onto vhold.
+Every bit switch is an NMOS to vss with W in proportion to its capacitance. An open switch must not conduct when its drain swings below ground, so every lower plate is tied to vhold through an NMOS (gate high while the bit is open) and a res_high_po resistor, for an R x C of about 1.5 ns. The plate then swings about 0.4 V above vhold and stays above ground. The hold has to be nearly linear and vhold stiff, and vhold comes from an lvt PMOS with its gate at ground, one Vsg above it (0.75 V at tt), with 1 pF on it. An open plate at the fastest band swings from about 0.26 to 1.91 V at tt, which keeps the switch's drain within 0.15 V of vdda at every corner (see the note on the open-plate hold). A bit that opens with the ring running needs a few ns for its plate to settle onto vhold.
 
 The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.3 % at ss and +1.1 % at ff against -0.4 % at tt, because bits on one stage and bits on three weigh slightly differently at each corner. cap6 and cap7 are trimmed a little light so that both ends keep 15 % inside each range between 0.8 and 1.2 GHz, with little margin (note on the bank carries).
 
