@@ -6,7 +6,7 @@ once more after the calibrated loop and its model ran.
 Each line below is a fault that could be shown with a concrete case, the fix we took, and the
 test or run that guards it. "Now" means the test exists in this tree and has been run: the
 Python and Icarus tests run in CI, and so does every bench that a sign-off row uses. "Later"
-means the test comes with the part it guards (the layout or the detector's centring), and that part stands in
+means the test comes with the part it guards (the detector's centring), and that part stands in
 the pending list until then.
 
 Findings on the plan
@@ -172,8 +172,8 @@ Review of the first transistor loop
      - Ring retrimmed with the ss overlap fix to at least 1.53 GHz at ss in schematic. This comes
        with the ring's layout.
      - ``ring`` bench at ss before drawing (1.562 GHz on the rebuilt ring, CI run of e5a9007);
-       range rows on the extracted ring.
-     - now (schematic); later (layout)
+       range rows on the extracted ring in both configurations (range_high in ``signoff/ring.toml``).
+     - now
    * - 15
      - The tau trim cannot reach the corners. ff passives at -40 C need x1.54 against a 1.45 top.
      - blocker
@@ -424,4 +424,36 @@ Found while building
        value must end at a space or the line's end.
      - ``tests/test_ngspice.py`` (a value cut by a note fails); every bench that reads values
        from its logs.
+     - now
+   * - B7
+     - Open bank plates ride well above vhold, because the hold pulls harder below it than above.
+       With vhold at 1.12 V the plates at range 3, cap 0 and vhi swung up to 2.66 V at tt and
+       2.68 V at ff, 0.8 V over vdda on the switch's drain.
+     - serious
+     - vhold is one lvt Vsg above ground (the follower's gate at vss, 0.69 to 0.78 V), which
+       puts the highest plate within 0.11 V of vdda and the lowest 0.24 V above ground.
+     - ``ring`` bench prints the highest open plate over vdda and the lowest, fastest band at vhi
+       and slowest at vlo, held by the project rows plate_swing_high (0.15 V) and
+       plate_swing_low (0 V) at every corner on the extracted ring.
+     - now
+   * - B8
+     - The kit's extraction gives every finger its own device (362 against 144), and the ring
+       bench's sweep ran about three times slower on it, which the CI budget cannot hold.
+     - serious
+     - We extract the drawn ring ourselves with parallel fingers merged into one instance with
+       m (each keeps its drawn width and every wire capacitor stays), and both configurations
+       simulate that netlist. The cover bench read 1.6654 GHz on the fingered netlist and
+       1.6631 GHz on ours at tt.
+     - signoff's lvs and pex checks match our netlist against the schematic and Magic's
+       capacitance in ``signoff/ring.toml``.
+     - now
+   * - B9
+     - Four tie strips of the bias part met their supply only through the well or the
+       substrate. The part's own netgen test took that as a connection, and sign-off LVS called
+       the devices on them open.
+     - serious
+     - The strips are joined to their supplies on metal1, and the whole ring was checked with
+       every tap contact erased (nothing splits).
+     - signoff's lvs in ``signoff/ring.toml``; the layout fault (a bank switch's source drop
+       drawn without its via onto the vss tie) is caught by the same check.
      - now
