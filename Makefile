@@ -1,5 +1,7 @@
 # reissuesynth build and test targets
 PYTHON ?= python3
+# the kit tools' Python, which has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reissuesynth.toml
 
@@ -23,10 +25,11 @@ lock: deps
 test: deps model model-tests
 	$(PYTHON) -m pytest -q tests
 
-# plots from the last tt runs of the ring, lock_frac and model benches
-plots: deps
+# plots from the last tt runs of the ring, lock_frac and model benches, and the drawn ring
+plots: deps layout
 	$(PYTHON) bench/ring/plot.py build/signoff/reissuesynth.sim.ring/spec/ring/tt/bands.csv \
-	  --title "Ring bands, tt 1.8 V 27 C (schematic)" --output doc/plots/ring_tuning.png
+	  --title "Ring bands, tt 1.8 V 27 C (extracted)" --output doc/plots/ring_tuning.png
+	$(PYTHON_EXE) bench/ring/layout_plot.py build/layout/ring.gds doc/plots/ring_layout.png
 	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt \
 	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
 	$(PYTHON) bench/model/plot.py build/signoff/reissuesynth.sim.model/spec/model/tt doc/plots/phase_noise.png \
