@@ -1059,6 +1059,10 @@ foreach net {phase1 phase2 phase3} {
     lassign [point $stages $net] x y
     net_label $net metal4 $x [expr {$y + 0.2}]
 }
+foreach net {nfixed pfixed nvctrl pvctrl vhold} {
+    lassign [lindex [dict get $bias $net] 0] layer x y
+    net_label $net $layer $x $y
+}
 
 select top cell
 cellname filepath ring $build_dir

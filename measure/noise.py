@@ -618,7 +618,10 @@ class DeviceSplit:
         circuits = parse_subcircuits(netlist_text)
         ports = circuits.get(ring, ([], []))[0]
         ring_prefix, bias_prefix = ring_instance + ".", bias_instance + "."
-        ring_elements = flatten(circuits, ring, ring_prefix)
+        # Plain capacitors are wire loads. They carry no noise and no current, and in an
+        # extracted netlist they couple every net to its neighbours, so they take no part.
+        ring_elements = [element for element in flatten(circuits, ring, ring_prefix)
+                         if not (element[2] is None and element[0].rsplit(".", 1)[-1].startswith("c"))]
         nets = {net for _, nodes, _ in ring_elements for net in nodes}
         missing = [output for output in outputs if output not in nets and ring_prefix + output not in nets]
         if missing:

@@ -506,6 +506,16 @@ def test_a_rail_that_the_stages_share_is_shared():
     assert shared_rail.stage("m.xr.xmrail.msky130_fd_pr__pfet_01v8") == 0
 
 
+def test_wire_capacitors_leave_the_split_as_it_is(split):
+    text = SPLIT_NETLIST.read_text().replace(
+        "Cwire vco vss 10f\n",
+        "Cwire vco vss 10f\nC1 phase1 nfix 1f\nC2 ptop1 phase2 2f\nC3 foot1 pbias 1f\nC4 bank1 nctl 1f\n")
+    coupled = noise.DeviceSplit(text)
+    assert coupled.stage_nets == split.stage_nets
+    assert coupled.bias_nets == split.bias_nets
+    assert coupled.stage_of == {path: stage for path, stage in split.stage_of.items()}
+
+
 def test_a_device_outside_ring_and_bias_fails(split):
     with pytest.raises(MeasureError):
         split.stage("m.xother.xm1.msky130_fd_pr__nfet_01v8")
