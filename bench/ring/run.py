@@ -23,10 +23,10 @@ POWER_AT_HZ = 1.2e9
 SEARCH_TARGETS_HZ = (0.8e9, 1.0e9, 1.2e9)
 REFERENCE_HZ = 100e6
 
-# K_VCO/f of the band that the band search picks for 1.0 GHz at tt (range 2,
-# cap 122 in the ring bench's tt run of the resistor-fed ring, schematic). A
-# bench at ss or ff cannot see the tt run, so the spread is taken against this.
-TT_KVCO_AT_1GHZ = 0.0584
+# K_VCO/f of the band that the band search picks for 1.0 GHz at tt (range 3,
+# cap 124 in the ring bench's tt run on the extracted ring). A bench at ss or
+# ff cannot see the tt run, so the spread is taken against this.
+TT_KVCO_AT_1GHZ = 0.0566
 
 
 def sweep(folder, vdd, levels):
