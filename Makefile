@@ -18,7 +18,7 @@ build/.deps: requirements.txt
 	mkdir -p build && touch $@
 
 # the locked loop at typical, integer and fractional
-lock: deps
+lock: deps layout
 	$(SIGNOFF) sim $(CONFIG) lock_int --corner tt
 	$(SIGNOFF) sim $(CONFIG) lock_frac --corner tt
 
@@ -35,7 +35,7 @@ plots: deps layout
 	$(PYTHON) bench/model/plot.py build/signoff/reissuesynth.sim.model/spec/model/tt doc/plots/phase_noise.png \
 	  "Ring phase noise by source at 10.25, tt (loop model with estimated device noise, schematic)"
 
-signoff: deps model
+signoff: deps model layout
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
 
 # the loop model around the Verilated logic
