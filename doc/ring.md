@@ -107,6 +107,32 @@ The window is 0.12 of vdda wide (vlo 0.19, vhi 0.31 of vdda). A band is K_VCO/f 
 
 vmid has a 3 pF MIM, because the mssf's T-switch dumps about 1 fC into it at every ph2 edge. With the divider's 45 k source resistance vmid settles with a 135 ns time constant.
 
+## Layout
+
+The ring and its bank are drawn by one Magic script, layout/ring.tcl, from the kit's own device generators, with every placement and wire at a hand-written coordinate. `make layout` runs it in batch and writes build/layout/ring.gds, then layout/extract.tcl extracts the flat cell in a fresh Magic session (capacitance only) into build/layout/ring.spice. Nothing built is committed. doc/plots/ring_layout.png is drawn from the GDS by bench/ring/layout_plot.py with KLayout's Python module.
+
+![Ring layout](plots/ring_layout.png)
+
+The cell is 16449 um² in its bounding box. The bias part (71 x 62 um) sits at the upper left, the three stages (43 x 35 um) to its right, and the bank (60 x 66 um) under the stages.
+
+- **Stages.** Three identical 11.8 um columns, each from the top: the vdda rail, Mps (12 fingers) with Mpc beside it, Mp, a band for the phase wiring, Mn, Mns (12 fingers) with Mnc, and the vss rail. A stage's 58 fF load MIM sits over its own NMOS rows. Phase k leaves column k on metal2 straight into the gates of column k + 1, and phase3 returns to column 1 on metal4 over the band. Each phase also runs down through its load's top plate to a metal4 riser that meets the bank's trunk for that phase. The output buffer is a small fourth column.
+- **Bank.** One column for each phase, rows from the bottom: cap3, then cap0 to cap2, then cap4 to cap7. In a bit the hold resistor sits at the left under the MIM, then the hold, the bank node's via and the switch, so the bank node is a short metal2 run. The code lines capN and capNn and vhold run on metal2 along each row, and the code inverters sit at the right end of their row.
+- **Bias.** The matched pairs (Mctrl and Mcentre, the two halves of every slice tail, Mibias and Mref) are side by side with the same orientation. Mnfixed is four fingers of 33.25 um at l = 6 under the 22 x 22 um decoupling MIM. Mfollow has its own nwell tied to vhold. Every tie strip that carries a source or a resistor end is joined to its supply on metal1 (note on ties joined through wells).
+
+Resistors are snaked with the generator and extract within 0.1 % of the schematic's length. The MIMs extract at the generator's 10 nm grid (3.215 um as 3.22 um, within LVS's 1 %).
+
+We simulate our own extraction rather than the kit's. The kit's extraction gives every finger a device of its own (362 against 144) and made the ring bench about three times slower. Ours folds parallel fingers of one size into one instance with m, so the models still bin by the drawn finger, and keeps every wire capacitor. The sign-off matches it against the schematic and against Magic's capacitance (pex, 1292 fF of wiring), and the cover bench read 1.6654 and 1.6631 GHz at tt on the two netlists (note on extracted fingers).
+
+| Net | Wiring to vss (fF) | All wiring (fF) | Note |
+|---|---|---|---|
+| phase1, phase2, phase3 | 10.4, 9.6, 11.3 | 53.7, 50.2, 55.5 | about 8.5 fF of each total is to ptopN and 4.4 fF to nfootN, from the switches' own finger stripes, and about 8 fF to bank7x along the trunk |
+| bank nodes | 1.1 (bank1) to 5.8 (bank7a) | 2.7 to 17 | mostly bottom plate to substrate, against the 1 fF estimate |
+| nfixed, nvctrl | 80.6, 17.6 | 108, 44 | quiet bias nodes, under the decoupling MIM |
+
+Magic also extracts a plate-to-plate capacitance along every MIM's edge, about 0.2 fF for each um of perimeter (8 fF on a 9 x 9 um bit, +4.7 %, and 0.9 fF on Cbank0a, +7.8 %). The kit's MIM model has its own perimeter term, so this may count the edge twice. We simulate what the extraction gives, which makes the small bits relatively heavier (see the carries under Results).
+
+The cell is signed off alone in signoff/ring.toml (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 144 devices and 15 ports, and range_high at tt, ss and ff on the extracted netlist from the cover bench (Testbench). Its layout fault, a bank switch's source drop drawn without its via onto the vss tie (tests/faults/bank_switch_source_open.patch), is caught by LVS.
+
 ## Testbench
 
 The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd low, vctrl from a source through 1 kohm, every code input through 1 kohm and vco loaded with 60 fF. It reads vlo and vhi from the bias block at the corner and then measures every band (4 ranges x 256 cap codes) at both levels, vlo and vhi in two ngspice processes side by side. The cap code is stepped with the ring running, so the bias nodes settle once for each chunk of codes and not once for each band. A chunk starts the ring off its metastable point at its first code, skips 48 edges and measures 2 periods. Every later code arrives with a 100 ps edge, and the bench skips one edge, or four where the code opens a bit, and measures the next 2 periods. One transient has one time step, a fiftieth of the period of the chunk's fastest code with trap, so a chunk ends where the frequency has fallen by 15 % or after 64 codes. The lengths of the steps come from a coarse probe of cap 0, 64, 128, 192 and 255 in every range, interpolated by period.
@@ -123,10 +149,16 @@ The `ring` bench (bench/ring/run.py) drives the ring from the bias block with pd
 | power_mw | ring plus bias from vdda over whole cycles, band nearest 1.2 GHz, vctrl at vmid |
 | vmid_v, vlo_v, vhi_v | bias outputs at the corner |
 | sweep_s | wall time of the bias point and the sweep |
+| plate_over_vdd_v, plate_low_v | highest open plate over vdda and lowest open plate, every bit open (cap 0), in range 3 at vhi and range 0 at vlo, 20 to 60 ns after the start |
+| tune_delay_ns, tune_pole_mhz, tune_kvco_pct_per_v | the tuning port's fit to a small vctrl step at the band nearest 1.0 GHz |
 
-The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.84 %/V, range 2, cap 122 in the tt run below) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
+The search figures emulate synth_ctrl's sequencer on the measured table, with the band's frequency at vmid taken as the mean of its f_lo and f_hi. The range with the least 16-period count error at cap 128 wins (the lower range on a tie), then the cap code is found bit by bit with 64-period counts (a fast count keeps the bit) and the nearer of the two bracketing codes is taken. A count is the whole number of cycles in the window at a 100 MHz reference. A bench at ss or ff cannot see the tt run, so the typical K_VCO/f at 1.0 GHz (5.66 %/V, range 3, cap 124 in a tt run on the extracted ring) is a constant in the bench. At tt the spread therefore also shows the tt band's own deviation from it.
 
 bands.csv in the run folder lists range, cap, f_lo_hz and f_hi_hz for every band. `python3 bench/ring/plot.py RUN/bands.csv` draws doc/plots/ring_tuning.png from it.
+
+The ring's own sign-off (signoff/ring.toml) runs a shorter bench, bench/ring/cover.py, on the ring alone with the bias block as its fixture. It sweeps range 3 from cap 0 to a few codes past the probes' estimate of 1.2 GHz, and on to cap 255 or into the lower ranges only if those bands never reach below 1.2 GHz. It prints cover_high_ghz as the top of the connected cover that holds 1.2 GHz. Leaving bands out can only shorten a cover, so this is a lower bound of the whole sweep's figure, at about a fifth of its cost (80 CPU seconds at tt).
+
+`python3 bench/ring/compare.py A/bands.csv B/bands.csv` prints, for every range, the median change of the band centre and of K_VCO/f from run A to run B.
 
 The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ring/preset.py, with header.spice and cells.spice already staged in folder. It picks the range that holds the target most centrally, bisects the cap code at vmid, measures that band at vlo, vmid and vhi, interpolates vctrl and checks the frequency there. It returns range, cap, vctrl, kvco_hz_per_v and f_at_vctrl_hz.
 
