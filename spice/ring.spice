@@ -123,10 +123,11 @@ XMcapp7 cap7n cap7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * band bank
 * The four low bits sit on single stages and cap0 is a series pair, since
 * 2 x 2 um is the smallest MIM. The upper bits are split evenly over the
-* three stages and trimmed so that every carry steps by about one cap0 step
-* at tt, with cap6 and cap7 a little light. The carries drift with the
-* corner (cap 127 to 128 of range 1 by -1.3 % at ss and +1.1 % at ff),
-* because bits on one stage and bits on three weigh slightly differently.
+* three stages and trimmed on the extracted ring, cap7 so that the 127 to 128
+* carry of range 1 is flat at tt. The carries drift with the corner (that
+* step falls by 0.95 % at ff and rises by 0.75 % at ss), because bits on one
+* stage and bits on three weigh differently, and a larger cap7 would open a
+* gap at ff.
 XCbank0a phase1 bank0 sky130_fd_pr__cap_mim_m3_1 w=2.17 l=2.17 $ series pair, 5.9 fF step
 XCbank0b bank0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ shorted when cap0 is high
 XMsw0 bank0 cap0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
@@ -180,15 +181,15 @@ XCbank6c phase3 bank6c sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
 XMsw6c bank6c cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
 XMhold6c bank6c cap6n hold6c vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
 Xrhold6c hold6c vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
-XCbank7a phase1 bank7a sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 3 x 169 fF
+XCbank7a phase1 bank7a sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98 $ 3 x 168 fF
 XMsw7a bank7a cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
 XMhold7a bank7a cap7n hold7a vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
 Xrhold7a hold7a vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
-XCbank7b phase2 bank7b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCbank7b phase2 bank7b sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
 XMsw7b bank7b cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
 XMhold7b bank7b cap7n hold7b vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
 Xrhold7b hold7b vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
-XCbank7c phase3 bank7c sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCbank7c phase3 bank7c sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
 XMsw7c bank7c cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
 XMhold7c bank7c cap7n hold7c vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
 Xrhold7c hold7c vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
