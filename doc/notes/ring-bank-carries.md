@@ -17,3 +17,17 @@ The carries also grow with the range, that is with the stage current. cap6 and c
 | ff | +0.53 % | +1.06 % | +1.44 % | +1.70 % |
 
 Only the pairs that reach into 0.8 to 1.2 GHz count for the overlap: ranges 1 to 3 at tt, range 3 at ss, and ranges 0 and 1 at ff. Before the last 0.7 % off cap7 the ff step of range 1 was 1.37 % and range_overlap_pct read 4.0 % there. It now reads 25 %, but the ff carries of ranges 2 and 3 and the ss carries of ranges 0 and 1 leave gaps outside 0.8 to 1.2 GHz, and the margin is small at both ends. A bank whose upper bits are not compared with the sum of single-stage bits would close it for good, for example the top three bits decoded into seven equal elements inside the ring, which cuts each carry's error by four.
+
+## Carries on the extracted ring
+
+The drawn bank is not the schematic's bank. Every bank node carries 1 to 6 fF of bottom plate and wiring against the 1 fF estimate, and Magic adds about 0.2 fF of plate edge per um of each MIM's perimeter, both of which weigh more on the small bits. The open plates' level also matters, because an open switch's drain junction is part of the bit's residue. Below, a positive step is a fall of frequency from cap 127 to 128 (a monotonic carry), in ranges 0 to 3 (ring bench, extracted).
+
+| Ring | tt | ss | ff |
+|---|---|---|---|
+| vhold 1.12 V, cap7 9 um (first extracted run) | -0.91, -0.46, -0.27, -0.03 % | -1.88, -1.29, -1.06, -0.74 % | 0.00, +0.52, +0.68, +0.89 % |
+| vhold one Vsg, cap7 9 um (clean-clone CI of ef74573) | +0.02, +0.21, +0.32, +0.46 % | -0.88, -0.54, -0.44, -0.24 % | +1.06, +1.14, +1.18, +1.24 % |
+| vhold one Vsg, cap7 8.98 um (by hand, signoff sim) | -0.20, +0.01, +0.13, +0.27 % | -1.08, -0.75, -0.63, -0.44 % | +0.88, +0.95, +1.00, +1.09 % |
+
+With the first extracted ring the logic bench failed three cases at tt, all at 8.5 in range 2 where the carry rose by 0.27 %: the band search ended at cap 126 against the best 128 in the cold start and in the ratio change in lock, and the temperature ramp ended with an XOR margin of -12.3 ps. Lowering vhold (note on the open-plate hold) raised every small bit's residue and turned the tt carries monotonic, and the logic bench passed all 44 cases. It also made the ff carries fall by up to 1.24 %, wider than 85 % of a band there, and range_overlap_pct read 11.9 % at ff (range 1, cap 127) in that CI run. cap7 is now 8.98 um (0.4 % less capacitance), which moves the carry by about 0.2 % (0.41 of a percent of frequency for each percent of cap7, from the bands at cap 0 and 128), and range_overlap_pct reads 34.0, 41.1 and 19.3 % at tt, ss and ff, the worst now the 31 to 32 carry of range 0 at ff.
+
+The spread of about 2 % between ss and ff is left. At ss the carries of every range still rise, so a band search at ss can end a few codes from the best band (pending list). The decoded top bits proposed above would remove the comparison of single-stage and three-stage bits.
