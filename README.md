@@ -37,21 +37,31 @@ res_high_po resistors into a 133/6 um diode, so the fixed current never passes t
 and every diode that feeds the stages carries about a quarter of the current of the stage device
 it drives. The vctrl pair carries only the share that sets K_VCO. It is fed from I0 through three
 range slices, each an lvt pair with res_high_po degeneration that steers its tail by vctrl against
-vref, a quarter of vdda. K_VCO/f is 5.85 %/V at tt in the band
-that the band search picks for 1.0 GHz, about 22 % under the earlier ring's 7.46 %/V, and the range
+vref, a quarter of vdda. K_VCO/f is 5.75 %/V at tt in the band that the band search picks for
+1.0 GHz (range 3, cap 124, extracted), about 23 % under the first ring's 7.46 %/V, and the range
 bits scale the fixed and the vctrl currents together. The tuning port is fast: a small vctrl step
-reaches the frequency after 0.32 ns through a 245 MHz pole
-at tt (ring bench), against about 2.2 ns and 35 MHz before.
+reaches the frequency after 0.20 ns through a 140 MHz pole at tt (ring bench, extracted), against
+about 2.2 ns and 35 MHz in the first ring.
 
 The band bank is binary with cap0 a series pair, and every open lower plate is held near vhold
-through an NMOS and a resistor, so an open switch no longer conducts when its drain swings below
-ground. The window for the bands and the tracker is vlo to vhi, 0.19 to 0.31 of vdda.
+(one lvt Vsg above ground) through an NMOS and a resistor, so an open switch neither conducts
+below ground nor sees much more than vdda on its drain. The window for the bands and the tracker
+is vlo to vhi, 0.19 to 0.31 of vdda.
+
+The ring and its bank are drawn in Magic by one script, `layout/ring.tcl`, from the kit's device
+generators, and every bench that holds the ring simulates its extracted netlist (capacitance only,
+from `layout/extract.tcl`). The cell is signed off alone in `signoff/ring.toml` (DRC, LVS, the
+extraction and range_high at tt, ss and ff) and is described under Layout in `doc/ring.md`. The
+drawn ring runs about 12 to 14 % slower than the schematic with estimated wires over most of each
+range, and its top end about 19 to 21 % slower.
 
 Two properties follow from the resistor-fed fixed current and matter to an integrator. The ring's
-frequency follows vdda by about 1.0 % per 10 mV (range 2 at tt, by hand), against 0.58 % for the
+frequency follows vdda by about 1.0 % per 10 mV (range 2 at tt, schematic, by hand), against 0.58 % for the
 I0-fed ring, so vdda must be quiet, and it moves more with temperature (about -11 % at -40 °C and
-+10 % at 125 °C at range 2, tt, by hand), which the band search takes out at every enable and the
-tracker follows in lock. The ring is not drawn yet (see `signoff/pending`).
++10 % at 125 °C at range 2, tt, schematic, by hand), which the band search takes out at every enable and the
+tracker follows in lock.
+
+![Ring layout](doc/plots/ring_layout.png)
 
 ## Detector centre and reference duty
 
@@ -72,58 +82,75 @@ the detector_centre row misses at ss and ff (see Results and `signoff/pending`).
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE with junction areas and estimated
-wire loads, no layout yet) unless it says otherwise, and names the bench and corner that made it.
-Every figure in the table is from the last CI run, `.ci/run` on a clean clone of commit
-afa74d7, started 01:55 UTC on 2026-12-22, which prints them in its sign-off table. The exception is
-combiner_matching at ss and ff: the row's ten samples are at typical, so those two figures come
-from `signoff sim signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit
-with the same xorcomb.
+The ring is drawn, and every bench that holds it simulates its extracted netlist (capacitance
+only). Every other block is its schematic (transistor-level SPICE with junction areas and
+estimated wire loads). So "extracted" below means the extracted ring with the other blocks'
+schematics, and "schematic" means a block that holds no ring. Every figure in the table is from
+the last CI run, `.ci/run` on a clean clone of commit e91bca9, started 05:15 UTC on 2026-12-22,
+which prints them in its sign-off table. The exception is combiner_matching at ss and ff: the
+row's ten samples are at typical, so those two figures come from `signoff sim
+signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit with the same
+xorcomb.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 0.08 | 0.31 | 0.10 | ≤ 100 ppm | transistor loop run, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 0.67 | 1.06 | 0.70 | ≤ 100 ppm | transistor loop run, `lock_frac` (ratio 10.25, refin at 45 %) |
-| reference_spur | lock_int.ref_spur_dbc | -68.3 | -68.3 | -69.5 | ≤ -35 dBc | transistor loop run, `lock_int` |
-| power | power.total_mw | 12.30 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, `power` (ratio 12, 250 ns from its lock point) |
-| range_low | ring.cover_low_ghz | 0.417 | 0.320 | 0.564 | ≤ 0.8 GHz | schematic, `ring` |
-| range_high | ring.cover_high_ghz | 2.042 | 1.562 | 2.870 | ≥ 1.2 GHz | schematic, `ring` |
-| band_overlap | ring.overlap_pct | 71.0 | 53.5 | 65.0 | ≥ 15 % | schematic, `ring` |
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 0.04 | 0.09 | 0.37 | ≤ 100 ppm | transistor loop run, extracted ring, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 0.73 | 1.56 | 2.11 | ≤ 100 ppm | transistor loop run, extracted ring, `lock_frac` (ratio 10.25, refin at 45 %) |
+| reference_spur | lock_int.ref_spur_dbc | -70.0 | -70.2 | -69.2 | ≤ -35 dBc | transistor loop run, extracted ring, `lock_int` |
+| power | power.total_mw | 12.24 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, extracted ring, `power` (ratio 12, 250 ns from its lock point) |
+| range_low | ring.cover_low_ghz | 0.369 | 0.282 | 0.505 | ≤ 0.8 GHz | extracted, `ring` |
+| range_high | ring.cover_high_ghz | 1.651 | 1.269 | 2.270 | ≥ 1.2 GHz | extracted, `ring`; also met alone in `signoff/ring.toml` |
+| band_overlap | ring.overlap_pct | 63.4 | 46.2 | 75.6 | ≥ 15 % | extracted, `ring` |
 | output_switch | outsw.min_pulse_pct | 48.8 | 49.1 | 47.8 | ≥ 40 % | schematic, `outsw` |
 | combiner_matching | combiner.weight_error_pct | 1.06 | 1.04 | 1.23 | ≤ 5 % (10 seeds) | schematic, `combiner` (trim code 50) |
-| bandwidth_low | model.bw_low_mhz | 5.20 | 5.04 | 5.05 | ≥ 4 MHz | model fitted at the corner, `model` (ratios 8.0, 10.25, 12.0) |
-| bandwidth_high | model.bw_high_mhz | 5.97 | 6.66 | 5.73 | ≤ 10 MHz | model, `model` |
+| bandwidth_low | model.bw_low_mhz | 5.12 | 5.24 | 5.23 | ≥ 4 MHz | model fitted at the corner on the extracted ring, `model` (ratios 8.0, 10.25, 12.0) |
+| bandwidth_high | model.bw_high_mhz | 6.28 | 6.41 | 5.81 | ≤ 10 MHz | model, `model` |
 | peaking | model.peaking_db | 0.00 | 0.00 | 0.00 | ≤ 3 dB | model, `model` |
 | cold_start | model.lock_us | 8.40 | 8.40 | 8.40 | ≤ 10 us | model, `model` (trim, band search, tap enable; fraction written over APB after reset) |
-| jitter | model.jitter_ps | 10.40 | 9.68 | 9.87 | ≤ 15 ps | model, `model`, ratio 10.25, device noise estimated |
-| xor_slope | model.xor_margin_ps | 378 | 224 | 463 | ≥ 0 ps | model, `model`, 20 ratios from 8 to 12, refin at 45, 50 and 55 % |
+| jitter | model.jitter_ps | 9.13 | 9.71 | 9.81 | ≤ 15 ps | model, `model`, ratio 10.25, device noise estimated on the extracted ring |
+| xor_slope | model.xor_margin_ps | 278 | 219 | 364 | ≥ 0 ps | model, `model`, 20 ratios from 8 to 12, refin at 45, 50 and 55 % |
 | loss_of_reference | model.lor_periods | 11.7 | 11.7 | 11.7 | ≤ 16 periods | model, `model`, refin stopped high and low |
-| holdover | model.holdover_pct | 0.26 | 0.23 | 0.25 | ≤ 2 % | model, `model`, droop from this corner's own run |
-| model_agreement | lock_int.agreement_pct | 3.1 | 7.2 | 1.1 | ≤ 20 % | model and transistor loop run, `lock_int` |
+| holdover | model.holdover_pct | 0.26 | 0.25 | 0.28 | ≤ 2 % | model, `model`, droop from this corner's own run |
+| model_agreement | lock_int.agreement_pct | 1.8 | 7.9 | 0.9 | ≤ 20 % | model and transistor loop run, extracted ring, `lock_int` |
 | logic_reset | reset.unknown_outputs | 0 | (no corner) | (no corner) | 0 | Icarus, `reset` |
-| logic_bench | logic.failures | 0 | (no corner) | (no corner) | 0 | model at the tt fit, `logic` (44 cases) |
+| logic_bench | logic.failures | 0 | (no corner) | (no corner) | 0 | model at the tt fit on the extracted ring, `logic` (44 cases) |
 | refdcc_duty | refdcc.duty_error_pct | 0.073 | 0.109 | 0.044 | ≤ 1 % | schematic, `refdcc` |
 | detector_centre | mssf_pole.centre_offset_mv | 1.9 | **50.1 (missed)** | **47.1 (missed)** | ≤ 15 mV | schematic, `mssf_pole` |
 | mmd_retime_loads | mmd_retime.wrong_loads | (ss and ff only) | 0 | 0 | 0 | schematic, `mmd_retime` |
 | dline_delays | dline.wrong_delays | 0 | 0 | 0 | 0 | schematic, `dline` |
 | vcocnt_counts | vcocnt.count_error_abs | 0 | 0 | 0 | 0 | schematic, `vcocnt` |
-| kvco_spread | ring.kvco_spread_pct | 6.4 | **17.8 (missed)** | 5.0 | ≤ 10 % | schematic, `ring` |
-| range_overlap | ring.range_overlap_pct | 23.6 | 19.4 | 41.8 | ≥ 15 % | schematic, `ring` |
-| ring_phase_noise | model.ring_pn_dbc | **-91.7 (missed)** | **-94.1 (missed)** | **-88.5 (missed)** | ≤ -95 dBc/Hz | model, `model`, free-running ring at 1 MHz scaled to 1 GHz, device noise estimated |
-| shared_source_jitter | model.shared_jitter_max_ps | **1.85 (missed)** | 1.35 | **2.92 (missed)** | ≤ 1.5 ps | model, `model`, largest single shared device through the loop at 10.25, device noise estimated |
-| loop_damping | lock_int.overshoot_pct | 4.47 | 5.22 | 2.77 | ≤ 20 % | transistor loop run, `lock_int`, 1 ns step from the measured lock point |
-| model_overshoot_agreement | lock_int.overshoot_diff_pts | 0.59 | 1.42 | 0.48 | ≤ 3 points | model and transistor loop run, `lock_int` |
-| model_ringing_agreement | lock_int.ringing_diff_pct | 0.0 | 2.8 | 2.1 | ≤ 10 % | model and transistor loop run, `lock_int` |
+| kvco_spread | ring.kvco_spread_pct | 3.2 | **15.7 (missed)** | 4.4 | ≤ 10 % | extracted, `ring` |
+| range_overlap | ring.range_overlap_pct | 34.0 | 41.1 | 19.3 | ≥ 15 % | extracted, `ring` |
+| ring_phase_noise | model.ring_pn_dbc | **-93.9 (missed)** | **-94.1 (missed)** | **-91.7 (missed)** | ≤ -95 dBc/Hz | model, `model`, free-running extracted ring at 1 MHz scaled to 1 GHz, device noise estimated |
+| shared_source_jitter | model.shared_jitter_max_ps | 1.40 | 1.34 | **1.73 (missed)** | ≤ 1.5 ps | model, `model`, largest single shared device through the loop at 10.25, device noise estimated |
+| loop_damping | lock_int.overshoot_pct | 7.84 | 7.57 | 3.11 | ≤ 20 % | transistor loop run, extracted ring, `lock_int`, 1 ns step from the measured lock point |
+| model_overshoot_agreement | lock_int.overshoot_diff_pts | 1.04 | 1.39 | 0.19 | ≤ 3 points | model and transistor loop run, `lock_int` |
+| model_ringing_agreement | lock_int.ringing_diff_pct | 0.9 | 3.9 | 0.4 | ≤ 10 % | model and transistor loop run, `lock_int` |
+| plate_swing_high | ring.plate_over_vdd_v | 0.069 | 0.032 | -0.046 | ≤ 0.15 V | extracted, `ring`, every bit open, fastest band at vhi and slowest at vlo |
+| plate_swing_low | ring.plate_low_v | 0.285 | 0.233 | 0.246 | ≥ 0 V | extracted, `ring`, same runs |
+
+The drawn ring alone (`signoff/ring.toml`, kind analog) ends SIGNOFF PASS in the same run: zero
+DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of 144 devices and 15
+ports, our extraction held against Magic's (1292 fF of wiring), range_high at 1.651, 1.269 and
+2.270 GHz at tt, ss and ff from its cover bench, and the layout fault caught by LVS.
 
 The stretch rows are printed and gate nothing, from the same runs. jitter_typical_stretch reads
-10.40 ps at tt against 10. jitter_fractions_stretch reads 66.1, 70.6 and 65.2 ps against 15 and
-fractional_spur_stretch -14.7, -14.4 and -17.3 dBc against -35, both worst near 8.03, whose
-fractional line at 3 MHz lies inside the loop's bandwidth.
+9.13 ps at tt against 10 and is met. jitter_fractions_stretch reads 69.2, 72.7 and 65.6 ps against
+15 and fractional_spur_stretch -14.2, -13.6 and -17.2 dBc against -35, both worst near 8.03,
+whose fractional line at 3 MHz lies inside the loop's bandwidth.
+
+The noise estimate now runs on the extracted ring (the impulse sensitivity from kicks and
+.noise at the cycle's bias points). Against the last CI run on the schematic (afa74d7) the ring
+is quieter at 1 MHz and its shared devices matter less: ring_pn_dbc moved from -91.7, -94.1 and
+-88.5 to -93.9, -94.1 and -91.7 dBc/Hz at tt, ss and ff, shared_jitter_max_ps from 1.85, 1.35
+and 2.92 to 1.40, 1.34 and 1.73 ps, and jitter_ps at 10.25 from 10.40, 9.68 and 9.87 to 9.13,
+9.71 and 9.81 ps (all estimates). The noiseless residue at 10.25 is 9.29, 9.16 and 9.06 ps.
 
 The flow's rows are not met yet, because the flow is not built, and they stand in
 `signoff/pending` with their reasons, as do the missed figures above.
 
-The rows from refdcc_duty on are the project's own. refdcc_duty holds the corrector's worst duty
+The rows from refdcc_duty on are the project's own, and plate_swing_high and plate_swing_low
+hold the open bank plates within 0.15 V over vdda and above ground (note on the open-plate hold). refdcc_duty holds the corrector's worst duty
 error for 40 to 60 % in to 1 %, detector_centre holds the trimmed detector's centre within 15 mV
 of vmid, mmd_retime_loads counts wrongly loaded moduli over a 0 to 4 ns sweep of the
 ref-to-fbdiv offset at ss and ff, and dline_delays and vcocnt_counts check the delay line's tap
@@ -135,13 +162,14 @@ range never ends beside a gap. logic_reset is the Icarus reset test of synth_ctr
 and its planted fault (`tests/faults/lor_without_reset.patch`, the loss-of-reference flag and its
 holdover count left out of reset) is caught by that row.
 
-Figures of the design benches that no row holds (schematic, same CI run):
+Figures of the design benches that no row holds (same CI run; the ring's figures are extracted,
+the others schematic):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| ring | K_VCO/f at the picks for 0.8, 1.0, 1.2 GHz (%/V) | 5.64, 5.85, 5.47 | 5.93, 5.05, 4.80 | 5.70, 5.59, 5.55 |
-| ring | tuning port: delay (ns), pole (MHz) | 0.32, 245 | 0.35, 133 | 0.30, 367 |
-| ring | power_mw, ring and bias, band nearest 1.2 GHz | 6.02 | 5.37 | 7.13 |
+| ring | K_VCO/f at the picks for 0.8, 1.0, 1.2 GHz (%/V) | 5.71, 5.75, 5.48 | 5.49, 5.20, 4.77 | 5.59, 5.60, 5.91 |
+| ring | tuning port: delay (ns), pole (MHz) | 0.20, 140 | 0.22, 96 | 0.22, 204 |
+| ring | power_mw, ring and bias, band nearest 1.2 GHz | 6.90 | 5.26 | 5.45 |
 | ring | vlo, vmid, vhi (V) | 0.343, 0.454, 0.564 | 0.326, 0.431, 0.536 | 0.360, 0.477, 0.593 |
 | mssf_pole | trim_code | 50 | 16 | 58 |
 | mssf_pole | pole_mhz, kpd_v_per_ns | 14.06, 0.464 | 13.21, 0.528 | 14.82, 0.399 |
@@ -151,7 +179,7 @@ Figures of the design benches that no row holds (schematic, same CI run):
 
 The ring and bias draw more than the plan's 4.5 mW budget at every corner, mostly in the fixed
 diodes and their copies, each carrying a quarter of the stage device it drives (note "Ring power over
-the plan"). The loop's power row is met with 12.3 mW against 18.
+the plan"). The loop's power row is met with 12.2 mW against 18.
 
 ## Control logic
 
@@ -254,30 +282,29 @@ after the step. The implied peaking and bandwidth read each step as that of a se
 
 | Figure (CI run named under Results) | tt | ss | ff |
 |---|---|---|---|
-| lock_lag_ns, transistors and model | 2.479, 2.462 | 2.356, 2.325 | 2.613, 2.602 |
-| phase_step_ns | 0.981 | 0.986 | 0.976 |
-| overshoot_pct, transistors and model | 4.47, 3.89 | 5.22, 3.80 | 2.77, 2.29 |
-| ringing_mhz, transistors and model | 5.59, 5.60 | 5.05, 5.19 | 5.59, 5.47 |
-| implied peaking (dB), transistors and model | 0.00, 0.00 | 0.02, 0.00 | 0.00, 0.00 |
+| lock_lag_ns, transistors and model | 2.559, 2.547 | 2.474, 2.452 | 2.665, 2.665 |
+| phase_step_ns | 0.983 | 0.974 | 0.987 |
+| overshoot_pct, transistors and model | 7.84, 6.80 | 7.57, 6.18 | 3.11, 2.91 |
+| ringing_mhz, transistors and model | 6.09, 6.03 | 5.24, 5.44 | 5.65, 5.63 |
+| implied peaking (dB), transistors and model | 0.19, 0.11 | 0.17, 0.06 | 0.00, 0.00 |
 | model peaking_db (model bench) | 0.00 | 0.00 | 0.00 |
-| settle_ns | 54 | 104 | 59 |
-| trim code, vctrl in lock (V) | 50, 0.432 | 16, 0.393 | 58, 0.462 |
-| lag_offset_ns | -0.024 | -0.149 | +0.112 |
-| tuning port in the fit: delay (ns), fast pole (MHz), slow pole (MHz), slow share (%) | 0.38, 262, 14.9, 2.7 | 0.49, 211, 44.5, 10.7 | 0.30, 362, 39.2, 1.3 |
-| lock_frac agreement_pct | 7.8 | 9.8 | 9.1 |
-| lock_frac vctrl ripple (mV), transistors and model | 88.3, 87.5 | 88.3, 87.8 | 78.1, 76.6 |
-| lock_frac fREF/4 line (dBc) | -28.2 | -29.0 | -28.0 |
-| supply power in lock, lock_int and lock_frac (mW) | 10.18, 11.22 | 10.08, 10.74 | 10.49, 12.03 |
+| settle_ns | 104 | 124 | 59 |
+| trim code, vctrl in lock (V) | 50, 0.468 | 16, 0.450 | 58, 0.485 |
+| lag_offset_ns | +0.056 | -0.031 | +0.164 |
+| tuning port in the fit: delay (ns), fast pole (MHz), slow pole (MHz), slow share (%) | 0.31, 185, 30.2, 11.0 | 0.33, 127, 32.2, 14.4 | 0.23, 230, 47.5, 6.5 |
+| lock_frac agreement_pct | 8.2 | 10.4 | 10.2 |
+| lock_frac vctrl ripple (mV), transistors and model | 84.2, 83.8 | 83.2, 81.7 | 87.0, 86.0 |
+| lock_frac fREF/4 line (dBc) | -28.3 | -29.3 | -27.5 |
+| supply power in lock, lock_int and lock_frac (mW) | 10.73, 12.67 | 10.02, 10.66 | 12.26, 13.81 |
 | points per oscillator cycle, lock_int | 51 | 51 | 52 |
-| bench CPU minutes, lock_int and lock_frac | 3.41, 3.12 | 3.11, 2.78 | 3.86, 3.56 |
+| bench CPU minutes, lock_int and lock_frac | 16.34, 15.10 | 15.69, 13.59 | 18.44, 16.61 |
 
 The loop gain came down with the ring's K_VCO/f, and the tuning port's lag of about 7 ns is gone,
-so a 1 ns step overshoots by 4.5, 5.2 and
-2.8 % against 21.4, 19.5 and 27.1 % before (note "Loop rang after a phase
-step"). The model now follows the transistors' first periods, because its detector's drive swing
+so a 1 ns step overshoots by 7.8, 7.6 and 3.1 % on the extracted ring (4.5, 5.2 and 2.8 % on the
+schematic ring, 21.4, 19.5 and 27.1 % in the first ring; note "Loop rang after a phase step"). The model now follows the transistors' first periods, because its detector's drive swing
 is fitted to a 1 ns step and its tuning port carries the small slow part that the ring bench's
-steps show. In the model the deck's 0.56 us after closing take about 0.006 CPU seconds, a ratio of
-about 19000 against the transistor deck (`model_speed_ratio`).
+steps show. In the model the deck's 0.56 us after closing take about 0.003 to 0.005 CPU seconds, a ratio of
+about 150000 to 210000 against the transistor deck (`model_speed_ratio`) on this machine.
 
 ## Loop model
 
@@ -348,12 +375,17 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
 The clean-clone run named under Results (`.ci/run` with CI=true, an empty HOME and no standard
-input, on this eight-core machine) took 62.8 CPU minutes (61.7 user and 1.0 system, from the script's `times`) and about 10 minutes
-of wall time. lock_int's bench at tt took 3.41 CPU minutes in the same run, so the run cost 18.43
-lock-deck units against the 20 allowed. The run of e5a9007 before it, with the same figures in
-every row, took 65.6 against 3.39, 19.37 units. It ended SIGNOFF OPEN, with every
-failure on the pending list, and the planted logic fault was caught. lock_int keeps its 0.6 us,
-because its own CPU is the unit, and cutting its tail would raise the count. The first clean-clone
+input, on an eight-core machine) took 241.6 CPU minutes (240.0 user and 1.7 system, from the
+script's `times`) and 36 minutes of wall time. lock_int's bench at tt took 16.34 CPU minutes in the
+same run, so the run cost 14.79 lock-deck units against the 20 allowed. It ended SIGNOFF OPEN for
+the synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring, and
+both planted faults (logic and layout) were caught. This machine is about four times slower per
+time point than the one of the earlier runs (lock_int's bench on the schematic ring took 13.0 CPU
+minutes here at tt against 3.41 there), whose last clean-clone run (afa74d7, schematic ring) took
+62.8 against 3.41 CPU minutes, 18.43 units. The extracted ring makes every loop deck dearer,
+lock_int's too, so the count fell. The ring's own sign-off adds about 4.5 CPU minutes (its cover
+bench at three corners, DRC, LVS and the layout fault). lock_int keeps its 0.6 us, because its
+own CPU is the unit, and cutting its tail would raise the count. The first clean-clone
 run with the rebuilt ring read 21.44 units and failed, and the sweep's two periods a code and
 lock_frac's 0.5 us brought it under (note "Loop decks ran past the bench time-out").
 
@@ -361,19 +393,22 @@ lock_frac's 0.5 us brought it under (note "Loop decks ran past the bench time-ou
 
 The project needs `signoff`, the sign-off command of this machine: only `SIGNOFF PASS` on its
 last line is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list. It
-also uses ngspice, Icarus Verilog, Verilator 5 and a C++17 compiler (for the loop model), Python 3
-with numpy, pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+also uses ngspice, Icarus Verilog, Verilator 5 and a C++17 compiler (for the loop model), Magic
+(the ring's layout and extraction), Netgen and KLayout (which the sign-off runs on the layout, and
+whose Python module under `$PYTHON_EXE` draws the layout picture), Python 3 with numpy, pytest and
+matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 
 On a fresh machine two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages and runs the locked loop at typical (`lock_int` and `lock_frac` at tt), printing their figures |
+| `make lock` | installs the Python packages, draws and extracts the ring (`make layout`) and runs the locked loop at typical (`lock_int` and `lock_frac` at tt), printing their figures |
 | `make test` | installs the Python packages, builds the loop model and its test programs, and runs the tests (`python3 -m pytest -q tests`) |
 
-`make signoff` runs `signoff run signoff/reissuesynth.toml` whole on every core, as CI does, and
-`make plots` redraws the plots in `doc/plots/` from the last tt runs of the ring, lock_frac and
-model benches. The tuning curves, the lock transient and the phase noise by source are drawn from
+`make layout` draws the ring into `build/layout/ring.gds` and extracts it into
+`build/layout/ring.spice`. `make signoff` runs `signoff run signoff/reissuesynth.toml` whole on
+every core, as CI does, and `make plots` redraws the plots in `doc/plots/` from the last tt runs
+of the ring, lock_frac and model benches and from the drawn ring. The tuning curves, the lock transient and the phase noise by source are drawn from
 the runs of the CI run named under Results. CI (`.ci/run`) installs what it uses, runs the tests,
 prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` and prints its own
 cost.
@@ -383,11 +418,12 @@ cost.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and `synth_core.spice` with the instances |
+| `layout/` | the ring's Magic script and its extraction script |
 | `rtl/` | synth_ctrl and its parts, the MASH 1-1 modulator |
 | `model/` | the C++ loop model around the Verilated synth_ctrl, its measurements and their test programs |
 | `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks and `bench/crossings/` the crossings configuration, which CI does not run |
 | `measure/` | the measurements the benches use, each with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the synthesizer, and the drawn ring alone), the locked limits and the pending list |
 | `tests/` | the tests of the test command, the logic's testbenches and the planted faults |
 | `doc/` | the design review table, the ring, the control logic, the crossings, design notes and plots |
 

@@ -164,34 +164,52 @@ The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ri
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from the `ring` bench of the clean-clone CI run of e5a9007 (stepped sweep, two periods a code).
+All figures are from the extracted ring (with the bias block's schematic), from the `ring` bench of the clean-clone CI run of e91bca9 (stepped sweep, two periods a code).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.417 | 0.320 | 0.564 |
-| cover_high_ghz (ss: 1.53 or more) | 2.042 | 1.562 | 2.870 |
-| overlap_pct (15 or more) | 71.0 | 53.5 | 65.0 |
-| range_overlap_pct (15 or more) | 23.6 (range 0, cap 6) | 19.4 (range 0, cap 9) | 41.8 (range 0, cap 63) |
-| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 154: 5.64 | 2, 109: 5.93 | 0, 139: 5.70 |
-| search for 1.0 GHz: band, K_VCO/f (%/V) | 2, 122: 5.85 | 3, 88: 5.05 | 0, 84: 5.59 |
-| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 113: 5.47 | 3, 48: 4.80 | 1, 131: 5.55 |
-| kvco_spread_pct (10 or less) | 6.4 | **17.8, missed** | 5.0 |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.20 to 7.42 | 4.80 to 5.93 | 5.33 to 6.37 |
-| power_mw | **6.02 (range 2, cap 78), over 4.5** | **5.37 (range 3, cap 48), over 4.5** | **7.13 (range 1, cap 131), over 4.5** |
+| cover_low_ghz | 0.369 | 0.282 | 0.505 |
+| cover_high_ghz (1.2 or more) | 1.651 | 1.269 | 2.270 |
+| overlap_pct (15 or more) | 63.4 | 46.2 | 75.6 |
+| range_overlap_pct (15 or more) | 34.0 (range 0, cap 6) | 41.1 (range 3, cap 31) | 19.3 (range 0, cap 31) |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 112: 5.71 | 3, 107: 5.49 | 0, 103: 5.59 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 3, 124: 5.75 | 3, 51: 5.20 | 1, 143: 5.60 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 73: 5.48 | 3, 10: 4.77 | 2, 126: 5.91 |
+| kvco_spread_pct (10 or less) | 3.2 | **15.7, missed** | 4.4 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.12 to 6.23 | 4.77 to 6.13 | 5.11 to 6.39 |
+| power_mw | **6.90 (range 3, cap 73), over 4.5** | **5.26 (range 3, cap 10), over 4.5** | **5.45 (range 0, cap 11), over 4.5** |
+| plate_over_vdd_v (0.15 or less), plate_low_v (0 or more) | 0.069, 0.285 | 0.032, 0.233 | -0.046, 0.246 |
 | vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
-| tune_delay_ns, tune_pole_mhz | 0.32, 245 | 0.35, 133 | 0.30, 367 |
-| sweep_s (wall time of the sweep, every bench sharing the cores) | 170 | 162 | 174 |
+| tune_delay_ns, tune_pole_mhz | 0.20, 140 | 0.22, 96 | 0.22, 204 |
 
-The tt run gives K_VCO/f of 5.84 %/V at 1.0 GHz against the aim of 5.8. At tt and ff the three searched bands stay within ±10 % of it. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 88 and 48, where the ring follows vctrl least steeply, and the spread misses. Inside one range the bands overlap by 15 % or more at every corner. The least overlap is at the fast end of range 0 at tt and ss, where the cap0 step is largest. The top of the tt span (7.4 %/V) is range 3, cap 129, just after the largest carry, where the seven plates that opened are still settling in the sweep. It read 6.7 %/V with four periods a code. The rest of the span stays between 5.2 and 6.2 %/V.
+The cover bench of signoff/ring.toml reads cover_high_ghz 1.651, 1.269 and 2.270 GHz in the same run, equal to the whole sweep's at every corner. The ss top end keeps 5.7 % over 1.2 GHz, and 1.2 GHz lands at cap 10 of range 3 there.
 
-power_mw misses the 4.5 mW of the plan at every corner. The band nearest 1.2 GHz is now in range 2 at tt and range 1 at ff, and a given band draws about what it drew with the I0-fed fixed current (note on the ring's power). The loop's power row at ratio 12 is met at 12.3 mW against 18 (power bench, same CI run).
+The spread is taken against 5.66 %/V, the tt value at 1.0 GHz of an earlier extracted run. This run reads 5.75 %/V for the same band, because K_VCO/f from two periods a code moves by one or two percent from run to run. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 51 and 10, where the ring follows vctrl least steeply, and the spread misses as it did on the schematic. Inside one range the bands overlap by 19 % or more at every corner, the least at the 31 to 32 carry of range 0 at ff. The bank's carries are in the note on the bank carries.
 
-The loop model's device-noise estimate (model bench, schematic, band nearest 1.025 GHz) gives the following for this cell, in signoff sim runs before the model's detector swing and two-pole port were added (the README gives the CI run's figures). The I0 chain's devices are 0.8 ps or less each at tt. What is left over 1.5 ps are the fixed sink diode Mnfixed (1.78, 1.23 and 2.89 ps at tt, ss and ff) and the vctrl sink diode Mnvctrl (1.51, 1.10 and 2.51 ps), and at ff a stage's own sink Mns1 reaches 3.58 ps (note on the ring's phase noise).
+power_mw misses the 4.5 mW of the plan at every corner. The loop's power row at ratio 12 is met at 12.2 mW against 18 (power bench, same CI run).
+
+### Extracted against schematic
+
+The drawn ring is slower than the schematic with estimated wires by about 13 % over most of each range and by about 19 to 21 % at its top end, close to the 20 % that the ss margin was set for. K_VCO/f rises a little at tt and ss, because the ring's own capacitance grew more than the bands' steps. The table gives the median change over the 256 codes of each range, from the CI run above against the schematic runs of the same benches (signoff sim at each corner on c39e988, with vhold at 1.12 V), with `bench/ring/compare.py`.
+
+| Corner | Band centre, ranges 0 to 3 | K_VCO/f, ranges 0 to 3 | Range 3, cap 0 |
+|---|---|---|---|
+| tt | -13.4, -13.4, -13.1, -12.8 % | +0.3, +2.8, +3.8, +4.3 % | 1.642 against 2.032 GHz (-19.2 %) |
+| ss | -13.6, -13.3, -13.0, -12.5 % | +4.2, +6.4, +6.7, +6.4 % | 1.262 against 1.555 GHz (-18.8 %) |
+| ff | -12.4, -13.3, -13.4, -13.6 % | -2.7, -0.5, +1.0, +2.0 % | 2.257 against 2.854 GHz (-20.9 %) |
+
+The schematic runs also differ from this ring in vhold and cap7. On the extracted ring those two changes moved the band centres by +0.2 to +1.5 % and K_VCO/f by -1.8 to -2.8 % at tt and ss (the first extracted run, signoff run on 45ab479, against the CI run), so most of each difference in the table is the layout.
+
+### Noise
+
+The loop model's device-noise estimate (model bench on the extracted ring, band nearest 1.025 GHz, same CI run) gives the following. In the extracted netlist the largest shared sources are named x54 (Mnfixed, the fixed sink diode), x46 (Mnvctrl, the vctrl sink diode) and x30 (Mpcopy).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps, 10.25, 10 kHz to 50 MHz (15 or less, estimate) | 10.09 | 9.50 | 9.99 |
-| noiseless residue (ps) | 9.37 | 7.33 | 8.20 |
-| ring_pn_dbc, L(1 MHz) at 1 GHz (-95 or less) | **-91.72, missed** | **-94.12, missed** | **-88.52, missed** |
-| shared_jitter_max_ps (1.5 or less) | **1.78 (Mnfixed), missed** | 1.41 (Mpcopy) | **2.89 (Mnfixed), missed** |
-| bandwidth (MHz) | 5.80 to 6.28 | 4.85 to 6.64 | 5.20 to 5.73 |
+| jitter_ps, 10.25, 10 kHz to 50 MHz (15 or less, estimate) | 9.13 | 9.71 | 9.81 |
+| noiseless residue (ps) | 9.29 | 9.16 | 9.06 |
+| ring_pn_dbc, L(1 MHz) at 1 GHz (-95 or less) | **-93.90, missed** | **-94.08, missed** | **-91.71, missed** |
+| shared_jitter_max_ps (1.5 or less) | 1.40 (Mpcopy) | 1.34 | **1.73 (Mnfixed), missed** |
+| bandwidth (MHz) | 5.12 to 6.28 | 5.24 to 6.41 | 5.23 to 5.81 |
+
+On the schematic (CI run of afa74d7) the same figures were -91.7, -94.1 and -88.5 dBc/Hz and 1.85, 1.35 and 2.92 ps. At tt the jitter with device noise reads 0.16 ps under the noiseless residue. The two come from separate model runs, and we have not taken that difference apart.
