@@ -113,7 +113,7 @@ The ring and its bank are drawn by one Magic script, layout/ring.tcl, from the k
 
 ![Ring layout](plots/ring_layout.png)
 
-The cell is 16449 um² in its bounding box. The bias part (71 x 62 um) sits at the upper left, the three stages (43 x 35 um) to its right, and the bank (60 x 66 um) under the stages.
+The cell is 16447 um² in its bounding box (ring.area_um2, clean-clone CI of e91bca9). The bias part (71 x 62 um) sits at the upper left, the three stages (43 x 35 um) to its right, and the bank (60 x 66 um) under the stages.
 
 - **Stages.** Three identical 11.8 um columns, each from the top: the vdda rail, Mps (12 fingers) with Mpc beside it, Mp, a band for the phase wiring, Mn, Mns (12 fingers) with Mnc, and the vss rail. A stage's 58 fF load MIM sits over its own NMOS rows. Phase k leaves column k on metal2 straight into the gates of column k + 1, and phase3 returns to column 1 on metal4 over the band. Each phase also runs down through its load's top plate to a metal4 riser that meets the bank's trunk for that phase. The output buffer is a small fourth column.
 - **Bank.** One column for each phase, rows from the bottom: cap3, then cap0 to cap2, then cap4 to cap7. In a bit the hold resistor sits at the left under the MIM, then the hold, the bank node's via and the switch, so the bank node is a short metal2 run. The code lines capN and capNn and vhold run on metal2 along each row, and the code inverters sit at the right end of their row.
