@@ -356,9 +356,11 @@ transistor lock_frac runs (refin at 45 %). A cold start takes the model about 0.
 Each block's shortest bench was run once, outside CI, at slow and cold (ss, 1.71 V, -40 °C), fast
 and hot at low supply (ff, 1.71 V, 125 °C) and with the passives against the transistors (tt with
 res and cap high, and low), through `bench/crossings/crossings.toml`. `doc/crossings.md` records
-every figure with its run. The rebuilt ring was run at all four crossings on commit 4935ce0, with the
-same cell as the CI run. Its range rows hold at every crossing, the tightest being cover_high_ghz
-at ss_cold (1.293 GHz), but kvco_spread misses at ss_cold (33.4 %) and ff_hot_low (15.3 %). The
+every figure with its run. The rebuilt ring was run at all four crossings on commit 4935ce0, on its
+schematic. Its range rows held at every crossing, the tightest being cover_high_ghz at ss_cold
+(1.293 GHz), but kvco_spread missed at ss_cold (33.4 %) and ff_hot_low (15.3 %). The drawn ring,
+run at ss_cold alone on its extracted netlist, tops out at 1.058 GHz, so it does not reach
+1.2 GHz at ss, 1.71 V and -40 °C (pending); the other crossings were not rerun on it. The
 other blocks' crossings were run before the ring was rebuilt and were not rerun, since their
 benches do not contain the ring. Two of them miss and stand in `signoff/pending`: the divider's
 bench stops at ss_cold because its even moduli stall at its 1.25 GHz check (1.2 GHz counts right),

@@ -35,6 +35,8 @@ The ring with two starve pairs a stage and a resistor-fed fixed current was run 
 
 The range rows hold at every crossing, and the tightest is again cover_high_ghz at ss_cold, 1.293 GHz, with every pick in range 3. Cold now costs the top end far more than before. The earlier cell reached 1.256 GHz at ss and 1.250 GHz at ss_cold, while the rebuilt one reaches 1.562 and 1.293 GHz, 17 % lower at -40 °C against under 1 % before, because the fixed current no longer comes from I0, whose temperature coefficient was set against the ring's. The drawn ring will need that margin. kvco_spread misses at ss_cold and ff_hot_low. At ss_cold K_VCO/f rises to 7.2 to 7.8 %/V at every pick, and at ff_hot_low the pick for 0.8 GHz sits at cap 170 of range 0 with 6.7 %/V. We have not taken the cause apart yet. A likely one is that the resistor-fed fixed current and the I0-fed vctrl share move differently with temperature, so their ratio, which sets K_VCO/f, moves with it. Both are listed in `signoff/pending`.
 
+The drawn ring was run at ss_cold alone, on its extracted netlist (`signoff sim bench/crossings/crossings.toml ring --corner ss_cold` on commit cce414f). Its cover is 0.194 to 1.058 GHz, with range 3 at cap 0 reaching 1.041 to 1.058 GHz from vlo to vhi, so 1.2 GHz is out of reach at ss, 1.71 V and -40 °C. The bench stopped at its band search ("1.2000 GHz is above range 3 at cap 0") after the sweep, so it printed no figures, and the bands above come from its bands.csv. Inside 0.8 to 1.2 GHz the neighbouring bands that exist overlap by 50 % or more. The schematic's 1.293 GHz lost about 18 %, as at the signed-off corners, and the margin that 1.53 GHz at ss bought covers the hot corner (1.269 GHz extracted) but not the cold one. The other three crossings were not run on the extracted ring. This stands in `signoff/pending`.
+
 The earlier ring, with one shared starve mirror, gave the table below (CI run of 3e47806 for tt).
 
 | Figure | tt | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | Limit |
