@@ -457,3 +457,13 @@ Found while building
      - signoff's lvs in ``signoff/ring.toml``; the layout fault (a bank switch's source drop
        drawn without its via onto the vss tie) is caught by the same check.
      - now
+   * - B10
+     - The top end was set for the layout at ss (hot), but ss at -40 °C is slower by about 17 %,
+       because the resistor-fed fixed current no longer follows the ring at cold. The drawn ring
+       tops out at 1.058 GHz at the ss_cold crossing.
+     - serious
+     - None in this tree. Range 3 needs about 15 % more speed at ss_cold (more fixed current or
+       less fixed load), with its margin taken at ss_cold on the extracted ring.
+     - ``ring`` bench at the ss_cold crossing on the extracted ring (outside CI); listed in
+       ``signoff/pending``.
+     - open
