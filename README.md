@@ -381,8 +381,8 @@ The last clean-clone run (`.ci/run` on a05a5dc with CI=true, an empty HOME and n
 input, on an eight-core machine) took 248.5 CPU minutes (246.7 user and 1.8 system, from the
 script's `times`) and 37 minutes of wall time. lock_int's bench at tt took 16.87 CPU minutes in the
 same run, so the run cost 14.73 lock-deck units against the 20 allowed. The run of e91bca9 named
-under Results took 241.6 against 16.34, 14.79 units. It ended SIGNOFF OPEN for
-the synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring, and
+under Results took 241.6 against 16.34, 14.79 units. Both ended SIGNOFF OPEN for the
+synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring, and
 both planted faults (logic and layout) were caught. This machine is about four times slower per
 time point than the one of the earlier runs (lock_int's bench on the schematic ring took 13.0 CPU
 minutes here at tt against 3.41 there), whose last clean-clone run (afa74d7, schematic ring) took
