@@ -64,18 +64,22 @@ def plate_swing(folder, vdd, levels):
     Every bit is open at cap 0, and the plates settle onto the hold within
     the first 20 ns.
     """
-    probes = " ".join(f"v(xring.{plate})" for plate in PLATES)
-    highs, lows = [], []
-    for range_code, vctrl, stem in ((3, levels["vhi"], "plate_fast"), (0, levels["vlo"], "plate_slow")):
-        lines = [f"alter {source} dc={level:.6g}" for source, level in ring_deck.code_levels(range_code, 0, vdd).items()]
+    probes = [f"v(xring.{plate})" for plate in PLATES]
+    runs = ((3, levels["vhi"], "plate_fast"), (0, levels["vlo"], "plate_slow"))
+    lines = []
+    for range_code, vctrl, stem in runs:
+        lines += [f"alter {source} dc={level:.6g}" for source, level in ring_deck.code_levels(range_code, 0, vdd).items()]
         lines += [f"alter vctrl dc={vctrl:.6g}",
                   f"tran {PLATE_STEP_S:g} {PLATE_STOP_S:g} 0 {PLATE_STEP_S:g}",
-                  f"wrdata {stem}.txt {probes}",
+                  f"wrdata {stem}.txt {' '.join(probes)}",
                   "destroy all"]
-        ngspice.run(ring_deck.deck_text(lines, vctrl), folder, stem)
-        data = load_wrdata(folder / f"{stem}.txt", [f"v(xring.{plate})" for plate in PLATES])
+    ngspice.run(ring_deck.deck_text(lines, runs[0][1]), folder, "plate")
+
+    highs, lows = [], []
+    for _, _, stem in runs:
+        data = load_wrdata(folder / f"{stem}.txt", probes)
         time = data[next(iter(data))]
-        high, low = ring.swing_extremes(time, [data[f"v(xring.{plate})"] for plate in PLATES], PLATE_FROM_S)
+        high, low = ring.swing_extremes(time, [data[probe] for probe in probes], PLATE_FROM_S)
         highs.append(high)
         lows.append(low)
     return max(highs), min(lows)
