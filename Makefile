@@ -74,13 +74,11 @@ build/model/test_measure: model/tests/test_measure.cpp model/tests/check.h model
 
 # the ring's layout, drawn by Magic from the kit's generators; Magic exits 0
 # after a script error, so the GDS is removed first and must come back
-LAYOUT_SOURCES := $(wildcard layout/*.tcl)
-
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/ring.gds build/layout/ring.spice
 
-build/layout/ring.gds: $(LAYOUT_SOURCES)
+build/layout/ring.gds: layout/ring.tcl
 	rm -rf $@ build/layout/flat
 	mkdir -p build/layout
 	LAYOUT_BUILD=build/layout $(MAGIC) layout/ring.tcl </dev/null
