@@ -279,6 +279,25 @@ proc column_taps {cx bottom band top} {
     vwire metal1 [expr {$cx + 0.225}] $bottom [expr {$bottom + 0.5}] 0.29
 }
 
+# a stage's fixed (12 fingers) and vctrl (2 fingers) starve devices side by
+# side on one row, their sources and drains joined, each gate taken from the
+# gate bar on the side given to its bias track, the sources down to the rail;
+# returns the fixed device's straps
+proc starve_pair {type cx gx y fixed vctrl ys yd side fixed_track vctrl_track rail} {
+    set f [mos $type [expr {$cx + 4.94}] $y $fixed 0.3 12 $ys $yd]
+    set v [mos $type [expr {$cx + 10.27}] $y $vctrl 0.3 2 $ys $yd]
+    hwire metal2 [dict get $f ys] [expr {$cx + 1.4}] [expr {$cx + 10.86}] 0.32
+    hwire metal2 [dict get $f yd] [expr {$cx + 1.41}] [expr {$cx + 10.86}] 0.32
+    vwire metal1 $gx [dict get $f $side] $fixed_track 0.32
+    stack $gx $fixed_track 1 3
+    vwire metal1 [dict get $v gx] [dict get $v $side] $vctrl_track 0.32
+    stack [dict get $v gx] $vctrl_track 1 3
+    foreach sx {2.58 4.94 7.3 10.86} {
+        vwire metal2 [expr {$cx + $sx}] [dict get $f ys] $rail 0.4
+    }
+    return $f
+}
+
 proc draw_stages {x0 y0} {
     global stage_pitch stage_rows
     dict for {key value} $stage_rows { set row($key) [expr {$y0 + $value}] }
@@ -309,17 +328,7 @@ proc draw_stages {x0 y0} {
         column_taps $cx $row(vss) $row(band) $row(vdda)
 
         # fixed and vctrl sources into ptop
-        set ps [mos $pfet [expr {$cx + 4.94}] $row(ps) 12.08 0.3 12]
-        set pc [mos $pfet [expr {$cx + 10.27}] $row(ps) 7.5 0.3 2 3.02 -3.02]
-        hwire metal2 [dict get $ps ys] [expr {$cx + 1.4}] [expr {$cx + 10.86}] 0.32
-        hwire metal2 [dict get $ps yd] [expr {$cx + 1.41}] [expr {$cx + 10.86}] 0.32
-        vwire metal1 $gx [dict get $ps gtop] $row(pfixed) 0.32
-        stack $gx $row(pfixed) 1 3
-        vwire metal1 [dict get $pc gx] [dict get $pc gtop] $row(pvctrl) 0.32
-        stack [dict get $pc gx] $row(pvctrl) 1 3
-        foreach sx {2.58 4.94 7.3 10.86} {
-            vwire metal2 [expr {$cx + $sx}] [dict get $ps ys] $row(vdda) 0.4
-        }
+        set ps [starve_pair $pfet $cx $gx $row(ps) 12.08 7.5 3.02 -3.02 gtop $row(pfixed) $row(pvctrl) $row(vdda)]
 
         # switches
         set p [mos $pfet [expr {$cx + 4.28}] $row(p) 4 0.15 12]
@@ -333,17 +342,7 @@ proc draw_stages {x0 y0} {
         vwire metal2 $dx [dict get $n yd] [dict get $p yd] 0.4
 
         # fixed and vctrl sinks from nfoot
-        set ns [mos $nfet [expr {$cx + 4.94}] $row(ns) 4.83 0.3 12 -1.2 1.2]
-        set nc [mos $nfet [expr {$cx + 10.27}] $row(ns) 3.2 0.3 2 -1.2 1.2]
-        hwire metal2 [dict get $ns ys] [expr {$cx + 1.4}] [expr {$cx + 10.86}] 0.32
-        hwire metal2 [dict get $ns yd] [expr {$cx + 1.41}] [expr {$cx + 10.86}] 0.32
-        vwire metal1 $gx [dict get $ns gbottom] $row(nfixed) 0.32
-        stack $gx $row(nfixed) 1 3
-        vwire metal1 [dict get $nc gx] [dict get $nc gbottom] $row(nvctrl) 0.32
-        stack [dict get $nc gx] $row(nvctrl) 1 3
-        foreach sx {2.58 4.94 7.3 10.86} {
-            vwire metal2 [expr {$cx + $sx}] [dict get $ns ys] $row(vss) 0.4
-        }
+        set ns [starve_pair $nfet $cx $gx $row(ns) 4.83 3.2 -1.2 1.2 gbottom $row(nfixed) $row(nvctrl) $row(vss)]
         foreach sx {2.2 3.6} {
             vwire metal2 [expr {$cx + $sx}] [dict get $ns yd] [dict get $n ys] 0.4
         }
