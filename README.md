@@ -87,8 +87,8 @@ only). Every other block is its schematic (transistor-level SPICE with junction 
 estimated wire loads). So "extracted" below means the extracted ring with the other blocks'
 schematics, and "schematic" means a block that holds no ring. Every figure in the table is from
 the clean-clone CI run of commit e91bca9 (`.ci/run`, started 05:15 UTC on 2026-12-22), which prints
-them in its sign-off table. The last clean-clone run, of a05a5dc (06:05 UTC, documents and the
-pending list changed since), gave the same figure in every row. The exception is combiner_matching at ss and ff: the
+them in its sign-off table. The later clean-clone runs of a05a5dc and of ef64b77 (the last, 06:46
+UTC, after behaviour-preserving clean-ups) gave the same figure in every row. The exception is combiner_matching at ss and ff: the
 row's ten samples are at typical, so those two figures come from `signoff sim
 signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit with the same
 xorcomb.
@@ -377,11 +377,12 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 (`build/signoff/reissuesynth/spec/lock_int/tt/command.log`). It prints both figures and the ratio,
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
-The last clean-clone run (`.ci/run` on a05a5dc with CI=true, an empty HOME and no standard
-input, on an eight-core machine) took 248.5 CPU minutes (246.7 user and 1.8 system, from the
-script's `times`) and 37 minutes of wall time. lock_int's bench at tt took 16.87 CPU minutes in the
-same run, so the run cost 14.73 lock-deck units against the 20 allowed. The run of e91bca9 named
-under Results took 241.6 against 16.34, 14.79 units. Both ended SIGNOFF OPEN for the
+The last clean-clone run (`.ci/run` on ef64b77 with CI=true, an empty HOME and no standard
+input, on an eight-core machine) took 242.3 CPU minutes (240.6 user and 1.7 system, from the
+script's `times`) and 34 minutes of wall time. lock_int's bench at tt took 17.61 CPU minutes in the
+same run, so the run cost 13.76 lock-deck units against the 20 allowed. The runs of e91bca9 (named
+under Results) and a05a5dc took 241.6 against 16.34 (14.79 units) and 248.5 against 16.87 (14.73
+units). All three ended SIGNOFF OPEN for the
 synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring, and
 both planted faults (logic and layout) were caught. This machine is about four times slower per
 time point than the one of the earlier runs (lock_int's bench on the schematic ring took 13.0 CPU
