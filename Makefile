@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reissuesynth.toml
 
-.PHONY: all deps lock test plots signoff clean model model-tests layout
+.PHONY: all deps lock test plots signoff clean model model-tests layout datasheet
 
 all: test
 
@@ -37,6 +37,14 @@ plots: deps layout
 
 signoff: deps model layout
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
+
+# doc/datasheet.md from a whole sign-off run, named by RUN="clean-clone CI run of <commit>";
+# DATASHEET_FROM points it at another run's build folder
+DATASHEET_FROM ?= build/signoff/reissuesynth
+
+datasheet: deps
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="..."'; exit 1; }
+	$(PYTHON) doc/datasheet.py $(DATASHEET_FROM) --run "$(RUN)"
 
 # the loop model around the Verilated logic
 MODEL_FLAGS := -std=c++17 -O2

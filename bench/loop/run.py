@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from bench.loop.modulator import mash_lines  # noqa: E402
+from bench.loop.supplies import block_power_mw, meter_vectors, metered_netlist  # noqa: E402
 from bench.model.binary import build_model, need, run_case  # noqa: E402
 from bench.model.fit import fit_for_preset, write_fit  # noqa: E402
 from bench.rccal.search import find_trim  # noqa: E402
@@ -332,7 +333,14 @@ def main():
     settings["vdd"] = corner["vdd"]
     folder = ngspice.run_folder()
     ngspice.stage(folder)
-    shutil.copyfile(ROOT / "spice" / "synth_core.spice", folder / "synth_core.spice")
+    # The power run meters each block's supply through its own 0 V source.
+    blocks = []
+    if variant == "power":
+        core, blocks = metered_netlist((ROOT / "spice" / "synth_core.spice").read_text())
+        (folder / "synth_core.spice").write_text(core)
+    else:
+        shutil.copyfile(ROOT / "spice" / "synth_core.spice", folder / "synth_core.spice")
+    meters = list(meter_vectors(blocks).values())
 
     # tau trim, by the sequencer's search on the replica
     settings["trim"] = find_trim(folder)
@@ -390,7 +398,7 @@ def main():
     corrector = corrector_state(columns, nodes, last_start - ref_delay)
     first_rise = (ref_delay + delay) % PERIOD or PERIOD
     deck = write_deck(folder, settings, preset, ref_delay, CLOSE, stop, "loop.txt", corrector,
-                      ref_edges=(first_rise, ref_high))
+                      " ".join([VECTORS] + meters), ref_edges=(first_rise, ref_high))
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = ngspice.run(deck, folder, "loop", timeout_s=3 * 3600)
@@ -399,7 +407,7 @@ def main():
     wall_minutes = (time.time() - started) / 60
 
     names = list(dict.fromkeys([PIN, XOR_REFERENCE, "v(xcore.vco)", "v(xcore.tap1)", "v(xcore.vctrl)",
-                                "i(vdda)", "i(vddd)"]))
+                                "i(vdda)", "i(vddd)"] + meters))
     # The modulus word's PWL corners are breakpoints, after which ngspice
     # restarts with steps below the printed precision of time.
     columns = merge_repeated_times(load_wrdata(folder / "loop.txt", names))
@@ -505,6 +513,10 @@ def main():
     if variant == "lock_frac":
         print_figure("fref4_spur_dbc", spur_dbc(osc_edges, FREF / 4, start=stop - 200e-9))
     print_figure("total_mw", supply * 1e3)
+    if blocks:
+        powers = block_power_mw(columns, blocks, ref_edges, periods, vdd, supply * 1e3)
+        for block, power in powers.items():
+            print_figure(f"power_{block}_mw", power)
     print_figure("points_per_cycle", points / cycles)
     print_figure("cpu_minutes", cpu_minutes)
     print_figure("wall_minutes", wall_minutes)
