@@ -1,10 +1,13 @@
+<!-- doc/datasheet.md is written from doc/datasheet.in.md by make datasheet; edit the template -->
 # reissuesynth datasheet
 
 reissuesynth is a fractional-N clock synthesizer for SKY130. It makes 0.8 to 1.2 GHz from a 100 MHz reference with a ratio of 8.0 to 12.0 and a 16-bit fraction, so the output moves in steps of 1.53 kHz. It runs from 1.8 V ±5 % over -40 to 125 °C. The oscillator is a three-stage current-starved ring with a binary MIM band bank, and the loop is type I.
 
-The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GHz RF Fractional-N Synthesizer With BW = 0.25 fREF", IEEE JSSC 2018). A delay line of TSPC flops, clocked by the oscillator, delays the divider output by two units of about one reference period. Three XORs compare the reference with the three taps, and a res_high_po combiner sums them with Kaiser weights (0.274, 0.452, 0.274) into a master-slave sampling filter that drives the ring's control node. Because the oscillator clocks the last flop of every tap, its own phase reaches the detectors undelayed and only the ΣΔ quantization error is filtered. That is what lets a ring oscillator keep a wide loop bandwidth in fractional mode.
+The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GHz RF Fractional-N Synthesizer With BW = 0.25 fREF", IEEE JSSC 2018). A delay line of TSPC flops, clocked by the oscillator, delays the divider output by two units of about one reference period. Three XORs compare the reference with the three taps, and a res_high_po combiner sums them with Kaiser weights (0.274, 0.452, 0.274) into a master-slave sampling filter that drives the ring's control node. Because the oscillator clocks the last flop of every tap, its own phase reaches the detectors undelayed and only the ΣΔ quantization error is filtered. So the loop can stay wide enough to suppress the ring's own noise in fractional mode.
 
 The IP is two parts. synth_core is the analog macro, in which every block is a transistor-level subcircuit and the ring is drawn and extracted. synth_ctrl is the control logic in sky130hd standard cells. It brings the loop up from cold, runs the MASH 1-1 modulator, watches lock and the reference, and holds the APB3 registers.
+
+The tables of results, power and area come from @run@. Each figure's source is given beside it.
 
 ## Block diagram
 
@@ -95,7 +98,7 @@ A write that would take the ratio outside 8.0 to 12.0 (NINT below 8 or above 12,
 | Parameter | Range |
 |---|---|
 | vdda, vddd | 1.71 to 1.89 V |
-| Junction temperature | -40 to 125 °C |
+| Temperature | -40 to 125 °C |
 | Reference (refin) | 100 MHz, 40 to 60 % duty, driven in the benches through 100 Ω with 100 ps edges |
 | Ratio | 8.0 to 12.0, fraction 16 bits (12 only as 12.0) |
 | Output | 0.8 to 1.2 GHz |
@@ -140,6 +143,8 @@ Every figure in the tables below is from @run@. Each row is judged at the corner
 - RTL: the logic in Icarus, and routed logic: the logic after the OpenROAD flow.
 
 Jitter and phase noise (jitter, ring_phase_noise, shared_source_jitter and the jitter stretch rows) are estimates. ngspice's devices are silent in transient, so the model bench estimates each device's noise from .noise at 24 bias points of the ring's cycle and the ring's impulse sensitivity function, and integrates it through the loop. No figure here is the jitter of a noiseless run.
+
+The Status column is signoff's own word for the row. It reads "on the schematic" whenever the bench holds a block that is not drawn, which is every bench so far, so the Source column is the one to read for what was simulated. A row given at fewer corners is marked with the corners it is judged at, and a mismatch row gives the worst of its samples.
 
 @rows@
 
