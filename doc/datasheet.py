@@ -351,7 +351,7 @@ def area_table(folder, run, ring_report, partial):
         f"\n\nFrom {run}.")
 
 
-def cold_start_text(config, values, run, partial):
+def cold_start_text(config, values, partial):
     row = next((row for row in config["rows"] if row["name"] == "cold_start"), None)
     if row is None:
         raise DatasheetError("the configuration has no cold_start row")
@@ -365,7 +365,7 @@ def cold_start_text(config, values, run, partial):
         else:
             raise DatasheetError(f"row cold_start has no value at {corner} in values.csv")
     listed = ", ".join(parts[:-1]) + f" and {parts[-1]}" if len(parts) > 1 else parts[0]
-    return f"{listed} ({source(row, config)}, `{bench_of(row)}` bench, {run})"
+    return f"{listed} ({source(row, config)}, `{bench_of(row)}` bench)"
 
 
 def fill(template, markers):
@@ -400,7 +400,7 @@ def generate(folder, run, config_path=CONFIG, template=TEMPLATE, ring_report=Non
         "corners": lambda: corners_table(config),
         "rows": lambda: rows_table(config, values, statuses, partial, stretch=False),
         "stretch": lambda: rows_table(config, values, statuses, partial, stretch=True),
-        "cold_start": lambda: cold_start_text(config, values, run, partial),
+        "cold_start": lambda: cold_start_text(config, values, partial),
         "power": lambda: power_table(folder, run, partial),
         "area": lambda: area_table(folder, run, ring_report, partial),
     }

@@ -128,7 +128,7 @@ Setting ENABLE lowers pd and starts the sequence. vctrl is held at vmid and clko
 | ENABLE crossing into ref | about 8 | 0.08 µs |
 | total | 826 to 892 | 8.26 to 8.92 µs |
 
-These counts are the logic's own. Its directed test at 10.25 reads 8.26 µs from the ENABLE write to the locked pin, with ideal stand-ins for the analog blocks. The cold_start row, the worst of ratios 8.0, 10.25 and 12.0 with the logic closed around the fitted loop model, reads @cold_start@.
+These counts are the logic's own. Its directed test at 10.25 reads 8.26 µs from the ENABLE write to the locked pin, with ideal stand-ins for the analog blocks. The cold_start row, the worst of ratios 8.0, 10.25 and 12.0 with the logic closed around the fitted loop model, reads @cold_start@ in the run named under Results.
 
 In lock, the tracker counts the periods with vctrl below vlo against those above vhi over 256-period windows, and steps cap by one code when either side leads by 64. Temperature drift is followed that way without a search. A new ratio within 1/256 of the old one is followed without a search, and a larger change searches the band again with the trim kept. If the reference stops, lor is set within 16 reference periods, the codes and the modulus are frozen, and the hold node keeps the output near its locked frequency.
 
@@ -144,7 +144,7 @@ Every figure in the tables below is from @run@. Each row is judged at the corner
 
 Jitter and phase noise (jitter, ring_phase_noise, shared_source_jitter and the jitter stretch rows) are estimates. ngspice's devices are silent in transient, so the model bench estimates each device's noise from .noise at 24 bias points of the ring's cycle and the ring's impulse sensitivity function, and integrates it through the loop. No figure here is the jitter of a noiseless run.
 
-The Status column is signoff's own word for the row. It reads "on the schematic" whenever the bench holds a block that is not drawn, which is every bench so far, so the Source column is the one to read for what was simulated. A row given at fewer corners is marked with the corners it is judged at, and a mismatch row gives the worst of its samples.
+The Status column is signoff's own word for the row. It reads "on the schematic" whenever the bench holds a block that is not drawn, even where the ring in it is extracted, so the Source column is the one to read for what was simulated. A row given at fewer corners is marked with the corners it is judged at, and a mismatch row gives the worst of its samples.
 
 @rows@
 

@@ -8,7 +8,7 @@ From the test run.
 | ss | ss | 1.71 | 125 | high |
 | ff | ff | 1.89 | -40 | low |
 
-Cold start: 8.4 µs at tt, 8.41 µs at ss and 8.39 µs at ff (model + extracted ring, `model` bench, the test run).
+Cold start: 8.4 µs at tt, 8.41 µs at ss and 8.39 µs at ff (model + extracted ring, `model` bench).
 
 | Row | Figure | tt | ss | ff | Limit | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
