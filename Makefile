@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reissuesynth.toml
 
-.PHONY: all deps lock test plots signoff clean model model-tests layout
+.PHONY: all deps lock test plots signoff clean model model-tests layout porting porting-doc
 
 all: test
 
@@ -38,13 +38,22 @@ plots: deps layout
 signoff: deps model layout
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
 
+# the porting comparison at tt on the model bench's fit, which it makes first if
+# it is missing; not part of CI
+porting: deps model layout
+	$(PYTHON) bench/porting/run.py
+
+# the porting report's tables from the last make porting
+porting-doc:
+	$(PYTHON) bench/porting/tables.py doc/porting.md
+
 # the loop model around the Verilated logic
 MODEL_FLAGS := -std=c++17 -O2
 MODEL_SOURCES := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.h)
 RTL := $(wildcard rtl/*.sv)
 MASH_MODEL := build/model/mash/Vmash11__ALL.a
-LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp model/ring_spectrum.cpp
+LOOP_SOURCES := model/fit.cpp model/blocks.cpp model/loop.cpp model/ring_spectrum.cpp model/mash.cpp
 
 model: build/model/synth_model build/model/test_loop
 
@@ -68,7 +77,7 @@ build/model/test_loop: model/tests/test_loop.cpp model/tests/check.h $(LOOP_SOUR
 
 model-tests: build/model/test_measure
 
-build/model/test_measure: model/tests/test_measure.cpp model/tests/check.h model/measure.cpp model/measure.h
+build/model/test_measure: model/tests/test_measure.cpp model/tests/check.h model/measure.cpp model/measure.h model/fit.h
 	mkdir -p build/model
 	$(CXX) $(MODEL_FLAGS) -Imodel -o $@ model/tests/test_measure.cpp model/measure.cpp
 

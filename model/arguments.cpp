@@ -157,7 +157,10 @@ measure::Edges edges_between(const Loop& loop, double begin, double last, double
     measure::Edges edges;
     edges.ref_rise = inside(loop.ref_rises(), begin, last);
     edges.ref_fall = inside(loop.ref_falls(), begin, last);
-    for (int tap = 0; tap < TAPS; ++tap) {
+    const std::size_t taps = loop.tap_rises().size();
+    edges.tap_rise.resize(taps);
+    edges.tap_fall.resize(taps);
+    for (std::size_t tap = 0; tap < taps; ++tap) {
         edges.tap_rise[tap] = inside(loop.tap_rises()[tap], begin - loop.period(), tap_end);
         edges.tap_fall[tap] = inside(loop.tap_falls()[tap], begin - loop.period(), tap_end);
     }

@@ -257,21 +257,41 @@ Divider::Step Divider::edge(int mod, int half) {
 
 // delay line
 
-const std::array<bool, TAPS>& DelayLine::edge(bool sample, int unit, bool tapen) {
-    const unsigned m = 8 + static_cast<unsigned>(std::min(unit, 4));
+DelayLine::DelayLine(int taps) : taps_(static_cast<std::size_t>(taps)), lags_(static_cast<std::size_t>(taps)) {
+    if (taps < 1 || taps > MAX_TAPS || taps % 2 == 0)
+        throw ModelError("the delay line takes an odd count of taps from 1 to " + std::to_string(MAX_TAPS));
+}
+
+void DelayLine::set_unit_thirds(int thirds) {
+    const int longest = (count() - 1) * thirds / 3;
+    if (thirds < 0 || longest >= static_cast<int>(SIZE)) throw ModelError("the delay line's unit is out of range");
+    unit_thirds_ = thirds;
+}
+
+const std::vector<bool>& DelayLine::edge(bool sample, int unit, bool tapen) {
+    const unsigned whole = 8 + static_cast<unsigned>(std::min(unit, 4));
+    const unsigned thirds = unit_thirds_ ? static_cast<unsigned>(unit_thirds_) : 3 * whole;
+    const unsigned centre = static_cast<unsigned>(count() - 1) / 2;
     index_ = (index_ + 1) % SIZE;
     history_[index_] = sample;
-    const bool centre = history_[(index_ + SIZE - m) % SIZE];
-    taps_[1] = centre;
-    taps_[0] = tapen ? sample : centre;
-    taps_[2] = tapen ? static_cast<bool>(history_[(index_ + SIZE - 2 * m) % SIZE]) : centre;
+    for (unsigned tap = 0; tap < taps_.size(); ++tap) {
+        const unsigned delay = (tapen ? tap : centre) * thirds;
+        taps_[tap] = history_[(index_ + SIZE - delay / 3) % SIZE];
+        lags_[tap] = static_cast<int>(delay % 3);
+    }
     return taps_;
 }
 
 // detector
 
-Detector::Detector(const Params& params)
-    : params_(params), tau_s_(params.tau_by_code[0]), v0_(params.vmid), v1_(params.vmid), vctrl_(params.vmid) {}
+Detector::Detector(const Params& params, const std::vector<double>& line_weights)
+    : params_(params),
+      tau_s_(params.tau_by_code[0]),
+      v0_(params.vmid),
+      v1_(params.vmid),
+      vctrl_(params.vmid),
+      line_weights_(line_weights),
+      inputs_(1 + (line_weights.empty() ? TAPS : line_weights.size())) {}
 
 void Detector::set_params(double t, const Params& params) {
     advance(t);
@@ -286,8 +306,13 @@ void Detector::set_tau(double t, double tau_s) {
 
 double Detector::drive() const {
     double sum = 0;
-    for (int tap = 0; tap < TAPS; ++tap)
-        if (inputs_[0] != inputs_[tap + 1]) sum += params_.weights[tap];
+    if (line_weights_.empty()) {
+        for (int tap = 0; tap < TAPS; ++tap)
+            if (inputs_[0] != inputs_[tap + 1]) sum += params_.weights[tap];
+    } else {
+        for (std::size_t tap = 0; tap < line_weights_.size(); ++tap)
+            if (inputs_[0] != inputs_[tap + 1]) sum += line_weights_[tap];
+    }
     return params_.drive_v * sum;
 }
 
@@ -310,6 +335,7 @@ void Detector::advance(double t) {
 }
 
 void Detector::set_input(double t, int input, bool level) {
+    if (input < 0 || input >= static_cast<int>(inputs_.size())) throw ModelError("the detector has no such input");
     advance(t);
     inputs_[input] = level;
 }

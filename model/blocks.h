@@ -152,18 +152,31 @@ class Divider {
     int high_;
 };
 
-// Delay line: tap0 is fbdiv retimed on the oscillator, tap1 and tap2 follow
-// by M and 2M cycles. With tapen low, tap0 and tap2 carry the centre tap.
+// Delay line: tap0 is fbdiv retimed on the oscillator, and tap k follows by
+// k units of M cycles. With tapen low, every tap carries the centre tap.
+// Lines longer than three taps can take units in thirds of a cycle, where a
+// tap whose delay is not a whole number of cycles changes that many thirds
+// of a cycle after its edge, as the 45 nm design's line clocked on three
+// ring phases does.
 class DelayLine {
   public:
-    const std::array<bool, TAPS>& edge(bool sample, int unit, bool tapen);
-    const std::array<bool, TAPS>& taps() const { return taps_; }
+    explicit DelayLine(int taps = TAPS);
+
+    int count() const { return static_cast<int>(taps_.size()); }
+    // unit in thirds of a cycle from now on, or 0 for the logic's whole-cycle unit
+    void set_unit_thirds(int thirds);
+    const std::vector<bool>& edge(bool sample, int unit, bool tapen);
+    const std::vector<bool>& taps() const { return taps_; }
+    // thirds of a cycle by which each tap's change trails the edge
+    const std::vector<int>& lags() const { return lags_; }
 
   private:
-    static constexpr unsigned SIZE = 32;
+    static constexpr unsigned SIZE = 512;
     std::array<std::uint8_t, SIZE> history_{};
     unsigned index_ = 0;
-    std::array<bool, TAPS> taps_{};
+    int unit_thirds_ = 0;
+    std::vector<bool> taps_;
+    std::vector<int> lags_;
 };
 
 // nonov's phases from ref's edges
@@ -179,7 +192,8 @@ struct Nonov {
 // shares C1 with C2 at the start of ph2.
 class Detector {
   public:
-    explicit Detector(const Params& params);
+    // line_weights, if given, replace the fit's three weights, one per tap
+    explicit Detector(const Params& params, const std::vector<double>& line_weights = {});
 
     void set_params(double t, const Params& params);
     void set_tau(double t, double tau_s);
@@ -211,7 +225,8 @@ class Detector {
     bool s1_ = false;
     bool preset_ = false;
     bool hold_ = false;
-    std::array<bool, TAPS + 1> inputs_{};
+    std::vector<double> line_weights_;
+    std::vector<bool> inputs_;
 };
 
 // vcocnt: cnten passes two oscillator flops, and the count is cleared while

@@ -12,6 +12,7 @@
 #include "fit.h"
 #include "logic_verilated.h"
 #include "loop.h"
+#include "mash.h"
 #include "measure.h"
 
 namespace model {
@@ -37,14 +38,55 @@ void check_detector(const Run& run, const Fit& fit) {
     require_detector_match(figures, fit);
 }
 
+// the 45 nm design's line, modulator and loop gain, for the porting comparison
+
+struct Porting {
+    int taps = TAPS;
+    bool thirds = false;
+    bool mash111 = false;
+    double loop_gain = 1;
+};
+
+Porting read_porting(Keys& keys, const Ratio& ratio) {
+    Porting porting;
+    porting.taps = static_cast<int>(keys.integer("taps", TAPS));
+    if (porting.taps < TAPS || porting.taps > MAX_TAPS || porting.taps % 2 == 0)
+        throw ModelError("taps= takes an odd count from 3 to " + std::to_string(MAX_TAPS));
+    const std::string spacing = keys.word("spacing", "cycles");
+    if (spacing != "cycles" && spacing != "thirds") throw ModelError("spacing= takes cycles or thirds");
+    porting.thirds = spacing == "thirds";
+    const std::string modulator = keys.word("modulator", "mash11");
+    if (modulator != "mash11" && modulator != "mash111") throw ModelError("modulator= takes mash11 or mash111");
+    porting.mash111 = modulator == "mash111";
+    if (porting.mash111 && ratio.dither) throw ModelError("the MASH 1-1-1 runs without dither");
+    porting.loop_gain = keys.number("loop_gain", 1);
+    if (!(porting.loop_gain > 0)) throw ModelError("loop_gain must be positive");
+    return porting;
+}
+
+// The 45 nm design's unit is N, N + 1/3, N + 2/3 or N + 1 cycles by the
+// fraction, from three ring phases, so no unit is off by more than 1/6 cycle.
+int unit_thirds(const Ratio& ratio) {
+    const double alpha = ratio.frac / 65536.0;
+    const int step = alpha < 1.0 / 6 ? 0 : alpha < 0.5 ? 1 : alpha < 5.0 / 6 ? 2 : 3;
+    return 3 * ratio.n_int + step;
+}
+
 // cold start
 
-std::unique_ptr<Loop> cold_loop(const Run& run, const Ratio& ratio, double duty, const NoiseSources& noise) {
+std::unique_ptr<Loop> cold_loop(const Run& run, const Ratio& ratio, double duty, const NoiseSources& noise,
+                                const Porting& porting = {}) {
     LoopSettings settings;
     settings.refin_duty = duty;
     settings.noise = noise;
     settings.seed = run.seed;
-    auto loop = std::make_unique<Loop>(run.fit, run.fit2.get(), run.ramp_s, make_synth_ctrl(), settings);
+    settings.taps = porting.taps;
+    if (porting.taps != TAPS) settings.line_weights = measure::kaiser_weights(porting.taps, LINE_KAISER_BETA);
+    if (porting.thirds) settings.unit_thirds = unit_thirds(ratio);
+    settings.tuning_gain = porting.loop_gain;
+    std::unique_ptr<Logic> logic = make_synth_ctrl();
+    if (porting.mash111) logic = make_mash111_ctrl(std::move(logic), ratio.n_int, ratio.frac);
+    auto loop = std::make_unique<Loop>(run.fit, run.fit2.get(), run.ramp_s, std::move(logic), settings);
     write_ratio(*loop, ratio);
     return loop;
 }
@@ -123,6 +165,7 @@ void bandwidth(const Run& run, Keys& keys) {
     const double settle_s = keys.number("settle_us", 3) * 1e-6;
     const double step_s = keys.number("step_s", 50e-12);
     const long long samples = keys.integer("response_periods", 1000);
+    const Porting porting = read_porting(keys, ratio);
     keys.finish();
     require_noise_keys(run.fit, noise);
     if (step_s == 0 || std::fabs(step_s) > 1e-9) throw ModelError("step_s must be non-zero and within 1 ns");
@@ -130,8 +173,8 @@ void bandwidth(const Run& run, Keys& keys) {
     // refin's next edge is scheduled half a period ahead, so the step needs some notice
     if (settle_s < 0.1e-6) throw ModelError("settle_us must be 0.1 or more");
 
-    auto stepped = cold_loop(run, ratio, duty, noise);
-    auto plain = cold_loop(run, ratio, duty, noise);
+    auto stepped = cold_loop(run, ratio, duty, noise, porting);
+    auto plain = cold_loop(run, ratio, duty, noise, porting);
     const double locked = lock_or_fail(*stepped, timeout_s);
     if (lock_or_fail(*plain, timeout_s) != locked) throw ModelError("the two runs locked at different times");
 
@@ -183,6 +226,7 @@ void jitter(const Run& run, Keys& keys) {
     const double timeout_s = keys.number("timeout_us", 20) * 1e-6;
     const double settle_s = keys.number("settle_us", 5) * 1e-6;
     const long long count = keys.integer("record_periods", 100000);
+    const Porting porting = read_porting(keys, ratio);
     keys.finish();
     require_noise_keys(run.fit, noise);
     const double fref = run.fit.fref_hz;
@@ -192,7 +236,7 @@ void jitter(const Run& run, Keys& keys) {
         throw ModelError("record_periods " + std::to_string(count) + " is too short for 10 kHz, which needs " +
                          std::to_string(shortest));
 
-    auto loop = cold_loop(run, ratio, duty, noise);
+    auto loop = cold_loop(run, ratio, duty, noise, porting);
     const double locked = lock_or_fail(*loop, timeout_s);
     const long long start = loop->grid_index_after(locked + settle_s);
     const double end = loop->grid_time(start + count);

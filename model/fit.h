@@ -14,6 +14,10 @@ constexpr int CAP_CODES = 256;
 constexpr int TRIM_CODES = 64;
 constexpr int DUTY_POINTS = 5;
 constexpr int TAPS = 3;
+// longest line of the porting comparison, the 45 nm design's 35 taps
+constexpr int MAX_TAPS = 35;
+// Kaiser-Bessel beta of that line, whose outer weight is 1/52.3 of its centre one (I0(beta) = 52.3)
+constexpr double LINE_KAISER_BETA = 5.724;
 constexpr int CURVE_POINTS = 12;
 
 struct ModelError : std::runtime_error {

@@ -52,7 +52,8 @@ Loop::Loop(const Fit& fit, const Fit* fit2, double ramp_s, std::unique_ptr<Logic
       logic_(std::move(logic)),
       now_(-settings.prerun_s),
       divider_(params_.mmd_load_edge, 10, 5),
-      detector_(params_),
+      delay_line_(settings.taps),
+      detector_(params_, settings.line_weights),
       detector_noise_(4 * settings.seed + 2),
       hold_noise_(4 * settings.seed + 3),
       edge_noise_(4 * settings.seed + 4) {
@@ -68,6 +69,14 @@ Loop::Loop(const Fit& fit, const Fit* fit2, double ramp_s, std::unique_ptr<Logic
     if (settings.noise.ring)
         ring_noise_ = RingNoise(fit_ring_spectrum(params_.ring_fm_hz, params_.ring_fm_sy), 4 * settings.seed + 1);
     if (settings.prerun_s < 0) throw ModelError("the pre-run cannot be negative");
+    if (settings.line_weights.empty() ? settings.taps != TAPS
+                                      : static_cast<int>(settings.line_weights.size()) != settings.taps)
+        throw ModelError("the delay line needs one weight per tap");
+    if (settings.unit_thirds) delay_line_.set_unit_thirds(settings.unit_thirds);
+    if (!(settings.tuning_gain > 0)) throw ModelError("the tuning gain must be positive");
+    taps_.assign(static_cast<std::size_t>(settings.taps), false);
+    tap_rises_.resize(taps_.size());
+    tap_falls_.resize(taps_.size());
     duty_ = settings.refin_duty;
     ref_high_s_ = corrected_duty(params_, duty_) / params_.fref_hz;
 
@@ -209,13 +218,13 @@ void Loop::update_frequency(double t) {
     detector_.advance(t);
     tuning_.set(t, detector_.vctrl());
     if (oscillator_.running())
-        oscillator_.set_frequency(t, ring_frequency(params_, outputs_.range, outputs_.cap, ring_control(t)));
+        oscillator_.set_frequency(t, ring_hz(ring_control(t)));
 }
 
 void Loop::start_oscillator(double t) {
     detector_.advance(t);
     tuning_.reset(t, detector_.vctrl());
-    oscillator_.start(t, ring_frequency(params_, outputs_.range, outputs_.cap, detector_.vctrl()));
+    oscillator_.start(t, ring_hz(detector_.vctrl()));
 }
 
 // The frequency holds between updates, so the port is read halfway to the
@@ -225,6 +234,15 @@ double Loop::ring_control(double t) {
     if (tuning_.passes_at_once()) return detector_.vctrl();
     tuning_.advance(t);
     return tuning_.at((t + oscillator_.next_edge()) / 2);
+}
+
+// A tuning gain other than one scales the ring's offset from its band's
+// frequency at vmid, to move the loop's bandwidth.
+double Loop::ring_hz(double vctrl) const {
+    const double f = ring_frequency(params_, outputs_.range, outputs_.cap, vctrl);
+    if (settings_.tuning_gain == 1) return f;
+    const double band = params_.band_hz[outputs_.range][outputs_.cap];
+    return band + settings_.tuning_gain * (f - band);
 }
 
 void Loop::update_params(double t) {
@@ -258,7 +276,7 @@ void Loop::oscillator_edge() {
 
     // the tuning port moves the frequency between vctrl's own changes
     if (!tuning_.passes_at_once() && !detector_.hold())
-        oscillator_.set_frequency(t, ring_frequency(params_, outputs_.range, outputs_.cap, ring_control(t)));
+        oscillator_.set_frequency(t, ring_hz(ring_control(t)));
 
     // hold-node droop, taken once per cycle
     if (detector_.hold()) update_frequency(t);
@@ -288,10 +306,14 @@ void Loop::dline_clock() {
     const auto [clock, sample] = dline_clocks_.front();
     dline_clocks_.pop_front();
     const auto& taps = delay_line_.edge(fbdiv_at(sample), outputs_.unit, outputs_.tapen);
-    for (std::size_t tap = 0; tap < TAPS; ++tap) {
+    const auto& lags = delay_line_.lags();
+    for (std::size_t tap = 0; tap < taps.size(); ++tap) {
         if (taps[tap] == taps_[tap]) continue;
         taps_[tap] = taps[tap];
-        const double edge = clock + (taps[tap] ? params_.dline_rise_s : params_.dline_fall_s) + jitter();
+        // a tap on a later ring phase, at the present cycle's frequency
+        const double phase = lags[tap] ? lags[tap] / (3 * oscillator_.frequency()) : 0.0;
+        const double edge =
+            clock + phase + (taps[tap] ? params_.dline_rise_s : params_.dline_fall_s) + jitter();
         if (edge < sample) throw ModelError("a tap changes before its flop samples fbdiv: -dline_setup_s exceeds the clock to output delay");
         (taps[tap] ? tap_rises_ : tap_falls_)[tap].push_back(edge);
         schedule(edge + params_.xor_delay_s, Kind::XOR_INPUT, static_cast<long long>(tap) + 1, taps[tap]);

@@ -41,6 +41,12 @@ struct LoopSettings {
     // The ring runs from -prerun_s with S2 held open until reset release at t = 0.
     double prerun_s = 0;
     double prerun_vctrl = 0;
+
+    // porting comparison; the defaults are the product
+    int taps = TAPS;
+    std::vector<double> line_weights;
+    int unit_thirds = 0;
+    double tuning_gain = 1;
 };
 
 // One reference period, stamped at the corrected reference's rising edge
@@ -100,8 +106,8 @@ class Loop {
     // edges as the XORs see them, and refin's edges
     const std::vector<double>& ref_rises() const { return ref_rises_; }
     const std::vector<double>& ref_falls() const { return ref_falls_; }
-    const std::array<std::vector<double>, TAPS>& tap_rises() const { return tap_rises_; }
-    const std::array<std::vector<double>, TAPS>& tap_falls() const { return tap_falls_; }
+    const std::vector<std::vector<double>>& tap_rises() const { return tap_rises_; }
+    const std::vector<std::vector<double>>& tap_falls() const { return tap_falls_; }
     const std::vector<double>& refin_edges() const { return refin_edges_; }
     const std::vector<double>& fbdiv_rises() const { return fbdiv_rises_; }
     const std::vector<double>& fbdiv_falls() const { return fbdiv_falls_; }
@@ -150,6 +156,7 @@ class Loop {
     void update_frequency(double t);
     void start_oscillator(double t);
     double ring_control(double t);
+    double ring_hz(double vctrl) const;
     void update_params(double t);
     void apb_step();
     bool fbdiv_at(double t) const;
@@ -190,7 +197,7 @@ class Loop {
     bool ref_ = false;
     std::deque<std::pair<double, bool>> fbdiv_changes_;
     std::deque<std::pair<double, double>> dline_clocks_;
-    std::array<bool, TAPS> taps_{};
+    std::vector<bool> taps_;
 
     bool stop_pending_ = false;
     bool stop_level_ = false;
@@ -210,8 +217,8 @@ class Loop {
     std::vector<double> ref_cycles_;
     std::vector<double> ref_rises_;
     std::vector<double> ref_falls_;
-    std::array<std::vector<double>, TAPS> tap_rises_;
-    std::array<std::vector<double>, TAPS> tap_falls_;
+    std::vector<std::vector<double>> tap_rises_;
+    std::vector<std::vector<double>> tap_falls_;
     std::vector<double> refin_edges_;
     std::vector<double> fbdiv_rises_;
     std::vector<double> fbdiv_falls_;

@@ -387,8 +387,10 @@ double xor_margin_s(const Edges& edges, double period_s) {
     if (!std::isfinite(period_s) || period_s <= 0.0) fail("reference period must be positive");
     require_ordered(edges.ref_rise, "ref rising edges");
     require_ordered(edges.ref_fall, "ref falling edges");
+    if (edges.tap_rise.empty() || edges.tap_rise.size() != edges.tap_fall.size())
+        fail("every tap needs its rising and falling edges");
     double least = std::numeric_limits<double>::infinity();
-    for (int tap = 0; tap < 3; ++tap) {
+    for (std::size_t tap = 0; tap < edges.tap_rise.size(); ++tap) {
         const std::string rise = "tap" + std::to_string(tap) + " rising edges";
         const std::string fall = "tap" + std::to_string(tap) + " falling edges";
         require_ordered(edges.tap_rise[tap], rise);

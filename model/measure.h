@@ -47,9 +47,11 @@ std::vector<double> kaiser_weights(int taps, double beta);
 // |sum w_k exp(-j 2 pi f k spacing)| / |sum w_k|
 double fir_gain(const std::vector<double>& weights, double spacing_s, double f_hz);
 
+// three taps unless the line is resized, with as many falling as rising lists
 struct Edges {
     std::vector<double> ref_rise, ref_fall;
-    std::array<std::vector<double>, 3> tap_rise, tap_fall;
+    std::vector<std::vector<double>> tap_rise = std::vector<std::vector<double>>(3);
+    std::vector<std::vector<double>> tap_fall = std::vector<std::vector<double>>(3);
 };
 
 // Least XOR margin (s) over every reference edge, tap and edge kind. Each reference edge is paired

@@ -15,14 +15,17 @@ MODEL = ROOT / "build" / "model" / "synth_model"
 FIT = ROOT / "tests" / "cases" / "model" / "fit_tt_design.txt"
 HEADERS = sorted((ROOT / "model").glob("*.h"))
 TEST_SOURCES = [ROOT / "model" / name
-                for name in ("fit.cpp", "blocks.cpp", "loop.cpp", "ring_spectrum.cpp", "tests/test_loop.cpp",
-                             "tests/check.h")]
+                for name in ("fit.cpp", "blocks.cpp", "loop.cpp", "ring_spectrum.cpp", "mash.cpp",
+                             "tests/test_loop.cpp", "tests/check.h")]
 MODEL_SOURCES = sorted((ROOT / "model").glob("*.cpp")) + sorted((ROOT / "rtl").glob("*.sv"))
 
 CASES = [
     "oscillator_band_and_gain",
     "divider_period_and_high_time",
     "taps_lag_m_and_2m",
+    "long_line_units",
+    "tuning_gain_scales_offset",
+    "mash_noise_shaping",
     "detector_characteristic",
     "ring_noise_spectrum",
     "tuning_port_step",
@@ -232,3 +235,54 @@ def test_the_noise_bench_lines_read_in_the_model(model, tmp_path):
     noisy = run_model(model, "jitter", "ratio=10.25", "noise=ring", fit=path)
     design = run_model(model, "jitter", "ratio=10.25", "noise=ring")
     assert noisy["jitter_ps"] == pytest.approx(design["jitter_ps"], rel=1e-3)
+
+
+# the porting comparison's keys
+
+def run_text(model, *arguments):
+    result = subprocess.run([str(model), "--fit", str(FIT), *map(str, arguments)], capture_output=True, text=True,
+                            timeout=120, cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [line for line in result.stdout.splitlines() if not line.startswith("# cpu")]
+
+
+@pytest.mark.parametrize("case", [["jitter", "ratio=10.25", "record_periods=60000"], ["bandwidth", "ratio=10.25"]])
+def test_porting_defaults_change_nothing(model, case):
+    plain = run_text(model, *case)
+    spelled = run_text(model, *case, "taps=3", "spacing=cycles", "modulator=mash11", "loop_gain=1")
+    assert spelled == plain
+
+
+def test_longer_line_and_third_order(model):
+    quiet = ["ratio=10.25", "noise=none", "record_periods=60000"]
+    product = run_model(model, "jitter", *quiet)
+    line = run_model(model, "jitter", *quiet, "taps=11", "spacing=thirds")
+    third = run_model(model, "jitter", *quiet, "modulator=mash111")
+    # the longer filter takes the fREF/4 line down, the third order adds noise near fREF/2
+    assert line["frac_spur_dbc"] < product["frac_spur_dbc"] - 10
+    assert third["jitter_ps"] > 2 * product["jitter_ps"]
+    # an integer ratio leaves no residue with either modulator
+    assert run_model(model, "jitter", "ratio=10", "noise=none", "record_periods=60000",
+                     "modulator=mash111")["jitter_ps"] < 0.05
+
+
+def test_loop_gain_widens_the_loop(model):
+    chosen = run_model(model, "bandwidth", "ratio=10.25")
+    doubled = run_model(model, "bandwidth", "ratio=10.25", "loop_gain=2")
+    assert 1.3 < doubled["bw_mhz"] / chosen["bw_mhz"] < 2.2
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["jitter", "ratio=10.25", "taps=4"], "taps"),
+    (["jitter", "ratio=10.25", "taps=37"], "taps"),
+    (["jitter", "ratio=10.25", "taps=eleven"], "taps"),
+    (["jitter", "ratio=10.25", "spacing=halves"], "spacing"),
+    (["jitter", "ratio=10.25", "modulator=mash3"], "modulator"),
+    (["jitter", "ratio=10.25", "modulator=mash111", "dither=1"], "dither"),
+    (["bandwidth", "ratio=10.25", "loop_gain=0"], "loop_gain"),
+    (["bandwidth", "ratio=10.25", "loop_gain=-1"], "loop_gain"),
+    (["coldstart", "ratio=10.25", "taps=11"], "taps"),
+    (["jitter", "ratio=8.37", "modulator=mash111", "record_periods=60000"], "out of range"),
+])
+def test_bad_porting_keys_fail(model, arguments, message):
+    assert message in run_model(model, *arguments, fails=True)

@@ -5,12 +5,13 @@ import pytest
 from cpp_cases import ROOT, check_all_passed, check_case_passed, check_cases_listed, run_binary
 
 BINARY = ROOT / "build" / "model" / "test_measure"
-SOURCES = [ROOT / "model" / "measure.h", ROOT / "model" / "measure.cpp",
+SOURCES = [ROOT / "model" / "measure.h", ROOT / "model" / "measure.cpp", ROOT / "model" / "fit.h",
            ROOT / "model" / "tests" / "test_measure.cpp", ROOT / "model" / "tests" / "check.h"]
 
 CASES = [
     "fir_three_equal_taps",
     "fir_kaiser_weights",
+    "fir_kaiser_bessel_35",
     "psd_white_level",
     "psd_tone_position",
     "jitter_white_band",

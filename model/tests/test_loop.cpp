@@ -18,6 +18,7 @@
 #include "fit.h"
 #include "logic.h"
 #include "loop.h"
+#include "mash.h"
 
 using namespace model;
 
@@ -113,8 +114,7 @@ LogicOutputs fixed_codes(int range, int cap, int mod, int half, int unit, bool t
 
 // Loop with fixed codes, S2 held open and vctrl at vctrl from t = -prerun
 std::unique_ptr<Loop> fixed_loop(const Fit& fit, const LogicOutputs& out, double vctrl, bool reference,
-                                 double first_rise = 2e-9) {
-    LoopSettings settings;
+                                 double first_rise = 2e-9, LoopSettings settings = {}) {
     settings.pclk_hz = 0;
     settings.reference = reference;
     settings.refin_first_rise_s = first_rise;
@@ -274,6 +274,138 @@ void taps_lag_m_and_2m() {
     reaching.dline_setup_s = -1.5e-9;
     check_throws([&] { fixed_loop(reaching, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false)->run_until(1e-7); },
                  "a sample after the tap changes", "dline_setup_s");
+}
+
+// a line of 35 taps, in whole cycles and in thirds of a cycle
+
+LoopSettings line_settings(int taps, int unit_thirds) {
+    LoopSettings settings;
+    settings.taps = taps;
+    settings.line_weights.assign(static_cast<std::size_t>(taps), 1.0 / taps);
+    settings.unit_thirds = unit_thirds;
+    return settings;
+}
+
+void long_line_units() {
+    const Fit fit = test_fit();
+    const double period = 1e-9;
+
+    // unit 2 is 10 cycles, so tap k trails tap0 by 10 k cycles
+    auto whole = fixed_loop(fit, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false, 2e-9, line_settings(35, 0));
+    whole->run_until(2e-6);
+    const auto& cycles = whole->tap_rises();
+    check(cycles.size() == 35 && cycles[34].size() > 100, "too few tap34 edges");
+    for (int tap : {1, 17, 34})
+        for (std::size_t k = 2; k < cycles[tap].size(); ++k)
+            check(contains(cycles[0], cycles[tap][k] - 10 * tap * period, 1e-15),
+                  "tap " + std::to_string(tap) + " is not 10 k cycles after tap0");
+
+    // 10 1/3 cycles a unit, whatever the logic's unit
+    auto thirds = fixed_loop(fit, fixed_codes(0, 0, 13, 6, 4, true), 0.45, false, 2e-9, line_settings(35, 31));
+    thirds->run_until(2e-6);
+    const auto& taps = thirds->tap_rises();
+    for (int tap : {1, 2, 3, 17, 34})
+        for (std::size_t k = 2; k < taps[tap].size(); ++k)
+            check(contains(taps[0], taps[tap][k] - tap * 31 * period / 3, 1e-15),
+                  "tap " + std::to_string(tap) + " is not 10 1/3 k cycles after tap0");
+
+    // tapen low puts the centre tap, a third of a cycle late, on every tap
+    auto centred = fixed_loop(fit, fixed_codes(0, 0, 13, 6, 2, false), 0.45, false, 2e-9, line_settings(35, 31));
+    centred->run_until(1e-6);
+    const auto& centre = centred->tap_rises();
+    for (int tap = 0; tap < 35; ++tap)
+        check(centre[tap] == centre[17], "tapen low: tap " + std::to_string(tap) + " differs");
+    check(contains(thirds->tap_rises()[17], centre[17][3], 1e-15), "tapen low: the centre tap moved");
+
+    check_throws([&] { fixed_loop(fit, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false, 2e-9, line_settings(4, 0)); },
+                 "an even line", "odd");
+    LoopSettings unweighted = line_settings(35, 0);
+    unweighted.line_weights.pop_back();
+    check_throws([&] { fixed_loop(fit, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false, 2e-9, unweighted); },
+                 "a weight short", "weight");
+    check_throws([&] { fixed_loop(fit, fixed_codes(0, 0, 13, 6, 2, true), 0.45, false, 2e-9, line_settings(35, 60)); },
+                 "a line longer than its history", "unit");
+}
+
+// the tuning gain scales the ring's offset from its band, not the band
+
+void tuning_gain_scales_offset() {
+    const Fit fit = test_fit();
+    for (double gain : {1.0, 2.0, 0.5}) {
+        LoopSettings settings;
+        settings.tuning_gain = gain;
+        auto loop = fixed_loop(fit, fixed_codes(2, 77, 10, 5, 2, true), 0.65, true, 2e-9, settings);
+        loop->run_until(2.1e-6);
+        const auto& cycles = loop->grid_cycles();
+        const double span = loop->grid_time(static_cast<long long>(cycles.size()) - 1) - loop->grid_time(10);
+        const double measured = (cycles.back() - cycles[10]) / span;
+        const double expected = 1.02e9 * (1 + gain * (0.08 * 0.2 - 0.05 * 0.04));
+        check_near(measured / expected, 1.0, 1e-10, "ring at vctrl 0.65 V with tuning gain " + std::to_string(gain));
+    }
+    LoopSettings settings;
+    settings.tuning_gain = 0;
+    check_throws([&] { fixed_loop(fit, fixed_codes(2, 77, 10, 5, 2, true), 0.65, true, 2e-9, settings); },
+                 "a tuning gain of zero", "gain");
+}
+
+// MASH 1-1 and 1-1-1
+
+// With M = 2^16 and s = frac/2 the first accumulator's seed, a MASH of order
+// m gives M y - frac = s at the first step less the m-th difference of its
+// last accumulator. So the m-fold running sum of M y - frac, less s from the
+// first sum, is minus that accumulator exactly, and one sum more grows.
+void mash_noise_shaping() {
+    constexpr long long M = 65536;
+    for (int order : {2, 3}) {
+        for (int frac : {0x4000, 1, 12345, 0x8000, 65535}) {
+            Mash mash(order, frac);
+            long long first = 0, second = 0, third = 0, fourth = 0, total = 0;
+            int low = 9, high = -9;
+            bool exact = true;
+            bool bounded_after = true;
+            const int steps = 4 * 65536;
+            for (int n = 0; n < steps; ++n) {
+                const int y = mash.step();
+                low = std::min(low, y);
+                high = std::max(high, y);
+                total += y;
+                first += M * y - frac - (n == 0 ? frac / 2 : 0);
+                second += first;
+                third += second;
+                fourth += third;
+                const long long sum = order == 2 ? second : third;
+                const long long next = order == 2 ? third : fourth;
+                exact = exact && sum == -static_cast<long long>(mash.accumulator(order - 1));
+                bounded_after = bounded_after && next > -M * 4 && next <= 0;
+            }
+            const std::string label = "order " + std::to_string(order) + " frac " + std::to_string(frac);
+            check(exact, label + ": the running sum is not minus the last accumulator");
+            check(!bounded_after || frac == 0 || frac == 0x8000, label + ": one sum more stays bounded");
+            check_near(static_cast<double>(total) / steps, frac / 65536.0, 4.0 / steps, label + ": mean");
+            check(order == 2 ? low >= -1 && high <= 2 : low >= -3 && high <= 4, label + ": output out of range");
+        }
+    }
+
+    // order 2 follows mash11's seeded period-4 pattern at 0x4000 (its Icarus bench's sequence)
+    Mash seeded(2, 0x4000);
+    std::vector<int> pattern;
+    for (int n = 0; n < 9; ++n) pattern.push_back(seeded.step());
+    check(pattern == std::vector<int>{0, 1, -1, 2, -1, 1, -1, 2, -1}, "order 2 at 0x4000 is not mash11's pattern");
+
+    // the third order reaches its full swing at an uneven fraction, the second order does not pass -1 to +2
+    Mash third(3, 12345), second(2, 12345);
+    int low3 = 9, high3 = -9, low2 = 9, high2 = -9;
+    for (int n = 0; n < 65536; ++n) {
+        const int y3 = third.step(), y2 = second.step();
+        low3 = std::min(low3, y3);
+        high3 = std::max(high3, y3);
+        low2 = std::min(low2, y2);
+        high2 = std::max(high2, y2);
+    }
+    check(low3 == -3 && high3 == 4, "MASH 1-1-1 swings " + std::to_string(low3) + " to " + std::to_string(high3));
+    check(low2 == -1 && high2 == 2, "MASH 1-1 swings " + std::to_string(low2) + " to " + std::to_string(high2));
+    check_throws([] { Mash(4, 100); }, "a fourth order", "order");
+    check_throws([] { Mash(3, 65536); }, "a fraction out of range", "fraction");
 }
 
 // sampled detector
@@ -709,6 +841,9 @@ int main(int argc, char** argv) {
     run("oscillator_band_and_gain", oscillator_band_and_gain);
     run("divider_period_and_high_time", divider_period_and_high_time);
     run("taps_lag_m_and_2m", taps_lag_m_and_2m);
+    run("long_line_units", long_line_units);
+    run("tuning_gain_scales_offset", tuning_gain_scales_offset);
+    run("mash_noise_shaping", mash_noise_shaping);
     run("detector_characteristic", detector_characteristic);
     run("ring_noise_spectrum", ring_noise_spectrum);
     run("tuning_port_step", tuning_port_step);

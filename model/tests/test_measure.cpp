@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "check.h"
+#include "fit.h"
 
 namespace {
 
@@ -89,6 +90,29 @@ void fir_kaiser_weights() {
           "Kaiser gain at fREF/4 is not the centre weight");
     check(std::abs(measure::fir_gain(weights, tref, fref / 2) - (1.0 - 2.0 * weights[1])) < 1e-9,
           "Kaiser gain at fREF/2 is not 1 - 2 w1");
+}
+
+// The 45 nm design's 35-tap filter, whose weights its paper prints as
+// alpha0 = alpha34 = 0.0011, alpha1 = alpha33 = 0.0024, alpha17 = 0.0575 and a
+// spread alpha17/alpha34 of 52.3 (Section III-C).
+void fir_kaiser_bessel_35() {
+    const std::vector<double> weights = measure::kaiser_weights(35, model::LINE_KAISER_BETA);
+    check(weights.size() == 35, "35 taps expected");
+    double total = 0.0;
+    for (double weight : weights) total += weight;
+    check(std::abs(total - 1.0) < 1e-12, "weights do not sum to one");
+    for (int k = 0; k < 17; ++k)
+        check(std::abs(weights[k] - weights[34 - k]) < 1e-15, "weights are not symmetric at " + std::to_string(k));
+    check(std::abs(weights[0] - 0.0011) < 0.00005, "alpha0 is " + std::to_string(weights[0]));
+    check(std::abs(weights[1] - 0.0024) < 0.00005, "alpha1 is " + std::to_string(weights[1]));
+    check(std::abs(weights[17] - 0.0575) < 0.00005, "alpha17 is " + std::to_string(weights[17]));
+    check(std::abs(weights[17] / weights[0] - 52.3) < 0.05, "spread is " + std::to_string(weights[17] / weights[0]));
+
+    // a third more or less beta moves the spread far off
+    for (double scale : {0.67, 1.33}) {
+        const std::vector<double> other = measure::kaiser_weights(35, scale * model::LINE_KAISER_BETA);
+        check(std::abs(other[17] / other[0] - 52.3) > 10, "spread does not follow beta");
+    }
 }
 
 // PSD and jitter
@@ -343,6 +367,21 @@ void xor_margin_known_lags() {
     check(std::abs(measure::xor_margin_s(edges, tref) + 0.4e-9) < tolerance,
           "a single late edge is missed");
 
+    // a long line: a late outer tap sets the margin, on either end of the line
+    for (int late : {0, 34}) {
+        measure::Edges line = lagged_edges(10, centred, centred);
+        line.tap_rise.resize(35);
+        line.tap_fall.resize(35);
+        for (int tap = 3; tap < 35; ++tap) {
+            line.tap_rise[tap] = line.tap_rise[1];
+            line.tap_fall[tap] = line.tap_fall[1];
+        }
+        for (double& edge : line.tap_rise[late]) edge += 2.2e-9;
+        for (double& edge : line.tap_fall[34 - late]) edge -= 1.1e-9;
+        check(std::abs(measure::xor_margin_s(line, tref) - 0.3e-9) < tolerance,
+              "tap " + std::to_string(late) + " of 35 rising 2.2 ns late is not 0.3 ns");
+    }
+
     // a missing edge pairs with the next period's and is far past the boundary
     edges = lagged_edges(10, centred, centred);
     edges.tap_fall[2].erase(edges.tap_fall[2].begin() + 5);
@@ -545,6 +584,12 @@ void bad_input() {
     const double centred[3] = {tref / 4, tref / 4, tref / 4};
     const measure::Edges edges = lagged_edges(10, centred, centred);
     check_throws([&] { measure::xor_margin_s(edges, 0.0); }, "xor margin with no period");
+    measure::Edges uneven = edges;
+    uneven.tap_fall.pop_back();
+    check_throws([&] { measure::xor_margin_s(uneven, tref); }, "xor margin with a tap's falling edges left out");
+    uneven.tap_rise.clear();
+    uneven.tap_fall.clear();
+    check_throws([&] { measure::xor_margin_s(uneven, tref); }, "xor margin with no tap");
     for (int tap = 0; tap < 3; ++tap) {
         measure::Edges broken = edges;
         std::swap(broken.tap_rise[tap][3], broken.tap_rise[tap][4]);
@@ -578,6 +623,7 @@ void bad_input() {
 int main() {
     run("fir_three_equal_taps", fir_three_equal_taps);
     run("fir_kaiser_weights", fir_kaiser_weights);
+    run("fir_kaiser_bessel_35", fir_kaiser_bessel_35);
     run("psd_white_level", psd_white_level);
     run("psd_tone_position", psd_tone_position);
     run("jitter_white_band", jitter_white_band);

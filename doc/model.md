@@ -373,6 +373,33 @@ lock comes within `timeout_us` (20 µs), or when locked falls or lol rises durin
 | holdover | as lor, then 10 µs (`hold_us`) from the stop | holdover_pct |
 | preset | fixed codes and vctrl, mod from mash11, loop released at t = 0, for `periods` | settled_lag_s, freq_error_ppm |
 
+bandwidth and jitter also take four keys for the porting report, which runs them with the 45 nm
+design's filter, modulator and bandwidth. Left out, each key is the product, and the figures are
+exactly those of a run without it.
+
+| Key | Values | Default | Effect |
+|---|---|---|---|
+| taps | odd, 3 to 35 | 3 | taps of the delay line; a longer line takes Kaiser-Bessel weights with β = 5.724 in place of the fit's three |
+| spacing | cycles, thirds | cycles | cycles gives every unit the logic's M cycles, thirds gives N_int, N_int + 1/3, N_int + 2/3 or N_int + 1 cycles for α below 1/6, 1/2, 5/6 and above |
+| modulator | mash11, mash111 | mash11 | mash111 replaces synth_ctrl's word by N_int plus a MASH 1-1-1 written in the model |
+| loop_gain | above 0 | 1 | multiplies the ring's offset from its band's frequency at vmid, and with it the loop gain |
+
+The β of the longer lines is the one whose outer weight is 1/52.3 of the centre one, which gives
+the 35-tap weights printed in "A 2.4-GHz RF Fractional-N Synthesizer With BW = 0.25 fREF" (Kong and
+Razavi, IEEE JSSC 2018), Section III-C. The units in thirds follow its Section V-C, where the
+units are clocked on the three phases of the ring. A tap whose delay is not a whole number of
+cycles moves that many thirds of the present cycle after its edge, so a change of frequency inside
+that third is not seen. Each tap keeps one unit from the next, and with tapen low every tap takes
+the centre tap. The combiner keeps the fit's R_eq, capacitors and drive, so only the split of the
+drive among the taps changes.
+
+The MASH 1-1-1 has three 16-bit accumulators, the first seeded with α/2 as mash11's is, and gives
+y = c1 + (c2 − c2[n−1]) + (c3 − 2 c3[n−1] + c3[n−2]) from −3 to +4. It steps on ref's rising
+edges from reset release and reaches the divider through two falling-edge registers, as mash11's
+word does. It takes the case's ratio from the start, refuses dither and is not frozen on loss of
+reference. Its words leave the divider's 7 to 15 below a ratio of 10, and such a run stops with
+the divider's error.
+
 The output's time error is taken at every rising edge of the corrected reference, t_j. With φ the
 ring's phase in cycles and N the mean ratio (n_int + frac/65536, and half an LSB more with
 dither), it is
@@ -431,6 +458,9 @@ design-value fit. The block tests check known answers:
 | oscillator_band_and_gain | a free-running ring at vmid + 0.2 and − 0.15 V gives band (1 + k1 dv + k2 dv²) to 1e-10, alone and in the loop with S2 open, and past vhi a curve that flattens above 0.7 V caps the frequency |
 | divider_period_and_high_time | fbdiv and tap0 repeat every mod cycles and stay high half cycles (tap0 plus the fall delay less the rise delay), and the word that sets each cycle is the one on the load edge, for k = −1 and k = 3 |
 | taps_lag_m_and_2m | tap1 and tap2 follow tap0 by M and 2M cycles for unit 0 to 4, all three are the centre with tapen low, and tap0 comes 0, 1 or 2 cycles after the launching edge as the setup time asks |
+| long_line_units | in a line of 35 taps, tap k follows tap0 by 10 k cycles at unit 2, and by k (10 + 1/3) cycles in thirds whatever the unit, every tap is the centre with tapen low, and an even line, a missing weight and a line longer than its history fail |
+| tuning_gain_scales_offset | with the tuning gain at 1, 2 and 0.5 the ring at vmid + 0.2 V runs at band (1 + g (k1 dv + k2 dv²)) to 1e-10, and a gain of 0 fails |
+| mash_noise_shaping | the order-2 MASH gives mash11's seeded pattern 0, 1, −1, 2, −1, 1, −1, 2 at 0x4000; for five fractions the m-fold running sum of 65536 y − frac, less the seed, is exactly minus the last accumulator (m = 2 and 3), one more sum grows, the mean is the fraction and the output stays within −1 to +2 or −3 to +4, both reached at 12345 |
 | detector_characteristic | V1 matches the closed form to 1 nV at three lags and with uneven taps, the slope is positive, the mssf_pole schedule gives the closed form's centre, K_PD and z_eff, and the loop's own event timing gives the same V1 |
 | ring_noise_spectrum | a spectrum of white FM, flicker FM and a bias filtered at 30 kHz is fitted within 1 dB on and between its grid points, and a free-running ring at 250 MHz synthesizes it within 1 dB from 10 kHz to 10 MHz, while a spectrum 3 dB higher is told apart; too few points, falling frequencies, a negative level and a zigzag that no sum of processes follows fail |
 | tuning_port_step | a vctrl step reaches the port's output after the delay and 1 − 1/e of the way one time constant later, a second change waits for its own delay, the output settles at the last value, and a change out of time order or a read before the committed time fails |
