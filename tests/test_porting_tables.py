@@ -25,6 +25,12 @@ def test_rows_and_their_figures():
     assert "> porting comparison, loop model with the fit tests/cases/model/fit_tt_design.txt, commit 0000000" in text
 
 
+def test_a_row_that_lost_lock_says_where():
+    text = generated()
+    assert "| taps35_cycles | 35 | whole cycles | MASH 1-1 |" in text
+    assert "The row taps35_cycles failed at 10.5 (lock was lost at 10.6424 us)" in text
+
+
 def test_gain_rows_keep_whole_gains_and_the_chosen_one():
     text = generated()
     assert "| 1 | 5.12 | 0.0 |" in text

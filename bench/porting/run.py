@@ -46,9 +46,13 @@ ROWS = (
     ("quarter", "3 taps, MASH 1-1, bandwidth fREF/4", None),
 )
 
+# Rows that show a line which cannot hold lock. A ratio at which the model
+# fails is listed with the row, and the row's figures come from the others.
+MAY_LOSE_LOCK = ("taps35_cycles",)
+
 FIELDS = ("row", "description", "taps", "spacing", "modulator", "loop_gain", "bw_mhz", "peaking_db",
           "jitter_ps", "sweep_jitter_ps", "sweep_jitter_ratio", "frac_spur_dbc", "spur_ratio", "xor_margin_ps",
-          "margin_ratio", "margin_duty", "model_runs", "error")
+          "margin_ratio", "margin_duty", "model_runs", "failed_ratios", "error")
 
 
 def children_cpu_s():
@@ -116,21 +120,29 @@ def measure_row(name, description, keys, fit, seed):
 
     bw, peaking = bandwidth(folder, fit, keys)
     runs = 1
-    spurs, margins, jitters, noisy_at = [], [], [], None
+    spurs, margins, jitters, noisy_at, failed = [], [], [], None, []
     for ratio in SWEEP:
-        quiet = jitter(ratio, noise="none")
-        noisy = jitter(ratio, noise="all")
-        runs += 2
+        try:
+            quiet = jitter(ratio, noise="none")
+            noisy = jitter(ratio, noise="all")
+            skewed = [jitter(ratio, noise="all", duty=duty) for duty in REFIN_DUTIES]
+        except MeasureError as error:
+            if name not in MAY_LOSE_LOCK:
+                raise
+            failed.append(f"{ratio} ({str(error).split(': ')[-1]})")
+            continue
+        finally:
+            runs = len([line for line in (folder / "model.log").read_text().splitlines() if line.startswith("$ ")])
         if ratio == JITTER_RATIO:
             noisy_at = noisy
         jitters.append((need(noisy, "jitter_ps", f"{name} {ratio}"), ratio))
         if ratio != int(ratio):
             spurs.append((need(quiet, "frac_spur_dbc", f"{name} {ratio}"), ratio))
         margins.append((need(noisy, "xor_margin_ps", f"{name} {ratio}"), ratio, 0.5))
-        for duty in REFIN_DUTIES:
-            skewed = jitter(ratio, noise="all", duty=duty)
-            runs += 1
-            margins.append((need(skewed, "xor_margin_ps", f"{name} {ratio} duty {duty}"), ratio, duty))
+        for duty, figures in zip(REFIN_DUTIES, skewed):
+            margins.append((need(figures, "xor_margin_ps", f"{name} {ratio} duty {duty}"), ratio, duty))
+    if noisy_at is None or not spurs:
+        raise MeasureError(f"{name} lost lock at {JITTER_RATIO} or at every fraction: {'; '.join(failed)}")
     spur = max(spurs)
     margin = min(margins)
     return {
@@ -141,7 +153,7 @@ def measure_row(name, description, keys, fit, seed):
         "sweep_jitter_ps": f"{max(jitters)[0]:.3f}", "sweep_jitter_ratio": max(jitters)[1],
         "frac_spur_dbc": f"{spur[0]:.2f}", "spur_ratio": spur[1],
         "xor_margin_ps": f"{margin[0]:.1f}", "margin_ratio": margin[1], "margin_duty": margin[2],
-        "model_runs": runs,
+        "model_runs": runs, "failed_ratios": "; ".join(failed),
     }
 
 
@@ -158,6 +170,9 @@ def markdown(rows, header):
                      f"| {row['sweep_jitter_ps']} at {row['sweep_jitter_ratio']} "
                      f"| {row['frac_spur_dbc']} at {row['spur_ratio']} "
                      f"| {row['xor_margin_ps']} at {row['margin_ratio']} |")
+    for row in rows:
+        if row.get("failed_ratios"):
+            lines.append(f"\n{row['description']}: failed at {row['failed_ratios']}, left out of its figures.")
     return "\n".join(lines) + "\n"
 
 

@@ -86,6 +86,10 @@ def generated(figures, gains):
              "whose run reads:", ""]
     lines += [f"> {comment}" for comment in comments] + [""]
     lines += figures_table(rows) + [""]
+    for row in rows:
+        if row.get("failed_ratios"):
+            lines += [f"The row {row['row']} failed at {row['failed_ratios']}, and its figures are from the other "
+                      "ratios.", ""]
     lines += ["Bandwidth at 10.25 by loop gain (the same run):", ""] + gain_table(sweep, chosen) + ["", END]
     return "\n".join(lines)
 
