@@ -33,8 +33,8 @@ def test_a_row_that_lost_lock_says_where():
 
 def test_gain_rows_keep_whole_gains_and_the_chosen_one():
     text = generated()
-    assert "| 1 | 5.12 | 0.0 |" in text
-    assert "| 6.5 | 24.67 | 16.8 |" in text
+    assert "| 1 | 5.120 | 0.00 |" in text
+    assert "| 6.5 | 24.668 | 16.82 |" in text
     assert "| 8 | no lock and no calfail within 20 us | |" in text
     assert "| 1.5 |" not in text
 
@@ -52,6 +52,13 @@ def test_text_outside_the_markers_is_kept():
 def test_markers_missing_or_out_of_order_fail(document):
     with pytest.raises(tables.TableError):
         tables.replace(document, "block")
+
+
+def test_garbled_gain_fails(tmp_path):
+    garbled = tmp_path / "gain.csv"
+    garbled.write_text(GAINS.read_text().replace("10.682", "ten"))
+    with pytest.raises(tables.TableError, match="ten"):
+        tables.generated(FIGURES, garbled)
 
 
 def test_garbled_or_missing_figures_fail(tmp_path):

@@ -72,8 +72,9 @@ def gain_table(rows, chosen):
         if row.get("error"):
             lines.append(f"| {gain:g} | {row['error']} | |")
         else:
-            lines.append(f"| {gain:g} | {number(row['bw_mhz'], 'bw_mhz'):.2f} "
-                         f"| {number(row['peaking_db'], 'peaking_db'):.1f} |")
+            lines.append(f"| {gain:g} | {row['bw_mhz']} | {row['peaking_db']} |")
+            number(row["bw_mhz"], "bw_mhz")
+            number(row["peaking_db"], "peaking_db")
     return lines
 
 

@@ -374,8 +374,8 @@ lock comes within `timeout_us` (20 µs), or when locked falls or lol rises durin
 | preset | fixed codes and vctrl, mod from mash11, loop released at t = 0, for `periods` | settled_lag_s, freq_error_ppm |
 
 bandwidth and jitter also take four keys for the porting report, which runs them with the 45 nm
-design's filter, modulator and bandwidth. Left out, each key is the product, and the figures are
-exactly those of a run without it.
+design's filter, modulator and bandwidth. Each key's default is the product, and a run given the
+defaults prints exactly what a run without the keys prints.
 
 | Key | Values | Default | Effect |
 |---|---|---|---|
