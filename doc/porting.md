@@ -145,8 +145,8 @@ jitter row is already met (9.13 ps against 15).
 
 ## What was run
 
-Everything in the tables comes from the loop model fitted at tt, on the extracted ring, by the
-model bench (`signoff sim signoff/reissuesynth.toml model --corner tt` at commit d4054da), and
+Everything in the tables comes from the loop model fitted at tt (the extracted ring and the other
+blocks' schematics) by the model bench (`signoff sim signoff/reissuesynth.toml model --corner tt` at commit d4054da), and
 from one `make porting` on that fit at commit 62aea3d with seed 1. The jitter figures carry the
 estimated device noise and are estimates. The spurs come from runs without noise, and no
 random jitter is quoted from those runs. The ss and ff corners, other seeds, the ratios below
