@@ -29,6 +29,13 @@ analog blocks.
 The loop model (`model/`, described in `doc/model.md`) is an event-driven C++ simulator around
 synth_ctrl as Verilator builds it, fitted at each corner from ngspice runs of the blocks.
 
+The [datasheet](doc/datasheet.md) gives what an SoC integrator needs: pins, registers, operating
+conditions, start-up, every row with its figure at each corner, power by block and area. The
+[porting report](doc/porting.md) explains each change from the 45 nm design and runs the filter
+length, the modulator order and the bandwidth both ways in the loop model. The logic's place and
+route is described in [the logic flow document](doc/flow.md), and the planted faults in the note
+[Planted faults](doc/notes/faults.md).
+
 ## The ring
 
 The ring (`spice/ring.spice`, described in `doc/ring.md`) is three current-starved stages, each with
@@ -410,10 +417,18 @@ On a fresh machine two commands do all of the set-up:
 | `make lock` | installs the Python packages, draws and extracts the ring (`make layout`) and runs the locked loop at typical (`lock_int` and `lock_frac` at tt), printing their figures |
 | `make test` | installs the Python packages, builds the loop model and its test programs, and runs the tests (`python3 -m pytest -q tests`) |
 
-`make layout` draws the ring into `build/layout/ring.gds` and extracts it into
-`build/layout/ring.spice`. `make signoff` runs `signoff run signoff/reissuesynth.toml` whole on
-every core, as CI does, and `make plots` redraws the plots in `doc/plots/` from the last tt runs
-of the ring, lock_frac and model benches and from the drawn ring. The tuning curves, the lock transient and the phase noise by source are drawn from
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the ring into `build/layout/ring.gds` and extracts it into `build/layout/ring.spice` |
+| `make flow` | runs synth_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow` reads its slack and route figures) |
+| `make signoff` | runs `signoff run signoff/reissuesynth.toml` whole on every core, as CI does |
+| `make plots` | redraws the plots in `doc/plots/` from the last tt runs of the ring, lock_frac and model benches and from the drawn ring |
+| `make datasheet RUN="clean-clone CI run of <commit>"` | fills `doc/datasheet.md` from `doc/datasheet.in.md` with the row, stretch, power and area tables of a whole sign-off run (`build/signoff/reissuesynth` and `build/signoff/ring`, or `DATASHEET_FROM=<folder>`) |
+| `make porting`, then `make porting-doc` | runs the porting comparison in the loop model at tt into `build/porting/` and copies its tables into `doc/porting.md` (not part of CI) |
+
+The tuning curves, the lock transient and the phase noise by source are drawn from
 the runs of the CI run named under Results. CI (`.ci/run`) installs what it uses, runs the tests,
 prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` and prints its own
 cost.
@@ -424,13 +439,14 @@ cost.
 |---|---|
 | `spice/` | one subcircuit per block, and `synth_core.spice` with the instances |
 | `layout/` | the ring's Magic script and its extraction script |
+| `flow/` | the OpenROAD flow script for synth_ctrl, its settings and constraints |
 | `rtl/` | synth_ctrl and its parts, the MASH 1-1 modulator |
 | `model/` | the C++ loop model around the Verilated synth_ctrl, its measurements and their test programs |
 | `bench/` | the benches, one folder each; `bench/bringup/` holds the behavioural bring-up decks and `bench/crossings/` the crossings configuration, which CI does not run |
 | `measure/` | the measurements the benches use, each with tests in `tests/` |
 | `signoff/` | the sign-off configurations (the synthesizer, and the drawn ring alone), the locked limits and the pending list |
 | `tests/` | the tests of the test command, the logic's testbenches and the planted faults |
-| `doc/` | the design review table, the ring, the control logic, the crossings, design notes and plots |
+| `doc/` | the datasheet and its generator, the porting report, the design review table, the ring, the control logic and its flow, the loop model, the crossings, design notes and plots |
 
 ## Bring-up
 
