@@ -21,21 +21,19 @@ module ref_monitor (
   localparam int STALL_LIMIT = 8;
   localparam int GOOD_LIMIT = 16;
 
-  // 1024 periods of a held oscillator that may run 2 % fast are 10.04 us
-  localparam int HOLD_BITS = 10;
+  // 1024 periods of a held oscillator that may run 2 % fast are 10.04 us.
+  // The ratio counts 2^-16 cycles, so 1024 periods are ratio >> 6 cycles.
+  localparam int HOLD_SHIFT = 6;
+  localparam int LEFT_BITS = 15;
 
   logic [1:0] gray_seen;
   logic [1:0] gray_last;
   logic       changed;
   logic [3:0] stall;
   logic [4:0] good;
-  logic [HOLD_BITS:0] holdover;
+  logic [LEFT_BITS-2:0] hold_cycles;
+  logic signed [LEFT_BITS-1:0] cycles_left;
   logic       holdover_done;
-  logic [20:0] phase;
-  logic [20:0] phase_added;
-  logic [20:0] phase_once;
-  logic [20:0] phase_next;
-  logic [1:0]  elapsed;
 
   sync_bits #(.WIDTH(2), .FALLING(1'b1)) ref_sync (
       .clk  (fbdiv),
@@ -45,7 +43,6 @@ module ref_monitor (
   );
 
   assign changed = gray_seen != gray_last;
-  assign holdover_done = holdover[HOLD_BITS];
   assign ref_ok = good == 5'(GOOD_LIMIT);
 
   // edge and stall counts
@@ -70,30 +67,27 @@ module ref_monitor (
         good <= good + 1'b1;
     end
 
-  // Holdover time in reference periods. The frozen modulus makes each fbdiv
-  // cycle mod/ratio periods long, anything from 0.78 to 1.25 periods, so the
-  // cycles are weighed by it. mod and ratio hold still while lor is up.
-  assign phase_added = phase + {1'b0, mod, 16'd0};
-  assign phase_once = phase_added >= {1'b0, ratio} ? phase_added - {1'b0, ratio} : phase_added;
-  assign phase_next = phase_once >= {1'b0, ratio} ? phase_once - {1'b0, ratio} : phase_once;
-  assign elapsed = {1'b0, phase_added >= {1'b0, ratio}} + {1'b0, phase_once >= {1'b0, ratio}};
+  // Holdover time. The frozen modulus makes each fbdiv cycle mod/ratio
+  // reference periods long, anything from 0.78 to 1.25 periods, so the timer
+  // counts oscillator cycles, mod for each fbdiv cycle, down from 1024 ratios
+  // (rounded up) and ends when it passes zero. mod and ratio hold still while
+  // lor is up. The count is kept one short, so that the end is its sign bit
+  // and no comparison lies on the fbdiv cycle, which is tight at the slow corner.
+  assign hold_cycles = (LEFT_BITS - 1)'((ratio + 20'((1 << HOLD_SHIFT) - 1)) >> HOLD_SHIFT);
+  assign holdover_done = cycles_left[LEFT_BITS-1];
 
   // flag and holdover
   always_ff @(negedge fbdiv or negedge rst_n)
     if (!rst_n) begin
-      lor      <= 1'b0;
-      holdover <= '0;
-      phase    <= '0;
+      lor         <= 1'b0;
+      cycles_left <= '0;
     end else if (!lor) begin
-      holdover <= '0;
-      phase    <= '0;
+      cycles_left <= $signed({1'b0, hold_cycles}) - 1'sd1;
       if (!changed && stall == 4'(STALL_LIMIT - 1))
         lor <= 1'b1;
     end else begin
-      if (!holdover_done) begin
-        holdover <= holdover + {{(HOLD_BITS - 1){1'b0}}, elapsed};
-        phase    <= phase_next;
-      end
+      if (!holdover_done)
+        cycles_left <= cycles_left - $signed({(LEFT_BITS - 4)'(0), mod});
       if (holdover_done && ref_ok && permit)
         lor <= 1'b0;
     end

@@ -107,11 +107,14 @@ module synth_seq (
   logic [1:0]  best_range;
   logic [7:0]  code_fast;
   logic        have_fast;
-  logic signed [25:0] error_fast;
+  logic [25:0] error_fast;
   logic [7:0]  code_slow;
-  logic signed [25:0] error_slow;
+  logic [25:0] error_slow;
   logic        extra;
+  logic        count_in_range;
+  logic [23:0] count_scaled;
   logic signed [25:0] count_error;
+  logic signed [25:0] count_shortfall;
   logic [25:0] count_error_abs;
   logic [9:0]  count_periods;
   logic [7:0]  trial_next;
@@ -149,10 +152,22 @@ module synth_seq (
 
   // count error in 2^-16 cycles per reference period
   assign count_periods = state == RANGE ? 10'(RANGE_PERIODS) : 10'(CAP_PERIODS);
-  assign count_error = state == RANGE
-      ? $signed({2'b00, cnt, 12'd0}) - $signed({6'd0, ratio})
-      : $signed({4'd0, cnt, 10'd0}) - $signed({6'd0, ratio});
-  assign count_error_abs = count_error < 0 ? 26'(-count_error) : 26'(count_error);
+  // The error and its negative are formed side by side, so that no negation
+  // follows the subtraction on the path into the search (tight at the slow
+  // corner). The stored errors are magnitudes for the same reason, and the
+  // count's length comes from a flop rather than from decoding the state. The
+  // error is only read at the end of a count, when that flop has long caught
+  // up with the state.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      count_in_range <= 1'b0;
+    else
+      count_in_range <= state == RANGE;
+
+  assign count_scaled = count_in_range ? {cnt, 12'd0} : {2'b00, cnt, 10'd0};
+  assign count_error = $signed({2'b00, count_scaled}) - $signed({6'd0, ratio});
+  assign count_shortfall = $signed({6'd0, ratio}) - $signed({2'b00, count_scaled});
+  assign count_error_abs = count_error[25] ? 26'(count_shortfall) : 26'(count_error);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -337,10 +352,10 @@ module synth_seq (
                 if (count_error > 0) begin
                   code_fast  <= cap;
                   have_fast  <= 1'b1;
-                  error_fast <= count_error;
+                  error_fast <= count_error_abs;
                 end else begin
                   code_slow  <= cap;
-                  error_slow <= count_error;
+                  error_slow <= count_error_abs;
                 end
                 if (step != 0) begin
                   cap  <= trial_next;
@@ -351,7 +366,7 @@ module synth_seq (
                     state   <= FAIL;
                     calfail <= 1'b1;
                   end else if (cap + 1'b1 == code_slow) begin
-                    cap   <= nearer(cap, count_error, code_slow, error_slow);
+                    cap   <= nearer(cap, count_error_abs, code_slow, error_slow);
                     state <= CENTRE;
                     timer <= '0;
                   end else begin
@@ -364,7 +379,7 @@ module synth_seq (
                   cap   <= 8'd0;
                   extra <= 1'b1;
                 end else begin
-                  cap   <= nearer(code_fast, error_fast, cap, count_error);
+                  cap   <= nearer(code_fast, error_fast, cap, count_error_abs);
                   state <= CENTRE;
                   timer <= '0;
                 end
@@ -373,12 +388,12 @@ module synth_seq (
                   state   <= FAIL;
                   calfail <= 1'b1;
                 end else begin
-                  cap   <= nearer(8'd0, count_error, code_slow, error_slow);
+                  cap   <= nearer(8'd0, count_error_abs, code_slow, error_slow);
                   state <= CENTRE;
                   timer <= '0;
                 end
               end else begin
-                cap   <= nearer(code_fast, error_fast, cap, count_error);
+                cap   <= nearer(code_fast, error_fast, cap, count_error_abs);
                 state <= CENTRE;
                 timer <= '0;
               end
@@ -468,13 +483,10 @@ module synth_seq (
   end
 
   function automatic logic [7:0] nearer(input logic [7:0] fast_code,
-                                        input logic signed [25:0] fast_error,
+                                        input logic [25:0] fast_error,
                                         input logic [7:0] slow_code,
-                                        input logic signed [25:0] slow_error);
-    logic [25:0] fast_abs, slow_abs;
-    fast_abs = fast_error < 0 ? 26'(-fast_error) : 26'(fast_error);
-    slow_abs = slow_error < 0 ? 26'(-slow_error) : 26'(slow_error);
-    return slow_abs < fast_abs ? slow_code : fast_code;
+                                        input logic [25:0] slow_error);
+    return slow_error < fast_error ? slow_code : fast_code;
   endfunction
 
 endmodule

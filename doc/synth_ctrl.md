@@ -130,7 +130,7 @@ lor acts at once, from the fbdiv domain:
 
 The freeze flag is released on the second ref edge after lor falls. lor rises only after eight fbdiv cycles without a ref edge, so its asynchronous set never meets a ref edge unless ref runs below an eighth of its rate.
 
-lor falls, and a new search starts, only when three things hold: the holdover has lasted 1024 reference periods, ref has been back for 16 good cycles, and a restart is permitted. In holdover the divider keeps the frozen word, so fbdiv can run up to 28 % fast or 20 % slow against the reference (8.99 with a frozen 7, 8.0 with a frozen 10). The holdover timer therefore adds mod/N reference periods for each fbdiv cycle, and 1024 periods of an oscillator held within 2 % are at least 10.04 µs. A restart is permitted once clkout is on the reference (selsyn low) or RESTART_ALLOW is set.
+lor falls, and a new search starts, only when three things hold: the holdover has lasted 1024 reference periods, ref has been back for 16 good cycles, and a restart is permitted. In holdover the divider keeps the frozen word, so fbdiv can run up to 28 % fast or 20 % slow against the reference (8.99 with a frozen 7, 8.0 with a frozen 10). The holdover timer therefore counts oscillator cycles rather than fbdiv cycles. It starts from 1024·N, rounded up, and takes mod away on each fbdiv cycle, so it ends after exactly 1024 reference periods of the held oscillator, which are at least 10.04 µs for an oscillator held within 2 %. A restart is permitted once clkout is on the reference (selsyn low) or RESTART_ALLOW is set.
 
 clkout gets onto the reference in two ways. Software can clear OUTSEL, and selsyn then falls on the next ref edge, and outbuf's glitch-free switch moves clkout across once its synchronizers have seen both clocks. The sequencer also drops selsyn by itself at the start of every search, so clkout is never on a searching oscillator. With OUTSEL set, selsyn rises again once the loop has locked. Note that with ref gone, clkout can only stay on the held oscillator, which is why holdover never switches it.
 
@@ -194,7 +194,7 @@ Each clock and each clock edge has its own reset synchronizer (ref, fbdiv rising
 
 ## Verification
 
-The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3789 generic cells, 652 of them flip-flops, before mapping to sky130hd).
+The logic is clean under `verilator --lint-only -Wall`, and Yosys reads it with read_slang and synthesises it with no latch (3580 generic cells, 635 of them flip-flops, before mapping to sky130hd).
 
 `bench/reset` is the reset test (bench `reset`, row logic_reset). It runs the clocks, drives every input to a fixed level, applies rst_n and presetn, reads every register once and prints `unknown_outputs`, the number of output bits that were ever X or Z from the assertion of reset onwards. It reads 0 (`signoff sim signoff/reissuesynth.toml reset --corner tt`, logic simulation in Icarus).
 
