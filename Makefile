@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reissuesynth.toml
 
-.PHONY: all deps lock test plots signoff clean model model-tests layout
+.PHONY: all deps lock test plots signoff clean model model-tests layout flow
 
 all: test
 
@@ -34,6 +34,10 @@ plots: deps layout
 	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
 	$(PYTHON) bench/model/plot.py build/signoff/reissuesynth.sim.model/spec/model/tt doc/plots/phase_noise.png \
 	  "Ring phase noise by source at 10.25, tt (loop model with estimated device noise, schematic)"
+
+# the logic through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh build/flow
 
 signoff: deps model layout
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
