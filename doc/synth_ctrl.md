@@ -188,7 +188,7 @@ Writing NINT and then FRACTION passes through an intermediate ratio (8.25 on the
 | vco | ref | cnt[11:0] | read one period after cnten falls, when the counter has stopped |
 | ref phases | ref | rcslow, vchi, vclo | clocked comparators latched near the falling edge of ref, taken by one flop on the next rising edge |
 
-The last three rows and the held word of `cdc_mirror` are paths that static timing must not time, so the flow's constraints must name them as false paths. The falling-edge flops give half-period paths on ref (5 ns at 100 MHz).
+The flow's constraints take the last three rows as follows (Logic flow, Crossings and Ports). mod and N into the holdover timer are false paths, cnt[11:0] is bounded to one reference period without a hold check, and the comparators are timed from ref's falling edge. Every path between two clocks, the held word of `cdc_mirror` among them, is bounded to the shorter of the two periods. The falling-edge flops give half-period paths on ref (5 ns at 100 MHz).
 
 Each clock and each clock edge has its own reset synchronizer (ref, fbdiv rising, fbdiv falling, PCLK). The PCLK domain takes rst_n and presetn together. A domain whose clock is not running stays in reset, with every flop at its reset value.
 
