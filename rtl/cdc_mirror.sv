@@ -1,6 +1,8 @@
 // Copies a word into another clock domain whenever it changes. A toggle
 // request and its returned acknowledge guard a held copy, so the reader only
 // ever takes a word that has been stable for two of its own clock cycles.
+// The held copy and the take strobe are also given to the reader, which may
+// compare the incoming word with the present one in flops enabled by the take.
 
 `timescale 1ns / 1ps
 
@@ -13,7 +15,9 @@ module cdc_mirror #(
     input  logic [WIDTH-1:0] src_data,
     input  logic             dst_clk,
     input  logic             dst_rst_n,
-    output logic [WIDTH-1:0] dst_data
+    output logic [WIDTH-1:0] dst_data,
+    output logic [WIDTH-1:0] dst_next,
+    output logic             dst_take
 );
 
   logic [WIDTH-1:0] held;
@@ -40,6 +44,9 @@ module cdc_mirror #(
     end
 
   // destination side
+  assign dst_next = held;
+  assign dst_take = request_seen != acknowledge;
+
   sync_bits req_sync (
       .clk  (dst_clk),
       .rst_n(dst_rst_n),
@@ -51,7 +58,7 @@ module cdc_mirror #(
     if (!dst_rst_n) begin
       dst_data    <= RESET_VALUE;
       acknowledge <= 1'b0;
-    end else if (request_seen != acknowledge) begin
+    end else if (dst_take) begin
       dst_data    <= held;
       acknowledge <= request_seen;
     end

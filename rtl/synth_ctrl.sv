@@ -121,6 +121,8 @@ module synth_ctrl (
   logic        band_override_r;
   logic [1:0]  range_override_r;
   logic [7:0]  cap_override_r;
+  logic [CONFIG_BITS-1:0] config_next;
+  logic        config_take;
 
   cdc_mirror #(
       .WIDTH      (CONFIG_BITS),
@@ -133,7 +135,9 @@ module synth_ctrl (
       .dst_clk  (ref_clk),
       .dst_rst_n(ref_rst_n),
       .dst_data ({enable_r, dither_r, centre_only_r, outsel_r, band_override_r,
-                  range_override_r, cap_override_r, n_int_r, frac_r})
+                  range_override_r, cap_override_r, n_int_r, frac_r}),
+      .dst_next (config_next),
+      .dst_take (config_take)
   );
 
   // ratio
@@ -230,7 +234,8 @@ module synth_ctrl (
       .range_override(range_override_r),
       .cap_override  (cap_override_r),
       .ratio         (ratio),
-      .ratio_last    (ratio_last),
+      .ratio_next    (config_next[19:0]),
+      .ratio_take    (config_take),
       .rcslow        (rcslow),
       .vchi          (vchi),
       .vclo          (vclo),
@@ -276,7 +281,9 @@ module synth_ctrl (
       .src_data ({state, seq_locked, lol, calfail, trim, range, cap, last_count}),
       .dst_clk  (pclk),
       .dst_rst_n(apb_rst_n),
-      .dst_data (status_p)
+      .dst_data (status_p),
+      .dst_next (),
+      .dst_take ()
   );
 
   // loss of reference

@@ -20,7 +20,8 @@ module synth_seq (
     input  logic [1:0]  range_override,
     input  logic [7:0]  cap_override,
     input  logic [19:0] ratio,
-    input  logic [19:0] ratio_last,
+    input  logic [19:0] ratio_next,
+    input  logic        ratio_take,
 
     // analog core
     input  logic        rcslow,
@@ -111,7 +112,7 @@ module synth_seq (
   logic [7:0]  code_slow;
   logic [25:0] error_slow;
   logic        extra;
-  logic        count_in_range;
+  logic [23:0] count_target;
   logic [23:0] count_scaled;
   logic signed [25:0] count_error;
   logic signed [25:0] count_shortfall;
@@ -120,8 +121,12 @@ module synth_seq (
   logic [7:0]  trial_next;
 
   // new ratio
+  logic        ratio_took;
+  logic        ratio_moved;
+  logic        ratio_near;
+  logic [20:0] ratio_lowest;
+  logic [20:0] ratio_highest;
   logic        ratio_changed;
-  logic [19:0] ratio_step;
   logic        ratio_held;
   logic        trimmed;
 
@@ -141,32 +146,63 @@ module synth_seq (
       {rcslow_q, vchi_q, vclo_q} <= {rcslow, vchi, vclo};
 
   // new ratio, held by the tracker or searched for
-  assign ratio_changed = ratio != ratio_last;
-  assign ratio_step = ratio > ratio_last ? ratio - ratio_last : ratio_last - ratio;
-  assign ratio_held = state == LOCKED && ratio_step <= (ratio_last >> TRACK_REACH_SHIFT);
+  // The test is made on the word that the mirror is about to hand over, so
+  // that the sequencer reads two flops in the period the new ratio arrives.
+  // Testing the delivered word against its predecessor fed every register's
+  // enable through a 20-bit subtraction, which missed setup at the slow corner.
+  // The tracker's reach is kept as registered bounds. They lag the ratio by a
+  // period, and the mirror never takes two words within two periods.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ratio_lowest  <= '0;
+      ratio_highest <= '0;
+    end else begin
+      ratio_lowest  <= 21'(ratio) - 21'(ratio >> TRACK_REACH_SHIFT);
+      ratio_highest <= 21'(ratio) + 21'(ratio >> TRACK_REACH_SHIFT);
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ratio_took  <= 1'b0;
+      ratio_moved <= 1'b0;
+      ratio_near  <= 1'b0;
+    end else begin
+      ratio_took <= ratio_take;
+      if (ratio_take) begin
+        ratio_moved <= ratio_next != ratio;
+        ratio_near  <= 21'(ratio_next) >= ratio_lowest && 21'(ratio_next) <= ratio_highest;
+      end
+    end
+
+  assign ratio_changed = ratio_took && ratio_moved;
+  assign ratio_held = state == LOCKED && ratio_near;
   assign trimmed = state == RANGE || state == CAP || state == CENTRE || state == TAPS
                    || state == LOCKED;
 
   // vclo periods less vchi periods in the tracking window, this one included
   assign track_net_next = track_net + (vclo_q ? 10'sd1 : 10'sd0) - (vchi_q ? 10'sd1 : 10'sd0);
 
-  // count error in 2^-16 cycles per reference period
+  // count error in 2^-16 cycles per reference period, times 4 in the cap search
   assign count_periods = state == RANGE ? 10'(RANGE_PERIODS) : 10'(CAP_PERIODS);
   // The error and its negative are formed side by side, so that no negation
   // follows the subtraction on the path into the search (tight at the slow
-  // corner). The stored errors are magnitudes for the same reason, and the
-  // count's length comes from a flop rather than from decoding the state. The
-  // error is only read at the end of a count, when that flop has long caught
-  // up with the state.
+  // corner). The stored errors are magnitudes for the same reason.
+  // The count's length is applied to the target rather than to the count, so
+  // the count enters the subtraction without a shift. The target is the ratio
+  // for a 16-period count and four times the ratio for a 64-period one, so a
+  // cap count's error is four times as large, which changes no comparison,
+  // since errors are only compared within one search step. The target lags the
+  // state and the ratio by a period. It is only read at the end of a count,
+  // and a new ratio would have restarted the search by then.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      count_in_range <= 1'b0;
+      count_target <= '0;
     else
-      count_in_range <= state == RANGE;
+      count_target <= state == RANGE ? {4'd0, ratio} : {2'd0, ratio, 2'd0};
 
-  assign count_scaled = count_in_range ? {cnt, 12'd0} : {2'b00, cnt, 10'd0};
-  assign count_error = $signed({2'b00, count_scaled}) - $signed({6'd0, ratio});
-  assign count_shortfall = $signed({6'd0, ratio}) - $signed({2'b00, count_scaled});
+  assign count_scaled = {cnt, 12'd0};
+  assign count_error = $signed({2'b00, count_scaled}) - $signed({2'b00, count_target});
+  assign count_shortfall = $signed({2'b00, count_target}) - $signed({2'b00, count_scaled});
   assign count_error_abs = count_error[25] ? 26'(count_shortfall) : 26'(count_error);
 
   always_ff @(posedge clk or negedge rst_n)
