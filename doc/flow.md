@@ -17,7 +17,19 @@ The second line is the bench `flow` (`bench/flow/run.py`). It runs the flow in i
 
 Each clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The setup figure also covers refdcc's 1 % duty error, which takes 0.1 ns off the half-period paths of ref's falling-edge flops. A 5 % derate is applied early and late, to cells and nets alike (`set_timing_derate -early 0.95` and `-late 1.05`). Clocks are ideal until the tree is built and propagated after it.
 
-Note that fbdiv runs faster than 7.5 ns during an open-loop band search, up to about 2.9 ns (2.4 GHz and modulus 7). Only the loss-of-reference monitor's stall count and the fbdiv count act then, and they are not timed at that rate.
+## fbdiv during a band search
+
+During a band search the loop is open, and fbdiv runs at the trial band's frequency divided by the modulus. The loss-of-reference monitor is not held then. ref_monitor has no enable, and lor freezes the sequencer in the search just as in lock (the directed tests and the logic bench drop ref in the range and cap steps). So the stall count, the good count and lor must work at the search rate. After a loss in the search the holdover timer counts at it too, because hold keeps the trial band.
+
+The ring that sets this rate shares the logic's process and temperature, so its fastest band goes with the fast Liberty corner. The ring's cover reaches 2.27 GHz at ff, 3.1 ns at modulus 7, and 1.27 GHz at ss, 5.5 ns (cover bench on the extracted ring, clean-clone CI of e91bca9, as given in Ring oscillator and bias, Results). These are the tops of the covers, at cap 0 and vhi, and the search's trials sit at vmid and at cap 128 or near the target, so they run slower. We timed the routed block of the run under Figures with a copy of the SDC whose only change is fbdiv's period (OpenSTA on the flow's extracted parasitics, scratch runs outside the bench).
+
+| fbdiv period | Corner | Worst setup slack | Where |
+|---|---|---|---|
+| 2.9 ns | fast | 0.461 ns | lor and hold ports, with 0.85 ns left in the holdover timer |
+| 2.9 ns | slow | -4.009 ns | holdover timer, and the good count misses by 0.55 ns |
+| 5.5 ns | slow | -1.409 ns | holdover timer, with 1.74 ns or more left everywhere else (the lor port) |
+
+At the fast corner the whole block meets 2.9 ns outright. The SDC keeps fbdiv at 7.5 ns all the same, because one SDC serves both corners and the flow repairs them together, so a 2.9 ns clock would also time the slow logic against a fast ring that cannot occur with it. At the slow corner the holdover timer's subtraction misses the slow ring's top rate by 1.41 ns. That matters only in a holdover that starts during a search, and only if a trial band runs near the top of the cover, which we have not measured. It is left open.
 
 ## Ports
 
@@ -34,11 +46,11 @@ Inputs are driven by a sky130_fd_sc_hd__buf_4 and every output carries 10 fF. Bu
 | hold, lor | fbdiv falling | 1.5, 0 ns | launched on fbdiv's falling edge and read without a clock |
 | rst_n, presetn | none | false path | asserted asynchronously, released through reset_sync in each domain |
 
-The bound on cnt is a whole reference period from the edge that reads it. vcocnt stops some time after cnten falls, one period before that edge, and its stop time is not taken off the bound, which should be shortened once the vcocnt bench gives it.
+The bound on cnt is a whole reference period from the edge that reads it. vcocnt stops some time after cnten falls, one period before that edge. Its stop time is not taken off the bound, because the vcocnt bench reads the count 20 ns after cnten falls and does not measure when the last bit settles.
 
 ## Crossings
 
-Every path between two of the clocks ends on one of the RTL's crossing blocks. sync_bits is a two-flop synchronizer, gray_counter gives a Gray word that changes one bit at a time, reset_sync releases a reset on the second edge of its own clock, and cdc_mirror holds a word still behind a toggle handshake until the reader has taken it. So no crossing is timed as a synchronous path, and none is left unbounded either. Each direction between two clocks gets `set_max_delay -ignore_clock_latency` of the shorter of the two periods, which keeps the skew across a Gray word under one sample and a mirrored word settled long before it is taken, and `set_false_path -hold`.
+Every path between two of the clocks ends on one of the RTL's crossing blocks. sync_bits is a two-flop synchronizer, gray_counter gives a Gray word that changes one bit at a time, reset_sync releases a reset on the second edge of its own clock, and cdc_mirror holds a word still behind a toggle handshake until the reader has taken it. So no crossing is timed as a synchronous path, and none is left unbounded either. The sequencer tests a new ratio on config_mirror's held word, in flops enabled by the mirror's take strobe, so that path is a crossing from pclk like the mirrored word itself. Each direction between two clocks gets `set_max_delay -ignore_clock_latency` of the shorter of the two periods, which keeps the skew across a Gray word under one sample and a mirrored word settled long before it is taken, and `set_false_path -hold`.
 
 Two paths are false as well. The holdover timer reads mod and the held ratio (ratio_out) only while lor is set, when ref has stopped or the ref domain is frozen, so neither moves then. Both are named by their registers (`mod[*]`, `ratio_out[*]`) into the fbdiv clock. The resets are the other (see Ports).
 
@@ -62,22 +74,22 @@ The slow Liberty corner is at 1.60 V and 100 °C, below the specification's 1.71
 
 The bench reads route_violations from the detailed router's log (the count of its last iteration, checked against its DRC report). For each corner it then runs `bench/flow/sta.tcl` in a fresh openroad session with that corner's Liberty alone, the final database (`6_final.odb`), the SDC with the tree built and the SPEF that the flow extracts from the routed wires, and prints the worst setup and hold slack. cell_count and area_um2 are the routed cells that drive a signal, which leaves out taps, fill, decaps and antenna diodes.
 
-The figures below are from `signoff sim signoff/reissuesynth.toml flow --corner tt` on commit fe018d9 (extracted layout, OpenRCX parasitics of the routed wires). The rows hold each slack to at least 0 and the violations to 0.
+The figures below are from `signoff sim signoff/reissuesynth.toml flow --corner tt` on the files of commit 54435a2 (extracted layout, OpenRCX parasitics of the routed wires). The run was made in a copy of the tree just before the commit, with the RTL, flow and bench files byte for byte the same. The rows hold each slack to at least 0 and the violations to 0.
 
 | Figure | Value | Row |
 |---|---|---|
 | route_violations | 0 | logic_route, met |
-| setup_slack_slow_ns | -0.340 | logic_setup_slow, missed |
-| hold_slack_slow_ns | 0.206 | logic_hold_slow, met |
-| setup_slack_fast_ns | 1.813 | logic_setup_fast, met |
-| hold_slack_fast_ns | 0.091 | logic_hold_fast, met |
-| cell_count | 4461 | |
-| area_um2 | 46500 | |
+| setup_slack_slow_ns | 0.011 | logic_setup_slow, met |
+| hold_slack_slow_ns | 0.188 | logic_hold_slow, met |
+| setup_slack_fast_ns | 1.821 | logic_setup_fast, met |
+| hold_slack_fast_ns | 0.071 | logic_hold_fast, met |
+| cell_count | 4252 | |
+| area_um2 | 43470 | |
 
-The die is 309.6 µm square, with 87400 µm² of core, and the flow reports 47900 µm² of placed cells, 55 % of the core. The router needed five iterations to reach no violations. The run took 18.1 minutes of wall time and 18.1 CPU minutes, most of it in global routing (5.7 minutes, pin access and repair) and detailed routing (9.5 minutes).
+The die is 307.9 µm square, and the flow reports 45026 µm² of placed cells, 49 % of the core. The router needed five iterations to reach no violations. The flow took about 12.5 CPU minutes, most of it in global routing (2.9 minutes) and detailed routing (8.3 minutes).
 
-The setup miss at the slow corner is in the band search. Every failing path starts at the ratio as cdc_mirror delivers it to the ref domain (`config_mirror.dst_data`) and ends in the sequencer (last_count, timer, best_error). One group goes through the test for a new ratio, which compares ratio with ratio_last, measures the step and then selects between the restart branches, so it reaches every register's enable in the same period. The other goes through the count error, a 26-bit subtraction, its magnitude and the comparison with the best error. The note on the slow-corner setup paths gives the attempts so far and the next step. The slow Liberty is at 1.60 V, below the product's lowest supply of 1.71 V.
+The slow corner now meets setup by only 0.011 ns, and the worst paths are no longer in the band search. They are the half and mod ports, launched on ref's falling edge by set flops with 1.2 ns from clock to output, against a budget of 3 ns to the divider's retiming point. The band search keeps 0.47 ns on the test of the tracker's reach, from config_mirror's held word, and 0.54 ns from cnt into cap. The note on the slow-corner setup paths gives the changes and the attempt that was not kept. The slow Liberty is at 1.60 V, below the product's lowest supply of 1.71 V.
 
 ## Not run
 
-The logic bench was not rerun after the changes to ref_monitor and synth_seq for timing. Both keep the behaviour cycle for cycle (the note on the slow-corner setup paths gives the checks), the directed Icarus tests and the reset test pass, and `make test` passes. No gate-level simulation of the routed netlist, DRC or LVS of the GDS was run, and signoff's block checks (equivalence, crossings, timing with its own extraction) do not apply to this configuration, which is of kind models.
+The logic bench (`signoff sim signoff/reissuesynth.toml logic --corner tt`, loop model with the schematic fit) ran on the RTL of commit fdb7671 and again on that of 54435a2, and passed all 44 cases both times. Every case printed the same line in both runs. The cold starts locked in 8.38 to 8.43 µs, and the 2 µs dropout in lock held lor from 10.53 to 20.76 µs, a holdover of 10.23 µs, before the search restarted. The directed Icarus tests, the reset test and `make test` pass. No gate-level simulation of the routed netlist, DRC or LVS of the GDS was run, and signoff's block checks (equivalence, crossings, timing with its own extraction) do not apply to this configuration, which is of kind models.

@@ -177,7 +177,7 @@ Writing NINT and then FRACTION passes through an intermediate ratio (8.25 on the
 
 | From | To | Signals | How it is made safe |
 |---|---|---|---|
-| PCLK | ref | ENABLE, DITHER, CENTRE_ONLY, OUTSEL, band override, NINT, FRACTION | `cdc_mirror`. The word is held in a PCLK register and a toggle request crosses through two ref flops. The ref side then takes the whole word and returns the toggle as an acknowledge, and the held word changes only after the acknowledge is back, so the fraction always arrives whole. |
+| PCLK | ref | ENABLE, DITHER, CENTRE_ONLY, OUTSEL, band override, NINT, FRACTION | `cdc_mirror`. The word is held in a PCLK register and a toggle request crosses through two ref flops. The ref side then takes the whole word and returns the toggle as an acknowledge, and the held word changes only after the acknowledge is back, so the fraction always arrives whole. The sequencer also compares the held word with the present ratio in flops enabled by the take, to test a new ratio. |
 | ref | PCLK | state, locked, lol, calfail, trim, range, cap, last count | `cdc_mirror` in the other direction, refreshed whenever the word changes |
 | fbdiv | PCLK | lor, REF_OK | two PCLK flops each, as the bits are independent |
 | PCLK | fbdiv | RESTART_ALLOW | two flops on the falling edge of fbdiv |
