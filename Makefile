@@ -12,7 +12,7 @@ all: test
 deps: build/.deps
 
 build/.deps: requirements.txt
-	@for tool in ngspice iverilog vvp verilator magic netgen klayout $(CXX) $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp verilator magic netgen klayout openroad yosys $(CXX) $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
