@@ -43,12 +43,14 @@ signoff: deps model layout
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
 
 # doc/datasheet.md from a whole sign-off run, named by RUN="clean-clone CI run of <commit>";
-# DATASHEET_FROM points it at another run's build folder
+# DATASHEET_FROM points it at another run's build folder; power by block comes from
+# signoff sim of power_blocks at tt (POWER_LOG, named by POWER_RUN)
 DATASHEET_FROM ?= build/signoff/reissuesynth
 
 datasheet: deps
 	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="..."'; exit 1; }
-	$(PYTHON) doc/datasheet.py $(DATASHEET_FROM) --run "$(RUN)"
+	@test -n "$(POWER_RUN)" || { echo 'name the power_blocks run: POWER_RUN="..."'; exit 1; }
+	$(PYTHON) doc/datasheet.py $(DATASHEET_FROM) --run "$(RUN)" --power-run "$(POWER_RUN)" $(if $(POWER_LOG),--power-log $(POWER_LOG))
 
 # the porting comparison at tt on the model bench's fit, which it makes first if
 # it is missing; not part of CI

@@ -293,8 +293,8 @@ def need(figures, name, path):
     return figures[name]
 
 
-def power_table(folder, run, partial):
-    path = folder / "spec" / "power" / "tt" / "command.log"
+def power_table(path, run, partial):
+    path = pathlib.Path(path)
     if partial and not path.is_file():
         return f"Power by block is {NOT_IN_RUN} ({path} is missing)."
     figures = log_figures(path)
@@ -310,7 +310,7 @@ def power_table(folder, run, partial):
         lines.append([f"all on {supply}", supply, f"{share:.3f}", f"{100 * share / total:.1f}"])
     lines.append(["supply pins (total_mw)", "vdda and vddd", f"{total:.3f}", "100.0"])
     return markdown_table(["Block", "Supply", "Power (mW)", "Share (%)"], lines) + (
-        f"\n\nFrom the `power` bench at tt (transistor loop run + extracted ring) in {run}.")
+        f"\n\nFrom the `power_blocks` bench at tt (transistor loop run + extracted ring) in {run}.")
 
 
 def area_table(folder, run, ring_report, partial):
@@ -381,8 +381,11 @@ def fill(template, markers):
     return text
 
 
-def generate(folder, run, config_path=CONFIG, template=TEMPLATE, ring_report=None, partial=False, root=ROOT):
+def generate(folder, run, config_path=CONFIG, template=TEMPLATE, ring_report=None, partial=False, root=ROOT,
+             power_log=None, power_run=None):
     folder = pathlib.Path(folder)
+    if power_log is None:
+        power_log = folder.parent / "reissuesynth.sim.power_blocks" / "spec" / "power_blocks" / "tt" / "command.log"
     if not run.strip():
         raise DatasheetError("the run's name is empty")
     if ring_report is None:
@@ -401,7 +404,7 @@ def generate(folder, run, config_path=CONFIG, template=TEMPLATE, ring_report=Non
         "rows": lambda: rows_table(config, values, statuses, partial, stretch=False),
         "stretch": lambda: rows_table(config, values, statuses, partial, stretch=True),
         "cold_start": lambda: cold_start_text(config, values, partial),
-        "power": lambda: power_table(folder, run, partial),
+        "power": lambda: power_table(power_log, power_run or run, partial),
         "area": lambda: area_table(folder, run, ring_report, partial),
     }
     return fill(template_text, markers)
@@ -412,12 +415,16 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=RUN_FOLDER, help="the run's build folder")
     parser.add_argument("--run", required=True, help="name of the run, printed beside every figure")
     parser.add_argument("--ring-report", help="the ring's report.json (default: ring/report.json beside folder)")
+    parser.add_argument("--power-log", help="the power_blocks bench's command log (default: its signoff sim "
+                        "folder beside folder)")
+    parser.add_argument("--power-run", help="name of the power_blocks run (default: the run's name)")
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--partial", action="store_true",
                         help="mark rows and files that the run lacks instead of failing")
     args = parser.parse_args(argv)
     try:
-        text = generate(args.folder, args.run, ring_report=args.ring_report, partial=args.partial)
+        text = generate(args.folder, args.run, ring_report=args.ring_report, partial=args.partial,
+                        power_log=args.power_log, power_run=args.power_run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -12,11 +12,16 @@ SPEC.loader.exec_module(datasheet)
 DatasheetError = datasheet.DatasheetError
 
 
+POWER_FOLDER = "reissuesynth.sim.power_blocks"
+POWER_LOG = f"{POWER_FOLDER}/spec/power_blocks/tt/command.log"
+
+
 @pytest.fixture
 def case(tmp_path):
     """A copy of the known run, ring report and template, which a test may damage."""
     shutil.copytree(CASES / "run", tmp_path / "run")
     shutil.copytree(CASES / "ring", tmp_path / "ring")
+    shutil.copytree(CASES / POWER_FOLDER, tmp_path / POWER_FOLDER)
     shutil.copy(CASES / "template.md", tmp_path / "template.md")
     return tmp_path
 
@@ -145,7 +150,7 @@ def test_garbled_table_line_and_status_fail(case):
         generate(case)
 
 
-@pytest.mark.parametrize("path", ["run/spec/values.csv", "run/spec/table.md", "run/spec/power/tt/command.log",
+@pytest.mark.parametrize("path", ["run/spec/values.csv", "run/spec/table.md", POWER_LOG,
                                   "run/spec/flow/tt/command.log", "ring/report.json", "template.md"])
 def test_missing_file_fails_naming_it(case, path):
     (case / path).unlink()
@@ -161,7 +166,7 @@ def test_missing_file_fails_naming_it(case, path):
     ("total_mw = 12.2431\n", "", "no total_mw"),
 ])
 def test_garbled_power_log_fails(case, old, new, message):
-    edit(case / "run" / "spec" / "power" / "tt" / "command.log", old, new)
+    edit(case / POWER_LOG, old, new)
     with pytest.raises(DatasheetError, match=message):
         generate(case)
 
@@ -189,7 +194,7 @@ def test_garbled_ring_report_fails(case):
 
 def test_partial_run_marks_what_it_lacks(case):
     edit(case / "run" / "spec" / "values.csv", "range_high,ff,2.27,GHz,extracted\n", "")
-    (case / "run" / "spec" / "power" / "tt" / "command.log").unlink()
+    (case / POWER_LOG).unlink()
     (case / "ring" / "report.json").unlink()
     text = generate(case, partial=True)
     assert row_line(text, "range_high").split(" | ")[2:5] == ["1.651", "1.269", "not in this run"]

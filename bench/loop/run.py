@@ -58,6 +58,8 @@ VARIANTS = {
     "power": {"n_int": 12, "frac": 0x0000, "duty": 50, "step": 0.0, "stop": 250e-9, "settled": 100e-9,
               "modulator": False, "from_lock": True},
 }
+# the power run with each block's supply metered, outside CI
+VARIANTS["power_blocks"] = VARIANTS["power"]
 
 # The reference pin, and the corrected reference from refdcc, which clocks the
 # XORs, nonov, outbuf and the logic. ref is a port of synth_core, so its vector
@@ -333,9 +335,10 @@ def main():
     settings["vdd"] = corner["vdd"]
     folder = ngspice.run_folder()
     ngspice.stage(folder)
-    # The power run meters each block's supply through its own 0 V source.
+    # Each block's supply is metered through its own 0 V source. The meters
+    # make every time point about three times dearer, so only power_blocks has them.
     blocks = []
-    if variant == "power":
+    if variant == "power_blocks":
         core, blocks = metered_netlist((ROOT / "spice" / "synth_core.spice").read_text())
         (folder / "synth_core.spice").write_text(core)
     else:

@@ -93,9 +93,9 @@ The ring is drawn, and every bench that holds it simulates its extracted netlist
 only). Every other block is its schematic (transistor-level SPICE with junction areas and
 estimated wire loads). So "extracted" below means the extracted ring with the other blocks'
 schematics, and "schematic" means a block that holds no ring. Every figure in the table is from
-the clean-clone CI run of commit e91bca9 (`.ci/run`, started 05:15 UTC on 2026-12-22), which prints
-them in its sign-off table. The later clean-clone runs of a05a5dc and of ef64b77 (the last, 06:46
-UTC, after behaviour-preserving clean-ups) gave the same figure in every row. The exception is combiner_matching at ss and ff: the
+the clean-clone CI run of commit 1865438 (`.ci/run`, started 16:41 UTC on 2026-12-22), which prints
+them in its sign-off table. The earlier clean-clone runs of e91bca9, a05a5dc and ef64b77 gave the
+same figure in every row that they ran (they had no flow). The exception is combiner_matching at ss and ff: the
 row's ten samples are at typical, so those two figures come from `signoff sim
 signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit with the same
 xorcomb.
@@ -122,6 +122,11 @@ xorcomb.
 | model_agreement | lock_int.agreement_pct | 1.8 | 7.9 | 0.9 | ≤ 20 % | model and transistor loop run, extracted ring, `lock_int` |
 | logic_reset | reset.unknown_outputs | 0 | (no corner) | (no corner) | 0 | Icarus, `reset` |
 | logic_bench | logic.failures | 0 | (no corner) | (no corner) | 0 | model at the tt fit on the extracted ring, `logic` (44 cases) |
+| logic_route | flow.route_violations | 0 | (no corner) | (no corner) | 0 | routed logic, `flow` (sky130hd, stock OpenROAD flow) |
+| logic_setup_slow | flow.setup_slack_slow_ns | 0.011 | (no corner) | (no corner) | ≥ 0 ns | routed logic, `flow`, slow Liberty corner, 5 % derate, parasitics from the routed wires |
+| logic_hold_slow | flow.hold_slack_slow_ns | 0.188 | (no corner) | (no corner) | ≥ 0 ns | routed logic, `flow`, slow Liberty corner |
+| logic_setup_fast | flow.setup_slack_fast_ns | 1.821 | (no corner) | (no corner) | ≥ 0 ns | routed logic, `flow`, fast Liberty corner |
+| logic_hold_fast | flow.hold_slack_fast_ns | 0.071 | (no corner) | (no corner) | ≥ 0 ns | routed logic, `flow`, fast Liberty corner |
 | refdcc_duty | refdcc.duty_error_pct | 0.073 | 0.109 | 0.044 | ≤ 1 % | schematic, `refdcc` |
 | detector_centre | mssf_pole.centre_offset_mv | 1.9 | **50.1 (missed)** | **47.1 (missed)** | ≤ 15 mV | schematic, `mssf_pole` |
 | mmd_retime_loads | mmd_retime.wrong_loads | (ss and ff only) | 0 | 0 | 0 | schematic, `mmd_retime` |
@@ -154,8 +159,14 @@ is quieter at 1 MHz and its shared devices matter less: ring_pn_dbc moved from -
 and 2.92 to 1.40, 1.34 and 1.73 ps, and jitter_ps at 10.25 from 10.40, 9.68 and 9.87 to 9.13,
 9.71 and 9.81 ps (all estimates). The noiseless residue at 10.25 is 9.29, 9.16 and 9.06 ps.
 
-The flow's rows are not met yet, because the flow is not built, and they stand in
-`signoff/pending` with their reasons, as do the missed figures above.
+synth_ctrl is placed and routed by the stock OpenROAD flow on sky130hd (`flow/`, described in
+the logic flow document) into 4252 cells and 43470 µm² of cell area, with no routing violation.
+Setup holds by 0.011 ns at the slow Liberty corner, on the mod and half ports that ref's falling
+edge launches, and by 1.821 ns at the fast one. Two slow-corner paths into the band search were
+shortened in the RTL with the behaviour kept cycle for cycle (note on the slow-corner setup
+paths). The monitor's fbdiv clock is constrained at its rate in lock and holdover; its rate
+during an open-loop band search is not timed and stands in `signoff/pending`, as do the missed
+figures above.
 
 The rows from refdcc_duty on are the project's own, and plate_swing_high and plate_swing_low
 hold the open bank plates within 0.15 V over vdda and above ground (note on the open-plate hold). refdcc_duty holds the corrector's worst duty
@@ -168,7 +179,10 @@ bench holds as a constant (5.84 %/V, range 2, cap 122 of a tt ring run). range_o
 overlap of neighbouring codes inside one range over 0.8 to 1.2 GHz, so that a binary search inside a
 range never ends beside a gap. logic_reset is the Icarus reset test of synth_ctrl (bench `reset`),
 and its planted fault (`tests/faults/lor_without_reset.patch`, the loss-of-reference flag and its
-holdover count left out of reset) is caught by that row.
+holdover count left out of reset) is caught by that row. Two circuit faults are planted too. filter_caps_swapped (C1 and
+C2 of the sampling filter swapped) is caught by bandwidth_low at tt and ff in the model, and
+combiner_legs_swapped (the combiner's outer and centre legs swapped) by combiner_matching at every
+corner (note "Planted faults").
 
 Figures of the design benches that no row holds (same CI run; the ring's figures are extracted,
 the others schematic):

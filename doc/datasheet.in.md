@@ -154,7 +154,7 @@ The stretch rows are printed and gate nothing.
 
 ## Power by block
 
-The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, from its lock point, and averages the supply over the last 10 reference periods of a 250 ns run. Each block of synth_core is fed through its own 0 V source, and the bench fails if the blocks do not add up to the supply pins within 1 %. The logic's own power is not included.
+The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, from its lock point, and averages the supply over the last 10 reference periods of a 250 ns run. The `power_blocks` bench repeats that run with each block of synth_core fed through its own 0 V source, and fails if the blocks do not add up to the supply pins within 1 %. The meters make the run about three times dearer, so CI runs only `power`, and the table below comes from a `power_blocks` run of its own. The logic's own power is not included.
 
 @power@
 

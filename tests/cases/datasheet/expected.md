@@ -42,7 +42,7 @@ Cold start: 8.4 µs at tt, 8.41 µs at ss and 8.39 µs at ff (model + extracted 
 | all on vddd | vddd | 5.043 | 41.2 |
 | supply pins (total_mw) | vdda and vddd | 12.243 | 100.0 |
 
-From the `power` bench at tt (transistor loop run + extracted ring) in the test run.
+From the `power_blocks` bench at tt (transistor loop run + extracted ring) in the test run.
 
 | Block | Area (µm²) | Standard cells | Source |
 |---|---|---|---|
