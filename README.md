@@ -93,9 +93,9 @@ The ring is drawn, and every bench that holds it simulates its extracted netlist
 only). Every other block is its schematic (transistor-level SPICE with junction areas and
 estimated wire loads). So "extracted" below means the extracted ring with the other blocks'
 schematics, and "schematic" means a block that holds no ring. Every figure in the table is from
-the clean-clone CI run of commit 1865438 (`.ci/run`, started 16:41 UTC on 2026-12-22), which prints
-them in its sign-off table. The earlier clean-clone runs of e91bca9, a05a5dc and ef64b77 gave the
-same figure in every row that they ran (they had no flow). The exception is combiner_matching at ss and ff: the
+the clean-clone CI run of commit 62a9aef (`.ci/run`, started 18:13 UTC on 2026-12-22), which prints
+them in its sign-off table. The earlier clean-clone runs of e91bca9, a05a5dc, ef64b77 and 1865438 gave the
+same figure in every row that they ran (the first three had no flow). The exception is combiner_matching at ss and ff: the
 row's ten samples are at typical, so those two figures come from `signoff sim
 signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit with the same
 xorcomb.
@@ -398,22 +398,29 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 (`build/signoff/reissuesynth/spec/lock_int/tt/command.log`). It prints both figures and the ratio,
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
-The last clean-clone run (`.ci/run` on ef64b77 with CI=true, an empty HOME and no standard
-input, on an eight-core machine) took 242.3 CPU minutes (240.6 user and 1.7 system, from the
-script's `times`) and 34 minutes of wall time. lock_int's bench at tt took 17.61 CPU minutes in the
-same run, so the run cost 13.76 lock-deck units against the 20 allowed. The runs of e91bca9 (named
-under Results) and a05a5dc took 241.6 against 16.34 (14.79 units) and 248.5 against 16.87 (14.73
-units). All three ended SIGNOFF OPEN for the
-synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring, and
-both planted faults (logic and layout) were caught. This machine is about four times slower per
-time point than the one of the earlier runs (lock_int's bench on the schematic ring took 13.0 CPU
-minutes here at tt against 3.41 there), whose last clean-clone run (afa74d7, schematic ring) took
-62.8 against 3.41 CPU minutes, 18.43 units. The extracted ring makes every loop deck dearer,
-lock_int's too, so the count fell. The ring's own sign-off adds about 4.5 CPU minutes (its cover
-bench at three corners, DRC, LVS and the layout fault). lock_int keeps its 0.6 us, because its
-own CPU is the unit, and cutting its tail would raise the count. The first clean-clone
-run with the rebuilt ring read 21.44 units and failed, and the sweep's two periods a code and
-lock_frac's 0.5 us brought it under (note "Loop decks ran past the bench time-out").
+The last clean-clone run (`.ci/run` on 62a9aef with CI=true, an empty HOME and no standard
+input, on an eight-core machine) took 316.8 CPU minutes (312.9 user and 3.8 system, from the
+script's `times`) and 67 minutes of wall time. lock_int's bench at tt took 16.06 CPU minutes in
+the same run, so the run cost 19.72 lock-deck units against the 20 allowed. It ended SIGNOFF OPEN
+for the synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring,
+and all four planted faults (logic, layout and the two circuit faults) were caught. This is close to the
+limit, and the next change that adds CPU must take some out. The run before
+it, on 1865438, also cost 19.72 units (386.6 against 19.60) and failed, because the logic fault's patch
+no longer applied to the shortened holdover timer. In that run the power bench metered each
+block's supply, which made its deck about three times dearer (17.7 CPU minutes of ngspice against
+5.0 before), so power by block now has its own bench, `power_blocks`, which no row reads and CI
+does not run. The flow bench costs about 18 CPU minutes, and the circuit fault on the sampling
+filter reruns the model bench at three corners, about 57 CPU minutes. The runs of ef64b77, e91bca9
+and a05a5dc, before the flow and the circuit faults, cost 13.76, 14.79 and 14.73 units. This
+machine is about four times slower per time point than the one of the earlier runs (lock_int's
+bench on the schematic ring took 13.0 CPU minutes here at tt against 3.41 there), whose last
+clean-clone run (afa74d7, schematic ring) took 62.8 against 3.41 CPU minutes, 18.43 units. The
+extracted ring makes every loop deck dearer, lock_int's too, so the count fell. The ring's own
+sign-off adds about 4.5 CPU minutes (its cover bench at three corners, DRC, LVS and the layout
+fault). lock_int keeps its 0.6 us, because its own CPU is the unit, and cutting its tail would
+raise the count. The first clean-clone run with the rebuilt ring read 21.44 units and failed, and
+the sweep's two periods a code and lock_frac's 0.5 us brought it under (note "Loop decks ran past
+the bench time-out").
 
 ## Tools and set-up
 
@@ -439,7 +446,8 @@ Other targets:
 | `make flow` | runs synth_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` (bench `flow` reads its slack and route figures) |
 | `make signoff` | runs `signoff run signoff/reissuesynth.toml` whole on every core, as CI does |
 | `make plots` | redraws the plots in `doc/plots/` from the last tt runs of the ring, lock_frac and model benches and from the drawn ring |
-| `make datasheet RUN="clean-clone CI run of <commit>"` | fills `doc/datasheet.md` from `doc/datasheet.in.md` with the row, stretch, power and area tables of a whole sign-off run (`build/signoff/reissuesynth` and `build/signoff/ring`, or `DATASHEET_FROM=<folder>`) |
+| `signoff sim signoff/reissuesynth.toml power_blocks --corner tt` | the power run with each block's supply metered through its own 0 V source, for the datasheet's power by block (no row reads it, so CI does not run it) |
+| `make datasheet RUN="clean-clone CI run of <commit>" POWER_RUN="<its name>"` | fills `doc/datasheet.md` from `doc/datasheet.in.md` with the row, stretch and area tables of a whole sign-off run (`build/signoff/reissuesynth` and `build/signoff/ring`, or `DATASHEET_FROM=<folder>`) and power by block from the last `power_blocks` run (or `POWER_LOG=<its command.log>`) |
 | `make porting`, then `make porting-doc` | runs the porting comparison in the loop model at tt into `build/porting/` and copies its tables into `doc/porting.md` (not part of CI) |
 
 The tuning curves, the lock transient and the phase noise by source are drawn from

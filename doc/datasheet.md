@@ -7,7 +7,7 @@ The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GH
 
 The IP is two parts. synth_core is the analog macro, in which every block is a transistor-level subcircuit and the ring is drawn and extracted. synth_ctrl is the control logic in sky130hd standard cells. It brings the loop up from cold, runs the MASH 1-1 modulator, watches lock and the reference, and holds the APB3 registers.
 
-The tables of results, power and area come from a partial run on commit 268fb91, made of `signoff sim signoff/reissuesynth.toml power --corner tt` and `signoff run signoff/ring.toml --only lvs` (partial: the rows and files that it lacks are marked 'not in this run'). Each figure's source is given beside it.
+The tables of results, power and area come from clean-clone CI run of 62a9aef. Each figure's source is given beside it.
 
 ## Block diagram
 
@@ -132,13 +132,13 @@ Setting ENABLE lowers pd and starts the sequence. vctrl is held at vmid and clko
 | ENABLE crossing into ref | about 8 | 0.08 µs |
 | total | 826 to 892 | 8.26 to 8.92 µs |
 
-These counts are the logic's own. Its directed test at 10.25 reads 8.26 µs from the ENABLE write to the locked pin, with ideal stand-ins for the analog blocks. The cold_start row, the worst of ratios 8.0, 10.25 and 12.0 with the logic closed around the fitted loop model, reads not in this run at tt, not in this run at ss and not in this run at ff (model + extracted ring, `model` bench) in the run named under Results.
+These counts are the logic's own. Its directed test at 10.25 reads 8.26 µs from the ENABLE write to the locked pin, with ideal stand-ins for the analog blocks. The cold_start row, the worst of ratios 8.0, 10.25 and 12.0 with the logic closed around the fitted loop model, reads 8.402 µs at tt, 8.402 µs at ss and 8.402 µs at ff (model + extracted ring, `model` bench) in the run named under Results.
 
 In lock, the tracker counts the periods with vctrl below vlo against those above vhi over 256-period windows, and steps cap by one code when either side leads by 64. Temperature drift is followed that way without a search. A new ratio within 1/256 of the old one is followed without a search, and a larger change searches the band again with the trim kept. If the reference stops, lor is set within 16 reference periods, the codes and the modulus are frozen, and the hold node keeps the output near its locked frequency.
 
 ## Results
 
-Every figure in the tables below is from a partial run on commit 268fb91, made of `signoff sim signoff/reissuesynth.toml power --corner tt` and `signoff run signoff/ring.toml --only lvs` (partial: the rows and files that it lacks are marked 'not in this run'). Each row is judged at the corners above, and its source says what was simulated:
+Every figure in the tables below is from clean-clone CI run of 62a9aef. Each row is judged at the corners above, and its source says what was simulated:
 
 - model: the C++ loop model around the Verilated synth_ctrl, fitted at that corner from ngspice runs of the blocks;
 - schematic: a transistor-level bench of blocks that hold no ring, with estimated wire loads;
@@ -152,59 +152,59 @@ The Status column is signoff's own word for the row. It reads "on the schematic"
 
 | Row | Figure | tt | ss | ff | Limit | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| range_low | `ring.cover_low_ghz` | not in this run | not in this run | not in this run | ≤ 0.8 GHz | not in this run | schematic + extracted ring | `ring` |
-| range_high | `ring.cover_high_ghz` | not in this run | not in this run | not in this run | ≥ 1.2 GHz | not in this run | schematic + extracted ring | `ring` |
-| band_overlap | `ring.overlap_pct` | not in this run | not in this run | not in this run | ≥ 15 % | not in this run | schematic + extracted ring | `ring` |
-| bandwidth_low | `model.bw_low_mhz` | not in this run | not in this run | not in this run | ≥ 4 MHz | not in this run | model + extracted ring | `model` |
-| bandwidth_high | `model.bw_high_mhz` | not in this run | not in this run | not in this run | ≤ 10 MHz | not in this run | model + extracted ring | `model` |
-| peaking | `model.peaking_db` | not in this run | not in this run | not in this run | ≤ 3 dB | not in this run | model + extracted ring | `model` |
-| cold_start | `model.lock_us` | not in this run | not in this run | not in this run | ≤ 10 us | not in this run | model + extracted ring | `model` |
-| jitter | `model.jitter_ps` | not in this run | not in this run | not in this run | ≤ 15 ps | not in this run | model + extracted ring | `model` |
-| xor_slope | `model.xor_margin_ps` | not in this run | not in this run | not in this run | ≥ 0 ps | not in this run | model + extracted ring | `model` |
-| loss_of_reference | `model.lor_periods` | not in this run | not in this run | not in this run | ≤ 16 periods | not in this run | model + extracted ring | `model` |
-| holdover | `model.holdover_pct` | not in this run | not in this run | not in this run | ≤ 2 % | not in this run | model + extracted ring | `model` |
-| lock_integer_typical | `lock_int.freq_error_ppm` | not in this run | (tt only) | (tt only) | ≤ 100 ppm | not in this run | transistor loop run + extracted ring | `lock_int` |
-| lock_fractional_typical | `lock_frac.freq_error_ppm` | not in this run | (tt only) | (tt only) | ≤ 100 ppm | not in this run | transistor loop run + extracted ring | `lock_frac` |
-| lock_integer_corners | `lock_int.freq_error_ppm` | not in this run | not in this run | not in this run | ≤ 100 ppm | not in this run | transistor loop run + extracted ring | `lock_int` |
-| lock_fractional_corners | `lock_frac.freq_error_ppm` | not in this run | not in this run | not in this run | ≤ 100 ppm | not in this run | transistor loop run + extracted ring | `lock_frac` |
-| reference_spur | `lock_int.ref_spur_dbc` | not in this run | not in this run | not in this run | ≤ -35 dBc | not in this run | transistor loop run + extracted ring | `lock_int` |
-| model_agreement | `lock_int.agreement_pct` | not in this run | not in this run | not in this run | ≤ 20 % | not in this run | transistor loop run + extracted ring | `lock_int` |
+| range_low | `ring.cover_low_ghz` | 0.369 | 0.2816 | 0.5051 | ≤ 0.8 GHz | met on the schematic | schematic + extracted ring | `ring` |
+| range_high | `ring.cover_high_ghz` | 1.651 | 1.269 | 2.27 | ≥ 1.2 GHz | met on the schematic | schematic + extracted ring | `ring` |
+| band_overlap | `ring.overlap_pct` | 63.39 | 46.16 | 75.64 | ≥ 15 % | met on the schematic | schematic + extracted ring | `ring` |
+| bandwidth_low | `model.bw_low_mhz` | 5.12 | 5.236 | 5.225 | ≥ 4 MHz | met on the schematic | model + extracted ring | `model` |
+| bandwidth_high | `model.bw_high_mhz` | 6.279 | 6.405 | 5.811 | ≤ 10 MHz | met on the schematic | model + extracted ring | `model` |
+| peaking | `model.peaking_db` | 0 | 0 | 0 | ≤ 3 dB | met on the schematic | model + extracted ring | `model` |
+| cold_start | `model.lock_us` | 8.402 | 8.402 | 8.402 | ≤ 10 us | met on the schematic | model + extracted ring | `model` |
+| jitter | `model.jitter_ps` | 9.131 | 9.71 | 9.813 | ≤ 15 ps | met on the schematic | model + extracted ring | `model` |
+| xor_slope | `model.xor_margin_ps` | 277.6 | 219.1 | 363.7 | ≥ 0 ps | met on the schematic | model + extracted ring | `model` |
+| loss_of_reference | `model.lor_periods` | 11.66 | 11.66 | 11.67 | ≤ 16 periods | met on the schematic | model + extracted ring | `model` |
+| holdover | `model.holdover_pct` | 0.2573 | 0.2522 | 0.2771 | ≤ 2 % | met on the schematic | model + extracted ring | `model` |
+| lock_integer_typical | `lock_int.freq_error_ppm` | 0.03945 | (tt only) | (tt only) | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| lock_fractional_typical | `lock_frac.freq_error_ppm` | 0.7268 | (tt only) | (tt only) | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_frac` |
+| lock_integer_corners | `lock_int.freq_error_ppm` | 0.03945 | 0.0883 | 0.3726 | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| lock_fractional_corners | `lock_frac.freq_error_ppm` | 0.7268 | 1.555 | 2.114 | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_frac` |
+| reference_spur | `lock_int.ref_spur_dbc` | -70.05 | -70.16 | -69.18 | ≤ -35 dBc | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| model_agreement | `lock_int.agreement_pct` | 1.764 | 7.917 | 0.8918 | ≤ 20 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
 | power | `power.total_mw` | 12.24 | (tt only) | (tt only) | ≤ 18 mW | met on the schematic | transistor loop run + extracted ring | `power` |
-| output_switch | `outsw.min_pulse_pct` | not in this run | not in this run | not in this run | ≥ 40 % | not in this run | schematic | `outsw` |
-| combiner_matching | `combiner.weight_error_pct` | not in this run | (tt only) | (tt only) | ≤ 5 % (10 samples) | not in this run | schematic | `combiner` |
-| logic_bench | `logic.failures` | not in this run | (tt only) | (tt only) | ≤ 0 count | not in this run | model + extracted ring | `logic` |
-| logic_reset | `reset.unknown_outputs` | not in this run | (tt only) | (tt only) | ≤ 0 count | not in this run | RTL | `reset` |
-| logic_route | `flow.route_violations` | not in this run | (tt only) | (tt only) | ≤ 0 count | not in this run | routed logic | `flow` |
-| logic_setup_slow | `flow.setup_slack_slow_ns` | not in this run | (tt only) | (tt only) | ≥ 0 ns | not in this run | routed logic | `flow` |
-| logic_hold_slow | `flow.hold_slack_slow_ns` | not in this run | (tt only) | (tt only) | ≥ 0 ns | not in this run | routed logic | `flow` |
-| logic_setup_fast | `flow.setup_slack_fast_ns` | not in this run | (tt only) | (tt only) | ≥ 0 ns | not in this run | routed logic | `flow` |
-| logic_hold_fast | `flow.hold_slack_fast_ns` | not in this run | (tt only) | (tt only) | ≥ 0 ns | not in this run | routed logic | `flow` |
-| mmd_retime_loads | `mmd_retime.wrong_loads` | (ss, ff only) | not in this run | not in this run | ≤ 0 loads | not in this run | schematic | `mmd_retime` |
-| dline_delays | `dline.wrong_delays` | not in this run | not in this run | not in this run | ≤ 0 delays | not in this run | schematic | `dline` |
-| vcocnt_counts | `vcocnt.count_error_abs` | not in this run | not in this run | not in this run | ≤ 0 counts | not in this run | schematic | `vcocnt` |
-| kvco_spread | `ring.kvco_spread_pct` | not in this run | not in this run | not in this run | ≤ 10 % | not in this run | schematic + extracted ring | `ring` |
-| range_overlap | `ring.range_overlap_pct` | not in this run | not in this run | not in this run | ≥ 15 % | not in this run | schematic + extracted ring | `ring` |
-| detector_centre | `mssf_pole.centre_offset_mv` | not in this run | not in this run | not in this run | ≤ 15 mV | not in this run | schematic | `mssf_pole` |
-| refdcc_duty | `refdcc.duty_error_pct` | not in this run | not in this run | not in this run | ≤ 1 % | not in this run | schematic | `refdcc` |
-| ring_phase_noise | `model.ring_pn_dbc` | not in this run | not in this run | not in this run | ≤ -95 dBc/Hz | not in this run | model + extracted ring | `model` |
-| shared_source_jitter | `model.shared_jitter_max_ps` | not in this run | not in this run | not in this run | ≤ 1.5 ps | not in this run | model + extracted ring | `model` |
-| loop_damping | `lock_int.overshoot_pct` | not in this run | not in this run | not in this run | ≤ 20 % | not in this run | transistor loop run + extracted ring | `lock_int` |
-| model_overshoot_agreement | `lock_int.overshoot_diff_pts` | not in this run | not in this run | not in this run | ≤ 3 points | not in this run | transistor loop run + extracted ring | `lock_int` |
-| model_ringing_agreement | `lock_int.ringing_diff_pct` | not in this run | not in this run | not in this run | ≤ 10 % | not in this run | transistor loop run + extracted ring | `lock_int` |
-| plate_swing_high | `ring.plate_over_vdd_v` | not in this run | not in this run | not in this run | ≤ 0.15 V | not in this run | schematic + extracted ring | `ring` |
-| plate_swing_low | `ring.plate_low_v` | not in this run | not in this run | not in this run | ≥ 0 V | not in this run | schematic + extracted ring | `ring` |
+| output_switch | `outsw.min_pulse_pct` | 48.78 | 49.14 | 47.81 | ≥ 40 % | met on the schematic | schematic | `outsw` |
+| combiner_matching | `combiner.weight_error_pct` | 1.057 (worst of 10) | (tt only) | (tt only) | ≤ 5 % (10 samples) | met on the schematic | schematic | `combiner` |
+| logic_bench | `logic.failures` | 0 | (tt only) | (tt only) | ≤ 0 count | met on the schematic | model + extracted ring | `logic` |
+| logic_reset | `reset.unknown_outputs` | 0 | (tt only) | (tt only) | ≤ 0 count | met | RTL | `reset` |
+| logic_route | `flow.route_violations` | 0 | (tt only) | (tt only) | ≤ 0 count | met | routed logic | `flow` |
+| logic_setup_slow | `flow.setup_slack_slow_ns` | 0.011 | (tt only) | (tt only) | ≥ 0 ns | met | routed logic | `flow` |
+| logic_hold_slow | `flow.hold_slack_slow_ns` | 0.1877 | (tt only) | (tt only) | ≥ 0 ns | met | routed logic | `flow` |
+| logic_setup_fast | `flow.setup_slack_fast_ns` | 1.821 | (tt only) | (tt only) | ≥ 0 ns | met | routed logic | `flow` |
+| logic_hold_fast | `flow.hold_slack_fast_ns` | 0.0714 | (tt only) | (tt only) | ≥ 0 ns | met | routed logic | `flow` |
+| mmd_retime_loads | `mmd_retime.wrong_loads` | (ss, ff only) | 0 | 0 | ≤ 0 loads | met on the schematic | schematic | `mmd_retime` |
+| dline_delays | `dline.wrong_delays` | 0 | 0 | 0 | ≤ 0 delays | met on the schematic | schematic | `dline` |
+| vcocnt_counts | `vcocnt.count_error_abs` | 0 | 0 | 0 | ≤ 0 counts | met on the schematic | schematic | `vcocnt` |
+| kvco_spread | `ring.kvco_spread_pct` | 3.224 | 15.73 | 4.415 | ≤ 10 % | **missed on the schematic** | schematic + extracted ring | `ring` |
+| range_overlap | `ring.range_overlap_pct` | 34.02 | 41.06 | 19.28 | ≥ 15 % | met on the schematic | schematic + extracted ring | `ring` |
+| detector_centre | `mssf_pole.centre_offset_mv` | 1.885 | 50.1 | 47.12 | ≤ 15 mV | **missed on the schematic** | schematic | `mssf_pole` |
+| refdcc_duty | `refdcc.duty_error_pct` | 0.07288 | 0.1086 | 0.04362 | ≤ 1 % | met on the schematic | schematic | `refdcc` |
+| ring_phase_noise | `model.ring_pn_dbc` | -93.9 | -94.08 | -91.71 | ≤ -95 dBc/Hz | **missed on the schematic** | model + extracted ring | `model` |
+| shared_source_jitter | `model.shared_jitter_max_ps` | 1.4 | 1.344 | 1.729 | ≤ 1.5 ps | **missed on the schematic** | model + extracted ring | `model` |
+| loop_damping | `lock_int.overshoot_pct` | 7.835 | 7.568 | 3.106 | ≤ 20 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| model_overshoot_agreement | `lock_int.overshoot_diff_pts` | 1.036 | 1.392 | 0.1934 | ≤ 3 points | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| model_ringing_agreement | `lock_int.ringing_diff_pct` | 0.9413 | 3.93 | 0.4341 | ≤ 10 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| plate_swing_high | `ring.plate_over_vdd_v` | 0.06906 | 0.03243 | -0.04561 | ≤ 0.15 V | met on the schematic | schematic + extracted ring | `ring` |
+| plate_swing_low | `ring.plate_low_v` | 0.2845 | 0.2334 | 0.2463 | ≥ 0 V | met on the schematic | schematic + extracted ring | `ring` |
 
 The stretch rows are printed and gate nothing.
 
 | Row | Figure | tt | ss | ff | Limit | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| jitter_typical_stretch | `model.jitter_ps` | not in this run | (tt only) | (tt only) | ≤ 10 ps | not in this run | model + extracted ring | `model` |
-| jitter_fractions_stretch | `model.jitter_sweep_ps` | not in this run | not in this run | not in this run | ≤ 15 ps | not in this run | model + extracted ring | `model` |
-| fractional_spur_stretch | `model.frac_spur_dbc` | not in this run | not in this run | not in this run | ≤ -35 dBc | not in this run | model + extracted ring | `model` |
+| jitter_typical_stretch | `model.jitter_ps` | 9.131 | (tt only) | (tt only) | ≤ 10 ps | met on the schematic (stretch) | model + extracted ring | `model` |
+| jitter_fractions_stretch | `model.jitter_sweep_ps` | 69.23 | 72.72 | 65.59 | ≤ 15 ps | **missed on the schematic (stretch)** | model + extracted ring | `model` |
+| fractional_spur_stretch | `model.frac_spur_dbc` | -14.22 | -13.57 | -17.24 | ≤ -35 dBc | **missed on the schematic (stretch)** | model + extracted ring | `model` |
 
 ## Power by block
 
-The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, from its lock point, and averages the supply over the last 10 reference periods of a 250 ns run. Each block of synth_core is fed through its own 0 V source, and the bench fails if the blocks do not add up to the supply pins within 1 %. The logic's own power is not included.
+The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, from its lock point, and averages the supply over the last 10 reference periods of a 250 ns run. The `power_blocks` bench repeats that run with each block of synth_core fed through its own 0 V source, and fails if the blocks do not add up to the supply pins within 1 %. The meters make the run about three times dearer, so CI runs only `power`, and the table below comes from a `power_blocks` run of its own. The logic's own power is not included.
 
 | Block | Supply | Power (mW) | Share (%) |
 |---|---|---|---|
@@ -221,9 +221,9 @@ The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, f
 | mssf | vddd | 0.038 | 0.3 |
 | all on vdda | vdda | 6.753 | 55.2 |
 | all on vddd | vddd | 5.489 | 44.8 |
-| supply pins (total_mw) | vdda and vddd | 12.242 | 100.0 |
+| supply pins (total_mw) | vdda and vddd | 12.243 | 100.0 |
 
-From the `power` bench at tt (transistor loop run + extracted ring) in a partial run on commit 268fb91, made of `signoff sim signoff/reissuesynth.toml power --corner tt` and `signoff run signoff/ring.toml --only lvs`.
+From the `power_blocks` bench at tt (transistor loop run + extracted ring) in signoff sim of power_blocks at tt on 62a9aef.
 
 ## Area
 
@@ -231,10 +231,10 @@ The ring is drawn in Magic from the kit's device generators, and its area is the
 
 | Block | Area (µm²) | Standard cells | Source |
 |---|---|---|---|
-| ring (drawn) | 16447 | full custom | drawn layout, the ring's own sign-off (verdict PARTIAL) |
-| synth_ctrl (routed) | not in this run | not in this run | routed logic |
+| ring (drawn) | 16447 | full custom | drawn layout, the ring's own sign-off (verdict PASS) |
+| synth_ctrl (routed) | 43470 | 4252 | routed logic, `flow` bench |
 
-From a partial run on commit 268fb91, made of `signoff sim signoff/reissuesynth.toml power --corner tt` and `signoff run signoff/ring.toml --only lvs`.
+From clean-clone CI run of 62a9aef.
 
 ## Plots
 
