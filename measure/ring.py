@@ -298,3 +298,37 @@ def largest_deviation(values, reference):
     if not (math.isfinite(reference) and reference > 0):
         raise MeasureError(f"reference must be positive: {reference!r}")
     return max(abs(value / reference - 1) for value in values)
+
+
+def span_codes(guesses, span_low, span_high, margin):
+    """First and last code whose estimated frequency lies within the span widened by margin.
+
+    guesses holds one estimate for each cap code, falling with the code.
+    Returns None when no code comes that close to the span.
+    """
+    near = [code for code, frequency in enumerate(guesses)
+            if span_low / (1 + margin) <= frequency <= span_high * (1 + margin)]
+    if not near:
+        return None
+    return near[0], near[-1]
+
+
+def span_extensions(table, range_code, first, last, span_low, span_high, guard, last_code=LAST_CAP):
+    """Which ends of a swept run of codes still lie too close to the span.
+
+    table maps (range, cap) to (f_lo, f_hi) and holds the codes first to last
+    of range_code. An end is clear when it is the range's end code or when
+    its band lies outside the span by more than guard (a fraction), so that
+    no band beyond it can reach in. Returns a set of "faster" and "slower".
+    """
+    try:
+        fastest = check_bands([table[range_code, first]])[0]
+        slowest = check_bands([table[range_code, last]])[0]
+    except KeyError as error:
+        raise MeasureError(f"range {range_code} has no band for code {error}") from error
+    needed = set()
+    if first > 0 and fastest[0] <= span_high * (1 + guard):
+        needed.add("faster")
+    if last < last_code and slowest[1] >= span_low / (1 + guard):
+        needed.add("slower")
+    return needed

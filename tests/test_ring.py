@@ -481,3 +481,55 @@ def test_codes_that_open_a_bit_skip_more_edges():
     assert skips[1:] == [ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP,
                          ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP]
     assert ring_deck.SWEEP_OPEN_SKIP > ring_deck.SWEEP_SKIP
+
+
+# codes near the span
+
+def test_span_codes_take_every_code_near_the_span():
+    # 1 % slower a code from 1.5 GHz: 1.2 GHz at code 22.4, 0.8 GHz at code 63.2
+    guesses = [1.5e9 / 1.01 ** code for code in range(256)]
+    first, last = ring.span_codes(guesses, 0.8e9, 1.2e9, 0.05)
+    assert first == 18  # 1.26 GHz and below
+    assert last == 68  # 0.762 GHz and above
+    assert ring.span_codes(guesses, 0.8e9, 1.2e9, 0.0) == (23, 63)
+
+
+def test_span_codes_of_a_range_far_from_the_span():
+    assert ring.span_codes([3.0e9 / 1.001 ** code for code in range(256)], 0.8e9, 1.2e9, 0.08) is None
+
+
+def band_run(first, last, top=1.5e9, step=0.01, width=0.012):
+    return {(0, code): (top / (1 + step) ** code * (1 - width), top / (1 + step) ** code)
+            for code in range(first, last + 1)}
+
+
+def test_span_extensions_of_clear_ends():
+    # code 5 starts at 1.41 GHz and code 120 ends at 0.455 GHz
+    table = band_run(5, 120)
+    assert ring.span_extensions(table, 0, 5, 120, 0.8e9, 1.2e9, 0.03) == set()
+
+
+def test_span_extensions_of_ends_inside_or_near_the_span():
+    table = band_run(25, 60)
+    assert ring.span_extensions(table, 0, 25, 60, 0.8e9, 1.2e9, 0.03) == {"faster", "slower"}
+    # code 20 starts at 1.2146 GHz, 1.2 % above the span, inside a 3 % guard
+    table = band_run(20, 120)
+    assert ring.span_extensions(table, 0, 20, 120, 0.8e9, 1.2e9, 0.03) == {"faster"}
+    assert ring.span_extensions(table, 0, 20, 120, 0.8e9, 1.2e9, 0.01) == set()
+    # code 70 ends at 0.747 GHz, 6.6 % below the span, and code 66 at 0.778 GHz, just inside a 3 % guard
+    assert ring.span_extensions(band_run(5, 70), 0, 5, 70, 0.8e9, 1.2e9, 0.03) == set()
+    assert ring.span_extensions(band_run(5, 66), 0, 5, 66, 0.8e9, 1.2e9, 0.03) == {"slower"}
+
+
+def test_span_extensions_stop_at_the_range_ends():
+    table = band_run(0, 255, top=1.1e9, step=0.001)
+    assert ring.span_extensions(table, 0, 0, 255, 0.8e9, 1.2e9, 0.03) == set()
+
+
+def test_span_extensions_refuse_a_missing_or_garbled_end():
+    table = band_run(25, 60)
+    with pytest.raises(MeasureError):
+        ring.span_extensions(table, 0, 24, 60, 0.8e9, 1.2e9, 0.03)
+    table[0, 60] = (0.9e9, float("nan"))
+    with pytest.raises(MeasureError):
+        ring.span_extensions(table, 0, 25, 60, 0.8e9, 1.2e9, 0.03)

@@ -229,14 +229,20 @@ def chunk_steps(range_code, codes, guesses, vdd, stem):
     return lines, list(starts), stop
 
 
-def sweep_level(folder, name, vctrl, vdd, ranges=range(4), cap_codes=range(256)):
-    """Frequency of the given codes of ranges at one control level, as a dict keyed by (range, cap)."""
-    probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd, ranges)
+def sweep_level(folder, name, vctrl, vdd, ranges=range(4), cap_codes=range(256), probed=None):
+    """Frequency of the given codes of ranges at one control level, as a dict keyed by (range, cap).
+
+    cap_codes is one list for every range or a dict of lists by range, and
+    probed the probes of this level when the caller has them already.
+    """
+    if probed is None:
+        probed = sweep_probe(folder, f"{name}_probe", vctrl, vdd, ranges)
     lines = []
     plans = []
     for range_code in ranges:
         guesses = estimates(probed[range_code])
-        for number, codes in enumerate(chunks(guesses, cap_codes)):
+        codes_here = cap_codes[range_code] if isinstance(cap_codes, dict) else cap_codes
+        for number, codes in enumerate(chunks(guesses, codes_here)):
             stem = f"{name}_{range_code}_{number}"
             chunk, starts, stop = chunk_steps(range_code, codes, guesses, vdd, stem)
             lines += chunk
