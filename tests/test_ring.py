@@ -474,13 +474,21 @@ def test_largest_deviation_refuses_missing_values():
         ring.largest_deviation([0.05], 0.0)
 
 
-def test_codes_that_open_a_bit_skip_more_edges():
-    skips = ring_deck.step_skips([6, 7, 8, 9, 10])
+def test_codes_that_open_an_upper_bit_skip_more_edges():
+    skips = ring_deck.step_skips([14, 15, 16, 17, 18, 19, 20, 127, 128])
     assert skips[0] == ring_deck.SWEEP_LEAD_EDGES
-    # 6 to 7 closes cap0 only, 7 to 8 opens three bits, 8 to 9 closes, 9 to 10 opens cap0
-    assert skips[1:] == [ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP,
+    # 14 to 15 closes cap0, 15 to 16 opens cap0 to cap3, 16 to 17 closes cap0,
+    # 17 to 18 opens cap0 alone, 18 to 19 closes cap0, 19 to 20 opens cap0 and
+    # cap1, 20 to 127 closes bits, 127 to 128 opens cap0 to cap6
+    assert skips[1:] == [ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP, ring_deck.SWEEP_SKIP,
+                         ring_deck.SWEEP_SKIP, ring_deck.SWEEP_SKIP, ring_deck.SWEEP_SKIP,
                          ring_deck.SWEEP_SKIP, ring_deck.SWEEP_OPEN_SKIP]
     assert ring_deck.SWEEP_OPEN_SKIP > ring_deck.SWEEP_SKIP
+    # 3 to 4 opens cap0 and cap1, 11 to 12 opens them with cap2 closing,
+    # 7 to 8 opens cap0 to cap2
+    assert ring_deck.step_skips([3, 4])[1] == ring_deck.SWEEP_SKIP
+    assert ring_deck.step_skips([11, 12])[1] == ring_deck.SWEEP_SKIP
+    assert ring_deck.step_skips([7, 8])[1] == ring_deck.SWEEP_OPEN_SKIP
 
 
 # codes near the span

@@ -18,12 +18,12 @@ from measure.waveform import MeasureError, print_figure  # noqa: E402
 SPAN_HZ = (0.8e9, 1.2e9)
 
 # The probes' estimates are interpolated over five codes and can be off by a
-# few percent, so the first run takes every code estimated within 8 % of the
+# few percent, so the first run takes every code estimated within 5 % of the
 # span. A run's end is clear once its measured band lies 3 % or more outside
 # the span, which is more than the largest carry rises, so that no band
 # beyond it can come back into the span. Otherwise 16 more codes are swept
 # on that side.
-MARGIN = 0.08
+MARGIN = 0.05
 GUARD = 0.03
 EXTEND = 16
 ROUNDS = 6

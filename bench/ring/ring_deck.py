@@ -25,12 +25,13 @@ NEAR_CODES = 4
 SWEEP_LEAD_EDGES = 48
 SWEEP_SKIP = 1
 SWEEP_OPEN_SKIP = 4
+SWEEP_OPEN_BIT = 2
 SWEEP_PERIODS = 2
 SWEEP_SLACK = 0.95
 SWEEP_PROBE_STOP_S = 24e-9
 SWEEP_PROBE_CODES = (0, 64, 128, 192, 255)
-CHUNK_SPREAD = 1.15
-CHUNK_CODES = 64
+CHUNK_SPREAD = 1.4
+CHUNK_CODES = 128
 CODE_EDGE_S = 100e-12
 
 
@@ -198,13 +199,17 @@ def code_pwl(bit, codes, starts, vdd):
 
 # A bit that opens leaves its lower plate to settle onto vhold through the
 # hold (R x C about 1.5 ns), and a band read in the first edges after it
-# reads up to 1 % low. Codes that open a bit therefore skip more edges.
+# reads up to 1 % low when the upper bits open. The error follows the
+# opened capacitance: cap0 and cap1 alone leave under 0.02 % on average
+# after one edge (ring bench at tt, extracted), so only codes that open cap2
+# or above skip more edges.
 
 def step_skips(codes):
     """Edges skipped after each step of a chunk, the first being its lead-in."""
     skips = [SWEEP_LEAD_EDGES]
     for earlier, later in zip(codes, codes[1:]):
-        skips.append(SWEEP_OPEN_SKIP if earlier & ~later else SWEEP_SKIP)
+        opened = earlier & ~later
+        skips.append(SWEEP_OPEN_SKIP if opened >> SWEEP_OPEN_BIT else SWEEP_SKIP)
     return skips
 
 

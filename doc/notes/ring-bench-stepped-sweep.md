@@ -64,3 +64,6 @@ CI's cost is counted in lock-deck units, and the stepped sweeps were about a thi
 
 Every row keeps its verdict, and the largest move is 3.3 points of overlap_pct at ss. The differences are larger than the 0.05 % we asked of a shorter sweep before, so a band's width is now known to about 1 % and the least overlaps to a point or two. A lead-in shorter than 48 edges was measured too and not taken. After 32 edges the band at range 0, cap 0 still reads 0.016 % high at tt and 0.049 % at ss, against 0.003 and 0.009 % after 48 (single chunk runs from the operating point at vlo, schematic). The sweep's wall time at tt fell from 132 s (four periods, beside one model bench) to 106 s (two periods, beside two ring benches and a model bench).
 
+## Fewer edges and fewer chunks
+
+A sweep of all 1024 codes runs in the ring bench at two levels and at vmid in every fit of the model, which a CI run makes seven times (the model bench and its planted fault at three corners each, and the logic bench). Two changes cut its cost. The error after an opening bit follows the capacitance that opened, so only codes that open cap2 or a higher bit skip four edges, and codes that open cap0 or cap0 and cap1 alone skip one. Chunks may now span 40 % of frequency and 128 codes, which leaves fewer 48-edge lead-ins, and the slower codes of a chunk get more than 50 points a cycle. We compared a sweep that also let cap0 to cap2 skip one edge with the earlier bench at tt (extracted, same ring). Bands moved by a median of 0.02 % and at most 0.30 % (range 3, cap 32, whose chunk now starts elsewhere). Codes that open cap0 alone read 0.003 % low on average, cap0 and cap1 0.020 %, and cap0 to cap2 0.052 %, which is why cap2 keeps its four edges. That sweep took 10.0 CPU minutes against 12.7.
