@@ -467,3 +467,10 @@ Found while building
      - ``ring`` bench at the ss_cold crossing on the extracted ring (outside CI); listed in
        ``signoff/pending``.
      - open
+   * - B11
+     - Fast silicon at 125 °C left gaps between neighbouring cap codes (-12.5 % at 1.89 V): the
+       MIM's edge term made the large top bits heavier.
+     - serious
+     - cap5 to cap7 are cap4-sized units, trimmed flat at tt.
+     - ``overlap`` bench, range_overlap_ff_hot.
+     - now

@@ -149,15 +149,35 @@ proc device {type x y args} {
 }
 
 # a MIM with its capm's lower left corner at (x, y); orientation h flips it
-# so that its bottom plate strip faces left
-proc mim {x y size {orientation 0}} {
+# so that its bottom plate strip faces left. With rows, a column of equal
+# units that the generator joins on both plates.
+proc mim {x y size {orientation 0} {rows 1}} {
     global build_dir
-    set name [generate sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+    set name [generate sky130_fd_pr__cap_mim_m3_1 w $size l $size ny $rows]
     set corners [cell_rects $build_dir/$name.mag mimcap]
     set cx1 [tcl::mathfunc::min {*}[lmap r $corners {lindex $r 0}]]
     set cy1 [tcl::mathfunc::min {*}[lmap r $corners {lindex $r 1}]]
+    set cy2 [tcl::mathfunc::max {*}[lmap r $corners {lindex $r 3}]]
+    if {abs($cy2 - $cy1 - [bit_height $size [expr {2 * $rows}]]) > 0.006 && $rows > 1} {
+        error "MIM column of $rows units of $size um is [expr {$cy2 - $cy1}] um tall"
+    }
     set ox [expr {$orientation eq "h" ? $x + [tcl::mathfunc::max {*}[lmap r $corners {lindex $r 2}]] : $x - $cx1}]
     place $name $ox [expr {$y - $cy1}] $orientation
+}
+
+# two mirrored columns of units, the right one's lowest capm at (x, y). The
+# top plates face each other across the gap and are joined there on metal4,
+# and each row's bottom plates are joined on metal3 between the capms.
+proc unit_pair {x y size rows} {
+    set left [expr {$x - $::unit_column_gap - $size}]
+    mim $x $y $size 0 $rows
+    mim $left $y $size h $rows
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [expr {$y + $r * ($size + $::unit_pitch_gap)}]
+        rect metal3 [expr {$left + $size + 0.05}] [expr {$yr - 0.2}] [expr {$x - 0.05}] [expr {$yr + $size + 0.2}]
+    }
+    rect metal4 [expr {$left + $size - 0.5}] [expr {$y + 0.3}] [expr {$x + 0.5}] \
+        [expr {$y + [bit_height $size [expr {2 * $rows}]] - 0.3}]
 }
 
 # a snaked res_high_po (even nx, both heads at the bottom) centred on x with
@@ -421,14 +441,30 @@ proc draw_stages {x0 y0} {
 # band bank: the binary MIM bits with their switches, holds and hold
 # resistors in one column per phase, and the cap code inverters
 
-# rows from the bottom, each a list of cells {column bit cap_w sw_w sw_nf hold_w res_l res_nx}
+# rows from the bottom, each a list of cells {column bit cap_w sw_w sw_nf hold_w res_l res_nx units}
+# Bits 5 to 7 are 2, 4 and 8 equal units in two mirrored columns, so that
+# every upper bit has the same MIM edge per area and the corner's edge term
+# moves them all alike.
 set bank_rows {
-    {{0 3 4 2.5 2 0.8 41.62 10}}
-    {{0 0 2.17 1 1 0.47 70.47 10} {1 1 2 1 1 0.42 141.5 16} {2 2 2.77 1.5 1 0.42 83.78 10}}
-    {{0 4 3.215 1.5 1 0.53 63.7 10} {1 4 3.215 1.5 1 0.53 63.7 10} {2 4 3.215 1.5 1 0.53 63.7 10}}
-    {{0 5 4.525 3 2 1 33.19 8} {1 5 4.525 3 2 1 33.19 8} {2 5 4.525 3 2 1 33.19 8}}
-    {{0 6 6.36 6 2 1.93 16.99 4} {1 6 6.36 6 2 1.93 16.99 4} {2 6 6.36 6 2 1.93 16.99 4}}
-    {{0 7 8.98 12 4 3.85 8.229 2} {1 7 8.98 12 4 3.85 8.229 2} {2 7 8.98 12 4 3.85 8.229 2}}
+    {{0 3 4 2.5 2 0.8 41.62 10 1}}
+    {{0 0 2.17 1 1 0.47 70.47 10 1} {1 1 2 1 1 0.42 141.5 16 1} {2 2 2.77 1.5 1 0.42 83.78 10 1}}
+    {{0 4 3.215 1.5 1 0.53 63.7 10 1} {1 4 3.215 1.5 1 0.53 63.7 10 1} {2 4 3.215 1.5 1 0.53 63.7 10 1}}
+    {{0 5 3.1 3 2 1 33.19 8 2} {1 5 3.1 3 2 1 33.19 8 2} {2 5 3.1 3 2 1 33.19 8 2}}
+    {{0 6 3.04 6 2 1.93 16.99 4 4} {1 6 3.04 6 2 1.93 16.99 4 4} {2 6 3.04 6 2 1.93 16.99 4 4}}
+    {{0 7 3.02 12 4 3.85 8.229 2 8} {1 7 3.02 12 4 3.85 8.229 2 8} {2 7 3.02 12 4 3.85 8.229 2 8}}
+}
+
+# generator's spacing between the units of a column, and between the two
+# mirrored columns of a bit (capm to capm, so that the bottom plates keep
+# the rule's 1.2 um with their 0.14 um margins)
+set unit_pitch_gap 1.6
+set unit_column_gap 1.5
+
+# height of a bit's MIM from the bottom of its lowest unit
+proc bit_height {cap units} {
+    if {$units == 1} { return $cap }
+    set rows [expr {$units / 2}]
+    expr {$rows * $cap + ($rows - 1) * $::unit_pitch_gap}
 }
 
 proc resistor_width {nx} { expr {0.83 * ($nx - 1) + 0.35} }
@@ -440,12 +476,12 @@ proc draw_bank {x0 y0} {
     set railx [expr {$x0 + 1.2}]
     set columnx [expr {$x0 + 2.6}]
     for {set c 0} {$c < 3} {incr c} {
-        # wide enough for the 9 um caps, which reach left over the resistors
+        # wide enough for the unit pairs, which reach left over the resistors
         set width 7.2
         set switch 0
         foreach row $bank_rows {
             foreach cell $row {
-                lassign $cell column bit cap sw nf hold length nx
+                lassign $cell column bit cap sw nf hold length nx units
                 if {$column != $c} continue
                 set width [expr {max($width, [resistor_width $nx])}]
                 set switch [expr {max($switch, $nf == 1 ? 0.44 : $nf * 0.48)}]
@@ -482,19 +518,19 @@ proc draw_bank {x0 y0} {
         set half 0.9
         set top 4.6
         foreach cell $row {
-            lassign $cell column bit cap sw nf hold length nx
+            lassign $cell column bit cap sw nf hold length nx units
             set half [expr {max($half, double($sw) / $nf / 2.0 + 0.39, double($hold) / 2.0 + 0.39)}]
         }
         set ydev [ongrid [expr {$bottom + $half + 0.05}]]
         foreach cell $row {
-            lassign $cell column bit cap sw nf hold length nx
+            lassign $cell column bit cap sw nf hold length nx units
             set l [expr {($length + 4.29) / $nx - 0.13}]
-            set top [expr {max($top, $l + 0.7, $ydev - $bottom + $half + 0.35, $ydev - 0.6 + $cap - $bottom + 0.55)}]
+            set top [expr {max($top, $l + 0.7, $ydev - $bottom + $half + 0.35, $ydev - 0.6 + [bit_height $cap $units] - $bottom + 0.55)}]
         }
         set tapy [ongrid [expr {$bottom + $top}]]
 
         foreach cell $row {
-            lassign $cell column bit cap sw nf hold length nx
+            lassign $cell column bit cap sw nf hold length nx units
 
             # hold resistor, vhold head down to its line. Magic extracts about
             # nx (l + 0.13) - 4.29 um for a 0.35 um snake, so the segment
@@ -534,7 +570,11 @@ proc draw_bank {x0 y0} {
             # the bit's MIM, its right edge beside the bank via
             set capy [expr {$ydev - 0.6}]
             set capx [expr {$capright($column) - $cap}]
-            mim $capx $capy $cap
+            if {$units == 1} {
+                mim $capx $capy $cap
+            } else {
+                unit_pair $capx $capy $cap [expr {$units / 2}]
+            }
             lappend lowest($column) $capy
 
             # cap0's series pair: Cbank0b sits left of Cbank0a, flipped so

@@ -123,11 +123,12 @@ XMcapp7 cap7n cap7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * band bank
 * The four low bits sit on single stages and cap0 is a series pair, since
 * 2 x 2 um is the smallest MIM. The upper bits are split evenly over the
-* three stages and trimmed on the extracted ring, cap7 so that the 127 to 128
-* carry of range 1 is flat at tt. The carries drift with the corner (that
-* step falls by 0.95 % at ff and rises by 0.75 % at ss), because bits on one
-* stage and bits on three weigh differently, and a larger cap7 would open a
-* gap at ff.
+* three stages. cap5 to cap7 are built from units about the size of cap4,
+* because a MIM's edge term moves a small square more than a large one with
+* the cap corner, and one large square for each upper bit opened the top
+* carries beyond a band's width on fast silicon run hot. The unit sizes are
+* trimmed on the extracted ring so that the 63 to 64 and 127 to 128 carries
+* are flat at tt.
 XCbank0a phase1 bank0 sky130_fd_pr__cap_mim_m3_1 w=2.17 l=2.17 $ series pair, 5.9 fF step
 XCbank0b bank0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ shorted when cap0 is high
 XMsw0 bank0 cap0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron x C under 10 ps
@@ -157,39 +158,39 @@ XCbank4c phase3 bank4c sky130_fd_pr__cap_mim_m3_1 w=3.215 l=3.215
 XMsw4c bank4c cap4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Ron x C under 10 ps
 XMhold4c bank4c cap4n hold4c vss sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 $ well under Rhold, so the hold stays linear
 Xrhold4c hold4c vhold vss sky130_fd_pr__res_high_po_0p35 l=63.7 $ R x C 1.5 ns
-XCbank5a phase1 bank5a sky130_fd_pr__cap_mim_m3_1 w=4.525 l=4.525 $ 3 x 45 fF
+XCbank5a phase1 bank5a sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2 $ 2 x 21 fF a stage
 XMsw5a bank5a cap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Ron x C under 10 ps
 XMhold5a bank5a cap5n hold5a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under Rhold, so the hold stays linear
 Xrhold5a hold5a vhold vss sky130_fd_pr__res_high_po_0p35 l=33.19 $ R x C 1.5 ns
-XCbank5b phase2 bank5b sky130_fd_pr__cap_mim_m3_1 w=4.525 l=4.525
+XCbank5b phase2 bank5b sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2
 XMsw5b bank5b cap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Ron x C under 10 ps
 XMhold5b bank5b cap5n hold5b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under Rhold, so the hold stays linear
 Xrhold5b hold5b vhold vss sky130_fd_pr__res_high_po_0p35 l=33.19 $ R x C 1.5 ns
-XCbank5c phase3 bank5c sky130_fd_pr__cap_mim_m3_1 w=4.525 l=4.525
+XCbank5c phase3 bank5c sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2
 XMsw5c bank5c cap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Ron x C under 10 ps
 XMhold5c bank5c cap5n hold5c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well under Rhold, so the hold stays linear
 Xrhold5c hold5c vhold vss sky130_fd_pr__res_high_po_0p35 l=33.19 $ R x C 1.5 ns
-XCbank6a phase1 bank6a sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36 $ 3 x 86 fF
+XCbank6a phase1 bank6a sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 m=4 $ 4 x 20 fF a stage
 XMsw6a bank6a cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
 XMhold6a bank6a cap6n hold6a vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
 Xrhold6a hold6a vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
-XCbank6b phase2 bank6b sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
+XCbank6b phase2 bank6b sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 m=4
 XMsw6b bank6b cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
 XMhold6b bank6b cap6n hold6b vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
 Xrhold6b hold6b vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
-XCbank6c phase3 bank6c sky130_fd_pr__cap_mim_m3_1 w=6.36 l=6.36
+XCbank6c phase3 bank6c sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04 m=4
 XMsw6c bank6c cap6 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron x C under 10 ps
 XMhold6c bank6c cap6n hold6c vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ well under Rhold, so the hold stays linear
 Xrhold6c hold6c vhold vss sky130_fd_pr__res_high_po_0p35 l=16.99 $ R x C 1.5 ns
-XCbank7a phase1 bank7a sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98 $ 3 x 168 fF
+XCbank7a phase1 bank7a sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02 m=8 $ 8 x 20 fF a stage
 XMsw7a bank7a cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
 XMhold7a bank7a cap7n hold7a vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
 Xrhold7a hold7a vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
-XCbank7b phase2 bank7b sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XCbank7b phase2 bank7b sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02 m=8
 XMsw7b bank7b cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
 XMhold7b bank7b cap7n hold7b vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
 Xrhold7b hold7b vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
-XCbank7c phase3 bank7c sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
+XCbank7c phase3 bank7c sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02 m=8
 XMsw7c bank7c cap7 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron x C under 10 ps
 XMhold7c bank7c cap7n hold7c vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.117 as=1.117 pd=8.28 ps=8.28 $ well under Rhold, so the hold stays linear
 Xrhold7c hold7c vhold vss sky130_fd_pr__res_high_po_0p35 l=8.229 $ R x C 1.5 ns
