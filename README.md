@@ -2,7 +2,8 @@
 
 reissuesynth is a fractional-N clock synthesizer IP for SKY130. It makes 0.8 to 1.2 GHz from a
 100 MHz reference, with a ratio of 8.0 to 12.0 and a 16-bit fraction, at 1.8 V ±5% from -40 to
-125 °C. The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GHz RF
+125 °C, except on slow silicon at 1.71 V and -40 °C, where the τ trim ends in calfail and the
+synthesizer does not start ([Known limits](doc/datasheet.md#known-limits)). The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GHz RF
 Fractional-N Synthesizer With BW = 0.25 fREF", IEEE JSSC 2018). A delay line of TSPC flip-flops,
 clocked by the oscillator, delays the divider output by two units of about one reference period.
 Three XORs compare the reference with the three taps, a res_high_po combiner sums them with Kaiser
@@ -386,8 +387,8 @@ run at ss_cold alone on its extracted netlist, tops out at 1.058 GHz, so it does
 other blocks' crossings were run before the ring was rebuilt and were not rerun, since their
 benches do not contain the ring. Two of them miss and stand in `signoff/pending`: the divider's
 bench stops at ss_cold because its even moduli stall at its 1.25 GHz check (1.2 GHz counts right),
-and the detector's centre misses at ss_cold (calfail) and ff_hot_low (+19 mV), for the same reason
-as at ss and ff.
+and the detector's centre misses at ff_hot_low (+19 mV), for the same reason as at ss and ff, with
+calfail at ss_cold, so the synthesizer does not start there.
 
 ## CI cost
 

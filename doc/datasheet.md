@@ -1,7 +1,7 @@
 <!-- doc/datasheet.md is written from doc/datasheet.in.md by make datasheet; edit the template -->
 # reissuesynth datasheet
 
-reissuesynth is a fractional-N clock synthesizer for SKY130. It makes 0.8 to 1.2 GHz from a 100 MHz reference with a ratio of 8.0 to 12.0 and a 16-bit fraction, so the output moves in steps of 1.53 kHz. It runs from 1.8 V ±5 % over -40 to 125 °C. The oscillator is a three-stage current-starved ring with a binary MIM band bank, and the loop is type I.
+reissuesynth is a fractional-N clock synthesizer for SKY130. It makes 0.8 to 1.2 GHz from a 100 MHz reference with a ratio of 8.0 to 12.0 and a 16-bit fraction, so the output moves in steps of 1.53 kHz. It runs from 1.8 V ±5 % over -40 to 125 °C, except on slow silicon at 1.71 V and -40 °C, where the τ trim ends in calfail and the synthesizer does not start (Known limits). The oscillator is a three-stage current-starved ring with a binary MIM band bank, and the loop is type I.
 
 The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GHz RF Fractional-N Synthesizer With BW = 0.25 fREF", IEEE JSSC 2018). A delay line of TSPC flops, clocked by the oscillator, delays the divider output by two units of about one reference period. Three XORs compare the reference with the three taps, and a res_high_po combiner sums them with Kaiser weights (0.274, 0.452, 0.274) into a master-slave sampling filter that drives the ring's control node. Because the oscillator clocks the last flop of every tap, its own phase reaches the detectors undelayed and only the ΣΔ quantization error is filtered. So the loop can stay wide enough to suppress the ring's own noise in fractional mode.
 
@@ -65,7 +65,7 @@ The two parts are joined inside the IP by these nets.
 | range[1:0], cap[7:0] | synth_ctrl | ring | band code |
 | unit[2:0], half[2:0], mod[3:0] | synth_ctrl | dline, mmd | unit M − 8, divider high time, modulus |
 | tapen, preset, hold | synth_ctrl | dline, mssf, nonov | outer taps on, vctrl held at vmid, S2 held open |
-| selsyn, pd, cnten, cntclr | synth_ctrl | outbuf, bias, vcocnt | clkout select, power-down, count window and clear |
+| selsyn, pd, cnten, cntclr | synth_ctrl | outbuf, bias, vcocnt | clkout select, I0 off, count window and clear |
 
 After reset pd and preset are high, clkout follows the reference and every status pin is low.
 
@@ -75,7 +75,7 @@ Offsets are in bytes. Every access completes in its access phase, and unmapped a
 
 | Offset | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 ENABLE | rw | 0 | runs the start-up sequence. Clearing it powers down and clears calfail and lol |
+| 0x00 | CONTROL | 0 ENABLE | rw | 0 | runs the start-up sequence. Clearing it raises pd and clears calfail and lol. pd turns off I0 only, so the ring and the blocks that it clocks keep running and drawing power. |
 | | | 1 DITHER | rw | 0 | LSB dither of the modulator |
 | | | 2 RESTART_ALLOW | rw | 0 | allows a new search after holdover while clkout is on the synthesized clock |
 | | | 3 CENTRE_ONLY | rw | 0 | keeps the outer taps off |
@@ -258,4 +258,4 @@ The drawn ring and its band bank.
 
 ## Known limits
 
-The corners above are those that signoff runs. Each block was also run once at the crossings that the ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI. The drawn ring does not reach 1.2 GHz at ss, 1.71 V and -40 °C, where its cover tops out at 1.058 GHz (ring bench at the ss_cold crossing, extracted, commit cce414f). Its K_VCO/f spread misses 10 % at ss_cold and at ff_hot_low (33.4 and 15.3 %, schematic ring, commit 4935ce0). The detector's centre, which the trim cannot follow, misses at ss and ff in the table above and at both crossings. The divider's even moduli stall at ss_cold at the bench's 1.25 GHz check, while 1.2 GHz counts right.
+The corners above are those that signoff runs. Each block was also run once at the crossings that the ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI. The drawn ring does not reach 1.2 GHz at ss, 1.71 V and -40 °C, where its cover tops out at 1.058 GHz (ring bench at the ss_cold crossing, extracted, commit cce414f). Its K_VCO/f spread misses 10 % at ss_cold and at ff_hot_low (33.4 and 15.3 %, schematic ring, commit 4935ce0). The detector's centre, which the trim cannot follow, misses at ss and ff in the table above and at ff_hot_low. At ss_cold the replica reads slow at every code, so the τ trim ends in calfail and the start-up stops: the synthesizer does not start there. The divider's even moduli stall at ss_cold at the bench's 1.25 GHz check, while 1.2 GHz counts right.

@@ -36,7 +36,7 @@ The reference pin is called `ref_clk` in the RTL because `ref` is a SystemVerilo
 | preset | out | 1 | ref | vctrl tied to vmid, loop open |
 | hold | out | 1 | fbdiv | keeps S2 open in holdover (nonov) |
 | selsyn | out | 1 | ref | outbuf: 1 selects the synthesized clock, 0 the reference |
-| pd | out | 1 | ref | powers down the bias (and so the ring) |
+| pd | out | 1 | ref | turns off I0 in the bias. The ring keeps running from its fixed current. |
 | cnten, cntclr | out | 1 each | ref | vcocnt count window and clear |
 | locked, lol, lor, calfail | out | 1 each | ref, lor fbdiv | status pins |
 
@@ -48,7 +48,7 @@ Addresses are byte offsets. Every access completes in the access phase, and unma
 
 | Offset | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 ENABLE | rw | 0 | runs the sequence, and clearing it powers down and clears calfail and lol |
+| 0x00 | CONTROL | 0 ENABLE | rw | 0 | runs the start-up sequence. Clearing it raises pd and clears calfail and lol. pd turns off I0 only, so the ring and the blocks that it clocks keep running and drawing power. |
 | | | 1 DITHER | rw | 0 | LSB dither of the modulator |
 | | | 2 RESTART_ALLOW | rw | 0 | lets a new search start after holdover while clkout is on the synthesized clock |
 | | | 3 CENTRE_ONLY | rw | 0 | keeps the outer taps off |
@@ -134,7 +134,7 @@ lor falls, and a new search starts, only when three things hold: the holdover ha
 
 clkout gets onto the reference in two ways. Software can clear OUTSEL, and selsyn then falls on the next ref edge, and outbuf's glitch-free switch moves clkout across once its synchronizers have seen both clocks. The sequencer also drops selsyn by itself at the start of every search, so clkout is never on a searching oscillator. With OUTSEL set, selsyn rises again once the loop has locked. Note that with ref gone, clkout can only stay on the held oscillator, which is why holdover never switches it.
 
-The monitor needs fbdiv running. Before the first ENABLE, or with pd high, the ring is off and lor cannot be flagged. fbdiv can run up to about 3.4 times ref during a search (2.4 GHz and modulus 7), which gives at most three repeats in a row, well clear of eight. REF_OK, which needs no two repeats in a row, can read 0 then. It is only used at the end of holdover, where fbdiv runs at most 28 % fast.
+The monitor needs fbdiv running. pd turns off I0 only, so the ring and fbdiv keep running before the first ENABLE and with pd high. fbdiv can run up to about 3.4 times ref during a search (2.4 GHz and modulus 7), which gives at most three repeats in a row, well clear of eight. REF_OK, which needs no two repeats in a row, can read 0 then. It is only used at the end of holdover, where fbdiv runs at most 28 % fast.
 
 ## Tracking
 
