@@ -54,7 +54,10 @@ crcslow rcslow 0 3f
 * defeated Newton's method, gmin and source stepping at ff, and ngspice fell
 * back to a transient operating point that drops every .ic (note on the
 * lock_frac stall at ff). It draws at most 1.9 pA, which moves a 1 fF
-* dynamic node by under 2 mV/ns.
-.options method=trap klu trtol=7 rshunt=1e12
+* dynamic node by under 2 mV/ns. itl1 lets Newton's method take up to 500
+* iterations on the operating point before it steps gmin: with the band bank
+* of units and power_blocks' supply meters, 100 were too few, every stepping
+* method failed at tt, and the deck fell back to the transient ramp.
+.options method=trap klu trtol=7 rshunt=1e12 itl1=500
 .include control.spice
 .end
