@@ -33,7 +33,7 @@ plots: deps layout
 	$(PYTHON) bench/loop/plot.py build/signoff/reissuesynth.sim.lock_frac/spec/lock_frac/tt/loop.txt \
 	  doc/plots/lock_transient.png "Lock at 10.25, tt, transistor loop run"
 	$(PYTHON) bench/model/plot.py build/signoff/reissuesynth.sim.model/spec/model/tt doc/plots/phase_noise.png \
-	  "Ring phase noise by source at 10.25, tt (loop model with estimated device noise, schematic)"
+	  "Ring phase noise by source at 10.25, tt (loop model with estimated device noise, extracted ring)"
 
 # the logic through the stock OpenROAD flow, in build/flow
 flow:

@@ -120,12 +120,19 @@ def source(row, config):
     return text
 
 
+SETTING = re.compile(r"^[a-z]+=-?\d+(\.\d+)?$")
+
+
 def parse_where(where, corners):
-    """Corner of a values.csv entry: 'tt', or 'tt sample 3' for a mismatch sample."""
+    """Corner of a values.csv entry: 'tt', 'tt sample 3' for a mismatch sample, or 'ff temp=125 vdd=1.71'
+    for a row run at the corner with its supply or temperature set (the row's at)."""
     words = where.split()
-    if words and words[0] in corners and (len(words) == 1 or (len(words) == 3 and words[1] == "sample"
-                                                              and words[2].isdigit())):
-        return words[0]
+    if words and words[0] in corners:
+        rest = words[1:]
+        if not rest or (len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit()):
+            return words[0]
+        if all(SETTING.match(word) for word in rest):
+            return words[0]
     raise DatasheetError(f"values.csv: '{where}' names no corner")
 
 

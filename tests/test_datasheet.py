@@ -233,3 +233,28 @@ def test_command_line_fails_on_a_missing_folder(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "nothing"), "--run", "a run", "--output", str(tmp_path / "out.md")]) == 1
     assert "values.csv" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
+
+
+@pytest.mark.parametrize("where, corner", [("ff", "ff"), ("tt sample 3", "tt"), ("ff temp=125 vdd=1.71", "ff"),
+                                           ("ss temp=-40", "ss")])
+def test_where_names_its_corner(where, corner):
+    assert datasheet.parse_where(where, ["tt", "ss", "ff"]) == corner
+
+
+@pytest.mark.parametrize("where", ["ff temp=", "ff temp=hot", "ff 125", "nokit temp=125", "ff temp=125 sample 2",
+                                   "temp=125", "ff sample"])
+def test_garbled_where_fails(where):
+    with pytest.raises(DatasheetError, match="names no corner"):
+        datasheet.parse_where(where, ["tt", "ss", "ff"])
+
+
+def test_worst_crossing_in_either_order(tmp_path):
+    config = {"rows": [{"name": "overlap_hot", "unit": "%", "min": 15}], "corners": [{"name": "ff"}]}
+    for first, second in (("40.78", "46.12"), ("46.12", "40.78")):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n"
+                        f"overlap_hot,ff temp=125 vdd=1.71,{first},%,extracted\n"
+                        f"overlap_hot,ff temp=125 vdd=1.89,{second},%,extracted\n")
+        values = datasheet.read_values(path, config)
+        assert sorted(values["overlap_hot"]["ff"]) == [40.78, 46.12]
+        assert datasheet.worst(values["overlap_hot"]["ff"], config["rows"][0]) == 40.78

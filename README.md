@@ -45,23 +45,27 @@ res_high_po resistors into a 133/6 um diode, so the fixed current never passes t
 and every diode that feeds the stages carries about a quarter of the current of the stage device
 it drives. The vctrl pair carries only the share that sets K_VCO. It is fed from I0 through three
 range slices, each an lvt pair with res_high_po degeneration that steers its tail by vctrl against
-vref, a quarter of vdda. K_VCO/f is 5.75 %/V at tt in the band that the band search picks for
-1.0 GHz (range 3, cap 124, extracted), about 23 % under the first ring's 7.46 %/V, and the range
+vref, a quarter of vdda. K_VCO/f is 5.67 %/V at tt in the band that the band search picks for
+1.0 GHz (range 3, cap 124, extracted), about 24 % under the first ring's 7.46 %/V, and the range
 bits scale the fixed and the vctrl currents together. The tuning port is fast: a small vctrl step
-reaches the frequency after 0.20 ns through a 140 MHz pole at tt (ring bench, extracted), against
+reaches the frequency after 0.19 ns through a 141 MHz pole at tt (ring bench, extracted), against
 about 2.2 ns and 35 MHz in the first ring.
 
-The band bank is binary with cap0 a series pair, and every open lower plate is held near vhold
-(one lvt Vsg above ground) through an NMOS and a resistor, so an open switch neither conducts
-below ground nor sees much more than vdda on its drain. The window for the bands and the tracker
+The band bank is binary with cap0 a series pair, and cap5 to cap7 are built from 2, 4 and 8 units
+the size of cap4's, so that the upper bits keep their weights against each other over the
+capacitor corner and the neighbouring codes inside a range overlap at fast silicon run hot. Every
+open lower plate is held near vhold (one lvt Vsg above ground) through an NMOS and a resistor, so
+an open switch neither conducts below ground nor sees much more than vdda on its drain. The window for the bands and the tracker
 is vlo to vhi, 0.19 to 0.31 of vdda.
 
 The ring and its bank are drawn in Magic by one script, `layout/ring.tcl`, from the kit's device
 generators, and every bench that holds the ring simulates its extracted netlist (capacitance only,
 from `layout/extract.tcl`). The cell is signed off alone in `signoff/ring.toml` (DRC, LVS, the
-extraction and range_high at tt, ss and ff) and is described under Layout in `doc/ring.md`. The
-drawn ring runs about 12 to 14 % slower than the schematic with estimated wires over most of each
-range, and its top end about 19 to 21 % slower.
+extraction and range_high at tt, ss and ff, each at -40 and 125 °C) and is described under Layout
+in `doc/ring.md`. With its first bank the drawn ring ran about 12 to 14 % slower than the schematic
+with estimated wires over most of each range, and its top end about 19 to 21 % slower; the bank of
+units took the top end at tt from 1.651 to 1.625 GHz (ring bench, extracted, CI runs of e91bca9 and
+676a7bb).
 
 Two properties follow from the resistor-fed fixed current and matter to an integrator. The ring's
 frequency follows vdda by about 1.0 % per 10 mV (range 2 at tt, schematic, by hand), against 0.58 % for the
@@ -94,33 +98,33 @@ The ring is drawn, and every bench that holds it simulates its extracted netlist
 only). Every other block is its schematic (transistor-level SPICE with junction areas and
 estimated wire loads). So "extracted" below means the extracted ring with the other blocks'
 schematics, and "schematic" means a block that holds no ring. Every figure in the table is from
-the clean-clone CI run of commit 62a9aef (`.ci/run`, started 18:13 UTC on 2026-12-22), which prints
-them in its sign-off table. The earlier clean-clone runs of e91bca9, a05a5dc, ef64b77 and 1865438 gave the
-same figure in every row that they ran (the first three had no flow). The exception is combiner_matching at ss and ff: the
+the clean-clone CI run of commit 676a7bb (`.ci/run`, started 21:50 UTC on 2026-12-23), which prints
+them in its sign-off table; the rows that hold the ring changed with its band bank of units, and
+the figures before it are in the commit history. The exception is combiner_matching at ss and ff: the
 row's ten samples are at typical, so those two figures come from `signoff sim
 signoff/reissuesynth.toml combiner --corner ss` (and `ff`) on an earlier commit with the same
 xorcomb.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 0.04 | 0.09 | 0.37 | ≤ 100 ppm | transistor loop run, extracted ring, `lock_int` (ratio 10) |
-| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 0.73 | 1.56 | 2.11 | ≤ 100 ppm | transistor loop run, extracted ring, `lock_frac` (ratio 10.25, refin at 45 %) |
-| reference_spur | lock_int.ref_spur_dbc | -70.0 | -70.2 | -69.2 | ≤ -35 dBc | transistor loop run, extracted ring, `lock_int` |
+| lock_integer_typical, lock_integer_corners | lock_int.freq_error_ppm | 0.04 | 0.34 | 0.06 | ≤ 100 ppm | transistor loop run, extracted ring, `lock_int` (ratio 10) |
+| lock_fractional_typical, lock_fractional_corners | lock_frac.freq_error_ppm | 0.80 | 1.57 | 0.36 | ≤ 100 ppm | transistor loop run, extracted ring, `lock_frac` (ratio 10.25, refin at 45 %) |
+| reference_spur | lock_int.ref_spur_dbc | -70.0 | -68.8 | -69.8 | ≤ -35 dBc | transistor loop run, extracted ring, `lock_int` |
 | power | power.total_mw | 12.24 | not run (tt only) | not run (tt only) | ≤ 18 mW (tt) | transistor loop run, extracted ring, `power` (ratio 12, 250 ns from its lock point) |
-| range_low | ring.cover_low_ghz | 0.369 | 0.282 | 0.505 | ≤ 0.8 GHz | extracted, `ring` |
-| range_high | ring.cover_high_ghz | 1.651 | 1.269 | 2.270 | ≥ 1.2 GHz | extracted, `ring`; also met alone in `signoff/ring.toml` |
-| band_overlap | ring.overlap_pct | 63.4 | 46.2 | 75.6 | ≥ 15 % | extracted, `ring` |
+| range_low | ring.cover_low_ghz | 0.372 | 0.279 | 0.517 | ≤ 0.8 GHz | extracted, `ring` |
+| range_high | ring.cover_high_ghz | 1.625 | 1.249 | 2.235 | ≥ 1.2 GHz | extracted, `ring`; also met alone in `signoff/ring.toml` |
+| band_overlap | ring.overlap_pct | 63.2 | 49.9 | 74.5 | ≥ 15 % | extracted, `ring` |
 | output_switch | outsw.min_pulse_pct | 48.8 | 49.1 | 47.8 | ≥ 40 % | schematic, `outsw` |
 | combiner_matching | combiner.weight_error_pct | 1.06 | 1.04 | 1.23 | ≤ 5 % (10 seeds) | schematic, `combiner` (trim code 50) |
-| bandwidth_low | model.bw_low_mhz | 5.12 | 5.24 | 5.23 | ≥ 4 MHz | model fitted at the corner on the extracted ring, `model` (ratios 8.0, 10.25, 12.0) |
-| bandwidth_high | model.bw_high_mhz | 6.28 | 6.41 | 5.81 | ≤ 10 MHz | model, `model` |
+| bandwidth_low | model.bw_low_mhz | 5.23 | 5.67 | 5.67 | ≥ 4 MHz | model fitted at the corner on the extracted ring, `model` (ratios 8.0, 10.25, 12.0) |
+| bandwidth_high | model.bw_high_mhz | 6.32 | 6.44 | 6.04 | ≤ 10 MHz | model, `model` |
 | peaking | model.peaking_db | 0.00 | 0.00 | 0.00 | ≤ 3 dB | model, `model` |
 | cold_start | model.lock_us | 8.40 | 8.40 | 8.40 | ≤ 10 us | model, `model` (trim, band search, tap enable; fraction written over APB after reset) |
-| jitter | model.jitter_ps | 9.13 | 9.71 | 9.81 | ≤ 15 ps | model, `model`, ratio 10.25, device noise estimated on the extracted ring |
-| xor_slope | model.xor_margin_ps | 278 | 219 | 364 | ≥ 0 ps | model, `model`, 20 ratios from 8 to 12, refin at 45, 50 and 55 % |
+| jitter | model.jitter_ps | 9.99 | 10.45 | 9.52 | ≤ 15 ps | model, `model`, ratio 10.25, device noise estimated on the extracted ring |
+| xor_slope | model.xor_margin_ps | 319 | 333 | 384 | ≥ 0 ps | model, `model`, 20 ratios from 8 to 12, refin at 45, 50 and 55 % |
 | loss_of_reference | model.lor_periods | 11.7 | 11.7 | 11.7 | ≤ 16 periods | model, `model`, refin stopped high and low |
-| holdover | model.holdover_pct | 0.26 | 0.25 | 0.28 | ≤ 2 % | model, `model`, droop from this corner's own run |
-| model_agreement | lock_int.agreement_pct | 1.8 | 7.9 | 0.9 | ≤ 20 % | model and transistor loop run, extracted ring, `lock_int` |
+| holdover | model.holdover_pct | 0.26 | 0.24 | 0.27 | ≤ 2 % | model, `model`, droop from this corner's own run |
+| model_agreement | lock_int.agreement_pct | 1.8 | 6.9 | 0.6 | ≤ 20 % | model and transistor loop run, extracted ring, `lock_int` |
 | logic_reset | reset.unknown_outputs | 0 | (no corner) | (no corner) | 0 | Icarus, `reset` |
 | logic_bench | logic.failures | 0 | (no corner) | (no corner) | 0 | model at the tt fit on the extracted ring, `logic` (44 cases) |
 | logic_route | flow.route_violations | 0 | (no corner) | (no corner) | 0 | routed logic, `flow` (sky130hd, stock OpenROAD flow) |
@@ -133,32 +137,35 @@ xorcomb.
 | mmd_retime_loads | mmd_retime.wrong_loads | (ss and ff only) | 0 | 0 | 0 | schematic, `mmd_retime` |
 | dline_delays | dline.wrong_delays | 0 | 0 | 0 | 0 | schematic, `dline` |
 | vcocnt_counts | vcocnt.count_error_abs | 0 | 0 | 0 | 0 | schematic, `vcocnt` |
-| kvco_spread | ring.kvco_spread_pct | 3.2 | **15.7 (missed)** | 4.4 | ≤ 10 % | extracted, `ring` |
-| range_overlap | ring.range_overlap_pct | 34.0 | 41.1 | 19.3 | ≥ 15 % | extracted, `ring` |
-| ring_phase_noise | model.ring_pn_dbc | **-93.9 (missed)** | **-94.1 (missed)** | **-91.7 (missed)** | ≤ -95 dBc/Hz | model, `model`, free-running extracted ring at 1 MHz scaled to 1 GHz, device noise estimated |
-| shared_source_jitter | model.shared_jitter_max_ps | 1.40 | 1.34 | **1.73 (missed)** | ≤ 1.5 ps | model, `model`, largest single shared device through the loop at 10.25, device noise estimated |
-| loop_damping | lock_int.overshoot_pct | 7.84 | 7.57 | 3.11 | ≤ 20 % | transistor loop run, extracted ring, `lock_int`, 1 ns step from the measured lock point |
-| model_overshoot_agreement | lock_int.overshoot_diff_pts | 1.04 | 1.39 | 0.19 | ≤ 3 points | model and transistor loop run, `lock_int` |
-| model_ringing_agreement | lock_int.ringing_diff_pct | 0.9 | 3.9 | 0.4 | ≤ 10 % | model and transistor loop run, `lock_int` |
-| plate_swing_high | ring.plate_over_vdd_v | 0.069 | 0.032 | -0.046 | ≤ 0.15 V | extracted, `ring`, every bit open, fastest band at vhi and slowest at vlo |
-| plate_swing_low | ring.plate_low_v | 0.285 | 0.233 | 0.246 | ≥ 0 V | extracted, `ring`, same runs |
+| kvco_spread | ring.kvco_spread_pct | 4.0 | **14.8 (missed)** | 4.9 | ≤ 10 % | extracted, `ring` |
+| range_overlap | ring.range_overlap_pct | 37.5 | 43.1 | 44.3 | ≥ 15 % | extracted, `ring` |
+| range_overlap_ff_hot | overlap.range_overlap_pct | (ff only) | (ff only) | 40.8 at 1.71 V, 46.1 at 1.89 V | ≥ 15 % | extracted, `overlap`, ff at 125 °C and both supply ends |
+| ring_phase_noise | model.ring_pn_dbc | **-94.2 (missed)** | **-93.9 (missed)** | **-91.9 (missed)** | ≤ -95 dBc/Hz | model, `model`, free-running extracted ring at 1 MHz scaled to 1 GHz, device noise estimated |
+| shared_source_jitter | model.shared_jitter_max_ps | 1.32 | 1.33 | **1.69 (missed)** | ≤ 1.5 ps | model, `model`, largest single shared device through the loop at 10.25, device noise estimated |
+| loop_damping | lock_int.overshoot_pct | 6.59 | 6.00 | 2.81 | ≤ 20 % | transistor loop run, extracted ring, `lock_int`, 1 ns step from the measured lock point |
+| model_overshoot_agreement | lock_int.overshoot_diff_pts | 1.29 | 1.33 | 0.28 | ≤ 3 points | model and transistor loop run, `lock_int` |
+| model_ringing_agreement | lock_int.ringing_diff_pct | 1.7 | 2.4 | 2.1 | ≤ 10 % | model and transistor loop run, `lock_int` |
+| plate_swing_high | ring.plate_over_vdd_v | 0.051 | 0.022 | -0.071 | ≤ 0.15 V | extracted, `ring`, every bit open, fastest band at vhi and slowest at vlo |
+| plate_swing_low | ring.plate_low_v | 0.286 | 0.233 | 0.251 | ≥ 0 V | extracted, `ring`, same runs |
 
-The drawn ring alone (`signoff/ring.toml`, kind analog) ends SIGNOFF PASS in the same run: zero
-DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of 144 devices and 15
-ports, our extraction held against Magic's (1292 fF of wiring), range_high at 1.651, 1.269 and
-2.270 GHz at tt, ss and ff from its cover bench, and the layout fault caught by LVS.
+The drawn ring alone (`signoff/ring.toml`, kind analog) ends SIGNOFF OPEN in the same run, with
+its one failure on the pending list: DRC (zero errors in the kit's KLayout deck and Magic's full
+rules), LVS (144 devices and 15 ports), our extraction held against Magic's and the layout fault
+caught by LVS all pass, and its cover bench reads range_high from 1.0405 to 2.2829 GHz over tt, ss
+and ff at -40 and 125 °C. The one miss is ss at -40 °C, 1.0405 GHz against 1.2, the top end at ss,
+1.71 V and -40 °C that the drawn ring has never reached (pending).
 
 The stretch rows are printed and gate nothing, from the same runs. jitter_typical_stretch reads
-9.13 ps at tt against 10 and is met. jitter_fractions_stretch reads 69.2, 72.7 and 65.6 ps against
-15 and fractional_spur_stretch -14.2, -13.6 and -17.2 dBc against -35, both worst near 8.03,
+9.99 ps at tt against 10 and is met. jitter_fractions_stretch reads 70.1, 72.7 and 63.8 ps against
+15 and fractional_spur_stretch -15.0, -13.7 and -17.3 dBc against -35, both worst near 8.03,
 whose fractional line at 3 MHz lies inside the loop's bandwidth.
 
-The noise estimate now runs on the extracted ring (the impulse sensitivity from kicks and
-.noise at the cycle's bias points). Against the last CI run on the schematic (afa74d7) the ring
-is quieter at 1 MHz and its shared devices matter less: ring_pn_dbc moved from -91.7, -94.1 and
--88.5 to -93.9, -94.1 and -91.7 dBc/Hz at tt, ss and ff, shared_jitter_max_ps from 1.85, 1.35
-and 2.92 to 1.40, 1.34 and 1.73 ps, and jitter_ps at 10.25 from 10.40, 9.68 and 9.87 to 9.13,
-9.71 and 9.81 ps (all estimates). The noiseless residue at 10.25 is 9.29, 9.16 and 9.06 ps.
+The noise estimate runs on the extracted ring (the impulse sensitivity from kicks and .noise at
+the cycle's bias points). ring_pn_dbc reads -94.2, -93.9 and -91.9 dBc/Hz at tt, ss and ff,
+shared_jitter_max_ps 1.32 (Mpcopy), 1.34 (Mpcopy) and 1.69 ps (Mnfixed), and jitter_ps at 10.25
+9.99, 10.45 and 9.52 ps (all estimates). The noiseless residue at 10.25 is 9.50, 9.95 and 8.76 ps.
+The last CI run on the schematic ring (afa74d7) read -91.7, -94.1 and -88.5 dBc/Hz and 1.85, 1.35
+and 2.92 ps.
 
 synth_ctrl is placed and routed by the stock OpenROAD flow on sky130hd (`flow/`, described in
 the logic flow document) into 4252 cells and 43470 µm² of cell area, with no routing violation.
@@ -176,9 +183,11 @@ of vmid, mmd_retime_loads counts wrongly loaded moduli over a 0 to 4 ns sweep of
 ref-to-fbdiv offset at ss and ff, and dline_delays and vcocnt_counts check the delay line's tap
 delays and the counter's counts. kvco_spread is the largest deviation of K_VCO/f, over the bands
 that the band search picks for 0.8, 1.0 and 1.2 GHz, from the tt value at 1.0 GHz that the ring
-bench holds as a constant (5.84 %/V, range 2, cap 122 of a tt ring run). range_overlap is the least
+bench holds as a constant (5.66 %/V, range 3, cap 124 of a tt run on the extracted ring). range_overlap is the least
 overlap of neighbouring codes inside one range over 0.8 to 1.2 GHz, so that a binary search inside a
-range never ends beside a gap. logic_reset is the Icarus reset test of synth_ctrl (bench `reset`),
+range never ends beside a gap. range_overlap_ff_hot reads the same figure from the overlap
+bench (`bench/ring/overlap.py`), which sweeps only the codes near 0.8 to 1.2 GHz, on fast silicon
+at 125 °C and both supply ends, where the carries grow most against a band. logic_reset is the Icarus reset test of synth_ctrl (bench `reset`),
 and its planted fault (`tests/faults/lor_without_reset.patch`, the loss-of-reference flag and its
 holdover count left out of reset) is caught by that row. Two circuit faults are planted too. filter_caps_swapped (C1 and
 C2 of the sampling filter swapped) is caught by bandwidth_low at tt and ff in the model, and
@@ -190,9 +199,9 @@ the others schematic):
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| ring | K_VCO/f at the picks for 0.8, 1.0, 1.2 GHz (%/V) | 5.71, 5.75, 5.48 | 5.49, 5.20, 4.77 | 5.59, 5.60, 5.91 |
-| ring | tuning port: delay (ns), pole (MHz) | 0.20, 140 | 0.22, 96 | 0.22, 204 |
-| ring | power_mw, ring and bias, band nearest 1.2 GHz | 6.90 | 5.26 | 5.45 |
+| ring | K_VCO/f at the picks for 0.8, 1.0, 1.2 GHz (%/V) | 5.64, 5.67, 5.43 | 5.49, 5.15, 4.82 | 5.56, 5.57, 5.94 |
+| ring | tuning port: delay (ns), pole (MHz) | 0.19, 141 | 0.18, 92 | 0.24, 223 |
+| ring | power_mw, ring and bias, band nearest 1.2 GHz | 6.89 (range 3, cap 72) | 5.26 (range 3, cap 7) | 9.24 (range 3, cap 186) |
 | ring | vlo, vmid, vhi (V) | 0.343, 0.454, 0.564 | 0.326, 0.431, 0.536 | 0.360, 0.477, 0.593 |
 | mssf_pole | trim_code | 50 | 16 | 58 |
 | mssf_pole | pole_mhz, kpd_v_per_ns | 14.06, 0.464 | 13.21, 0.528 | 14.82, 0.399 |
@@ -305,29 +314,29 @@ after the step. The implied peaking and bandwidth read each step as that of a se
 
 | Figure (CI run named under Results) | tt | ss | ff |
 |---|---|---|---|
-| lock_lag_ns, transistors and model | 2.559, 2.547 | 2.474, 2.452 | 2.665, 2.665 |
-| phase_step_ns | 0.983 | 0.974 | 0.987 |
-| overshoot_pct, transistors and model | 7.84, 6.80 | 7.57, 6.18 | 3.11, 2.91 |
-| ringing_mhz, transistors and model | 6.09, 6.03 | 5.24, 5.44 | 5.65, 5.63 |
-| implied peaking (dB), transistors and model | 0.19, 0.11 | 0.17, 0.06 | 0.00, 0.00 |
+| lock_lag_ns, transistors and model | 2.580, 2.570 | 2.321, 2.290 | 2.633, 2.631 |
+| phase_step_ns | 0.986 | 0.992 | 0.985 |
+| overshoot_pct, transistors and model | 6.59, 5.30 | 6.00, 4.67 | 2.81, 2.53 |
+| ringing_mhz, transistors and model | 5.77, 5.68 | 5.21, 5.34 | 5.58, 5.46 |
+| implied peaking (dB), transistors and model | 0.09, 0.02 | 0.05, 0.00 | 0.00, 0.00 |
 | model peaking_db (model bench) | 0.00 | 0.00 | 0.00 |
-| settle_ns | 104 | 124 | 59 |
-| trim code, vctrl in lock (V) | 50, 0.468 | 16, 0.450 | 58, 0.485 |
-| lag_offset_ns | +0.056 | -0.031 | +0.164 |
-| tuning port in the fit: delay (ns), fast pole (MHz), slow pole (MHz), slow share (%) | 0.31, 185, 30.2, 11.0 | 0.33, 127, 32.2, 14.4 | 0.23, 230, 47.5, 6.5 |
-| lock_frac agreement_pct | 8.2 | 10.4 | 10.2 |
-| lock_frac vctrl ripple (mV), transistors and model | 84.2, 83.8 | 83.2, 81.7 | 87.0, 86.0 |
-| lock_frac fREF/4 line (dBc) | -28.3 | -29.3 | -27.5 |
-| supply power in lock, lock_int and lock_frac (mW) | 10.73, 12.67 | 10.02, 10.66 | 12.26, 13.81 |
+| settle_ns | 104 | 114 | 59 |
+| trim code, vctrl in lock (V) | 50, 0.477 | 16, 0.378 | 58, 0.471 |
+| lag_offset_ns | +0.076 | -0.184 | +0.131 |
+| tuning port in the fit: delay (ns), fast pole (MHz), slow pole (MHz), slow share (%) | 0.34, 233, 61.5, 25.1 | 0.38, 130, 30.2, 12.9 | 0.27, 246, 34.4, 4.3 |
+| lock_frac agreement_pct | 8.4 | 10.9 | 9.7 |
+| lock_frac vctrl ripple (mV), transistors and model | 80.5, 80.0 | 75.8, 71.5 | 85.1, 83.9 |
+| lock_frac fREF/4 line (dBc) | -28.5 | -30.0 | -27.6 |
+| supply power in lock, lock_int and lock_frac (mW) | 11.64, 12.67 | 10.00, 10.65 | 12.25, 13.80 |
 | points per oscillator cycle, lock_int | 51 | 51 | 52 |
-| bench CPU minutes, lock_int and lock_frac | 16.34, 15.10 | 15.69, 13.59 | 18.44, 16.61 |
+| bench CPU minutes, lock_int and lock_frac | 16.09, 13.65 | 16.42, 14.54 | 20.13, 17.22 |
 
 The loop gain came down with the ring's K_VCO/f, and the tuning port's lag of about 7 ns is gone,
-so a 1 ns step overshoots by 7.8, 7.6 and 3.1 % on the extracted ring (4.5, 5.2 and 2.8 % on the
+so a 1 ns step overshoots by 6.6, 6.0 and 2.8 % on the extracted ring (4.5, 5.2 and 2.8 % on the
 schematic ring, 21.4, 19.5 and 27.1 % in the first ring; note "Loop rang after a phase step"). The model now follows the transistors' first periods, because its detector's drive swing
 is fitted to a 1 ns step and its tuning port carries the small slow part that the ring bench's
-steps show. In the model the deck's 0.56 us after closing take about 0.003 to 0.005 CPU seconds, a ratio of
-about 150000 to 210000 against the transistor deck (`model_speed_ratio`) on this machine.
+steps show. In the model the deck's 0.56 us after closing take about 0.004 CPU seconds, a ratio of
+about 160000 to 220000 against the transistor deck (`model_speed_ratio`) on this machine.
 
 ## Loop model
 
@@ -351,27 +360,27 @@ when a terminal lies on that stage's nets and as shared otherwise. The model syn
 summed spectrum with fixed seeds, and the bench integrates each shared device alone through the
 loop's own |1 − H|², from 10 kHz to 50 MHz.
 
-| Jitter at 10.25, 10 kHz to 50 MHz (ps rms, estimate) | tt | ss | ff |
+| Jitter at 10.25, 10 kHz to 50 MHz (ps rms, estimate; model bench on the extracted ring, clean-clone CI of 676a7bb) | tt | ss | ff |
 |---|---|---|---|
-| every source | 10.40 | 9.68 | 9.87 |
-| ring alone, with the modulator's residue | 10.40 | 9.68 | 9.87 |
-| modulator's residue alone (noiseless, deterministic) | 9.57 | 9.11 | 7.99 |
-| detector sample, share or tap edges alone, with the residue | 9.57, 9.57, 9.57 | 9.11, 9.11, 9.11 | 7.99, 7.99, 7.99 |
-| largest shared device alone, from its spectrum | 1.85 (Mnfixed) | 1.35 (Mpcopy) | 2.92 (Mnfixed) |
-| free-running ring, L(1 MHz) at 1 GHz (dBc/Hz) | -91.7 | -94.1 | -88.5 |
+| every source | 9.99 | 10.45 | 9.52 |
+| ring alone, with the modulator's residue | 9.99 | 10.45 | 9.52 |
+| modulator's residue alone (noiseless, deterministic) | 9.50 | 9.95 | 8.76 |
+| detector sample, share or tap edges alone, with the residue | 9.50, 9.50, 9.50 | 9.95, 9.95, 9.95 | 8.76, 8.76, 8.76 |
+| largest shared device alone, from its spectrum | 1.32 (Mpcopy) | 1.34 (Mpcopy) | 1.69 (Mnfixed) |
+| free-running ring, L(1 MHz) at 1 GHz (dBc/Hz) | -94.2 | -93.9 | -91.9 |
 
 The jitter row is met at every corner, against 37.7, 36.4 and 38.3 ps with the earlier ring (CI run
 of fdbe99c). Two changes took the ring's part down. The fixed starve current comes from resistors,
 so the I0 chain's noise, which dominated at -86 dBc/Hz each for Mref and Mibias (model bench at tt on a5fcd78), reaches only the
 vctrl share, and the fixed sink diode is 133/6 um. The free-running ring still misses the plan's
--95 dBc/Hz, and at tt and ff the fixed sink diode alone is still over the 1.5 ps that one shared
+-95 dBc/Hz, and at ff the fixed sink diode alone is still over the 1.5 ps that one shared
 source may take (note "Ring phase noise is set by the starve-gate mirror"). `doc/plots/phase_noise.png`
 shows the ring's phase noise by source at tt, free-running and through the loop, drawn from the
 model bench's records of the CI run.
 
-The model's fREF/4 line at 10.25 (noiseless, refin at 50 %) is -27.2, -27.7 and -28.8 dBc at tt, ss and ff (the model binary run by hand on the CI run's fits),
-against -28.2, -29.0 and -28.0 dBc in the
-transistor lock_frac runs (refin at 45 %). A cold start takes the model about 0.01 s of CPU and a
+The model's fREF/4 line at 10.25 (noiseless, refin at 50 %) is -27.2, -27.7 and -28.8 dBc at tt, ss and ff (the model binary run on the fits of a CI run of the schematic ring, recorded in commit 973ec4f; not rerun on the extracted ring),
+against -28.5, -30.0 and -27.6 dBc in the
+transistor lock_frac runs of the CI run under Results (refin at 45 %). A cold start takes the model about 0.01 s of CPU and a
 1 ms jitter record about 2 s.
 
 ## Crossings
@@ -381,10 +390,12 @@ and hot at low supply (ff, 1.71 V, 125 °C) and with the passives against the tr
 res and cap high, and low), through `bench/crossings/crossings.toml`. `doc/crossings.md` records
 every figure with its run. The rebuilt ring was run at all four crossings on commit 4935ce0, on its
 schematic. Its range rows held at every crossing, the tightest being cover_high_ghz at ss_cold
-(1.293 GHz), but kvco_spread missed at ss_cold (33.4 %) and ff_hot_low (15.3 %). The drawn ring,
-run at ss_cold alone on its extracted netlist, tops out at 1.058 GHz, so it does not reach
-1.2 GHz at ss, 1.71 V and -40 °C (pending); the other crossings were not rerun on it. The
-other blocks' crossings were run before the ring was rebuilt and were not rerun, since their
+(1.293 GHz), but kvco_spread missed at ss_cold (33.4 %) and ff_hot_low (15.3 %). The drawn ring
+tops out at 1.0405 GHz at ss, 1.71 V and -40 °C (its own sign-off's cover bench, extracted), so it
+does not reach 1.2 GHz there (pending). Its neighbouring codes were run once at all twelve
+crossings of 1.71 and 1.89 V with -40 and 125 °C at tt, ss and ff (overlap bench, extracted, on
+8f42151) and overlap by 31.1 % or more, the least at ss, 1.89 V and 125 °C; the ring bench's
+other figures were not rerun at the crossings on the drawn ring. The other blocks' crossings were run before the ring was rebuilt and were not rerun, since their
 benches do not contain the ring. Two of them miss and stand in `signoff/pending`: the divider's
 bench stops at ss_cold because its even moduli stall at its 1.25 GHz check (1.2 GHz counts right),
 and the detector's centre misses at ff_hot_low (+19 mV), for the same reason as at ss and ff, with
@@ -399,29 +410,27 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 (`build/signoff/reissuesynth/spec/lock_int/tt/command.log`). It prints both figures and the ratio,
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
-The last clean-clone run (`.ci/run` on 62a9aef with CI=true, an empty HOME and no standard
-input, on an eight-core machine) took 316.8 CPU minutes (312.9 user and 3.8 system, from the
-script's `times`) and 67 minutes of wall time. lock_int's bench at tt took 16.06 CPU minutes in
-the same run, so the run cost 19.72 lock-deck units against the 20 allowed. It ended SIGNOFF OPEN
-for the synthesizer, with every failure on the pending list, and SIGNOFF PASS for the drawn ring,
-and all four planted faults (logic, layout and the two circuit faults) were caught. This is close to the
-limit, and the next change that adds CPU must take some out. The run before
-it, on 1865438, also cost 19.72 units (386.6 against 19.60) and failed, because the logic fault's patch
-no longer applied to the shortened holdover timer. In that run the power bench metered each
-block's supply, which made its deck about three times dearer (17.7 CPU minutes of ngspice against
-5.0 before), so power by block now has its own bench, `power_blocks`, which no row reads and CI
-does not run. The flow bench costs about 18 CPU minutes, and the circuit fault on the sampling
-filter reruns the model bench at three corners, about 57 CPU minutes. The runs of ef64b77, e91bca9
-and a05a5dc, before the flow and the circuit faults, cost 13.76, 14.79 and 14.73 units. This
-machine is about four times slower per time point than the one of the earlier runs (lock_int's
-bench on the schematic ring took 13.0 CPU minutes here at tt against 3.41 there), whose last
-clean-clone run (afa74d7, schematic ring) took 62.8 against 3.41 CPU minutes, 18.43 units. The
-extracted ring makes every loop deck dearer, lock_int's too, so the count fell. The ring's own
-sign-off adds about 4.5 CPU minutes (its cover bench at three corners, DRC, LVS and the layout
-fault). lock_int keeps its 0.6 us, because its own CPU is the unit, and cutting its tail would
-raise the count. The first clean-clone run with the rebuilt ring read 21.44 units and failed, and
-the sweep's two periods a code and lock_frac's 0.5 us brought it under (note "Loop decks ran past
-the bench time-out").
+The last clean-clone run (`.ci/run` on 676a7bb with CI=true, an empty HOME and no standard
+input, on an eight-core machine, started 21:50 UTC on 2026-12-23) took 306.2 CPU minutes (303.7
+user and 2.5 system, from the script's `times`) and 58 minutes of wall time. lock_int's bench at
+tt took 16.09 CPU minutes in the same run, so the run cost 19.03 lock-deck units against the 20
+allowed. It ended SIGNOFF OPEN for the synthesizer and for the drawn ring, with every failure on
+the pending list (the ring's is range_high at ss and -40 °C), and all four planted faults (logic,
+layout and the two circuit faults) were caught. The run before it, on 48b0c4c, with the same
+benches but for the loop deck's iteration limit, cost 18.18 units (286.5 against 15.76). The
+overlap bench (two hot ff runs, 9.7 CPU minutes) and the ring's cover bench at six corners (7.5)
+were new in these two runs (both figures from signoff sim outside CI), and the ring sweep paid for
+them: a code that opens only cap0 or cap1 now skips one edge instead of four, and a chunk spans up
+to 40 % of frequency and 128 codes, which took the ring bench at tt from 12.7 to about 10 CPU minutes
+(signoff sim outside CI). This is close to the limit, and the next
+change that adds CPU must take some out. Power by block has its own bench, `power_blocks`, which
+no row reads and CI does not run, because metering each block's supply made the power deck about
+three times dearer. The flow bench cost about 18 CPU minutes when it was added, and the circuit fault on the
+sampling filter reruns the model bench at three corners, which took 14.8, 14.4 and 16.1 CPU
+minutes in this run. This machine is
+about four times slower per time point than the one of the earliest runs (lock_int's bench on the
+schematic ring took 13.0 CPU minutes here at tt against 3.41 there). lock_int keeps its 0.6 us,
+because its own CPU is the unit, and cutting its tail would raise the count.
 
 ## Tools and set-up
 

@@ -13,7 +13,7 @@ Each run is
 
     signoff sim bench/crossings/crossings.toml BENCH --corner CROSSING
 
-with the bench unchanged, so a crossing's figure is directly comparable with the same bench at tt (`signoff sim signoff/reissuesynth.toml BENCH --corner tt`), which the tables give beside it. Every figure is from the schematic with estimated wire loads. The crossings are not part of CI.
+with the bench unchanged, so a crossing's figure is directly comparable with the same bench at tt (`signoff sim signoff/reissuesynth.toml BENCH --corner tt`), which the tables give beside it. Every figure is from the schematic with estimated wire loads, except where a section names the extracted ring. The crossings are not part of CI.
 
 ## Ring and bias
 
@@ -35,7 +35,7 @@ The ring with two starve pairs a stage and a resistor-fed fixed current was run 
 
 The range rows hold at every crossing, and the tightest is again cover_high_ghz at ss_cold, 1.293 GHz, with every pick in range 3. Cold now costs the top end far more than before. The earlier cell reached 1.256 GHz at ss and 1.250 GHz at ss_cold, while the rebuilt one reaches 1.562 and 1.293 GHz, 17 % lower at -40 °C against under 1 % before, because the fixed current no longer comes from I0, whose temperature coefficient was set against the ring's. The drawn ring will need that margin. kvco_spread misses at ss_cold and ff_hot_low. At ss_cold K_VCO/f rises to 7.2 to 7.8 %/V at every pick, and at ff_hot_low the pick for 0.8 GHz sits at cap 170 of range 0 with 6.7 %/V. We have not taken the cause apart yet. A likely one is that the resistor-fed fixed current and the I0-fed vctrl share move differently with temperature, so their ratio, which sets K_VCO/f, moves with it. Both are listed in `signoff/pending`.
 
-The drawn ring was run at ss_cold alone, on its extracted netlist (`signoff sim bench/crossings/crossings.toml ring --corner ss_cold` on commit cce414f). Its cover is 0.194 to 1.058 GHz, with range 3 at cap 0 reaching 1.041 to 1.058 GHz from vlo to vhi, so 1.2 GHz is out of reach at ss, 1.71 V and -40 °C. The bench stopped at its band search ("1.2000 GHz is above range 3 at cap 0") after the sweep, so it printed no figures, and the bands above come from its bands.csv. Inside 0.8 to 1.2 GHz the neighbouring bands that exist overlap by 50 % or more. The schematic's 1.293 GHz lost about 18 %, as at the signed-off corners, and the margin that 1.53 GHz at ss bought covers the hot corner (1.269 GHz extracted) but not the cold one. The other three crossings were not run on the extracted ring. This stands in `signoff/pending`.
+The drawn ring was run at ss_cold alone, on its extracted netlist (`signoff sim bench/crossings/crossings.toml ring --corner ss_cold` on commit cce414f). Its cover is 0.194 to 1.058 GHz, with range 3 at cap 0 reaching 1.041 to 1.058 GHz from vlo to vhi, so 1.2 GHz is out of reach at ss, 1.71 V and -40 °C. The bench stopped at its band search ("1.2000 GHz is above range 3 at cap 0") after the sweep, so it printed no figures, and the bands above come from its bands.csv. Inside 0.8 to 1.2 GHz the neighbouring bands that exist overlap by 50 % or more. The schematic's 1.293 GHz lost about 18 %, as at the signed-off corners, and the margin that 1.53 GHz at ss bought covers the hot corner (1.269 GHz extracted) but not the cold one. The other three crossings were not run on the extracted ring. With cap5 to cap7 built from units (commit 8f42151), the cover bench of the ring's sign-off reads 1.0405 GHz at ss and -40 °C (clean-clone CI of 676a7bb). This stands in `signoff/pending`.
 
 The earlier ring, with one shared starve mirror, gave the table below (CI run of 3e47806 for tt).
 
@@ -55,6 +55,22 @@ The earlier ring, with one shared starve mirror, gave the table below (CI run of
 Every crossing meets the three ring rows. The tightest is cover_high_ghz at ss_cold, 1.250 GHz against 1.2 GHz, a margin of 4 % set by range 3 at cap 0. The passives move the ring more than the other crossings do, because the MIMs set the stage load: with the passives high the top of the cover falls by 12 % and with them low it rises by 15 %. The window levels follow vdda (0.252, 0.200 and 0.304 of 1.71 V at ss_cold) and do not move with the passives, since they come from one divider.
 
 The bench steps the cap code with the ring running, and at the fast corners a band just after a big carry can come out up to half as wide as its neighbours (see the notes on the stepped sweep and on how the bits were switched). At ff_hot_low this applies to range 0 cap 64 and range 3 cap 128, 32 % and 30 % off their neighbours' width, and kvco_span_min_pct_per_v there (4.63 %/V) comes from one of them. The cover figures are not affected.
+
+### Neighbouring codes on the extracted ring
+
+The overlap bench (bench/ring/overlap.py, the bench of the row range_overlap_ff_hot) was run once on the extracted ring at all twelve crossings of 1.71 and 1.89 V with -40 and 125 °C at tt, ss and ff, each corner keeping its own passives (nominal at tt, high at ss, low at ff):
+
+    signoff sim --out build/crossings12 signoff/reissuesynth.toml overlap --corner tt,ss,ff --at vdd=1.71,1.89 --at temp=-40,125
+
+The run was made on the tree committed as 8f42151, outside CI. range_overlap_pct is the least overlap of neighbouring cap codes inside one range, over the bands that reach into 0.8 to 1.2 GHz, as a share of the narrower width (at least 15 %). Beside each figure is the faster code of the worst pair.
+
+| Corner | 1.71 V, -40 °C | 1.89 V, -40 °C | 1.71 V, 125 °C | 1.89 V, 125 °C |
+| --- | --- | --- | --- | --- |
+| tt | 49.8 % (range 1, cap 0) | 41.7 % (range 0, cap 6) | 43.4 % (range 0, cap 0) | 33.2 % (range 3, cap 127) |
+| ss | 51.4 % (range 3, cap 0) | 44.6 % (range 1, cap 0) | 43.1 % (range 1, cap 0) | 31.1 % (range 0, cap 6) |
+| ff | 48.5 % (range 0, cap 0) | 44.3 % (range 0, cap 6) | 40.8 % (range 2, cap 127) | 46.1 % (range 0, cap 63) |
+
+Every crossing holds 15 %, the least being 31.1 % at ss, 1.89 V and 125 °C. Most worst pairs now sit at the low bits (cap 0 to 1 and cap 6 to 7 are single-stage steps), and the major carries that opened gaps on fast silicon run hot with the first drawn bank (-12.5 % at ff, 1.89 V, 125 °C, range 0, cap 127) lie inside a band at every crossing (note on the hot carries).
 
 ## Divider
 

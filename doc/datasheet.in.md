@@ -166,7 +166,7 @@ The ring is drawn in Magic from the kit's device generators, and its area is the
 
 ## Plots
 
-The plots are redrawn by `make plots` from the last tt runs of the ring, lock_frac and model benches. The ones committed now come from the clean-clone CI run of commit e91bca9.
+The plots are redrawn by `make plots` from the last tt runs of the ring, lock_frac and model benches. The ones committed now come from the clean-clone CI run of commit 676a7bb.
 
 ![Ring bands at tt, extracted](plots/ring_tuning.png)
 
@@ -186,4 +186,4 @@ The drawn ring and its band bank.
 
 ## Known limits
 
-The corners above are those that signoff runs. Each block was also run once at the crossings that the ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI. The drawn ring does not reach 1.2 GHz at ss, 1.71 V and -40 °C, where its cover tops out at 1.058 GHz (ring bench at the ss_cold crossing, extracted, commit cce414f). Its K_VCO/f spread misses 10 % at ss_cold and at ff_hot_low (33.4 and 15.3 %, schematic ring, commit 4935ce0). The detector's centre, which the trim cannot follow, misses at ss and ff in the table above and at ff_hot_low. At ss_cold the replica reads slow at every code, so the τ trim ends in calfail and the start-up stops: the synthesizer does not start there. The divider's even moduli stall at ss_cold at the bench's 1.25 GHz check, while 1.2 GHz counts right.
+The corners above are those that signoff runs. Each block was also run once at the crossings that the ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI. The drawn ring does not reach 1.2 GHz at ss, 1.71 V and -40 °C, where its cover tops out at 1.0405 GHz (cover bench of the ring's sign-off, extracted, @run@). Its neighbouring cap codes overlap by 31 % or more at all twelve crossings of 1.71 and 1.89 V with -40 and 125 °C at tt, ss and ff (overlap bench, extracted, commit 8f42151). Its K_VCO/f spread misses 10 % at ss_cold and at ff_hot_low (33.4 and 15.3 %, schematic ring, commit 4935ce0). The detector's centre, which the trim cannot follow, misses at ss and ff in the table above and at ff_hot_low. At ss_cold the replica reads slow at every code, so the τ trim ends in calfail and the start-up stops: the synthesizer does not start there. The divider's even moduli stall at ss_cold at the bench's 1.25 GHz check, while 1.2 GHz counts right.

@@ -7,7 +7,7 @@ The loop follows the FIR-embedded ring synthesizer of Kong and Razavi ("A 2.4-GH
 
 The IP is two parts. synth_core is the analog macro, in which every block is a transistor-level subcircuit and the ring is drawn and extracted. synth_ctrl is the control logic in sky130hd standard cells. It brings the loop up from cold, runs the MASH 1-1 modulator, watches lock and the reference, and holds the APB3 registers.
 
-The tables of results, power and area come from clean-clone CI run of 62a9aef. Each figure's source is given beside it.
+The tables of results, power and area come from clean-clone CI run of 676a7bb. Each figure's source is given beside it.
 
 ## Block diagram
 
@@ -138,7 +138,7 @@ In lock, the tracker counts the periods with vctrl below vlo against those above
 
 ## Results
 
-Every figure in the tables below is from clean-clone CI run of 62a9aef. Each row is judged at the corners above, and its source says what was simulated:
+Every figure in the tables below is from clean-clone CI run of 676a7bb. Each row is judged at the corners above, and its source says what was simulated:
 
 - model: the C++ loop model around the Verilated synth_ctrl, fitted at that corner from ngspice runs of the blocks;
 - schematic: a transistor-level bench of blocks that hold no ring, with estimated wire loads;
@@ -152,23 +152,23 @@ The Status column is signoff's own word for the row. It reads "on the schematic"
 
 | Row | Figure | tt | ss | ff | Limit | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| range_low | `ring.cover_low_ghz` | 0.369 | 0.2816 | 0.5051 | ≤ 0.8 GHz | met on the schematic | schematic + extracted ring | `ring` |
-| range_high | `ring.cover_high_ghz` | 1.651 | 1.269 | 2.27 | ≥ 1.2 GHz | met on the schematic | schematic + extracted ring | `ring` |
-| band_overlap | `ring.overlap_pct` | 63.39 | 46.16 | 75.64 | ≥ 15 % | met on the schematic | schematic + extracted ring | `ring` |
-| bandwidth_low | `model.bw_low_mhz` | 5.12 | 5.236 | 5.225 | ≥ 4 MHz | met on the schematic | model + extracted ring | `model` |
-| bandwidth_high | `model.bw_high_mhz` | 6.279 | 6.405 | 5.811 | ≤ 10 MHz | met on the schematic | model + extracted ring | `model` |
+| range_low | `ring.cover_low_ghz` | 0.3716 | 0.279 | 0.5167 | ≤ 0.8 GHz | met on the schematic | schematic + extracted ring | `ring` |
+| range_high | `ring.cover_high_ghz` | 1.625 | 1.249 | 2.235 | ≥ 1.2 GHz | met on the schematic | schematic + extracted ring | `ring` |
+| band_overlap | `ring.overlap_pct` | 63.22 | 49.88 | 74.51 | ≥ 15 % | met on the schematic | schematic + extracted ring | `ring` |
+| bandwidth_low | `model.bw_low_mhz` | 5.228 | 5.669 | 5.674 | ≥ 4 MHz | met on the schematic | model + extracted ring | `model` |
+| bandwidth_high | `model.bw_high_mhz` | 6.317 | 6.44 | 6.04 | ≤ 10 MHz | met on the schematic | model + extracted ring | `model` |
 | peaking | `model.peaking_db` | 0 | 0 | 0 | ≤ 3 dB | met on the schematic | model + extracted ring | `model` |
 | cold_start | `model.lock_us` | 8.402 | 8.402 | 8.402 | ≤ 10 us | met on the schematic | model + extracted ring | `model` |
-| jitter | `model.jitter_ps` | 9.131 | 9.71 | 9.813 | ≤ 15 ps | met on the schematic | model + extracted ring | `model` |
-| xor_slope | `model.xor_margin_ps` | 277.6 | 219.1 | 363.7 | ≥ 0 ps | met on the schematic | model + extracted ring | `model` |
-| loss_of_reference | `model.lor_periods` | 11.66 | 11.66 | 11.67 | ≤ 16 periods | met on the schematic | model + extracted ring | `model` |
-| holdover | `model.holdover_pct` | 0.2573 | 0.2522 | 0.2771 | ≤ 2 % | met on the schematic | model + extracted ring | `model` |
-| lock_integer_typical | `lock_int.freq_error_ppm` | 0.03945 | (tt only) | (tt only) | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_int` |
-| lock_fractional_typical | `lock_frac.freq_error_ppm` | 0.7268 | (tt only) | (tt only) | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_frac` |
-| lock_integer_corners | `lock_int.freq_error_ppm` | 0.03945 | 0.0883 | 0.3726 | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_int` |
-| lock_fractional_corners | `lock_frac.freq_error_ppm` | 0.7268 | 1.555 | 2.114 | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_frac` |
-| reference_spur | `lock_int.ref_spur_dbc` | -70.05 | -70.16 | -69.18 | ≤ -35 dBc | met on the schematic | transistor loop run + extracted ring | `lock_int` |
-| model_agreement | `lock_int.agreement_pct` | 1.764 | 7.917 | 0.8918 | ≤ 20 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| jitter | `model.jitter_ps` | 9.987 | 10.45 | 9.517 | ≤ 15 ps | met on the schematic | model + extracted ring | `model` |
+| xor_slope | `model.xor_margin_ps` | 319.4 | 332.5 | 383.8 | ≥ 0 ps | met on the schematic | model + extracted ring | `model` |
+| loss_of_reference | `model.lor_periods` | 11.66 | 11.67 | 11.67 | ≤ 16 periods | met on the schematic | model + extracted ring | `model` |
+| holdover | `model.holdover_pct` | 0.2556 | 0.243 | 0.2715 | ≤ 2 % | met on the schematic | model + extracted ring | `model` |
+| lock_integer_typical | `lock_int.freq_error_ppm` | 0.03657 | (tt only) | (tt only) | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| lock_fractional_typical | `lock_frac.freq_error_ppm` | 0.7994 | (tt only) | (tt only) | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_frac` |
+| lock_integer_corners | `lock_int.freq_error_ppm` | 0.03657 | 0.3407 | 0.05563 | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| lock_fractional_corners | `lock_frac.freq_error_ppm` | 0.7994 | 1.567 | 0.3627 | ≤ 100 ppm | met on the schematic | transistor loop run + extracted ring | `lock_frac` |
+| reference_spur | `lock_int.ref_spur_dbc` | -70.03 | -68.79 | -69.82 | ≤ -35 dBc | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| model_agreement | `lock_int.agreement_pct` | 1.837 | 6.852 | 0.5894 | ≤ 20 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
 | power | `power.total_mw` | 12.24 | (tt only) | (tt only) | ≤ 18 mW | met on the schematic | transistor loop run + extracted ring | `power` |
 | output_switch | `outsw.min_pulse_pct` | 48.78 | 49.14 | 47.81 | ≥ 40 % | met on the schematic | schematic | `outsw` |
 | combiner_matching | `combiner.weight_error_pct` | 1.057 (worst of 10) | (tt only) | (tt only) | ≤ 5 % (10 samples) | met on the schematic | schematic | `combiner` |
@@ -182,25 +182,26 @@ The Status column is signoff's own word for the row. It reads "on the schematic"
 | mmd_retime_loads | `mmd_retime.wrong_loads` | (ss, ff only) | 0 | 0 | ≤ 0 loads | met on the schematic | schematic | `mmd_retime` |
 | dline_delays | `dline.wrong_delays` | 0 | 0 | 0 | ≤ 0 delays | met on the schematic | schematic | `dline` |
 | vcocnt_counts | `vcocnt.count_error_abs` | 0 | 0 | 0 | ≤ 0 counts | met on the schematic | schematic | `vcocnt` |
-| kvco_spread | `ring.kvco_spread_pct` | 3.224 | 15.73 | 4.415 | ≤ 10 % | **missed on the schematic** | schematic + extracted ring | `ring` |
-| range_overlap | `ring.range_overlap_pct` | 34.02 | 41.06 | 19.28 | ≥ 15 % | met on the schematic | schematic + extracted ring | `ring` |
+| kvco_spread | `ring.kvco_spread_pct` | 4.031 | 14.84 | 4.891 | ≤ 10 % | **missed on the schematic** | schematic + extracted ring | `ring` |
+| range_overlap | `ring.range_overlap_pct` | 37.52 | 43.06 | 44.26 | ≥ 15 % | met on the schematic | schematic + extracted ring | `ring` |
+| range_overlap_ff_hot | `overlap.range_overlap_pct` | (ff only) | (ff only) | 40.78 (worst of 2) | ≥ 15 % | met on the schematic | schematic + extracted ring | `overlap` |
 | detector_centre | `mssf_pole.centre_offset_mv` | 1.885 | 50.1 | 47.12 | ≤ 15 mV | **missed on the schematic** | schematic | `mssf_pole` |
 | refdcc_duty | `refdcc.duty_error_pct` | 0.07288 | 0.1086 | 0.04362 | ≤ 1 % | met on the schematic | schematic | `refdcc` |
-| ring_phase_noise | `model.ring_pn_dbc` | -93.9 | -94.08 | -91.71 | ≤ -95 dBc/Hz | **missed on the schematic** | model + extracted ring | `model` |
-| shared_source_jitter | `model.shared_jitter_max_ps` | 1.4 | 1.344 | 1.729 | ≤ 1.5 ps | **missed on the schematic** | model + extracted ring | `model` |
-| loop_damping | `lock_int.overshoot_pct` | 7.835 | 7.568 | 3.106 | ≤ 20 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
-| model_overshoot_agreement | `lock_int.overshoot_diff_pts` | 1.036 | 1.392 | 0.1934 | ≤ 3 points | met on the schematic | transistor loop run + extracted ring | `lock_int` |
-| model_ringing_agreement | `lock_int.ringing_diff_pct` | 0.9413 | 3.93 | 0.4341 | ≤ 10 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
-| plate_swing_high | `ring.plate_over_vdd_v` | 0.06906 | 0.03243 | -0.04561 | ≤ 0.15 V | met on the schematic | schematic + extracted ring | `ring` |
-| plate_swing_low | `ring.plate_low_v` | 0.2845 | 0.2334 | 0.2463 | ≥ 0 V | met on the schematic | schematic + extracted ring | `ring` |
+| ring_phase_noise | `model.ring_pn_dbc` | -94.15 | -93.89 | -91.9 | ≤ -95 dBc/Hz | **missed on the schematic** | model + extracted ring | `model` |
+| shared_source_jitter | `model.shared_jitter_max_ps` | 1.317 | 1.335 | 1.692 | ≤ 1.5 ps | **missed on the schematic** | model + extracted ring | `model` |
+| loop_damping | `lock_int.overshoot_pct` | 6.592 | 6.001 | 2.814 | ≤ 20 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| model_overshoot_agreement | `lock_int.overshoot_diff_pts` | 1.289 | 1.327 | 0.2839 | ≤ 3 points | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| model_ringing_agreement | `lock_int.ringing_diff_pct` | 1.691 | 2.45 | 2.12 | ≤ 10 % | met on the schematic | transistor loop run + extracted ring | `lock_int` |
+| plate_swing_high | `ring.plate_over_vdd_v` | 0.05124 | 0.02229 | -0.07051 | ≤ 0.15 V | met on the schematic | schematic + extracted ring | `ring` |
+| plate_swing_low | `ring.plate_low_v` | 0.2859 | 0.2331 | 0.2511 | ≥ 0 V | met on the schematic | schematic + extracted ring | `ring` |
 
 The stretch rows are printed and gate nothing.
 
 | Row | Figure | tt | ss | ff | Limit | Status | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| jitter_typical_stretch | `model.jitter_ps` | 9.131 | (tt only) | (tt only) | ≤ 10 ps | met on the schematic (stretch) | model + extracted ring | `model` |
-| jitter_fractions_stretch | `model.jitter_sweep_ps` | 69.23 | 72.72 | 65.59 | ≤ 15 ps | **missed on the schematic (stretch)** | model + extracted ring | `model` |
-| fractional_spur_stretch | `model.frac_spur_dbc` | -14.22 | -13.57 | -17.24 | ≤ -35 dBc | **missed on the schematic (stretch)** | model + extracted ring | `model` |
+| jitter_typical_stretch | `model.jitter_ps` | 9.987 | (tt only) | (tt only) | ≤ 10 ps | met on the schematic (stretch) | model + extracted ring | `model` |
+| jitter_fractions_stretch | `model.jitter_sweep_ps` | 70.06 | 72.71 | 63.84 | ≤ 15 ps | **missed on the schematic (stretch)** | model + extracted ring | `model` |
+| fractional_spur_stretch | `model.frac_spur_dbc` | -14.97 | -13.65 | -17.34 | ≤ -35 dBc | **missed on the schematic (stretch)** | model + extracted ring | `model` |
 
 ## Power by block
 
@@ -208,10 +209,10 @@ The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, f
 
 | Block | Supply | Power (mW) | Share (%) |
 |---|---|---|---|
-| ring | vdda | 6.637 | 54.2 |
+| ring | vdda | 6.633 | 54.2 |
 | xorcomb | vddd | 1.562 | 12.8 |
-| outbuf | vddd | 1.169 | 9.5 |
-| dline | vddd | 1.115 | 9.1 |
+| outbuf | vddd | 1.169 | 9.6 |
+| dline | vddd | 1.116 | 9.1 |
 | mmd | vddd | 1.009 | 8.2 |
 | rccal | vddd | 0.313 | 2.6 |
 | vcocnt | vddd | 0.144 | 1.2 |
@@ -219,11 +220,11 @@ The `power` bench runs the closed transistor loop at ratio 12 (1.2 GHz) at tt, f
 | refdcc | vddd | 0.098 | 0.8 |
 | nonov | vddd | 0.042 | 0.3 |
 | mssf | vddd | 0.038 | 0.3 |
-| all on vdda | vdda | 6.753 | 55.2 |
-| all on vddd | vddd | 5.489 | 44.8 |
-| supply pins (total_mw) | vdda and vddd | 12.243 | 100.0 |
+| all on vdda | vdda | 6.750 | 55.1 |
+| all on vddd | vddd | 5.490 | 44.9 |
+| supply pins (total_mw) | vdda and vddd | 12.239 | 100.0 |
 
-From the `power_blocks` bench at tt (transistor loop run + extracted ring) in signoff sim of power_blocks at tt on 62a9aef.
+From the `power_blocks` bench at tt (transistor loop run + extracted ring) in signoff sim of power_blocks at tt on 676a7bb.
 
 ## Area
 
@@ -231,14 +232,14 @@ The ring is drawn in Magic from the kit's device generators, and its area is the
 
 | Block | Area (µm²) | Standard cells | Source |
 |---|---|---|---|
-| ring (drawn) | 16447 | full custom | drawn layout, the ring's own sign-off (verdict PASS) |
+| ring (drawn) | 17561 | full custom | drawn layout, the ring's own sign-off (verdict OPEN) |
 | synth_ctrl (routed) | 43470 | 4252 | routed logic, `flow` bench |
 
-From clean-clone CI run of 62a9aef.
+From clean-clone CI run of 676a7bb.
 
 ## Plots
 
-The plots are redrawn by `make plots` from the last tt runs of the ring, lock_frac and model benches. The ones committed now come from the clean-clone CI run of commit e91bca9.
+The plots are redrawn by `make plots` from the last tt runs of the ring, lock_frac and model benches. The ones committed now come from the clean-clone CI run of commit 676a7bb.
 
 ![Ring bands at tt, extracted](plots/ring_tuning.png)
 
@@ -258,4 +259,4 @@ The drawn ring and its band bank.
 
 ## Known limits
 
-The corners above are those that signoff runs. Each block was also run once at the crossings that the ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI. The drawn ring does not reach 1.2 GHz at ss, 1.71 V and -40 °C, where its cover tops out at 1.058 GHz (ring bench at the ss_cold crossing, extracted, commit cce414f). Its K_VCO/f spread misses 10 % at ss_cold and at ff_hot_low (33.4 and 15.3 %, schematic ring, commit 4935ce0). The detector's centre, which the trim cannot follow, misses at ss and ff in the table above and at ff_hot_low. At ss_cold the replica reads slow at every code, so the τ trim ends in calfail and the start-up stops: the synthesizer does not start there. The divider's even moduli stall at ss_cold at the bench's 1.25 GHz check, while 1.2 GHz counts right.
+The corners above are those that signoff runs. Each block was also run once at the crossings that the ranges allow (slow and cold, fast and hot at low supply, passives against transistors), outside CI. The drawn ring does not reach 1.2 GHz at ss, 1.71 V and -40 °C, where its cover tops out at 1.0405 GHz (cover bench of the ring's sign-off, extracted, clean-clone CI run of 676a7bb). Its neighbouring cap codes overlap by 31 % or more at all twelve crossings of 1.71 and 1.89 V with -40 and 125 °C at tt, ss and ff (overlap bench, extracted, commit 8f42151). Its K_VCO/f spread misses 10 % at ss_cold and at ff_hot_low (33.4 and 15.3 %, schematic ring, commit 4935ce0). The detector's centre, which the trim cannot follow, misses at ss and ff in the table above and at ff_hot_low. At ss_cold the replica reads slow at every code, so the τ trim ends in calfail and the start-up stops: the synthesizer does not start there. The divider's even moduli stall at ss_cold at the bench's 1.25 GHz check, while 1.2 GHz counts right.

@@ -21,7 +21,7 @@ Each clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The setup figure
 
 During a band search the loop is open, and fbdiv runs at the trial band's frequency divided by the modulus. The loss-of-reference monitor is not held then. ref_monitor has no enable, and lor freezes the sequencer in the search just as in lock (the directed tests and the logic bench drop ref in the range and cap steps). So the stall count, the good count and lor must work at the search rate. After a loss in the search the holdover timer counts at it too, because hold keeps the trial band.
 
-The ring that sets this rate shares the logic's process and temperature, so its fastest band goes with the fast Liberty corner. The ring's cover reaches 2.27 GHz at ff, 3.1 ns at modulus 7, and 1.27 GHz at ss, 5.5 ns (cover bench on the extracted ring, clean-clone CI of e91bca9, as given in Ring oscillator and bias, Results). These are the tops of the covers, at cap 0 and vhi, and the search's trials sit at vmid and at cap 128 or near the target, so they run slower. We timed the routed block of the run under Figures with a copy of the SDC whose only change is fbdiv's period (OpenSTA on the flow's extracted parasitics, scratch runs outside the bench).
+The ring that sets this rate shares the logic's process and temperature, so its fastest band goes with the fast Liberty corner. The ring's cover reaches 2.28 GHz at ff and 125 °C, 3.1 ns at modulus 7, and 1.25 GHz at ss and 125 °C, 5.6 ns (cover bench of the ring's sign-off on the extracted ring, clean-clone CI of 676a7bb, as given in Ring oscillator and bias, Results); the timing below was run with the first drawn bank, whose cover reached 2.27 and 1.27 GHz. These are the tops of the covers, at cap 0 and vhi, and the search's trials sit at vmid and at cap 128 or near the target, so they run slower. We timed the routed block of the run under Figures with a copy of the SDC whose only change is fbdiv's period (OpenSTA on the flow's extracted parasitics, scratch runs outside the bench).
 
 | fbdiv period | Corner | Worst setup slack | Where |
 |---|---|---|---|

@@ -69,7 +69,7 @@ nvctrl and pvctrl are light (diodes of 3/0.9 and 3.75/0.3 um and three small sta
 
 ### Band bank
 
-The bank is binary and placed as follows. cap0 is two MIMs in series, and its switch shorts the lower one, because 2 x 2 um is the smallest MIM. The upper bits are split evenly over the three stages and trimmed so that every carry steps by about one cap0 step at tt.
+The bank is binary and placed as follows. cap0 is two MIMs in series, and its switch shorts the lower one, because 2 x 2 um is the smallest MIM. The upper bits are split evenly over the three stages. cap5 to cap7 are 2, 4 and 8 equal units on each stage, about the size of cap4's one, so that every upper bit has the same MIM edge for its area and moves with the capacitor corner as cap4 does (note on the hot carries). The unit sizes are trimmed on the extracted ring so that the 63 to 64 and 127 to 128 carries are flat at tt.
 
 | Bit | MIM | Stage output | Switch | Hold resistor |
 |---|---|---|---|---|
@@ -78,13 +78,13 @@ The bank is binary and placed as follows. cap0 is two MIMs in series, and its sw
 | cap2 | 2.77 x 2.77 um (17 fF) | phase3 | 1.5/0.15 | 94 k |
 | cap3 | 4 x 4 um (35 fF) | phase1 | 2.5/0.15 | 47 k |
 | cap4 | three of 3.215 x 3.215 um (3 x 23 fF) | all three | 1.5/0.15 | 71 k |
-| cap5 | three of 4.525 x 4.525 um (3 x 45 fF) | all three | 3/0.15 | 38 k |
-| cap6 | three of 6.36 x 6.36 um (3 x 86 fF) | all three | 6/0.15 | 19 k |
-| cap7 | three of 9 x 9 um (3 x 169 fF) | all three | 12/0.15 | 9.7 k |
+| cap5 | 2 units of 3.1 x 3.1 um on each stage (3 x 2 x 21 fF) | all three | 3/0.15 | 38 k |
+| cap6 | 4 units of 3.04 x 3.04 um on each stage (3 x 4 x 20 fF) | all three | 6/0.15 | 19 k |
+| cap7 | 8 units of 3.02 x 3.02 um on each stage (3 x 8 x 20 fF) | all three | 12/0.15 | 9.7 k |
 
 Every bit switch is an NMOS to vss with W in proportion to its capacitance. An open switch must not conduct when its drain swings below ground, so every lower plate is tied to vhold through an NMOS (gate high while the bit is open) and a res_high_po resistor, for an R x C of about 1.5 ns. The plate then swings about 0.4 V above vhold and stays above ground. The hold has to be nearly linear and vhold stiff, and vhold comes from an lvt PMOS with its gate at ground, one Vsg above it (0.75 V at tt), with 1 pF on it. An open plate at the fastest band swings from about 0.26 to 1.91 V at tt, which keeps the switch's drain within 0.15 V of vdda at every corner (see the note on the open-plate hold). A bit that opens with the ring running needs a few ns for its plate to settle onto vhold.
 
-The carries still drift with the corner. In range 1, cap 127 to 128 steps by -1.3 % at ss and +1.1 % at ff against -0.4 % at tt, because bits on one stage and bits on three weigh slightly differently at each corner. cap6 and cap7 are trimmed a little light so that both ends keep 15 % inside each range between 0.8 and 1.2 GHz, with little margin (note on the bank carries).
+The carries still drift a little with the corner, because bits on one stage and bits on three weigh slightly differently at each corner. Over the four ranges the 63 to 64, 127 to 128 and 191 to 192 carries lower the frequency by -0.20 to +0.36 % at tt, -0.25 to +0.46 % at ss and -0.06 to +0.43 % at ff (a negative step is a rise; ring bench, extracted, clean-clone CI of 676a7bb), against bands 1.1 to 1.3 % wide. Fast silicon at 125 °C, where the carries grow most, keeps 40.8 % at 1.71 V and 46.1 % at 1.89 V (overlap bench), and the twelve crossings of supply and temperature keep 31 % or more (doc crossings). The carries that still rise are in the note on the bank carries.
 
 ## Bias
 
@@ -113,15 +113,15 @@ The ring and its bank are drawn by one Magic script, layout/ring.tcl, from the k
 
 ![Ring layout](plots/ring_layout.png)
 
-The cell is 16447 um² in its bounding box (ring.area_um2, clean-clone CI of e91bca9). The bias part (71 x 62 um) sits at the upper left, the three stages (43 x 35 um) to its right, and the bank (60 x 66 um) under the stages.
+The cell is 17561 um² in its bounding box (ring.area_um2, clean-clone CI of 676a7bb). The bias part (71 x 62 um) sits at the upper left, the three stages (43 x 35 um) to its right, and the bank (60 x 74 um) under the stages.
 
 - **Stages.** Three identical 11.8 um columns, each from the top: the vdda rail, Mps (12 fingers) with Mpc beside it, Mp, a band for the phase wiring, Mn, Mns (12 fingers) with Mnc, and the vss rail. A stage's 58 fF load MIM sits over its own NMOS rows. Phase k leaves column k on metal2 straight into the gates of column k + 1, and phase3 returns to column 1 on metal4 over the band. Each phase also runs down through its load's top plate to a metal4 riser that meets the bank's trunk for that phase. The output buffer is a small fourth column.
-- **Bank.** One column for each phase, rows from the bottom: cap3, then cap0 to cap2, then cap4 to cap7. In a bit the hold resistor sits at the left under the MIM, then the hold, the bank node's via and the switch, so the bank node is a short metal2 run. The code lines capN and capNn and vhold run on metal2 along each row, and the code inverters sit at the right end of their row.
+- **Bank.** One column for each phase, rows from the bottom: cap3, then cap0 to cap2, then cap4 to cap7. The units of cap5 to cap7 stand in two mirrored columns of the generator's array, joined by metal3 under each row of bottom plates and by metal4 over the top plates. In a bit the hold resistor sits at the left under the MIM, then the hold, the bank node's via and the switch, so the bank node is a short metal2 run. The code lines capN and capNn and vhold run on metal2 along each row, and the code inverters sit at the right end of their row.
 - **Bias.** The matched pairs (Mctrl and Mcentre, the two halves of every slice tail, Mibias and Mref) are side by side with the same orientation. Mnfixed is four fingers of 33.25 um at l = 6 under the 22 x 22 um decoupling MIM. Mfollow has its own nwell tied to vhold. Every tie strip that carries a source or a resistor end is joined to its supply on metal1 (note on ties joined through wells).
 
 Resistors are snaked with the generator and extract within 0.1 % of the schematic's length. The MIMs extract at the generator's 10 nm grid (3.215 um as 3.22 um, within LVS's 1 %).
 
-We simulate our own extraction rather than the kit's. The kit's extraction gives every finger a device of its own (362 against 144) and made the ring bench about three times slower. Ours folds parallel fingers of one size into one instance with m, so the models still bin by the drawn finger, and keeps every wire capacitor. The sign-off matches it against the schematic and against Magic's capacitance (pex, 1292 fF of wiring), and the cover bench read 1.6654 and 1.6631 GHz at tt on the two netlists (note on extracted fingers).
+We simulate our own extraction rather than the kit's. The kit's extraction gives every finger a device of its own (362 against 144) and made the ring bench about three times slower. Ours folds parallel fingers of one size into one instance with m, so the models still bin by the drawn finger, and keeps every wire capacitor. The sign-off matches it against the schematic and against Magic's capacitance (pex, 1328 fF of wiring in the clean-clone CI of 676a7bb). On the first drawn bank the cover bench read 1.6654 and 1.6631 GHz at tt on the two netlists (note on extracted fingers).
 
 | Net | Wiring to vss (fF) | All wiring (fF) | Note |
 |---|---|---|---|
@@ -129,9 +129,9 @@ We simulate our own extraction rather than the kit's. The kit's extraction gives
 | bank nodes | 1.1 (bank1) to 5.8 (bank7a) | 2.7 to 17 | mostly bottom plate to substrate, against the 1 fF estimate |
 | nfixed, nvctrl | 80.6, 17.6 | 108, 44 | quiet bias nodes, under the decoupling MIM |
 
-Magic also extracts a plate-to-plate capacitance along every MIM's edge, about 0.2 fF for each um of perimeter (8 fF on a 9 x 9 um bit, +4.7 %, and 0.9 fF on Cbank0a, +7.8 %). The kit's MIM model has its own perimeter term, so this may count the edge twice. We simulate what the extraction gives, which makes the small bits relatively heavier (see the carries under Results).
+Magic also extracts a plate-to-plate capacitance beside every MIM, from its edge and the wires over it: 1.4 fF on cap4's unit on phase1 (+6 %), 12.5 fF on the eight units of cap7 there, their bridges included (+7.7 %), and 0.9 fF on Cbank0a (+7.8 %) (extracted netlist of commit 8f42151). The kit's MIM model has its own perimeter term, so this may count the edge twice. We simulate what the extraction gives, which makes the small bits slightly heavier (see the carries under Results).
 
-The cell is signed off alone in signoff/ring.toml (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 144 devices and 15 ports, and range_high at tt, ss and ff on the extracted netlist from the cover bench (Testbench). Its layout fault, a bank switch's source drop drawn without its via onto the vss tie (tests/faults/bank_switch_source_open.patch), is caught by LVS.
+The cell is signed off alone in signoff/ring.toml (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 144 devices and 15 ports, and range_high at tt, ss and ff, each at -40 and 125 °C, on the extracted netlist from the cover bench (Testbench). range_high misses at ss and -40 °C (Results), so the cell's sign-off ends SIGNOFF OPEN with that one failure on the pending list. Its layout fault, a bank switch's source drop drawn without its via onto the vss tie (tests/faults/bank_switch_source_open.patch), is caught by LVS.
 
 ## Testbench
 
@@ -158,39 +158,41 @@ bands.csv in the run folder lists range, cap, f_lo_hz and f_hi_hz for every band
 
 The ring's own sign-off (signoff/ring.toml) runs a shorter bench, bench/ring/cover.py, on the ring alone with the bias block as its fixture. It sweeps range 3 from cap 0 to a few codes past the probes' estimate of 1.2 GHz, and on to cap 255 or into the lower ranges only if those bands never reach below 1.2 GHz. It prints cover_high_ghz as the top of the connected cover that holds 1.2 GHz. Leaving bands out can only shorten a cover, so this is a lower bound of the whole sweep's figure, at about a fifth of its cost (80 CPU seconds at tt).
 
+The `overlap` bench (bench/ring/overlap.py) reads range_overlap_pct alone, and the row range_overlap_ff_hot runs it on fast silicon at 125 °C and both supply ends, where the carries are widest against a band. After the same coarse probes it sweeps, in every range, only the codes whose estimate lies within 5 % of 0.8 to 1.2 GHz, and extends a run by 16 codes on a side until its end band lies 3 % or more outside the span, more than any carry rises, for at most six rounds. A run that is still open then fails the bench. It prints range_overlap_pct, range_overlap_range and range_overlap_cap as the ring bench does.
+
 `python3 bench/ring/compare.py A/bands.csv B/bands.csv` prints, for every range, the median change of the band centre and of K_VCO/f from run A to run B.
 
 The loop bench gets its preset from `find_preset(folder, target_hz)` in bench/ring/preset.py, with header.spice and cells.spice already staged in folder. It picks the range that holds the target most centrally, bisects the cap code at vmid, measures that band at vlo, vmid and vhi, interpolates vctrl and checks the frequency there. It returns range, cap, vctrl, kvco_hz_per_v and f_at_vctrl_hz.
 
 ## Results
 
-All figures are from the extracted ring (with the bias block's schematic), from the `ring` bench of the clean-clone CI run of e91bca9 (stepped sweep, two periods a code).
+All figures are from the extracted ring (with the bias block's schematic), from the `ring` bench of the clean-clone CI run of 676a7bb (stepped sweep, two periods a code).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 0.369 | 0.282 | 0.505 |
-| cover_high_ghz (1.2 or more) | 1.651 | 1.269 | 2.270 |
-| overlap_pct (15 or more) | 63.4 | 46.2 | 75.6 |
-| range_overlap_pct (15 or more) | 34.0 (range 0, cap 6) | 41.1 (range 3, cap 31) | 19.3 (range 0, cap 31) |
-| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 112: 5.71 | 3, 107: 5.49 | 0, 103: 5.59 |
-| search for 1.0 GHz: band, K_VCO/f (%/V) | 3, 124: 5.75 | 3, 51: 5.20 | 1, 143: 5.60 |
-| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 73: 5.48 | 3, 10: 4.77 | 2, 126: 5.91 |
-| kvco_spread_pct (10 or less) | 3.2 | **15.7, missed** | 4.4 |
-| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.12 to 6.23 | 4.77 to 6.13 | 5.11 to 6.39 |
-| power_mw | **6.90 (range 3, cap 73), over 4.5** | **5.26 (range 3, cap 10), over 4.5** | **5.45 (range 0, cap 11), over 4.5** |
-| plate_over_vdd_v (0.15 or less), plate_low_v (0 or more) | 0.069, 0.285 | 0.032, 0.233 | -0.046, 0.246 |
+| cover_low_ghz | 0.372 | 0.279 | 0.517 |
+| cover_high_ghz (1.2 or more) | 1.625 | 1.249 | 2.235 |
+| overlap_pct (15 or more) | 63.2 | 49.9 | 74.5 |
+| range_overlap_pct (15 or more) | 37.5 (range 0, cap 6) | 43.1 (range 1, cap 0) | 44.3 (range 0, cap 6) |
+| search for 0.8 GHz: band, K_VCO/f (%/V) | 1, 112: 5.64 | 3, 105: 5.49 | 0, 104: 5.56 |
+| search for 1.0 GHz: band, K_VCO/f (%/V) | 3, 124: 5.67 | 3, 48: 5.15 | 1, 148: 5.57 |
+| search for 1.2 GHz: band, K_VCO/f (%/V) | 3, 72: 5.43 | 3, 7: 4.82 | 2, 128: 5.94 |
+| kvco_spread_pct (10 or less) | 4.0 | **14.8, missed** | 4.9 |
+| K_VCO/f in 0.8 to 1.2 GHz, %/V | 5.06 to 6.26 | 4.72 to 6.11 | 5.05 to 6.34 |
+| power_mw | **6.89 (range 3, cap 72), over 4.5** | **5.26 (range 3, cap 7), over 4.5** | **9.24 (range 3, cap 186), over 4.5** |
+| plate_over_vdd_v (0.15 or less), plate_low_v (0 or more) | 0.051, 0.286 | 0.022, 0.233 | -0.071, 0.251 |
 | vmid, vlo, vhi (V) | 0.454, 0.343, 0.564 | 0.431, 0.326, 0.536 | 0.477, 0.360, 0.593 |
-| tune_delay_ns, tune_pole_mhz | 0.20, 140 | 0.22, 96 | 0.22, 204 |
+| tune_delay_ns, tune_pole_mhz | 0.19, 141 | 0.18, 92 | 0.24, 223 |
 
-The cover bench of signoff/ring.toml reads cover_high_ghz 1.651, 1.269 and 2.270 GHz in the same run, equal to the whole sweep's at every corner. The ss top end keeps 5.7 % over 1.2 GHz, and 1.2 GHz lands at cap 10 of range 3 there.
+The overlap bench of the row range_overlap_ff_hot reads 40.8 % at ff, 1.71 V and 125 °C (range 2, cap 127) and 46.1 % at 1.89 V (range 0, cap 63) in the same run. The cover bench of signoff/ring.toml reads cover_high_ghz 1.511 and 1.690 GHz at tt, 1.0405 and 1.249 GHz at ss and 2.235 and 2.283 GHz at ff, at -40 and 125 °C, in the same run. ss at -40 °C misses 1.2 GHz (pending); ss at 125 °C keeps 4.1 % over it, with 1.2 GHz at cap 7 of range 3.
 
-The spread is taken against 5.66 %/V, the tt value at 1.0 GHz of an earlier extracted run. This run reads 5.75 %/V for the same band, because K_VCO/f from two periods a code moves by one or two percent from run to run. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 51 and 10, where the ring follows vctrl least steeply, and the spread misses as it did on the schematic. Inside one range the bands overlap by 19 % or more at every corner, the least at the 31 to 32 carry of range 0 at ff. The bank's carries are in the note on the bank carries.
+The spread is taken against 5.66 %/V, the tt value at 1.0 GHz of an earlier extracted run; this run reads 5.67 %/V for the same band. At ss the search puts 1.0 and 1.2 GHz in range 3 at cap 48 and 7, where the ring follows vctrl least steeply, and the spread misses as it did on the schematic. power_mw is taken in the band whose centre is nearest 1.2 GHz, which at ff is now range 3 at cap 186, with more stage current than range 0 at cap 11 in the runs before the bank of units (5.45 mW there); the band search itself picks range 2 at cap 128 for 1.2 GHz at ff.
 
 power_mw misses the 4.5 mW of the plan at every corner. The loop's power row at ratio 12 is met at 12.2 mW against 18 (power bench, same CI run).
 
 ### Extracted against schematic
 
-The drawn ring is slower than the schematic with estimated wires by about 13 % over most of each range and by about 19 to 21 % at its top end, close to the 20 % that the ss margin was set for. K_VCO/f rises a little at tt and ss, because the ring's own capacitance grew more than the bands' steps. The table gives the median change over the 256 codes of each range, from the CI run above against the schematic runs of the same benches (signoff sim at each corner on c39e988, with vhold at 1.12 V), with `bench/ring/compare.py`.
+The drawn ring is slower than the schematic with estimated wires by about 13 % over most of each range and by about 19 to 21 % at its top end, close to the 20 % that the ss margin was set for. K_VCO/f rises a little at tt and ss, because the ring's own capacitance grew more than the bands' steps. The table gives the median change over the 256 codes of each range, from the clean-clone CI run of e91bca9, with the first drawn bank, against the schematic runs of the same benches (signoff sim at each corner on c39e988, with vhold at 1.12 V), with `bench/ring/compare.py`.
 
 | Corner | Band centre, ranges 0 to 3 | K_VCO/f, ranges 0 to 3 | Range 3, cap 0 |
 |---|---|---|---|
@@ -198,18 +200,18 @@ The drawn ring is slower than the schematic with estimated wires by about 13 % o
 | ss | -13.6, -13.3, -13.0, -12.5 % | +4.2, +6.4, +6.7, +6.4 % | 1.262 against 1.555 GHz (-18.8 %) |
 | ff | -12.4, -13.3, -13.4, -13.6 % | -2.7, -0.5, +1.0, +2.0 % | 2.257 against 2.854 GHz (-20.9 %) |
 
-The schematic runs also differ from this ring in vhold and cap7. On the extracted ring those two changes moved the band centres by +0.2 to +1.5 % and K_VCO/f by -1.8 to -2.8 % at tt and ss (the first extracted run, signoff run on 45ab479, against the CI run), so most of each difference in the table is the layout.
+The schematic runs also differ from this ring in vhold and cap7. On the extracted ring those two changes moved the band centres by +0.2 to +1.5 % and K_VCO/f by -1.8 to -2.8 % at tt and ss (the first extracted run, signoff run on 45ab479, against the CI run of e91bca9), so most of each difference in the table is the layout.
 
 ### Noise
 
-The loop model's device-noise estimate (model bench on the extracted ring, band nearest 1.025 GHz, same CI run) gives the following. In the extracted netlist the largest shared sources are named x54 (Mnfixed, the fixed sink diode), x46 (Mnvctrl, the vctrl sink diode) and x30 (Mpcopy).
+The loop model's device-noise estimate (model bench on the extracted ring, band nearest 1.025 GHz, same CI run) gives the following. In the extracted netlist of that run the largest shared sources are named x12 (Mnfixed, the fixed sink diode), x48 (Mnvctrl, the vctrl sink diode) and x26 (Mpcopy); Magic's numbering changes with the layout.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps, 10.25, 10 kHz to 50 MHz (15 or less, estimate) | 9.13 | 9.71 | 9.81 |
-| noiseless residue (ps) | 9.29 | 9.16 | 9.06 |
-| ring_pn_dbc, L(1 MHz) at 1 GHz (-95 or less) | **-93.90, missed** | **-94.08, missed** | **-91.71, missed** |
-| shared_jitter_max_ps (1.5 or less) | 1.40 (Mpcopy) | 1.34 | **1.73 (Mnfixed), missed** |
-| bandwidth (MHz) | 5.12 to 6.28 | 5.24 to 6.41 | 5.23 to 5.81 |
+| jitter_ps, 10.25, 10 kHz to 50 MHz (15 or less, estimate) | 9.99 | 10.45 | 9.52 |
+| noiseless residue (ps) | 9.50 | 9.95 | 8.76 |
+| ring_pn_dbc, L(1 MHz) at 1 GHz (-95 or less) | **-94.15, missed** | **-93.89, missed** | **-91.90, missed** |
+| shared_jitter_max_ps (1.5 or less) | 1.32 (Mpcopy) | 1.34 (Mpcopy) | **1.69 (Mnfixed), missed** |
+| bandwidth (MHz) | 5.23 to 6.32 | 5.67 to 6.44 | 5.67 to 6.04 |
 
-On the schematic (CI run of afa74d7) the same figures were -91.7, -94.1 and -88.5 dBc/Hz and 1.85, 1.35 and 2.92 ps. At tt the jitter with device noise reads 0.16 ps under the noiseless residue. The two come from separate model runs, and we have not taken that difference apart.
+On the schematic (CI run of afa74d7) the same figures were -91.7, -94.1 and -88.5 dBc/Hz and 1.85, 1.35 and 2.92 ps.

@@ -51,3 +51,14 @@ nodes, the stacks' inner nodes) a DC path to ground. It draws at most 1.9 pA, wh
 node by under 2 mV/ns and the 1.2 pF of C2 by under 2 mV/ms. The bench now also fails a run whose
 log shows the transient fallback, and a run whose vctrl does not start within 1 mV of its preset,
 so a run from a wrong start can no longer pass or run on unseen.
+
+## The operating point with power_blocks' meters
+
+With the band bank of units (note on the hot carries) the same fragility came back in the
+power_blocks bench at tt, whose deck adds a zero-volt meter in each block's supply: Newton's
+method, dynamic and true gmin stepping and source stepping all failed, and the bench stopped on its
+transient-fallback check. The power bench, without the meters, converged at the same preset. Run
+by hand under signoff's start-up file, the prerun deck converged by Newton's method alone once it
+was allowed 500 iterations (`itl1=500`); with 100 more gmin and source steps instead, it still
+fell back. The loop deck now sets itl1=500. lock_int at tt, whose operating point had converged
+without it, gave the same lock within 0.001 ppm with it (signoff sim on 676a7bb).

@@ -27,7 +27,12 @@ The drawn bank is not the schematic's bank. Every bank node carries 1 to 6 fF of
 | vhold 1.12 V, cap7 9 um (first extracted run) | -0.91, -0.46, -0.27, -0.03 % | -1.88, -1.29, -1.06, -0.74 % | 0.00, +0.52, +0.68, +0.89 % |
 | vhold one Vsg, cap7 9 um (clean-clone CI of ef74573) | +0.02, +0.21, +0.32, +0.46 % | -0.88, -0.54, -0.44, -0.24 % | +1.06, +1.14, +1.18, +1.24 % |
 | vhold one Vsg, cap7 8.98 um (clean-clone CI of e91bca9) | -0.20, +0.01, +0.13, +0.27 % | -1.08, -0.75, -0.63, -0.44 % | +0.88, +0.95, +1.00, +1.09 % |
+| cap5 to cap7 of cap4-sized units (clean-clone CI of 676a7bb) | -0.12, +0.06, +0.18, +0.31 % | -0.23, +0.01, +0.15, +0.32 % | +0.19, +0.30, +0.36, +0.43 % |
 
 With the first extracted ring the logic bench failed three cases at tt, all at 8.5 in range 2 where the carry rose by 0.27 %: the band search ended at cap 126 against the best 128 in the cold start and in the ratio change in lock, and the temperature ramp ended with an XOR margin of -12.3 ps. Lowering vhold (note on the open-plate hold) raised every small bit's residue and turned the tt carries monotonic, and the logic bench passed all 44 cases. It also made the ff carries fall by up to 1.24 %, wider than 85 % of a band there, and range_overlap_pct read 11.9 % at ff (range 1, cap 127) in that CI run. cap7 is now 8.98 um (0.4 % less capacitance), which moves the carry by about 0.2 % (0.41 of a percent of frequency for each percent of cap7, from the bands at cap 0 and 128), and range_overlap_pct reads 34.0, 41.1 and 19.3 % at tt, ss and ff, the worst now the 31 to 32 carry of range 0 at ff.
 
 The spread of about 2 % between ss and ff is left. At ss the carries of every range still rise, so a band search at ss can end a few codes from the best band (pending list). The decoded top bits proposed above would remove the comparison of single-stage and three-stage bits.
+
+## The bank of units
+
+The spread of about 2 % between ss and ff opened gaps on fast silicon run hot, and most of it came from the MIM's edge term, which moves a small square more than a large one with the capacitor corner (note on the hot carries). cap5 to cap7 are now 2, 4 and 8 units the size of cap4's, which took the spread of the 127 to 128 carry over the four ranges and three corners from 2.17 % (-1.08 to +1.09 %) to 0.66 % (-0.23 to +0.43 %) in the ring bench (last two rows above). In the same run the 191 to 192 carry still rises by 0.04 to 0.20 % at tt and 0.06 to 0.25 % at ss in every range, and 63 to 64 and 127 to 128 rise by up to 0.23 % in range 0, so a band search can still end a code or two from the best band (pending list); the logic bench passes all 44 cases at tt.

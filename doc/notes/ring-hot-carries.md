@@ -10,6 +10,6 @@ The kit's MIM is ca (w + dw)(l + dw), and dw moves by ±0.095 um between the cor
 
 ## Fix
 
-cap5, cap6 and cap7 are now 2, 4 and 8 equal units a stage, each about the size of cap4, in two mirrored columns that the generator joins on each plate. Every upper bit then has the same edge per area and moves with the corner like cap4. Splitting only cap6 and cap7 into squares of about 4.4 um (a netlist edit, held codes) left a spread of 1.87 %, and units of about 3 um for cap5 to cap7 left 1.68 %. On the drawn units the spread is 1.13 % (+0.56 to -0.57 %). The unit sizes (3.1, 3.04 and 3.02 um) were then trimmed so that the 63 to 64 and 127 to 128 carries are flat at tt, since the logic bench needs no rising carry there, which leaves the hot fast corner at +0.5 % against bands 1.1 to 1.2 % wide.
+cap5, cap6 and cap7 are now 2, 4 and 8 equal units a stage, each about the size of cap4, in two mirrored columns that the generator joins on each plate. Every upper bit then has the same edge per area and moves with the corner like cap4. Splitting only cap6 and cap7 into squares of about 4.4 um (a netlist edit, held codes) left a spread of 1.87 %, and units of about 3 um for cap5 to cap7 left 1.68 %. On the drawn units the spread is 1.13 % (+0.56 to -0.57 %). The unit sizes (3.1, 3.04 and 3.02 um) were then trimmed so that the 63 to 64 and 127 to 128 carries are flat at tt, since a rising carry there can leave the band search of the logic bench a code from the best, which leaves the hot fast corner at +0.5 % against bands 1.1 to 1.2 % wide.
 
-The overlap bench reads 46.1 % at ff, 1.89 V, 125 °C and 40.8 % at 1.71 V, and the twelve crossings of supply and temperature at tt, ss and ff read 31 % or more (doc crossings).
+The overlap bench reads 46.1 % at ff, 1.89 V, 125 °C and 40.8 % at 1.71 V (clean-clone CI of 676a7bb), and the twelve crossings of supply and temperature at tt, ss and ff read 31 % or more (doc crossings).
