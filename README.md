@@ -410,16 +410,18 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 (`build/signoff/reissuesynth/spec/lock_int/tt/command.log`). It prints both figures and the ratio,
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
-The last clean-clone run (`.ci/run` on 676a7bb with CI=true, an empty HOME and no standard
-input, on an eight-core machine, started 21:50 UTC on 2026-12-23) took 306.2 CPU minutes (303.7
+The last clean-clone run (`.ci/run` on 9b259b5 with CI=true, an empty HOME and no standard
+input, on an eight-core machine, started 22:57 UTC on 2026-12-23) took 305.0 CPU minutes (302.5
 user and 2.5 system, from the script's `times`) and 58 minutes of wall time. lock_int's bench at
-tt took 16.09 CPU minutes in the same run, so the run cost 19.03 lock-deck units against the 20
-allowed. It ended SIGNOFF OPEN for the synthesizer and for the drawn ring, with every failure on
-the pending list (the ring's is range_high at ss and -40 °C), and all four planted faults (logic,
-layout and the two circuit faults) were caught. The run before it, on 48b0c4c, with the same
-benches but for the loop deck's iteration limit, cost 18.18 units (286.5 against 15.76). The
+tt took 16.93 CPU minutes in the same run, so the run cost 18.01 lock-deck units against the 20
+allowed. It gave the same figure in every row as the run of 676a7bb that Results names, ended
+SIGNOFF OPEN for the synthesizer and for the drawn ring, with every failure on the pending list
+(the ring's is range_high at ss and -40 °C), and caught all four planted faults (logic, layout
+and the two circuit faults). The clean-clone runs of 676a7bb and 48b0c4c cost 19.03 units (306.2
+against 16.09) and 18.18 units (286.5 against 15.76); lock_int's own CPU moves by several percent
+from run to run with the machine's load, and the count with it. The
 overlap bench (two hot ff runs, 9.7 CPU minutes) and the ring's cover bench at six corners (7.5)
-were new in these two runs (both figures from signoff sim outside CI), and the ring sweep paid for
+are new in these three runs (both figures from signoff sim outside CI), and the ring sweep paid for
 them: a code that opens only cap0 or cap1 now skips one edge instead of four, and a chunk spans up
 to 40 % of frequency and 128 codes, which took the ring bench at tt from 12.7 to about 10 CPU minutes
 (signoff sim outside CI). This is close to the limit, and the next
@@ -427,7 +429,7 @@ change that adds CPU must take some out. Power by block has its own bench, `powe
 no row reads and CI does not run, because metering each block's supply made the power deck about
 three times dearer. The flow bench cost about 18 CPU minutes when it was added, and the circuit fault on the
 sampling filter reruns the model bench at three corners, which took 14.8, 14.4 and 16.1 CPU
-minutes in this run. This machine is
+minutes in the run of 676a7bb. This machine is
 about four times slower per time point than the one of the earliest runs (lock_int's bench on the
 schematic ring took 13.0 CPU minutes here at tt against 3.41 there). lock_int keeps its 0.6 us,
 because its own CPU is the unit, and cutting its tail would raise the count.

@@ -69,7 +69,7 @@ nvctrl and pvctrl are light (diodes of 3/0.9 and 3.75/0.3 um and three small sta
 
 ### Band bank
 
-The bank is binary and placed as follows. cap0 is two MIMs in series, and its switch shorts the lower one, because 2 x 2 um is the smallest MIM. The upper bits are split evenly over the three stages. cap5 to cap7 are 2, 4 and 8 equal units on each stage, about the size of cap4's one, so that every upper bit has the same MIM edge for its area and moves with the capacitor corner as cap4 does (note on the hot carries). The unit sizes are trimmed on the extracted ring so that the 63 to 64 and 127 to 128 carries are flat at tt.
+The bank is binary and placed as follows. cap0 is two MIMs in series, and its switch shorts the lower one, because 2 x 2 um is the smallest MIM. The upper bits are split evenly over the three stages. cap5 to cap7 are 2, 4 and 8 equal units on each stage, about the size of cap4's unit, so that every upper bit has the same MIM edge for its area and moves with the capacitor corner as cap4 does (note on the hot carries). The unit sizes are trimmed on the extracted ring so that the 63 to 64 and 127 to 128 carries are flat at tt.
 
 | Bit | MIM | Stage output | Switch | Hold resistor |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ The bank is binary and placed as follows. cap0 is two MIMs in series, and its sw
 
 Every bit switch is an NMOS to vss with W in proportion to its capacitance. An open switch must not conduct when its drain swings below ground, so every lower plate is tied to vhold through an NMOS (gate high while the bit is open) and a res_high_po resistor, for an R x C of about 1.5 ns. The plate then swings about 0.4 V above vhold and stays above ground. The hold has to be nearly linear and vhold stiff, and vhold comes from an lvt PMOS with its gate at ground, one Vsg above it (0.75 V at tt), with 1 pF on it. An open plate at the fastest band swings from about 0.26 to 1.91 V at tt, which keeps the switch's drain within 0.15 V of vdda at every corner (see the note on the open-plate hold). A bit that opens with the ring running needs a few ns for its plate to settle onto vhold.
 
-The carries still drift a little with the corner, because bits on one stage and bits on three weigh slightly differently at each corner. Over the four ranges the 63 to 64, 127 to 128 and 191 to 192 carries lower the frequency by -0.20 to +0.36 % at tt, -0.25 to +0.46 % at ss and -0.06 to +0.43 % at ff (a negative step is a rise; ring bench, extracted, clean-clone CI of 676a7bb), against bands 1.1 to 1.3 % wide. Fast silicon at 125 °C, where the carries grow most, keeps 40.8 % at 1.71 V and 46.1 % at 1.89 V (overlap bench), and the twelve crossings of supply and temperature keep 31 % or more (doc crossings). The carries that still rise are in the note on the bank carries.
+The carries still drift a little with the corner, because bits on one stage and bits on three weigh slightly differently at each corner. Over the four ranges the 63 to 64, 127 to 128 and 191 to 192 carries lower the frequency by -0.20 to +0.36 % at tt, -0.25 to +0.46 % at ss and -0.06 to +0.43 % at ff (a negative step is a rise; ring bench, extracted, clean-clone CI of 676a7bb), against bands about 1.0 to 1.5 % wide (K_VCO/f times the window). Fast silicon at 125 °C, where the carries grow most, keeps 40.8 % at 1.71 V and 46.1 % at 1.89 V (overlap bench), and the twelve crossings of supply and temperature keep 31 % or more (doc crossings). The carries that still rise are in the note on the bank carries.
 
 ## Bias
 
