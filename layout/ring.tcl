@@ -158,7 +158,7 @@ proc mim {x y size {orientation 0} {rows 1}} {
     set cx1 [tcl::mathfunc::min {*}[lmap r $corners {lindex $r 0}]]
     set cy1 [tcl::mathfunc::min {*}[lmap r $corners {lindex $r 1}]]
     set cy2 [tcl::mathfunc::max {*}[lmap r $corners {lindex $r 3}]]
-    if {abs($cy2 - $cy1 - [bit_height $size [expr {2 * $rows}]]) > 0.006 && $rows > 1} {
+    if {$rows > 1 && abs($cy2 - $cy1 - [column_height $size $rows]) > 0.006} {
         error "MIM column of $rows units of $size um is [expr {$cy2 - $cy1}] um tall"
     }
     set ox [expr {$orientation eq "h" ? $x + [tcl::mathfunc::max {*}[lmap r $corners {lindex $r 2}]] : $x - $cx1}]
@@ -177,7 +177,7 @@ proc unit_pair {x y size rows} {
         rect metal3 [expr {$left + $size + 0.05}] [expr {$yr - 0.2}] [expr {$x - 0.05}] [expr {$yr + $size + 0.2}]
     }
     rect metal4 [expr {$left + $size - 0.5}] [expr {$y + 0.3}] [expr {$x + 0.5}] \
-        [expr {$y + [bit_height $size [expr {2 * $rows}]] - 0.3}]
+        [expr {$y + [column_height $size $rows] - 0.3}]
 }
 
 # a snaked res_high_po (even nx, both heads at the bottom) centred on x with
@@ -460,11 +460,14 @@ set bank_rows {
 set unit_pitch_gap 1.6
 set unit_column_gap 1.5
 
-# height of a bit's MIM from the bottom of its lowest unit
+# height of a column of rows equal units, and of a bit's MIM from the
+# bottom of its lowest unit (a single square, or two columns of units / 2)
+proc column_height {size rows} {
+    expr {$rows * $size + ($rows - 1) * $::unit_pitch_gap}
+}
 proc bit_height {cap units} {
     if {$units == 1} { return $cap }
-    set rows [expr {$units / 2}]
-    expr {$rows * $cap + ($rows - 1) * $::unit_pitch_gap}
+    column_height $cap [expr {$units / 2}]
 }
 
 proc resistor_width {nx} { expr {0.83 * ($nx - 1) + 0.35} }
