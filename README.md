@@ -410,14 +410,15 @@ bench_cpu_minutes (user and system) that lock_int printed at tt in the same run
 (`build/signoff/reissuesynth/spec/lock_int/tt/command.log`). It prints both figures and the ratio,
 and CI fails after printing when the ratio passes 20 or when either figure cannot be read.
 
-The last clean-clone run (`.ci/run` on 9b259b5 with CI=true, an empty HOME and no standard
-input, on an eight-core machine, started 22:57 UTC on 2026-12-23) took 305.0 CPU minutes (302.5
-user and 2.5 system, from the script's `times`) and 58 minutes of wall time. lock_int's bench at
-tt took 16.93 CPU minutes in the same run, so the run cost 18.01 lock-deck units against the 20
-allowed. It gave the same figure in every row as the run of 676a7bb that Results names, ended
-SIGNOFF OPEN for the synthesizer and for the drawn ring, with every failure on the pending list
-(the ring's is range_high at ss and -40 °C), and caught all four planted faults (logic, layout
-and the two circuit faults). The clean-clone runs of 676a7bb and 48b0c4c cost 19.03 units (306.2
+The last clean-clone run (`.ci/run` on 505c523 with CI=true, an empty HOME and no standard
+input, on an eight-core machine, started 00:01 UTC on 2026-12-24) took 296.6 CPU minutes (294.3
+user and 2.3 system, from the script's `times`) and 56 minutes of wall time. lock_int's bench at
+tt took 16.45 CPU minutes in the same run, so the run cost 18.04 lock-deck units against the 20
+allowed. It gave the same figure in every row as the run of 676a7bb that Results names, except
+bandwidth_high at ff (6.03 against 6.04 MHz, model), ended SIGNOFF OPEN for the synthesizer and
+for the drawn ring, with every failure on the pending list (the ring's is range_high at ss and
+-40 °C), and caught all four planted faults (logic, layout and the two circuit faults). The
+clean-clone run of 9b259b5 cost 18.01 units (305.0 against 16.93). The clean-clone runs of 676a7bb and 48b0c4c cost 19.03 units (306.2
 against 16.09) and 18.18 units (286.5 against 15.76); lock_int's own CPU moves by several percent
 from run to run with the machine's load, and the count with it. The
 overlap bench (two hot ff runs, 9.7 CPU minutes) and the ring's cover bench at six corners (7.5)
